@@ -1,0 +1,52 @@
+# karlrx: the index of runs.
+#   make netlists            xschem leaf cells -> build/netlists/*.spice
+#   make lane                set-up, then the lane at tt (writes docs/eye_tt.png, docs/channel_loss.png)
+#   make bench B=strobe CORNER=tt   one bench at one corner, while designing
+#   make test                netlists, pytest, the whole signoff run
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VENV ?= .venv
+PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CORNER ?= tt
+B ?= lane
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all setup netlists channel lane bench test pytest signoff clean
+all: netlists
+
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlists $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line: $@" >&2; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol: $@" >&2; rm -f $@; exit 1; }
+
+# The channel ladder is generated; bench/chan.spice is committed with model/channel.py.
+channel: setup
+	$(PY) model/channel.py --write bench/chan.spice
+
+bench: setup netlists
+	signoff sim signoff/karlrx.toml $(B) --corner $(CORNER)
+
+lane: setup netlists
+	signoff sim signoff/karlrx.toml lane --corner tt
+	$(PY) benches/plots.py --corner tt
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+test: setup netlists pytest
+	signoff run signoff/karlrx.toml
+
+clean:
+	rm -rf build
