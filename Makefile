@@ -39,6 +39,7 @@ bench: setup netlists
 	signoff sim signoff/karlrx.toml $(B) --corner $(CORNER)
 
 lane: setup netlists
+	$(PY) model/channel.py --plot docs/channel_loss.png
 	signoff sim signoff/karlrx.toml lane --corner tt
 	$(PY) benches/plots.py --corner tt
 

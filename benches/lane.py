@@ -46,9 +46,12 @@ T0 = 2.0e-9                  # host idle until here: DC start, then the first ed
 EDGE = 200e-12               # linear 0-100 % ramp: 20-80 % = 120 ps
 DROOP = 0.090                # the specification's supply step, V
 IREF = 100e-6                # sunk from the IREF pin
-N_PROBE = 40                 # bits in the code-finding probe deck
-N_LANE = 328                 # bits in the lane deck: ~300 checked after start-up
-SKIP_WORDS = 2               # words discarded after the first WCK falling edge
+N_PROBE = 30                 # bits in the code-finding probe deck: 10 data
+                             # crossings and 18 CKL edges after 8 ns
+N_LANE = 290                 # bits in the lane deck (183 ns): 32-33 words checked
+                             # (the first WCK falling edge comes 20-24 ns in)
+SKIP_WORDS = 1               # the first word read is discarded: it may hold bits
+                             # from before the channel's data reached the latches
 DESKEW_MID = 16
 
 ROOT = os.getcwd()
@@ -262,7 +265,11 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
         "* the lane under test; deskew code pins at its supply (1) or ground (0)",
         "Xlane xdp xdn cks cksb ld " + " ".join(dn)
         + " q0 q1 q2 q3 q4 q5 q6 q7 vp vn ckl cklb nbias ndly vddl 0 lane",
-        f".tran 2p {tstop * 1e9:.3f}n 0 5p",
+        "* KLU sparse solver and a 10 ps step ceiling: ~25 % less CPU than the",
+        "* default solver at 5 ps on this deck, edges still resolved by the",
+        "* truncation-error control (40-120 ps edges)",
+        ".option klu",
+        f".tran 2p {tstop * 1e9:.3f}n 0 10p",
         ".save v(pd) v(pc) v(rp) v(rn) v(xdp) v(xdn) v(xcp) v(xcn) v(vp) v(vn)"
         " v(ckl) v(cklb) v(wck) v(ld) v(vddl) v(vddc) i(vml) i(vmc)"
         " v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cks)",

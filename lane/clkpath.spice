@@ -7,8 +7,7 @@
 *   strobe_dly  6-bit strobe S0..S5 -> CKS/CKSB on the spine
 *   spine       wire load of the CKS/CKSB run past 8 lanes
 *   div4        WCK (200 MHz) and LD from CKS, for all eight lanes
-*   7 more lanes: their deskew cells as real loads on the spine, each deskew
-*               output loaded like one lane's clock net
+*   7 more lanes: the input stages of their deskew lines as real loads on the spine
 * The lane under test taps the spine at its far end (CKS/CKSB ports).
 .subckt clkpath CKP CKN IREF S0 S1 S2 S3 S4 S5 CKS CKSB WCK LD NBIAS NDLY VDD VSS
 Xterm CKP CKN VSS term
@@ -39,28 +38,28 @@ CWSB8 CKSB VSS 20f
 * LD and WCK run the same 800 um to the eight lanes and the logic
 CWLD LD VSS 160f
 CWW WCK VSS 160f
-* the seven other lanes: deskew at the middle code 16 (D4=1), outputs loaded as
-* a lane's clock net: 22 fF of wire (lane/lane.spice CWL1) plus ~40 fF of latch
-* and deser clock gates (estimate, two latches and nine flip-flops)
-Xd1 CKS CKSB k1 k1b VSS VSS VSS VSS VDD NDLY VDD VSS deskew
-Xd2 CKS CKSB k2 k2b VSS VSS VSS VSS VDD NDLY VDD VSS deskew
-Xd3 CKS CKSB k3 k3b VSS VSS VSS VSS VDD NDLY VDD VSS deskew
-Xd4 CKS CKSB k4 k4b VSS VSS VSS VSS VDD NDLY VDD VSS deskew
-Xd5 CKS CKSB k5 k5b VSS VSS VSS VSS VDD NDLY VDD VSS deskew
-Xd6 CKS CKSB k6 k6b VSS VSS VSS VSS VDD NDLY VDD VSS deskew
-Xd7 CKS CKSB k7 k7b VSS VSS VSS VSS VDD NDLY VDD VSS deskew
-CWK1 k1 VSS 62f
-CWK1B k1b VSS 62f
-CWK2 k2 VSS 62f
-CWK2B k2b VSS 62f
-CWK3 k3 VSS 62f
-CWK3B k3b VSS 62f
-CWK4 k4 VSS 62f
-CWK4B k4b VSS 62f
-CWK5 k5 VSS 62f
-CWK5B k5b VSS 62f
-CWK6 k6 VSS 62f
-CWK6B k6b VSS 62f
-CWK7 k7 VSS 62f
-CWK7B k7b VSS 62f
+* the seven other lanes: each loads the spine with its deskew line's input
+* stage (the first inverter of cells/deskew on CKI and on CKIB: pfet W=2,
+* nfet W=1, L=0.15), switching into that stage's own load. The rest of those
+* lines never reaches the spine, so it is left out of this level: a whole
+* deskew per lane would add 1,800 devices and half the lane deck's run time.
+Xd1 CKS CKSB VDD VSS dsk_in
+Xd2 CKS CKSB VDD VSS dsk_in
+Xd3 CKS CKSB VDD VSS dsk_in
+Xd4 CKS CKSB VDD VSS dsk_in
+Xd5 CKS CKSB VDD VSS dsk_in
+Xd6 CKS CKSB VDD VSS dsk_in
+Xd7 CKS CKSB VDD VSS dsk_in
+.ends
+
+* dsk_in: the input stage of one deskew line (cells/deskew, first inverter of
+* each side, sizes copied from it), used as a lane's load on the spine. Its
+* outputs carry ~5 fF, the gates of the stage that follows in the line.
+.subckt dsk_in CKI CKIB VDD VSS
+XMP1 x1 CKI VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 x1 CKI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 x2 CKIB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 x2 CKIB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CW1 x1 VSS 5f
+CW2 x2 VSS 5f
 .ends

@@ -1,0 +1,274 @@
+# karlrx design failures
+
+Each design failure met while building the first-cut lane: what failed, its cause, its fix (or that it is open), and the run that showed it. Runs called design-time, probe or iteration decks were decks outside the tree made while sizing; the others are the project's benches, named with their corner.
+
+## Design failures: channel, pads, termination, return-loss bench
+
+- **An impossible loss target was accepted.** `pytest tests/test_channel.py`
+  (case `test_impossible_target_refused[60.0]`) failed: `model/channel.py`
+  fitted a 60 dB channel without complaint. Cause: the skin and dielectric
+  coefficients scale with the target, so the scale search always found a
+  solution, although eight lumped cells carrying that much loss each no longer
+  keep the ladder at 50 ohm (eq. 4 of the model). Fix: the generator now
+  refuses any target for which the ladder alone, connectors out, reflects more
+  than -30 dB anywhere to 2 GHz (R_dc alone gives -38.5 dB; the limit falls at
+  about 11 dB with 8 cells); the test passes.
+- **Pad part did not fit its user.** `bench/pad.spice` was first written as a
+  one-pin `.subckt pad A VSS`; `benches/lane.py` instantiates it once per pair
+  (`Xpdh hdp hdn pad`), which would have put 200 fF across the pair instead of
+  200 fF from each pin to ground. Found by reading the lane bench. Fix: the pad
+  is a pair part, `.subckt pad P N`, 200 fF from each pin to node 0, and
+  `benches/rl.sp` uses it so (rl at tt unchanged: 31.77 dB, `signoff sim
+  signoff/karlrx.toml rl --corner tt`).
+
+## Design failures: preamp, ckbuf, clkrx
+
+Runs named "design-time" were decks under /tmp, outside the tree, made while
+sizing; the others are `signoff sim signoff/karlrx.toml BENCH --corner C`.
+
+- **Output CM followed VDD (preamp).** Mirror loads with a 1.25-1.5 mirror ratio
+  pushing current into resistors to a VDD divider gave an output CM of 0.88 to
+  1.16 V (design-time, tt / ss_cold 1.62 V / ff_hot 1.89 V). Cause: at L = 0.35
+  the lvt pfet's output conductance (~50 uS) makes the mirror's excess current
+  track VDD - Vsg, the same thing that put the plain mirror at 0.72 V (R8). Fix:
+  a small CMFB: sense resistors, an lvt pair comparing the sensed CM with NBIAS,
+  a pfet injecting into the load resistors' common node; CM 1.04-1.08 V at every
+  corner (bench preamp, all five corners).
+- **Mirror pole too low (preamp).** A W=20 lvt pfet mirror at 100 uA put the
+  mirror pole near 1.3 GHz: 1.33 GHz bandwidth at tt (design-time). Fix: smaller
+  mirror at higher current density (W=20 at 250 uA).
+- **res_xhigh_po in the CM sense divider (preamp).** `preamp --corner ff_cold`:
+  "singular matrix: check node x1.xrb3.t1" in the DC sweep, gain_dc = 0.12 and
+  limit_mv = 394 from a garbage solution. Cause: the model's voltage-dependent
+  body resistance. Fix: res_high_po units (W=0.35 L=19.1) for all six.
+- **Offset larger than estimated (preamp).** A W=16 L=0.25 pair gave 3.05 mV
+  input-referred sigma (design-time, 30 mismatch samples, tt), not the ~2.1 mV
+  an AVt of 5 mV.um predicts: the kit's lvt mismatch is nearer 8 mV.um. Fix:
+  W=24 L=0.35 pair, 2.22 mV (same run, same seeds).
+- **Bandwidth with the real latch (preamp).** With cells/latch.sch in place of the
+  10 fF-a-side estimate: bw_ghz = 1.445 at ss_hot (`preamp --corner ss_hot`,
+  RL 1.5 kohm). Fix: RL 1.1 kohm, tails 500 uA: 1.65 GHz, gain 3.53.
+- **Bench printed a sentinel as a figure (preamp bench).** A control vector went
+  out of scope when the plot changed; gain_800m = 1e9 was printed (tt, first
+  version). Fix: worst values kept in control variables; any sentinel left stops
+  the deck with an error before a figure is printed.
+- **Duty error of inverter buffers at a 1.05 V input CM (ckbuf).** Plain
+  inverters with regular pfets: 35-80 ps duty error (design-time, tt); with lvt
+  pull-ups and a cross-coupled pair: -17 ps at tt, -49 ps at ss_cold and
+  1.24 ps/mV (`clkrx`, all corners). Causes: the pull-ups' gates at 1.05 V leave
+  them starved at 1.62 V; and the foot loop held the stage-1 output CM near 1.0 V,
+  0.05-0.27 V above the stage-2 trip. Fix: lvt followers shift the pull-up gates
+  down ~0.5 V; the foot is driven through a replica of the stage-2 inverter, so
+  the stage-1 output CM sits at the stage-2 trip: |duty| <= 6.3 ps and
+  <= 0.19 ps/mV at every corner (`clkrx`, all five).
+- **Replica loop without its filter (ckbuf).** XB carried ~90 mV of 800 MHz
+  ripple and the ss_hot duty error jumped between -77 and +34 ps (design-time).
+  Cause: the MOS filter capacitor was wired by its drain, not its gate. Fix: gate
+  on XB, 50 kohm averaging resistors (pole ~50 MHz, loop gain ~10).
+- **Crossing vectors not computed (clkrx bench).** `<` inside `let` was read as a
+  redirection; the deck stopped with "no delay measured" (tt). Fix: `lt`/`ge`.
+
+## latch: design failures
+
+- **Converter outputs stuck mid-rail** (first cut, iteration deck of the latch alone, tt, CM 1.05 V).
+  What failed: the current-source inverters' outputs rose to only ~1.45 V and took ~500 ps, so clk-q
+  was ~500 ps. Cause: pfet_01v8 (W=2, L=0.15) gates saw a latch low level of 0.95 V, i.e. 0.85 V of
+  Vsg, ~25 uA; the 0.85 V swing (200 uA x ~4 kohm) was too small for the kit's pfet threshold.
+  Fix: 300 uA tail and ~4.2 kohm res_high_po loads (1.25 V swing), pfet_01v8_lvt (L=0.35, the
+  smallest length the kit bins) in the converters.
+- **Mirror node held the previous decision** (iteration deck, ss_cold, 1.71 V, CM 0.95 V). What
+  failed: the converter output for the new decision fought its mirror sink for ~120 ps. Cause: the
+  mirror diode (M812/M822) charged during the track phase by a large opposite input only discharges
+  through itself, sub-threshold, and the x3 mirror kept sinking. Fix: M815/M825 ground the mirror
+  nodes while CK is low.
+- **Parameter check stop in the kit model** (iteration deck, ff_hot and tt). What failed: ngspice
+  stopped at BSIM4 parameter checking for nfet_01v8 W=6 nf=2 (ff_hot) and W=6 nf=3 (tt); nfet_01v8_lvt
+  W=6 nf=4 L=0.3 stopped at ss_cold. Cause: those bins of the kit's continuous model give negative
+  Pclm/u0 at those corners. Fix: sizes that check at all five corners (W=5 nf=2, lvt W=8 nf=4 L=0.25).
+- **Clock-to-output over 250 ps at the slow corners** (benches/latch.sp, ss_hot and ss_cold, see
+  the datasheet figures). What failed: the contract's 250 ps. Cause: the iteration deck had no
+  junction areas (ad/as = 0); with the schematic's junction areas the latch nodes carry ~30 % more
+  capacitance, and at ss_hot the track gain drops to ~3 while a 400 mV opposite bit 290 ps before the
+  edge leaves a residual of the same order as 10 mV x gain. Not fixed yet: open in signoff/pending
+  (latch_clk_q) with the best figure.
+
+## Delay lines and bias: design failures
+
+Each entry: what failed, its cause, its fix, and the run that showed it. "Probe" runs are
+short decks (codes 0 and full scale, at VDD and VDD - 90 mV) built from the bench's circuit;
+"sweep" runs are benches/strobe.sp or benches/deskew.sp run directly with ngspice at the
+corner named.
+
+- **Slow ramps drove the next stage (first cut).** A chain of nfet-limited inverters, each
+  slow node driving the next limited stage directly, gave 35-40 ps steps, 659 ps at code 0,
+  and stopped toggling from code 15-20 (sweep, deskew, tt). Cause: a slowly falling node
+  turns the next stage's pull-up on gradually, so the even nodes never reached the rail and
+  the pulses shrank stage by stage. Fix: restore every slow node with inverters before the
+  next current-limited stage.
+- **Weak pfet current sources.** Inverters limited on both sides (an nfet mirror of NDLY
+  below, a pfet mirror above) stopped toggling at deskew code 31 (probe, deskew, tt), with
+  852 ps at code 0 at 50 uA. Cause: pfet_01v8 needs |Vov| of about 0.5 V at these currents,
+  so the pull-up dropped out of saturation before the node reached the next trip point.
+  Fix: no pfet-limited edges at all (next entry).
+- **Mismatched rising and falling cells.** Alternating nfet-limited cells (slow fall) and
+  pfet-limited cells (slow rise) lost the clock at strobe code 63 (probe, strobe, ff_hot).
+  Cause: for the same 12 units the pfet-limited rise took 166 ps and the nfet-limited fall
+  310 ps, so the high pulse shrank about 140 ps a pair of cells. Fix: nfet-limited cells
+  only, each followed by two restoring inverters (three inversions a cell), so successive
+  cells slow alternate edges and both edges see identical cells.
+- **Too much load on one node.** Strobe lines with 4 pairs of cells (16 units a node) lost
+  the clock at code 63 at ss_cold and at ff_hot (probe). Cause: about 450 ps a slow node
+  leaves too short a pulse for the restoring inverter. Fix: 6 pairs (11 units or fewer a
+  node).
+- **Carry steps of 1.4 LSB.** With each thermometer segment on one pair of cells and the
+  binary bits on others, the strobe's steps at codes 8, 16 and 24 were 24-27 ps against
+  18-19 ps elsewhere (sweep, strobe, tt, stopped at code 29). Cause: a node's delay grows
+  faster than linearly with its load (a slower ramp also slows the restoring inverter), so
+  8 units on one node weigh more than 7 spread over three. Fix: every group's units are
+  spread round-robin over all pairs; the full tt sweep then gave steps of 17.5-22.5 ps
+  (sweep, strobe, tt).
+- **NDLY from a resistor.** Adding a res_high_po current from VDD to the NDLY diode made the
+  supply coefficient worse (deskew code 0 at ss_cold: +0.65 to +0.75 ps/mV, probe);
+  subtracting a mirrored resistor current helped the coefficient at tt but widened the
+  corner spread (deskew range at ff_hot 499 to 555 ps, probe). Cause: the line's own
+  current-limited part already slows less at droop; the resistor only moves the balance
+  between that part and the inverters, and its current moves with corner. Not kept: NDLY is
+  the plain 1:1 mirror of IREF.
+- **MIM units to cancel the MOS-capacitor spread.** A cap_mim_m3_1 of 0.5-0.7 um a side in
+  each unit spread ±30 % with the cap corners (the kit's edge term dominates at that size):
+  deskew range 645 ps at ff_hot, and the ss_cold code-31 delay slipped by a clock period
+  (probe). Not kept.
+- **Bench bug, min_step_ps.** The first deskew sweep at tt printed min_step_ps = 1: the
+  running minimum started at 1 and no step was smaller. Fixed: running minimum and maximum
+  start at 1e9 and -1e9; the per-code lines of that run showed the true minimum, 11.0 ps.
+- **Unmet: supply coefficient.** Every line slows at droop: deskew +0.46 ps/mV at code 0 at
+  tt and +0.87 at ss_cold (sweeps, deskew), strobe +1.13 ps/mV at code 0 at tt (sweep,
+  strobe, tt), against 0.2 ps/mV for the whole clock-minus-data budget. Cause: the
+  current-limited falls scale with the swing (VDD - trip) at a fixed current, so they speed
+  up slightly at droop (about -0.6 ps/mV per ns), but the restoring inverters and fast
+  resets (two thirds of the code-0 delay) slow down at droop like any inverter. Open.
+- **Unmet: corner spread runs backwards.** At fixed current the hot and fast corners are
+  the slowest per unit (deskew range 495 ps at ff_hot, 331 ps at ss_cold; sweeps, deskew). Cause:
+  the gate capacitance of the unit capacitors is larger at ff (thinner oxide) and the
+  current is the same at every corner. The ratio of about 1.5 makes deskew steps of
+  10-16 ps together with a range of at least 330 ps out of reach: the sweeps give 9.8 ps
+  (smallest step, ss_cold) and 16.8 ps (largest step, ff_hot). Open.
+- **Bias mirror at the edge of saturation.** The IREF pin sat at 0.19 V at tt and 0.04 V
+  at ss_cold (sweeps, deskew, operating point): the pfet_01v8 W=8 L=1 diode needed Vsg of
+  1.61 V for 100 uA, so the NBIAS and NDLY mirror outputs (0.9-1.0 V below VDD) were barely
+  saturated at VDD and in triode after the droop, adding to the lines' supply coefficient.
+  Fix: MPR/MPN/MPD W=40 L=1 nf=8 (Vsg 1.27 V at tt). The strobe and deskew sweeps named
+  above ran with the W=8 mirror; see each figure's run for which bias it used.
+- **Bench lost the clock's first edge.** At ss_hot the strobe sweep failed at codes 59-63
+  (sweep, strobe, ss_hot): with a delay above about 3.2 ns the line drops its first edge at
+  start-up, so "the third output edge" is one period late or past the end of the run. A
+  waveform at code 63 showed the line working (delay 3.20 ns). Fix: code 0 is
+  still measured by counting edges; every later code takes the first output edge after
+  the third input edge plus the previous code's delay less 0.6 ns. The corrected bench ran
+  the deskew at tt and ss_cold; the strobe sweeps named above used the old one.
+
+## Design failures: digital cells (clkdet, div4, deser) and their bench
+
+- **Bench clocks stuck high.** Run: benches/digital.sp, tt, first cut. CKS read 1.8 V from t = 0: a
+  B-source written `V = {vdd-vdrop} * (...)` was taken by ngspice as the brace expression alone.
+  Fix: the supply factor is parenthesised, `V = ({vdd-vdrop}) * (...)`.
+- **"Timestep too small" at the clock's first edge.** Run: benches/digital.sp, tt. Two causes: the data
+  sources were B-sources with floor() steps (discontinuities that are no breakpoints), and TRRANDOM's
+  50 ps grid put a breakpoint one rounding error away from the PULSE breakpoint at t0. Fix: the bits
+  come from PWL sources with 30 ps ramps, the valid window from a PULSE, combined by a continuous XOR;
+  the bits change 250 ps before the lane-clock edge and TRRANDOM starts 1.234 ps late, so no two
+  breakpoints nearly coincide.
+- **clkdet output Schmitt far too wide.** Run: clkdet alone (800 MHz, stop held low), tt. Thresholds
+  1.44 V rising / 0.41 V falling (feedback devices as wide as the stack): EN after 14 cycles, EN fall
+  16 ns. Fix: stack 2.0/4.0 um against minimum feedback devices: 1.0-1.2 V / 0.5-0.85 V over corners.
+- **clkdet EN fall at ss_cold at the limit.** Run: clkdet alone, ss_cold. The falling threshold drops to
+  0.47-0.51 V and the xhigh_po leak is highest cold: EN fell 19.6 ns after the clock stopped (limit 20).
+  Fix: leak 0.35 x 16 -> 0.35 x 12 um (tau ~9 ns) and Cp 50 -> 72 fF to keep the equilibrium well above
+  the rising threshold: 15 ns at ss_cold.
+- **clkdet slow to fall with the clock stopped high.** Run: benches/digital.sp, tt. With CK held high
+  the transfer switch stayed on, so the leak also had to drain Cp: EN fell 13.1 ns after the stop
+  against 8.6 ns held low (est. > 20 ns at ss_cold). Fix: charge is transferred only during a pulse of
+  ~0.2-0.4 ns after each rising edge (5-inverter delay and a NAND); Cp is isolated in both stopped
+  states: 15.0 ns held high, 15.3 ns held low at ss_cold (clkdet alone).
+- **Bench too slow, and `.if` breaks the kit.** Run: benches/digital.sp, tt: 411 s for 60 ns with three
+  bad-input clkdet instances beside the 643-device slice. Splitting them off with `.if (chat == 0)`
+  made the kit's parameter files fail ("Undefined parameter crdlm4"), so the bad-input test is one
+  clkdet whose input is floating, then noisy, then runts in time windows, and the two dsk = 0.5 ns
+  runs stop after the first clock segment.
+- **Word one cycle late at ss_cold with the lane clock undelayed.** Run: benches/digital.sp, ss_cold,
+  dsk = 0 (VDD and VDD - 90 mV): every word shifted by one lane-clock cycle (Q changed 1.64-1.68 ns
+  after WCK rose), 11 of 20 words wrong; dsk = 0.5 ns was right. Cause: LD (launched on the CK falling
+  edge, 0.46 ns clock-to-output at ss_cold into the 150 fF spine) rose only 103-166 ps before the CKL
+  rising edge that retimes it, less than the retiming flop's setup time there. Fix: LD is decoded one
+  cycle earlier (state 01) and the lane retimes it on a locally delayed CKL rising edge (two
+  inverters, which slow down with LD's own delay at slow corners) into LDR1, then on the next CKL
+  rising edge into LDR2, which selects the load: the load select keeps its timing, and LD's sampling
+  edge sits nearer the middle of its window.
+- **First word of each start not loaded.** Run: benches/digital.sp, ss_cold, dsk = 0: with LD decoded
+  from state 01 and the counter reset to 00, the first WCK period came before any LD, so the first
+  word after EN rose (and after a restart) was the stale one. Fix: B is set, not cleared, while ENS
+  is low, so the counter waits in state 01 and the first LD precedes the first WCK rise.
+- **Still one cycle late at ss_cold in the droop.** Run: benches/digital.sp, ss_cold, VDD - 90 mV,
+  dsk = 0: LD rose 102 ps (at the pin) before CKL rose; a two-inverter delay on the LD sampling clock
+  was not enough, 5 of 5 words late (at 1.71 V and at dsk = 0.5 ns all right). Fix: four inverters.
+- **Words not reloaded with the real lane-clock delay.** Run: whole-transistor lane probe, tt, deskew
+  code 16 (build/signoff/karlrx.sim.lane/spec/lane/tt/probe.raw, not committed): CKL lagged CKS by
+  0.99 ns; LD was high from c(m-1) - 0.15 ns to c(m-1) + 1.0 ns, and LDR1 sampled it at about
+  c(m-1) + 1.11 ns, after it fell, so two identical words came in a row. Cause: LD was launched on
+  CK's falling edge, and the digital bench only tried lane clocks 0 and 0.5 ns behind CKS, while the
+  deskew line's code-0 delay (0.55-0.85 ns over the corners) puts every lane clock 0.5-1.3 ns behind
+  CKS (design review R12). Fix: the LD flop in div4 captures the state-01 decode on CK's rising edge,
+  like the counter, so LD is high from c(m-1) to c(m) plus its clock-to-output; the bench now runs the
+  lane clock 0.55 and 1.3 ns behind CKS. benches/digital.sp after the fix: no word error in the
+  runs at the corner's VDD (tt 11, ss_cold 9, ff_hot 11 words; ff_hot also at VDD - 90 mV, 22 words); LD
+  rose 296 ps (ff_hot), 355 ps (tt) and 455 ps (ss_cold) after CKS rose, and fell 273-398 ps after the
+  pin's CKL edge at dsk = 1.3 ns. Still open: Q changes 1.69-1.80 ns after WCK rises at dsk = 1.3 ns (0.94-1.05 ns
+  at 0.55 ns) against the 1.5 ns of the architecture (section 3): the holding register loads on the CK
+  falling edge after the lane clock's c(m) edge, so Q follows the lane-clock delay one for one.
+- **VDD - 90 mV run broken at tt and ss_cold** (benches/digital.sp run 2, dsk = 0.55 ns, after the LD
+  change; run in /tmp, not committed): at tt clkdet drew 3.3-3.9 mW from 3 ns on (0.26 mW in run 0) and EN
+  fell at 27.9 ns with CKS running; at ss_cold Q[7:0] never changed (Q0-Q5 low, Q6, Q7 high). ff_hot's run
+  2 was right. Cause: not found yet; a rerun of run 2 alone (no alterparam/reset) was started to tell a
+  bench-sequence artefact from a cell fault. Fix: open.
+
+## Lane integration: design failures
+
+- **Behavioural lane deck stalled at 82 ns** (stand-in run, tt, before any
+  transistor block). The stand-in delay lines were built from ideal
+  transmission lines of 13-640 ps, one per code bit; their breakpoints drove the
+  time step to femtoseconds and the run crawled (3 min for 82 ns, then stuck).
+  Fix: stand-in delay stages as slew-limited ramps with a comparator (no short
+  ideal lines); the lane's own decks keep ideal lines only inside the channel.
+- **Code choice took a whole UI more delay than needed** (stand-in run, tt, real
+  channel): choosing the (strobe, deskew) pair by residual alone picked strobe 59
+  (1.09 ns) where strobe 29 gave the same centring. A UI more of clock delay
+  only swaps even and odd bits but doubles the delay that drifts with the supply.
+  Fix: among pairs within 3 ps of the best residual, fewest whole UI first.
+- **The lane deck costs far more than 1 CPU-s per bit** (lane deck, tt, with
+  preamp, latch, ckbuf, bias and deskew in transistors, the rest stand-ins):
+  about 10.6 CPU-s per ns of transient (2.6 Newton iterations per 5 ps step,
+  51 ms a step) plus ~2 min of set-up and DC operating point, i.e. ~6.6 CPU-s
+  per bit. Cause: eight transistor deskew lines (196 devices each, the lane's
+  own and the seven on the spine) are most of the devices. Letting the time
+  step grow (max step 20 ps instead of 5 ps) made it slower: 775 steps but
+  9.5 iterations each and 54 rejected (10 ns probe deck, same corner). Fix:
+  not yet; cheaper code finding (coarse-then-fine strobe table, nine deskew
+  codes, a 32-bit probe) and 328 bits in the lane deck; the whole-transistor
+  deck is estimated at ~18 CPU-s per ns (~1 h at tt).
+- **Words not loaded: LD retimed on its own edges** (whole-transistor probe
+  deck, tt, strobe 0, deskew 16, 40 bits; build/behav/run12, not committed).
+  LD leaves div4 0.42 ns after CKS falls, i.e. 1.05 ns after CKS rises; the
+  transistor deskew line delays CKS by ~0.70-1.14 ns over codes 0-31 (875 ps
+  at 12, 987 ps at 20, tt), so CKL's rising edges fall on LD's transitions:
+  the second LD pulse (21.16-22.32 ns) had no CKL rising edge inside it
+  (21.128, 22.366 ns) and the holding register kept the old word. Cause: the
+  contract placed LD from CKS falling assuming a short deskew delay; the span
+  of lane-clock edges (deskew 0-31) now covers LD's edges. Fix: not in this
+  block; LD's launch must sit half a CKS period from the middle of the deskew
+  span (e.g. from CKS rising through a delay tracking the deskew cells, R12),
+  or the deskew code-0 delay must shrink. Reported to the lead.
+- **Clock path moves ~1.4-1.6 ps/mV with the droop** (same probe deck): the
+  90 mV step at a WCK edge shifted CKS edges by ~128 ps and CKL edges by
+  ~145 ps over the next two cycles (row limit 0.5 ps/mV, budget 0.2). Cause:
+  ~3 ns of clock path (strobe_dly 1.8 ns at code 0, deskew ~0.9 ns) whose
+  cells are not yet supply-compensated. Fix: not in this block; reported.
