@@ -4,13 +4,14 @@ karlrx digital cells bench: clkdet -> div4 -> LD -> deser, word check
 * Lane clock CKL = CKS delayed by {dsk}; QE/QO are ideal sources timed as the latch contract gives them:
 * the bit is valid from 250 ps after its lane-clock edge until 40 ps after the opposite edge (the bench
 * keeps 10 ps inside the hold end) and is the complement elsewhere, so any sample outside the window errs.
-* The control block runs four transients (dsk = 0 and 0.5 ns, each at {vdd} and at {vdd} - 90 mV; the two at
-* dsk = 0.5 ns stop after the first clock segment, to save time) writing
+* The control block runs four transients (dsk = 0.55 and 1.3 ns, the span of lane-clock delays behind CKS that the
+* deskew line gives over codes and corners (design review R12), each at {vdd} and at {vdd} - 90 mV; the two at
+* dsk = 1.3 ns stop after the first clock segment, to save time) writing
 * digital_run0..3.txt; benches/digital_check.py reads them and prints the figures (exit 1 if any is
 * missing or unparsed). A second clkdet sees a bad input (floating, noisy, runts) and must not give EN.
 
 .param vdd=1.8
-.param dsk=0 vdrop=0
+.param dsk=0.55n vdrop=0
 .param tper=1.25n t0=2n
 .param tstop1={2n + 28.75*1.25n} trest={2n + 46*1.25n} tstop2={2n + 60.25*1.25n}
 
@@ -80,30 +81,30 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(cks) v(ckl) v(en) v(wck) v(ld) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcd) i(vdv) i(vds) v(vcd) v(enf)
-* run 0: dsk = 0, VDD
-alterparam dsk = 0
+* run 0: dsk = 0.55 ns, VDD
+alterparam dsk = 0.55n
 alterparam vdrop = 0
 reset
 tran 5p 100n 0 50p
 wrdata digital_run0.txt v(cks) v(ckl) v(en) v(wck) v(ld) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcd) i(vdv) i(vds) v(vcd) v(enf)
-* run 1: dsk = 0.5 ns, VDD; first clock segment only (no restart), to save time
-alterparam dsk = 0.5n
+* run 1: dsk = 1.3 ns, VDD; first clock segment only (no restart), to save time
+alterparam dsk = 1.3n
 alterparam vdrop = 0
 alterparam trest = 1
 alterparam tstop2 = 2
 reset
 tran 5p 60n 0 50p
 wrdata digital_run1.txt v(cks) v(ckl) v(en) v(wck) v(ld) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcd) i(vdv) i(vds) v(vcd) v(enf)
-* run 2: dsk = 0, VDD - 90 mV
-alterparam dsk = 0
+* run 2: dsk = 0.55 ns, VDD - 90 mV
+alterparam dsk = 0.55n
 alterparam vdrop = 0.09
 alterparam trest = 59.5n
 alterparam tstop2 = 77.3125n
 reset
 tran 5p 100n 0 50p
 wrdata digital_run2.txt v(cks) v(ckl) v(en) v(wck) v(ld) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vcd) i(vdv) i(vds) v(vcd) v(enf)
-* run 3: dsk = 0.5 ns, VDD - 90 mV; first clock segment only
-alterparam dsk = 0.5n
+* run 3: dsk = 1.3 ns, VDD - 90 mV; first clock segment only
+alterparam dsk = 1.3n
 alterparam vdrop = 0.09
 alterparam trest = 1
 alterparam tstop2 = 2

@@ -4,7 +4,7 @@ and prints the bench's figures as "name = number".
 
 Usage: digital_check.py [DIR]   (DIR defaults to $SIGNOFF_DIR, else the current folder)
 
-Per run (dsk 0 and 0.5 ns at VDD, then both at VDD - 90 mV):
+Per run (lane clock dsk = 0.55 and 1.3 ns behind CKS at VDD, then both at VDD - 90 mV):
   - clock segments from CKS's own edges (gaps > 5 ns are stops); EN rise after each start's first CKS
     rising edge, EN fall after each stop's last CKS edge;
   - WCK high and low times, every pulse (a runt shows as a short one);
@@ -25,8 +25,8 @@ import math
 import os
 import sys
 
-RUNS = [("dsk 0 ns, VDD", 0.0, 2), ("dsk 0.5 ns, VDD", 0.5e-9, 1),
-        ("dsk 0 ns, VDD-90mV", 0.0, 2), ("dsk 0.5 ns, VDD-90mV", 0.5e-9, 1)]   # label, lane clock delay, clock segments
+RUNS = [("dsk 0.55 ns, VDD", 0.55e-9, 2), ("dsk 1.3 ns, VDD", 1.3e-9, 1),
+        ("dsk 0.55 ns, VDD-90mV", 0.55e-9, 2), ("dsk 1.3 ns, VDD-90mV", 1.3e-9, 1)]   # label, lane clock delay, clock segments
 TPER = 1.25e-9
 NEEDED = ["time", "v(cks)", "v(ckl)", "v(en)", "v(wck)", "v(ld)"] + [f"v(q{i})" for i in range(8)] + \
          ["i(vcd)", "i(vdv)", "i(vds)", "v(vcd)", "v(enf)"]

@@ -228,8 +228,10 @@ corner named.
 - **VDD - 90 mV run broken at tt and ss_cold** (benches/digital.sp run 2, dsk = 0.55 ns, after the LD
   change; run in /tmp, not committed): at tt clkdet drew 3.3-3.9 mW from 3 ns on (0.26 mW in run 0) and EN
   fell at 27.9 ns with CKS running; at ss_cold Q[7:0] never changed (Q0-Q5 low, Q6, Q7 high). ff_hot's run
-  2 was right. Cause: not found yet; a rerun of run 2 alone (no alterparam/reset) was started to tell a
-  bench-sequence artefact from a cell fault. Fix: open.
+  2 was right. Run 2 alone (its own deck, no alterparam/reset) gave the same at both corners, so it is no
+  artefact of the bench's run sequence; run 3 (dsk = 1.3 ns, VDD - 90 mV) also lost EN at tt, and was
+  right at ss_cold (4 words). clkdet's netlist is the same as before the LD change. Cause: not found
+  (internal nodes not saved). Fix: open.
 
 ## Lane integration: design failures
 

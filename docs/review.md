@@ -19,4 +19,4 @@ second review's cases are in *Second review of the plan: cases that held*.
 | R9 | latch offset left out of the offset plan | the offset row (30-sample staircase) plus preamp-only and latch-only sigma | not built yet (offset bench); design-time estimates: preamp 2.2 mV sigma (30 samples, outside the tree), latch ~6.6 mV at its input (from the kit's matching constants, not simulated) |
 | R10 | linear PDA at a limiting preamp output | the model's Wiener preamp; pytest on a hand-worked nonlinear case; `eye_agreement` at all corners | not built yet (model); the lane prints its eye height at the preamp output |
 | R11 | launched swing read across the receiver's termination | the lane prints `launch_mvppd` from a replica of the same host subcircuit, same parameters and pattern, into 100 ohm | here |
-| R12 | LD crossing tested at two corners only | word index constant for every deskew code 0..31 at every corner | partly: the digital bench checks word order with the lane clock 0 and 0.5 ns behind CKS at all five corners; the sweep over every deskew code in transistors is not built yet |
+| R12 | LD crossing tested at two corners only | word index constant for every deskew code 0..31 at every corner | partly: LD is now launched on CKS's rising edge (the deskew line's code-0 delay puts every lane clock 0.55-1.3 ns behind CKS, so the plan's launch from the falling edge missed: design failures, digital cells); the digital bench checks word order with the lane clock 0.55 and 1.3 ns behind CKS at every corner, and fails in its VDD - 90 mV runs at tt and ss_cold (open); the sweep over every deskew code in transistors is not built yet |
