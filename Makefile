@@ -15,7 +15,7 @@ B ?= lane
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists channel lane bench test pytest signoff clean
+.PHONY: all setup netlists channel lane bench test pytest signoff clean table
 all: netlists
 
 setup: $(VENV)/.done
@@ -51,3 +51,8 @@ test: setup netlists pytest
 
 clean:
 	rm -rf build
+
+# The results table of README.md and docs/datasheet.md, from the last whole run.
+RUN_NAME ?= signoff run signoff/karlrx.toml
+table:
+	$(PY) benches/table.py build/signoff/karlrx "$(RUN_NAME)" README.md docs/datasheet.md

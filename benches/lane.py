@@ -48,8 +48,8 @@ DROOP = 0.090                # the specification's supply step, V
 IREF = 100e-6                # sunk from the IREF pin
 N_PROBE = 30                 # bits in the code-finding probe deck: 10 data
                              # crossings and 18 CKL edges after 8 ns
-N_LANE = 290                 # bits in the lane deck (183 ns): 32-33 words checked
-                             # (the first WCK falling edge comes 20-24 ns in)
+N_LANE = 300                 # bits in the lane deck (189.5 ns): 33-34 words checked
+                             # (the first WCK falling edge comes 20-28 ns in)
 SKIP_WORDS = 1               # the first word read is discarded: it may hold bits
                              # from before the channel's data reached the latches
 DESKEW_MID = 16
@@ -504,7 +504,6 @@ def main():
     vc = w["v(vddc)"]
     droop_c = (np.median(vc[mm][vc[mm] > vdd - DROOP / 2])
                - np.median(vc[mm][vc[mm] <= vdd - DROOP / 2])) * 1e3
-    steps = crossings(t, vl, vdd - DROOP / 2)[0]
 
     # ---- 3d. delays: host clock edge -> CKL edge; host data edge -> VP-VN crossing
     clk = [1 if k % 2 == 0 else 0 for k in range(N_LANE)]
@@ -526,31 +525,41 @@ def main():
     chan_c = np.median(dpc[okpc])
     chan_d = np.median(dpd[okpd])
 
-    def level(tend, dly, chan):
-        """+1 high supply over the on-chip part of the path, -1 drooped, 0 mixed."""
-        a = tend - (dly - chan) - 50e-12
-        if np.any((steps > a) & (steps < tend + 50e-12)):
-            return 0
-        return 1 if np.interp(tend, t, vl) > vdd - DROOP / 2 else -1
+    def mean_supply(tend, dly, chan):
+        """Mean supply seen by an edge over the on-chip part of its path: from
+        its arrival at the receiver's pads (host edge + channel) to tend."""
+        a = tend - max(dly - chan, 20e-12)
+        m = (t >= a) & (t <= tend)
+        if m.sum() < 3:
+            return float(np.interp(tend, t, vl))
+        return float(TRAPZ(vl[m], t[m]) / (t[m][-1] - t[m][0]))
+
+    def slope(vbar, d, nm):
+        """d(delay)/d(supply) in ps/mV: least-squares line of each edge's delay
+        against the mean supply over its on-chip flight. The clock path is
+        several ns long against a 5 ns droop period, so most clock edges see
+        both levels; the fit reads them all instead of the few that do not."""
+        if len(d) < 16:
+            fail(f"only {len(d)} {nm} edges for the supply sensitivity")
+        if np.ptp(vbar) < 0.5 * DROOP:
+            fail(f"{nm} edges saw supplies within {np.ptp(vbar) * 1e3:.1f} mV of "
+                 "each other: the droop did not reach them")
+        return np.polyfit(vbar - vdd, d, 1)[0] * 1e9
 
     sel = (tc > t_start) & okc
-    lc = np.array([level(a, b, chan_c) for a, b in zip(tc[sel], dc[sel])])
     rc = crise[sel]
     dcs = dc[sel]
+    vc_ = np.array([mean_supply(a, b, chan_c) for a, b in zip(tc[sel], dcs)])
     selx = (tx > t_start) & okx
-    lx = np.array([level(a, b, chan_d) for a, b in zip(tx[selx], dx[selx])])
     dxs = dx[selx]
-    for nm, arr in (("CKL rising", dcs[rc & (lc == 1)]), ("CKL rising drooped", dcs[rc & (lc == -1)]),
-                    ("CKL falling", dcs[~rc & (lc == 1)]), ("CKL falling drooped", dcs[~rc & (lc == -1)]),
-                    ("data", dxs[lx == 1]), ("data drooped", dxs[lx == -1])):
-        if len(arr) < 8:
-            fail(f"only {len(arr)} {nm} edges for the supply sensitivity")
-    ddata = np.mean(dxs[lx == 1]) - np.mean(dxs[lx == -1])
-    drise = np.mean(dcs[rc & (lc == 1)]) - np.mean(dcs[rc & (lc == -1)])
-    dfall = np.mean(dcs[~rc & (lc == 1)]) - np.mean(dcs[~rc & (lc == -1)])
-    s_rise = (drise - ddata) * 1e12 / droop
-    s_fall = (dfall - ddata) * 1e12 / droop
+    vx_ = np.array([mean_supply(a, b, chan_d) for a, b in zip(tx[selx], dxs)])
+    k_data = slope(vx_, dxs, "data")
+    k_rise = slope(vc_[rc], dcs[rc], "CKL rising")
+    k_fall = slope(vc_[~rc], dcs[~rc], "CKL falling")
+    s_rise = k_rise - k_data
+    s_fall = k_fall - k_data
     s_worst = max(abs(s_rise), abs(s_fall))
+    ddata, drise, dfall = (k * droop * 1e-12 for k in (k_data, k_rise, k_fall))
 
     # ---- 3e. eye at the preamp output, sampled at the CKL edges
     dmean = np.mean(dxs)
@@ -597,8 +606,11 @@ def main():
     print(f"note: clock-path supply droop {droop_c:.1f} mV; lane power "
           f"{pl * 1e3:.3f} mW, clock path {pc * 1e3:.3f} mW; channel+pads "
           f"{chan_d * 1e12:.0f} ps data, {chan_c * 1e12:.0f} ps clock")
-    print(f"note: delays high-low supply: data {ddata * 1e12:+.2f} ps, CKL rising "
-          f"{drise * 1e12:+.2f} ps, CKL falling {dfall * 1e12:+.2f} ps")
+    print(f"note: delay slopes against the mean supply over each edge's on-chip "
+          f"path: data {k_data:+.3f} ps/mV, CKL rising {k_rise:+.3f} ps/mV, CKL "
+          f"falling {k_fall:+.3f} ps/mV (over the {droop:.1f} mV droop: data "
+          f"{ddata * 1e12:+.1f} ps, CKL rising {drise * 1e12:+.1f} ps, falling "
+          f"{dfall * 1e12:+.1f} ps)")
     print(f"note: ngspice CPU time {CPU['s']:.1f} s")
     try:
         sys.path.insert(0, os.path.join(ROOT, "benches"))

@@ -38,7 +38,8 @@ they carry is in `signoff/pending` with its reason.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Use
 

@@ -38,6 +38,7 @@ and why:
 
 ## Parameters
 
-PARAMETER_TABLE
+<!-- results: begin -->
+<!-- results: end -->
 
 The model's margins at -40 and 125 °C come with the margin model (pending).
