@@ -274,3 +274,33 @@ corner named.
   ~145 ps over the next two cycles (row limit 0.5 ps/mV, budget 0.2). Cause:
   ~3 ns of clock path (strobe_dly 1.8 ns at code 0, deskew ~0.9 ns) whose
   cells are not yet supply-compensated. Fix: not in this block; reported.
+
+## Design failures: integration (lead)
+
+- **Whole-transistor lane too slow for CI** (probe deck, tt, 27 ns: 755 s; a
+  5 ns cut of it: 158 s, i.e. ~30 CPU-s per ns). Cause: the seven other lanes
+  on the spine were whole deskew lines (1,800 devices that never reach the
+  lane under test), the default solver and a 5 ps step ceiling. Fix: the spine
+  carries each other lane's deskew input stage only (the part the spine sees),
+  KLU and a 10 ps step ceiling: the same probe then ran 20.75 ns in 131 s
+  (~6.5 CPU-s per ns) in the CI run of commit 6fa783c (`.ci/run`, 2026-12-20),
+  and the whole lane (183 ns) in 21 minutes a corner.
+- **Supply sensitivity not measurable at the slow corners** (lane bench, ss_hot
+  and ss_cold, CI run of commit 6fa783c): "only 0 CKL rising edges for the
+  supply sensitivity". Cause: the bench used only edges whose whole on-chip
+  path saw one supply level; the clock path is 3.5-4 ns against a droop that
+  changes level every 5 ns (each WCK rising edge), so at ss no rising edge
+  qualified. Fix: each edge's
+  delay is fitted against the mean supply over its on-chip flight (least
+  squares, rising and falling apart, data likewise). Re-read from the same
+  run's waveforms with the new analysis (ngspice not rerun): tt 1.58 ps/mV
+  (the old method gave 1.59), ss_hot 2.98, ss_cold 3.27.
+- **Too few bits at ss_cold** (same re-read): 248 bits checked against 254,
+  the first word arriving at 27.8 ns. Fix: 300 bits in the lane deck.
+- **Supply sensitivity, attempt 1 of 3** (row supply_sensitivity, lane bench,
+  tt, CI run of commit 6fa783c): 1.59 ps/mV against 0.5, the clock path
+  moving 130-145 ps over the 90 mV droop while the data path moves 2 ps.
+  Cause: about 3 ns of clock path (clkrx 0.2 ns, strobe_dly 1.8 ns at code 0,
+  deskew 0.9 ns) whose cells slow at droop (design failures of the delay
+  lines). Not fixed in this first cut: the strobe line's code-0 delay must
+  shrink and its cells be made supply-neutral.
