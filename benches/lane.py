@@ -537,8 +537,10 @@ def main():
     def slope(vbar, d, nm):
         """d(delay)/d(supply) in ps/mV: least-squares line of each edge's delay
         against the mean supply over its on-chip flight. The clock path is
-        several ns long against a 5 ns droop period, so most clock edges see
-        both levels; the fit reads them all instead of the few that do not."""
+        several ns long against supply levels that last 5 ns each (one WCK
+        period), so most clock edges see both levels; the fit reads them all
+        instead of the few that do not. The lane supply stands for both: the
+        clock-path supply steps with it, from the same source waveform."""
         if len(d) < 16:
             fail(f"only {len(d)} {nm} edges for the supply sensitivity")
         if np.ptp(vbar) < 0.5 * DROOP:

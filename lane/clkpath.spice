@@ -40,7 +40,7 @@ CWLD LD VSS 160f
 CWW WCK VSS 160f
 * the seven other lanes: each loads the spine with its deskew line's input
 * stage (the first inverter of cells/deskew on CKI and on CKIB: pfet W=2,
-* nfet W=1, L=0.15), switching into that stage's own load. The rest of those
+* nfet W=1, L=0.15), switching into a 5 fF load. The rest of those
 * lines never reaches the spine, so it is left out of this level: a whole
 * deskew per lane would add 1,800 devices and half the lane deck's run time.
 Xd1 CKS CKSB VDD VSS dsk_in
@@ -54,7 +54,10 @@ Xd7 CKS CKSB VDD VSS dsk_in
 
 * dsk_in: the input stage of one deskew line (cells/deskew, first inverter of
 * each side, sizes copied from it), used as a lane's load on the spine. Its
-* outputs carry ~5 fF, the gates of the stage that follows in the line.
+* outputs carry ~5 fF, the gates of the stage that follows in the line. In
+* the cell the nfet's source goes through the NDLY current limiter; here it
+* goes to VSS, so only the gate load on the spine is modelled, not that stage's
+* own delay (which no node of the lane under test sees).
 .subckt dsk_in CKI CKIB VDD VSS
 XMP1 x1 CKI VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 x1 CKI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
