@@ -25,7 +25,9 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 netlists: $(NETLISTS)
-build/netlists/%.spice: cells/%.sch
+# A parent's netlist holds its unit cells' subcircuits, so it is remade when any
+# schematic or symbol in cells/ changes (all of them take about a second).
+build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build/netlists $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlists $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line: $@" >&2; rm -f $@; exit 1; }
