@@ -8,13 +8,20 @@
 *                 preamp (design review R2). Gain and bandwidth stay those of one
 *                 preamp (twice the gm, half the load resistance, twice the
 *                 capacitance); supply current and input capacitance double.
-*   Xbuf          two inverter stages, self-referenced to the preamp's output CM,
-*                 with a cross-coupled pair that holds CK/CKB complementary.
-* Wire loads (CW*): the preamps sit at the clock pads and the ckbuf at the head
-* of the strobe line, ~100 um apart (M2 at ~0.2 fF/um, with neighbours):
-* 20 fF on each preamp output net. CK/CKB run ~50 um from the ckbuf to the strobe
-* line input and to clkdet: 10 fF each.
-.subckt clkrx INP INN CK CKB NBIAS VDD VSS
+*   OP, ON        the preamp outputs (CM 0.95-1.15 V, held by the preamp's own
+*                 CM loop against VSS): they feed the strobe line's input stage
+*                 directly (interface 1), so the sampling clock stays current mode
+*                 from the clock preamp to the latches' clock pair (design review L1).
+*   Xbuf          ckbuf, two inverter stages self-referenced to the preamp's output
+*                 CM, with a cross-coupled pair that holds CK/CKB complementary.
+*                 It hangs on OP/ON and drives clkdet only: it is out of the
+*                 sampling path.
+* Wire loads (CW*): the preamps sit at the clock pads, the strobe line's input and
+* the ckbuf ~100 um away (M2 at ~0.2 fF/um, with neighbours): 20 fF on each preamp
+* output net. CK runs ~50 um to clkdet: 10 fF (CKB the same, for balance).
+* Port change (issue 7): OP and ON are ports now (they were internal), for the
+* strobe line; CK/CKB keep their names and now feed clkdet only.
+.subckt clkrx INP INN OP ON CK CKB NBIAS VDD VSS
 Xpre1 INP INN OP ON NBIAS VDD VSS preamp
 Xpre2 INP INN OP ON NBIAS VDD VSS preamp
 CWOP OP VSS 20f
