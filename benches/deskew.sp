@@ -1,204 +1,248 @@
-* karlrx deskew bench: delay CKI->CKO at every code 0..31 (rising and falling CKI edges),
-* then codes 0 and 31 again at {vdd} - 90 mV for the supply coefficient.
-* Prints step_ps (largest step), min_step_ps (smallest step), range_ps (code 31 less code 0,
-* the smaller of the two edges), code0_ps (the larger of the two edges), ps_per_mv (largest
-* magnitude over codes 0 and 31, rising and falling, between {vdd} and {vdd} - 0.09 V).
-* Each code's delays are echoed as "code N rise_ps R fall_ps F" (not judged).
-* Around the cells only: ideal supply, ideal 100 uA reference sunk from IREF, ideal 800 MHz
-* pulses shaped into real edges by two kit inverters a side, code pins from DC sources.
-* Loads: 25 fF a side (two latch clock inputs + the deserialiser), as wire loads CW*
+* karlrx deskew bench: every code 0..31 in one transient per supply level, from the spine pair to the latch clock pair
+*
+* What it measures (architecture section 4, "Supply sensitivity" and "Delay lines"; design review L1, L2, R3):
+*   the delay from the input pair's crossing (CKI = CKIB) to the latch clock pair's crossing
+*   (CKL = CKLB, the deskew's CKO/CKOB) for rising and falling edges at every code, at {vdd}
+*   ("hi") and at {vdd} - 90 mV ("lo"), each level one transient with the code pins stepped
+*   every 5 ns (four clock periods: the edge of the third period is measured).
+* Prints, per code: rise_hi_cNN, fall_hi_cNN, rise_lo_cNN, fall_lo_cNN (ps, NN = 00..31).
+* Figures:
+*   step_ps       largest step between adjacent codes, both edges, both supply levels
+*   min_step_ps   smallest such step (every step must be positive)
+*   range_ps      code 31 less code 0, the smallest over both edges and both levels
+*   range_max_ps  the same, the largest (the "less than one UI" check)
+*   code0_ps      the code-0 delay, the larger edge, at {vdd}
+*   ps_per_mv     largest |delay(lo) - delay(hi)| / 90 mV over every code and both edges
+*   ckl_low_max_v, ckl_high_min_v, ckl_high_max_v: CKL and CKLB levels over every code and both levels
+*   ckl_edge_min_ps, ckl_edge_max_ps: CKL 20-80 % rise and fall times at codes 0 and 31, both levels
+*   power_mw      the deskew's own supply power at {vdd}, the larger of codes 0 and 31
+*   cin_ff        the charge one input pin draws over its 0.42 V transition, per volt (the spine's load a lane)
+* Any failed measurement voids the run (ngspice stops the figures; signoff fails it).
+*
+* Around the cell: ideal supply {vdd} (VSUP for the bias and the input, VDUT for the cell, both
+* stepped together), IREF 100 uA sunk into the bias cell (NDLY). Input: the spine's interface 2
+* levels, VDD and VDD - 0.42 V, from ideal sources referenced to VDD with 60 ps edges, 800 MHz,
+* both pins starting at their mid level so the driver's coupling capacitors start balanced.
+* Load a side (interface 3): the clock pins of two latches of today's cell (CK of one and CKB of
+* the other on each net; their DP/DN held 0.1 V apart at the preamp's output CM), 22 fF of wire, and
+* 5 fF standing in for the lane's c2c input (the c2c is the strobe helper's cell, not yet drawn).
+* Code pins: static CMOS levels (0 or the supply), 50 ps edges.
 
-Vfix vfix 0 {vdd}
+.param tw=5n t0=3n tc=1.25n
 Vsup vdd 0 {vdd}
 Vdut vdut 0 {vdd}
+Vlat vlat 0 {vdd}
 Iref iref 0 100u
 Xbias iref nbias ndly vdd 0 bias
 
-* 800 MHz complementary clock: ideal pulses with 40 ps ramps, given real edges by two kit inverters a side (the first on a fixed rail, the second on the drooping supply)
-Vpa pa 0 pulse(0 {vdd} 100p 40p 40p 585p 1250p)
-Vpb pb 0 pulse({vdd} 0 100p 40p 40p 585p 1250p)
-XQ1a qa pa vfix vfix sky130_fd_pr__pfet_01v8 L=0.15 W=2
-XN1a qa pa 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1
-XQ2a cki qa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4
-XN2a cki qa 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2
-XQ1b qb pb vfix vfix sky130_fd_pr__pfet_01v8 L=0.15 W=2
-XN1b qb pb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1
-XQ2b ckib qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4
-XN2b ckib qb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2
+* spine pair: 0 and -0.42 V against VDD; rising differential crossings at 0.1 ns + n * 1.25 ns
+Vi1 cki vdd pwl(0 -0.21 100p -0.21 130p 0 695p 0 755p -0.42 1320p -0.42 1350p -0.21) r=100p
+Vi2 ckib vdd pwl(0 -0.21 100p -0.21 130p -0.42 695p -0.42 755p 0 1320p 0 1350p -0.21) r=100p
+
+* code k from t0 + k*tw to t0 + (k+1)*tw: unit waveforms u0..u4 (bit b toggles every 2^b windows), scaled to the supply
+Vu0 u0 0 pwl(0 0 50p 0 5n 0 5.05n 1 10n 1 10.05n 0) r=50p td=3n
+Vu1 u1 0 pwl(0 0 50p 0 10n 0 10.05n 1 20n 1 20.05n 0) r=50p td=3n
+Vu2 u2 0 pwl(0 0 50p 0 20n 0 20.05n 1 40n 1 40.05n 0) r=50p td=3n
+Vu3 u3 0 pwl(0 0 50p 0 40n 0 40.05n 1 80n 1 80.05n 0) r=50p td=3n
+Vu4 u4 0 pwl(0 0 50p 0 80n 0 80.05n 1 160n 1 160.05n 0) r=50p td=3n
+Bd0 d0 0 v=v(u0)*v(vdd)
+Bd1 d1 0 v=v(u1)*v(vdd)
+Bd2 d2 0 v=v(u2)*v(vdd)
+Bd3 d3 0 v=v(u3)*v(vdd)
+Bd4 d4 0 v=v(u4)*v(vdd)
 
 Xdut cki ckib cko ckob d0 d1 d2 d3 d4 ndly vdut 0 deskew
-CWO cko 0 25f
-CWOB ckob 0 25f
-Vd0 d0 0 0
-Vd1 d1 0 0
-Vd2 d2 0 0
-Vd3 d3 0 0
-Vd4 d4 0 0
+
+* load: two latches' clock pins, 22 fF wire and 5 fF (c2c stand-in) a side
+Vdp dp 0 1.10
+Vdn dn 0 1.00
+XLA dp dn cko ckob qa qab nbias vlat 0 latch
+XLB dp dn ckob cko qb qbb nbias vlat 0 latch
+CW1 cko 0 22f
+CW2 ckob 0 22f
+CC1 cko 0 5f
+CC2 ckob 0 5f
+
 .control
 set num_threads=1
 op
 let vnom = v(vdd)
 set vnom_s = $&vnom
-destroy all
-let vnom = $vnom_s
 let vlow = vnom - 0.09
-let nmax = 31
-let idx = 0
-let fails = 0
-set maxst = -1e9
-set minst = 1e9
-set rng = 1
-while idx < nmax + 3
-  if idx <= nmax
-    let code = idx
-    let vc = vnom
+set vlow_s = $&vlow
+* loop counters and values carried across transients are strings (each tran starts a new plot)
+set run = 0
+while $run < 2
+  if $run = 0
+    set vs = $vnom_s
+    set lv = hi
   else
-    let code = (idx - nmax - 1) * nmax
-    let vc = vlow
+    set vs = $vlow_s
+    set lv = lo
   end
-  let vh = vc / 2
-  alter vsup dc = vc
-  alter vdut dc = vc
-  let rem = code
-  let bit = 0
-  while bit < 5
-    let b = rem - 2 * floor(rem / 2)
-    let rem = floor(rem / 2)
-    let vb = b * vc
-    alter vd$&bit dc = vb
-    let bit = bit + 1
-  end
-  tran 5p 6n
-  let dr = -1
-  let df = -1
-  let ti = -1
-  let tj = -1
-  meas tran ti when v(cki)=$&vh rise=3
-  meas tran tj when v(cki)=$&vh fall=3
-  if idx = 0 | idx = nmax + 1
-    * code 0: count edges from the start (no edge is lost at the shortest delay)
-    meas tran dr trig v(cki) val=$&vh rise=3 targ v(cko) val=$&vh rise=3
-    meas tran df trig v(cki) val=$&vh fall=3 targ v(cko) val=$&vh fall=3
-  else
-    * later codes: the output edge that follows the input edge by about the last delay
-    * (a long line can lose its first edge at start-up, so edges are not counted)
-    let tdr = ti + $gr - 0.6e-9
-    let tdf = tj + $gf - 0.6e-9
-    let cr = -1
-    let cf = -1
-    meas tran cr when v(cko)=$&vh rise=1 td=$&tdr
-    meas tran cf when v(cko)=$&vh fall=1 td=$&tdf
-    if cr > 0 & ti > 0
-      let dr = cr - ti
+  alter vsup dc = $vs
+  alter vdut dc = $vs
+  alter vlat dc = $vs
+  tran 5p 163n 0 10p
+  let dxi = v(cki) - v(ckib)
+  let dxo = v(cko) - v(ckob)
+  let dr = vector(32)
+  let df = vector(32)
+  let lmax = 0
+  let hmin = 10
+  let hmax = 0
+  let emin = 1
+  let emax = 0
+  let pmax = 0
+  let k = 0
+  let gr = 0.15e-9
+  let gf = 0.15e-9
+  while k < 32
+    let ws = 3e-9 + k * 5e-9
+    let tm = ws + 2.5e-9
+    let te = ws + 5e-9
+    meas tran tir when dxi=0 rise=1 td=$&tm
+    meas tran tif when dxi=0 fall=1 td=$&tm
+    let tdr = tir + gr
+    let tdf = tif + gf
+    meas tran tor when dxo=0 rise=1 td=$&tdr
+    meas tran tof when dxo=0 fall=1 td=$&tdf
+    let dr[k] = tor - tir
+    let df[k] = tof - tif
+    let gr = dr[k] - 0.4e-9
+    let gf = df[k] - 0.4e-9
+    if gr < 0.15e-9
+      let gr = 0.15e-9
     end
-    if cf > 0 & tj > 0
-      let df = cf - tj
+    if gf < 0.15e-9
+      let gf = 0.15e-9
     end
+    meas tran l1 min v(cko) from=$&tm to=$&te
+    meas tran l2 min v(ckob) from=$&tm to=$&te
+    meas tran h1 max v(cko) from=$&tm to=$&te
+    meas tran h2 max v(ckob) from=$&tm to=$&te
+    let lmax = max(lmax, max(l1, l2))
+    let hmin = min(hmin, min(h1, h2))
+    let hmax = max(hmax, max(h1, h2))
+    if k = 0 | k = 31
+      let v2 = l1 + 0.2 * (h1 - l1)
+      let v8 = l1 + 0.8 * (h1 - l1)
+      meas tran e1 when v(cko)=$&v2 rise=1 td=$&tm
+      meas tran e2 when v(cko)=$&v8 rise=1 td=$&e1
+      meas tran e3 when v(cko)=$&v8 fall=1 td=$&tm
+      meas tran e4 when v(cko)=$&v2 fall=1 td=$&e3
+      let er = e2 - e1
+      let ef = e4 - e3
+      let emin = min(emin, min(er, ef))
+      let emax = max(emax, max(er, ef))
+      if $run = 0
+        meas tran iav avg i(vdut) from=$&tm to=$&te
+        let pw = -iav * $vnom_s * 1e3
+        let pmax = max(pmax, pw)
+        if k = 0
+          let tq = tir - 0.05e-9
+          let tq2 = tir + 0.3e-9
+          meas tran qin integ i(vi1) from=$&tq to=$&tq2
+          let cin = abs(qin) / 0.42 * 1e15
+        end
+      end
+    end
+    let k = k + 1
   end
-  let dskew = -1
-  if dr > 0
-    let tk = ti + dr - 0.3e-9
-    meas tran dskew trig v(cko) val=$&vh rise=1 td=$&tk targ v(ckob) val=$&vh fall=1 td=$&tk
-  end
-  let iav = 1
-  meas tran iav avg i(vdut) from=3.5n to=6n
-  set dr_s = $&dr
-  set df_s = $&df
-  set dk_s = $&dskew
-  set iav_s = $&iav
-  destroy all
-  let dr = $dr_s
-  let df = $df_s
-  let dskew = $dk_s
-  let iav = $iav_s
-  if dr <= 0 | df <= 0 | iav > 0
-    echo "code $&code measure failed at vdd $&vc"
-    let fails = fails + 1
-  end
-  let drp = dr * 1e12
-  let dfp = df * 1e12
-  let skp = dskew * 1e12
-  if idx <= nmax
-    echo "code $&code rise_ps $&drp fall_ps $&dfp cko_ckob_skew_ps $&skp"
-    if idx = 0
-      let pw = -iav * vc * 1e3
-      echo "power_mw_code0 $&pw"
-      set r0 = $&drp
-      set f0 = $&dfp
+  * per-code lines of the data interface
+  let k = 0
+  while k < 32
+    let pr = dr[k] * 1e12
+    let pf = df[k] * 1e12
+    if k < 10
+      echo "rise_{$lv}_c0$&k = $&pr"
+      echo "fall_{$lv}_c0$&k = $&pf"
     else
-      let sr = drp - $rp
-      let sf = dfp - $fp
-      if sr > $maxst
-        set maxst = $&sr
-      end
-      if sf > $maxst
-        set maxst = $&sf
-      end
-      if sr < $minst
-        set minst = $&sr
-      end
-      if sf < $minst
-        set minst = $&sf
-      end
+      echo "rise_{$lv}_c$&k = $&pr"
+      echo "fall_{$lv}_c$&k = $&pf"
     end
-    if idx = nmax
-      let pw = -iav * vc * 1e3
-      echo "power_mw_codemax $&pw"
-      set rmx = $&drp
-      set fmx = $&dfp
-    end
-    set rp = $&drp
-    set fp = $&dfp
-    set gr = $&dr
-    set gf = $&df
-    if idx = nmax
-      set grm = $&dr
-      set gfm = $&df
-    end
-  else
-    set gr = $grm
-    set gf = $gfm
-    echo "droop code $&code rise_ps $&drp fall_ps $&dfp"
-    if idx = nmax + 1
-      let kr0 = (drp - $r0) / 90
-      let kf0 = (dfp - $f0) / 90
-    else
-      let krm = (drp - $rmx) / 90
-      let kfm = (dfp - $fmx) / 90
-    end
+    let k = k + 1
   end
-  let idx = idx + 1
+  if $run = 0
+    let rhi = dr
+    let fhi = df
+    set lmax0 = $&lmax
+    set hmin0 = $&hmin
+    set hmax0 = $&hmax
+    set emin0 = $&emin
+    set emax0 = $&emax
+    set pmax0 = $&pmax
+    set cin0 = $&cin
+  end
+  let nrun = $run + 1
+  set run = $&nrun
 end
-let rngr = $rmx - $r0
-let rngf = $fmx - $f0
-let rng = rngr
-if rngf < rngr
-  let rng = rngf
+
+* summary: the lo-level vectors dr/df are in the current plot (tran2), the hi level's in tran1
+let rhi = tran1.rhi
+let fhi = tran1.fhi
+let stmax = -1
+let stmin = 1
+let kmax = 0
+let kat = 0
+let k = 1
+while k < 32
+  let j = k - 1
+  let s1 = rhi[k] - rhi[j]
+  let s2 = fhi[k] - fhi[j]
+  let s3 = dr[k] - dr[j]
+  let s4 = df[k] - df[j]
+  let stmax = max(stmax, max(max(s1, s2), max(s3, s4)))
+  let stmin = min(stmin, min(min(s1, s2), min(s3, s4)))
+  let k = k + 1
 end
-let c0 = $r0
-if $f0 > $r0
-  let c0 = $f0
+let k = 0
+while k < 32
+  let q1 = abs(dr[k] - rhi[k])
+  let q2 = abs(df[k] - fhi[k])
+  if q1 > kmax
+    let kmax = q1
+    let kat = k
+  end
+  if q2 > kmax
+    let kmax = q2
+    let kat = k + 100
+  end
+  let k = k + 1
 end
-let kmax = abs(kr0)
-if abs(kf0) > kmax
-  let kmax = abs(kf0)
-end
-if abs(krm) > kmax
-  let kmax = abs(krm)
-end
-if abs(kfm) > kmax
-  let kmax = abs(kfm)
-end
-echo "ps_per_mv_signed code0 rise $&kr0 fall $&kf0 code31 rise $&krm fall $&kfm"
-echo "range_by_edge rise_ps $&rngr fall_ps $&rngf"
-if fails = 0
-  echo "step_ps = $maxst"
-  echo "min_step_ps = $minst"
-  echo "range_ps = $&rng"
-  echo "code0_ps = $&c0"
-  echo "ps_per_mv = $&kmax"
-else
-  echo "$&fails measures failed: no figures printed"
-end
+let r1 = rhi[31] - rhi[0]
+let r2 = fhi[31] - fhi[0]
+let r3 = dr[31] - dr[0]
+let r4 = df[31] - df[0]
+let rmin = min(min(r1, r2), min(r3, r4))
+let rmax = max(max(r1, r2), max(r3, r4))
+let c0 = max(rhi[0], fhi[0])
+let lmax = max($lmax0, lmax)
+let hmin = min($hmin0, hmin)
+let hmax = max($hmax0, hmax)
+let emin = min($emin0, emin)
+let emax = max($emax0, emax)
+let o_step = stmax * 1e12
+let o_mins = stmin * 1e12
+let o_rng = rmin * 1e12
+let o_rngx = rmax * 1e12
+let o_c0 = c0 * 1e12
+let o_kmv = kmax * 1e12 / 90
+let o_emin = emin * 1e12
+let o_emax = emax * 1e12
+echo "ps_per_mv worst at code $&kat (a code + 100 is the falling edge)"
+echo "step_ps = $&o_step"
+echo "min_step_ps = $&o_mins"
+echo "range_ps = $&o_rng"
+echo "range_max_ps = $&o_rngx"
+echo "code0_ps = $&o_c0"
+echo "ps_per_mv = $&o_kmv"
+echo "ckl_low_max_v = $&lmax"
+echo "ckl_high_min_v = $&hmin"
+echo "ckl_high_max_v = $&hmax"
+echo "ckl_edge_min_ps = $&o_emin"
+echo "ckl_edge_max_ps = $&o_emax"
+echo "power_mw = $pmax0"
+echo "cin_ff = $cin0"
 .endc
 .end

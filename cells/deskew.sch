@@ -8,7 +8,8 @@ T {deskew: 5-bit per-lane deskew line in current mode, from the spine CKS/CKSB (
 T {XIN: input stage, a dsk_cell with its units off: the only load each lane puts on the spine (one W=2 nfet gate a side), the same whatever the code, so one lane's code does not move another lane's clock.} -400 -700 0 0 0.22 0.22 {}
 T {X1..X7: one thermometer segment each (four units on T1..T7 from XDEC). X8: D1 on two units, D0 on one, one unit held off (VSS) so every stage carries the same four units' capacitance. One LSB = one unit; a segment = four LSB.} -400 -670 0 0 0.22 0.22 {}
 T {Every stage's delay is about 0.69 * RL * C: VDD enters only through junction capacitances and the tails' output resistance (L=1).} -400 -640 0 0 0.22 0.22 {}
-T {XOUT: drives CKO/CKOB at levels referenced to VSS (low about 0 V, high = tail current * ROP) into two latches' clock pairs, about 22 fF of wire a side and one c2c.} -400 -610 0 0 0.22 0.22 {}
+T {XBUF: a dsk_cell with its units off after the last switched stage: it restores the edge, so the driver sees the same edge at every code.} -400 -580 0 0 0.22 0.22 {}
+T {XOUT: drives CKO/CKOB at levels referenced to VSS (low about 0 V, high = tail current * ROP) into two latches' clock pairs, about 22 fF of wire a side and one c2c.} -400 -550 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=CKI}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=CKIB}
 C {opin.sym} -400 -440 0 0 {name=p3 lab=CKO}
@@ -129,9 +130,21 @@ C {lab_pin.sym} 820 420 0 0 {name=l96 lab=VSS}
 C {lab_pin.sym} 820 460 0 0 {name=l97 lab=NDLY}
 C {lab_pin.sym} 980 480 0 0 {name=l98 lab=VDD}
 C {lab_pin.sym} 980 500 0 0 {name=l99 lab=VSS}
+C {cells/dsk_cell.sym} 1200 800 0 0 {name=XBUF}
+C {lab_pin.sym} 1120 700 0 0 {name=l119 lab=A8P}
+C {lab_pin.sym} 1120 720 0 0 {name=l120 lab=A8N}
+C {lab_pin.sym} 1280 700 0 0 {name=l121 lab=A9P}
+C {lab_pin.sym} 1280 720 0 0 {name=l122 lab=A9N}
+C {lab_pin.sym} 1120 760 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 1120 780 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 1120 800 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 1120 820 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 1120 860 0 0 {name=l127 lab=NDLY}
+C {lab_pin.sym} 1280 880 0 0 {name=l128 lab=VDD}
+C {lab_pin.sym} 1280 900 0 0 {name=l129 lab=VSS}
 C {cells/dsk_out.sym} 1300 400 0 0 {name=XOUT}
-C {lab_pin.sym} 1220 340 0 0 {name=l100 lab=A8P}
-C {lab_pin.sym} 1220 360 0 0 {name=l101 lab=A8N}
+C {lab_pin.sym} 1220 340 0 0 {name=l100 lab=A9P}
+C {lab_pin.sym} 1220 360 0 0 {name=l101 lab=A9N}
 C {lab_pin.sym} 1380 340 0 0 {name=l102 lab=CKO}
 C {lab_pin.sym} 1380 360 0 0 {name=l103 lab=CKOB}
 C {lab_pin.sym} 1220 420 0 0 {name=l104 lab=NDLY}
