@@ -4,7 +4,8 @@
 *   the delay from the input pair's crossing (CKI = CKIB) to the latch clock pair's crossing
 *   (CKL = CKLB, the deskew's CKO/CKOB) for rising and falling edges at every code, at {vdd}
 *   ("hi") and at {vdd} - 90 mV ("lo"), each level one transient with the code pins stepped
-*   every 5 ns (four clock periods: the edge of the third period is measured).
+*   every 3.75 ns (three clock periods; the edges of the second period, launched 1.5 ns after the
+*   code settled, are measured).
 * Prints, per code: rise_hi_cNN, fall_hi_cNN, rise_lo_cNN, fall_lo_cNN (ps, NN = 00..31).
 * Figures:
 *   step_ps       largest step between adjacent codes, both edges, both supply levels
@@ -28,7 +29,6 @@
 * 5 fF standing in for the lane's c2c input (the c2c is the strobe helper's cell, not yet drawn).
 * Code pins: static CMOS levels (0 or the supply), 50 ps edges.
 
-.param tw=5n t0=3n tc=1.25n
 Vsup vdd 0 {vdd}
 Vdut vdut 0 {vdd}
 Vlat vlat 0 {vdd}
@@ -39,12 +39,12 @@ Xbias iref nbias ndly vdd 0 bias
 Vi1 cki vdd pwl(0 -0.21 100p -0.21 130p 0 695p 0 755p -0.42 1320p -0.42 1350p -0.21) r=100p
 Vi2 ckib vdd pwl(0 -0.21 100p -0.21 130p -0.42 695p -0.42 755p 0 1320p 0 1350p -0.21) r=100p
 
-* code k from t0 + k*tw to t0 + (k+1)*tw: unit waveforms u0..u4 (bit b toggles every 2^b windows), scaled to the supply
-Vu0 u0 0 pwl(0 0 50p 0 5n 0 5.05n 1 10n 1 10.05n 0) r=50p td=3n
-Vu1 u1 0 pwl(0 0 50p 0 10n 0 10.05n 1 20n 1 20.05n 0) r=50p td=3n
-Vu2 u2 0 pwl(0 0 50p 0 20n 0 20.05n 1 40n 1 40.05n 0) r=50p td=3n
-Vu3 u3 0 pwl(0 0 50p 0 40n 0 40.05n 1 80n 1 80.05n 0) r=50p td=3n
-Vu4 u4 0 pwl(0 0 50p 0 80n 0 80.05n 1 160n 1 160.05n 0) r=50p td=3n
+* code k from 3 ns + k * 3.75 ns for 3.75 ns: unit waveforms u0..u4 (bit b toggles every 2^b windows), scaled to the supply
+Vu0 u0 0 pwl(0 0 50p 0 3.75n 0 3.8n 1 7.5n 1 7.55n 0) r=50p td=3n
+Vu1 u1 0 pwl(0 0 50p 0 7.5n 0 7.55n 1 15n 1 15.05n 0) r=50p td=3n
+Vu2 u2 0 pwl(0 0 50p 0 15n 0 15.05n 1 30n 1 30.05n 0) r=50p td=3n
+Vu3 u3 0 pwl(0 0 50p 0 30n 0 30.05n 1 60n 1 60.05n 0) r=50p td=3n
+Vu4 u4 0 pwl(0 0 50p 0 60n 0 60.05n 1 120n 1 120.05n 0) r=50p td=3n
 Bd0 d0 0 v=v(u0)*v(vdd)
 Bd1 d1 0 v=v(u1)*v(vdd)
 Bd2 d2 0 v=v(u2)*v(vdd)
@@ -83,7 +83,7 @@ while $run < 2
   alter vsup dc = $vs
   alter vdut dc = $vs
   alter vlat dc = $vs
-  tran 5p 163n 0 10p
+  tran 10p 123n 0 20p
   let dxi = v(cki) - v(ckib)
   let dxo = v(cko) - v(ckob)
   let dr = vector(32)
@@ -98,9 +98,9 @@ while $run < 2
   let gr = 0.15e-9
   let gf = 0.15e-9
   while k < 32
-    let ws = 3e-9 + k * 5e-9
-    let tm = ws + 2.5e-9
-    let te = ws + 5e-9
+    let ws = 3e-9 + k * 3.75e-9
+    let tm = ws + 1e-9
+    let te = ws + 3.75e-9
     meas tran tir when dxi=0 rise=1 td=$&tm
     meas tran tif when dxi=0 fall=1 td=$&tm
     let tdr = tir + gr

@@ -10,10 +10,10 @@ T {Pre-driver M1/M2 + RA/RB: nfet_01v8 W=6 L=0.15 at a high current density (Vgs
 T {MT: nfet_01v8 L=1 W=36 from NDLY (about 560 uA at tt), long L against the droop.} -400 -690 0 0 0.22 0.22 {}
 T {CA/CB: cap_mim_m3_1 14 x 14 um, about 400 fF: ten times the pfet gate, so 90 % of the swing reaches GA/GB. CPA/CPB: the plates' own capacitance to substrate (m3 over field, about 0.035 fF/um2), not in the kit's MIM model, on the pre-driver side.} -400 -660 0 0 0.22 0.22 {}
 T {RGA/RGB: res_xhigh_po W=0.35 L=3.5 (about 20 kohm) from VB: with 400 fF a time constant of about 8 ns, far below 800 MHz (no droop of the swing) yet short enough that the gates settle in tens of ns after the clock starts.} -400 -630 0 0 0.22 0.22 {}
-T {Bias: MND nfet W=1 L=0.5 mirrors NDLY (25 uA, the bias diode current density) into the lvt pfet diode MPD; MPV copies it into RV (res_high_po W=0.35 L=10, about 11 kohm): VB about 0.29 V, so the pair gates swing from about 0 to 0.57 V; I*R of the same poly as ROP, so the gate levels follow the output level.} -400 -600 0 0 0.22 0.22 {}
-T {MPT: pfet_01v8_lvt L=0.5 W=330 from PB (66 x 25 uA, about 1.2 mA at tt): the current that sets the high level. lvt and wide so it stays saturated with about 0.3 V across it at VDD = 1.62 V; its drain S follows the gates, not VDD.} -400 -570 0 0 0.22 0.22 {}
+T {Bias: MND nfet W=1 L=0.5 mirrors NDLY (25 uA, the bias diode current density) into the lvt pfet diode MPD (L=1 W=10); MPV copies it into RV (res_high_po W=0.35 L=10, about 11 kohm): VB about 0.29 V, so the pair gates swing from about 0 to 0.57 V; I*R of the same poly as ROP, so the gate levels follow the output level.} -400 -600 0 0 0.22 0.22 {}
+T {MPT: pfet_01v8_lvt L=1 W=660 from PB (66 x 25 uA, about 1.3 mA at tt): the current that sets the high level. lvt, wide and L=1 so it stays saturated with about 0.35 V across it at VDD = 1.62 V and its current moves little with the droop (its drain S follows the gates, not VDD; L=0.5 moved the high level 50 mV over the 90 mV droop, L=1 about 40 mV).} -400 -570 0 0 0.22 0.22 {}
 T {MPOP/MPON: pfet_01v8 W=36 L=0.15: the switching pair, on with its gate near 0 V (in triode: its drain sits at the 0.95 V high level), off with its gate near 0.57 V; wide so the common source S stays low enough for MPT at 1.62 V and the off device stays off at ff.} -400 -540 0 0 0.22 0.22 {}
-T {ROP/RON: res_high_po W=1 L=1.25 (about 0.78 kohm with heads): high level = I*R, about 0.95 V at tt; with the load (two latch clock inputs, 22 fF wire, one c2c) the output time constant is about 50 ps.} -400 -510 0 0 0.22 0.22 {}
+T {ROP/RON: res_high_po W=1 L=1.11 (about 0.74 kohm with heads): high level = I*R, about 0.93 V at tt, 1.05 V at ss_hot (res high, +0.05 %/K) and 0.86 V at ff_cold; with the load (two latch clock inputs, 22 fF wire, one c2c) the output time constant is about 50 ps.} -400 -510 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=IP}
 C {ipin.sym} -400 -390 0 0 {name=p2 lab=IN}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=OP}
@@ -69,12 +69,12 @@ C {lab_pin.sym} 1120 170 0 0 {name=l33 lab=PB}
 C {lab_pin.sym} 1080 200 0 0 {name=l34 lab=NDLY}
 C {lab_pin.sym} 1120 230 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1120 200 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=MPD L=0.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=MPD L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1080 -200 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 1120 -170 0 0 {name=l39 lab=PB}
 C {lab_pin.sym} 1120 -200 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -200 0 0 {name=MPV L=0.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -200 0 0 {name=MPV L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1280 -200 0 0 {name=l42 lab=PB}
 C {lab_pin.sym} 1320 -170 0 0 {name=l43 lab=VB}
@@ -83,7 +83,7 @@ C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RV W=0.35 L=10 model=res_high_
 C {lab_pin.sym} 1300 -30 0 0 {name=l45 lab=VB}
 C {lab_pin.sym} 1300 30 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPT L=0.5 W=330 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPT L=1 W=660 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l48 lab=VDD}
 C {lab_pin.sym} 1580 -200 0 0 {name=l49 lab=PB}
 C {lab_pin.sym} 1620 -170 0 0 {name=l50 lab=S}
@@ -98,11 +98,11 @@ C {lab_pin.sym} 1760 -30 0 0 {name=l56 lab=S}
 C {lab_pin.sym} 1720 0 0 0 {name=l57 lab=GA}
 C {lab_pin.sym} 1760 30 0 0 {name=l58 lab=ON}
 C {lab_pin.sym} 1760 0 0 0 {name=l59 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=ROP W=1 L=1.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=ROP W=1 L=1.11 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l60 lab=OP}
 C {lab_pin.sym} 1500 230 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1480 200 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1740 200 0 0 {name=RON W=1 L=1.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1740 200 0 0 {name=RON W=1 L=1.11 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 170 0 0 {name=l63 lab=ON}
 C {lab_pin.sym} 1740 230 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1720 200 0 0 {name=l65 lab=VSS}
