@@ -1,0 +1,59 @@
+# karlrx logic (SystemVerilog)
+
+The slice's logic on the word clock (architecture, sections 3 and 5). One module a file:
+
+| module | what it does |
+|---|---|
+| `karlrx_core` | top: 8 x Q[7:0] captured on WCK's falling edge; logic clock WCK/2 exported (`lclk`); whole logic held in reset by clkdet's EN (asserted at once, released on the clock); `strobe[5:0]`, `deskew[8][4:0]` through the slew limiters; APB on `lclk`; `trained`, `timed_out` |
+| `gearbox` | 1:2, word16 = {later byte, earlier byte}, bit 0 earliest; pairing from the logic clock's divider flop, the same for every lane |
+| `prbs7_gen` | x^7 + x^6 + 1, 16 bits a cycle (loopback self-test source) |
+| `prbs7_chk` | self-synchronising checker, one a lane; a word of sixteen equal bits (PRBS7's longest run is 7) counts as 16 errors, so a lane stuck at 0 or 1 fails; saturating error counter; its last seven bits (a sequence state) go to the training |
+| `train_seq` | the training (below) |
+| `win_rec` | one lane's windows in the two strobe sweeps, by bit |
+| `udiv` | sequential divider for the training's three divisions |
+| `code_slew` | a code moves at most one LSB a logic clock (so at most one every two word clocks), manual codes too |
+| `regs` | APB: control, status, strobe and deskew codes with manual override, time-out, error counts, per-lane windows (map in `regs.sv`) |
+
+## Training (`train_seq`)
+
+Every setting is judged over N = 8 words (16 bits a lane) after M = 4 settling
+words, counted once every code has reached its target; a lane passes when none
+of those words had an error or was stuck.
+
+1. Strobe 0..63 with every deskew at 0 (sweep A), then again with every deskew at
+   31 (sweep B). Each lane's run of passing codes is the window of one bit; the bit
+   is told by the data (the checker's sequence position less a free-running phase,
+   mod 127), so windows are matched by bit, not by their order (second review,
+   case 1). The sweeps are joined on one axis: B's codes shifted by the deskew
+   range in strobe codes, measured in place as the mean shift of every edge both
+   sweeps saw.
+2. The earliest bit whose window is whole in the most lanes; the strobe where the
+   most lanes' window centres of that bit lie within deskew reach (the middle of
+   the best run of strobe codes), so that a lane beyond reach is the one that
+   fails and is flagged (L5).
+3. Coarse deskew from each centre through the measured step ratio; then both
+   edges of every lane again: at strobe s - a the deskew sweeps 0..31 for the
+   left edge, at s + a it sweeps 31..0 for the right edge (a = the mean
+   half-window), and each deskew goes to the middle of its two edges (second
+   review, case 4); the strobe offsets cancel unless s - a or s + a saturates,
+   and are converted through the ratio when one does.
+4. Pass when every lane is error-free and all eight give the same word in the same
+   cycle for K = 32 words; else the next bit with a whole window in as many lanes;
+   when none is left, sweep again. After T logic cycles (register, default 16384,
+   164 us) time out, flagging the lanes that failed the last check.
+
+All code arithmetic saturates. A training takes about 3,900 logic cycles (39 us).
+
+## Benches
+
+- `python3 rtl/bench.py`: the rtl bench (signoff bench `rtl`, command, no corners):
+  Verilator lint, Yosys synthesis (latches), and cocotb runs on Icarus with eight
+  behavioural lanes (`tests/rtl/lanes.py`) at every corner's delay tables
+  `rtl/tables/<corner>.json`. It fails for a missing, malformed or stale table.
+  `--synth-tables` runs it on tables synthesised from the design targets
+  (`tests/rtl/synth_tables.py`), for development only.
+- `python3 rtl/train.py --tables T.json --phase-ps P ... --out codes.json`: the
+  training call used by the model bench.
+- `python3 rtl/tables/make_tables.py`: the delay tables, from the strobe and
+  deskew benches at the five corners (run after `make netlists`).
+- `python3 rtl/plot_trace.py --corner tt`: the training-trace plot.
