@@ -28,7 +28,7 @@
 //    the same cycle for K_WORDS words; else try the next bit with a whole window
 //    in as many lanes; when none is left, sweep again. After t_max cycles time
 //    out, flagging the lanes that failed the last check (or, if no check was
-//    reached, the lanes with no whole window).
+//    reached, the lanes with no whole window), and return to that check's codes.
 // All code arithmetic saturates.
 module train_seq #(
   parameter int NL         = 8,
@@ -232,6 +232,9 @@ module train_seq #(
   logic [NL-1:0]       fl_seen, fr_seen;
   logic signed [15:0]  corr_l8, corr_r8, hwd8;
   logic        refr;            // refinement: 0 left edge, 1 right edge
+  logic        chk_valid;       // a step-4 check was made: its codes
+  logic [5:0]  chk_s;
+  logic [NL-1:0][4:0] chk_d;
 
   // divider
   logic        dv_start, dv_done;
@@ -380,6 +383,7 @@ module train_seq #(
       cand <= (SW+1)'(NSLOT); s_ch <= '0; s_l <= '0; s_r <= '0; s_first <= '0; s_last <= '0;
       best <= '0; s_run <= 1'b0; dco <= '0; fl_seen <= '0; fr_seen <= '0;
       corr_l8 <= '0; corr_r8 <= '0; hwd8 <= '0; refr <= 1'b0;
+      chk_valid <= 1'b0; chk_s <= '0; chk_d <= '0;
       strobe_tgt <= '0; deskew_tgt <= '0; busy <= 1'b0; trained <= 1'b0; timed_out <= 1'b0;
       flags <= '0; attempts <= '0; d8 <= 11'(D8_DEFAULT); hw8 <= '0;
       win_l <= '0; win_r <= '0; win_whole <= '0;
@@ -395,7 +399,7 @@ module train_seq #(
         S_IDLE: begin
           busy <= 1'b0;
           if (train_en && !trained && !timed_out) begin
-            busy <= 1'b1; tcnt <= '0; attempts <= '0; flags <= '1;
+            busy <= 1'b1; tcnt <= '0; attempts <= '0; flags <= '1; chk_valid <= 1'b0;
             state <= S_INIT;
           end
         end
@@ -589,6 +593,7 @@ module train_seq #(
 
         // ---- step 4: every lane error-free, every word the same, K words
         S_CHK_GO: begin
+          chk_valid <= 1'b1; chk_s <= strobe_tgt; chk_d <= deskew_tgt;
           meas_go <= 1'b1; meas_eq <= 1'b1; meas_len <= 6'(K_WORDS);
           state <= S_CHK_WAIT;
         end
@@ -608,6 +613,10 @@ module train_seq #(
 
       if (busy && tcnt >= t_max && state != S_DONE) begin
         timed_out <= 1'b1; busy <= 1'b0; state <= S_TOUT;
+        if (chk_valid) begin              // back to the last checked codes: the lanes
+          strobe_tgt <= chk_s;            // that passed that check keep working
+          deskew_tgt <= chk_d;
+        end
       end
       if (restart) begin
         trained <= 1'b0; timed_out <= 1'b0; busy <= 1'b0; state <= S_IDLE;

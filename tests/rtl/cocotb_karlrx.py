@@ -192,6 +192,9 @@ async def train_case(b, cfg, case):
         await b.apb(A_TIMEOUT, case["timeout_cycles"])
     t_max = case.get("timeout_cycles", 16384)
     trained, timed_out, sim_ns = await b.wait_verdict(t_max + 4096)
+    if timed_out:                 # the codes return to the last check's, one LSB a clock
+        for _ in range(80):
+            await RisingEdge(b.dut.lclk)
     st = await b.status()
     wins, train = await b.windows()
     res = {"status": "trained" if trained else ("timeout" if timed_out else "none"),
@@ -200,6 +203,11 @@ async def train_case(b, cfg, case):
     ok_model, margin = lanes.judge(st["strobe"], st["deskew"])
     res["lanes_agree"] = ok_model
     res["margin_ps"] = round(margin, 1)
+    if timed_out:
+        good = [i for i in range(NL) if not st["flags"] >> i & 1 and lanes.modes[i] == "prbs"]
+        ok_good, m_good = lanes.judge(st["strobe"], st["deskew"], good) if good else (False, 0.0)
+        res["unflagged_agree"] = ok_good
+        res["unflagged_margin_ps"] = round(m_good, 1)
     if trained:
         # words checked after training: clear the counters, run, read them back
         await b.apb(A_CTRL, 0x201)
@@ -240,6 +248,8 @@ def judge(case, res):
             why.append("expected a time-out, got %s" % res["status"])
         elif res["flagged"] != want:
             why.append("flagged %s, expected %s" % (res["flagged"], want))
+        elif not res.get("unflagged_agree"):
+            why.append("the lanes not flagged are not all inside their windows on the same bits at the codes left")
     elif exp == "no_pass":
         if res["status"] == "trained":
             why.append("trained with stuck lanes")

@@ -114,14 +114,14 @@ class Lanes:
         """Bytes j and j + 1 of a lane at the same codes, as {j + 1, j}."""
         return self.byte(lane, j, s, d) | (self.byte(lane, j + 1, s, d) << 8)
 
-    def judge(self, s, deskews):
-        """The codes as the lanes see them: every sample of every lane in its
-        window at both supply levels, every lane on the same bits; the smallest
-        distance inside a window (ps) over lanes, samples and levels."""
+    def judge(self, s, deskews, lanes=None):
+        """The codes as the lanes see them: every sample of every lane (or of the
+        lanes given) in its window at both supply levels, all on the same bits;
+        the smallest distance inside a window (ps) over lanes, samples and levels."""
         offsets = set()
         worst = float("inf")
         ok = True
-        for i in range(NL):
+        for i in (range(NL) if lanes is None else lanes):
             offs = []
             for level in ("hi", "lo"):
                 for p in range(8):

@@ -40,7 +40,8 @@ of those words had an error or was stuck.
 4. Pass when every lane is error-free and all eight give the same word in the same
    cycle for K = 32 words; else the next bit with a whole window in as many lanes;
    when none is left, sweep again. After T logic cycles (register, default 16384,
-   164 us) time out, flagging the lanes that failed the last check.
+   164 us) time out, flagging the lanes that failed the last check, and return to
+   that check's codes, so that the lanes which passed it keep working.
 
 All code arithmetic saturates. A training takes about 3,900 logic cycles (39 us).
 
