@@ -17,8 +17,8 @@ supply level of its word (words alternate hi/lo). codes.json:
 
 "words" is the number of 16-bit words a lane gave after training, checked
 error-free by the logic's own checkers (0 when training did not close). The
-table's structure is checked, not its netlist hashes (the model bench makes its
-tables in the same run). Exits non-zero on any failure to run (a missing or
+table's structure is checked (corner, strobe_ps, deskew_ps), not its
+generator or netlist hashes: the model bench makes its tables in the same run. Exits non-zero on any failure to run (a missing or
 malformed table, a crash), writing nothing.
 """
 import argparse

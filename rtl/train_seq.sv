@@ -29,7 +29,8 @@
 //    in as many lanes; when none is left, sweep again. After t_max cycles time
 //    out, flagging the lanes that failed the last check (or, if no check was
 //    reached, the lanes with no whole window), and return to that check's codes.
-// All code arithmetic saturates.
+// All code arithmetic saturates. Built for NL = 8 lanes and NSLOT = 16 bit slots
+// (the loop counter and the slot and lane indices are sized for them).
 module train_seq #(
   parameter int NL         = 8,
   parameter int N_WORDS    = 8,

@@ -163,7 +163,9 @@ def hashes(root=ROOT):
 def check_table(table, corner, root=ROOT, check_hashes=True):
     """Reasons a table can't be used (empty when it can)."""
     why = []
-    for k in ("generated_by", "corner", "netlists_sha256", "strobe_ps", "deskew_ps"):
+    keys = ("generated_by", "corner", "netlists_sha256", "strobe_ps", "deskew_ps") if check_hashes \
+        else ("corner", "strobe_ps", "deskew_ps")    # the training call: tables made in the same run
+    for k in keys:
         if k not in table:
             why.append("no %r" % k)
     if why:
