@@ -6,14 +6,14 @@ S {}
 E {}
 T {dsk_out: the deskew line's last stage, the latches' clock driver. In: the line's current-mode pair (levels VDD and VDD - 0.45 V). Out: OP/ON = CKL/CKLB, levels referenced to VSS: low about 0 V (no current in ROP/RON), high = tail current * ROP (about 0.95 V at tt), neither set by VDD.} -400 -820 0 0 0.3 0.3 {}
 T {Why AC coupling: at VDD = 1.62 V a pfet pair must have its gates near 0.1 and 0.9 V to drive 0.95 V into ROP and switch fully; the line's VDD-referenced levels cannot be shifted that far by a DC stage at 1.62 V (an nfet pre-driver bottoms out at VDD - Vgs, a follower's falling edge costs a large sink current). The forwarded clock runs continuously with 50 % duty, so a coupling capacitor and a bias resistor set the gates' mean at VB.} -400 -770 0 0 0.22 0.22 {}
-T {Pre-driver M1/M2 + RA/RB: nfet_01v8 W=6 L=0.15 at a high current density (Vgs about 0.9 V) so its source sits low and the drains swing about 0.65 V below VDD even at 1.62 V; RA/RB res_high_po W=1 L=2.5 (about 1.2 kohm) keep its edges near those of the line.} -400 -720 0 0 0.22 0.22 {}
+T {Pre-driver M1/M2 + RA/RB: nfet_01v8 W=12 L=0.15 (wide, so the line swing of 0.40 V at ff_hot still steers its 560 uA fully) at a current density that puts its source low enough for the drains to swing about 0.75 V below VDD at 1.62 V; RA/RB res_high_po W=1 L=3.0 (about 1.36 kohm). At ff_hot with W=6 and 1.2 kohm the gate swing was 0.46 V and the off pfet passed 0.35 mA (CKL low 0.24 V).} -400 -720 0 0 0.22 0.22 {}
 T {MT: nfet_01v8 L=1 W=36 from NDLY (about 560 uA at tt), long L against the droop.} -400 -690 0 0 0.22 0.22 {}
-T {CA/CB: cap_mim_m3_1 14 x 14 um, about 400 fF: ten times the pfet gate, so 90 % of the swing reaches GA/GB. CPA/CPB: the plates' own capacitance to substrate (m3 over field, about 0.035 fF/um2), not in the kit's MIM model, on the pre-driver side.} -400 -660 0 0 0.22 0.22 {}
+T {CA/CB: cap_mim_m3_1 14 x 14 um, about 400 fF: about five times the pfet gate with its Miller part, so about 85 % of the swing reaches GA/GB. CPA/CPB: the plates' own capacitance to substrate (m3 over field, about 0.035 fF/um2), not in the kit's MIM model, on the pre-driver side.} -400 -660 0 0 0.22 0.22 {}
 T {RGA/RGB: res_xhigh_po W=0.35 L=3.5 (about 20 kohm) from VB: with 400 fF a time constant of about 8 ns, far below 800 MHz (no droop of the swing) yet short enough that the gates settle in tens of ns after the clock starts.} -400 -630 0 0 0.22 0.22 {}
-T {Bias: MND nfet W=1 L=0.5 mirrors NDLY (25 uA, the bias diode current density) into the lvt pfet diode MPD (L=1 W=10); MPV copies it into RV (res_high_po W=0.35 L=10, about 11 kohm): VB about 0.29 V, so the pair gates swing from about 0 to 0.57 V; I*R of the same poly as ROP, so the gate levels follow the output level.} -400 -600 0 0 0.22 0.22 {}
+T {Bias: MND nfet W=1 L=0.5 mirrors NDLY (25 uA, the bias diode current density) into MPD (lvt L=1 W=10); MPR (pfet W=0.55 L=0.15, gate at VSS: the switching pair at its current density and its on gate level) holds MPD drain PD at the pair common source S, so MPD and MPT see the same drain voltage and the 66:1 ratio holds across the droop. VB, the gates mean level, hangs from S through MPQ (pfet W=0.5 L=0.15 diode at 10 uA from MNQ): it sits a pfet threshold below S, so the off gate (VB + half the swing) stays above S - |VT| at every corner; a VB of I*R (the first cut) let the off pfet conduct at ff_hot, where |VT| is lowest.} -400 -600 0 0 0.22 0.22 {}
 T {MPT: pfet_01v8_lvt L=1 W=660 from PB (66 x 25 uA, about 1.3 mA at tt): the current that sets the high level. lvt, wide and L=1 so it stays saturated with about 0.35 V across it at VDD = 1.62 V and its current moves little with the droop (its drain S follows the gates, not VDD; L=0.5 moved the high level 50 mV over the 90 mV droop, L=1 about 40 mV).} -400 -570 0 0 0.22 0.22 {}
-T {MPOP/MPON: pfet_01v8 W=36 L=0.15: the switching pair, on with its gate near 0 V (in triode: its drain sits at the 0.95 V high level), off with its gate near 0.57 V; wide so the common source S stays low enough for MPT at 1.62 V and the off device stays off at ff.} -400 -540 0 0 0.22 0.22 {}
-T {ROP/RON: res_high_po W=1 L=1.11 (about 0.74 kohm with heads): high level = I*R, about 0.93 V at tt, 1.05 V at ss_hot (res high, +0.05 %/K) and 0.86 V at ff_cold; with the load (two latch clock inputs, 22 fF wire, one c2c) the output time constant is about 50 ps.} -400 -510 0 0 0.22 0.22 {}
+T {MPOP/MPON: pfet_01v8 W=48 L=0.15: the switching pair, on with its gate near VB - 0.3 V (in triode: its drain sits at the 0.95 V high level), off near VB + 0.3 V; wide so its on overdrive stays below the gate swing at ff_hot. MKP/MKN: nfet W=8 L=0.15 cross-coupled from each output to VSS, gate on the other output: they hold the low output at VSS against what the off pfet still passes at ff_hot (0.15 V without them, 0.07 V with), and carry nothing once the edge is over.} -400 -540 0 0 0.22 0.22 {}
+T {ROP/RON: res_high_po W=1 L=0.86 (about 0.66 kohm with heads): high level = I*R, about 0.95 V at tt, highest at ss_cold and ss_hot (res high), lowest at ff_hot; with the load (two latch clock inputs, 22 fF wire, one c2c) the output time constant is about 45 ps.} -400 -510 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=IP}
 C {ipin.sym} -400 -390 0 0 {name=p2 lab=IN}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=OP}
@@ -21,20 +21,20 @@ C {opin.sym} -400 -330 0 0 {name=p4 lab=ON}
 C {ipin.sym} -400 -300 0 0 {name=p5 lab=NDLY}
 C {iopin.sym} -400 -270 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RA W=1 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RA W=1 L=3.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=XA}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RB W=1 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RB W=1 L=3.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l4 lab=VDD}
 C {lab_pin.sym} 300 -170 0 0 {name=l5 lab=XB}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=XB}
 C {lab_pin.sym} -20 0 0 0 {name=l8 lab=IP}
 C {lab_pin.sym} 20 30 0 0 {name=l9 lab=SP}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=XA}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=IN}
 C {lab_pin.sym} 320 30 0 0 {name=l13 lab=SP}
@@ -72,37 +72,53 @@ C {lab_pin.sym} 1120 200 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=MPD L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1080 -200 0 0 {name=l38 lab=PB}
-C {lab_pin.sym} 1120 -170 0 0 {name=l39 lab=PB}
+C {lab_pin.sym} 1120 -170 0 0 {name=l39 lab=PD}
 C {lab_pin.sym} 1120 -200 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -200 0 0 {name=MPV L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 1280 -200 0 0 {name=l42 lab=PB}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MPQ L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 0 {name=l41 lab=S}
+C {lab_pin.sym} 1280 -200 0 0 {name=l42 lab=VB}
 C {lab_pin.sym} 1320 -170 0 0 {name=l43 lab=VB}
 C {lab_pin.sym} 1320 -200 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RV W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l45 lab=VB}
-C {lab_pin.sym} 1300 30 0 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 1280 0 0 0 {name=l47 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNQ L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l45 lab=VB}
+C {lab_pin.sym} 1280 0 0 0 {name=l46 lab=NDLY}
+C {lab_pin.sym} 1320 30 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 1320 0 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MPT L=1 W=660 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l48 lab=VDD}
 C {lab_pin.sym} 1580 -200 0 0 {name=l49 lab=PB}
 C {lab_pin.sym} 1620 -170 0 0 {name=l50 lab=S}
 C {lab_pin.sym} 1620 -200 0 0 {name=l51 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPOP L=0.15 W=36 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPOP L=0.15 W=48 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l52 lab=S}
 C {lab_pin.sym} 1480 0 0 0 {name=l53 lab=GB}
 C {lab_pin.sym} 1520 30 0 0 {name=l54 lab=OP}
 C {lab_pin.sym} 1520 0 0 0 {name=l55 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 0 0 0 {name=MPON L=0.15 W=36 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 0 0 0 {name=MPON L=0.15 W=48 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 -30 0 0 {name=l56 lab=S}
 C {lab_pin.sym} 1720 0 0 0 {name=l57 lab=GA}
 C {lab_pin.sym} 1760 30 0 0 {name=l58 lab=ON}
 C {lab_pin.sym} 1760 0 0 0 {name=l59 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=ROP W=1 L=1.11 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=ROP W=1 L=0.86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l60 lab=OP}
 C {lab_pin.sym} 1500 230 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1480 200 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1740 200 0 0 {name=RON W=1 L=1.11 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1740 200 0 0 {name=RON W=1 L=0.86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 170 0 0 {name=l63 lab=ON}
 C {lab_pin.sym} 1740 230 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1720 200 0 0 {name=l65 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -50 0 0 {name=MPR L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -80 0 0 {name=l84 lab=PD}
+C {lab_pin.sym} 1080 -50 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 1120 -20 0 0 {name=l86 lab=PB}
+C {lab_pin.sym} 1120 -50 0 0 {name=l87 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MKP L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 0 {name=l89 lab=OP}
+C {lab_pin.sym} 1480 400 0 0 {name=l90 lab=ON}
+C {lab_pin.sym} 1520 430 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 1520 400 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 400 0 0 {name=MKN L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 370 0 0 {name=l93 lab=ON}
+C {lab_pin.sym} 1720 400 0 0 {name=l94 lab=OP}
+C {lab_pin.sym} 1760 430 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 1760 400 0 0 {name=l96 lab=VSS}
