@@ -6,6 +6,7 @@ S {}
 E {}
 T {dsk_out: the deskew line's last stage, the latches' clock driver. In: the line's current-mode pair (levels VDD and VDD - 0.45 V). Out: OP/ON = CKL/CKLB, levels referenced to VSS: low about 0 V (no current in ROP/RON), high = tail current * ROP (about 0.95 V at tt), neither set by VDD.} -400 -820 0 0 0.3 0.3 {}
 T {Why AC coupling: at VDD = 1.62 V a pfet pair must have its gates near 0.1 and 0.9 V to drive 0.95 V into ROP and switch fully; the line's VDD-referenced levels cannot be shifted that far by a DC stage at 1.62 V (an nfet pre-driver bottoms out at VDD - Vgs, a follower's falling edge costs a large sink current). The forwarded clock runs continuously with 50 % duty, so a coupling capacitor and a bias resistor set the gates' mean at VB.} -400 -770 0 0 0.22 0.22 {}
+T {Input stage M3/M4 + RC/RD + MT2: a faster current-mode stage than the line (res_high_po W=0.35 L=1.5, about 1.8 kohm; MT2 L=1 W=14, about 230 uA; pair W=2): it sharpens the edge the pre-driver sees (CKL 20-80 % at tt 114-144 ps without it, 85-113 ps with it, for 0.4 mW). It sits after XBUF, so the last switched stage keeps the same load as every other.} -400 -860 0 0 0.22 0.22 {}
 T {Pre-driver M1/M2 + RA/RB: nfet_01v8 W=12 L=0.15 (wide, so the line swing of 0.40 V at ff_hot still steers its 560 uA fully) at a current density that puts its source low enough for the drains to swing about 0.75 V below VDD at 1.62 V; RA/RB res_high_po W=1 L=3.0 (about 1.36 kohm). At ff_hot with W=6 and 1.2 kohm the gate swing was 0.46 V and the off pfet passed 0.35 mA (CKL low 0.24 V).} -400 -720 0 0 0.22 0.22 {}
 T {MT: nfet_01v8 L=1 W=36 from NDLY (about 560 uA at tt), long L against the droop.} -400 -690 0 0 0.22 0.22 {}
 T {CA/CB: cap_mim_m3_1 14 x 14 um, about 400 fF: about five times the pfet gate with its Miller part, so about 85 % of the swing reaches GA/GB. CPA/CPB: the plates' own capacitance to substrate (m3 over field, about 0.035 fF/um2), not in the kit's MIM model, on the pre-driver side.} -400 -660 0 0 0.22 0.22 {}
@@ -31,12 +32,12 @@ C {lab_pin.sym} 300 -170 0 0 {name=l5 lab=XB}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=XB}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=IP}
+C {lab_pin.sym} -20 0 0 0 {name=l8 lab=WA}
 C {lab_pin.sym} 20 30 0 0 {name=l9 lab=SP}
 C {lab_pin.sym} 20 0 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=XA}
-C {lab_pin.sym} 280 0 0 0 {name=l12 lab=IN}
+C {lab_pin.sym} 280 0 0 0 {name=l12 lab=WB}
 C {lab_pin.sym} 320 30 0 0 {name=l13 lab=SP}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 150 200 0 0 {name=MT L=1 W=36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -122,3 +123,26 @@ C {lab_pin.sym} 1760 370 0 0 {name=l93 lab=ON}
 C {lab_pin.sym} 1720 400 0 0 {name=l94 lab=OP}
 C {lab_pin.sym} 1760 430 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1760 400 0 0 {name=l96 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -600 -200 0 0 {name=RC W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -600 -230 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} -600 -170 0 0 {name=l98 lab=WA}
+C {lab_pin.sym} -620 -200 0 0 {name=l99 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -300 -200 0 0 {name=RD W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -300 -230 0 0 {name=l100 lab=VDD}
+C {lab_pin.sym} -300 -170 0 0 {name=l101 lab=WB}
+C {lab_pin.sym} -320 -200 0 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -30 0 0 {name=l103 lab=WB}
+C {lab_pin.sym} -620 0 0 0 {name=l104 lab=IP}
+C {lab_pin.sym} -580 30 0 0 {name=l105 lab=SW}
+C {lab_pin.sym} -580 0 0 0 {name=l106 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -30 0 0 {name=l107 lab=WA}
+C {lab_pin.sym} -320 0 0 0 {name=l108 lab=IN}
+C {lab_pin.sym} -280 30 0 0 {name=l109 lab=SW}
+C {lab_pin.sym} -280 0 0 0 {name=l110 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -450 200 0 0 {name=MT2 L=1 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -430 170 0 0 {name=l111 lab=SW}
+C {lab_pin.sym} -470 200 0 0 {name=l112 lab=NDLY}
+C {lab_pin.sym} -430 230 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} -430 200 0 0 {name=l114 lab=VSS}
