@@ -8,7 +8,7 @@ T {deskew: 5-bit per-lane deskew line in current mode, from the spine CKS/CKSB (
 T {XIN: input stage, a dsk_cell with its units off: the only load each lane puts on the spine (one W=2 nfet gate a side), the same whatever the code, so one lane's code does not move another lane's clock.} -400 -700 0 0 0.22 0.22 {}
 T {X1..X7: one thermometer segment each (four units on T1..T7 from XDEC). X8: D1 on two units, D0 on one, one unit held off (VSS) so every stage carries the same four units' capacitance. One LSB = one unit; a segment = four LSB.} -400 -670 0 0 0.22 0.22 {}
 T {Every stage's delay is about 0.69 * RL * C: VDD enters only through junction capacitances and the tails' output resistance (L=1).} -400 -640 0 0 0.22 0.22 {}
-T {XBUF: a dsk_cell with its units off after the last switched stage: it restores the edge, so the driver sees the same edge at every code.} -400 -580 0 0 0.22 0.22 {}
+T {XBUF: a dsk_cell with its units off after the last switched stage: it restores the edge, so the driver sees nearly the same edge at every code (the last switched stage's edge is 110-240 ps at 20-80 % from code 0 to 31).} -400 -580 0 0 0.22 0.22 {}
 T {XOUT: drives CKO/CKOB at levels referenced to VSS (low about 0 V, high = tail current * ROP) into two latches' clock pairs, about 22 fF of wire a side and one c2c.} -400 -550 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=CKI}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=CKIB}

@@ -12,7 +12,7 @@ T {MT: nfet_01v8 L=1 W=36 from NDLY (about 560 uA at tt), long L against the dro
 T {CA/CB: cap_mim_m3_1 14 x 14 um, about 400 fF: about five times the pfet gate with its Miller part, so about 85 % of the swing reaches GA/GB. CPA/CPB: the plates' own capacitance to substrate (m3 over field, about 0.035 fF/um2), not in the kit's MIM model, on the pre-driver side.} -400 -660 0 0 0.22 0.22 {}
 T {RGA/RGB: res_xhigh_po W=0.35 L=3.5 (about 20 kohm) from VB: with 400 fF a time constant of about 8 ns, far below 800 MHz (no droop of the swing) yet short enough that the gates settle in tens of ns after the clock starts.} -400 -630 0 0 0.22 0.22 {}
 T {Bias: MND nfet W=1 L=0.5 mirrors NDLY (25 uA, the bias diode current density) into MPD (lvt L=1 W=10); MPR (pfet W=0.55 L=0.15, gate at VSS: the switching pair at its current density and its on gate level) holds MPD drain PD at the pair common source S, so MPD and MPT see the same drain voltage and the 66:1 ratio holds across the droop. VB, the gates mean level, hangs from S through MPQ (pfet W=0.5 L=0.15 diode at 10 uA from MNQ): it sits a pfet threshold below S, so the off gate (VB + half the swing) stays above S - |VT| at every corner; a VB of I*R (the first cut) let the off pfet conduct at ff_hot, where |VT| is lowest.} -400 -600 0 0 0.22 0.22 {}
-T {MPT: pfet_01v8_lvt L=1 W=660 from PB (66 x 25 uA, about 1.3 mA at tt): the current that sets the high level. lvt, wide and L=1 so it stays saturated with about 0.35 V across it at VDD = 1.62 V and its current moves little with the droop (its drain S follows the gates, not VDD; L=0.5 moved the high level 50 mV over the 90 mV droop, L=1 about 40 mV).} -400 -570 0 0 0.22 0.22 {}
+T {MPT: pfet_01v8_lvt L=1 W=660 from PB (66 x 25 uA, about 1.3 mA at tt): the current that sets the high level. lvt, wide and L=1 so it stays saturated with about 0.35 V across it at VDD = 1.62 V and its current moves little with the droop (its drain S follows the gates, not VDD; L=0.5 moved the high level 50 mV over the 90 mV droop, L=1 about 40 mV, L=1 with MPR 25-40 mV).} -400 -570 0 0 0.22 0.22 {}
 T {MPOP/MPON: pfet_01v8 W=48 L=0.15: the switching pair, on with its gate near VB - 0.3 V (in triode: its drain sits at the 0.95 V high level), off near VB + 0.3 V; wide so its on overdrive stays below the gate swing at ff_hot. MKP/MKN: nfet W=8 L=0.15 cross-coupled from each output to VSS, gate on the other output: they hold the low output at VSS against what the off pfet still passes at ff_hot (0.15 V without them, 0.07 V with), and carry nothing once the edge is over.} -400 -540 0 0 0.22 0.22 {}
 T {ROP/RON: res_high_po W=1 L=0.86 (about 0.66 kohm with heads): high level = I*R, about 0.95 V at tt, highest at ss_cold and ss_hot (res high), lowest at ff_hot; with the load (two latch clock inputs, 22 fF wire, one c2c) the output time constant is about 45 ps.} -400 -510 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=IP}
