@@ -18,10 +18,10 @@
 *   ckl_edge_min_ps, ckl_edge_max_ps: CKL 20-80 % rise and fall times at codes 0 and 31, both levels
 *   power_mw      the deskew's own supply power at {vdd}, the larger of codes 0 and 31
 *   cin_ff        the charge one input pin draws over its 0.42 V transition, per volt (the spine's load a lane)
-* Any failed measurement voids the run (ngspice stops the figures; signoff fails it).
+* Any failed measurement voids the run: signoff fails a run with a failed measure or an ngspice error.
 *
-* Around the cell: ideal supply {vdd} (VSUP for the bias and the input, VDUT for the cell, both
-* stepped together), IREF 100 uA sunk into the bias cell (NDLY). Input: the spine's interface 2
+* Around the cell: ideal supply {vdd} (VSUP for the bias and the input, VDUT for the cell, VLAT
+* for the load latches, all three stepped together), IREF 100 uA sunk into the bias cell (NDLY). Input: the spine's interface 2
 * levels, VDD and VDD - 0.42 V, from ideal sources referenced to VDD with 60 ps edges, 800 MHz,
 * both pins starting at their mid level so the driver's coupling capacitors start balanced.
 * Load a side (interface 3): the clock pins of two latches of today's cell (CK of one and CKB of
