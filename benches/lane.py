@@ -1,35 +1,51 @@
 #!/usr/bin/env python3
-"""benches/lane.py: the karlrx lane bench (one data lane and the clock path).
+"""benches/lane.py: the karlrx margin-model bench and the lane bench, one script.
 
-Run by signoff as a command bench, once per corner, from the project's root:
-    python3 benches/lane.py lane
+Run by signoff as command benches, once per corner, from the project's root:
+    python3 benches/lane.py model     bench `model`: blocks, tables, training, margins
+    python3 benches/lane.py lane      bench `lane`: the same, then the whole deck
 with SIGNOFF_HEADER (kit models and corner), SIGNOFF_NETLIST (every listed leaf
 cell), SIGNOFF_DIR (the run folder: everything is written there), SIGNOFF_CORNER,
 SIGNOFF_VDD and SIGNOFF_TEMP set. It writes plain ngspice decks, runs each with
-`ngspice -b` on one thread, and prints the figures as "name = number".
+`ngspice -b` on one thread, and prints figures as "name = number".
 
-Steps, in the order they run:
-  1. codes   Until the training logic exists, the lane picks its own strobe and
-             deskew codes in this run: a short probe deck of the whole lane at
-             strobe 0 / deskew 16 finds the data eye centre at the preamp output
-             against the lane clock; short decks of strobe_dly and deskew give
-             the delay added by each code (a coarse strobe table, then the codes
-             around the estimate; deskew codes 12..20); the codes chosen put
-             CKL's edges nearest the eye centre (deskew trims what a strobe
-             step leaves).
-  2. lane    The whole deck at the corner: host (PRBS7, x^7+x^6+1, 1.6 Gb/s) ->
-             pads -> channel -> pads -> lane; the host's clock pair through the
-             same channel -> clkpath; codes from DC levels; IREF 100 uA sunk; the
-             lane and clock-path supplies (separate sources, so energy splits)
-             step down 90 mV with every rising edge of WCK, the clock that
-             updates Q[7:0]. A replica of the same host subcircuit, same
-             parameters and pattern, drives an ideal 100 ohm load for VOD.
-  3. check   Q[7:0] read at WCK falling edges, rebuilt into the bit stream
-             (Q0 earliest), aligned once against PRBS7, errors counted after
-             start-up; eye, supply sensitivity, energy and launch read from the
-             same run.
+Steps of `model` (each prints the CPU seconds it used):
+  pulse    host -> pads -> channel -> pads -> term -> sampler (lane clock held),
+           one +1 bit from a -1 idle; the differential pulse at the preamp input
+           is written as a pulse record and read back by model/pulse.py (which
+           refuses a truncated, malformed or unsettled record).
+  preamp   the same preamp and load, input CM as in the pulse deck: its DC
+           transfer (differential sweep) and a 4 mV small-signal step: the
+           Wiener model of model/wiener.py.
+  clock    host clock (1010..) -> pads -> channel -> pads -> clkpath at code 0:
+           the rising and falling crossings at the strobe line's input (the two
+           nets that lane/clkpath.spice wires to strobe_dly's first two ports),
+           and the clock's slope at the pads.
+  tables   benches/strobe.sp and benches/deskew.sp with the header and netlist:
+           their per-code lines (rise_hi_cNN ...) give the delay tables at VDD
+           and VDD - 90 mV (model/tables.py), written as tables.json in the run
+           folder in the structure of rtl/tables/<corner>.json.
+  train    python3 rtl/train.py on those tables, host phase P = (mean data
+           crossing at the latch input, from the Wiener model of the pulse) -
+           (clock's rising crossing at the strobe line's input), window W = the
+           worst-case eye width at the latch input less the host's DJ.
+  margins  the budget of the architecture (section 4) at the trained codes,
+           early and late apart over both supply levels (model/budget.py).
+`lane` goes on:
+  lane     the whole deck at the trained codes: host (PRBS7, x^7+x^6+1, 1.6 Gb/s)
+           -> pads -> channel -> pads -> lane; the host's clock pair through the
+           same channel -> clkpath; IREF 100 uA sunk; the lane and clock-path
+           supplies step down 90 mV with every rising edge of WCK. A replica of
+           the same host, same parameters and pattern, drives 100 ohm for VOD.
+  check    Q[7:0] read at WCK falling edges, rebuilt into the bit stream, aligned
+           once against PRBS7, errors counted after start-up; eye height at the
+           preamp output at the lane clock's sampling instants against the
+           model's at the same instants; supply sensitivity (rising and falling
+           lane-clock edges apart), energy and launch from the same run.
 Any failed simulation, missing file or unparsed number ends the run non-zero.
 """
+import hashlib
+import json
 import math
 import os
 import re
@@ -39,6 +55,10 @@ import time
 
 import numpy as np
 
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from model import budget, pda, pulse, tables, wiener  # noqa: E402
+
 TRAPZ = getattr(np, "trapezoid", None) or np.trapz
 
 UI = 625e-12                 # 1.6 Gb/s
@@ -46,19 +66,30 @@ T0 = 2.0e-9                  # host idle until here: DC start, then the first ed
 EDGE = 200e-12               # linear 0-100 % ramp: 20-80 % = 120 ps
 DROOP = 0.090                # the specification's supply step, V
 IREF = 100e-6                # sunk from the IREF pin
-N_PROBE = 30                 # bits in the code-finding probe deck: 10 data
-                             # crossings and 18 CKL edges after 8 ns
+DT = 1e-12                   # the model's time grid
 N_LANE = 300                 # bits in the lane deck (189.5 ns): 33-34 words checked
-                             # (the first WCK falling edge comes 20-28 ns in)
-SKIP_WORDS = 1               # the first word read is discarded: it may hold bits
-                             # from before the channel's data reached the latches
-DESKEW_MID = 16
+SKIP_WORDS = 1               # the first word read may hold bits from before the
+                             # channel's data reached the latches
+PULSE_TAIL = 14e-9           # pulse deck runs to T0 + this: channel ~3.6 ns, then
+                             # more than the 8 ns round trip the reader asks for
+# lane clock held for the static load of the latches on the preamp (pulse and
+# preamp decks): CKL low, CKLB high, as preamp.sp holds it (one latch tracks,
+# the other regenerates, as at any instant in the lane)
+CKL_HOLD = ("0", "{vdd}")
+# budget inputs of the specification and the architecture (section 4)
+DJ_PP = 40e-12               # host deterministic jitter, peak to peak
+RJ_HOST = 4e-12              # host random jitter, rms
+NOISE_V = 2e-3               # rms noise on data and on clock
+OFFSET_V = 20e-3             # the offset row's limit, input-referred
+DUTY_MISMATCH = 9e-12        # the clkrx_duty_mismatch row's limit (R2): mismatch is
+                             # not run in this bench; the systematic duty is in the
+                             # rising and falling tables and crossings
+APERTURE = 10e-12            # latch aperture and resolution (latch bench allocation)
 
-ROOT = os.getcwd()
 LEVELS = ["lane/sampler.spice", "lane/clkrx.spice", "lane/lane.spice",
           "lane/clkpath.spice"]
 BENCH_PARTS = ["bench/host.spice", "bench/chan.spice", "bench/pad.spice"]
-CPU = {"s": 0.0}
+CPU = {}
 
 
 def fail(msg):
@@ -78,6 +109,25 @@ def need_file(path):
     if not os.path.isfile(path):
         fail(f"missing file {path}")
     return path
+
+
+class Step:
+    """CPU seconds of a step: this process and the simulators it ran."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def __enter__(self):
+        self.t = os.times()
+        return self
+
+    def __exit__(self, *exc):
+        t = os.times()
+        cpu = sum(getattr(t, k) - getattr(self.t, k) for k in
+                  ("user", "system", "children_user", "children_system"))
+        CPU[self.name] = cpu
+        print(f"note: step {self.name}: {cpu:.1f} CPU-s")
+        return False
 
 
 # ---------------------------------------------------------------- patterns
@@ -103,16 +153,8 @@ def pwl(bits, idle):
             pts.append((tk - EDGE / 2, prev))
             pts.append((tk + EDGE / 2, v))
             prev = v
-    txt = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in pts)
-    words = txt.split(" ")
-    lines, cur = [], []
-    for i in range(0, len(words), 2):
-        cur.append(words[i] + " " + words[i + 1])
-        if len(cur) == 8:
-            lines.append("+ " + " ".join(cur))
-            cur = []
-    if cur:
-        lines.append("+ " + " ".join(cur))
+    words = [f"{t * 1e12:.3f}p {v:g}" for t, v in pts]
+    lines = ["+ " + " ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
     return "PWL(\n" + "\n".join(lines) + "\n+ )"
 
 
@@ -126,23 +168,81 @@ def edge_times(bits, idle_bit):
     return np.array(out)
 
 
+# ---------------------------------------------------------------- netlists
+def logical_lines(path):
+    out = []
+    for ln in open(need_file(path)).read().splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:]
+        else:
+            out.append(ln)
+    return out
+
+
+def subckt_ports(path, name):
+    for ln in logical_lines(path):
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name:
+            return [t for t in tok[2:] if "=" not in t]
+    fail(f"no .subckt {name} in {path}")
+
+
+def instance(inst, path, name, conn, code_pins=None):
+    """An instance line of subcircuit `name` as the tree defines it now: every
+    port by its name from `conn` (upper case); code pins (S0.., D0..) from
+    code_pins = (letter, code, high net). A port this bench does not know fails."""
+    nets, nbits = [], 0
+    for p in subckt_ports(path, name):
+        P = p.upper()
+        m = re.fullmatch(r"([A-Z])(\d+)", P)
+        if code_pins and m and m.group(1) == code_pins[0]:
+            bit = int(m.group(2))
+            nbits = max(nbits, bit + 1)
+            nets.append(code_pins[2] if (code_pins[1] >> bit) & 1 else "0")
+        elif P in conn:
+            nets.append(conn[P])
+        else:
+            fail(f"{name} ({path}) has a port {p} that this bench does not know")
+    if code_pins and code_pins[1] >= (1 << nbits):
+        fail(f"code {code_pins[1]} does not fit the {nbits} {code_pins[0]} pins of {name}")
+    return f"{inst} " + " ".join(nets) + f" {name}"
+
+
+def strobe_input_nets():
+    """The two nets lane/clkpath.spice wires to strobe_dly's first two ports: the
+    strobe line's input, where the delay tables start."""
+    inside = False
+    for ln in logical_lines(os.path.join(ROOT, "lane/clkpath.spice")):
+        tok = ln.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == "clkpath"
+        elif tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok[0][0].lower() == "x" and tok[-1].lower() == "strobe_dly":
+            return tok[1].lower(), tok[2].lower()
+    fail("no strobe_dly instance in subcircuit clkpath (lane/clkpath.spice)")
+
+
 # ---------------------------------------------------------------- ngspice
+FIGURE_LINE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
+
+
 def run_ngspice(deck_text, name, rundir):
     deck = os.path.join(rundir, name + ".sp")
     log = os.path.join(rundir, name + ".log")
     with open(deck, "w") as f:
         f.write(deck_text)
     t0 = time.time()
-    c0 = os.times()
     with open(log, "w") as lf:
         p = subprocess.run(["ngspice", "-b", deck], stdout=lf,
                            stderr=subprocess.STDOUT, cwd=rundir)
-    c1 = os.times()
-    CPU["s"] += (c1.children_user - c0.children_user) + \
-        (c1.children_system - c0.children_system)
     text = open(log, errors="replace").read()
     bad = []
     for line in text.splitlines():
+        if FIGURE_LINE.match(line):
+            continue
         low = line.lower()
         if ("error" in low or "aborted" in low or "timestep too small" in low
                 or "singular matrix" in low or "no such" in low
@@ -157,7 +257,7 @@ def run_ngspice(deck_text, name, rundir):
 
 
 def read_raw(path):
-    """ngspice binary raw file (real transient data) -> {name: array}."""
+    """ngspice binary raw file (real data, one plot) -> {name: array}."""
     if not os.path.isfile(path):
         fail(f"ngspice wrote no raw file {path}")
     data = open(path, "rb").read()
@@ -175,11 +275,10 @@ def read_raw(path):
         elif ln.startswith("No. Points:"):
             npts = int(ln.split(":")[1])
         elif ln.startswith("Flags:") and "complex" in ln:
-            fail(f"{path}: complex data in a transient raw file")
+            fail(f"{path}: complex data")
         elif ln.startswith("Variables:"):
             for j in range(nvar):
-                parts = head[i + 1 + j].split()
-                names.append(parts[1].lower())
+                names.append(head[i + 1 + j].split()[1].lower())
             i += nvar
         i += 1
     if not nvar or not npts or len(names) != nvar:
@@ -188,10 +287,9 @@ def read_raw(path):
     if arr.size != nvar * npts:
         fail(f"{path}: {arr.size} numbers, expected {nvar * npts}")
     arr = arr.reshape(npts, nvar)
-    out = {n: arr[:, j].copy() for j, n in enumerate(names)}
     if not np.all(np.isfinite(arr)):
         fail(f"{path}: non-finite values")
-    return out
+    return {n: arr[:, j].copy() for j, n in enumerate(names)}
 
 
 def crossings(t, y, level, kind="both"):
@@ -218,26 +316,371 @@ def header_lines(vdd, temp):
     return lines
 
 
-# ---------------------------------------------------------------- decks
+def includes():
+    return [f".include {need_file(os.path.join(ROOT, f))}" for f in LEVELS + BENCH_PARTS]
+
+
+def sampler_line(inp, inn, vp, vn):
+    return instance("Xsamp", os.path.join(ROOT, "lane/sampler.spice"), "sampler", {
+        "INP": inp, "INN": inn, "CKL": "ckl", "CKLB": "cklb", "QE": "qe", "QO": "qo",
+        "VP": vp, "VN": vn, "NBIAS": "nbias", "VDD": "vdd", "VSS": "0"})
+
+
+# ---------------------------------------------------------------- model decks
+def pulse_deck(vdd, temp, raw):
+    """One +1 bit from a -1 idle through host, pads, channel, pads, term, into
+    the sampler with the lane clock held."""
+    bits = [1, 0]                # +1 for one UI, then back to the -1 idle
+    tstop = T0 + PULSE_TAIL
+    L = ["* karlrx pulse deck: one bit, host to the preamp input"] + header_lines(vdd, temp)
+    L += includes() + [
+        "Vdd vdd 0 {vdd}",
+        f"Iref iref 0 {IREF}",
+        "Xb iref nbias ndly vdd 0 bias",
+        "Vpd pd 0 " + pwl(bits, -1.0),
+        "Xhd pd hdp hdn host",
+        "Xpdh hdp hdn pad",
+        "Xchd hdp hdn xdp xdn chan",
+        "Xpdr xdp xdn pad",
+        "Xterm xdp xdn 0 term",
+        sampler_line("xdp", "xdn", "vp", "vn"),
+        f"Vckl ckl 0 {CKL_HOLD[0]}",
+        f"Vcklb cklb 0 {CKL_HOLD[1]}",
+        f".tran 1p {tstop * 1e9:.3f}n 0 5p",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "run",
+        f"write {raw} v(xdp) v(xdn) v(vp) v(vn)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(L) + "\n", tstop
+
+
+def preamp_deck(vdd, temp, vcm, raw_dc, raw_step):
+    """DC transfer (vid -0.8..0.8 V) and a -2 -> +2 mV step at t = 0.2 ns."""
+    L = ["* karlrx preamp deck: DC transfer and small-signal step"] + header_lines(vdd, temp)
+    L += includes() + [
+        "Vdd vdd 0 {vdd}",
+        f"Iref iref 0 {IREF}",
+        "Xb iref nbias ndly vdd 0 bias",
+        f"Vcm cm 0 {vcm:.6f}",
+        "Vdc vd0 0 0",
+        "Vst vid vd0 PWL(0 0 200p 0 201p 4m)",
+        "Ep inp cm vid 0 0.5",
+        "En inn cm vid 0 -0.5",
+        sampler_line("inp", "inn", "vp", "vn"),
+        f"Vckl ckl 0 {CKL_HOLD[0]}",
+        f"Vcklb cklb 0 {CKL_HOLD[1]}",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "dc vdc -0.8 0.8 0.002",
+        f"write {raw_dc} v(vid) v(vp) v(vn)",
+        "alter vdc dc = -0.002",
+        "tran 1p 5n 0 2p",
+        f"write {raw_step} v(vid) v(vp) v(vn)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(L) + "\n"
+
+
+def clock_deck(vdd, temp, raw, nets, tstop):
+    """The host clock through the channel into clkpath at strobe code 0."""
+    nclk = int(round((tstop - T0) / UI)) + 1
+    clk = [1 if k % 2 == 0 else 0 for k in range(nclk)]
+    L = ["* karlrx clock deck: host clock to the strobe line's input"] + header_lines(vdd, temp)
+    L += includes() + [
+        "Vdd vdd 0 {vdd}",
+        f"Iref iref 0 {IREF}",
+        "Vpc pc 0 " + pwl(clk, -1.0),
+        "Xhc pc hcp hcn host",
+        "Xpch hcp hcn pad",
+        "Xchc hcp hcn xcp xcn chan",
+        "Xpcr xcp xcn pad",
+        instance("Xclk", os.path.join(ROOT, "lane/clkpath.spice"), "clkpath", {
+            "CKP": "xcp", "CKN": "xcn", "IREF": "iref", "CKS": "cks", "CKSB": "cksb",
+            "WCK": "wck", "LD": "ld", "NBIAS": "nbias", "NDLY": "ndly", "VDD": "vdd",
+            "VSS": "0"}, ("S", 0, "vdd")),
+        ".option klu",
+        f".tran 2p {tstop * 1e9:.3f}n 0 10p",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "run",
+        f"write {raw} v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(L) + "\n"
+
+
+def sweep_deck(path, vdd, temp):
+    """A code-sweep bench deck (benches/strobe.sp, deskew.sp) with the header and
+    netlist in front of it (its own title line dropped)."""
+    body = open(need_file(os.path.join(ROOT, path))).read().splitlines()
+    return "\n".join([f"* {path} with the corner's header and netlist"]
+                     + header_lines(vdd, temp) + body[1:]) + "\n"
+
+
+def sha256(path):
+    with open(path, "rb") as f:
+        return hashlib.sha256(f.read()).hexdigest()
+
+
+# ---------------------------------------------------------------- the model
+def run_model(rundir, corner, vdd, temp):
+    """Every step of bench `model`; returns what the lane step needs."""
+    out = {}
+    # ---- pulse
+    with Step("pulse"):
+        raw = os.path.join(rundir, "pulse.raw")
+        text, tstop = pulse_deck(vdd, temp, raw)
+        run_ngspice(text, "pulse", rundir)
+        w = read_raw(raw)
+        t = w["time"]
+        if t[-1] < tstop * 0.999:
+            fail(f"pulse deck stopped at {t[-1]:.3e} s")
+        vin = w["v(xdp)"] - w["v(xdn)"]
+        vcm = float(np.mean((w["v(xdp)"] + w["v(xdn)"])[t < T0 - EDGE]) / 2)
+        rec = os.path.join(rundir, "pulse_in.txt")
+        pulse.write(rec, t, vin, UI, T0, "v(xdp)-v(xdn), preamp input",
+                    f"benches/lane.py pulse deck, corner {corner}, {rundir}")
+        try:
+            p_in = pulse.read(rec, DT)
+        except pulse.PulseError as e:
+            fail(f"pulse record {rec}: {e}")
+        vout = w["v(vp)"] - w["v(vn)"]
+        out["p_out_tr"] = (t, vout)
+        print(f"note: pulse at the preamp input: main cursor {p_in.h.max() * 1e3:.1f} mV "
+              f"at {(pda.main_cursor_time(p_in) - T0) * 1e12:.0f} ps after the host "
+              f"edge; idle {p_in.v_idle * 1e3:.1f} mV, input CM {vcm:.3f} V")
+    # ---- preamp
+    with Step("preamp"):
+        rdc = os.path.join(rundir, "preamp_dc.raw")
+        rst = os.path.join(rundir, "preamp_step.raw")
+        run_ngspice(preamp_deck(vdd, temp, vcm, rdc, rst), "preamp", rundir)
+        d = read_raw(rdc)
+        key = "v(vid)" if "v(vid)" in d else None
+        if key is None:
+            fail("preamp DC sweep: no v(vid)")
+        try:
+            F = wiener.DCCurve(d["v(vid)"], d["v(vp)"] - d["v(vn)"])
+            s = read_raw(rst)
+            ts_, ys = s["time"], s["v(vp)"] - s["v(vn)"]
+            m = ts_ >= 200e-12
+            if m.sum() < 10 or ts_[-1] < 4.9e-9:
+                fail("preamp step run too short")
+            Lin = wiener.Linear(ts_[m] - 200e-12, ys[m] - 0.0, DT)
+            W = wiener.Wiener(F, Lin)
+        except wiener.WienerError as e:
+            fail(f"preamp Wiener model: {e}")
+        step_gain = (ys[-1] - ys[m][0]) / 4e-3
+        print(f"note: preamp: DC gain {F.gain0():.2f} at u0 = {F.zero() * 1e3:+.2f} mV, "
+              f"limits at {F.vout[0] * 1e3:.0f} / {F.vout[-1] * 1e3:.0f} mV; the 4 mV "
+              f"step settles to gain {step_gain:.2f}")
+    # ---- the model's eye at the latch input (the preamp output)
+    try:
+        pu = W.pulse_u(p_in)
+        u0 = W.out_threshold()
+        tx_in, k_in = pda.mean_crossing(p_in)
+        tx_u, _ = pda.mean_crossing(pu)
+        tl0, tr0 = pda.eye_edges(pu, abs(u0))
+        tlo, tro = pda.eye_edges(pu, abs(u0) + OFFSET_V)
+    except (pda.PdaError, wiener.WienerError) as e:
+        fail(f"peak-distortion analysis: {e}")
+    isi_e, isi_l = tl0 - tx_u, tx_u + UI - tr0
+    ofs_e, ofs_l = tlo - tl0, tr0 - tro
+    eye_w = tr0 - tl0
+    h_centre = W.eye_out(pu, 0.5 * (tl0 + tr0))
+    print(f"note: model eye at the latch input: width {eye_w * 1e12:.1f} ps, height "
+          f"{h_centre * 1e3:.1f} mV at its centre; mean crossing "
+          f"{(tx_u - T0) * 1e12:.1f} ps after the host edge; input eye slope "
+          f"{k_in * 1e-9:.3f} mV/ps")
+    out.update(W=W, pu=pu, tx_u=tx_u, p_in=p_in, tl0=tl0, tr0=tr0)
+
+    # ---- clock arrival at the strobe line's input
+    with Step("clock"):
+        nets = strobe_input_nets()
+        rawc = os.path.join(rundir, "clock.raw")
+        tstopc = T0 + 12e-9
+        run_ngspice(clock_deck(vdd, temp, rawc, nets, tstopc), "clock", rundir)
+        c = read_raw(rawc)
+        tc = c["time"]
+        if tc[-1] < tstopc * 0.999:
+            fail(f"clock deck stopped at {tc[-1]:.3e} s")
+        a, b = (f"v(xclk.{n})" for n in nets)
+        if a not in c or b not in c:
+            fail(f"clock deck: no {a} / {b} in the raw file")
+        cin = c[a] - c[b]
+        late = T0 + 6e-9
+        tr_ = crossings(tc, cin, 0.0, "rise")
+        tf_ = crossings(tc, cin, 0.0, "fall")
+        tr_, tf_ = tr_[tr_ > late], tf_[tf_ > late]
+        if len(tr_) < 3 or len(tf_) < 3:
+            fail(f"clock deck: {len(tr_)} rising, {len(tf_)} falling crossings at the "
+                 f"strobe line's input after {late * 1e9:.0f} ns")
+        t_rise = tr_[0]
+        t_fall = tf_[tf_ > t_rise][0]
+        period = float(np.mean(np.diff(tr_)))
+        if abs(period - 2 * UI) > 5e-12:
+            fail(f"clock at the strobe input has period {period * 1e12:.1f} ps")
+        c_fall = float(np.mean([f - r for r, f in zip(tr_, tf_[tf_ > tr_[0]])]))
+        duty_in = c_fall - UI
+        # the clock's slope at the pads (its preamp input), for the noise jitter
+        pads = c["v(xcp)"] - c["v(xcn)"]
+        tpx, _ = crossings(tc, pads, 0.0)
+        tpx = tpx[tpx > late]
+        dv = np.gradient(pads, tc)
+        k_clk = float(np.mean(np.abs(np.interp(tpx, tc, dv))))
+        # P: clock's rising crossing at the line input -> data mean crossing at
+        # the latch input (both decks share the host's timing), modulo a UI
+        p_data = (tx_u - t_rise) % UI
+        print(f"note: clock at the strobe line's input ({nets[0]}/{nets[1]}): rising "
+              f"{(t_rise - T0) * 1e12:.1f} ps after a host edge (mod 2 UI "
+              f"{((t_rise - T0) % (2 * UI)) * 1e12:.1f}), duty error {duty_in * 1e12:+.1f} ps;"
+              f" pad slope {k_clk * 1e-9:.3f} mV/ps; P = {p_data * 1e12:.1f} ps")
+    # ---- delay tables
+    with Step("tables"):
+        tabs = {}
+        for nm, path, n in (("strobe", "benches/strobe.sp", 64),
+                            ("deskew", "benches/deskew.sp", 32)):
+            txt = run_ngspice(sweep_deck(path, vdd, temp), f"sweep_{nm}", rundir)
+            try:
+                tabs[nm] = tables.parse(txt, n, path)
+            except tables.TableError as e:
+                fail(f"delay table: {e}")
+        netl = env("SIGNOFF_NETLIST")
+        tj = {"generated_by": f"benches/lane.py model (in-run tables, corner {corner}, "
+                              f"{rundir})",
+              "corner": corner,
+              "netlists_sha256": {netl: sha256(netl),
+                                  "benches/strobe.sp": sha256("benches/strobe.sp"),
+                                  "benches/deskew.sp": sha256("benches/deskew.sp")},
+              "strobe_ps": tabs["strobe"], "deskew_ps": tabs["deskew"]}
+        tpath = os.path.join(rundir, "tables.json")
+        with open(tpath, "w") as f:
+            json.dump(tj, f, indent=1)
+        for nm in ("strobe", "deskew"):
+            t_ = tabs[nm]
+            print(f"note: {nm} table: code 0 rise {t_['hi']['rise'][0]:.1f} ps, last code "
+                  f"rise {t_['hi']['rise'][-1]:.1f} ps at VDD; largest step "
+                  f"{tables.max_step(t_):.1f} ps")
+    # ---- training
+    with Step("train"):
+        window = eye_w - DJ_PP
+        trainer = os.path.join(ROOT, "rtl/train.py")
+        if not os.path.isfile(trainer):
+            fail("missing file rtl/train.py (the training call of the data interface)")
+        cj = os.path.join(rundir, "codes.json")
+        if os.path.exists(cj):
+            os.remove(cj)
+        cmd = [sys.executable, "rtl/train.py", "--tables", tpath, "--phase-ps",
+               f"{p_data * 1e12:.2f}", "--window-ps", f"{window * 1e12:.2f}",
+               "--seed", "1", "--out", cj]
+        print("note: training: " + " ".join(cmd[1:]))
+        with open(os.path.join(rundir, "train.log"), "w") as lf:
+            r = subprocess.run(cmd, cwd=ROOT, stdout=lf, stderr=subprocess.STDOUT)
+        if r.returncode != 0:
+            fail(f"rtl/train.py exited {r.returncode} (log {rundir}/train.log)")
+        try:
+            codes = json.load(open(cj))
+            status = codes["status"]
+            scode = int(codes["strobe"])
+            dcodes = [int(x) for x in codes["deskew"]]
+            flagged = [int(x) for x in codes.get("flagged", [0] * 8)]
+        except (OSError, ValueError, KeyError, TypeError) as e:
+            fail(f"codes.json from rtl/train.py unreadable: {e}")
+        if status not in ("trained", "timeout") or len(dcodes) != 8 \
+                or not 0 <= scode < 64 or not all(0 <= x < 32 for x in dcodes):
+            fail(f"codes.json out of range: {codes}")
+        dcode = dcodes[0]
+        print(f"note: training status {status}: strobe {scode}, deskew {dcodes}, "
+              f"flagged {flagged}")
+    # ---- margins
+    times = budget.sample_times(c_fall, {"strobe_ps": tabs["strobe"],
+                                         "deskew_ps": tabs["deskew"]}, scode, dcode)
+    ph = budget.phases(times, p_data, UI)
+    k_data = abs(k_in)
+    rj = budget.rj(budget.Q_1E12, RJ_HOST, NOISE_V, k_data, k_clk)
+    qnt = tables.max_step(tabs["deskew"], dcode) * 1e-12 / 2
+    common = {"dj": DJ_PP / 2, "rj": rj, "duty": DUTY_MISMATCH, "quant": qnt,
+              "aperture": APERTURE}
+    early = dict(common, isi=isi_e, offset=ofs_e)
+    late = dict(common, isi=isi_l, offset=ofs_l)
+    me, we, ml, wl, all_e, all_l = budget.margins(ph, UI, early, late)
+    supply = {e: times[(e, "lo")] - times[(e, "hi")] for e in ("rise", "fall")}
+    ckl_duty = {l: (times[("fall", l)] - times[("rise", l)]) - UI for l in ("hi", "lo")}
+    print(f"note: budget each side (ps): host DJ {DJ_PP / 2 * 1e12:.1f}; RJ {rj * 1e12:.1f}"
+          f" (Q {budget.Q_1E12}, host {RJ_HOST * 1e12:.0f} ps rms, {NOISE_V * 1e3:.0f} mV rms"
+          f" at {k_data * 1e-9:.3f} mV/ps data, {k_clk * 1e-9:.3f} mV/ps clock); ISI "
+          f"{isi_e * 1e12:.1f} early / {isi_l * 1e12:.1f} late (PDA); offset "
+          f"{OFFSET_V * 1e3:.0f} mV: {ofs_e * 1e12:.1f} / {ofs_l * 1e12:.1f}; CKL duty "
+          f"{DUTY_MISMATCH * 1e12:.1f} (mismatch at its row's limit; systematic "
+          f"{ckl_duty['hi'] * 1e12:+.1f} at VDD, {ckl_duty['lo'] * 1e12:+.1f} at VDD - 90 mV,"
+          f" in the phases); quantisation {qnt * 1e12:.1f}; supply rise "
+          f"{supply['rise'] * 1e12:+.1f}, fall {supply['fall'] * 1e12:+.1f} (in the "
+          f"phases); aperture {APERTURE * 1e12:.1f}")
+    for (e, l), v in sorted(ph.items()):
+        print(f"note: {e} edge at {l}: {v * 1e12:.1f} ps after the mean crossing, "
+              f"margin early {all_e[f'{e}_{l}'] / UI:.3f} UI, late "
+              f"{all_l[f'{e}_{l}'] / UI:.3f} UI")
+    print(f"note: worst early: {we}; worst late: {wl}")
+    np.savez_compressed(os.path.join(rundir, "model.npz"),
+                        t=pu.t, hu=pu.h, ui=UI, tx=tx_u, u0=u0, offset=OFFSET_V,
+                        fin=F.vin, fout=F.vout,
+                        ph=np.array([ph[k] for k in sorted(ph)]),
+                        phn=np.array([f"{e}_{l}" for e, l in sorted(ph)]),
+                        sum_early=sum(early.values()), sum_late=sum(late.values()),
+                        me=me, ml=ml, corner=corner, rundir=rundir,
+                        scode=scode, dcode=dcode, status=status)
+    figs = [("margin_early_ui", me / UI, ".4f"), ("margin_late_ui", ml / UI, ".4f"),
+            ("budget_dj_ps", DJ_PP / 2 * 1e12, ".1f"), ("budget_rj_ps", rj * 1e12, ".1f"),
+            ("budget_isi_early_ps", isi_e * 1e12, ".1f"),
+            ("budget_isi_late_ps", isi_l * 1e12, ".1f"),
+            ("budget_offset_early_ps", ofs_e * 1e12, ".1f"),
+            ("budget_offset_late_ps", ofs_l * 1e12, ".1f"),
+            ("budget_duty_ps", DUTY_MISMATCH * 1e12, ".1f"),
+            ("budget_quant_ps", qnt * 1e12, ".1f"),
+            ("budget_supply_rise_ps", supply["rise"] * 1e12, ".1f"),
+            ("budget_supply_fall_ps", supply["fall"] * 1e12, ".1f"),
+            ("budget_aperture_ps", APERTURE * 1e12, ".1f"),
+            ("ckl_duty_hi_ps", ckl_duty["hi"] * 1e12, ".1f"),
+            ("ckl_duty_lo_ps", ckl_duty["lo"] * 1e12, ".1f"),
+            ("phase_ps", p_data * 1e12, ".1f"), ("window_ps", window * 1e12, ".1f"),
+            ("model_eye_width_ps", eye_w * 1e12, ".1f"),
+            ("strobe_code", scode, "d"), ("deskew_code", dcode, "d"),
+            ("trained", 1 if status == "trained" else 0, "d")]
+    for n, v, _ in figs:
+        if v is None or not np.isfinite(v):
+            fail(f"figure {n} was not measured")
+    out.update(figs=figs, scode=scode, dcode=dcode, ph=ph, p_data=p_data, t_rise=t_rise,
+               times=times)
+    return out
+
+
+# ---------------------------------------------------------------- the lane
 def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
     """The whole lane: host -> pads -> channel -> pads -> lane, clock likewise."""
-    L = [f"* {title}"] + header_lines(vdd, temp)
-    for f in LEVELS + BENCH_PARTS:
-        L.append(f".include {need_file(os.path.join(ROOT, f))}")
+    L = [f"* {title}"] + header_lines(vdd, temp) + includes()
     clk = [1 if k % 2 == 0 else 0 for k in range(len(bits))]
-    sn = ["vddc" if (scode >> i) & 1 else "0" for i in range(6)]
-    dn = ["vddl" if (dcode >> i) & 1 else "0" for i in range(5)]
+    probes = ("v(pd) v(pc) v(rp) v(rn) v(xdp) v(xdn) v(xcp) v(xcn) v(vp) v(vn) v(ckl)"
+              " v(cklb) v(wck) v(ld) v(vddl) v(vddc) i(vml) i(vmc) v(q0) v(q1) v(q2)"
+              " v(q3) v(q4) v(q5) v(q6) v(q7)")
     L += [
         "* host patterns: switch state in volts, 200 ps linear ramps",
         "Vpd pd 0 " + pwl(bits, -1.0),
         "Vpc pc 0 " + pwl(clk, -1.0),
-        "* host data pair and host clock pair: the same host subcircuit",
         "Xhd pd hdp hdn host",
         "Xhc pc hcp hcn host",
         "* replica of the same host, same parameters and pattern, into 100 ohm: VOD",
         "Xhr pd rp rn host",
         "Rload rp rn 100",
-        "* pads (200 fF per pin) at each end of the channel",
         "Xpdh hdp hdn pad",
         "Xchd hdp hdn xdp xdn chan",
         "Xpdr xdp xdn pad",
@@ -261,25 +704,24 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
         "Vmc vcs vddc 0",
         f"Iref iref 0 {IREF}",
         "* clock path; strobe code pins at its supply (1) or ground (0)",
-        "Xclk xcp xcn iref " + " ".join(sn) + " cks cksb wck ld nbias ndly vddc 0 clkpath",
+        instance("Xclk", os.path.join(ROOT, "lane/clkpath.spice"), "clkpath", {
+            "CKP": "xcp", "CKN": "xcn", "IREF": "iref", "CKS": "cks", "CKSB": "cksb",
+            "WCK": "wck", "LD": "ld", "NBIAS": "nbias", "NDLY": "ndly", "VDD": "vddc",
+            "VSS": "0"}, ("S", scode, "vddc")),
         "* the lane under test; deskew code pins at its supply (1) or ground (0)",
-        "Xlane xdp xdn cks cksb ld " + " ".join(dn)
-        + " q0 q1 q2 q3 q4 q5 q6 q7 vp vn ckl cklb nbias ndly vddl 0 lane",
-        "* KLU sparse solver and a 10 ps step ceiling: ~25 % less CPU than the",
-        "* default solver at 5 ps on this deck, edges still resolved by the",
-        "* truncation-error control (40-120 ps edges)",
+        instance("Xlane", os.path.join(ROOT, "lane/lane.spice"), "lane", dict(
+            {"INP": "xdp", "INN": "xdn", "CKS": "cks", "CKSB": "cksb", "LD": "ld",
+             "VP": "vp", "VN": "vn", "CKL": "ckl", "CKLB": "cklb", "NBIAS": "nbias",
+             "NDLY": "ndly", "VDD": "vddl", "VSS": "0"},
+            **{f"Q{i}": f"q{i}" for i in range(8)}), ("D", dcode, "vddl")),
+        "* KLU sparse solver and a 10 ps step ceiling",
         ".option klu",
         f".tran 2p {tstop * 1e9:.3f}n 0 10p",
-        ".save v(pd) v(pc) v(rp) v(rn) v(xdp) v(xdn) v(xcp) v(xcn) v(vp) v(vn)"
-        " v(ckl) v(cklb) v(wck) v(ld) v(vddl) v(vddc) i(vml) i(vmc)"
-        " v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cks)",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
         "run",
-        f"write {raw} v(pd) v(pc) v(rp) v(rn) v(xdp) v(xdn) v(xcp) v(xcn) v(vp)"
-        " v(vn) v(ckl) v(cklb) v(wck) v(ld) v(vddl) v(vddc) i(vml) i(vmc) v(q0)"
-        " v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cks)",
+        f"write {raw} {probes}",
         "quit",
         ".endc",
         ".end",
@@ -287,55 +729,6 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
     return "\n".join(L) + "\n"
 
 
-def table_deck(cell, nbits, codes, tstop, vdd, temp, load_f):
-    """Delay of one delay-line cell at the listed codes: one tran per code
-    (alter), the mean of the rising and falling edges' delays."""
-    pins = [f"c{i}" for i in range(nbits)]
-    L = [f"* {cell}: delay at every code, for the lane's code choice"]
-    L += header_lines(vdd, temp)
-    L += [
-        "Vdd vdd 0 {vdd}",
-        f"Iref iref 0 {IREF}",
-        "Xb iref nbias ndly vdd 0 bias",
-        "* full-swing 800 MHz input pair, 40 ps edges",
-        "Vck cki 0 PULSE(0 {vdd} 0.5n 40p 40p 585p 1.25n)",
-        "Vckb ckib 0 PULSE({vdd} 0 0.5n 40p 40p 585p 1.25n)",
-    ]
-    for p in pins:
-        L.append(f"V{p} {p} 0 0")
-    L.append(f"X1 cki ckib cko ckob {' '.join(pins)} ndly vdd 0 {cell}")
-    L.append(f"Cl1 cko 0 {load_f}")
-    L.append(f"Cl2 ckob 0 {load_f}")
-    L += [".control", "set num_threads=1"]
-    for code in codes:
-        for i, p in enumerate(pins):
-            L.append(f"alter v{p} = {vdd if (code >> i) & 1 else 0}")
-        L.append(f"tran 2p {tstop} 0 5p")
-        L.append(f"meas tran r{code} trig v(cki) val={vdd / 2} rise=2 "
-                 f"targ v(cko) val={vdd / 2} rise=2")
-        L.append(f"meas tran f{code} trig v(cki) val={vdd / 2} fall=2 "
-                 f"targ v(cko) val={vdd / 2} fall=2")
-        L.append(f'echo "DLY {code} $&r{code} $&f{code}"')
-        L.append("destroy all")
-    L += ["quit", ".endc", ".end"]
-    return "\n".join(L) + "\n"
-
-
-def parse_table(text, codes, name):
-    tab = {}
-    for m in re.finditer(r"^DLY (\d+) (\S+) (\S+)\s*$", text, re.M):
-        try:
-            tab[int(m.group(1))] = (float(m.group(2)) + float(m.group(3))) / 2
-        except ValueError:
-            fail(f"{name} table: unparsed line {m.group(0)!r}")
-    if sorted(tab) != sorted(codes):
-        fail(f"{name} table: got codes {sorted(tab)}, expected {sorted(codes)}")
-    if not all(np.isfinite(v) and v > 0 for v in tab.values()):
-        fail(f"{name} table: non-positive or non-finite delay")
-    return tab
-
-
-# ---------------------------------------------------------------- analysis
 def circ_mean(phases, period):
     a = 2 * np.pi * np.asarray(phases) / period
     return (math.atan2(np.mean(np.sin(a)), np.mean(np.cos(a))) / (2 * np.pi)
@@ -352,18 +745,192 @@ def pair_delays(t_host, t_out, name):
     if d0 <= 0:
         fail(f"{name}: first edge precedes the host's")
     ref = t_out - d0
-    j = np.searchsorted(t_host, ref)
-    j = np.clip(j, 1, len(t_host) - 1)
+    j = np.clip(np.searchsorted(t_host, ref), 1, len(t_host) - 1)
     jj = np.where(np.abs(t_host[j - 1] - ref) < np.abs(t_host[j] - ref), j - 1, j)
     d = t_out - t_host[jj]
     ok = np.abs(d - d0) < UI / 2
     return d, ok, d0
 
 
+def run_lane(rundir, corner, vdd, temp, mod):
+    scode, dcode = mod["scode"], mod["dcode"]
+    bits = prbs7(N_LANE)
+    with Step("lane"):
+        tstop = T0 + N_LANE * UI
+        raw = os.path.join(rundir, "lane.raw")
+        run_ngspice(lane_deck(f"karlrx lane: PRBS7 1.6 Gb/s, corner {corner}, strobe "
+                              f"{scode}, deskew {dcode} (trained)", bits, scode, dcode,
+                              vdd, temp, tstop, raw), "lane", rundir)
+    with Step("check"):
+        w = read_raw(raw)
+        t = w["time"]
+        if t[-1] < tstop * 0.999:
+            fail(f"lane deck stopped at {t[-1]:.3e} s")
+        # ---- words: Q[7:0] at WCK falling edges, Q0 earliest
+        wf = crossings(t, w["v(wck)"], vdd / 2, "fall")
+        if len(wf) < SKIP_WORDS + 8:
+            fail(f"only {len(wf)} WCK falling edges: the word clock did not run")
+        tw = wf[SKIP_WORDS:]
+        rx, mid = [], 0
+        for tk in tw:
+            for q in range(8):
+                vq = float(np.interp(tk, t, w[f"v(q{q})"]))
+                vs = float(np.interp(tk, t, w["v(vddl)"]))
+                if abs(vq - vs / 2) < 0.3 * vs:
+                    mid += 1
+                    rx.append(-1)          # neither level: counted as an error
+                else:
+                    rx.append(1 if vq > vs / 2 else 0)
+        rx = np.array(rx)
+        ref = np.array(prbs7(127 + 7))[:127]
+        bestk, besterr = None, None
+        for k in range(127):
+            e = int(np.sum(np.resize(np.roll(ref, -k), len(rx)) != rx))
+            if besterr is None or e < besterr:
+                bestk, besterr = k, e
+        bits_checked = len(rx)
+        t_start = tw[0] - 5e-9
+        print(f"note: {len(tw)} words from WCK falling edges after {SKIP_WORDS} start-up"
+              f" words (first at {tw[0] * 1e9:.2f} ns); stream aligned once against "
+              f"PRBS7 at offset {bestk}; {mid} Q samples at neither level")
+        # ---- launch: replica host into 100 ohm
+        m = t > T0
+        vod = w["v(rp)"][m] - w["v(rn)"][m]
+        launch = (vod.max() - vod.min()) * 1e3
+        # ---- droop at the supply pins
+        vl = w["v(vddl)"]
+        mm = t > t_start
+        hi = vl[mm] > vdd - DROOP / 2
+        if hi.all() or (~hi).all():
+            fail("the supply never stepped")
+        droop = (np.median(vl[mm][hi]) - np.median(vl[mm][~hi])) * 1e3
+        # ---- delays: host clock edge -> CKL edge; host data edge -> VP-VN crossing
+        clk = [1 if k % 2 == 0 else 0 for k in range(N_LANE)]
+        th_c = edge_times(clk, 0)
+        th_d = edge_times(bits, 0)
+        # the lane clock's edges: crossings of the pair CKL - CKLB
+        tc, crise = crossings(t, w["v(ckl)"] - w["v(cklb)"], 0.0)
+        vdiff = w["v(vp)"] - w["v(vn)"]
+        tx, _ = crossings(t, vdiff, 0.0)
+        tpc, _ = crossings(t, w["v(xcp)"] - w["v(xcn)"], 0.0)
+        tpd, _ = crossings(t, w["v(xdp)"] - w["v(xdn)"], 0.0)
+        dc, okc, _ = pair_delays(th_c, tc, "CKL")
+        dx, okx, _ = pair_delays(th_d, tx, "VP-VN")
+        dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins")
+        dpd, okpd, _ = pair_delays(th_d, tpd, "data pins")
+        if not (okc.all() and okx.all() and okpc.all() and okpd.all()):
+            print(f"note: unpaired edges: CKL {np.sum(~okc)}, VP-VN {np.sum(~okx)}, "
+                  f"clock pins {np.sum(~okpc)}, data pins {np.sum(~okpd)}")
+        chan_c = np.median(dpc[okpc])
+        chan_d = np.median(dpd[okpd])
+
+        def mean_supply(tend, dly, chan):
+            """Mean lane supply over an edge's on-chip flight: from its arrival at
+            the receiver's pads (host edge + channel) to tend."""
+            a = tend - max(dly - chan, 20e-12)
+            m_ = (t >= a) & (t <= tend)
+            if m_.sum() < 3:
+                return float(np.interp(tend, t, vl))
+            return float(TRAPZ(vl[m_], t[m_]) / (t[m_][-1] - t[m_][0]))
+
+        def slope(vbar, d, nm):
+            """d(delay)/d(supply), ps/mV: least-squares line of each edge's delay
+            against the mean supply over its on-chip flight (the clock path can
+            outlast one supply level, so most edges see both)."""
+            if len(d) < 16:
+                fail(f"only {len(d)} {nm} edges for the supply sensitivity")
+            if np.ptp(vbar) < 0.5 * DROOP:
+                fail(f"{nm} edges saw supplies within {np.ptp(vbar) * 1e3:.1f} mV of "
+                     "each other: the droop did not reach them")
+            return np.polyfit(vbar - vdd, d, 1)[0] * 1e9
+
+        sel = (tc > t_start) & okc
+        rc, dcs = crise[sel], dc[sel]
+        vc_ = np.array([mean_supply(a, b, chan_c) for a, b in zip(tc[sel], dcs)])
+        selx = (tx > t_start) & okx
+        dxs = dx[selx]
+        vx_ = np.array([mean_supply(a, b, chan_d) for a, b in zip(tx[selx], dxs)])
+        k_data = slope(vx_, dxs, "data")
+        k_rise = slope(vc_[rc], dcs[rc], "CKL rising")
+        k_fall = slope(vc_[~rc], dcs[~rc], "CKL falling")
+        s_rise, s_fall = k_rise - k_data, k_fall - k_data
+        s_worst = max(abs(s_rise), abs(s_fall))
+        # ---- eye at the preamp output at the lane clock's sampling instants
+        dmean = float(np.mean(dxs))
+        ts_ = tc[sel]
+        idx = np.round((ts_ - T0 - dmean - UI / 2) / UI).astype(int)
+        okk = (idx >= 0) & (idx < N_LANE)
+        vs_ = np.interp(ts_[okk], t, vdiff)
+        bs_ = np.array(bits)[idx[okk]]
+        if bs_.all() or (~bs_.astype(bool)).all():
+            fail("eye: samples of one level only")
+        eye_h = (vs_[bs_ == 1].min() - vs_[bs_ == 0].max())
+        eye_w = (UI - (dxs.max() - dxs.min())) * 1e12
+        # sampling phase after the mean data crossing, rising and falling apart
+        ph_r = circ_mean((ts_[rc] - T0 - dmean) % UI, UI)
+        ph_f = circ_mean((ts_[~rc] - T0 - dmean) % UI, UI)
+        # the model's eye at the same phases after its own mean crossing
+        W, pu, tx_u = mod["W"], mod["pu"], mod["tx_u"]
+        try:
+            h_mod = min(W.eye_out(pu, tx_u + ph_r), W.eye_out(pu, tx_u + ph_f))
+        except wiener.WienerError as e:
+            fail(f"model eye at the lane's sampling phase: {e}")
+        if h_mod <= 0:
+            fail(f"the model's eye is closed ({h_mod * 1e3:.1f} mV) at the lane's "
+                 f"sampling phases")
+        err_pct = abs(eye_h - h_mod) / h_mod * 100
+        # the model's sampling phases (tables + P) against the lane's
+        pm = {e: mod["ph"][(e, "hi")] for e in ("rise", "fall")}
+        print(f"note: lane sampling phase after the mean data crossing at the preamp "
+              f"output: rising {ph_r * 1e12:.1f} ps, falling {ph_f * 1e12:.1f} ps; the "
+              f"model (tables + P) put them at {pm['rise'] * 1e12:.1f} and "
+              f"{pm['fall'] * 1e12:.1f} ps at VDD")
+        print(f"note: eye height at the preamp output: lane {eye_h * 1e3:.1f} mV, model "
+              f"{h_mod * 1e3:.1f} mV at the lane's phases")
+        # ---- energy: lane + an eighth of the clock path (bias inside it)
+        me = t > t_start
+        tt_ = t[me]
+        pl = TRAPZ(w["v(vddl)"][me] * w["i(vml)"][me], tt_) / (tt_[-1] - tt_[0])
+        pc = TRAPZ(w["v(vddc)"][me] * w["i(vmc)"][me], tt_) / (tt_[-1] - tt_[0])
+        if pl <= 0 or pc <= 0:
+            fail(f"supply power not positive: lane {pl}, clock path {pc}")
+        energy = (pl + pc / 8) / 1.6e9 * 1e12
+        tg = np.arange(t_start, t[-1], 2e-12)
+        np.savez_compressed(os.path.join(rundir, "eye.npz"), t=tg,
+                            v=np.interp(tg, t, vdiff), ui=UI, t0=T0 + dmean,
+                            samp=ph_r, corner=corner, rundir=rundir,
+                            eye_h=eye_h * 1e3, eye_w=eye_w, scode=scode, dcode=dcode)
+        print(f"note: lane power {pl * 1e3:.3f} mW, clock path {pc * 1e3:.3f} mW; "
+              f"channel+pads {chan_d * 1e12:.0f} ps data, {chan_c * 1e12:.0f} ps clock;"
+              f" delay slopes data {k_data:+.3f}, CKL rising {k_rise:+.3f}, falling "
+              f"{k_fall:+.3f} ps/mV")
+    figs = [("bit_errors", besterr, "d"), ("bits_checked", bits_checked, "d"),
+            ("launch_mvppd", launch, ".1f"), ("droop_mv", droop, ".1f"),
+            ("clk_data_ps_per_mv", s_worst, ".4f"),
+            ("clk_data_ps_per_mv_rise", s_rise, ".4f"),
+            ("clk_data_ps_per_mv_fall", s_fall, ".4f"),
+            ("eye_height_error_pct", err_pct, ".2f"),
+            ("eye_height_mv", eye_h * 1e3, ".1f"),
+            ("model_eye_height_mv", h_mod * 1e3, ".1f"),
+            ("eye_width_ps", eye_w, ".1f"),
+            ("energy_pj_per_bit", energy, ".3f")]
+    for n, v, _ in figs:
+        if v is None or not np.isfinite(v):
+            fail(f"figure {n} was not measured")
+    try:
+        sys.path.insert(0, os.path.join(ROOT, "benches"))
+        import plots
+        plots.eye_png(os.path.join(rundir, "eye.npz"), os.path.join(rundir, "eye.png"))
+    except Exception as e:      # the eye plot is part of this bench's output
+        fail(f"eye plot: {e}")
+    return figs
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] != "lane":
-        fail("usage: python3 benches/lane.py lane")
-    rundir = env("SIGNOFF_DIR")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        fail("usage: python3 benches/lane.py model|lane")
+    which = sys.argv[1]
+    rundir = os.path.abspath(env("SIGNOFF_DIR"))
     os.makedirs(rundir, exist_ok=True)
     corner = env("SIGNOFF_CORNER")
     try:
@@ -371,257 +938,18 @@ def main():
         temp = float(env("SIGNOFF_TEMP"))
     except ValueError:
         fail("SIGNOFF_VDD / SIGNOFF_TEMP are not numbers")
-    for f in LEVELS + BENCH_PARTS:
+    for f in LEVELS + BENCH_PARTS + ["benches/strobe.sp", "benches/deskew.sp"]:
         need_file(os.path.join(ROOT, f))
-    print(f"note: corner {corner}, VDD {vdd} V, {temp} C, run folder {rundir}")
-
-    bits_probe = prbs7(N_PROBE)
-    bits = prbs7(N_LANE)
-
-    # ---- 1. codes: no training logic yet, so the lane finds its own codes here
-    print("note: codes are chosen by this bench's own sweep (probe deck at strobe 0,"
-          " deskew 16, plus strobe_dly and deskew delay tables at this corner),"
-          " not by the training logic, which does not exist yet")
-    tprobe = T0 + N_PROBE * UI
-    raw_p = os.path.join(rundir, "probe.raw")
-    run_ngspice(lane_deck("karlrx lane probe: strobe 0, deskew 16", bits_probe, 0,
-                          DESKEW_MID, vdd, temp, tprobe, raw_p), "probe", rundir)
-    w = read_raw(raw_p)
-    t = w["time"]
-    if t[-1] < tprobe * 0.999:
-        fail(f"probe deck stopped at {t[-1]:.3e} s")
-    vdiff = w["v(vp)"] - w["v(vn)"]
-    tx, _ = crossings(t, vdiff, 0.0)
-    tc, _ = crossings(t, w["v(ckl)"], vdd / 2)
-    tx = tx[tx > 8e-9]
-    tc = tc[tc > 8e-9]
-    if len(tx) < 8 or len(tc) < 16:
-        fail(f"probe deck: {len(tx)} data crossings, {len(tc)} CKL edges after 8 ns")
-    phx = circ_mean((tx - T0) % UI, UI)
-    phc = circ_mean((tc - T0) % UI, UI)
-    want = (phx + UI / 2 - phc) % UI
-    print(f"note: probe: data crossings at phase {phx * 1e12:.1f} ps, CKL edges at "
-          f"{phc * 1e12:.1f} ps: {want * 1e12:.1f} ps more clock delay centres the eye")
-
-    # strobe: a coarse table, then the codes around the estimate; deskew: the
-    # codes around its middle (it only trims what a strobe step leaves)
-    coarse = [0, 8, 16, 24, 32, 40, 48, 56, 63]
-    ts = parse_table(run_ngspice(table_deck("strobe_dly", 6, coarse, "8n", vdd,
-                                            temp, "240f"), "strobe_coarse",
-                                 rundir), coarse, "strobe_dly")
-    cs = np.array(coarse)
-    dly = np.array([ts[c] - ts[0] for c in coarse])
-    if np.any(np.diff(dly) <= 0):
-        fail(f"strobe_dly coarse table not monotonic: {dly * 1e12}")
-    k = 0
-    while want + k * UI > dly[-1] and k < 3:
-        k += 1
-    if want + k * UI > dly[-1]:
-        fail(f"strobe range {dly[-1] * 1e12:.0f} ps cannot reach {want * 1e12:.0f} ps")
-    est = int(round(np.interp(want + k * UI, dly, cs)))
-    fine = sorted(set(range(max(0, est - 3), min(63, est + 3) + 1)) - set(coarse))
-    if fine:
-        ts.update(parse_table(run_ngspice(table_deck("strobe_dly", 6, fine, "8n",
-                                                     vdd, temp, "240f"),
-                                          "strobe_fine", rundir), fine, "strobe_dly"))
-    dcodes = list(range(DESKEW_MID - 4, DESKEW_MID + 5))
-    td = parse_table(run_ngspice(table_deck("deskew", 5, dcodes, "6n", vdd, temp,
-                                            "62f"), "deskew_table", rundir),
-                     dcodes, "deskew")
-    # every measured (strobe, deskew) pair: its added delay against the wanted
-    # shift, modulo a UI (one more UI only swaps even and odd); keep pairs within
-    # 3 ps of the best, then take the fewest whole UI (least delay to drift with
-    # the supply), deskew nearest its middle, the smallest strobe
-    cand = []
-    for s in ts:
-        for d in td:
-            extra = (ts[s] - ts[0]) + (td[d] - td[DESKEW_MID])
-            kk = max(0, int(round((extra - want) / UI)))
-            cand.append((abs(extra - want - kk * UI), kk, abs(d - DESKEW_MID), s, d))
-    emin = min(c[0] for c in cand)
-    best = min((c[1], c[2], c[3], c[4], c[0]) for c in cand
-               if c[0] <= max(emin, 3e-12))
-    best = (None, best[2], best[3], best[4])
-    _, scode, dcode, err = best
-    print(f"note: codes chosen: strobe {scode}, deskew {dcode} (table residual "
-          f"{err * 1e12:.1f} ps); strobe_dly {ts[0] * 1e12:.1f} ps at code 0, "
-          f"{ts[63] * 1e12:.1f} ps at 63; deskew {td[min(td)] * 1e12:.1f}.."
-          f"{td[max(td)] * 1e12:.1f} ps over codes {min(td)}..{max(td)}")
-
-    # ---- 2. the whole lane at the corner
-    tstop = T0 + N_LANE * UI
-    raw = os.path.join(rundir, "lane.raw")
-    run_ngspice(lane_deck(f"karlrx lane: PRBS7 1.6 Gb/s, corner {corner}, strobe "
-                          f"{scode}, deskew {dcode}", bits, scode, dcode, vdd,
-                          temp, tstop, raw), "lane", rundir)
-    w = read_raw(raw)
-    t = w["time"]
-    if t[-1] < tstop * 0.999:
-        fail(f"lane deck stopped at {t[-1]:.3e} s")
-
-    # ---- 3a. words: Q[7:0] at WCK falling edges, Q0 earliest
-    wf = crossings(t, w["v(wck)"], vdd / 2, "fall")
-    if len(wf) < SKIP_WORDS + 8:
-        fail(f"only {len(wf)} WCK falling edges: the word clock did not run")
-    tw = wf[SKIP_WORDS:]
-    rx = []
-    mid = 0
-    for tk in tw:
-        for q in range(8):
-            vq = float(np.interp(tk, t, w[f"v(q{q})"]))
-            vs = float(np.interp(tk, t, w["v(vddl)"]))
-            if abs(vq - vs / 2) < 0.3 * vs:
-                mid += 1
-                rx.append(-1)          # neither level: counted as an error
-            else:
-                rx.append(1 if vq > vs / 2 else 0)
-    rx = np.array(rx)
-    ref = np.array(prbs7(127 + 7))[:127]
-    bestk, besterr = None, None
-    for k in range(127):
-        r = np.resize(np.roll(ref, -k), len(rx))
-        e = int(np.sum(r != rx))
-        if besterr is None or e < besterr:
-            bestk, besterr = k, e
-    bits_checked = len(rx)
-    t_start = tw[0] - 5e-9
-    print(f"note: {len(tw)} words from WCK falling edges after {SKIP_WORDS} start-up"
-          f" words (first at {tw[0] * 1e9:.2f} ns); stream aligned once against "
-          f"PRBS7 at offset {bestk}; {mid} Q samples at neither level")
-
-    # ---- 3b. launch: replica host into 100 ohm
-    m = t > T0
-    vod = w["v(rp)"][m] - w["v(rn)"][m]
-    launch = (vod.max() - vod.min()) * 1e3
-
-    # ---- 3c. droop at the supply pins
-    vl = w["v(vddl)"]
-    mm = t > t_start
-    hi = vl[mm] > vdd - DROOP / 2
-    if hi.all() or (~hi).all():
-        fail("the supply never stepped")
-    droop = (np.median(vl[mm][hi]) - np.median(vl[mm][~hi])) * 1e3
-    vc = w["v(vddc)"]
-    droop_c = (np.median(vc[mm][vc[mm] > vdd - DROOP / 2])
-               - np.median(vc[mm][vc[mm] <= vdd - DROOP / 2])) * 1e3
-
-    # ---- 3d. delays: host clock edge -> CKL edge; host data edge -> VP-VN crossing
-    clk = [1 if k % 2 == 0 else 0 for k in range(N_LANE)]
-    th_c = edge_times(clk, 0)
-    th_d = edge_times(bits, 0)
-    # CKL edges at half the lane's own (drooped) supply, where its gates switch
-    tc, crise = crossings(t, w["v(ckl)"] - w["v(vddl)"] / 2, 0.0)
-    vdiff = w["v(vp)"] - w["v(vn)"]
-    tx, _ = crossings(t, vdiff, 0.0)
-    tpc, _ = crossings(t, w["v(xcp)"] - w["v(xcn)"], 0.0)
-    tpd, _ = crossings(t, w["v(xdp)"] - w["v(xdn)"], 0.0)
-    dc, okc, _ = pair_delays(th_c, tc, "CKL")
-    dx, okx, _ = pair_delays(th_d, tx, "VP-VN")
-    dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins")
-    dpd, okpd, _ = pair_delays(th_d, tpd, "data pins")
-    if not (okc.all() and okx.all() and okpc.all() and okpd.all()):
-        print(f"note: unpaired edges: CKL {np.sum(~okc)}, VP-VN {np.sum(~okx)}, "
-              f"clock pins {np.sum(~okpc)}, data pins {np.sum(~okpd)}")
-    chan_c = np.median(dpc[okpc])
-    chan_d = np.median(dpd[okpd])
-
-    def mean_supply(tend, dly, chan):
-        """Mean supply seen by an edge over the on-chip part of its path: from
-        its arrival at the receiver's pads (host edge + channel) to tend."""
-        a = tend - max(dly - chan, 20e-12)
-        m = (t >= a) & (t <= tend)
-        if m.sum() < 3:
-            return float(np.interp(tend, t, vl))
-        return float(TRAPZ(vl[m], t[m]) / (t[m][-1] - t[m][0]))
-
-    def slope(vbar, d, nm):
-        """d(delay)/d(supply) in ps/mV: least-squares line of each edge's delay
-        against the mean supply over its on-chip flight. The clock path is
-        several ns long against supply levels that last 5 ns each (one WCK
-        period), so most clock edges see both levels; the fit reads them all
-        instead of the few that do not. The lane supply stands for both: the
-        clock-path supply steps with it, from the same source waveform."""
-        if len(d) < 16:
-            fail(f"only {len(d)} {nm} edges for the supply sensitivity")
-        if np.ptp(vbar) < 0.5 * DROOP:
-            fail(f"{nm} edges saw supplies within {np.ptp(vbar) * 1e3:.1f} mV of "
-                 "each other: the droop did not reach them")
-        return np.polyfit(vbar - vdd, d, 1)[0] * 1e9
-
-    sel = (tc > t_start) & okc
-    rc = crise[sel]
-    dcs = dc[sel]
-    vc_ = np.array([mean_supply(a, b, chan_c) for a, b in zip(tc[sel], dcs)])
-    selx = (tx > t_start) & okx
-    dxs = dx[selx]
-    vx_ = np.array([mean_supply(a, b, chan_d) for a, b in zip(tx[selx], dxs)])
-    k_data = slope(vx_, dxs, "data")
-    k_rise = slope(vc_[rc], dcs[rc], "CKL rising")
-    k_fall = slope(vc_[~rc], dcs[~rc], "CKL falling")
-    s_rise = k_rise - k_data
-    s_fall = k_fall - k_data
-    s_worst = max(abs(s_rise), abs(s_fall))
-    ddata, drise, dfall = (k * droop * 1e-12 for k in (k_data, k_rise, k_fall))
-
-    # ---- 3e. eye at the preamp output, sampled at the CKL edges
-    dmean = np.mean(dxs)
-    ts_ = tc[sel]
-    idx = np.round((ts_ - T0 - dmean - UI / 2) / UI).astype(int)
-    okk = (idx >= 0) & (idx < N_LANE)
-    vs_ = np.interp(ts_[okk], t, vdiff)
-    bs_ = np.array(bits)[idx[okk]]
-    if bs_.all() or (~bs_.astype(bool)).all():
-        fail("eye: samples of one level only")
-    eye_h = (vs_[bs_ == 1].min() - vs_[bs_ == 0].max()) * 1e3
-    eye_w = (UI - (dxs.max() - dxs.min())) * 1e12
-    samp_phase = circ_mean((ts_ - T0 - dmean) % UI, UI)
-    print(f"note: sampling instant {samp_phase * 1e12:.1f} ps after the mean data "
-          f"crossing (eye centre at {UI / 2 * 1e12:.1f} ps)")
-
-    # ---- 3f. energy: lane + an eighth of the clock path (bias inside it)
-    me = (t > t_start)
-    tt_ = t[me]
-    pl = TRAPZ(w["v(vddl)"][me] * w["i(vml)"][me], tt_) / (tt_[-1] - tt_[0])
-    pc = TRAPZ(w["v(vddc)"][me] * w["i(vmc)"][me], tt_) / (tt_[-1] - tt_[0])
-    if pl <= 0 or pc <= 0:
-        fail(f"supply power not positive: lane {pl}, clock path {pc}")
-    energy = (pl + pc / 8) / 1.6e9 * 1e12
-
-    # ---- eye data for benches/plots.py
-    tg = np.arange(t_start, t[-1], 2e-12)
-    np.savez_compressed(os.path.join(rundir, "eye.npz"), t=tg,
-                        v=np.interp(tg, t, vdiff), ui=UI, t0=T0 + dmean,
-                        samp=samp_phase, corner=corner, rundir=rundir,
-                        eye_h=eye_h, eye_w=eye_w, scode=scode, dcode=dcode)
-
-    figs = [("bit_errors", besterr, "d"), ("bits_checked", bits_checked, "d"),
-            ("launch_mvppd", launch, ".1f"), ("droop_mv", droop, ".1f"),
-            ("clk_data_ps_per_mv", s_worst, ".4f"),
-            ("clk_data_ps_per_mv_rise", s_rise, ".4f"),
-            ("clk_data_ps_per_mv_fall", s_fall, ".4f"),
-            ("energy_pj_per_bit", energy, ".3f"),
-            ("eye_height_mv", eye_h, ".1f"), ("eye_width_ps", eye_w, ".1f"),
-            ("strobe_code", scode, "d"), ("deskew_code", dcode, "d")]
-    for n, v, _ in figs:
-        if v is None or not np.isfinite(v):
-            fail(f"figure {n} was not measured")
-    print(f"note: clock-path supply droop {droop_c:.1f} mV; lane power "
-          f"{pl * 1e3:.3f} mW, clock path {pc * 1e3:.3f} mW; channel+pads "
-          f"{chan_d * 1e12:.0f} ps data, {chan_c * 1e12:.0f} ps clock")
-    print(f"note: delay slopes against the mean supply over each edge's on-chip "
-          f"path: data {k_data:+.3f} ps/mV, CKL rising {k_rise:+.3f} ps/mV, CKL "
-          f"falling {k_fall:+.3f} ps/mV (over the {droop:.1f} mV droop: data "
-          f"{ddata * 1e12:+.1f} ps, CKL rising {drise * 1e12:+.1f} ps, falling "
-          f"{dfall * 1e12:+.1f} ps)")
-    print(f"note: ngspice CPU time {CPU['s']:.1f} s")
-    try:
-        sys.path.insert(0, os.path.join(ROOT, "benches"))
-        import plots
-        plots.eye_png(os.path.join(rundir, "eye.npz"), os.path.join(rundir, "eye.png"))
-    except Exception as e:      # the eye plot is part of this bench's output
-        fail(f"eye plot: {e}")
+    print(f"note: bench {which}, corner {corner}, VDD {vdd} V, {temp} C, run folder {rundir}")
+    mod = run_model(rundir, corner, vdd, temp)
+    figs = list(mod["figs"])
+    if which == "lane":
+        figs += run_lane(rundir, corner, vdd, temp, mod)
     for n, v, f in figs:
         print(f"{n} = {format(v, f)}")
+    for k, v in CPU.items():
+        print(f"cpu_{k}_s = {v:.1f}")
+    print(f"cpu_total_s = {sum(CPU.values()):.1f}")
 
 
 if __name__ == "__main__":

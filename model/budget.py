@@ -1,0 +1,86 @@
+"""model/budget.py: the timing budget of the architecture (section 4, Budgets)
+and the margins early and late, judged apart over both supply levels.
+
+Times are seconds. The clock's rising crossing at the strobe line's input is
+the origin. The data's mean crossings at the latch input come at P + n UI
+(P from the simulated data and clock arrival). An edge e (rise, fall) of the
+lane clock at supply level l (hi = VDD, lo = VDD - 90 mV) samples at
+
+    t(e, l) = c_e + S_e,l[s] + D_e,l[d]                                    (1)
+
+c_rise = 0, c_fall = the clock's falling crossing at the line input; S and D
+the strobe and deskew tables at the trained codes s, d. Its place in the bit,
+counted from the mean crossing before it (n chosen at VDD, kept at VDD - 90 mV
+so that a droop that pushes the edge across a crossing shows as a lost margin):
+
+    phi(e, l) = t(e, l) - P - n_e UI,   n_e = floor((t(e, hi) - P) / UI)    (2)
+
+Each side, the lines that add linearly (random ones already combined):
+
+    RJ   = Q sqrt(rj_host^2 + (sigma_n / k_data)^2 + (sigma_n / k_clk)^2)    (3)
+    DJ   = DJ_pp / 2
+    ISI  = the peak-distortion edge inside the mean crossing (model/pda.py eq. 6)
+    OFS  = shift of that edge when the threshold moves by the offset row's limit
+    DUTY = lane-clock duty error from mismatch (the row's limit)
+    QNT  = half a deskew step at the trained code
+    APT  = latch aperture and resolution
+    sum_side = RJ + DJ + ISI_side + OFS_side + DUTY + QNT + APT             (4)
+
+The supply enters through eq. (2) at both levels (its line is printed as the
+table change t(e, lo) - t(e, hi)), not as a symmetric allowance:
+
+    margin_early = min_{e,l} phi(e, l) - sum_early                          (5)
+    margin_late  = min_{e,l} (UI - phi(e, l)) - sum_late
+"""
+import math
+
+Q_1E12 = 7.03            # Q at a bit error ratio of 1e-12
+
+
+def rj(q, rj_host, sigma_n, k_data, k_clk):
+    """Eq. (3): random jitter each side at Q, from host RJ and voltage noise on
+    data and clock through their slopes (V/s)."""
+    return q * math.sqrt(rj_host ** 2 + (sigma_n / k_data) ** 2 + (sigma_n / k_clk) ** 2)
+
+
+def worst(cands):
+    """The smallest of {name: value}; ties go to the first name in sorted order,
+    so the pick does not depend on the order the candidates come in."""
+    if not cands:
+        raise ValueError("no candidates")
+    name = min(sorted(cands), key=lambda k: cands[k])
+    return cands[name], name
+
+
+def sample_times(c_fall, tables, s, d):
+    """Eq. (1) for e in (rise, fall), l in (hi, lo). tables: {"strobe_ps": ...,
+    "deskew_ps": ...} as the data interface (picoseconds)."""
+    out = {}
+    for l in ("hi", "lo"):
+        for e in ("rise", "fall"):
+            c = 0.0 if e == "rise" else c_fall
+            out[(e, l)] = c + (tables["strobe_ps"][l][e][s]
+                               + tables["deskew_ps"][l][e][d]) * 1e-12
+    return out
+
+
+def phases(times, p_data, ui):
+    """Eq. (2)."""
+    out = {}
+    for e in ("rise", "fall"):
+        n = math.floor((times[(e, "hi")] - p_data) / ui)
+        for l in ("hi", "lo"):
+            out[(e, l)] = times[(e, l)] - p_data - n * ui
+    return out
+
+
+def margins(ph, ui, early_lines, late_lines):
+    """Eq. (4), (5): (margin_early, which, margin_late, which, per-candidate
+    dict). Lines are {name: seconds}."""
+    se = sum(early_lines.values())
+    sl = sum(late_lines.values())
+    early = {f"{e}_{l}": v - se for (e, l), v in ph.items()}
+    late = {f"{e}_{l}": (ui - v) - sl for (e, l), v in ph.items()}
+    me, we = worst(early)
+    ml, wl = worst(late)
+    return me, we, ml, wl, early, late
