@@ -10,17 +10,19 @@ SIGNOFF_VDD and SIGNOFF_TEMP set. It writes plain ngspice decks, runs each with
 `ngspice -b` on one thread, and prints figures as "name = number".
 
 Steps of `model` (each prints the CPU seconds it used):
-  pulse    host -> pads -> channel -> pads -> term -> sampler (lane clock held),
+  pulse    (at VDD and at VDD - 90 mV, as the preamp step)
+           host -> pads -> channel -> pads -> term -> sampler (lane clock held),
            one +1 bit from a -1 idle; the differential pulse at the preamp input
            is written as a pulse record and read back by model/pulse.py (which
            refuses a truncated, malformed or unsettled record).
   preamp   the same preamp and load, input CM as in the pulse deck: its DC
            transfer (differential sweep) and a 4 mV small-signal step: the
            Wiener model of model/wiener.py.
-  clock    host clock (1010..) -> pads -> channel -> pads -> clkpath at code 0:
-           the rising and falling crossings at the strobe line's input (the two
-           nets that lane/clkpath.spice wires to strobe_dly's first two ports),
-           and the clock's slope at the pads.
+  clock    host clock (1010..) -> pads -> channel -> pads -> clkpath at code 0,
+           the supply stepped from VDD to VDD - 90 mV half-way: the rising and
+           falling crossings at the strobe line's input (the two nets that
+           lane/clkpath.spice wires to strobe_dly's first two ports) at each
+           level, and the clock's slope at the pads.
   tables   benches/strobe.sp and benches/deskew.sp with the header and netlist:
            their per-code lines (rise_hi_cNN ...) give the delay tables at VDD
            and VDD - 90 mV (model/tables.py), written as tables.json in the run
@@ -72,10 +74,19 @@ SKIP_WORDS = 1               # the first word read may hold bits from before the
                              # channel's data reached the latches
 PULSE_TAIL = 14e-9           # pulse deck runs to T0 + this: channel ~3.6 ns, then
                              # more than the 8 ns round trip the reader asks for
-# lane clock held for the static load of the latches on the preamp (pulse and
-# preamp decks): CKL low, CKLB high, as preamp.sp holds it (one latch tracks,
-# the other regenerates, as at any instant in the lane)
-CKL_HOLD = ("0", "{vdd}")
+# The pulse and preamp decks hold the lane clock for the latches' static load on
+# the preamp: CKL at 0, CKLB at the supply, as benches/preamp.sp holds it (one
+# latch tracks, the other regenerates, as at any instant in the lane).
+T_STEP = 2.5e-9              # the preamp deck's small-signal step
+# The clock deck's supply step and its two windows. The hi window opens 3 ns
+# after the clock's first edge reaches the pads (~3.6 ns of channel): the
+# baseline wander of the start from a long idle (the channel's slow tail)
+# moved the duty by ~6 ps in windows that opened earlier.
+CLK_STEP = T0 + 9.1e-9
+CLK_WIN = {"hi": (T0 + 6.5e-9, CLK_STEP), "lo": (CLK_STEP + 1.0e-9, CLK_STEP + 3.6e-9)}
+SUPPLY = {"hi": "{vdd}", "lo": f"{{vdd-{DROOP}}}"}
+LVL = ("hi", "lo")
+EDGES = ("rise", "fall")
 # budget inputs of the specification and the architecture (section 4)
 DJ_PP = 40e-12               # host deterministic jitter, peak to peak
 RJ_HOST = 4e-12              # host random jitter, rms
@@ -327,14 +338,14 @@ def sampler_line(inp, inn, vp, vn):
 
 
 # ---------------------------------------------------------------- model decks
-def pulse_deck(vdd, temp, raw):
+def pulse_deck(vdd, temp, raw, sup):
     """One +1 bit from a -1 idle through host, pads, channel, pads, term, into
     the sampler with the lane clock held."""
     bits = [1, 0]                # +1 for one UI, then back to the -1 idle
     tstop = T0 + PULSE_TAIL
     L = ["* karlrx pulse deck: one bit, host to the preamp input"] + header_lines(vdd, temp)
     L += includes() + [
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {sup}",
         f"Iref iref 0 {IREF}",
         "Xb iref nbias ndly vdd 0 bias",
         "Vpd pd 0 " + pwl(bits, -1.0),
@@ -344,8 +355,8 @@ def pulse_deck(vdd, temp, raw):
         "Xpdr xdp xdn pad",
         "Xterm xdp xdn 0 term",
         sampler_line("xdp", "xdn", "vp", "vn"),
-        f"Vckl ckl 0 {CKL_HOLD[0]}",
-        f"Vcklb cklb 0 {CKL_HOLD[1]}",
+        "Vckl ckl 0 0",
+        f"Vcklb cklb 0 {sup}",
         f".tran 1p {tstop * 1e9:.3f}n 0 5p",
         ".control",
         "set num_threads=1",
@@ -359,28 +370,32 @@ def pulse_deck(vdd, temp, raw):
     return "\n".join(L) + "\n", tstop
 
 
-def preamp_deck(vdd, temp, vcm, raw_dc, raw_step):
-    """DC transfer (vid -0.8..0.8 V) and a -2 -> +2 mV step at t = 0.2 ns."""
+def preamp_deck(vdd, temp, vcm, raw_dc, raw_step, sup):
+    """DC transfer (vid -0.8..0.8 V) and a -2 -> +2 mV step at T_STEP. Before
+    the step the input sits at -0.3 V, then ramps to -2 mV: the regenerating
+    latch starts resolved, not balanced at a metastable operating point (which
+    kicks a 25 mV bump back into the preamp when the step unbalances it)."""
     L = ["* karlrx preamp deck: DC transfer and small-signal step"] + header_lines(vdd, temp)
     L += includes() + [
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {sup}",
         f"Iref iref 0 {IREF}",
         "Xb iref nbias ndly vdd 0 bias",
         f"Vcm cm 0 {vcm:.6f}",
         "Vdc vd0 0 0",
-        "Vst vid vd0 PWL(0 0 200p 0 201p 4m)",
+        f"Vst vid vd0 DC 0 PWL(0 -0.298 300p -0.298 500p 0 {T_STEP * 1e12:.0f}p 0 "
+        f"{T_STEP * 1e12 + 1:.0f}p 4m)",
         "Ep inp cm vid 0 0.5",
         "En inn cm vid 0 -0.5",
         sampler_line("inp", "inn", "vp", "vn"),
-        f"Vckl ckl 0 {CKL_HOLD[0]}",
-        f"Vcklb cklb 0 {CKL_HOLD[1]}",
+        "Vckl ckl 0 0",
+        f"Vcklb cklb 0 {sup}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
         "dc vdc -0.8 0.8 0.002",
         f"write {raw_dc} v(vid) v(vp) v(vn)",
         "alter vdc dc = -0.002",
-        "tran 1p 5n 0 2p",
+        f"tran 1p {(T_STEP + 5e-9) * 1e9:.2f}n 0 2p",
         f"write {raw_step} v(vid) v(vp) v(vn)",
         "quit",
         ".endc",
@@ -389,13 +404,14 @@ def preamp_deck(vdd, temp, vcm, raw_dc, raw_step):
     return "\n".join(L) + "\n"
 
 
-def clock_deck(vdd, temp, raw, nets, tstop):
-    """The host clock through the channel into clkpath at strobe code 0."""
+def clock_deck(vdd, temp, raw, nets, tstop, sup):
+    """The host clock through the channel into clkpath at strobe code 0; the
+    supply steps from VDD to VDD - 90 mV at CLK_STEP (100 ps ramp)."""
     nclk = int(round((tstop - T0) / UI)) + 1
     clk = [1 if k % 2 == 0 else 0 for k in range(nclk)]
     L = ["* karlrx clock deck: host clock to the strobe line's input"] + header_lines(vdd, temp)
     L += includes() + [
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {sup}",
         f"Iref iref 0 {IREF}",
         "Vpc pc 0 " + pwl(clk, -1.0),
         "Xhc pc hcp hcn host",
@@ -412,7 +428,7 @@ def clock_deck(vdd, temp, raw, nets, tstop):
         "set num_threads=1",
         "set filetype=binary",
         "run",
-        f"write {raw} v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
+        f"write {raw} v(xcp) v(xcn) v(vdd) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
         "quit",
         ".endc",
         ".end",
@@ -434,117 +450,156 @@ def sha256(path):
 
 
 # ---------------------------------------------------------------- the model
-def run_model(rundir, corner, vdd, temp):
-    """Every step of bench `model`; returns what the lane step needs."""
-    out = {}
-    # ---- pulse
-    with Step("pulse"):
-        raw = os.path.join(rundir, "pulse.raw")
-        text, tstop = pulse_deck(vdd, temp, raw)
-        run_ngspice(text, "pulse", rundir)
+def front_end(rundir, corner, vdd, temp, lvl):
+    """Pulse and preamp decks at one supply level: the pulse record at the
+    preamp input, the Wiener model, and the eye at the latch input."""
+    sup = SUPPLY[lvl]
+    with Step(f"pulse_{lvl}"):
+        raw = os.path.join(rundir, f"pulse_{lvl}.raw")
+        text, tstop = pulse_deck(vdd, temp, raw, sup)
+        run_ngspice(text, f"pulse_{lvl}", rundir)
         w = read_raw(raw)
         t = w["time"]
         if t[-1] < tstop * 0.999:
             fail(f"pulse deck stopped at {t[-1]:.3e} s")
         vin = w["v(xdp)"] - w["v(xdn)"]
         vcm = float(np.mean((w["v(xdp)"] + w["v(xdn)"])[t < T0 - EDGE]) / 2)
-        rec = os.path.join(rundir, "pulse_in.txt")
+        rec = os.path.join(rundir, f"pulse_{lvl}.txt")
         pulse.write(rec, t, vin, UI, T0, "v(xdp)-v(xdn), preamp input",
-                    f"benches/lane.py pulse deck, corner {corner}, {rundir}")
+                    f"benches/lane.py pulse deck, corner {corner}, supply {lvl}, {rundir}")
         try:
             p_in = pulse.read(rec, DT)
         except pulse.PulseError as e:
             fail(f"pulse record {rec}: {e}")
-        vout = w["v(vp)"] - w["v(vn)"]
-        out["p_out_tr"] = (t, vout)
-        print(f"note: pulse at the preamp input: main cursor {p_in.h.max() * 1e3:.1f} mV "
-              f"at {(pda.main_cursor_time(p_in) - T0) * 1e12:.0f} ps after the host "
-              f"edge; idle {p_in.v_idle * 1e3:.1f} mV, input CM {vcm:.3f} V")
-    # ---- preamp
-    with Step("preamp"):
-        rdc = os.path.join(rundir, "preamp_dc.raw")
-        rst = os.path.join(rundir, "preamp_step.raw")
-        run_ngspice(preamp_deck(vdd, temp, vcm, rdc, rst), "preamp", rundir)
+        print(f"note: [{lvl}] pulse at the preamp input: main cursor "
+              f"{p_in.h.max() * 1e3:.1f} mV at {(pda.main_cursor_time(p_in) - T0) * 1e12:.0f}"
+              f" ps after the host edge; idle {p_in.v_idle * 1e3:.1f} mV, input CM {vcm:.3f} V")
+    with Step(f"preamp_{lvl}"):
+        rdc = os.path.join(rundir, f"preamp_dc_{lvl}.raw")
+        rst = os.path.join(rundir, f"preamp_step_{lvl}.raw")
+        run_ngspice(preamp_deck(vdd, temp, vcm, rdc, rst, sup), f"preamp_{lvl}", rundir)
         d = read_raw(rdc)
-        key = "v(vid)" if "v(vid)" in d else None
-        if key is None:
-            fail("preamp DC sweep: no v(vid)")
+        s = read_raw(rst)
+        for k in ("v(vid)", "v(vp)", "v(vn)"):
+            if k not in d or k not in s:
+                fail(f"preamp deck: no {k} in its raw files")
+        ts_, ys = s["time"], s["v(vp)"] - s["v(vn)"]
+        m = ts_ >= T_STEP
+        if m.sum() < 10 or ts_[-1] < T_STEP + 4.9e-9:
+            fail("preamp step run too short")
+        if d["v(vid)"].min() > -0.79 or d["v(vid)"].max() < 0.79:
+            fail(f"preamp DC sweep spans {d['v(vid)'].min():.3f}..{d['v(vid)'].max():.3f} V")
+        if abs(s["v(vid)"][0] + 0.3) > 1e-3 or abs(np.interp(T_STEP + 0.1e-9, ts_,
+                                                             s["v(vid)"]) - 2e-3) > 1e-4:
+            fail("preamp step: the input is not -0.3 V at the start and +2 mV after the step")
         try:
             F = wiener.DCCurve(d["v(vid)"], d["v(vp)"] - d["v(vn)"])
-            s = read_raw(rst)
-            ts_, ys = s["time"], s["v(vp)"] - s["v(vn)"]
-            m = ts_ >= 200e-12
-            if m.sum() < 10 or ts_[-1] < 4.9e-9:
-                fail("preamp step run too short")
-            Lin = wiener.Linear(ts_[m] - 200e-12, ys[m] - 0.0, DT)
-            W = wiener.Wiener(F, Lin)
+            W = wiener.Wiener(F, wiener.Linear(ts_[m] - T_STEP, ys[m], DT))
+            # the Wiener model against the preamp's own output in the pulse deck
+            x = np.interp(p_in.t, t, vin)
+            y_mod = W.F(p_in.v_idle + W.L.apply(x - p_in.v_idle))
+            y_tr = np.interp(p_in.t, t, w["v(vp)"] - w["v(vn)"])
         except wiener.WienerError as e:
             fail(f"preamp Wiener model: {e}")
+        sel = p_in.t > T0
+        werr = float(np.max(np.abs(y_mod - y_tr)[sel]) / np.ptp(y_tr[sel]) * 100)
         step_gain = (ys[-1] - ys[m][0]) / 4e-3
-        print(f"note: preamp: DC gain {F.gain0():.2f} at u0 = {F.zero() * 1e3:+.2f} mV, "
-              f"limits at {F.vout[0] * 1e3:.0f} / {F.vout[-1] * 1e3:.0f} mV; the 4 mV "
-              f"step settles to gain {step_gain:.2f}")
-    # ---- the model's eye at the latch input (the preamp output)
+        print(f"note: [{lvl}] preamp: DC gain {F.gain0():.2f} at u0 = {F.zero() * 1e3:+.2f} mV,"
+              f" output {F.vout[0] * 1e3:.0f} / {F.vout[-1] * 1e3:.0f} mV at "
+              f"{F.vin[0] * 1e3:.0f} / {F.vin[-1] * 1e3:.0f} mV in; the 4 mV step settles to"
+              f" gain {step_gain:.2f}; Wiener model against the transistor pulse at the "
+              f"preamp output: largest error {werr:.1f} % of its swing")
     try:
         pu = W.pulse_u(p_in)
         u0 = W.out_threshold()
-        tx_in, k_in = pda.mean_crossing(p_in)
-        tx_u, _ = pda.mean_crossing(pu)
-        tl0, tr0 = pda.eye_edges(pu, abs(u0))
+        _, k_in = pda.mean_crossing(p_in)
+        tx, _ = pda.mean_crossing(pu, u0)
+        tl, tr = pda.eye_edges(pu, abs(u0))
         tlo, tro = pda.eye_edges(pu, abs(u0) + OFFSET_V)
     except (pda.PdaError, wiener.WienerError) as e:
-        fail(f"peak-distortion analysis: {e}")
-    isi_e, isi_l = tl0 - tx_u, tx_u + UI - tr0
-    ofs_e, ofs_l = tlo - tl0, tr0 - tro
-    eye_w = tr0 - tl0
-    h_centre = W.eye_out(pu, 0.5 * (tl0 + tr0))
-    print(f"note: model eye at the latch input: width {eye_w * 1e12:.1f} ps, height "
-          f"{h_centre * 1e3:.1f} mV at its centre; mean crossing "
-          f"{(tx_u - T0) * 1e12:.1f} ps after the host edge; input eye slope "
-          f"{k_in * 1e-9:.3f} mV/ps")
-    out.update(W=W, pu=pu, tx_u=tx_u, p_in=p_in, tl0=tl0, tr0=tr0)
+        fail(f"peak-distortion analysis at {lvl}: {e}")
+    h_c = W.eye_out(pu, 0.5 * (tl + tr))
+    print(f"note: [{lvl}] model eye at the latch input: width {(tr - tl) * 1e12:.1f} ps, "
+          f"height {h_c * 1e3:.1f} mV at its centre; mean crossing {(tx - T0) * 1e12:.1f} ps "
+          f"after the host edge; ISI {(tl - tx) * 1e12:.1f} early, "
+          f"{(tx + UI - tr) * 1e12:.1f} late; input eye slope {k_in * 1e-9:.3f} mV/ps")
+    return dict(W=W, pu=pu, u0=u0, tx=tx, k_in=abs(k_in), tl=tl, tr=tr, tlo=tlo, tro=tro,
+                werr=werr, p_in=p_in)
 
-    # ---- clock arrival at the strobe line's input
+
+def clock_arrival(rundir, vdd, temp):
+    """The clock deck: the rising and falling crossings at the strobe line's
+    input at VDD (before the supply step) and VDD - 90 mV (after it), and the
+    clock's slope at the pads. One deck for both levels: the path to the line's
+    input is a few hundred ps, so 1 ns after the step it runs at the new level."""
+    out = {}
     with Step("clock"):
         nets = strobe_input_nets()
-        rawc = os.path.join(rundir, "clock.raw")
-        tstopc = T0 + 12e-9
-        run_ngspice(clock_deck(vdd, temp, rawc, nets, tstopc), "clock", rundir)
-        c = read_raw(rawc)
+        raw = os.path.join(rundir, "clock.raw")
+        tstop = CLK_WIN["lo"][1]
+        sup = (f"PWL(0 {{vdd}} {CLK_STEP * 1e12:.0f}p {{vdd}} "
+               f"{CLK_STEP * 1e12 + 100:.0f}p {{vdd-{DROOP}}})")
+        run_ngspice(clock_deck(vdd, temp, raw, nets, tstop, sup), "clock", rundir)
+        c = read_raw(raw)
         tc = c["time"]
-        if tc[-1] < tstopc * 0.999:
+        if tc[-1] < tstop * 0.999:
             fail(f"clock deck stopped at {tc[-1]:.3e} s")
         a, b = (f"v(xclk.{n})" for n in nets)
-        if a not in c or b not in c:
-            fail(f"clock deck: no {a} / {b} in the raw file")
+        if a not in c or b not in c or "v(vdd)" not in c:
+            fail(f"clock deck: no {a} / {b} / v(vdd) in the raw file")
         cin = c[a] - c[b]
-        late = T0 + 6e-9
-        tr_ = crossings(tc, cin, 0.0, "rise")
-        tf_ = crossings(tc, cin, 0.0, "fall")
-        tr_, tf_ = tr_[tr_ > late], tf_[tf_ > late]
-        if len(tr_) < 3 or len(tf_) < 3:
-            fail(f"clock deck: {len(tr_)} rising, {len(tf_)} falling crossings at the "
-                 f"strobe line's input after {late * 1e9:.0f} ns")
-        t_rise = tr_[0]
-        t_fall = tf_[tf_ > t_rise][0]
-        period = float(np.mean(np.diff(tr_)))
-        if abs(period - 2 * UI) > 5e-12:
-            fail(f"clock at the strobe input has period {period * 1e12:.1f} ps")
-        c_fall = float(np.mean([f - r for r, f in zip(tr_, tf_[tf_ > tr_[0]])]))
-        duty_in = c_fall - UI
-        # the clock's slope at the pads (its preamp input), for the noise jitter
         pads = c["v(xcp)"] - c["v(xcn)"]
-        tpx, _ = crossings(tc, pads, 0.0)
-        tpx = tpx[tpx > late]
-        dv = np.gradient(pads, tc)
-        k_clk = float(np.mean(np.abs(np.interp(tpx, tc, dv))))
-        # P: clock's rising crossing at the line input -> data mean crossing at
-        # the latch input (both decks share the host's timing), modulo a UI
-        p_data = (tx_u - t_rise) % UI
-        print(f"note: clock at the strobe line's input ({nets[0]}/{nets[1]}): rising "
-              f"{(t_rise - T0) * 1e12:.1f} ps after a host edge (mod 2 UI "
-              f"{((t_rise - T0) % (2 * UI)) * 1e12:.1f}), duty error {duty_in * 1e12:+.1f} ps;"
-              f" pad slope {k_clk * 1e-9:.3f} mV/ps; P = {p_data * 1e12:.1f} ps")
+        dpads = np.gradient(pads, tc)
+        tr_all = crossings(tc, cin, 0.0, "rise")
+        tf_all = crossings(tc, cin, 0.0, "fall")
+        tp_all, _ = crossings(tc, pads, 0.0)
+        for lvl, (t1, t2) in CLK_WIN.items():
+            want = vdd - (DROOP if lvl == "lo" else 0.0)
+            m = (tc > t1) & (tc < t2)
+            if np.max(np.abs(c["v(vdd)"][m] - want)) > 1e-3:
+                fail(f"clock deck: supply not at {want:.3f} V in the {lvl} window")
+            tr_ = tr_all[(tr_all > t1) & (tr_all < t2)]
+            tf_ = tf_all[(tf_all > t1) & (tf_all < t2)]
+            if len(tr_) < 2 or not np.any(tf_ > tr_[0]):
+                fail(f"clock deck: {len(tr_)} rising, {len(tf_)} falling crossings at the "
+                     f"strobe line's input in the {lvl} window")
+            period = float(np.mean(np.diff(tr_)))
+            if abs(period - 2 * UI) > 5e-12:
+                fail(f"clock at the strobe input has period {period * 1e12:.1f} ps ({lvl})")
+            c_fall = float(np.mean([tf_[tf_ > r][0] - r for r in tr_ if np.any(tf_ > r)]))
+            tpx = tp_all[(tp_all > t1) & (tp_all < t2)]
+            k_clk = float(np.mean(np.abs(np.interp(tpx, tc, dpads))))
+            # the rising crossing that answers the host's rising edge at T0 + 2 j UI
+            # of the hi window's first one: at lo, counted whole periods later
+            out[lvl] = dict(t_rise=float(tr_[0]), c_fall=c_fall, k_clk=k_clk)
+            print(f"note: [{lvl}] clock at the strobe line's input ({nets[0]}/{nets[1]}): "
+                  f"rising {((tr_[0] - T0) % (2 * UI)) * 1e12:.1f} ps after a host rising "
+                  f"edge (mod 2 UI), falling {c_fall * 1e12:.1f} ps later (duty error "
+                  f"{(c_fall - UI) * 1e12:+.1f} ps); pad slope {k_clk * 1e-9:.3f} mV/ps")
+        # the lo rising crossing taken back by whole clock periods to the hi one's
+        # host edge, so the two compare as one edge
+        n = round((out["lo"]["t_rise"] - out["hi"]["t_rise"]) / (2 * UI))
+        out["lo"]["t_rise"] -= n * 2 * UI
+    return out
+
+
+def run_model(rundir, corner, vdd, temp):
+    """Every step of bench `model`; returns what the lane step needs."""
+    out = {}
+    # ---- pulse, preamp and clock arrival at both supply levels
+    fr = {l: front_end(rundir, corner, vdd, temp, l) for l in ("hi", "lo")}
+    ck = clock_arrival(rundir, vdd, temp)
+    # P at each level: the clock's rising crossing at the line input -> the
+    # data's mean crossing at the latch input (both decks share the host's
+    # timing; the lo crossing is the one nearest the hi crossing)
+    p_lvl = {l: fr[l]["tx"] - ck[l]["t_rise"] for l in ("hi", "lo")}
+    p_data = p_lvl["hi"] % UI
+    p_lvl = {l: v - (p_lvl["hi"] - p_data) for l, v in p_lvl.items()}
+    print(f"note: P = {p_data * 1e12:.1f} ps at VDD, {p_lvl['lo'] * 1e12:.1f} ps at "
+          f"VDD - 90 mV (data {(fr['lo']['tx'] - fr['hi']['tx']) * 1e12:+.1f} ps, clock "
+          f"to the line input {(ck['lo']['t_rise'] - ck['hi']['t_rise']) * 1e12:+.1f} ps)")
+    out.update(fr=fr)
+    eye_w = min(fr[l]["tr"] - fr[l]["tl"] for l in fr)
     # ---- delay tables
     with Step("tables"):
         tabs = {}
@@ -603,64 +658,83 @@ def run_model(rundir, corner, vdd, temp):
         print(f"note: training status {status}: strobe {scode}, deskew {dcodes}, "
               f"flagged {flagged}")
     # ---- margins
-    times = budget.sample_times(c_fall, {"strobe_ps": tabs["strobe"],
-                                         "deskew_ps": tabs["deskew"]}, scode, dcode)
-    ph = budget.phases(times, p_data, UI)
-    k_data = abs(k_in)
-    rj = budget.rj(budget.Q_1E12, RJ_HOST, NOISE_V, k_data, k_clk)
+    times = budget.sample_times({l: ck[l]["c_fall"] for l in ck},
+                                {"strobe_ps": tabs["strobe"], "deskew_ps": tabs["deskew"]},
+                                scode, dcode)
+    ph = budget.phases(times, p_lvl, UI)
+    rj = {l: budget.rj(budget.Q_1E12, RJ_HOST, NOISE_V, fr[l]["k_in"], ck[l]["k_clk"])
+          for l in LVL}
     qnt = tables.max_step(tabs["deskew"], dcode) * 1e-12 / 2
-    common = {"dj": DJ_PP / 2, "rj": rj, "duty": DUTY_MISMATCH, "quant": qnt,
-              "aperture": APERTURE}
-    early = dict(common, isi=isi_e, offset=ofs_e)
-    late = dict(common, isi=isi_l, offset=ofs_l)
+    early, late = {}, {}
+    for l in LVL:
+        f = fr[l]
+        common = {"dj": DJ_PP / 2, "rj": rj[l], "duty": DUTY_MISMATCH, "quant": qnt,
+                  "aperture": APERTURE}
+        early[l] = dict(common, isi=f["tl"] - f["tx"], offset=f["tlo"] - f["tl"])
+        late[l] = dict(common, isi=f["tx"] + UI - f["tr"], offset=f["tr"] - f["tro"])
     me, we, ml, wl, all_e, all_l = budget.margins(ph, UI, early, late)
-    supply = {e: times[(e, "lo")] - times[(e, "hi")] for e in ("rise", "fall")}
-    ckl_duty = {l: (times[("fall", l)] - times[("rise", l)]) - UI for l in ("hi", "lo")}
-    print(f"note: budget each side (ps): host DJ {DJ_PP / 2 * 1e12:.1f}; RJ {rj * 1e12:.1f}"
-          f" (Q {budget.Q_1E12}, host {RJ_HOST * 1e12:.0f} ps rms, {NOISE_V * 1e3:.0f} mV rms"
-          f" at {k_data * 1e-9:.3f} mV/ps data, {k_clk * 1e-9:.3f} mV/ps clock); ISI "
-          f"{isi_e * 1e12:.1f} early / {isi_l * 1e12:.1f} late (PDA); offset "
-          f"{OFFSET_V * 1e3:.0f} mV: {ofs_e * 1e12:.1f} / {ofs_l * 1e12:.1f}; CKL duty "
-          f"{DUTY_MISMATCH * 1e12:.1f} (mismatch at its row's limit; systematic "
-          f"{ckl_duty['hi'] * 1e12:+.1f} at VDD, {ckl_duty['lo'] * 1e12:+.1f} at VDD - 90 mV,"
-          f" in the phases); quantisation {qnt * 1e12:.1f}; supply rise "
-          f"{supply['rise'] * 1e12:+.1f}, fall {supply['fall'] * 1e12:+.1f} (in the "
-          f"phases); aperture {APERTURE * 1e12:.1f}")
+    tab_supply = {e: times[(e, "lo")] - times[(e, "hi")] for e in EDGES}
+    ph_supply = {e: ph[(e, "lo")] - ph[(e, "hi")] for e in EDGES}
+    ckl_duty = {l: (times[("fall", l)] - times[("rise", l)]) - UI for l in LVL}
+    for l in LVL:
+        print(f"note: [{l}] budget each side (ps): host DJ {DJ_PP / 2 * 1e12:.1f}; RJ "
+              f"{rj[l] * 1e12:.1f} (Q {budget.Q_1E12}, host {RJ_HOST * 1e12:.0f} ps rms, "
+              f"{NOISE_V * 1e3:.0f} mV rms at {fr[l]['k_in'] * 1e-9:.3f} mV/ps data, "
+              f"{ck[l]['k_clk'] * 1e-9:.3f} mV/ps clock); ISI {early[l]['isi'] * 1e12:.1f} "
+              f"early / {late[l]['isi'] * 1e12:.1f} late (PDA); offset {OFFSET_V * 1e3:.0f}"
+              f" mV: {early[l]['offset'] * 1e12:.1f} / {late[l]['offset'] * 1e12:.1f}; CKL "
+              f"duty {DUTY_MISMATCH * 1e12:.1f} (mismatch at its row's limit; systematic "
+              f"{ckl_duty[l] * 1e12:+.1f}, in the phases); quantisation {qnt * 1e12:.1f}; "
+              f"aperture {APERTURE * 1e12:.1f}; sum {sum(early[l].values()) * 1e12:.1f} "
+              f"early, {sum(late[l].values()) * 1e12:.1f} late")
+    print(f"note: supply, VDD - 90 mV against VDD: tables at the trained codes rise "
+          f"{tab_supply['rise'] * 1e12:+.1f} ps, fall {tab_supply['fall'] * 1e12:+.1f} ps; "
+          f"sampling phase against the data rise {ph_supply['rise'] * 1e12:+.1f} ps, "
+          f"fall {ph_supply['fall'] * 1e12:+.1f} ps (judged through the phases)")
     for (e, l), v in sorted(ph.items()):
         print(f"note: {e} edge at {l}: {v * 1e12:.1f} ps after the mean crossing, "
               f"margin early {all_e[f'{e}_{l}'] / UI:.3f} UI, late "
               f"{all_l[f'{e}_{l}'] / UI:.3f} UI")
     print(f"note: worst early: {we}; worst late: {wl}")
+    h = fr["hi"]
     np.savez_compressed(os.path.join(rundir, "model.npz"),
-                        t=pu.t, hu=pu.h, ui=UI, tx=tx_u, u0=u0, offset=OFFSET_V,
-                        fin=F.vin, fout=F.vout,
+                        t=h["pu"].t, hu=h["pu"].h, hu_lo=fr["lo"]["pu"].h, ui=UI,
+                        tx=h["tx"], tx_lo=fr["lo"]["tx"], u0=h["u0"], offset=OFFSET_V,
                         ph=np.array([ph[k] for k in sorted(ph)]),
                         phn=np.array([f"{e}_{l}" for e, l in sorted(ph)]),
-                        sum_early=sum(early.values()), sum_late=sum(late.values()),
+                        sum_early=max(sum(early[l].values()) for l in LVL),
+                        sum_late=max(sum(late[l].values()) for l in LVL),
                         me=me, ml=ml, corner=corner, rundir=rundir,
                         scode=scode, dcode=dcode, status=status)
+    isi_e = max(early[l]["isi"] for l in LVL)
+    isi_l = max(late[l]["isi"] for l in LVL)
+    ofs_e = max(early[l]["offset"] for l in LVL)
+    ofs_l = max(late[l]["offset"] for l in LVL)
+    rjw = max(rj.values())
     figs = [("margin_early_ui", me / UI, ".4f"), ("margin_late_ui", ml / UI, ".4f"),
-            ("budget_dj_ps", DJ_PP / 2 * 1e12, ".1f"), ("budget_rj_ps", rj * 1e12, ".1f"),
+            ("budget_dj_ps", DJ_PP / 2 * 1e12, ".1f"), ("budget_rj_ps", rjw * 1e12, ".1f"),
             ("budget_isi_early_ps", isi_e * 1e12, ".1f"),
             ("budget_isi_late_ps", isi_l * 1e12, ".1f"),
             ("budget_offset_early_ps", ofs_e * 1e12, ".1f"),
             ("budget_offset_late_ps", ofs_l * 1e12, ".1f"),
             ("budget_duty_ps", DUTY_MISMATCH * 1e12, ".1f"),
             ("budget_quant_ps", qnt * 1e12, ".1f"),
-            ("budget_supply_rise_ps", supply["rise"] * 1e12, ".1f"),
-            ("budget_supply_fall_ps", supply["fall"] * 1e12, ".1f"),
+            ("budget_supply_rise_ps", tab_supply["rise"] * 1e12, ".1f"),
+            ("budget_supply_fall_ps", tab_supply["fall"] * 1e12, ".1f"),
+            ("phase_supply_rise_ps", ph_supply["rise"] * 1e12, ".1f"),
+            ("phase_supply_fall_ps", ph_supply["fall"] * 1e12, ".1f"),
             ("budget_aperture_ps", APERTURE * 1e12, ".1f"),
             ("ckl_duty_hi_ps", ckl_duty["hi"] * 1e12, ".1f"),
             ("ckl_duty_lo_ps", ckl_duty["lo"] * 1e12, ".1f"),
             ("phase_ps", p_data * 1e12, ".1f"), ("window_ps", window * 1e12, ".1f"),
             ("model_eye_width_ps", eye_w * 1e12, ".1f"),
+            ("wiener_pulse_error_pct", max(fr[l]["werr"] for l in LVL), ".1f"),
             ("strobe_code", scode, "d"), ("deskew_code", dcode, "d"),
             ("trained", 1 if status == "trained" else 0, "d")]
     for n, v, _ in figs:
         if v is None or not np.isfinite(v):
             fail(f"figure {n} was not measured")
-    out.update(figs=figs, scode=scode, dcode=dcode, ph=ph, p_data=p_data, t_rise=t_rise,
-               times=times)
+    out.update(figs=figs, scode=scode, dcode=dcode, ph=ph, p_data=p_data, times=times)
     return out
 
 
@@ -870,9 +944,10 @@ def run_lane(rundir, corner, vdd, temp, mod):
         ph_r = circ_mean((ts_[rc] - T0 - dmean) % UI, UI)
         ph_f = circ_mean((ts_[~rc] - T0 - dmean) % UI, UI)
         # the model's eye at the same phases after its own mean crossing
-        W, pu, tx_u = mod["W"], mod["pu"], mod["tx_u"]
+        # (both supply levels: the lane's samples take in both)
         try:
-            h_mod = min(W.eye_out(pu, tx_u + ph_r), W.eye_out(pu, tx_u + ph_f))
+            h_mod = min(f["W"].eye_out(f["pu"], f["tx"] + ph) for f in mod["fr"].values()
+                        for ph in (ph_r, ph_f))
         except wiener.WienerError as e:
             fail(f"model eye at the lane's sampling phase: {e}")
         if h_mod <= 0:

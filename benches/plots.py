@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""benches/plots.py: the eye of VP-VN at the preamp output, folded on two UI.
+"""benches/plots.py: the eye of VP-VN at the preamp output, folded on two UI,
+and the margin model's scan of the worst-case eye against the sampling phase.
 
-benches/lane.py saves eye.npz in its run folder and calls eye_png() there.
-`python3 benches/plots.py --corner tt` (run by `make lane`) finds the newest
-lane run folder of that corner under build/signoff/ and writes docs/eye_tt.png
-(a generated file: this script made it; the title names the run).
+benches/lane.py saves eye.npz (bench lane) and model.npz (benches model and
+lane) in its run folder. `python3 benches/plots.py --corner tt` (run by `make
+lane`) finds the newest lane run folder of that corner under build/signoff/ and
+writes docs/eye_tt.png; `--margin` writes docs/margin_tt.png from the newest
+model.npz instead (generated files: this script made them; each title names
+the run).
 """
 import argparse
 import glob
@@ -42,20 +45,79 @@ def eye_png(npz, out):
     plt.close(fig)
 
 
+def margin_png(npz, out, label=""):
+    """Worst-case opening E = c0 - sum|ck| of the model's pulse at the latch
+    input (model/pda.py eq. 4) against the sampling instant, at VDD and VDD -
+    90 mV, with the trained sampling instants and the budget each side."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    sys.path.insert(0, os.getcwd())
+    from model import pda
+    from model.pulse import Pulse
+    d = np.load(npz)
+    ui = float(d["ui"])
+    import textwrap
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    for key, tx, lab, col in (("hu", "tx", "VDD", "tab:blue"),
+                              ("hu_lo", "tx_lo", "VDD - 90 mV", "tab:orange")):
+        p = Pulse(d["t"], d[key], ui, 0.0)
+        t0 = float(d[tx])
+        ts = np.arange(t0 - 0.1 * ui, t0 + 1.1 * ui, 2e-12)
+        ax.plot((ts - t0) * 1e12, pda.opening(p, ts) * 1e3, color=col, lw=1.2,
+                label=f"worst-case opening, {lab}")
+    off = (abs(float(d["u0"])) + float(d["offset"])) * 1e3
+    ax.axhline(off, color="grey", lw=0.8, ls=":", label="offset row's limit")
+    ax.axhline(0, color="k", lw=0.5)
+    for ph, nm in zip(d["ph"], d["phn"]):
+        ax.axvline(float(ph) * 1e12, color="tab:red" if "rise" in str(nm) else "tab:green",
+                   lw=0.9, ls="--" if "lo" in str(nm) else "-")
+    for x in (0, ui):
+        ax.axvline(x * 1e12, color="k", lw=0.6)
+    se, sl = float(d["sum_early"]) * 1e12, float(d["sum_late"]) * 1e12
+    ax.axvspan(0, se, color="tab:red", alpha=0.08)
+    ax.axvspan(ui * 1e12 - sl, ui * 1e12, color="tab:red", alpha=0.08)
+    ax.set_xlabel("sampling instant after the mean data crossing at the latch input (ps)\n"
+                  "lines: lane clock rising (red), falling (green), at VDD (solid) and "
+                  "VDD - 90 mV (dashed);\nshaded: budget each side (DJ, RJ, ISI, offset, "
+                  "duty, quantisation, aperture)", fontsize=7)
+    ax.set_ylabel("opening at the latch input, u (mV)")
+    ax.set_title(f"margin scan, corner {d['corner']}: early {float(d['me']) / ui:.3f} UI, "
+                 f"late {float(d['ml']) / ui:.3f} UI; strobe {int(d['scode'])}, deskew "
+                 f"{int(d['dcode'])} ({d['status']})\nrun: benches/lane.py in "
+                 f"{os.path.relpath(str(d['rundir']))}"
+                 + ("\n" + "\n".join(textwrap.wrap(label, 100)) if label else ""),
+                 fontsize=7)
+    ax.legend(fontsize=6, loc="lower center")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", required=True)
+    ap.add_argument("--margin", action="store_true",
+                    help="the model's margin scan (model.npz) instead of the lane's eye")
     ap.add_argument("--out")
+    ap.add_argument("--label", default="", help="a line added to the title (what the "
+                    "run used, where it is not the project's own benches)")
     a = ap.parse_args()
+    name = "model.npz" if a.margin else "eye.npz"
     found = []
-    for npz in glob.glob("build/signoff/**/eye.npz", recursive=True):
+    for npz in glob.glob(f"build/signoff/**/{name}", recursive=True):
         if str(np.load(npz)["corner"]) == a.corner:
             found.append((os.path.getmtime(npz), npz))
     if not found:
-        sys.exit(f"plots.py: no lane run at corner {a.corner} under build/signoff/")
+        sys.exit(f"plots.py: no {name} at corner {a.corner} under build/signoff/")
     npz = max(found)[1]
-    out = a.out or f"docs/eye_{a.corner}.png"
-    eye_png(npz, out)
+    if a.margin:
+        out = a.out or f"docs/margin_{a.corner}.png"
+        margin_png(npz, out, a.label)
+    else:
+        out = a.out or f"docs/eye_{a.corner}.png"
+        eye_png(npz, out)
     print(f"plots.py: {out} from {npz}")
 
 

@@ -54,33 +54,40 @@ def worst(cands):
 
 def sample_times(c_fall, tables, s, d):
     """Eq. (1) for e in (rise, fall), l in (hi, lo). tables: {"strobe_ps": ...,
-    "deskew_ps": ...} as the data interface (picoseconds)."""
+    "deskew_ps": ...} as the data interface (picoseconds). c_fall: one value,
+    or {level: value}."""
+    if not isinstance(c_fall, dict):
+        c_fall = {"hi": c_fall, "lo": c_fall}
     out = {}
     for l in ("hi", "lo"):
         for e in ("rise", "fall"):
-            c = 0.0 if e == "rise" else c_fall
+            c = 0.0 if e == "rise" else c_fall[l]
             out[(e, l)] = c + (tables["strobe_ps"][l][e][s]
                                + tables["deskew_ps"][l][e][d]) * 1e-12
     return out
 
 
 def phases(times, p_data, ui):
-    """Eq. (2)."""
+    """Eq. (2). p_data: P, or {level: P at that level} (the data and clock
+    paths outside the tables also move with the supply)."""
+    if not isinstance(p_data, dict):
+        p_data = {"hi": p_data, "lo": p_data}
     out = {}
     for e in ("rise", "fall"):
-        n = math.floor((times[(e, "hi")] - p_data) / ui)
+        n = math.floor((times[(e, "hi")] - p_data["hi"]) / ui)
         for l in ("hi", "lo"):
-            out[(e, l)] = times[(e, l)] - p_data - n * ui
+            out[(e, l)] = times[(e, l)] - p_data[l] - n * ui
     return out
 
 
 def margins(ph, ui, early_lines, late_lines):
     """Eq. (4), (5): (margin_early, which, margin_late, which, per-candidate
-    dict). Lines are {name: seconds}."""
-    se = sum(early_lines.values())
-    sl = sum(late_lines.values())
-    early = {f"{e}_{l}": v - se for (e, l), v in ph.items()}
-    late = {f"{e}_{l}": (ui - v) - sl for (e, l), v in ph.items()}
+    dict). Lines are {name: seconds}, or {level: {name: seconds}} where a line
+    differs between the supply levels."""
+    def total(lines, l):
+        return sum((lines[l] if l in lines else lines).values())
+    early = {f"{e}_{l}": v - total(early_lines, l) for (e, l), v in ph.items()}
+    late = {f"{e}_{l}": (ui - v) - total(late_lines, l) for (e, l), v in ph.items()}
     me, we = worst(early)
     ml, wl = worst(late)
     return me, we, ml, wl, early, late

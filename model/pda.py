@@ -26,8 +26,9 @@ The mean transition: bit -1 = -1, bit 0 = +1, all others random with zero mean:
 
     m(t) = h(t) - h(t + UI)                                                (5)
 
-its rising zero crossing t_x (before the main cursor) is the mean data crossing,
-and dm/dt there is the eye slope. The next mean crossing is t_x + UI. The ISI
+its rising zero crossing t_x (before the main cursor) is the mean data crossing
+(through the decision threshold where it is not zero), and dm/dt there is the
+eye slope. The next mean crossing is t_x + UI. The ISI
 each side is how far the worst eye's edge lies inside the mean crossings:
 
     isi_early = t_L - t_x,    isi_late = (t_x + UI) - t_R                  (6)
@@ -106,12 +107,13 @@ def eye_edges(p, vth=0.0, step=None):
     return float(cross(left - 1, left)), float(cross(right, right + 1))
 
 
-def mean_crossing(p):
-    """(t_x, slope): the rising zero crossing of m(t) = h(t) - h(t + UI) (eq. 5)
-    last before the main cursor, and dm/dt there (V/s)."""
+def mean_crossing(p, level=0.0):
+    """(t_x, slope): the rising crossing of m(t) = h(t) - h(t + UI) (eq. 5)
+    through `level` (0, or a decision threshold) last before the main cursor,
+    and dm/dt there (V/s)."""
     tm = main_cursor_time(p)
     t = p.t[p.t <= tm]
-    m = p.at(t) - p.at(t + p.ui)
+    m = p.at(t) - p.at(t + p.ui) - level
     idx = np.nonzero((m[:-1] < 0) & (m[1:] >= 0))[0]
     if len(idx) == 0:
         raise PdaError("the mean transition m(t) = h(t) - h(t + UI) never crosses zero "

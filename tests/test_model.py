@@ -1,7 +1,6 @@
 """Tests of the margin model (model/pulse.py, pda.py, wiener.py, budget.py,
 tables.py) on hand-worked cases. No ngspice run here: the model's figures come
 from signoff's runs of benches `model` and `lane` (benches/lane.py)."""
-import math
 import os
 import sys
 
@@ -279,3 +278,36 @@ def test_table_parser_fake_log():
 def test_table_parser_refusals(edit):
     with pytest.raises(tables.TableError):
         tables.parse(edit(FAKE_LOG), 4, "fake")
+
+
+def test_margins_lines_per_supply_level():
+    # the same phases as the hand case above, but the ISI at VDD - 90 mV is 30 ps
+    # larger each side: early = min(300 - 100, 340 - 130, 310 - 100, 330 - 130)
+    # = 200 ps (rise_hi, then fall_lo at 200 too: the tie goes to fall_lo, first
+    # in sorted order); late = min(325 - 110, 285 - 140, 315 - 110, 295 - 140)
+    # = 145 ps (rise_lo)
+    ui = 625e-12
+    ph = {("rise", "hi"): 300e-12, ("rise", "lo"): 340e-12,
+          ("fall", "hi"): 310e-12, ("fall", "lo"): 330e-12}
+    early = {"hi": {"dj": 20e-12, "rj": 30e-12, "isi": 50e-12},
+             "lo": {"dj": 20e-12, "rj": 30e-12, "isi": 80e-12}}
+    late = {"hi": {"dj": 20e-12, "rj": 30e-12, "isi": 60e-12},
+            "lo": {"dj": 20e-12, "rj": 30e-12, "isi": 90e-12}}
+    me, we, ml, wl, _, _ = budget.margins(ph, ui, early, late)
+    assert me == pytest.approx(200e-12) and we == "fall_lo"
+    assert ml == pytest.approx(145e-12) and wl == "rise_lo"
+
+
+def test_phases_with_p_per_level():
+    # P moves 10 ps later at VDD - 90 mV (the data path slows): the drooped
+    # phase is 10 ps less than with one P
+    ui = 625e-12
+    tab = {"strobe_ps": {"hi": {"rise": [500.0], "fall": [500.0]},
+                         "lo": {"rise": [550.0], "fall": [550.0]}},
+           "deskew_ps": {"hi": {"rise": [100.0], "fall": [100.0]},
+                         "lo": {"rise": [100.0], "fall": [100.0]}}}
+    times = budget.sample_times({"hi": ui, "lo": ui}, tab, 0, 0)
+    ph = budget.phases(times, {"hi": 300e-12, "lo": 310e-12}, ui)
+    assert ph[("rise", "hi")] == pytest.approx(300e-12)
+    assert ph[("rise", "lo")] == pytest.approx(340e-12)
+    assert ph[("fall", "lo")] == pytest.approx(340e-12)
