@@ -518,13 +518,19 @@ def front_end(rundir, corner, vdd, temp, lvl):
         tlo, tro = pda.eye_edges(pu, abs(u0) + OFFSET_V)
     except (pda.PdaError, wiener.WienerError) as e:
         fail(f"peak-distortion analysis at {lvl}: {e}")
+    try:
+        # the channel alone: the same analysis on the pulse at the preamp input
+        ci, cl = pda.isi(p_in)
+    except pda.PdaError as e:
+        fail(f"peak-distortion analysis of the preamp input at {lvl}: {e}")
     h_c = W.eye_out(pu, 0.5 * (tl + tr))
     print(f"note: [{lvl}] model eye at the latch input: width {(tr - tl) * 1e12:.1f} ps, "
           f"height {h_c * 1e3:.1f} mV at its centre; mean crossing {(tx - T0) * 1e12:.1f} ps "
           f"after the host edge; ISI {(tl - tx) * 1e12:.1f} early, "
-          f"{(tx + UI - tr) * 1e12:.1f} late; input eye slope {k_in * 1e-9:.3f} mV/ps")
+          f"{(tx + UI - tr) * 1e12:.1f} late (the channel alone, at the preamp input: "
+          f"{ci * 1e12:.1f} and {cl * 1e12:.1f}); input eye slope {k_in * 1e-9:.3f} mV/ps")
     return dict(W=W, pu=pu, u0=u0, tx=tx, k_in=abs(k_in), tl=tl, tr=tr, tlo=tlo, tro=tro,
-                werr=werr, p_in=p_in)
+                werr=werr, p_in=p_in, isi_in=(ci, cl))
 
 
 def clock_arrival(rundir, vdd, temp):
@@ -715,6 +721,8 @@ def run_model(rundir, corner, vdd, temp):
             ("budget_dj_ps", DJ_PP / 2 * 1e12, ".1f"), ("budget_rj_ps", rjw * 1e12, ".1f"),
             ("budget_isi_early_ps", isi_e * 1e12, ".1f"),
             ("budget_isi_late_ps", isi_l * 1e12, ".1f"),
+            ("isi_input_early_ps", max(fr[l]["isi_in"][0] for l in LVL) * 1e12, ".1f"),
+            ("isi_input_late_ps", max(fr[l]["isi_in"][1] for l in LVL) * 1e12, ".1f"),
             ("budget_offset_early_ps", ofs_e * 1e12, ".1f"),
             ("budget_offset_late_ps", ofs_l * 1e12, ".1f"),
             ("budget_duty_ps", DUTY_MISMATCH * 1e12, ".1f"),
@@ -929,7 +937,9 @@ def run_lane(rundir, corner, vdd, temp, mod):
         k_fall = slope(vc_[~rc], dcs[~rc], "CKL falling")
         s_rise, s_fall = k_rise - k_data, k_fall - k_data
         s_worst = max(abs(s_rise), abs(s_fall))
-        # ---- eye at the preamp output at the lane clock's sampling instants
+        # ---- eye at the preamp output
+        # (a) at the lane clock's own sampling instants (each CKL edge, at
+        # whichever supply level it came): what the latches were given
         dmean = float(np.mean(dxs))
         ts_ = tc[sel]
         idx = np.round((ts_ - T0 - dmean - UI / 2) / UI).astype(int)
@@ -938,30 +948,51 @@ def run_lane(rundir, corner, vdd, temp, mod):
         bs_ = np.array(bits)[idx[okk]]
         if bs_.all() or (~bs_.astype(bool)).all():
             fail("eye: samples of one level only")
-        eye_h = (vs_[bs_ == 1].min() - vs_[bs_ == 0].max())
+        eye_s = vs_[bs_ == 1].min() - vs_[bs_ == 0].max()
         eye_w = (UI - (dxs.max() - dxs.min())) * 1e12
-        # sampling phase after the mean data crossing, rising and falling apart
+        # (b) against the model: at fixed phases after the mean data crossing,
+        # every bit after start-up, so both sides see the same instants (the
+        # CKL edges move with the droop; the model's eye is for a fixed phase).
+        # The phases: the lane clock's mean rising and falling sampling phases.
         ph_r = circ_mean((ts_[rc] - T0 - dmean) % UI, UI)
         ph_f = circ_mean((ts_[~rc] - T0 - dmean) % UI, UI)
-        # the model's eye at the same phases after its own mean crossing
-        # (both supply levels: the lane's samples take in both)
+
+        def eye_at(ph):
+            """min over ones - max over zeros of VP - VN at T0 + dmean + k UI + ph."""
+            k = np.arange(N_LANE)
+            tk = T0 + dmean + k * UI + ph
+            o = (tk > t_start) & (tk < t[-1])
+            v = np.interp(tk[o], t, vdiff)
+            b = np.array(bits)[k[o]]
+            return float(v[b == 1].min() - v[b == 0].max())
+
+        def model_at(ph):
+            """The model's worst-case eye at the output, worst of both levels."""
+            return min(f["W"].eye_out(f["pu"], f["tx"] + ph) for f in mod["fr"].values())
+
         try:
-            h_mod = min(f["W"].eye_out(f["pu"], f["tx"] + ph) for f in mod["fr"].values()
-                        for ph in (ph_r, ph_f))
+            pairs = [(eye_at(ph), model_at(ph)) for ph in (ph_r, ph_f, UI / 2)]
         except wiener.WienerError as e:
             fail(f"model eye at the lane's sampling phase: {e}")
-        if h_mod <= 0:
-            fail(f"the model's eye is closed ({h_mod * 1e3:.1f} mV) at the lane's "
-                 f"sampling phases")
-        err_pct = abs(eye_h - h_mod) / h_mod * 100
+        eye_h = min(pairs[0][0], pairs[1][0])
+        h_mod = min(pairs[0][1], pairs[1][1])
+        if eye_h <= 0:
+            fail(f"the lane's eye is closed ({eye_h * 1e3:.1f} mV) at its own sampling "
+                 f"phases")
+        err_pct = abs(h_mod - eye_h) / eye_h * 100
         # the model's sampling phases (tables + P) against the lane's
         pm = {e: mod["ph"][(e, "hi")] for e in ("rise", "fall")}
         print(f"note: lane sampling phase after the mean data crossing at the preamp "
               f"output: rising {ph_r * 1e12:.1f} ps, falling {ph_f * 1e12:.1f} ps; the "
               f"model (tables + P) put them at {pm['rise'] * 1e12:.1f} and "
               f"{pm['fall'] * 1e12:.1f} ps at VDD")
-        print(f"note: eye height at the preamp output: lane {eye_h * 1e3:.1f} mV, model "
-              f"{h_mod * 1e3:.1f} mV at the lane's phases")
+        print(f"note: eye height at the preamp output (lane / model, mV): at the rising "
+              f"phase {pairs[0][0] * 1e3:.1f} / {pairs[0][1] * 1e3:.1f}, falling "
+              f"{pairs[1][0] * 1e3:.1f} / {pairs[1][1] * 1e3:.1f}, eye centre (UI/2) "
+              f"{pairs[2][0] * 1e3:.1f} / {pairs[2][1] * 1e3:.1f}; at the CKL edges' own "
+              f"instants (both supply levels) {eye_s * 1e3:.1f}; data crossing after the "
+              f"host edge: lane {dmean * 1e12:.1f} ps, model "
+              f"{(mod['fr']['hi']['tx'] - T0) * 1e12:.1f} ps")
         # ---- energy: lane + an eighth of the clock path (bias inside it)
         me = t > t_start
         tt_ = t[me]
@@ -974,7 +1005,7 @@ def run_lane(rundir, corner, vdd, temp, mod):
         np.savez_compressed(os.path.join(rundir, "eye.npz"), t=tg,
                             v=np.interp(tg, t, vdiff), ui=UI, t0=T0 + dmean,
                             samp=ph_r, corner=corner, rundir=rundir,
-                            eye_h=eye_h * 1e3, eye_w=eye_w, scode=scode, dcode=dcode)
+                            eye_h=eye_s * 1e3, eye_w=eye_w, scode=scode, dcode=dcode)
         print(f"note: lane power {pl * 1e3:.3f} mW, clock path {pc * 1e3:.3f} mW; "
               f"channel+pads {chan_d * 1e12:.0f} ps data, {chan_c * 1e12:.0f} ps clock;"
               f" delay slopes data {k_data:+.3f}, CKL rising {k_rise:+.3f}, falling "
@@ -987,6 +1018,7 @@ def run_lane(rundir, corner, vdd, temp, mod):
             ("eye_height_error_pct", err_pct, ".2f"),
             ("eye_height_mv", eye_h * 1e3, ".1f"),
             ("model_eye_height_mv", h_mod * 1e3, ".1f"),
+            ("eye_height_sampled_mv", eye_s * 1e3, ".1f"),
             ("eye_width_ps", eye_w, ".1f"),
             ("energy_pj_per_bit", energy, ".3f")]
     for n, v, _ in figs:

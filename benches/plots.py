@@ -36,7 +36,7 @@ def eye_png(npz, out):
     ax.set_xlabel("time from mean data crossing (ps); dashed: CKL sampling")
     ax.set_ylabel("VP - VN (mV)")
     run = os.path.relpath(str(d["rundir"]))
-    ax.set_title(f"preamp output eye, corner {d['corner']}: height "
+    ax.set_title(f"preamp output eye, corner {d['corner']}: height at the CKL edges "
                  f"{float(d['eye_h']):.0f} mV, width {float(d['eye_w']):.0f} ps\n"
                  f"run: benches/lane.py lane in {run}", fontsize=7)
     ax.grid(alpha=0.3)

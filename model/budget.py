@@ -19,7 +19,9 @@ Each side, the lines that add linearly (random ones already combined):
 
     RJ   = Q sqrt(rj_host^2 + (sigma_n / k_data)^2 + (sigma_n / k_clk)^2)    (3)
     DJ   = DJ_pp / 2
-    ISI  = the peak-distortion edge inside the mean crossing (model/pda.py eq. 6)
+    ISI  = the peak-distortion edge inside the mean crossing (model/pda.py eq. 6),
+           taken at the latch input: the channel's ISI with the preamp's own
+           bandwidth (the Wiener model's linear part) on it
     OFS  = shift of that edge when the threshold moves by the offset row's limit
     DUTY = lane-clock duty error from mismatch (the row's limit)
     QNT  = half a deskew step at the trained code
