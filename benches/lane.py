@@ -438,10 +438,22 @@ def clock_deck(vdd, temp, raw, nets, tstop, sup):
 
 def sweep_deck(path, vdd, temp):
     """A code-sweep bench deck (benches/strobe.sp, deskew.sp) with the header and
-    netlist in front of it (its own title line dropped)."""
+    netlist in front of it, its own title line dropped, and, as signoff does for
+    a deck bench, its own copies of models and cells (.lib lines, .include of
+    the kit or of build/netlists/) left out."""
     body = open(need_file(os.path.join(ROOT, path))).read().splitlines()
+    keep, dropped = [], []
+    for ln in body[1:]:
+        low = ln.strip().lower()
+        if low.startswith(".lib") or (low.startswith(".include") and (
+                "sky130" in low or "build/netlists" in low or "pdk" in low)):
+            dropped.append(ln.strip())
+        else:
+            keep.append(ln)
+    if dropped:
+        print(f"note: {path}: left out its own {'; '.join(dropped)}")
     return "\n".join([f"* {path} with the corner's header and netlist"]
-                     + header_lines(vdd, temp) + body[1:]) + "\n"
+                     + header_lines(vdd, temp) + keep) + "\n"
 
 
 def sha256(path):
@@ -980,12 +992,18 @@ def run_lane(rundir, corner, vdd, temp, mod):
             fail(f"the lane's eye is closed ({eye_h * 1e3:.1f} mV) at its own sampling "
                  f"phases")
         err_pct = abs(h_mod - eye_h) / eye_h * 100
-        # the model's sampling phases (tables + P) against the lane's
-        pm = {e: mod["ph"][(e, "hi")] for e in ("rise", "fall")}
+        # the model's sampling phases (tables + P) against the lane's: the lane's
+        # CKL edges come at both supply levels, so against the mean of the
+        # model's phases at VDD and VDD - 90 mV (the tables are measured on the
+        # benches' loads; the lane has its own)
+        pm = {e: {l: mod["ph"][(e, l)] for l in LVL} for e in EDGES}
+        pm_mean = {e: 0.5 * (pm[e]["hi"] + pm[e]["lo"]) for e in EDGES}
+        ph_err = max(abs(ph_r - pm_mean["rise"]), abs(ph_f - pm_mean["fall"]))
         print(f"note: lane sampling phase after the mean data crossing at the preamp "
               f"output: rising {ph_r * 1e12:.1f} ps, falling {ph_f * 1e12:.1f} ps; the "
-              f"model (tables + P) put them at {pm['rise'] * 1e12:.1f} and "
-              f"{pm['fall'] * 1e12:.1f} ps at VDD")
+              f"model (tables + P) put them at {pm['rise']['hi'] * 1e12:.1f} / "
+              f"{pm['rise']['lo'] * 1e12:.1f} ps (VDD / VDD - 90 mV) and "
+              f"{pm['fall']['hi'] * 1e12:.1f} / {pm['fall']['lo'] * 1e12:.1f} ps")
         print(f"note: eye height at the preamp output (lane / model, mV): at the rising "
               f"phase {pairs[0][0] * 1e3:.1f} / {pairs[0][1] * 1e3:.1f}, falling "
               f"{pairs[1][0] * 1e3:.1f} / {pairs[1][1] * 1e3:.1f}, eye centre (UI/2) "
@@ -1020,6 +1038,7 @@ def run_lane(rundir, corner, vdd, temp, mod):
             ("model_eye_height_mv", h_mod * 1e3, ".1f"),
             ("eye_height_sampled_mv", eye_s * 1e3, ".1f"),
             ("eye_width_ps", eye_w, ".1f"),
+            ("phase_model_error_ps", ph_err * 1e12, ".1f"),
             ("energy_pj_per_bit", energy, ".3f")]
     for n, v, _ in figs:
         if v is None or not np.isfinite(v):

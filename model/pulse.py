@@ -73,9 +73,9 @@ def write(path, t, v, ui, t0, node, run):
         f.write("\n".join(lines) + "\n")
 
 
-def parse(text, dt=None):
-    """Read a record; returns a Pulse on a uniform grid of step dt (default: the
-    record's smallest step, at most 1 ps). Refuses what the docstring lists."""
+def parse(text, dt=1e-12):
+    """Read a record; returns a Pulse on a uniform grid of step dt (1 ps unless
+    given). Refuses what the docstring lists."""
     lines = text.splitlines()
     if not lines or lines[0].strip() != MAGIC:
         raise PulseError("not a karlrx pulse record (first line)")
@@ -126,8 +126,6 @@ def parse(text, dt=None):
     before = t < t0
     if before.sum() < 4 or t[0] > t0:
         raise PulseError("the record holds fewer than 4 points before t0 (idle level)")
-    if dt is None:
-        dt = min(float(np.min(np.diff(t))), 1e-12)
     v_idle = float(np.mean(v[before]))
     tg = np.arange(t[0], t[-1] + dt / 2, dt)
     h = (np.interp(tg, t, v) - v_idle) / 2                              # eq. (1)
@@ -147,7 +145,7 @@ def parse(text, dt=None):
     return Pulse(tg, h, ui, t0, v_idle, keys)
 
 
-def read(path, dt=None):
+def read(path, dt=1e-12):
     try:
         with open(path) as f:
             text = f.read()
