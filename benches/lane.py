@@ -462,6 +462,17 @@ def sha256(path):
 
 
 # ---------------------------------------------------------------- the model
+def edges(p, vth, tx, where):
+    """The worst-case eye's edges (model/pda.py eq. 4); a closed eye is a
+    result, not a failure: its edges are put at the eye's middle, so the ISI
+    lines take the whole half UI and the margins go negative."""
+    try:
+        return pda.eye_edges(p, vth)
+    except pda.EyeClosed as e:
+        print(f"note: {where}: {e}")
+        return tx + UI / 2, tx + UI / 2
+
+
 def front_end(rundir, corner, vdd, temp, lvl):
     """Pulse and preamp decks at one supply level: the pulse record at the
     preamp input, the Wiener model, and the eye at the latch input."""
@@ -526,15 +537,14 @@ def front_end(rundir, corner, vdd, temp, lvl):
         u0 = W.out_threshold()
         _, k_in = pda.mean_crossing(p_in)
         tx, _ = pda.mean_crossing(pu, u0)
-        tl, tr = pda.eye_edges(pu, abs(u0))
-        tlo, tro = pda.eye_edges(pu, abs(u0) + OFFSET_V)
+        tl, tr = edges(pu, abs(u0), tx, f"[{lvl}] latch input")
+        tlo, tro = edges(pu, abs(u0) + OFFSET_V, tx, f"[{lvl}] latch input, offset")
+        # the channel alone: the same analysis on the pulse at the preamp input
+        tx_in, _ = pda.mean_crossing(p_in)
+        ti_l, ti_r = edges(p_in, 0.0, tx_in, f"[{lvl}] preamp input")
+        ci, cl = ti_l - tx_in, tx_in + UI - ti_r
     except (pda.PdaError, wiener.WienerError) as e:
         fail(f"peak-distortion analysis at {lvl}: {e}")
-    try:
-        # the channel alone: the same analysis on the pulse at the preamp input
-        ci, cl = pda.isi(p_in)
-    except pda.PdaError as e:
-        fail(f"peak-distortion analysis of the preamp input at {lvl}: {e}")
     h_c = W.eye_out(pu, 0.5 * (tl + tr))
     print(f"note: [{lvl}] model eye at the latch input: width {(tr - tl) * 1e12:.1f} ps, "
           f"height {h_c * 1e3:.1f} mV at its centre; mean crossing {(tx - T0) * 1e12:.1f} ps "
@@ -646,7 +656,7 @@ def run_model(rundir, corner, vdd, temp):
                   f"{tables.max_step(t_):.1f} ps")
     # ---- training
     with Step("train"):
-        window = eye_w - DJ_PP
+        window = max(eye_w - DJ_PP, 0.0)
         trainer = os.path.join(ROOT, "rtl/train.py")
         if not os.path.isfile(trainer):
             fail("missing file rtl/train.py (the training call of the data interface)")
@@ -986,8 +996,8 @@ def run_lane(rundir, corner, vdd, temp, mod):
             pairs = [(eye_at(ph), model_at(ph)) for ph in (ph_r, ph_f, UI / 2)]
         except wiener.WienerError as e:
             fail(f"model eye at the lane's sampling phase: {e}")
-        eye_h = min(pairs[0][0], pairs[1][0])
-        h_mod = min(pairs[0][1], pairs[1][1])
+        # judged at the phase (rising or falling) where the lane's eye is smaller
+        eye_h, h_mod = min(pairs[:2])
         if eye_h <= 0:
             fail(f"the lane's eye is closed ({eye_h * 1e3:.1f} mV) at its own sampling "
                  f"phases")

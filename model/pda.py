@@ -40,6 +40,11 @@ class PdaError(ValueError):
     """The pulse gives no open eye, or no mean crossing, where one is sought."""
 
 
+class EyeClosed(PdaError):
+    """The worst-case eye is closed at the threshold asked for: a result (no
+    margin), not a failure to analyse."""
+
+
 def cursor_indices(p, ts):
     """Every k for which ts - k UI lies inside the record (eq. 2)."""
     kmin = int(np.floor((ts - p.t[-1]) / p.ui))
@@ -91,7 +96,7 @@ def eye_edges(p, vth=0.0, step=None):
         # the centre may not be the best instant: start from the widest opening
         i0 = int(np.argmax(e))
         if e[i0] <= 0:
-            raise PdaError(f"the worst-case eye is closed at threshold {vth * 1e3:.1f} mV "
+            raise EyeClosed(f"the worst-case eye is closed at threshold {vth * 1e3:.1f} mV "
                            f"(best opening {e[i0] * 1e3:.2f} mV)")
     left = i0
     while left > 0 and e[left - 1] > 0:

@@ -82,7 +82,7 @@ def test_pda_closed_eye_is_refused():
     t = np.arange(T0 - 1e-9, T0 + 12e-9, 1e-12)
     n = (t - T0) / (UI / 2)
     h = np.interp(n, np.arange(9), [0, .2, .25, .30, .25, .2, .1, .05, 0], left=0, right=0)
-    with pytest.raises(pda.PdaError):
+    with pytest.raises(pda.EyeClosed):
         pda.eye_edges(pulse.Pulse(t, h, UI, T0), 0.0)
 
 
