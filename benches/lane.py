@@ -41,11 +41,13 @@ Steps of `model` (each prints the CPU seconds it used):
            the same host, same parameters and pattern, drives 100 ohm for VOD.
   check    Q[7:0] read at WCK falling edges, rebuilt into the bit stream, aligned
            once against PRBS7, errors counted after start-up; eye height at the
-           preamp output at the lane clock's sampling instants against the
-           model's at the same instants; supply sensitivity (rising and falling
-           lane-clock edges apart), energy and launch from the same run.
+           preamp output at the lane clock's mean sampling phases (every bit)
+           against the model's at the same phases; supply sensitivity (rising
+           and falling lane-clock edges apart), energy and launch from the same
+           run.
 Any failed simulation, missing file or unparsed number ends the run non-zero.
 """
+import glob
 import hashlib
 import json
 import math
@@ -74,9 +76,6 @@ SKIP_WORDS = 1               # the first word read may hold bits from before the
                              # channel's data reached the latches
 PULSE_TAIL = 14e-9           # pulse deck runs to T0 + this: channel ~3.6 ns, then
                              # more than the 8 ns round trip the reader asks for
-# The pulse and preamp decks hold the lane clock for the latches' static load on
-# the preamp: CKL at 0, CKLB at the supply, as benches/preamp.sp holds it (one
-# latch tracks, the other regenerates, as at any instant in the lane).
 T_STEP = 2.5e-9              # the preamp deck's small-signal step
 # The clock deck's supply step and its two windows. The hi window opens 3 ns
 # after the clock's first edge reaches the pads (~3.6 ns of channel): the
@@ -84,6 +83,10 @@ T_STEP = 2.5e-9              # the preamp deck's small-signal step
 # moved the duty by ~6 ps in windows that opened earlier.
 CLK_STEP = T0 + 9.1e-9
 CLK_WIN = {"hi": (T0 + 6.5e-9, CLK_STEP), "lo": (CLK_STEP + 1.0e-9, CLK_STEP + 3.6e-9)}
+# the supply of the model's decks at each level; the pulse and preamp decks hold
+# the lane clock for the latches' static load on the preamp: CKL at 0, CKLB at
+# the supply, as benches/preamp.sp holds it (one latch tracks, the other
+# regenerates, as at any instant in the lane)
 SUPPLY = {"hi": "{vdd}", "lo": f"{{vdd-{DROOP}}}"}
 LVL = ("hi", "lo")
 EDGES = ("rise", "fall")
@@ -97,8 +100,12 @@ DUTY_MISMATCH = 9e-12        # the clkrx_duty_mismatch row's limit (R2): mismatc
                              # rising and falling tables and crossings
 APERTURE = 10e-12            # latch aperture and resolution (latch bench allocation)
 
-LEVELS = ["lane/sampler.spice", "lane/clkrx.spice", "lane/lane.spice",
-          "lane/clkpath.spice"]
+# every hand-written level under lane/ (sampler, clkrx, lane, clkpath, and any
+# level added there), included by every deck of this bench
+LEVELS = sorted(os.path.relpath(p, ROOT) for p in glob.glob(os.path.join(ROOT, "lane",
+                                                                          "*.spice")))
+NEEDED_LEVELS = ["lane/sampler.spice", "lane/clkrx.spice", "lane/lane.spice",
+                 "lane/clkpath.spice"]
 BENCH_PARTS = ["bench/host.spice", "bench/chan.spice", "bench/pad.spice"]
 CPU = {}
 
@@ -1074,7 +1081,7 @@ def main():
         temp = float(env("SIGNOFF_TEMP"))
     except ValueError:
         fail("SIGNOFF_VDD / SIGNOFF_TEMP are not numbers")
-    for f in LEVELS + BENCH_PARTS + ["benches/strobe.sp", "benches/deskew.sp"]:
+    for f in NEEDED_LEVELS + BENCH_PARTS + ["benches/strobe.sp", "benches/deskew.sp"]:
         need_file(os.path.join(ROOT, f))
     print(f"note: bench {which}, corner {corner}, VDD {vdd} V, {temp} C, run folder {rundir}")
     mod = run_model(rundir, corner, vdd, temp)
