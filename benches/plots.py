@@ -101,12 +101,13 @@ def main():
     ap.add_argument("--margin", action="store_true",
                     help="the model's margin scan (model.npz) instead of the lane's eye")
     ap.add_argument("--out")
+    ap.add_argument("--npz", help="this run's file instead of the newest of the corner")
     ap.add_argument("--label", default="", help="a line added to the title (what the "
                     "run used, where it is not the project's own benches)")
     a = ap.parse_args()
     name = "model.npz" if a.margin else "eye.npz"
-    found = []
-    for npz in glob.glob(f"build/signoff/**/{name}", recursive=True):
+    found = [(0, a.npz)] if a.npz else []
+    for npz in ([] if a.npz else glob.glob(f"build/signoff/**/{name}", recursive=True)):
         if str(np.load(npz)["corner"]) == a.corner:
             found.append((os.path.getmtime(npz), npz))
     if not found:
