@@ -684,6 +684,7 @@ def run_model(rundir, corner, vdd, temp):
             scode = int(codes["strobe"])
             dcodes = [int(x) for x in codes["deskew"]]
             flagged = [int(x) for x in codes.get("flagged", [0] * 8)]
+            words = int(codes.get("words", 0))
         except (OSError, ValueError, KeyError, TypeError) as e:
             fail(f"codes.json from rtl/train.py unreadable: {e}")
         if status not in ("trained", "timeout") or len(dcodes) != 8 \
@@ -691,7 +692,7 @@ def run_model(rundir, corner, vdd, temp):
             fail(f"codes.json out of range: {codes}")
         dcode = dcodes[0]
         print(f"note: training status {status}: strobe {scode}, deskew {dcodes}, "
-              f"flagged {flagged}")
+              f"flagged {flagged}, {words} words checked after training")
     # ---- margins
     times = budget.sample_times({l: ck[l]["c_fall"] for l in ck},
                                 {"strobe_ps": tabs["strobe"], "deskew_ps": tabs["deskew"]},
@@ -767,7 +768,9 @@ def run_model(rundir, corner, vdd, temp):
             ("model_eye_width_ps", eye_w * 1e12, ".1f"),
             ("wiener_pulse_error_pct", max(fr[l]["werr"] for l in LVL), ".1f"),
             ("strobe_code", scode, "d"), ("deskew_code", dcode, "d"),
-            ("trained", 1 if status == "trained" else 0, "d")]
+            ("trained", 1 if status == "trained" else 0, "d"),
+            ("train_flagged_lanes", sum(1 for x in flagged if x), "d"),
+            ("train_words", words, "d")]
     for n, v, _ in figs:
         if v is None or not np.isfinite(v):
             fail(f"figure {n} was not measured")
