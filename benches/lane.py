@@ -18,11 +18,11 @@ Steps of `model` (each prints the CPU seconds it used):
   preamp   the same preamp and load, input CM as in the pulse deck: its DC
            transfer (differential sweep) and a 4 mV small-signal step: the
            Wiener model of model/wiener.py.
-  clock    host clock (1010..) -> pads -> channel -> pads -> clkpath at code 0,
-           the supply stepped from VDD to VDD - 90 mV half-way: the rising and
+  clock    (at VDD and at VDD - 90 mV) host clock (1010.., from the midpoint)
+           -> pads -> channel -> pads -> clkpath at code 0: the rising and
            falling crossings at the strobe line's input (the two nets that
-           lane/clkpath.spice wires to strobe_dly's first two ports) at each
-           level, and the clock's slope at the pads.
+           lane/clkpath.spice wires to strobe_dly's first two ports), settled,
+           and the clock's slope at the pads.
   tables   benches/strobe.sp and benches/deskew.sp with the header and netlist:
            their per-code lines (rise_hi_cNN ...) give the delay tables at VDD
            and VDD - 90 mV (model/tables.py), written as tables.json in the run
@@ -77,12 +77,11 @@ SKIP_WORDS = 1               # the first word read may hold bits from before the
 PULSE_TAIL = 14e-9           # pulse deck runs to T0 + this: channel ~3.6 ns, then
                              # more than the 8 ns round trip the reader asks for
 T_STEP = 2.5e-9              # the preamp deck's small-signal step
-# The clock deck's supply step and its two windows. The hi window opens 3 ns
-# after the clock's first edge reaches the pads (~3.6 ns of channel): the
-# baseline wander of the start from a long idle (the channel's slow tail)
-# moved the duty by ~6 ps in windows that opened earlier.
-CLK_STEP = T0 + 9.1e-9
-CLK_WIN = {"hi": (T0 + 6.5e-9, CLK_STEP), "lo": (CLK_STEP + 1.0e-9, CLK_STEP + 3.6e-9)}
+# The clock deck's window, at each supply level: the host clock starts from the
+# midpoint, and the window opens 3 ns after its first edge reaches the pads
+# (~3.6 ns of channel); the crossings must have settled there (SETTLED).
+CLK_WIN = (T0 + 6.5e-9, T0 + 9.1e-9)
+SETTLED = 3e-12
 # the supply of the model's decks at each level; the pulse and preamp decks hold
 # the lane clock for the latches' static load on the preamp: CKL at 0, CKLB at
 # the supply, as benches/preamp.sp holds it (one latch tracks, the other
@@ -412,15 +411,17 @@ def preamp_deck(vdd, temp, vcm, raw_dc, raw_step, sup):
 
 
 def clock_deck(vdd, temp, raw, nets, tstop, sup):
-    """The host clock through the channel into clkpath at strobe code 0; the
-    supply steps from VDD to VDD - 90 mV at CLK_STEP (100 ps ramp)."""
+    """The host clock through the channel into clkpath at strobe code 0."""
     nclk = int(round((tstop - T0) / UI)) + 1
     clk = [1 if k % 2 == 0 else 0 for k in range(nclk)]
     L = ["* karlrx clock deck: host clock to the strobe line's input"] + header_lines(vdd, temp)
     L += includes() + [
         f"Vdd vdd 0 {sup}",
         f"Iref iref 0 {IREF}",
-        "Vpc pc 0 " + pwl(clk, -1.0),
+        "* the host clock starts from the midpoint (0), not from a -1 idle: after",
+        "* a long idle the channel's slow tail (baseline wander) still moved the",
+        "* clock's high time at the pads by 3 ps a cycle 10 ns in, 0.3 ps at 30 ns",
+        "Vpc pc 0 " + pwl(clk, 0.0),
         "Xhc pc hcp hcn host",
         "Xpch hcp hcn pad",
         "Xchc hcp hcn xcp xcn chan",
@@ -435,7 +436,7 @@ def clock_deck(vdd, temp, raw, nets, tstop, sup):
         "set num_threads=1",
         "set filetype=binary",
         "run",
-        f"write {raw} v(xcp) v(xcn) v(vdd) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
+        f"write {raw} v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
         "quit",
         ".endc",
         ".end",
@@ -563,58 +564,57 @@ def front_end(rundir, corner, vdd, temp, lvl):
 
 
 def clock_arrival(rundir, vdd, temp):
-    """The clock deck: the rising and falling crossings at the strobe line's
-    input at VDD (before the supply step) and VDD - 90 mV (after it), and the
-    clock's slope at the pads. One deck for both levels: the path to the line's
-    input is a few hundred ps, so 1 ns after the step it runs at the new level."""
+    """The clock deck at each supply level (static, as the delay tables are):
+    the rising and falling crossings at the strobe line's input, and the
+    clock's slope at the pads, over the window CLK_WIN, where they must have
+    settled. (One deck with a supply step in it was tried: at ss_hot the clock
+    receiver was still ringing 3 ns after the step, 10-20 ps.)"""
     out = {}
-    with Step("clock"):
-        nets = strobe_input_nets()
-        raw = os.path.join(rundir, "clock.raw")
-        tstop = CLK_WIN["lo"][1]
-        sup = (f"PWL(0 {{vdd}} {CLK_STEP * 1e12:.0f}p {{vdd}} "
-               f"{CLK_STEP * 1e12 + 100:.0f}p {{vdd-{DROOP}}})")
-        run_ngspice(clock_deck(vdd, temp, raw, nets, tstop, sup), "clock", rundir)
-        c = read_raw(raw)
-        tc = c["time"]
-        if tc[-1] < tstop * 0.999:
-            fail(f"clock deck stopped at {tc[-1]:.3e} s")
-        a, b = (f"v(xclk.{n})" for n in nets)
-        if a not in c or b not in c or "v(vdd)" not in c:
-            fail(f"clock deck: no {a} / {b} / v(vdd) in the raw file")
-        cin = c[a] - c[b]
-        pads = c["v(xcp)"] - c["v(xcn)"]
-        dpads = np.gradient(pads, tc)
-        tr_all = crossings(tc, cin, 0.0, "rise")
-        tf_all = crossings(tc, cin, 0.0, "fall")
-        tp_all, _ = crossings(tc, pads, 0.0)
-        for lvl, (t1, t2) in CLK_WIN.items():
-            want = vdd - (DROOP if lvl == "lo" else 0.0)
-            m = (tc > t1) & (tc < t2)
-            if np.max(np.abs(c["v(vdd)"][m] - want)) > 1e-3:
-                fail(f"clock deck: supply not at {want:.3f} V in the {lvl} window")
-            tr_ = tr_all[(tr_all > t1) & (tr_all < t2)]
-            tf_ = tf_all[(tf_all > t1) & (tf_all < t2)]
+    nets = strobe_input_nets()
+    t1, t2 = CLK_WIN
+    for lvl in LVL:
+        with Step(f"clock_{lvl}"):
+            raw = os.path.join(rundir, f"clock_{lvl}.raw")
+            run_ngspice(clock_deck(vdd, temp, raw, nets, t2 + 0.1e-9, SUPPLY[lvl]),
+                        f"clock_{lvl}", rundir)
+            c = read_raw(raw)
+            tc = c["time"]
+            if tc[-1] < t2:
+                fail(f"clock deck stopped at {tc[-1]:.3e} s")
+            a, b = (f"v(xclk.{n})" for n in nets)
+            if a not in c or b not in c:
+                fail(f"clock deck: no {a} / {b} in the raw file")
+            cin = c[a] - c[b]
+            pads = c["v(xcp)"] - c["v(xcn)"]
+            tr_ = crossings(tc, cin, 0.0, "rise")
+            tf_ = crossings(tc, cin, 0.0, "fall")
+            tr_, tf_ = tr_[(tr_ > t1) & (tr_ < t2)], tf_[(tf_ > t1) & (tf_ < t2)]
             if len(tr_) < 2 or not np.any(tf_ > tr_[0]):
                 fail(f"clock deck: {len(tr_)} rising, {len(tf_)} falling crossings at the "
-                     f"strobe line's input in the {lvl} window")
+                     f"strobe line's input in its window ({lvl})")
             period = float(np.mean(np.diff(tr_)))
             if abs(period - 2 * UI) > 5e-12:
                 fail(f"clock at the strobe input has period {period * 1e12:.1f} ps ({lvl})")
-            c_fall = float(np.mean([tf_[tf_ > r][0] - r for r in tr_ if np.any(tf_ > r)]))
-            tpx = tp_all[(tp_all > t1) & (tp_all < t2)]
-            k_clk = float(np.mean(np.abs(np.interp(tpx, tc, dpads))))
-            # the rising crossing that answers the host's rising edge at T0 + 2 j UI
-            # of the hi window's first one: at lo, counted whole periods later
+            highs = np.array([tf_[tf_ > r][0] - r for r in tr_ if np.any(tf_ > r)])
+            c_fall = float(np.mean(highs))
+            # settled: the arrival (against the host's edges) and the high time
+            # each stay within SETTLED of themselves over the window
+            arr = (tr_ - T0) % (2 * UI)
+            if np.ptp(arr) > SETTLED or np.ptp(highs) > SETTLED:
+                fail(f"clock at the strobe line's input not settled in its window ({lvl}): "
+                     f"arrival over {np.ptp(arr) * 1e12:.1f} ps, high time over "
+                     f"{np.ptp(highs) * 1e12:.1f} ps")
+            tpx, _ = crossings(tc, pads, 0.0)
+            tpx = tpx[(tpx > t1) & (tpx < t2)]
+            k_clk = float(np.mean(np.abs(np.interp(tpx, tc, np.gradient(pads, tc)))))
             out[lvl] = dict(t_rise=float(tr_[0]), c_fall=c_fall, k_clk=k_clk)
             print(f"note: [{lvl}] clock at the strobe line's input ({nets[0]}/{nets[1]}): "
                   f"rising {((tr_[0] - T0) % (2 * UI)) * 1e12:.1f} ps after a host rising "
                   f"edge (mod 2 UI), falling {c_fall * 1e12:.1f} ps later (duty error "
                   f"{(c_fall - UI) * 1e12:+.1f} ps); pad slope {k_clk * 1e-9:.3f} mV/ps")
-        # the lo rising crossing taken back by whole clock periods to the hi one's
-        # host edge, so the two compare as one edge
-        n = round((out["lo"]["t_rise"] - out["hi"]["t_rise"]) / (2 * UI))
-        out["lo"]["t_rise"] -= n * 2 * UI
+    # the lo rising crossing taken to the same host edge as the hi one
+    n = round((out["lo"]["t_rise"] - out["hi"]["t_rise"]) / (2 * UI))
+    out["lo"]["t_rise"] -= n * 2 * UI
     return out
 
 
