@@ -58,18 +58,18 @@ CDN DON 0 10f
 *   XCS on the strobe line's output (spine levels, VDD-referenced, its real swing);
 *   XCL, XCM, XCH on the deskew's VSS-referenced levels from sources: 0.05/0.95 V (nominal),
 *   0.10/0.85 V and 0.0/1.05 V (the interface's extremes), 80 ps ramps, crossing at k*T.
-XCS cko ckob CS CSB VDL 0 c2c
+XCS cko ckob CS CSB ndly VDL 0 c2c
 CCS CS 0 30f
 CCSB CSB 0 30f
 VLP LP 0 pulse(0.05 0.95 {1.25n - 40p} 80p 80p 545p 1.25n)
 VLN LN 0 pulse(0.95 0.05 {1.25n - 40p} 80p 80p 545p 1.25n)
-XCL LP LN CL CLB VDL 0 c2c
+XCL LP LN CL CLB ndly VDL 0 c2c
 VMP MP 0 pulse(0.10 0.85 {1.25n - 40p} 80p 80p 545p 1.25n)
 VMN MN 0 pulse(0.85 0.10 {1.25n - 40p} 80p 80p 545p 1.25n)
-XCM MP MN CM CMB VDL 0 c2c
+XCM MP MN CM CMB ndly VDL 0 c2c
 VHP HP 0 pulse(0.0 1.05 {1.25n - 40p} 80p 80p 545p 1.25n)
 VHN HN 0 pulse(1.05 0.0 {1.25n - 40p} 80p 80p 545p 1.25n)
-XCH HP HN CH CHB VDL 0 c2c
+XCH HP HN CH CHB ndly VDL 0 c2c
 CCL CL 0 30f
 CCLB CLB 0 30f
 CCM CM 0 30f

@@ -58,7 +58,7 @@ Cn ckib 0 40f
 Xdut cki ckib cksh ckshb s0 s1 s2 s3 s4 s5 ndly vdut 0 strobe_dly
 Xsp cksh ckshb cksf cksfb ndly vdd 0 spine
 Xown cksf cksfb ndly vdd 0 dsk_stub
-Xc2c cksh ckshb ck4 ck4b vdd 0 c2c
+Xc2c cksh ckshb ck4 ck4b ndly vdd 0 c2c
 Cc4 ck4 0 10f
 Cc4b ck4b 0 10f
 

@@ -18,7 +18,7 @@ with S1 on the last stage gave a 12 ps step at code 5 -> 6 and 31 ps at 7 -> 8 a
 (stb_dec), so the largest carry (code 7 -> 8) trades 7 units for 8 of the same cell in the same surroundings, and every step is one unit;
 four units a stage keep each stage's time constant near 60 ps with all on, so it settles within the 625 ps half period.} -420 -460 0 0 0.2 0.2 {}
 T {Code pins S0..S5: static CMOS levels (RTL flops beside the line); NDLY from the bias cell (100 uA diode, W=4 L=0.5).
-Power at tt ~ (18 x 45 uA + 0.36 mA + 1.5 mA) x 1.8 V ~ 4.8 mW, most of it the spine driver (an 80 ps edge into ~200 fF).} -420 -300 0 0 0.2 0.2 {}
+Power at tt 4.9 mW (strobe bench, its own supply), ~2.7 mW of it the spine driver (~100 ps 20-80 % edges into ~235 fF a side).} -420 -300 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=CKI}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=CKIB}
 C {opin.sym} -300 40 0 0 {name=p3 lab=CKO}

@@ -22,7 +22,7 @@ Xrx CKP CKN OP ON CK CKB NBIAS VDD VSS clkrx
 Xdet CK EN VDD VSS clkdet
 Xstb OP ON CKSH CKSHB S0 S1 S2 S3 S4 S5 NDLY VDD VSS strobe_dly
 Xsp CKSH CKSHB CKS CKSB NDLY VDD VSS spine
-Xc2c CKSH CKSHB CK4 CK4B VDD VSS c2c
+Xc2c CKSH CKSHB CK4 CK4B NDLY VDD VSS c2c
 * c2c outputs to div4, ~30 um
 CWC4 CK4 VSS 5f
 CWC4B CK4B VSS 5f
