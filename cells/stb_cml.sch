@@ -12,8 +12,10 @@ T {RL1,RL2: res_high_po W=0.35 L=9 (~9.5 kohm with its heads): sets tau ~15 ps u
 res_high_po, not res_xhigh_po: xhigh_po's body moves -0.25 %/K (ss_cold vs ff_hot spread of RC near 2x) and its
 voltage-dependent body let the operating point settle on a false solution at ff_hot in a design-time run;
 high_po's +0.05 %/K and the MOS unit capacitors (tox: -3.5 % at ss, where R is +14 %) keep the slow/fast RC spread near 1.3.} -420 -260 0 0 0.2 0.2 {}
-T {M1,M2: nfet_01v8 W=1 L=0.15: small (their drains and the next stage's gates are the fixed part of C, i.e. the code-0 delay);
-~0.45 V of input swing switches the ~45 uA tail fully at every corner (Vov ~0.15 V).} -420 -160 0 0 0.2 0.2 {}
+T {M1,M2: nfet_01v8_lvt W=1 L=0.15: small (their drains and the next stage's gates are the fixed part of C, i.e. the code-0 delay);
+~0.4 V of input swing switches the ~45 uA tail fully at every corner. lvt, not nfet_01v8: a smaller depletion capacitance under
+drain and gate, whose change with the drooping output level is most of a bare stage's ps/mV (design-time runs at ss_hot:
+lvt stages and units took the code-0 sensitivity from 0.17 to 0.13 ps/mV).} -420 -160 0 0 0.2 0.2 {}
 T {MT: nfet_01v8 W=3 L=1 on NDLY (NDLY = W=4 L=0.5 diode at 100 uA): ~45 uA at tt, 0.43-0.52 V swing over corners.
 L=1 so that the tail current barely moves when VDD droops (its drain follows the input CM, i.e. VDD): -0.7 % over 90 mV.} -420 -90 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=INP}

@@ -6,10 +6,11 @@ S {}
 E {}
 T {stb_drv: the spine driver. OUTP/OUTN are CKS/CKSB, run past the eight lanes: ~160 fF of wire a side, eight deskew input
 stages and the c2c at the spine head (~190-200 fF a side in all). Interface: resistor loads to VDD, levels VDD and VDD - I x R,
-20-80 % edges <= 80 ps into that load, i.e. R x C <= 58 ps.} -420 -300 0 0 0.25 0.25 {}
-T {RL1,RL2: res_high_po W=5 L=3.3 (~300 ohm with heads): R x 200 fF = 60 ps; MT: 29 x (nfet_01v8 W=3 L=1) on NDLY,
-~1.3 mA: swing ~0.4 V (0.35-0.47 V over corners). 2.3 mW at tt: the price of an 80 ps edge into 200 fF.} -420 -200 0 0 0.2 0.2 {}
-T {M1,M2: nfet_01v8 W=16 L=0.15 nf=4: Vov ~0.15 V at 0.65 mA a side, so the pre-driver's ~0.45 V switches the tail fully.} -420 -120 0 0 0.2 0.2 {}
+20-80 % edges <= 80 ps into that load, i.e. R x C <= 58 ps. Not met: ~100 ps at tt, ~120 ps at ss_hot (pending spine-edge).} -420 -300 0 0 0.25 0.25 {}
+T {RL1,RL2: res_high_po W=5 L=2.8 (~270 ohm with heads); MT: 33 x (nfet_01v8 W=3 L=1) on NDLY, ~1.5 mA: swing 0.39 V at tt,
+0.42 V at ss_hot, ~0.35 V at ff_cold; ~2.7 mW at tt. The load is ~235 fF a side with the stand-in input stages and the head c2c:
+80 ps would need ~150 ohm and ~2.5 mA; drivers of 190-225 ohm and a faster pre-driver gave 88-97 ps at tt (design-time runs).} -420 -200 0 0 0.2 0.2 {}
+T {M1,M2: nfet_01v8_lvt W=12 L=0.15 nf=4 (3 um fingers): the pre-driver's ~0.43 V switches ~0.75 mA a side; W=16 gave no faster edge.} -420 -120 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=INN}
 C {opin.sym} -340 120 0 0 {name=p3 lab=OUTP}

@@ -6,9 +6,9 @@ S {}
 E {}
 T {stb_pre: pre-driver of the spine driver: takes the last line stage (9.5 kohm, ~45 uA) and drives the wide pair of stb_drv,
 whose gates (~35 fF a side with Miller) would give the line stage a ~330 ps time constant.} -420 -300 0 0 0.25 0.25 {}
-T {RL1,RL2: res_high_po W=1 L=3.3 (~1.45 kohm with heads); MT: 7 x (nfet_01v8 W=3 L=1) on NDLY, ~320 uA: swing ~0.45 V,
-tau ~50 ps into stb_drv.} -420 -200 0 0 0.2 0.2 {}
-T {M1,M2: nfet_01v8_lvt W=4 L=0.15 nf=1 (nf=2, 2 um fingers, hits a model bin whose Pclm is negative at ff_hot: ngspice stops): switch the 320 uA fully with the line's ~0.45 V swing; small, so the last line stage stays quick.} -420 -120 0 0 0.2 0.2 {}
+T {RL1,RL2: res_high_po W=1 L=2.6 (~1.2 kohm with heads); MT: 8 x (nfet_01v8 W=3 L=1) on NDLY, ~360 uA: swing ~0.43 V,
+tau ~40 ps into stb_drv.} -420 -200 0 0 0.2 0.2 {}
+T {M1,M2: nfet_01v8_lvt W=4 L=0.15 nf=1 (nf=2, 2 um fingers, hits a model bin whose Pclm is negative at ff_hot: ngspice stops): switch the 360 uA fully with the line's ~0.45 V swing; small, so the last line stage stays quick.} -420 -120 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=INN}
 C {opin.sym} -340 120 0 0 {name=p3 lab=OUTP}
