@@ -147,8 +147,13 @@ foreach lv hi lo
   if $lev = 0
     let ta = t0
     let tb = t0 + 2 * tc
+    let idut = 1
     meas tran idut avg i(vdut) from=$&ta to=$&tb
     let pwr = -idut * vl * 1e3
+    if pwr <= 0
+      echo "strobe bench: the line's supply current was not measured"
+      quit 1
+    end
   end
   set lev = 1
 end
