@@ -7,8 +7,10 @@ E {}
 T {stb_drv: the spine driver. OUTP/OUTN are CKS/CKSB, run past the eight lanes: ~160 fF of wire a side, eight deskew input
 stages and the c2c at the spine head (~190-200 fF a side in all). Interface: resistor loads to VDD, levels VDD and VDD - I x R,
 20-80 % edges <= 80 ps into that load, i.e. R x C <= 58 ps. Not met: ~100 ps at tt, ~120 ps at ss_hot (pending spine-edge).} -420 -300 0 0 0.25 0.25 {}
-T {RL1,RL2: res_high_po W=5 L=2.8 (~270 ohm with heads); MT: 33 x (nfet_01v8 W=3 L=1) on NDLY, ~1.5 mA: swing 0.39 V at tt,
-0.42 V at ss_hot, ~0.35 V at ff_cold; ~2.7 mW at tt. The load is ~235 fF a side with the stand-in input stages and the head c2c:
+T {RL1,RL2: res_high_po W=5 L=2.8 (~270 ohm with heads); MT: 15 x (nfet_01v8 W=4 L=0.5) on NDLY, i.e. 15 copies of the NDLY
+diode itself (~1.5 mA), so the current is IREF's at every corner and the swing spreads with the resistor only: 0.30 V (ff_hot)
+to 0.43 V (ss_hot). With 33 x (W=3 L=1) the mirror's ratio moved with corner and temperature: 0.29 V at ff_hot, 0.47 V at
+ss_cold, outside interface 2's 0.30-0.45 V (design-time runs). ~2.7 mW at tt. The load is ~235 fF a side with the stand-in input stages and the head c2c:
 80 ps would need ~150 ohm and ~2.5 mA; drivers of 190-225 ohm and a faster pre-driver gave 88-97 ps at tt (design-time runs).} -420 -200 0 0 0.2 0.2 {}
 T {M1,M2: nfet_01v8_lvt W=12 L=0.15 nf=4 (3 um fingers): the pre-driver's ~0.43 V switches ~0.75 mA a side; W=16 gave no faster edge.} -420 -120 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=INP}
@@ -36,7 +38,7 @@ C {lab_pin.sym} 320 190 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 280 220 0 0 {name=l12 lab=INN}
 C {lab_pin.sym} 320 250 0 0 {name=l13 lab=T}
 C {lab_pin.sym} 320 220 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=MT L=1 W=3 nf=1 mult=33 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=MT L=0.5 W=4 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 310 0 0 {name=l15 lab=T}
 C {lab_pin.sym} 180 340 0 0 {name=l16 lab=NDLY}
 C {lab_pin.sym} 220 370 0 0 {name=l17 lab=VSS}

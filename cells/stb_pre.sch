@@ -6,7 +6,7 @@ S {}
 E {}
 T {stb_pre: pre-driver of the spine driver: takes the last line stage (9.5 kohm, ~45 uA) and drives the wide pair of stb_drv,
 whose gates (~35 fF a side with Miller) would give the line stage a ~330 ps time constant.} -420 -300 0 0 0.25 0.25 {}
-T {RL1,RL2: res_high_po W=1 L=2.6 (~1.2 kohm with heads); MT: 8 x (nfet_01v8 W=3 L=1) on NDLY, ~360 uA: swing ~0.43 V,
+T {RL1,RL2: res_high_po W=1 L=2.6 (~1.2 kohm with heads); MT: 4 x (nfet_01v8 W=3.6 L=0.5) on NDLY (the diode's length: ~360 uA at every corner): swing ~0.43 V,
 tau ~40 ps into stb_drv.} -420 -200 0 0 0.2 0.2 {}
 T {M1,M2: nfet_01v8_lvt W=4 L=0.15 nf=1 (nf=2, 2 um fingers, hits a model bin whose Pclm is negative at ff_hot: ngspice stops): switch the 360 uA fully with the line's ~0.45 V swing; small, so the last line stage stays quick.} -420 -120 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=INP}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 320 190 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 280 220 0 0 {name=l12 lab=INN}
 C {lab_pin.sym} 320 250 0 0 {name=l13 lab=T}
 C {lab_pin.sym} 320 220 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=MT L=1 W=3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=MT L=0.5 W=3.6 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 310 0 0 {name=l15 lab=T}
 C {lab_pin.sym} 180 340 0 0 {name=l16 lab=NDLY}
 C {lab_pin.sym} 220 370 0 0 {name=l17 lab=VSS}
