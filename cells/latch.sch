@@ -59,12 +59,12 @@ C {lab_pin.sym} 420 270 0 0 {name=l19 lab=LOP}
 C {lab_pin.sym} 380 300 0 0 {name=l20 lab=LON}
 C {lab_pin.sym} 420 330 0 0 {name=l21 lab=SX}
 C {lab_pin.sym} 420 300 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M87 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M87 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l23 lab=SI}
 C {lab_pin.sym} -20 600 0 0 {name=l24 lab=CKB}
 C {lab_pin.sym} 20 630 0 0 {name=l25 lab=T}
 C {lab_pin.sym} 20 600 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M88 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M88 L=0.15 W=5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l27 lab=SX}
 C {lab_pin.sym} 380 600 0 0 {name=l28 lab=CK}
 C {lab_pin.sym} 420 630 0 0 {name=l29 lab=T}
@@ -124,23 +124,73 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l71 lab=X2}
 C {lab_pin.sym} 1980 0 0 0 {name=l72 lab=R2}
 C {lab_pin.sym} 2020 30 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M831 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M831 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 0 {name=l75 lab=VDD}
-C {lab_pin.sym} 2380 -400 0 0 {name=l76 lab=X1}
+C {lab_pin.sym} 2380 -400 0 0 {name=l76 lab=SA}
 C {lab_pin.sym} 2420 -370 0 0 {name=l77 lab=QP}
 C {lab_pin.sym} 2420 -400 0 0 {name=l78 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M832 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M832 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l79 lab=QP}
-C {lab_pin.sym} 2380 0 0 0 {name=l80 lab=X1}
+C {lab_pin.sym} 2380 0 0 0 {name=l80 lab=SA}
 C {lab_pin.sym} 2420 30 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 2420 0 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=M841 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=M841 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -430 0 0 {name=l83 lab=VDD}
-C {lab_pin.sym} 2780 -400 0 0 {name=l84 lab=X2}
+C {lab_pin.sym} 2780 -400 0 0 {name=l84 lab=SB}
 C {lab_pin.sym} 2820 -370 0 0 {name=l85 lab=QN}
 C {lab_pin.sym} 2820 -400 0 0 {name=l86 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M842 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M842 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l87 lab=QN}
-C {lab_pin.sym} 2780 0 0 0 {name=l88 lab=X2}
+C {lab_pin.sym} 2780 0 0 0 {name=l88 lab=SB}
 C {lab_pin.sym} 2820 30 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l90 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M851 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l101 lab=SA}
+C {lab_pin.sym} 3180 0 0 0 {name=l102 lab=X2}
+C {lab_pin.sym} 3220 30 0 0 {name=l103 lab=SAN}
+C {lab_pin.sym} 3220 0 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 300 0 0 {name=M852 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 0 {name=l105 lab=SAN}
+C {lab_pin.sym} 3180 300 0 0 {name=l106 lab=CK}
+C {lab_pin.sym} 3220 330 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 3220 300 0 0 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=M853 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 0 {name=l109 lab=SB}
+C {lab_pin.sym} 3580 0 0 0 {name=l110 lab=X1}
+C {lab_pin.sym} 3620 30 0 0 {name=l111 lab=SBN}
+C {lab_pin.sym} 3620 0 0 0 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 300 0 0 {name=M854 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 270 0 0 {name=l113 lab=SBN}
+C {lab_pin.sym} 3580 300 0 0 {name=l114 lab=CK}
+C {lab_pin.sym} 3620 330 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 3620 300 0 0 {name=l116 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=M855 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -430 0 0 {name=l117 lab=SAP}
+C {lab_pin.sym} 3980 -400 0 0 {name=l118 lab=SB}
+C {lab_pin.sym} 4020 -370 0 0 {name=l119 lab=SA}
+C {lab_pin.sym} 4020 -400 0 0 {name=l120 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=M856 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 0 {name=l121 lab=SA}
+C {lab_pin.sym} 3980 0 0 0 {name=l122 lab=SB}
+C {lab_pin.sym} 4020 30 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 4020 0 0 0 {name=l124 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -400 0 0 {name=M857 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 -430 0 0 {name=l125 lab=SBP}
+C {lab_pin.sym} 4380 -400 0 0 {name=l126 lab=SA}
+C {lab_pin.sym} 4420 -370 0 0 {name=l127 lab=SB}
+C {lab_pin.sym} 4420 -400 0 0 {name=l128 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=M858 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 -30 0 0 {name=l129 lab=SB}
+C {lab_pin.sym} 4380 0 0 0 {name=l130 lab=SA}
+C {lab_pin.sym} 4420 30 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 4420 0 0 0 {name=l132 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -800 0 0 {name=M859 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -830 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 3980 -800 0 0 {name=l142 lab=X2}
+C {lab_pin.sym} 4020 -770 0 0 {name=l143 lab=SAP}
+C {lab_pin.sym} 4020 -800 0 0 {name=l144 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -800 0 0 {name=M860 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 -830 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 4380 -800 0 0 {name=l146 lab=X1}
+C {lab_pin.sym} 4420 -770 0 0 {name=l147 lab=SBP}
+C {lab_pin.sym} 4420 -800 0 0 {name=l148 lab=VDD}
