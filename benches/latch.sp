@@ -6,15 +6,17 @@ karlrx latch: the sampler's latch at the deskew line's clock levels (design revi
 * Supply {vdd} and {vdd} - 90 mV (signoff sets {vdd} per corner).
 * Output contract (re-derived from the deserialiser's capture, design review L3): the deserialiser takes
 * QE/QO on the c2c copy of the lane clock, which lags CKL by 0.1-0.4 ns, and captures QE at that copy's
-* falling edge, i.e. at CK fall + 0.1-0.4 ns (+-60 ps of setup and hold of its capture latch). So a
-* decision must be valid from CK rise + 250 ps (the clock-to-output the timing budget keeps) until
-* CK fall + 460 ps (0.4 ns + 60 ps), whatever comes next at the input: the latch holds each decision
-* in a set-reset stage until the next decision.
+* falling edge, i.e. at CK fall + 0.1-0.4 ns, and its capture flop (a dffr) is given 150 ps of setup and
+* of hold (60 ps of hold failed in the digital bench at tt). So a decision must be valid from CK fall +
+* 0.1 ns - 150 ps = CK rise + 575 ps until CK fall + 0.4 ns + 150 ps = CK fall + 550 ps, whatever comes
+* next at the input: the latch holds
+* each decision in a set-reset stage until the next one. (The first lane's contract, valid from CK rise
+* + 250 ps to CK fall + 40 ps, came from a deserialiser that captured at CK fall itself.)
 * Prints (worst over supplies x clock levels x input CM 0.95, 1.05 and 1.15 V):
 *   clk_q_ps           CK rise (crossing) to QP and QN both within 10 % of their rails (last entry), 10 mV input
 *   min_input_mv       smallest tested |input| (20, 10, 5, 2 mV) such that it and every larger one resolves
-*                      right and stays valid from CK rise + 250 ps to CK fall + 460 ps
-*   min_decided_mv     smallest tested |input| (and all larger) whose decision is right at CK fall + 460 ps
+*                      right and stays valid from CK rise + 575 ps to CK fall + 550 ps
+*   min_decided_mv     smallest tested |input| (and all larger) whose decision is right at CK fall + 550 ps
 *   hold_after_fall_ps CK fall to the first output leaving its band for the next, opposite decision
 *                      (each event checked against the waveform 5 ps either side, L10)
 *   and the same three per clock-level set (_nom 0.05/0.95, _narrow 0.10/0.85, _wide 0.0/1.05)
@@ -160,7 +162,7 @@ while idr < 2
         let av = amps[ia]*1e-3
         alterparam amp = $&av
         reset
-        tran 1p 14.6n
+        tran 1p 15.3n
         let vddv = v(vdd)[0]
         let vh = 0.9*vddv
         let vl = 0.1*vddv
@@ -171,10 +173,10 @@ while idr < 2
       * edge 14: qp must end high, qn low; the next decision (k+2) is opposite
       let tk = 0.3225e-9 + 14*625e-12
       let tf = tk + 625e-12
-      let tw1 = tk + 250e-12
-      let tw2 = tf + 460e-12
+      let tw1 = tk + 575e-12
+      let tw2 = tf + 550e-12
       let tn = tk + 1250e-12
-      let tend = tk + 1900e-12
+      let tend = tk + 2400e-12
       let ta = -1
       let tb = -1
       let ha = -1
@@ -238,10 +240,10 @@ while idr < 2
       * edge 20: qn must end high, qp low; the next decision (k+2) is opposite
       let tk = 0.3225e-9 + 20*625e-12
       let tf = tk + 625e-12
-      let tw1 = tk + 250e-12
-      let tw2 = tf + 460e-12
+      let tw1 = tk + 575e-12
+      let tw2 = tf + 550e-12
       let tn = tk + 1250e-12
-      let tend = tk + 1900e-12
+      let tend = tk + 2400e-12
       let ta = -1
       let tb = -1
       let ha = -1
@@ -366,7 +368,7 @@ ac lin 1 100meg 100meg
 let cin_ff = abs(imag(i(vdpac)))/(2*3.14159265*100e6)*1e15
 let cq_ps = cq_worst*1e12
 let hold_ps = hold_worst*1e12
-* failure markers: clk_q_ps 1000 (no valid output by CK fall + 460 ps), min_input_mv 1000 (none resolved),
+* failure markers: clk_q_ps 1000 (no valid output by CK fall + 550 ps), min_input_mv 1000 (none resolved),
 * hold_after_fall_ps 0 (output not valid at CK fall + 460 ps, or no next decision seen)
 echo "clk_q_ps = $&cq_ps"
 echo "min_input_mv = $&minin_worst"

@@ -24,11 +24,12 @@ EN INN CM VID 0 -0.5
 VID VID 0 dc 0 ac 1
 X1 INP INN OUTP OUTN NBIAS VDD 0 preamp
 * the two latches of the sampler (cells/latch.sch) as the load, the lane clock held
-* low: latch_e (CK = CKL = 0) tracks, latch_o (CK = CKLB = VDD) regenerates, as at
+* low at the deskew line's levels, referenced to VSS (interface 3: 0.05 V low, 0.95 V
+* high): latch_e (CK = CKL low) tracks, latch_o (CK = CKLB high) regenerates, as at
 * any instant in the lane. Their supply VDDL is apart, so power_mw is the preamp's.
 VDDL VDDL 0 {vdd-droop}
-VCKL CKL 0 0
-VCKLB CKLB 0 {vdd-droop}
+VCKL CKL 0 0.05
+VCKLB CKLB 0 0.95
 XLE OUTP OUTN CKL CKLB QE QEB NBIAS VDDL 0 latch
 XLO OUTP OUTN CKLB CKL QO QOB NBIAS VDDL 0 latch
 .control
