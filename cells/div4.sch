@@ -139,7 +139,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l88 lab=LD}
 C {lab_pin.sym} 980 400 0 0 {name=l89 lab=ldb}
 C {lab_pin.sym} 1020 430 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l91 lab=VSS}
-T {WCK chain from AB: six inverters 1.26/0.64 um, then 4/2 um into the logic clock root (bench: 50 fF). Its length makes Q[7:0] change 0.3-1.5 ns after WCK rises over the whole span of lane-clock lags (deser: Q changes d + delta + t_cq after the shared clock's edge; WCK here after t_cq + this chain, which tracks delta)} 700 500 0 0 0.2 0.2 {}
+T {WCK chain from AB: ten inverters 1.26/0.64 um, then 4/2 um into the logic clock root (bench: 50 fF). Its length makes Q[7:0] change 0.3-1.5 ns after WCK rises over the whole span of lane-clock lags (deser: Q changes d + delta + t_cq after the shared clock's edge; WCK here after t_cq + this chain, which tracks delta)} 700 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MP8 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 620 0 0 {name=l92 lab=VDD}
 C {lab_pin.sym} 780 650 0 0 {name=l93 lab=ab}
@@ -200,13 +200,53 @@ C {lab_pin.sym} 1820 770 0 0 {name=l220 lab=w6}
 C {lab_pin.sym} 1780 800 0 0 {name=l221 lab=w5}
 C {lab_pin.sym} 1820 830 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 1820 800 0 0 {name=l223 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 650 0 0 {name=MP14 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 650 0 0 {name=MP14 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 620 0 0 {name=l224 lab=VDD}
 C {lab_pin.sym} 1980 650 0 0 {name=l225 lab=w6}
-C {lab_pin.sym} 2020 680 0 0 {name=l226 lab=WCK}
+C {lab_pin.sym} 2020 680 0 0 {name=l226 lab=w7}
 C {lab_pin.sym} 2020 650 0 0 {name=l227 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MN14 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 0 {name=l228 lab=WCK}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MN14 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 0 {name=l228 lab=w7}
 C {lab_pin.sym} 1980 800 0 0 {name=l229 lab=w6}
 C {lab_pin.sym} 2020 830 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 2020 800 0 0 {name=l231 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 650 0 0 {name=MP15 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 620 0 0 {name=l232 lab=VDD}
+C {lab_pin.sym} 2180 650 0 0 {name=l233 lab=w7}
+C {lab_pin.sym} 2220 680 0 0 {name=l234 lab=w8}
+C {lab_pin.sym} 2220 650 0 0 {name=l235 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=MN15 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 770 0 0 {name=l236 lab=w8}
+C {lab_pin.sym} 2180 800 0 0 {name=l237 lab=w7}
+C {lab_pin.sym} 2220 830 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 2220 800 0 0 {name=l239 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 650 0 0 {name=MP16 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 620 0 0 {name=l240 lab=VDD}
+C {lab_pin.sym} 2380 650 0 0 {name=l241 lab=w8}
+C {lab_pin.sym} 2420 680 0 0 {name=l242 lab=w9}
+C {lab_pin.sym} 2420 650 0 0 {name=l243 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MN16 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=l244 lab=w9}
+C {lab_pin.sym} 2380 800 0 0 {name=l245 lab=w8}
+C {lab_pin.sym} 2420 830 0 0 {name=l246 lab=VSS}
+C {lab_pin.sym} 2420 800 0 0 {name=l247 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 650 0 0 {name=MP17 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 620 0 0 {name=l248 lab=VDD}
+C {lab_pin.sym} 2580 650 0 0 {name=l249 lab=w9}
+C {lab_pin.sym} 2620 680 0 0 {name=l250 lab=w10}
+C {lab_pin.sym} 2620 650 0 0 {name=l251 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 800 0 0 {name=MN17 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 0 {name=l252 lab=w10}
+C {lab_pin.sym} 2580 800 0 0 {name=l253 lab=w9}
+C {lab_pin.sym} 2620 830 0 0 {name=l254 lab=VSS}
+C {lab_pin.sym} 2620 800 0 0 {name=l255 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 650 0 0 {name=MP18 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 620 0 0 {name=l256 lab=VDD}
+C {lab_pin.sym} 2780 650 0 0 {name=l257 lab=w10}
+C {lab_pin.sym} 2820 680 0 0 {name=l258 lab=WCK}
+C {lab_pin.sym} 2820 650 0 0 {name=l259 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MN18 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 0 {name=l260 lab=WCK}
+C {lab_pin.sym} 2780 800 0 0 {name=l261 lab=w10}
+C {lab_pin.sym} 2820 830 0 0 {name=l262 lab=VSS}
+C {lab_pin.sym} 2820 800 0 0 {name=l263 lab=VSS}

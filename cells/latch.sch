@@ -24,7 +24,7 @@ T {M87/M88: clock steering, nfet_01v8_lvt W=20 nf=4. The lvt threshold is ~0.7 V
 ~0.07 V, so the pair is wide for the smallest Vgs at 300 uA (W=5 left T at 0.05 V and the tail starved, 174 uW instead of 316, ss_hot 1.62 V; W=12 failed to
 resolve at ss_cold 1.62 V with CK at 0.10/0.85 V; design-time decks).} -600 560 0 0 0.2 0.2 {}
 T {Output contract (latch bench): the deserialiser captures QE on the c2c copy of CKL, which lags it by 0.1-0.4 ns, at that copy's falling edge (CK fall + 0.1-0.4 ns)
-with ~60 ps of setup and hold, so a decision must be valid from CK fall + 0.1 ns - 60 ps = CK rise + 665 ps to CK fall + 0.4 ns + 60 ps = CK fall + 460 ps.} -600 -1060 0 0 0.2 0.2 {}
+and its capture flop is given 150 ps of setup and of hold, so a decision must be valid from CK fall + 0.1 ns - 150 ps = CK rise + 575 ps to CK fall + 0.4 ns + 150 ps = CK fall + 550 ps.} -600 -1060 0 0 0.2 0.2 {}
 T {latch: track/regenerate latch after the published receiver's regenerative latch (input pair M81/M82, cross pair M83/M84, loads R85/R86) with its two
 current-source inverters (M811-M816, M821-M826), ported to SKY130 1.8 V and to a clock referenced to VSS (design review L2): CK/CKB come from the deskew
 line's last stage, low 0-0.10 V, high 0.85-1.05 V, at VDD 1.62-1.89 V. CK low: the tail current flows through the input pair (track). CK high: through the
