@@ -59,7 +59,7 @@ CTS cksl 0 3f
 CTSB cksbl 0 3f
 Xdsk cksl cksbl ckl cklb d0 d1 d2 d3 d4 ndly vdd 0 deskew
 Xsamp dp dn ckl cklb qe qo vp vn nbias vdd 0 sampler
-Xc2c ckl cklb ckd ckdb vdd 0 c2c
+Xc2c ckl cklb ckd ckdb ndly vdd 0 c2c
 CWL1 ckl 0 22f
 CWL2 cklb 0 22f
 CWD1 ckd 0 15f

@@ -5,7 +5,7 @@
 *           VDD and about VDD - 0.4 V) -> the latches' clock pair CKL/CKLB (levels referenced to
 *           VSS: about 0 V and tail current * resistance, about 0.95 V at tt)
 *   c2c     CKL/CKLB -> CKD/CKDB, full-swing CMOS for the deserialiser only (outside the sampling
-*           path; the strobe helper's cell, ports CKI CKIB CK CKB VDD VSS)
+*           path; ports CKI CKIB CK CKB NDLY VDD VSS, NDLY biasing its input stages)
 *   deser   1:8: QE/QO shift registers on CKD, holding register loaded on LD
 * VP VN CKL CKLB are ports so the bench can probe the eye and the sampling clock.
 .subckt lane INP INN CKS CKSB LD D0 D1 D2 D3 D4 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
@@ -15,7 +15,7 @@ Xterm INP INN VSS term
 * instant (precharge, reset; interface 3), it connects here to CKD/CKDB from Xc2c, never to CKL.
 Xsamp INP INN CKL CKLB QE QO VP VN NBIAS VDD VSS sampler
 Xdsk CKSL CKSBL CKL CKLB D0 D1 D2 D3 D4 NDLY VDD VSS deskew
-Xc2c CKL CKLB CKD CKDB VDD VSS c2c
+Xc2c CKL CKLB CKD CKDB NDLY VDD VSS c2c
 Xdes QE QO CKD CKDB LD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS deser
 * spine tap: the lane's deskew input sits beside the spine, ~20 um of metal 3 at ~0.15 fF/um
 * and ~40 ohm (the spine's own wire and its eight taps are in lane/clkpath.spice)
