@@ -253,8 +253,10 @@ def run_ngspice(deck_text, name, rundir):
         f.write(deck_text)
     t0 = time.time()
     with open(log, "w") as lf:
+        # ROOT: the bench decks include the levels as $ROOT/lane/..., as under signoff
         p = subprocess.run(["ngspice", "-b", deck], stdout=lf,
-                           stderr=subprocess.STDOUT, cwd=rundir)
+                           stderr=subprocess.STDOUT, cwd=rundir,
+                           env=dict(os.environ, ROOT=ROOT))
     text = open(log, errors="replace").read()
     bad = []
     for line in text.splitlines():
