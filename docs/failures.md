@@ -304,3 +304,265 @@ corner named.
   deskew 0.9 ns) whose cells slow at droop (design failures of the delay
   lines). Not fixed in this first cut: the strobe line's code-0 delay must
   shrink and its cells be made supply-neutral.
+
+## Design failures: the current-mode clock path (strobe line, spine, c2c, clock receiver)
+
+Runs named design-time were decks outside the tree made while sizing; the others are `signoff sim signoff/karlrx.toml BENCH --corner C`.
+
+
+- **First-cut CMOS delay cell slowed at droop (L1).** What failed: the lane's clock path moved 1.59 ps/mV at tt and ~3.3
+  at ss_cold. Measured per cell (cmcompare bench, ss_cold, `signoff sim signoff/karlrx.toml cmcompare --corner ss_cold`, commit 67d5c0c): the first-cut current-limited CMOS cell
+  (three cells) 1.05 ps/mV per ns of delay at code 0 and 0.42 at full load (0.378 and 0.253 ps/mV over 359 and 604 ps);
+  the current-mode stage (four stages of the new line) 0.158 per ns at code 0 and 0.0015 at code 63 (0.024 and 0.0008 ps/mV
+  over 151 and 516 ps). Cause: a CMOS cell's delay is
+  its inverters' and the current-limited slope's, and both follow VDD; a current-limited fall can cancel its inverters
+  at one load only. Fix: the clock stays differential current mode from the clock preamp to the latches' clock pair; a
+  stage's delay is R x C and its swing is an NDLY tail times R, neither set by VDD.
+- **Switched unit with a pfet series switch (attempt 1 of the unit).** Design-time run, four stages at tt: the delay
+  fell 10 ps over a 90 mV droop per two units (~ -3.5 ps/mV at full code). Cause: the switch's on-resistance follows VDD
+  (Vsg = the output level) and is comparable to the 9.5 kohm load. Fix: the unit is a gate capacitor whose channel is
+  switched through its source/drain (stb_unit).
+- **res_xhigh_po loads.** Design-time run at ff_hot: the operating point settled on a false solution (an output node at
+  105 V) through xhigh_po's voltage-dependent body; its body also moves -0.25 %/K (slow/fast RC spread near 2x). Fix:
+  res_high_po (+0.05 %/K) with MOS unit capacitors (tox +3.7 % at ss where R is +14 %): RC spread ~1.3.
+- **Spine swing out of interface 2.** Design-time deck (build/proto/edge.sp), commit 3353aaf: 0.292 V at ff_hot and
+  0.466 V at ss_cold against 0.30-0.45 V. Cause: the driver's tail (33 x W=3 L=1) mirrored the W=4 L=0.5 NDLY diode with a
+  ratio that moves with corner and temperature, on top of the resistor's spread. Fix: tails of the diode's own length
+  (15 x W=4 L=0.5, pre-driver 4 x W=3.6 L=0.5): 0.301-0.425 V (commit b99d595).
+- **nfet_01v8_lvt with 2 um fingers.** ngspice stops at ff_hot (model bin with negative Pclm) for W=4 nf=2. Fix: nf=1.
+- **Binary units beside the pre-driver.** Strobe bench at tt (first version): steps of 12 ps (code 5 -> 6) and 31-33 ps
+  at the thermometer carries. Cause: a unit on the last stage, loaded by the pre-driver's wider pair, added ~25 % less
+  delay. Fix: binary units on stages 1-2, a bare stage 17 before the pre-driver.
+- **Code change kicked the line (attempt 2 of the unit drive).** Strobe bench, first version: with plain CMOS gates on
+  the enables, a thermometer carry filled 8 channels and emptied 7 in ~0.1 ns; the stage outputs' common mode jumped to
+  2.07 V (tt), the next edges moved by up to 110 ps for ~2 ns, and at ss_hot one spine edge was lost (code 39 -> 40,
+  "edges out of their window"). Cause: the channel charge (~5.5 fC a unit a side) flows through the stage loads.
+  Fix: current-limited enable drivers in stb_dec (NDLY/PDLY mirrors sized to the units, ramps of 2-4 ns), which also
+  spread a carry over several edges; the bench measures 4.2 ns after each change and pairs edges by window, not count.
+  Residue: pending `code-change-transient`.
+- **Floating-channel unit (attempt 3 of the unit).** Gates on A/B, channels joined by an nfet switch (no channel charge
+  moved at a code change, 0.06 ps/mV at code 0, ss_hot): the floating channel clamps on its junction and the off unit
+  weighed ~0.35 Cox; code 0 rose from 712 to 1095 ps (tt) and the step fell ~12 %, losing the fast corners' range. Dropped.
+- **Self-biased complementary c2c (attempt 1).** clkrx bench at tt: no output at the spine's levels (CM 1.6 V at 1.8 V):
+  the pfet pair was off, the self-bias node fell to 0 V and turned the nfet tail off too. Fix: two input stages with
+  their own tails (NDLY, and PB made from it), bias pin NDLY.
+- **Supply sensitivity at code 0 (strobe; the row is met, this records its margin).** The worst
+  ps/mV is at code 0 at every corner (0.1307 ps/mV at ss_hot against 0.15, strobe bench, commit b99d595): off units deplete the substrate under their
+  gates by the output level, which droops with VDD (+1.9 % of their delay over 90 mV); bare stages +1 %; tail
+  channel-length modulation ~3 ps of the 12 (design-time runs, ss_hot). lvt units halved the off unit's share.
+
+
+## Design failures: the current-mode deskew line and its latch clock driver
+
+
+- Deskew, latch clock edges (interface 3, 20-80 % within 40-90 ps). Cause: the resistor-loaded
+  pre-driver drives the pfet pair's gate (about 75 fF with its Miller part) through the coupling
+  capacitor; the line's last stage (150-240 ps edges at code 31) leaves it little to restore.
+  Attempt 1 (run a1, commit 368f060: pre-driver W=6, 1.2 kohm, 560 uA, pair W=36): 111-164 ps.
+  Attempt 2 (design run at tt: pre-driver W=10, 0.9 kohm, 780 uA): 119-142 ps, no better (the
+  input edge limits). Attempt 3 (design runs at tt and ff_hot: a faster 2.2 kohm / 230 uA stage in
+  place of XBUF): 87-131 ps at tt, but the largest step rose to 17.7-18.5 ps at ff_hot (that stage's
+  Miller load on the last switched stage differs from the line's), not taken. Run a3 (wider pair and
+  pre-driver for the low level): 86-192 ps. Attempt 4 (run a4, commit ea8de16): a faster input
+  stage (1.8 kohm, 230 uA) after XBUF, so the last switched stage keeps its load: 63-142 ps
+  (slowest edge 109 ps at tt, 142 ps at ff_hot) for 0.4 mW more; taken. Meeting 90 ps would need
+  roughly another 1 mA in the pre-driver; the row stays pending.
+- Deskew, latch clock low level at ff_hot (L2, <= 0.10 V). Cause: with the pair's gate mean set by
+  I x R (VB) and a 0.46 V gate swing, the off pfet (lowest |VT| at ff_hot) passed about 0.35 mA.
+  Attempt 1 (run a1): 0.239 V. Attempt 2 (design runs at ff_hot): VB hung from the common source
+  through a replica pfet and pair W=48: 0.222 V; wider pre-driver (W=12, 1.36 kohm): 0.194 V, with
+  both: 0.152 V. Attempt 3: cross-coupled nfet holds W=8 on the outputs: 0.067 V (design run),
+  0.070 V in run a3, 0.060 V in run a4. Met.
+- Deskew, latch clock high level window 0.85-1.05 V (L2, interface 3). Cause: high = tail current
+  x res_high_po; the kit's res corner (+-13.8 %) and temperature coefficient (+0.05 %/K) spread a
+  fixed current times that resistor by about +-17 % (the tail current's own corner variation
+  takes some of it back: about +-11 % measured), against a +-10 % window, and it moved 45-50 mV over the 90 mV droop
+  (the tail's mirror saw the droop on its output only). Attempt 1 (run a1): 0.813 V (ff_hot) to
+  1.049 V (ss_cold); ff_hot's low end was also the leakage above. Attempt 2 (run a2: the design of
+  commit 95658f9 with ROP L=0.92, before centring; out folders build/signoff/a2_C): mirror
+  reference held at the pair's drain voltage (MPR), VB hung from the common source, cross-coupled
+  holds: droop shift
+  25-35 mV; 0.872 (ff_hot) to 1.088 V (ss_cold). Attempt 3 (design runs: cascode on the bias
+  sink MND): no change in the droop shift (37 mV), not taken. Run a3 (ROP L=0.86, centred):
+  0.854 (ff_hot) to 1.070 V (ss_cold): misses 1.05 by 7 mV (ss_hot) and 20 mV (ss_cold).
+  Attempt 4 (design runs at ss_cold and ff_hot): VB back to I x R with W=16 holds: the droop
+  shift falls to 12 mV at ss_cold (1.041-1.053 V; hung from S, the common source floats up to
+  the tail's triode edge), but ff_hot's high level drops to 0.833 V (the off pfet's leak comes out
+  of the on side's current): the ratio of extremes, 1.26, still exceeds the window's 1.235; not
+  taken. Run a4 (sharper gate edges, less leak at ff_hot): 0.856 (ff_cold) to 1.063 V (ss_cold),
+  misses 1.05 by 8 mV (ss_hot) and 13 mV (ss_cold). A level
+  held by a loop to a reference with less spread than poly (the bias cell has none today) is the
+  way out; pending.
+- Deskew power (architecture 1.5 mW at tt). Cause: interface 3's 0.95 V swing into about 65 fF
+  with 40-90 ps edges needs about 1.3 mA in a resistor-loaded driver at 1.62 V (a pfet pair on a
+  tail; I found no lower-current stage that works at 1.62 V in this kit: a CMOS driver on a
+  1 V regulated rail was tried in a design run and its first inverter sat in weak inversion
+  at tt; at ss_cold, with higher thresholds, it would be weaker still (not simulated)). Run a1: 5.19 mW at tt; run a2: 5.29; run a3: 5.29.
+  Run a4 (with the faster input stage): 5.70 mW. Pending.
+
+
+## Design failures: latch and digital cells at the corners
+
+
+- **clkdet lost EN and drew 3.4 mW at tt 1.71 V (first lane, open until now).** Run: design-time op of
+  clkdet and of the old digital deck, tt 1.71 V: v(vint) = -536 V, 2.14 mA. Cause: a false DC root of the
+  res_xhigh_po leak (the kit model's body resistance turns negative above ~87 V) on a node held only by
+  capacitors and off switches. Fix: res_high_po 0.35 x 88 um (linear model).
+- **Q stopped at ss_cold 1.62 V (first lane, open until now).** Run: design-time copy of the old digital
+  deck, ss_cold, VDD - 90 mV, lane clock 0.55 ns: LD rose at the deser pin with the lane clock's edge
+  (16.300 vs 16.324 ns); the four-inverter sample came inside LD's setup; LDR1 never rose. Cause: LD's
+  edge inside the span of lane-clock edges (R12). Fix: the deser's LD sampling delay set against LD's
+  clock-to-output over the whole assumed span (LD launch edge section).
+- **Latch tail starved at the new clock levels.** Run: design-time, ss_hot 1.62 V, CK 0.10/0.85 V,
+  CM 0.95 V: tail node 0.07 V, 174 uW instead of 316, no decision. Cause: the tail at the NBIAS diode's
+  density needs ~0.4 V of drain (NBIAS 0.96 V at ss_hot). Fix: local low-density bias (M8R-M8D).
+- **Set-reset stage could not flip.** Run: design-time, ss_hot: SA and SB both low for ~1 ns. Cause:
+  keepers 0.42/0.5 um too weak to charge the output inverters' gates. Fix: the pull-up of each side
+  gated by its own set input (no fight), then direct pull-ups from X1/X2 (below).
+- **Set-reset second side late.** Run: design-time, ss_hot 1.71 V: the second side rose ~150 ps after
+  the first fell (clk-q 752 ps). Fix: direct pull-ups SA <- !X2, SB <- !X1.
+- **Output changed in the track phase.** Run: design-time, ss_hot 1.71 V: with wider converter pfets
+  (W=3) the 0.84 um mirror-grounding switch could not hold the mirror gate low (R2 at 0.6-0.9 V), X2 fell
+  in the track phase and the set stage lost its decision 580 ps after CK fell. Fix: the converters'
+  pull-downs opened by lvt devices gated by CK (M816/M826); grounding switches 2 um.
+- **Attempt: split tails with the clock switches below the current sources.** Run: design-time, tt:
+  the input pair kept conducting ~300 ps into CK high and the latch did not regenerate. Cause: the
+  low-density current source's ~0.5 pF of gate-source capacitance held its switched source node.
+  Reverted.
+- **Attempt: input pair always on, cross pair switched.** Run: design-time, tt: a 400 mV opposite bit
+  arriving in CK high overrode the cross pair (I2/I1 = 3) and the converters saw ~0.5 V of swing. Reverted.
+- **Attempt: tail steered to a dump in the track phase, small always-on input tail.** Run: design-time:
+  ss_hot 610 ps (from 697) but tt 493 ps (from 428) and no decision at ss_cold with CK at 0.85 V. Reverted.
+- **Latch misses its rows at ss with CK high at 0.85 V (open).** Run: signoff sim latch, ss_hot 582.4 ps
+  and 20 mV, ss_cold 788.7 ps and no input resolved in the window, both only at the 0.10/0.85 V levels
+  (0.05/0.95 and 0.0/1.05 V meet every row at every corner). Cause: the lvt clock pair's threshold is
+  ~0.7 V at ss_cold (design-time I-V), so a 0.85 V clock leaves ~0.07 V for the tail and the converters
+  slow. Attempts recorded above; the remaining fix is on the clock level (deskew line) or a different
+  latch topology.
+- **Deserialiser: complementary clocks from one chain.** Run: design-time digital deck, tt: CKDB taken a
+  stage before CKD closed the holding register's master ~150 ps before CKD rose; the odd bits were taken
+  before their shift. Fix: two balanced chains (CK -> CKD, CKB -> CKDB).
+- **Deserialiser: LD sampled too early.** Run: design-time, tt: with delta 0.19 and 0.23 ns XLR missed
+  LD's edges at the shortest lane-clock lag (LD's edge off the 150 fF spine takes ~0.2 ns). Fix: local
+  four-inverter LD buffer and delta ~0.46 ns.
+- **Deserialiser: holding register raced the odd register.** Run: design-time, tt: at delta 0.34 ns the
+  holding register took XO0 before its shift (Q7 wrong). Fix attempt 1: delta 0.46 ns (met at tt VDD,
+  31 of 32 delays); attempt 2, holding register on the lane clock itself taking the odd register before
+  its shift: worse at tt 1.71 V (XO0/XH7 setup under the bench's 150 ps contract), reverted.
+- **Capture margin of the latch contract.** Run: design-time digital deck, tt: with QE/QO valid only
+  60 ps past the capture edge, XO0 took the complement. Fix: the contract gives the capture 150 ps of
+  setup and of hold (latch rows re-derived: clk-q <= 575 ps, valid until CK fall + 550 ps).
+- **Deserialiser, attempt 3: delta 0.55 ns, XI eight inverters, WCK chain 11.** Run: signoff sim digital,
+  tt/ss_hot/ss_cold/ff_hot (commit 32bdc33): tt 2 of 64 words wrong (0.25 ns lag only, both levels),
+  ff_hot none, ss_hot and ss_cold all. Cause at ss: the capture flops XE0/XO0 need more than the
+  contract's 150 ps of setup (design-time ss_cold run with 325 ps: words right from a 0.347 ns lag).
+  Open: a faster input flop, or a contract that trades the latch's hold surplus (690-870 ps after CK
+  fall against 550) for setup by capturing later.
+
+
+## Design failures: the SystemVerilog logic and its bench
+
+
+- Logic bench run time, attempt 1. The first cocotb training took 15.6 CPU-s
+  (2.2 ms a word clock; 117 cases would have taken ~30 CPU-minutes). Cause: in
+  Icarus the checker's popcount written as a looping function and the 127-step
+  sequence-position search, evaluated every cycle in eight lanes, dominated;
+  Python drove one trigger a word clock. Fix: $countones, the checker written
+  with vector XORs, positions computed once a setting from a snapshot, the
+  lanes given two bytes a logic clock through a bench wrapper (tests/rtl/
+  tb_karlrx.sv): 2.6 CPU-s a training, 6.0 CPU-minutes for the bench.
+- train_seq's first synthesis gave 86,000 generic cells. Cause: the window
+  tables as two-dimensional unpacked arrays (lane x slot) read by lane and slot:
+  Yosys built 128-word read multiplexers for every lane and every field. Fix:
+  one recorder a lane (win_rec) with packed per-lane storage and one shared
+  read port (52,000 cells for the whole logic), then per-entry writes and edge
+  flags derived from the stored codes (34,600); still large (see above).
+- Yosys's ABC ran for more than 10 CPU-minutes on train_seq (stopped) after the
+  word-agreement count was rewritten with a 4-bit counter or a shared pairwise
+  table; with the count as a plain integer it finishes in 48 s for the whole
+  logic. Cause not found; the integer form was kept.
+- Icarus 13 refuses variable indices on more than one packed dimension
+  ("Array index expressions must be constant here"); packed [lane][slot]
+  tables and [lane][bit] byte fields were rewritten as per-lane modules,
+  unpacked arrays and part-selects.
+
+
+## Design failures: the margin model and the lane bench
+
+
+Runs named here: "harness" = `signoff sim signoff/karlrx.toml <bench>
+--corner <c>` in a copy of the tree outside the repository, today's cells,
+with linear stand-in delay tables (today's strobe and deskew benches print no
+per-code lines) and a stub trainer or the logic's rtl/train.py; run A =
+benches/lane.py of commit aa41368 (stub), B = 0400346 (stub), C = cf5acab
+and D = 6fad844 (the logic's training), all bench lane at tt.
+
+- **Pulse deck left the host at +1.** Run: benches/lane.py lane, tt (harness
+  copy, commit 0400346's first version): the pulse reader refused the record,
+  "unsettled: the record ends 0.00 ns after the main cursor". Cause: the PWL
+  writer returns to idle only on a following bit, and the pattern was [1].
+  Fix: pattern [1, 0]; the reader's refusal is what caught it.
+- **Preamp characterised at 2.4 V input CM.** Same run, next try: preamp DC
+  gain 0.04 and "worst-case eye closed (best opening -24.9 mV)". Cause: the
+  input CM was taken as the sum of the two pins, not their mean. Fix: halved;
+  gain 4.52 at tt.
+- **Small-signal step corrupted by the latch load at VDD - 90 mV.** Run:
+  benches/lane.py model, tt (harness): the 4 mV step overshot to 25.5 mV
+  against 8.8 mV settled at VDD - 90 mV only; the Wiener model missed the
+  transistor pulse by 41.2 % of its swing and put the data 35 ps early. Cause:
+  the DC operating point of the step deck left the regenerating latch of the
+  load balanced (input -2 mV); the step tipped it and its regeneration kicked
+  back into the preamp. Fix: the deck holds the input at -0.3 V, ramps to
+  -2 mV, then steps at 2.5 ns, so the latch starts resolved: error 7.9 %.
+- **Eye agreement read 33 % from mismatched instants.** Run B (lane, tt,
+  harness): eye_height_error_pct 33.4 (lane 688.9 mV, model 1034.8 mV).
+  Cause: the lane's eye was read at each CKL edge's own instant, which moves
+  about 60 ps with the droop (CKL -1.0 to -1.4 ps/mV), the model's at the
+  mean phase. Fix: both at the same fixed phases after the mean data crossing,
+  every bit after start-up; the same waveforms gave 3-10 %; run A: 5.63 %. The
+  eye at the CKL edges' own instants is printed apart (682.8 mV in run A).
+- **Clock duty and arrival read in the channel's start-up wander** (two
+  attempts). Runs: model, tt (harness). Attempt 1: the clock receiver's duty
+  error read -32.2 ps in a window opening 1.4 ns after the clock reached the
+  pads, -26.6 ps from 2.9 ns on; the window was moved later (runs A, C used
+  it). Then at ss_hot the bench stopped ("period 1237.7 ps"): a 30 ns probe
+  deck showed the high time at the pads themselves still drifting 567 -> 618
+  ps and the arrival 25 ps over 30 ns at tt and ss_hot: the host clock
+  started from a long -1 idle, and the channel's slow tail (baseline wander)
+  takes tens of ns to die. Attempt 2 (fix): the host clock starts from the
+  midpoint; the crossings then hold within 1 ps from the third cycle: duty
+  error +1.1 ps at tt (not -26.6), arrival 1147.2 ps (mod 2 UI). The deck now
+  checks that arrival and high time hold within 3 ps over its window, else it
+  stops. The lane deck still starts its clock from the -1 idle (unchanged; its
+  analysis starts ~21 ns in, where the drift is ~1 ps a cycle).
+- **One clock deck with a supply step did not settle at ss_hot.** Run: model,
+  ss_hot (harness): 1-3.6 ns after a 90 mV step the clock at the strobe
+  line's input still moved 10-20 ps cycle to cycle (today's clock receiver).
+  Fix: one static deck per supply level, as the delay tables are static.
+- **WCK lost a CKS edge in every droop period at strobe code 49** (open, not a
+  bench fault as far as read). Run B (lane, tt, harness, strobe 49 / deskew
+  17, today's cells): WCK falling edges 4.91 and 6.34 ns apart by turns (a
+  9-UI word per droop cycle), 94 errors in 232 bits, 29 words. At strobe 40 /
+  deskew 30 (run A) WCK ran at 5 ns and the lane had no error. Cause not
+  found: the CMOS strobe line moves ~140 ps over the droop at long codes and
+  div4 counts CKS (R6/L1/L7 territory); for the strobe and frontend owners.
+
+
+## Design failures: integration of the merged parts
+
+- **Whole-clock-path duty error at code 0 (L4, open).** `signoff sim signoff/karlrx.toml
+  clkduty --corner tt --samples 0` on the merged design: CKL high time 12.85 ps short of
+  half a period at strobe 0 / deskew 0, 0.49 ps at 63 / 31 (no mismatch). The deskew line's
+  rising and falling delays differ by 6.6 ps at code 0 and by 0.3 ps at code 31 (deskew bench,
+  tt, same tree), so about half of it is that line's at code 0; the rest is not yet split
+  between the clock receiver, the strobe line and the spine. Open: clkduty_nominal in the
+  pending list.
+- **The first clkduty deck ran 30 mismatch samples on eight cores at once.** Running the
+  bench with `signoff sim` without `--samples 0` started the row's 30 samples, 8 at a time,
+  each 2.5 CPU-minutes (the whole lane level with its deserialiser, 2 ps steps). Fix: the deck
+  leaves the deserialiser out (it loads only the c2c's outputs, kept as 15 fF a side), steps at
+  5 ps and measures two periods a code: 1.0 CPU-minute a sample at tt.
+- **Lane bench could not include the code-sweep decks.** `signoff sim ... lane --corner tt` on
+  the merged tree stopped at its tables step: "Cannot read environmental variable ROOT" (the
+  strobe and deskew decks include their levels as $ROOT/lane/..., which signoff sets for a deck
+  bench). Fix: benches/lane.py runs ngspice with ROOT set to the project's root.
