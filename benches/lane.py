@@ -791,7 +791,11 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
     L += [
         "* host patterns: switch state in volts, 200 ps linear ramps",
         "Vpd pd 0 " + pwl(bits, -1.0),
-        "Vpc pc 0 " + pwl(clk, -1.0),
+        "* the forwarded clock starts from the midpoint (0), as the clock deck's: in the",
+        "* product it runs long before any word is read, and the deskew line's last",
+        "* stage is AC-coupled (a ~64 ns time constant), so a clock starting from a",
+        "* static -1 would leave it settling through the whole run",
+        "Vpc pc 0 " + pwl(clk, 0.0),
         "Xhd pd hdp hdn host",
         "Xhc pc hcp hcn host",
         "* replica of the same host, same parameters and pattern, into 100 ohm: VOD",
@@ -930,6 +934,14 @@ def run_lane(rundir, corner, vdd, temp, mod):
         tx, _ = crossings(t, vdiff, 0.0)
         tpc, _ = crossings(t, w["v(xcp)"] - w["v(xcn)"], 0.0)
         tpd, _ = crossings(t, w["v(xdp)"] - w["v(xdn)"], 0.0)
+        if len(tpc) == 0:
+            fail("the forwarded clock never reached the clock pins")
+        # the latch clock pair is AC-coupled in the deskew line's last stage: with
+        # the host idle it sits balanced at about 0.47 V a side, and its difference
+        # wanders about zero; its edges count from the clock's arrival at the pins
+        keep = tc > tpc[0]
+        print(f"note: {int((~keep).sum())} CKL crossings before the clock reached the pins left out")
+        tc, crise = tc[keep], np.asarray(crise)[keep]
         dc, okc, _ = pair_delays(th_c, tc, "CKL")
         dx, okx, _ = pair_delays(th_d, tx, "VP-VN")
         dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins")
