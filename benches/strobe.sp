@@ -11,11 +11,11 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * against VSS).
 * Supply: one transient at {vdd}, one at {vdd} - 90 mV (alterparam vlev); the bias cell,
 * the line, the spine loads and the code levels all sit on that supply; IREF 100 uA ideal.
-* Codes: every code 0..63 in one transient, seven clock periods a code (tc = 8.75 ns).
+* Codes: every code 0..63 in one transient, six clock periods a code (tc = 7.5 ns).
 * The code pins are stepped by pulse sources (piecewise linear, 100 ps ramps), bit b a
 * square wave of period 2^(b+1) tc, so the code counts up by one every tc. Code k is
-* applied 0.45 ns before the input's rising crossing number 2 + 7k (1-based); the edges
-* measured for code k are rising crossing number 5 + 7k and the falling crossing that
+* applied 0.45 ns before the input's rising crossing number 2 + 6k (1-based); the edges
+* measured for code k are rising crossing number 5 + 6k and the falling crossing that
 * follows it, 4.2 ns after the code change. The line's enables ramp in 2-4 ns (slew-
 * limited in stb_dec) and each loaded stage, settling to ~2 % in a half period, carries
 * a changed edge spacing on to the next few edges, so the edges that follow a code
@@ -24,7 +24,14 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * input's direction, after the input crossing plus the previous code's delay less
 * 0.3 ns (code 0: after the input crossing), so an edge that a code change squeezes away
 * cannot shift the pairing. Both measured edges must leave the spine before code k+1 is
-* applied (checked for every code: a delay longer than 3.9 ns fails the run).
+* applied (checked for every code: the falling edge leaves the input 4.825 ns after the
+* change, so a delay longer than 2.675 ns fails the run; the longest, code 63 at ss_hot,
+* is 2.46 ns). Six periods, not seven: the measured edges and the 4.2 ns before them are
+* the same; the seventh period only idled after the measured pair had left the spine.
+* Run time (architecture section 4): the line's edges hold the step at its 10 ps maximum
+* (every point, no rejected point), so the run costs points x Newton iterations x device
+* loads; KLU (option klu) gives the same points and the same figures as the default
+* sparse solver at ~3/4 of its time.
 * Prints, for each code NN = 00..63 (ps, input crossing to output crossing):
 *   rise_hi_cNN, fall_hi_cNN   at {vdd}
 *   rise_lo_cNN, fall_lo_cNN   at {vdd} - 90 mV
@@ -40,7 +47,7 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * deck with a non-zero exit: no figure is printed from a default.
 .include $ROOT/lane/clkpath.spice
 .param vlev={vdd}
-.param tck=1.25n tc={7*tck} lead=0.45n tin1=0.53n
+.param tck=1.25n tc={6*tck} lead=0.45n tin1=0.53n
 .param t0={tin1 + tck - lead}
 Vsup vdd 0 {vlev}
 Vdut vdut 0 {vlev}
@@ -70,6 +77,9 @@ Vs3 s3 0 pulse(0 {vlev} {t0 + 8*tc - 50p} 100p 100p {8*tc - 100p} {16*tc})
 Vs4 s4 0 pulse(0 {vlev} {t0 + 16*tc - 50p} 100p 100p {16*tc - 100p} {32*tc})
 Vs5 s5 0 pulse(0 {vlev} {t0 + 32*tc - 50p} 100p 100p {32*tc - 100p} {64*tc})
 
+* KLU: the same time points and figures as the default sparse solver, in less time
+.options klu
+
 .control
 set num_threads=1
 * the corner's supply, read from the operating point
@@ -79,7 +89,7 @@ set vn_s = "$&vn"
 destroy all
 setplot const
 let tck = 1.25e-9
-let tc = 7 * tck
+let tc = 6 * tck
 let lead = 0.45e-9
 let tin1 = 0.53e-9
 let t0 = tin1 + tck - lead
@@ -100,7 +110,7 @@ foreach lv hi lo
   let k = 0
   let dprev = 0
   while k < nc
-    let n = 5 + 7 * k
+    let n = 5 + 6 * k
     let tk = t0 + k * tc
     let tir = -1
     let tif = -1
