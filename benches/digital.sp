@@ -1,10 +1,12 @@
 karlrx digital cells bench: div4 -> LD -> deser at 32 lane-clock delays, and clkdet (design review L7, R6, R7, R12)
 * Stimulus: benches/digital_wave.inc, written by benches/digital_wave.py (its docstring gives the timing).
 * Run A (runa = 1), at {vdd} and at {vdd} - 90 mV: div4 on the shared clock CKS with an ideal EN that rises
-* mid-cycle; the deserialiser on its own clock CKD, which lags CKS by 32 evenly spaced delays from 0.25 to
-* 1.25 ns, one a word (the assumed span of the deskew line, codes 0..31 over the corners, plus the lane's
-* c2c); QE/QO ideal sources timed as the latch's output contract gives them in CKD's time (valid from
-* CKD's edge + 0.475 ns to + 0.775 ns, the complement elsewhere). Every word is read from Q[7:0] at WCK's
+* mid-cycle; the deserialiser on its own clock CKD, which lags CKS by 32 evenly spaced delays from 0.52 to
+* 1.27 ns, one a word (the deskew line's CKL 0.539-1.234 ns behind the spine's crossing over codes 0..31,
+* corners and both levels, with 20/40 ps for the spine's propagation and the c2c loads; div4 and the
+* deserialiser are clocked through the same c2c cell, whose delays cancel); QE/QO ideal sources timed as the
+* latch's output contract gives them in CKD's time (c2c 150-290 ps: valid from CKD's edge + 0.425 ns to
+* + 0.885 ns, the complement elsewhere). Every word is read from Q[7:0] at WCK's
 * falling edge by benches/digital_check.py.
 * Run B (runb = 1), at both levels: clkdet on a clock that runs 28 cycles, stops held low, restarts and
 * stops held high (EN delay and fall); a second clkdet on a floating, then noisy, then runt-carrying

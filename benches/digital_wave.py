@@ -11,13 +11,17 @@ runs from T0 for NCYC cycles of 1.25 ns; EN rises mid-cycle after c(2), so the c
 is at c(6) and word j is loaded on the edge of cycle m_j = 6 + 4j (WCK rises at c(m_j)). The lane's
 deserialiser clock CKD lags CKS by d(k) in cycle k: word j sees DELAYS[j] from cycle 4j + 3 to cycle
 4j + 6, so its LD sample (cycle m_j - 1) and its load (cycle m_j) both see it. DELAYS: 32 evenly spaced
-delays from 0.25 to 1.25 ns, the assumed span of the deskew line (0.15 to 0.85 ns over codes 0..31 and
-corners) plus the lane's c2c (0.1 to 0.4 ns); the deskew line's own figures were not available.
-QE/QO are the latches' outputs as their contract gives them, in CKD's time: the decision of cycle k is
-valid from CKD's edge + 0.475 ns to CKD's edge + 0.775 ns (latch clock-to-output 575 ps less the
-smallest c2c lag, 0.1 ns; valid until CK fall + 550 ps, less the largest c2c lag, 0.4 ns) and is the
-complement of the bit elsewhere, so a capture outside that window errs: the capture at CKD's falling
-edge (even) or next rising edge (odd) has 150 ps of setup and of hold, no more.
+delays from 0.52 to 1.27 ns: the deskew line's span of CKL behind the spine pair's crossing at the
+lane's tap (0.539-1.234 ns over codes 0..31, five corners, both supply levels: deskew bench, run a4 of
+the deskew part), plus up to 40 ps and less 20 ps for the spine's propagation from its head (where
+div4's c2c sits) to the lane's tap and for the two c2c outputs' different loads. div4's clock and the
+deserialiser's clock come through the same c2c cell on the same levels, so the c2c delays cancel.
+QE/QO are the latches' outputs as their contract gives them (decision valid from CK rise + 575 ps to
+CK fall + 550 ps), in CKD's time: CKD is CKL through the lane's c2c, 172-264 ps over the five corners
+and both levels (clkrx bench, c2c delay from 0.05/0.95 V), taken as 150-290 ps for its duty error.
+So the decision of cycle k is valid from CKD's edge + 0.425 ns (575 - 150 ps) to CKD's edge + 0.885 ns
+(1175 - 290 ps) and is the complement of the bit elsewhere: the capture at CKD's falling edge (even)
+or next rising edge (odd) has 200 ps of setup and 260 ps of hold, no more.
 
 Run B (clkdet): a second clock CKC runs 28 cycles from T0, stops held low, restarts on a whole cycle
 21.5 ns later, runs 14 cycles and stops held high. A second clkdet sees a bad input: mid-rail to 30 ns,
@@ -33,11 +37,22 @@ T0 = 2.0e-9           # 50 % point of the first rising edge of CKS and CKC
 EDGE = 40e-12         # clock ramps, 0-100 %
 DEDGE = 30e-12        # data ramps
 NWORDS = 32
-DELAYS = [0.25e-9 + i * 1.0e-9 / (NWORDS - 1) for i in range(NWORDS)]
+# span of CKD's lag behind CKS: the deskew line puts CKL 0.539-1.234 ns behind the crossing of the
+# spine pair at the lane's tap (codes 0..31, five corners, VDD and VDD - 90 mV); the lane's c2c and
+# div4's c2c at the spine head are the same cell on the same levels, so their delays cancel; the
+# spine's propagation from its head to the far tap (eight 10 ohm / 20 fF sections) and the two c2c
+# outputs' different loads are allowed for by 20 ps below and 40 ps above: 0.52 to 1.27 ns.
+SPAN_LO, SPAN_HI = 0.52e-9, 1.27e-9
+DELAYS = [SPAN_LO + i * (SPAN_HI - SPAN_LO) / (NWORDS - 1) for i in range(NWORDS)]
 M0 = 6                # first cycle whose edge raises WCK
 NCYC = M0 + 4 * NWORDS + 4
 T_EN = T0 + 2 * T + 0.6e-9     # EN (run A) crosses mid-rail here
-WIN_LO, WIN_HI = 0.475e-9, 0.775e-9
+# latch contract (latch rows): decision from CK rise + 575 ps to CK fall + 550 ps = CK rise + 1175 ps.
+# CKD = CKL through the lane's c2c: 172-264 ps over the five corners and both levels (clkrx bench,
+# c2c delay from 0.05/0.95 V), taken as 150-290 ps to cover its duty error on the falling edge.
+LATCH_CQ, LATCH_HOLD_END = 0.575e-9, 1.175e-9
+C2C_MIN, C2C_MAX = 0.150e-9, 0.290e-9
+WIN_LO, WIN_HI = LATCH_CQ - C2C_MIN, LATCH_HOLD_END - C2C_MAX
 BITS_BEFORE = 0.25e-9  # the bit in flight changes this long before its CKD edge
 TSTOP_A = T0 + NCYC * T + 1.0e-9
 PATTERN = "01000100111010010111011101111000"   # d(j), j = 0..31, repeating

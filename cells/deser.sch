@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {deser: 1:8 deserialiser of one lane, clocked by the lane's c2c copy CK/CKB of the latch clock CKL (lagging it by 0.1-0.4 ns). Flops: unit cell dffr; holding bits: unit cell hbit.
-XE0..XE3: even shift register on CK falling; XE0 captures QE (latch_e decides on CKL rising and holds its decision for a whole cycle, so the capture at CKL falling + c2c lands mid-window, design review L3).
-XO0..XO3: odd shift register on CK rising; XO0 captures QO (latch_o decides on CKL falling).
+T {deser: 1:8 deserialiser of one lane, clocked by the lane's c2c copy CK/CKB of the latch clock CKL (lagging it by the c2c's 172-264 ps over the corners, clkrx bench). Flops: unit cell dffr; capture flops XE0/XO0: unit cell dffc (dffr with a master sized for setup); holding bits: unit cell hbit.
+XE0..XE3: even shift register on CK falling; XE0 (dffc) captures QE (latch_e decides on CKL rising and holds its decision for a whole cycle, so the capture at CKL falling + c2c lands mid-window, design review L3).
+XO0..XO3: odd shift register on CK rising; XO0 (dffc) captures QO (latch_o decides on CKL falling).
 CKD = CK delayed by a chain of inverters (delta, about 0.55 ns at tt, see below): XLR retimes LD (through the local buffer XI) on CKD rising into LDR (no other word-phase state, so a glitch heals within a word);
 the holding register XH0..XH7 (unit cell hbit) also runs on CKD rising and loads when LDR is high: with c(m) the edge of the shared clock that raises WCK, LD is high
 from c(m-1) to c(m) (plus its clock-to-output t_LD), LDR rises after CKD edge c(m-1) + d + delta and the holding register loads at CKD edge c(m) + d + delta,
@@ -32,7 +32,7 @@ C {opin.sym} -800 -420 0 0 {name=p13 lab=Q7}
 C {iopin.sym} -800 -380 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -800 -340 0 0 {name=p15 lab=VSS}
 T {even shift register, CK falling (CK pin of the unit = CKB)} -100 -1000 0 0 0.2 0.2 {}
-C {cells/dffr.sym} 0 -850 0 0 {name=XE0}
+C {cells/dffc.sym} 0 -850 0 0 {name=XE0}
 C {lab_pin.sym} -60 -890 0 0 {name=l1 lab=QE}
 C {lab_pin.sym} -60 -870 0 0 {name=l2 lab=CKB}
 C {lab_pin.sym} -60 -850 0 0 {name=l3 lab=CK}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 810 -890 0 0 {name=l26 lab=e3q}
 C {lab_pin.sym} 810 -850 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 810 -830 0 0 {name=l28 lab=VSS}
 T {odd shift register, CK rising} -100 -700 0 0 0.2 0.2 {}
-C {cells/dffr.sym} 0 -550 0 0 {name=XO0}
+C {cells/dffc.sym} 0 -550 0 0 {name=XO0}
 C {lab_pin.sym} -60 -590 0 0 {name=l29 lab=QO}
 C {lab_pin.sym} -60 -570 0 0 {name=l30 lab=CK}
 C {lab_pin.sym} -60 -550 0 0 {name=l31 lab=CKB}
