@@ -550,13 +550,6 @@ and D = 6fad844 (the logic's training), all bench lane at tt.
 
 ## Design failures: integration of the merged parts
 
-- **Whole-clock-path duty error at code 0 (L4, open).** `signoff sim signoff/karlrx.toml
-  clkduty --corner tt --samples 0` on the merged design: CKL high time 12.85 ps short of
-  half a period at strobe 0 / deskew 0, 0.49 ps at 63 / 31 (no mismatch). The deskew line's
-  rising and falling delays differ by 6.6 ps at code 0 and by 0.3 ps at code 31 (deskew bench,
-  tt, same tree), so about half of it is that line's at code 0; the rest is not yet split
-  between the clock receiver, the strobe line and the spine. Open: clkduty_nominal in the
-  pending list.
 - **The first clkduty deck ran 30 mismatch samples on eight cores at once.** Running the
   bench with `signoff sim` without `--samples 0` started the row's 30 samples, 8 at a time,
   each 2.5 CPU-minutes (the whole lane level with its deserialiser, 2 ps steps). Fix: the deck
@@ -566,3 +559,38 @@ and D = 6fad844 (the logic's training), all bench lane at tt.
   the merged tree stopped at its tables step: "Cannot read environmental variable ROOT" (the
   strobe and deskew decks include their levels as $ROOT/lane/..., which signoff sets for a deck
   bench). Fix: benches/lane.py runs ngspice with ROOT set to the project's root.
+
+## Design failures: the latch clock pair's duty, the deserialiser's capture at ss, the strobe sweep's run time
+
+
+- **CKL duty error at codes 0/0 (L4, clkduty_nominal <= 9 ps).** What failed: -12.85 ps at tt
+  (run cd0, eb9efd7). Cause: dsk_out's AC-coupled pfet gates (400 fF, 20 kohm, tau 8 ns) carry a
+  start offset of about swing x T / (4 tau) for tens of ns after the clock starts; the bench reads
+  codes 0/0 3 ns in. Located with the design-time probe deck (duty at every node pair: 0.2 ps up to
+  the pre-driver, -11.2 ps at the gates). Attempt 1 (design-time probe, tt): RGA/RGB L=14,
+  -4.25 ps. Attempt 2 (design-time probe, tt): L=28, -2.02 ps. Fix: L=28 (commit 29e891e);
+  clkduty -0.20..-2.92 ps at all five corners (run cd1), deskew rows unchanged in standing (run dk1).
+
+
+- **Deserialiser words all wrong at ss_hot and ss_cold (open since the frontend's runs).** Run: design-time
+  copy of run A, ss_cold 1.62 V, CKD lag 0.52 ns, QE valid 200 ps before to 260 ps after the capture edge:
+  every word read all ones; XE0's master node M reached 1.16 V and MB was still 1.54 V at the capture edge,
+  and the keeper restored the 1. Cause: dffr's master (D -> M through two series 1.26 um pfets, M -> MB
+  through a 0.64 um nfet) needs ~250-300 ps to take a 0 at ss_cold 1.62 V. Fix: unit cell dffc (master input
+  4.0/2.0 um, MN3 1.26 um) for XE0/XO0; design-time: M 1.43 V, MB 0.04 V ~70 ps before the edge; d1_ss_cold
+  and d1_ss_hot run A at VDD: 0 of 32 words wrong.
+- **Bench: a design-time stimulus that alternated the lag 0.52/1.27 ns word by word gave bit 0/1 errors**
+  (design-time ss_cold/ss_hot, 50 ns). Cause: a 0.75 ns step of CKD's phase squeezes one CKD cycle and the
+  stimulus' QE window with it; not a circuit fault (the committed bench steps 24 ps a word). Not used.
+- **Q after WCK over 1.5 ns at the span's upper end (open).** Run: d1_ss_cold / d1_ss_hot run A at VDD:
+  1.552 / 1.557 ns. Cause: the real span reaches 1.27 ns (the assumed one stopped at 1.25) and Q changes
+  d + ~0.28 ns after WCK at ss. Fix proposed, not made: two more inverters in div4's WCK chain.
+
+
+- **Coarser time step in the strobe bench.** Design-time runs (10 codes, tt): a 20 ps maximum step cut CPU by half
+  and moved every delay by +4.2..+5.4 ps; 40 ps by +24 ps. Cause: the line's edges keep the step at its maximum and
+  the trapezoidal error of 17 RC stages adds up; the 10 ps reference itself carries ~1-2 ps. Fix: the step stays at
+  10 ps; the run is cut by its idle seventh period and the KLU solver only.
+- **Device bypass.** Design-time run (10 codes, tt): `bypass=1` saved ~12 % and moved a delay by 0.74 ps (over the 0.5 ps
+  allowed). Not used.
+
