@@ -144,14 +144,15 @@ def source_files(root=ROOT):
 
 
 def sha256(path):
-    """sha256 of a source file. xschem writes each subcircuit's schematic path,
-    absolute, as a comment (`** sch_path: /.../cells/x.sch`); those lines name
-    the folder the tree was netlisted in, not the circuit, so they are left out
-    (a clone elsewhere has the same netlists)."""
+    """sha256 of a source file. xschem writes each subcircuit's schematic and
+    symbol paths, absolute, as comments (`** sch_path: /.../cells/x.sch`,
+    `** sym_path: ...`); those lines name the folder the tree was netlisted in,
+    not the circuit, so they are left out (a clone elsewhere has the same
+    netlists)."""
     h = hashlib.sha256()
     with open(path, "rb") as f:
         for line in f:
-            if not line.startswith(b"** sch_path:"):
+            if not line.startswith((b"** sch_path:", b"** sym_path:")):
                 h.update(line)
     return h.hexdigest()
 
