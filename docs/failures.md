@@ -594,3 +594,10 @@ and D = 6fad844 (the logic's training), all bench lane at tt.
 - **Device bypass.** Design-time run (10 codes, tt): `bypass=1` saved ~12 % and moved a delay by 0.74 ps (over the 0.5 ps
   allowed). Not used.
 
+- **Delay tables read as stale in any other folder.** Checking the committed tables from a
+  clone in /tmp: every table named c2c.spice, deskew.spice, dsk_cell.spice and strobe_dly.spice
+  "stale". Cause: xschem writes each subcircuit's schematic and symbol paths, absolute, as
+  comments into the netlist, and the tables hashed the netlists whole; CI's clone lies in
+  another folder, so the rtl bench would have failed there. Fix: the hashes leave out the
+  `** sch_path:` and `** sym_path:` comment lines; the clone then reads all five tables as
+  current.
