@@ -12,6 +12,7 @@ error, never an empty table.
     python3 benches/table.py build/signoff/karlrx "signoff run signoff/karlrx.toml, 2026-12-20" README.md docs/datasheet.md
 """
 import csv
+import glob
 import json
 import os
 import re
@@ -79,7 +80,9 @@ def main():
             die(f"missing {f}: run `signoff run signoff/karlrx.toml` first")
     report = json.load(open(rep))
     items = {i["name"]: i for i in report["checks"]["spec"]["items"]}
-    lim = limits(["signoff/karlrx.limits.toml", "signoff/karlrx.toml"])
+    # the project's own rows live in the parts' files that signoff/karlrx.toml includes
+    lim = limits(["signoff/karlrx.limits.toml", "signoff/karlrx.toml"]
+                 + sorted(glob.glob("signoff/parts/*.toml")))
     table = {}
     units = {}
     with open(vals) as f:
