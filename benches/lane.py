@@ -324,6 +324,27 @@ def crossings(t, y, level, kind="both"):
     return tc, rise
 
 
+def crossings_hyst(t, y, h):
+    """Crossing instants of y through 0 that belong to a real swing: y must go
+    beyond -h and beyond +h by turns; each change of side is dated at the last
+    zero crossing before it (linear interpolation). Wander about zero smaller
+    than h (an AC-coupled pair at rest, a clock at its midpoint) gives none."""
+    side = np.where(y > h, 1, np.where(y < -h, -1, 0))
+    k = np.nonzero(side)[0]
+    if len(k) < 2:
+        return np.array([]), np.array([], dtype=bool)
+    ch = np.nonzero(side[k][1:] != side[k][:-1])[0]
+    out, rise = [], []
+    for c in ch:
+        a, b = k[c], k[c + 1]                 # last sample on the old side, first on the new
+        seg = y[a:b + 1]
+        z = np.nonzero((seg[:-1] < 0) != (seg[1:] < 0))[0]
+        i = a + z[-1]
+        out.append(t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+        rise.append(side[b] > 0)
+    return np.array(out), np.array(rise)
+
+
 def header_lines(vdd, temp):
     lines = [f".include {need_file(env('SIGNOFF_HEADER'))}"]
     htxt = open(env("SIGNOFF_HEADER")).read().lower()
@@ -929,19 +950,19 @@ def run_lane(rundir, corner, vdd, temp, mod):
         th_c = edge_times(clk, 0)
         th_d = edge_times(bits, 0)
         # the lane clock's edges: crossings of the pair CKL - CKLB
-        tc, crise = crossings(t, w["v(ckl)"] - w["v(cklb)"], 0.0)
+        # The latch clock pair is AC-coupled in the deskew line's last stage: before
+        # the clock arrives it sits balanced (about 0.47 V a side) and its
+        # difference wanders about zero; the forwarded clock starts from its
+        # midpoint, so the clock pins' difference does too. Their edges are
+        # crossings of a real swing (hysteresis of 0.2 V on CKL - CKLB, which
+        # swings about +-0.9 V, and 50 mV on the pins, about +-0.2 V).
+        tc, crise = crossings_hyst(t, w["v(ckl)"] - w["v(cklb)"], 0.2)
         vdiff = w["v(vp)"] - w["v(vn)"]
         tx, _ = crossings(t, vdiff, 0.0)
-        tpc, _ = crossings(t, w["v(xcp)"] - w["v(xcn)"], 0.0)
+        tpc, _ = crossings_hyst(t, w["v(xcp)"] - w["v(xcn)"], 0.05)
         tpd, _ = crossings(t, w["v(xdp)"] - w["v(xdn)"], 0.0)
-        if len(tpc) == 0:
-            fail("the forwarded clock never reached the clock pins")
-        # the latch clock pair is AC-coupled in the deskew line's last stage: with
-        # the host idle it sits balanced at about 0.47 V a side, and its difference
-        # wanders about zero; its edges count from the clock's arrival at the pins
-        keep = tc > tpc[0]
-        print(f"note: {int((~keep).sum())} CKL crossings before the clock reached the pins left out")
-        tc, crise = tc[keep], np.asarray(crise)[keep]
+        if len(tpc) == 0 or len(tc) == 0:
+            fail("the forwarded clock never reached the clock pins or the latch clock pair")
         dc, okc, _ = pair_delays(th_c, tc, "CKL")
         dx, okx, _ = pair_delays(th_d, tx, "VP-VN")
         dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins")

@@ -601,3 +601,13 @@ and D = 6fad844 (the logic's training), all bench lane at tt.
   another folder, so the rtl bench would have failed there. Fix: the hashes leave out the
   `** sch_path:` and `** sym_path:` comment lines; the clone then reads all five tables as
   current.
+- **Lane bench stopped at its analysis: "CKL: first edge precedes the host's".** Runs:
+  `signoff sim signoff/karlrx.toml lane --corner tt` on the merged design, twice (the second
+  with the forwarded clock starting from its midpoint). Cause: the deskew line's last stage is
+  AC-coupled, so before the clock arrives CKL and CKLB sit balanced (0.473 V each at tt) and
+  their difference wanders about zero; the analysis took those wanderings (and, with the
+  clock started from its midpoint, those of the clock pins) as edges. Fix: edges of CKL - CKLB
+  and of the clock pins are crossings of a real swing (hysteresis of 0.2 V and 50 mV). Read
+  again from the second run's waveforms by the fixed script (its ngspice steps replayed from
+  the run's own files, the training re-run): 0 errors in 264 bits, 0.143 ps/mV, eye agreement
+  2.90 %, margins 0.296 / 0.313 UI, 7.48 pJ/bit, codes strobe 27 / deskew 15 at tt.
