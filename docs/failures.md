@@ -611,3 +611,28 @@ and D = 6fad844 (the logic's training), all bench lane at tt.
   again from the second run's waveforms by the fixed script (its ngspice steps replayed from
   the run's own files, the training re-run): 0 errors in 264 bits, 0.143 ps/mV, eye agreement
   2.90 %, margins 0.296 / 0.313 UI, 7.48 pJ/bit, codes strobe 27 / deskew 15 at tt.
+
+## Crossed corners (the issue "Crossed corners"), first run
+
+One run outside CI on the merged design (commit 900551a): `signoff sim signoff/crossed.toml
+rl preamp latch deskew clkduty --samples 0 --corner ss_cold_rclow,ss_hot_rclow,ff_hot_lowv,
+ff_cold_lowv,ff_hot_rchigh,ss_cold_highv,sf_cold,fs_hot` (the crossings of signoff/crossed.toml;
+the strobe, clkrx and digital benches were not run there). Nothing is mended yet; each miss is
+in the pending list under crossed-corners.
+
+- **Latch.** Its rows miss at 6 of the 8 crossings, at its bench's own clock levels: no decision
+  at all at ss_cold_rclow (slow cold transistors with low passives), clk-q 614 ps and no small
+  input resolved at ss_hot_rclow, 645 ps and no small input at sf_cold, no decision in the window
+  at ff_hot_rchigh and fs_hot, no small input at ss_cold_highv; met at ff_cold_lowv and
+  ff_hot_lowv. Cause not yet split; the latch's local tail bias is a poly resistor against a
+  transistor (low passives starve it at slow transistors), and the narrow clock level set
+  (0.10/0.85 V) already misses at ss.
+- **Deskew line's latch clock level.** The high level is a tail current (an NDLY mirror) times a
+  poly resistor, so it follows transistors and passives apart: 0.776-0.812 V at ss_cold_rclow,
+  0.795-0.809 V at ss_hot_rclow, 0.842 V at ff_cold_lowv (interface 3: >= 0.85 V; the latch needs
+  about 0.95 V at ss), 1.13-1.16 V at ff_hot_rchigh (<= 1.05 V). Range 320 ps and smallest step
+  9.77 ps at ss_cold_rclow (architecture 330 ps, 10 ps; the locked rows hold). A level held by a
+  loop to a reference that tracks the latch's own threshold is the fix to try.
+- **Preamp gain** 2.85 at ss_hot_rclow against 3 (bandwidth, output CM and power met at all eight).
+- **Whole-clock-path duty** 9.26 ps at ss_cold_highv against 9 (1.35-6.04 ps at the other seven).
+- **Return loss** 20.35-26.87 dB at all eight: met.
