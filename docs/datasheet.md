@@ -1,11 +1,13 @@
-# karlrx datasheet (first cut)
+# karlrx datasheet (working copy)
 
 Forwarded-clock LVDS receive slice: eight data pairs and one clock pair at
 1.6 Gb/s per pair, 800 MHz forwarded clock sampled on both edges, SKY130,
-1.8 V ± 5 %, -40 to 125 °C. This first cut holds one data lane and the clock
-path in schematic transistors; the logic, the margin model and the drawn
-sampler are not built yet (see the pending list). Every figure below names
-the run that made it.
+1.8 V ± 5 %, -40 to 125 °C. It holds one data lane and the clock path in
+schematic transistors (the sampling clock current mode from the clock preamp
+to the latches' clock pair), the SystemVerilog training and the margin model;
+the drawn sampler, the offset bench and the logic's flow are not built yet
+(see the pending list). The full datasheet comes with the issue on the
+datasheet. Every figure below names the run that made it.
 
 ## Pins (one data lane and the clock path)
 
@@ -34,7 +36,8 @@ and why:
 | supply rejection | noise-rejecting regulator (bandgap + op-amp) feeding 2.5 V | none | the specification drops the regulator: rejection comes from the differential preamp and from clock and data delays that track the supply together |
 | latch clocking | one latch per bit, full-rate clock | latch_e and latch_o on both edges of the 800 MHz clock (half rate) | 1.6 Gb/s from an 800 MHz forwarded clock |
 | latch outputs | current-source inverters to 2.5 V swing | the same current-source inverters (lvt pfets, NMOS mirrors) to 1.8 V, with mirror nodes cleared in the track phase | full-swing CMOS for the deserialiser; clearing stops a large previous bit from holding the mirror (design failures, latch) |
-| clock receiver | not in the original | the same preamp (two in parallel) with a two-stage self-referenced inverter buffer | the forwarded clock needs the same front end; the buffer's trip point follows the preamp's CM so droop and offset do not become duty error (R1, R2) |
+| clock receiver | not in the original | the same preamp (two in parallel); its outputs feed the current-mode strobe line directly, and a self-referenced inverter buffer feeds only the clock detector | the forwarded clock needs the same front end; the sampling clock stays current mode, whose delay (R x C) does not follow VDD, so clock and data delays track the supply (R1, L1) |
+| latch clock and hold | not in the original | the deskew line's last stage drives the latch clock pair at VSS-referenced levels (about 0 and 0.95 V); a set-reset stage holds each decision a whole cycle | a resistor-loaded stage cannot switch the latch's clock pair fully (L2); the deserialiser captures mid-window whatever its clock's lag (L3) |
 
 ## Parameters
 
