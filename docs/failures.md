@@ -636,3 +636,9 @@ in the pending list under crossed-corners.
 - **Preamp gain** 2.85 at ss_hot_rclow against 3 (bandwidth, output CM and power met at all eight).
 - **Whole-clock-path duty** 9.26 ps at ss_cold_highv against 9 (1.35-6.04 ps at the other seven).
 - **Return loss** 20.35-26.87 dB at all eight: met.
+- **CI verdict FAIL on met rows.** `.ci/run` on a clean clone of commit 0e6e3e0: every lane,
+  model and digital row that the pending list held "until the CI run judges them" was met, and
+  signoff failed each such pending row ("nothing fails under the pending row ... remove the
+  row"), besides one own row, digital_chatter, whose 0.4 mV it took for a figure missing its
+  unit prefix. Fix: the pending list holds exactly the rows that failed in that run; the digital
+  bench declares chatter_en_max_mv as printed (it is in mV).
