@@ -28,18 +28,18 @@ import hashlib
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+from model import tables  # noqa: E402  (the per-code line reader)
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 CONFIG = "signoff/karlrx.toml"
 NCODES = {"strobe": 64, "deskew": 32}
 BENCH_DECKS = {"strobe": "benches/strobe.sp", "deskew": "benches/deskew.sp"}
 LINE_CELLS = ("strobe_dly", "deskew")
 NETLIST = "build/netlists/{}.spice"
-LINE_RE = re.compile(r"^\s*(rise|fall)_(hi|lo)_c(\d+)\s*=\s*(\S+)")
 
 
 def log_path(bench, corner):
@@ -47,41 +47,10 @@ def log_path(bench, corner):
 
 
 def parse_log(text, ncodes, where="log"):
-    """Per-code delays from a bench log: {"hi": {"rise": [...], "fall": [...]}, "lo": {...}}."""
-    got = {}
-    for n, line in enumerate(text.splitlines(), 1):
-        m = LINE_RE.match(line)
-        if not m:
-            continue
-        edge, level, code, value = m.group(1), m.group(2), int(m.group(3)), m.group(4)
-        try:
-            v = float(value)
-        except ValueError:
-            raise ValueError("%s line %d: unparsed value %r" % (where, n, value))
-        if not math.isfinite(v):
-            raise ValueError("%s line %d: %s_%s_c%02d is not a number (%s)" % (where, n, edge, level, code, value))
-        if code >= ncodes:
-            raise ValueError("%s line %d: code %d beyond the line's %d codes" % (where, n, code, ncodes))
-        key = (level, edge, code)
-        if key in got and got[key] != v:
-            raise ValueError("%s line %d: %s_%s_c%02d given twice (%g and %g)" % (where, n, edge, level, code, got[key], v))
-        got[key] = v
-    out = {}
-    missing = []
-    for level in ("hi", "lo"):
-        out[level] = {}
-        for edge in ("rise", "fall"):
-            row = []
-            for c in range(ncodes):
-                if (level, edge, c) not in got:
-                    missing.append("%s_%s_c%02d" % (edge, level, c))
-                    row.append(None)
-                else:
-                    row.append(got[(level, edge, c)])
-            out[level][edge] = row
-    if missing:
-        raise ValueError("%s: %d per-code lines missing (first: %s)" % (where, len(missing), ", ".join(missing[:4])))
-    return out
+    """Per-code delays from a bench log: {"hi": {"rise": [...], "fall": [...]}, "lo": {...}}.
+    The one reader of the per-code lines is model/tables.py's parse(), which the
+    model and lane benches use too; its TableError is a ValueError."""
+    return tables.parse(text, ncodes, where)
 
 
 def _spice_lines(path):

@@ -34,7 +34,7 @@ def test_parse_full_log():
 
 
 def test_parse_missing_code_fails():
-    with pytest.raises(ValueError, match="missing"):
+    with pytest.raises(ValueError, match="no line fall_lo_c17"):
         mt.parse_log(fake_log(32, drop="fall_lo_c17"), 32)
 
 
