@@ -6,7 +6,7 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path 
 * sampler, lane/sampler.spice) and the lane's c2c, with the wires of lane/lane.spice.
 * The deserialiser behind the c2c is left out (it loads only the c2c's CMOS outputs,
 * here 15 fF a side as in the lane), since it holds 40 % of the lane's devices and
-* does not touch CKL/CKLB; this keeps a mismatch sample near a minute.
+* does not touch CKL/CKLB; this keeps a mismatch sample near half a minute.
 * Source: the forwarded 800 MHz clock at the pads as a differential sine (after the
 * channel's 4 dB it is close to one), 1.2 V CM, 440 mVppd (700 mVppd less 4 dB), so an
 * offset of any stage turns into duty error as it does in the lane. The data pair sits
@@ -70,7 +70,10 @@ CWQ2 qo 0 9f
 .control
 set num_threads=1
 option klu
-tran 5p 17n 0
+* time step at most 20 ps (it was 5 ps): about a third of the CPU time (ff_hot: 70 s at 5 ps,
+* 45 s at 10 ps, 25 s at 20 ps); the duty figures move by 0.01-0.24 ps against 5 ps at the five
+* corners (largest at ff_cold, full codes), against a 9 ps row
+tran 5p 17n 0 20p
 let vd = v(ckl) - v(cklb)
 * codes 0/0: two periods from 3.0 ns; full codes: two periods from 13 ns (the code
 * decoders are slew-limited: the line settles about 5 ns after the codes step)

@@ -4,8 +4,11 @@
 *   the delay from the input pair's crossing (CKI = CKIB) to the latch clock pair's crossing
 *   (CKL = CKLB, the deskew's CKO/CKOB) for rising and falling edges at every code, at {vdd}
 *   ("hi") and at {vdd} - 90 mV ("lo"), each level one transient with the code pins stepped
-*   every 3.75 ns (three clock periods; the edges of the second period, launched 1.5 ns after the
-*   code settled, are measured).
+*   every 3.25 ns (two clock periods and a fifth: the first edges launched 0.6 ns or more after the
+*   code step are measured, and the slowest output crossing, 1.26 ns behind its input at ss_hot
+*   code 31, lands before the next step). The window was 3.75 ns with edges from 1 ns after the
+*   step: the shorter window moves no per-code delay by more than 0.7 ps at any of the five corners
+*   (0.5 ps at tt) and a 0.35 ns wait moved one by 2.0 ps at ss_hot, so 0.6 ns it is.
 * Prints, per code: rise_hi_cNN, fall_hi_cNN, rise_lo_cNN, fall_lo_cNN (ps, NN = 00..31).
 * Figures:
 *   step_ps       largest step between adjacent codes, both edges, both supply levels
@@ -39,12 +42,12 @@ Xbias iref nbias ndly vdd 0 bias
 Vi1 cki vdd pwl(0 -0.21 100p -0.21 130p 0 695p 0 755p -0.42 1320p -0.42 1350p -0.21) r=100p
 Vi2 ckib vdd pwl(0 -0.21 100p -0.21 130p -0.42 695p -0.42 755p 0 1320p 0 1350p -0.21) r=100p
 
-* code k from 3 ns + k * 3.75 ns for 3.75 ns: unit waveforms u0..u4 (bit b toggles every 2^b windows), scaled to the supply
-Vu0 u0 0 pwl(0 0 50p 0 3.75n 0 3.8n 1 7.5n 1 7.55n 0) r=50p td=3n
-Vu1 u1 0 pwl(0 0 50p 0 7.5n 0 7.55n 1 15n 1 15.05n 0) r=50p td=3n
-Vu2 u2 0 pwl(0 0 50p 0 15n 0 15.05n 1 30n 1 30.05n 0) r=50p td=3n
-Vu3 u3 0 pwl(0 0 50p 0 30n 0 30.05n 1 60n 1 60.05n 0) r=50p td=3n
-Vu4 u4 0 pwl(0 0 50p 0 60n 0 60.05n 1 120n 1 120.05n 0) r=50p td=3n
+* code k from 3 ns + k * 3.25 ns for 3.25 ns: unit waveforms u0..u4 (bit b toggles every 2^b windows), scaled to the supply
+Vu0 u0 0 pwl(0 0 50p 0 3.25n 0 3.3n 1 6.5n 1 6.55n 0) r=50p td=3n
+Vu1 u1 0 pwl(0 0 50p 0 6.5n 0 6.55n 1 13n 1 13.05n 0) r=50p td=3n
+Vu2 u2 0 pwl(0 0 50p 0 13n 0 13.05n 1 26n 1 26.05n 0) r=50p td=3n
+Vu3 u3 0 pwl(0 0 50p 0 26n 0 26.05n 1 52n 1 52.05n 0) r=50p td=3n
+Vu4 u4 0 pwl(0 0 50p 0 52n 0 52.05n 1 104n 1 104.05n 0) r=50p td=3n
 Bd0 d0 0 v=v(u0)*v(vdd)
 Bd1 d1 0 v=v(u1)*v(vdd)
 Bd2 d2 0 v=v(u2)*v(vdd)
@@ -65,6 +68,8 @@ CC2 ckob 0 5f
 
 .control
 set num_threads=1
+* KLU: the same figures as the default solver, about 15 % less CPU (ss_cold, the two run side by side)
+option klu
 op
 let vnom = v(vdd)
 set vnom_s = $&vnom
@@ -83,7 +88,8 @@ while $run < 2
   alter vsup dc = $vs
   alter vdut dc = $vs
   alter vlat dc = $vs
-  tran 10p 123n 0 20p
+  * the 20 ps step ceiling holds the delays: 40 ps moved them by up to 11 ps
+  tran 10p 107n 0 20p
   let dxi = v(cki) - v(ckib)
   let dxo = v(cko) - v(ckob)
   let dr = vector(32)
@@ -98,9 +104,9 @@ while $run < 2
   let gr = 0.15e-9
   let gf = 0.15e-9
   while k < 32
-    let ws = 3e-9 + k * 3.75e-9
-    let tm = ws + 1e-9
-    let te = ws + 3.75e-9
+    let ws = 3e-9 + k * 3.25e-9
+    let tm = ws + 0.6e-9
+    let te = ws + 3.25e-9
     meas tran tir when dxi=0 rise=1 td=$&tm
     meas tran tif when dxi=0 fall=1 td=$&tm
     let tdr = tir + gr
