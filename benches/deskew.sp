@@ -68,8 +68,8 @@ CC2 ckob 0 5f
 
 .control
 set num_threads=1
-* KLU: the same figures as the default solver, about 15 % less CPU (ss_cold, the two run side by side)
-option klu
+* no KLU here: it gave the same figures for about 15 % less CPU, but its op reports a singular
+* matrix at some corners, which benches/lane.py (the model and lane benches run this deck) refuses
 op
 let vnom = v(vdd)
 set vnom_s = $&vnom
