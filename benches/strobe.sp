@@ -11,27 +11,43 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * against VSS).
 * Supply: one transient at {vdd}, one at {vdd} - 90 mV (alterparam vlev); the bias cell,
 * the line, the spine loads and the code levels all sit on that supply; IREF 100 uA ideal.
-* Codes: every code 0..63 in one transient, six clock periods a code (tc = 7.5 ns).
-* The code pins are stepped by pulse sources (piecewise linear, 100 ps ramps), bit b a
-* square wave of period 2^(b+1) tc, so the code counts up by one every tc. Code k is
-* applied 0.45 ns before the input's rising crossing number 2 + 6k (1-based); the edges
-* measured for code k are rising crossing number 5 + 6k and the falling crossing that
-* follows it, 4.2 ns after the code change. The line's enables ramp in 2-4 ns (slew-
-* limited in stb_dec) and each loaded stage, settling to ~2 % in a half period, carries
-* a changed edge spacing on to the next few edges, so the edges that follow a code
-* change move for ~5 ns at ss_hot (design-time run, thermometer carry 55 -> 56): the
-* measured pair is taken after that. Each output crossing is the first one, in the
-* input's direction, after the input crossing plus the previous code's delay less
-* 0.3 ns (code 0: after the input crossing), so an edge that a code change squeezes away
-* cannot shift the pairing. Both measured edges must leave the spine before code k+1 is
-* applied (checked for every code: the falling edge leaves the input 4.825 ns after the
-* change, so a delay longer than 2.675 ns fails the run; the longest, code 63 at ss_hot,
-* is 2.46 ns). Six periods, not seven: the measured edges and the 4.2 ns before them are
-* the same; the seventh period only idled after the measured pair had left the spine.
-* Run time (architecture section 4): the line's edges hold the step at its 10 ps maximum
-* (every point, no rejected point), so the run costs points x Newton iterations x device
-* loads; KLU (option klu) gives the same points and the same figures as the default
-* sparse solver at ~3/4 of its time.
+* Codes: every code 0..63 in one transient, counting up, the clock running throughout.
+* Code k is applied (100 ps ramps on the changed pins) 0.45 ns before a rising input
+* crossing and held for np[k] clock periods; its measured pair is the rising crossing
+* mk[k] periods after that crossing and the falling crossing after it. The line's
+* enables ramp in 2-4 ns (slew-limited in stb_dec) and their tails move the next edges
+* for a few ns; how much depends on how many units switch. Settling runs of this bench's
+* development (ten periods a code, codes 0..23 at tt, ss_hot, ss_cold) give, for the
+* rising edge at 2.95 ns / 4.2 ns after the change: codes entered by one unit turning on
+* (every odd code) -0.1 / 0.0 ps at worst (ss_hot); three units -1.4 / -0.4 ps; seven
+* -2.2 / -0.6 ps; a thermometer carry (fifteen) -2.8 / -0.8 ps. So mk = 2 (2.95 ns)
+* for odd codes and mk = 3 (4.2 ns, as in the six-periods-a-code deck before) for even
+* ones. np[k] = mk[k] + 3 leaves the measured falling edge (which enters 1.075 ns after
+* the settling) 2.675 ns to leave the spine before the next code; mk[k] + 2 (1.425 ns)
+* for codes 0..11, whose delay is 0.6-1.2 ns at every corner (the longest delay, code 63
+* at ss_hot, is 2.46 ns). Both measured edges must leave the spine before code k+1 is
+* applied, which is checked for every code and fails the run otherwise. Each output
+* crossing is the first one, in the input's direction, after the input crossing plus the
+* previous code's delay less 0.3 ns (code 0: after the input crossing), so an edge that
+* a code change squeezes away cannot shift the pairing.
+* Run time (architecture section 4). The run costs time points x Newton iterations
+* (three a point; nine tenths of the time is device loading). The line's edges need the
+* 10 ps step ceiling: against a 2.5 ps ceiling (tt, codes 0..11, this bench's
+* development) 10 ps reads +1.5..+1.9 ps, 12.5 ps +2.3..+3.0, 20 ps +5.8..+7.6, 5 ps
+* +0.3..+0.4; Gear integration is three to four times worse at the same ceiling, and
+* a step left to the truncation-error control (trtol 1 or 0.3) reads +5..+24 ps. But
+* only the measured pair's flight needs it: the ceiling is 10 ps from (previous code's
+* delay + 0.2 ns) before the measured rising input crossing, so that every edge ahead of
+* the measured pair that is still in the line during its flight is integrated finely as
+* well (edges ahead integrated coarsely move the measured rising delay by up to +7.7 ps
+* at ss_hot: the edges in flight couple through the line's shared nodes), until the
+* measured falling edge has left the spine; elsewhere, through each code change and its
+* settling, the step is left to the truncation-error control (`set nostepsizelimit`:
+* the ceiling of a resumed run is then tstop/50). The run is stopped and resumed at the
+* switches (`stop when`): the window's end is the far end's falling crossing, looked for
+* from (previous code's delay + 0.3 ns) after the measured rising input crossing, when
+* the far end must be high (else the run fails); code 0 runs fine from the start.
+* KLU (option klu) gives the same points and figures as the default sparse solver.
 * Prints, for each code NN = 00..63 (ps, input crossing to output crossing):
 *   rise_hi_cNN, fall_hi_cNN   at {vdd}
 *   rise_lo_cNN, fall_lo_cNN   at {vdd} - 90 mV
@@ -42,13 +58,12 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 *   code0_ps     code 0 delay, the largest over edges and supplies
 *   ps_per_mv    largest |delay at {vdd} - 90 mV less delay at {vdd}| / 90 mV over every
 *                code and both edges; ps_per_mv_code and ps_per_mv_edge say where (1 rise, 2 fall)
-*   power_mw     the line's own supply power at {vdd} over the first two codes
+*   power_mw     the line's own supply power at {vdd}, code 0, its first four clock periods
 * Any failed measurement, a missing edge or a delay outside its code's window stops the
 * deck with a non-zero exit: no figure is printed from a default.
 .include $ROOT/lane/clkpath.spice
 .param vlev={vdd}
-.param tck=1.25n tc={6*tck} lead=0.45n tin1=0.53n
-.param t0={tin1 + tck - lead}
+.param tck=1.25n tin1=0.53n
 Vsup vdd 0 {vlev}
 Vdut vdut 0 {vlev}
 Iref iref 0 100u
@@ -69,13 +84,13 @@ Xc2c cksh ckshb ck4 ck4b ndly vdd 0 c2c
 Cc4 ck4 0 10f
 Cc4b ck4b 0 10f
 
-* code bits: bit b toggles every 2^b codes
-Vs0 s0 0 pulse(0 {vlev} {t0 + 1*tc - 50p} 100p 100p {1*tc - 100p} {2*tc})
-Vs1 s1 0 pulse(0 {vlev} {t0 + 2*tc - 50p} 100p 100p {2*tc - 100p} {4*tc})
-Vs2 s2 0 pulse(0 {vlev} {t0 + 4*tc - 50p} 100p 100p {4*tc - 100p} {8*tc})
-Vs3 s3 0 pulse(0 {vlev} {t0 + 8*tc - 50p} 100p 100p {8*tc - 100p} {16*tc})
-Vs4 s4 0 pulse(0 {vlev} {t0 + 16*tc - 50p} 100p 100p {16*tc - 100p} {32*tc})
-Vs5 s5 0 pulse(0 {vlev} {t0 + 32*tc - 50p} 100p 100p {32*tc - 100p} {64*tc})
+* code pins: piecewise linear, written by the control section from the schedule
+Vs0 s0 0 pwl(0 0 1n 0)
+Vs1 s1 0 pwl(0 0 1n 0)
+Vs2 s2 0 pwl(0 0 1n 0)
+Vs3 s3 0 pwl(0 0 1n 0)
+Vs4 s4 0 pwl(0 0 1n 0)
+Vs5 s5 0 pwl(0 0 1n 0)
 
 * KLU: the same time points and figures as the default sparse solver, in less time
 .options klu
@@ -89,12 +104,34 @@ set vn_s = "$&vn"
 destroy all
 setplot const
 let tck = 1.25e-9
-let tc = 6 * tck
 let lead = 0.45e-9
 let tin1 = 0.53e-9
-let t0 = tin1 + tck - lead
-let tstop = t0 + 64 * tc + 0.1e-9
 let nc = 64
+* ---- schedule: code k is applied at tk[k] (100 ps ramp), lead before a rising input
+* crossing, and holds for np[k] periods; its measured pair is the rising crossing mk[k]
+* periods after that crossing and the falling one after it
+let np = vector(nc)
+let mk = vector(nc)
+let tk = vector(nc + 1)
+let nr = vector(nc)
+let k = 0
+let ncr = 1
+let tk[0] = tin1 + tck - lead
+while k < nc
+  let mk[k] = 3
+  if k - 2 * floor(k / 2) = 1
+    let mk[k] = 2
+  end
+  let np[k] = mk[k] + 3
+  if k < 12
+    let np[k] = mk[k] + 2
+  end
+  let nr[k] = ncr + 1 + mk[k]
+  let tk[k + 1] = tk[k] + np[k] * tck
+  let ncr = ncr + np[k]
+  let k = k + 1
+end
+let tstop = tk[nc] + 0.1e-9
 let dd = vector(4 * nc)
 let pwr = 0
 set lev = 0
@@ -106,12 +143,114 @@ foreach lv hi lo
   end
   alterparam vlev = $&vl
   reset
+  * code pins: bit b (weight w) changes at every multiple of w
+  let b = 0
+  let w = 1
+  while b < 6
+    let nch = floor((nc - 1) / w)
+    let pw = vector(2 + 4 * nch)
+    let pw[0] = 0
+    let pw[1] = 0
+    let i = 2
+    let k = w
+    while k < nc
+      let old = floor((k - 1) / w) - 2 * floor((k - 1) / (2 * w))
+      let new = floor(k / w) - 2 * floor(k / (2 * w))
+      let pw[i] = tk[k] - 50e-12
+      let pw[i + 1] = old * vl
+      let pw[i + 2] = tk[k] + 50e-12
+      let pw[i + 3] = new * vl
+      let i = i + 4
+      let k = k + w
+    end
+    if b = 0
+      alter @vs0[pwl] = pw
+    end
+    if b = 1
+      alter @vs1[pwl] = pw
+    end
+    if b = 2
+      alter @vs2[pwl] = pw
+    end
+    if b = 3
+      alter @vs3[pwl] = pw
+    end
+    if b = 4
+      alter @vs4[pwl] = pw
+    end
+    if b = 5
+      alter @vs5[pwl] = pw
+    end
+    let b = b + 1
+    let w = 2 * w
+  end
+  * ---- the run: 10 ps ceiling from D + 0.2 ns before each measured rising input
+  * crossing (D: the previous code's delay, so every edge ahead of the measured pair in
+  * the line is integrated finely too) until the measured falling edge has left the
+  * spine; the truncation-error control (ceiling tstop/50) elsewhere. Code 0 runs fine
+  * from the start and its window ends at the far end's tenth crossing.
+  unset nostepsizelimit
+  stop when v(cksf) > v(cksfb)
   tran 10p $&tstop
+  let ie = 1
+  while ie < 2 * nr[0]
+    delete all
+    if ie - 2 * floor(ie / 2) = 0
+      stop when v(cksf) > v(cksfb)
+    else
+      stop when v(cksf) < v(cksfb)
+    end
+    resume
+    let dv = v(cksf) - v(cksfb)
+    let dnow = dv[length(dv) - 1]
+    if ie - 2 * floor(ie / 2) = 0
+      if dnow > 0
+        let ie = ie + 1
+      end
+    else
+      if dnow < 0
+        let ie = ie + 1
+      end
+    end
+  end
   let k = 0
   let dprev = 0
   while k < nc
-    let n = 5 + 6 * k
-    let tk = t0 + k * tc
+    let n = nr[k]
+    let tin = tin1 + (n - 1) * tck
+    if k > 0
+      let tfine = tin - dprev - 0.2e-9
+      delete all
+      set nostepsizelimit
+      stop when time > $&tfine
+      resume
+      * fine until the far end's falling crossing of the measured pair, looked for from
+      * a time after its rising crossing (previous code's delay + 0.3 ns; steps are 16-28 ps)
+      let tarm = tin + dprev + 0.3e-9
+      delete all
+      unset nostepsizelimit
+      stop when time > $&tarm
+      resume
+      let dv = v(cksf) - v(cksfb)
+      let dnow = dv[length(dv) - 1]
+      if dnow <= 0
+        echo "strobe bench: code $&k at $lv: the far end is not high 0.3 ns after the previous code's delay"
+        quit 1
+      end
+      delete all
+      stop when v(cksf) < v(cksfb)
+      resume
+    end
+    let tv = time
+    let tce = tv[length(tv) - 1]
+    if tce >= tstop - 1e-12
+      echo "strobe bench: code $&k at $lv: the run ended before the measured falling edge left the spine"
+      quit 1
+    end
+    let tc0 = tk[k]
+    let tc1 = tk[k + 1]
+    let tlo = tc0 + lead + mk[k] * tck - 0.2e-9
+    let thi = tc0 + lead + mk[k] * tck + 0.2e-9
     let tir = -1
     let tif = -1
     let tor = -1
@@ -128,16 +267,25 @@ foreach lv hi lo
     meas tran tof when v(cksf)=v(cksfb) fall=1 td=$&tdf
     let dr = tor - tir
     let df = tof - tif
-    if tir < tk + 4.0e-9 | tir > tk + 4.4e-9 | tif < tir | tor < tir | tof < tif | tor > tk + tc | tof > tk + tc
-      echo "strobe bench: code $&k at $lv: edges out of their window (tin $&tir $&tif, tout $&tor $&tof, code from $&tk)"
+    if tir < tlo | tir > thi | tif < tir | tor < tir | tof < tif | tor > tc1 - 50e-12 | tof > tc1 - 50e-12 | tof > tce
+      echo "strobe bench: code $&k at $lv: edges out of their window (tin $&tir $&tif, tout $&tor $&tof, code from $&tc0 to $&tc1, fine to $&tce)"
       quit 1
     end
-    let drp = dr * 1e12
-    let dfp = df * 1e12
     let dprev = dr
     if df < dr
       let dprev = df
     end
+    let dd[$lev * 2 * nc + k] = dr * 1e12
+    let dd[$lev * 2 * nc + nc + k] = df * 1e12
+    let k = k + 1
+  end
+  delete all
+  set nostepsizelimit
+  resume
+  let k = 0
+  while k < nc
+    let drp = dd[$lev * 2 * nc + k]
+    let dfp = dd[$lev * 2 * nc + nc + k]
     if k < 10
       set nn = "0$&k"
     else
@@ -150,13 +298,11 @@ foreach lv hi lo
       echo "rise_lo_c$nn = $&drp"
       echo "fall_lo_c$nn = $&dfp"
     end
-    let dd[$lev * 2 * nc + k] = drp
-    let dd[$lev * 2 * nc + nc + k] = dfp
     let k = k + 1
   end
   if $lev = 0
-    let ta = t0
-    let tb = t0 + 2 * tc
+    let ta = tk[0]
+    let tb = tk[0] + 4 * tck
     let idut = 1
     meas tran idut avg i(vdut) from=$&ta to=$&tb
     let pwr = -idut * vl * 1e3
