@@ -31,7 +31,7 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * previous code's delay less 0.3 ns (code 0: after the input crossing), so an edge that
 * a code change squeezes away cannot shift the pairing.
 * Run time (architecture section 4). The run costs time points x Newton iterations
-* (three a point; nine tenths of the time is device loading). The line's edges need the
+* (three a point; about three quarters of the time is device loading). The edges need the
 * 10 ps step ceiling: against a 2.5 ps ceiling (tt, codes 0..11, this bench's
 * development) 10 ps reads +1.5..+1.9 ps, 12.5 ps +2.3..+3.0, 20 ps +5.8..+7.6, 5 ps
 * +0.3..+0.4; Gear integration is three to four times worse at the same ceiling, and
@@ -47,6 +47,8 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * switches (`stop when`): the window's end is the far end's falling crossing, looked for
 * from (previous code's delay + 0.3 ns) after the measured rising input crossing, when
 * the far end must be high (else the run fails); code 0 runs fine from the start.
+* Against the six-periods deck at 10 ps throughout: every per-code line within 0.3 ps at
+* all five corners, 0.65 of its Newton iterations (tt, run side by side).
 * KLU (option klu) gives the same points and figures as the default sparse solver.
 * Prints, for each code NN = 00..63 (ps, input crossing to output crossing):
 *   rise_hi_cNN, fall_hi_cNN   at {vdd}
