@@ -6,30 +6,39 @@ S {}
 E {}
 T {M831/M832, M841/M842: output inverters 1.2/0.6 um, drive ~5 fF (the deserialiser's capture latch and wire)} 2400 -720 0 0 0.2 0.2 {}
 T {Set-reset stage: SA is pulled low by M851 (X2) and M852 (CK), SB by M853 (X1) and M854 (CK), all nfet_01v8_lvt so that a CK high level of 0.85 V
-drives them; M861 (X2 low) pulls SA up and M862 (X1 low) pulls SB up directly, so both sides move at once (the earlier version pulled the second side
-up only after the first fell: ~150 ps more at ss_hot). X1/X2 can only fall while CK is high, so the stage changes only on a decision.
-M855-M858: weak cross-coupled keepers (pfet 0.42/0.3, nfet 0.42/0.15) that hold SA/SB with the clock low.} 3200 -900 0 0 0.2 0.2 {}
-T {Converters M811-M816, M821-M826 (current-source inverters): M813 (gate LOP) pulls X1 up; M814 pulls it down with the current of M811 (gate LON)
-mirrored x4 (M812 -> M814). pfet_01v8_lvt L=0.35 W=3 (W=1.5 left X2 short of the set stage's threshold before CK fell at ss_cold 1.62 V).
-M815/M825 (W=2) ground the mirror gates while CK is low, and M816/M826 (lvt, gate CK) open the pull-downs while CK is low, so X1/X2 can only fall
-while CK is high: with W=0.84 grounding alone the mirror still pulled X2 low in the track phase at ss_hot and the set stage lost its decision early.} 800 -900 0 0 0.2 0.2 {}
-T {R85/R86: res_high_po loads ~4.2 kohm: ~1.2 V swing at 300 uA, so that the converter pfets see their gates pulled ~1 V below VDD} 480 -520 0 0 0.2 0.2 {}
+drives them (M852/M854 W=3: at W=2 the stack was the slowest link at ss_cold 1.62 V with CK at 0.85 V); M861 (X2 low) pulls SA up and M862 (X1 low)
+pulls SB up directly, so both sides move at once (the earlier version pulled the second side up only after the first fell: ~150 ps more at ss_hot).
+X1/X2 can only fall while CK is high, so the stage changes only on a decision. M855-M858: weak cross-coupled keepers (pfet 0.42/0.3, nfet 0.42/0.15)
+that hold SA/SB with the clock low. (M851/M853 at W=2.5 loaded X1/X2 more than they sped SA/SB: 604 against 583 ps, design-time, crossing ss_cold_rclow.)} 3200 -900 0 0 0.2 0.2 {}
+T {Converters M811-M815, M821-M825 (current-source inverters): M813 (gate LOP) pulls X1 up; M814 pulls it down with the current of M811 (gate LON)
+mirrored x4 (M812 -> M814). pfet_01v8_lvt L=0.35 W=3 (W=2: 615 ps against 583 at the crossing ss_cold_rclow, CK 0.85 V, 1.62 V; design-time).
+M815/M825 (W=2, gate CKB) ground the mirror gates while CK is low, so X1/X2 can only fall while CK is high. The shunts M8S1/M8S2 hold LON/LOP within
+~0.3 V of VDD in the track phase, so the converter pfets are off there: the CK-gated pull-downs the previous version needed (M816/M826, lvt W=4, 8 um on CK)
+are gone, and X1/X2 no longer drift in the track phase and kick back into LON/LOP when CK rises (the cause of the misses at fs_hot and ss_hot).} 800 -900 0 0 0.2 0.2 {}
+T {R85/R86: res_high_po 0.35 x 6 um, ~6.5 kohm at tt (5.5 low, 7.4 high): in the regenerate phase the whole tail flows through one of them and LON or LOP
+falls to ~0.4-0.8 V, so the converter pfets see 0.9 V or more of gate drive even with low-sheet resistors, slow cold transistors and 1.62 V (at 4.2 kohm, 0.8 V
+swing and no decision at the crossing ss_cold_rclow). M8S1/M8S2: pfet_01v8_hvt W=2 L=0.15 from VDD to LON/LOP, gate CK: on in the track phase (CK <= 0.10 V,
+~2.5 kohm), so the track load is ~1.9 kohm: time constant 23 ps at tt (59 ps with the 4.2 kohm loads alone; 79-84 ps at fs_hot and ss_hot, where a
+400 mV bit in the track phase outweighed the next 10 mV one), track gain ~2.7. In the regenerate phase (CK >= 0.85 V) the hvt device is off at tt and ss
+(5 nA and 0.02 uA at Vsg 0.95/0.77 V) and passes 14-37 uA at ff_hot, 8-25 % of its track current (design-time I-V)} 480 -520 0 0 0.2 0.2 {}
 T {M83/M84: cross-coupled pair, W=3 L=0.15: sigma(dVt) 4.7 mV/sqrt(0.45) = 7 mV, divided by the track gain at the input} 480 300 0 0 0.2 0.2 {}
 T {M81/M82: input pair, nfet_01v8_lvt W=8 L=0.15 nf=4: L=0.15 rather than 0.25 lowers Vgs by ~50 mV, the headroom the 0.95 V input CM leaves at ss_cold;
 sigma(dVt) ~ 7 mV, divided by the track gain (~3-5) at the input} 480 -120 0 0 0.2 0.2 {}
 T {M8B: tail, 300 uA from a local low-density bias (L2): the NBIAS diode runs 25 uA/um and sits at 0.96 V at ss_hot, so a tail at that density needs ~0.4 V of
 drain, more than the clock pair leaves. M8R (W=2 on NBIAS, 50 uA) -> pfet mirror M8P/M8Q (W=4 L=0.5) -> diode M8D (20 um, 2.5 uA/um) -> M8B 120 um at the
 same density: ~0.1 V of overdrive. The bias branch costs 100 uA.} -600 1000 0 0 0.2 0.2 {}
-T {M87/M88: clock steering, nfet_01v8_lvt W=20 nf=4. The lvt threshold is ~0.7 V at ss_cold: with CK high at 0.85 V the pair's common source T sits at only
-~0.07 V, so the pair is wide for the smallest Vgs at 300 uA (W=5 left T at 0.05 V and the tail starved, 174 uW instead of 316, ss_hot 1.62 V; W=12 failed to
-resolve at ss_cold 1.62 V with CK at 0.10/0.85 V; design-time decks).} -600 560 0 0 0.2 0.2 {}
+T {M87/M88: clock steering, nfet_01v8_lvt L=0.15 nf=4, M87 (CKB, track) W=20, M88 (CK, regenerate) W=24. The lvt threshold is ~0.7 V at ss_cold: with CK high
+at 0.85 V the pair's common source T sits at only ~0.05-0.08 V and the tail is starved, so the pair is wide for the smallest Vgs (W=5 left the tail at 174 uW instead
+of 316, ss_hot 1.62 V; W=12 failed to resolve at ss_cold 1.62 V with CK at 0.10/0.85 V). M88 W=24 rather than 20: 566 against 583 ps at the crossing ss_cold_rclow,
+CK 0.85 V, 1.62 V (design-time); the CK pin's gate width stays ~34 um against 32 before (M816/M826 removed)} -600 560 0 0 0.2 0.2 {}
 T {Output contract (latch bench): the deserialiser captures QE on the c2c copy of CKL, which lags it by 0.1-0.4 ns, at that copy's falling edge (CK fall + 0.1-0.4 ns)
 and its capture flop is given 150 ps of setup and of hold, so a decision must be valid from CK fall + 0.1 ns - 150 ps = CK rise + 575 ps to CK fall + 0.4 ns + 150 ps = CK fall + 550 ps.} -600 -1060 0 0 0.2 0.2 {}
 T {latch: track/regenerate latch after the published receiver's regenerative latch (input pair M81/M82, cross pair M83/M84, loads R85/R86) with its two
-current-source inverters (M811-M816, M821-M826), ported to SKY130 1.8 V and to a clock referenced to VSS (design review L2): CK/CKB come from the deskew
-line's last stage, low 0-0.10 V, high 0.85-1.05 V, at VDD 1.62-1.89 V. CK low: the tail current flows through the input pair (track). CK high: through the
-cross pair (regenerate). A set-reset stage (M851-M862) takes the decision while CK is high and holds it until the next one (design review L3):
-QP/QN are valid from CK rise + clk-q to the next CK rise + ~0.1 ns, QP high = DP > DN. No full-swing clock is used. Input CM 0.95-1.15 V (preamp output).} -600 -1300 0 0 0.25 0.25 {}
+current-source inverters (M811-M815, M821-M825), ported to SKY130 1.8 V and to a clock referenced to VSS (design review L2): CK/CKB come from the deskew
+line's last stage, low 0-0.10 V, high 0.85-1.05 V, at VDD 1.62-1.89 V. CK low: the tail current flows through the input pair (track), with the CK-gated
+pfet shunts M8S1/M8S2 lowering the load. CK high: through the cross pair (regenerate), loads R85/R86 alone. A set-reset stage (M851-M862) takes the decision
+while CK is high and holds it until the next one (design review L3): QP/QN are valid from CK rise + clk-q to the next CK rise + ~0.1 ns, QP high = DP > DN.
+No full-swing clock is used. Input CM 0.95-1.15 V (preamp output).} -600 -1300 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=DP}
 C {ipin.sym} -600 -260 0 0 {name=p2 lab=DN}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=CK}
@@ -39,11 +48,11 @@ C {opin.sym} -600 -100 0 0 {name=p6 lab=QN}
 C {ipin.sym} -600 -60 0 0 {name=p7 lab=NBIAS}
 C {iopin.sym} -600 -20 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -600 20 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R85 W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R85 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=LON}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R86 W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R86 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l4 lab=VDD}
 C {lab_pin.sym} 400 -370 0 0 {name=l5 lab=LOP}
 C {lab_pin.sym} 380 -400 0 0 {name=l6 lab=VSS}
@@ -72,7 +81,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l23 lab=SI}
 C {lab_pin.sym} -20 600 0 0 {name=l24 lab=CKB}
 C {lab_pin.sym} 20 630 0 0 {name=l25 lab=T}
 C {lab_pin.sym} 20 600 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M88 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M88 L=0.15 W=24 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l27 lab=SX}
 C {lab_pin.sym} 380 600 0 0 {name=l28 lab=CK}
 C {lab_pin.sym} 420 630 0 0 {name=l29 lab=T}
@@ -105,7 +114,7 @@ C {lab_pin.sym} 1220 -400 0 0 {name=l50 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M814 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l51 lab=X1}
 C {lab_pin.sym} 1180 0 0 0 {name=l52 lab=R1}
-C {lab_pin.sym} 1220 30 0 0 {name=l53 lab=X1N}
+C {lab_pin.sym} 1220 30 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l54 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=M821 L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 0 {name=l55 lab=VDD}
@@ -130,7 +139,7 @@ C {lab_pin.sym} 2020 -400 0 0 {name=l70 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M824 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l71 lab=X2}
 C {lab_pin.sym} 1980 0 0 0 {name=l72 lab=R2}
-C {lab_pin.sym} 2020 30 0 0 {name=l73 lab=X2N}
+C {lab_pin.sym} 2020 30 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l74 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M831 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 0 {name=l75 lab=VDD}
@@ -157,7 +166,7 @@ C {lab_pin.sym} 3220 -30 0 0 {name=l101 lab=SA}
 C {lab_pin.sym} 3180 0 0 0 {name=l102 lab=X2}
 C {lab_pin.sym} 3220 30 0 0 {name=l103 lab=SAN}
 C {lab_pin.sym} 3220 0 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 300 0 0 {name=M852 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 300 0 0 {name=M852 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 0 {name=l105 lab=SAN}
 C {lab_pin.sym} 3180 300 0 0 {name=l106 lab=CK}
 C {lab_pin.sym} 3220 330 0 0 {name=l107 lab=VSS}
@@ -167,7 +176,7 @@ C {lab_pin.sym} 3620 -30 0 0 {name=l109 lab=SB}
 C {lab_pin.sym} 3580 0 0 0 {name=l110 lab=X1}
 C {lab_pin.sym} 3620 30 0 0 {name=l111 lab=SBN}
 C {lab_pin.sym} 3620 0 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 300 0 0 {name=M854 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 300 0 0 {name=M854 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 0 {name=l113 lab=SBN}
 C {lab_pin.sym} 3580 300 0 0 {name=l114 lab=CK}
 C {lab_pin.sym} 3620 330 0 0 {name=l115 lab=VSS}
@@ -222,13 +231,13 @@ C {lab_pin.sym} 5220 -430 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 5180 -400 0 0 {name=l206 lab=X1}
 C {lab_pin.sym} 5220 -370 0 0 {name=l207 lab=SB}
 C {lab_pin.sym} 5220 -400 0 0 {name=l208 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=M816 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l221 lab=X1N}
-C {lab_pin.sym} 1180 300 0 0 {name=l222 lab=CK}
-C {lab_pin.sym} 1220 330 0 0 {name=l223 lab=VSS}
-C {lab_pin.sym} 1220 300 0 0 {name=l224 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=M826 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 0 {name=l225 lab=X2N}
-C {lab_pin.sym} 1980 300 0 0 {name=l226 lab=CK}
-C {lab_pin.sym} 2020 330 0 0 {name=l227 lab=VSS}
-C {lab_pin.sym} 2020 300 0 0 {name=l228 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5600 -400 0 0 {name=M8S1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 5620 -430 0 0 {name=l231 lab=VDD}
+C {lab_pin.sym} 5580 -400 0 0 {name=l232 lab=CK}
+C {lab_pin.sym} 5620 -370 0 0 {name=l233 lab=LON}
+C {lab_pin.sym} 5620 -400 0 0 {name=l234 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6000 -400 0 0 {name=M8S2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 6020 -430 0 0 {name=l235 lab=VDD}
+C {lab_pin.sym} 5980 -400 0 0 {name=l236 lab=CK}
+C {lab_pin.sym} 6020 -370 0 0 {name=l237 lab=LOP}
+C {lab_pin.sym} 6020 -400 0 0 {name=l238 lab=VDD}
