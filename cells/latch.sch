@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {M831/M832, M841/M842: output inverters 1.2/0.6 um, drive ~5 fF (the deserialiser's capture latch and wire)} 2400 -720 0 0 0.2 0.2 {}
+T {M831/M832, M841/M842: output inverters 2/1 um, drive ~5 fF (the deserialiser's capture latch and wire); at 1.2/0.6 um the output edge took
+~120 ps at the crossing ss_cold_rclow, 1.62 V, CK 0.85 V (clk-q 571 against 551 ps, design-time)} 2400 -720 0 0 0.2 0.2 {}
 T {Set-reset stage: SA is pulled low by M851 (X2) and M852 (CK), SB by M853 (X1) and M854 (CK), all nfet_01v8_lvt so that a CK high level of 0.85 V
 drives them (M852/M854 W=3: at W=2 the stack was the slowest link at ss_cold 1.62 V with CK at 0.85 V); M861 (X2 low) pulls SA up and M862 (X1 low)
 pulls SB up directly, so both sides move at once (the earlier version pulled the second side up only after the first fell: ~150 ps more at ss_hot).
@@ -141,22 +142,22 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l71 lab=X2}
 C {lab_pin.sym} 1980 0 0 0 {name=l72 lab=R2}
 C {lab_pin.sym} 2020 30 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M831 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M831 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 2380 -400 0 0 {name=l76 lab=SA}
 C {lab_pin.sym} 2420 -370 0 0 {name=l77 lab=QP}
 C {lab_pin.sym} 2420 -400 0 0 {name=l78 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M832 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M832 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l79 lab=QP}
 C {lab_pin.sym} 2380 0 0 0 {name=l80 lab=SA}
 C {lab_pin.sym} 2420 30 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 2420 0 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=M841 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=M841 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -430 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 2780 -400 0 0 {name=l84 lab=SB}
 C {lab_pin.sym} 2820 -370 0 0 {name=l85 lab=QN}
 C {lab_pin.sym} 2820 -400 0 0 {name=l86 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M842 L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M842 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l87 lab=QN}
 C {lab_pin.sym} 2780 0 0 0 {name=l88 lab=SB}
 C {lab_pin.sym} 2820 30 0 0 {name=l89 lab=VSS}
