@@ -13,7 +13,9 @@ X1/X2 can only fall while CK is high, so the stage changes only on a decision. M
 that hold SA/SB with the clock low. (M851/M853 at W=2.5 loaded X1/X2 more than they sped SA/SB: 604 against 583 ps, design-time, crossing ss_cold_rclow.)} 3200 -900 0 0 0.2 0.2 {}
 T {Converters M811-M815, M821-M825 (current-source inverters): M813 (gate LOP) pulls X1 up; M814 pulls it down with the current of M811 (gate LON)
 mirrored x4 (M812 -> M814). pfet_01v8_lvt L=0.35 W=3 (W=2: 615 ps against 583 at the crossing ss_cold_rclow, CK 0.85 V, 1.62 V; design-time).
-M815/M825 (W=2, gate CKB) ground the mirror gates while CK is low, so X1/X2 can only fall while CK is high. The shunts M8S1/M8S2 hold LON/LOP within
+M815/M825 (nfet_01v8_lvt W=2, gate CKB) ground the mirror gates while CK is low, so X1/X2 can only fall while CK is high (as regular nfets, with CKB high
+at 0.85 V they left R2 at 0.19 V at fs_hot 1.62 V under a 400 mV track-phase bit, X2 discharged through M824 before the next CK rise and QP left its band 9 ps
+after it: hold 634 ps; lvt: 706 ps, design-time). The shunts M8S1/M8S2 hold LON/LOP within
 ~0.3 V of VDD in the track phase, so the converter pfets are off there: the CK-gated pull-downs the previous version needed (M816/M826, lvt W=4, 8 um on CK)
 are gone, and X1/X2 no longer drift in the track phase and kick back into LON/LOP when CK rises (the cause of the misses at fs_hot and ss_hot).} 800 -900 0 0 0.2 0.2 {}
 T {R85/R86: res_high_po 0.35 x 6 um, ~6.5 kohm at tt (5.5 low, 7.4 high): in the regenerate phase the whole tail flows through one of them and LON or LOP
@@ -102,7 +104,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l39 lab=R1}
 C {lab_pin.sym} 780 0 0 0 {name=l40 lab=R1}
 C {lab_pin.sym} 820 30 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M815 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M815 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l43 lab=R1}
 C {lab_pin.sym} 780 300 0 0 {name=l44 lab=CKB}
 C {lab_pin.sym} 820 330 0 0 {name=l45 lab=VSS}
@@ -127,7 +129,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l59 lab=R2}
 C {lab_pin.sym} 1580 0 0 0 {name=l60 lab=R2}
 C {lab_pin.sym} 1620 30 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M825 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M825 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l63 lab=R2}
 C {lab_pin.sym} 1580 300 0 0 {name=l64 lab=CKB}
 C {lab_pin.sym} 1620 330 0 0 {name=l65 lab=VSS}
