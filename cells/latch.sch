@@ -21,12 +21,12 @@ are gone, and X1/X2 no longer drift in the track phase and kick back into LON/LO
 T {R85/R86: res_high_po 0.35 x 6 um, ~6.5 kohm at tt (5.5 low, 7.4 high): in the regenerate phase the whole tail flows through one of them and LON or LOP
 falls to ~0.4-0.8 V, so the converter pfets see 0.9 V or more of gate drive even with low-sheet resistors, slow cold transistors and 1.62 V (at 4.2 kohm, 0.8 V
 swing and no decision at the crossing ss_cold_rclow). M8S1/M8S2: pfet_01v8_hvt W=2 L=0.15 from VDD to LON/LOP, gate CK: on in the track phase (CK <= 0.10 V,
-~2.5 kohm), so the track load is ~1.9 kohm: time constant 23 ps at tt (59 ps with the 4.2 kohm loads alone; 79-84 ps at fs_hot and ss_hot, where a
-400 mV bit in the track phase outweighed the next 10 mV one), track gain ~2.7. In the regenerate phase (CK >= 0.85 V) the hvt device is off at tt and ss
-(5 nA and 0.02 uA at Vsg 0.95/0.77 V) and passes 14-37 uA at ff_hot, 8-25 % of its track current (design-time I-V)} 480 -520 0 0 0.2 0.2 {}
+~2.5 kohm), so the track load is ~1.9 kohm: time constant 29 ps at tt, 42-43 ps at fs_hot and ss_hot (59 and 79-84 ps with the 4.2 kohm loads alone, where a
+400 mV bit in the track phase outweighed the next 10 mV one), track gain 2.9 at tt (2.5-3.9 over corners). In the regenerate phase (CK >= 0.85 V) the hvt device passes 4.7 uA at tt (Vsg 0.95 V,
+3 % of its track current), 0.02 uA at ss_cold (Vsg 0.86 V) and 14-37 uA at ff_hot (8-25 %) (design-time I-V, Vsd 0.4 V)} 480 -520 0 0 0.2 0.2 {}
 T {M83/M84: cross-coupled pair, W=3 L=0.15: sigma(dVt) 4.7 mV/sqrt(0.45) = 7 mV, divided by the track gain at the input} 480 300 0 0 0.2 0.2 {}
 T {M81/M82: input pair, nfet_01v8_lvt W=8 L=0.15 nf=4: L=0.15 rather than 0.25 lowers Vgs by ~50 mV, the headroom the 0.95 V input CM leaves at ss_cold;
-sigma(dVt) ~ 7 mV, divided by the track gain (~3-5) at the input} 480 -120 0 0 0.2 0.2 {}
+sigma(dVt) ~ 7 mV, divided by the track gain (2.5-3.9 over corners, design-time AC) at the input} 480 -120 0 0 0.2 0.2 {}
 T {M8B: tail, 300 uA from a local low-density bias (L2): the NBIAS diode runs 25 uA/um and sits at 0.96 V at ss_hot, so a tail at that density needs ~0.4 V of
 drain, more than the clock pair leaves. M8R (W=2 on NBIAS, 50 uA) -> pfet mirror M8P/M8Q (W=4 L=0.5) -> diode M8D (20 um, 2.5 uA/um) -> M8B 120 um at the
 same density: ~0.1 V of overdrive. The bias branch costs 100 uA.} -600 1000 0 0 0.2 0.2 {}
