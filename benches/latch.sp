@@ -28,7 +28,7 @@ karlrx latch: the sampler's latch at the deskew line's clock levels (design revi
 * track phase (memory), and is followed by an opposite input in the track phase and an opposite next
 * decision (hold), as in the twelve-bit pattern this bench ran once per amplitude before (four transients
 * of 15.3 ns at a 1 ps step per setting; now one of 24 ns at a 5 ps largest step: 0.5-0.7 CPU-minute a corner
-* at tt instead of 5.3).
+* instead of about 5.3).
 .param cm=1.05 ckl=0.05 ckh=0.95 vdrop=0
 VDD vdd 0 {vdd-vdrop}
 VBI vbi 0 {vdd-vdrop}
