@@ -642,3 +642,139 @@ in the pending list under crossed-corners.
   row"), besides one own row, digital_chatter, whose 0.4 mV it took for a figure missing its
   unit prefix. Fix: the pending list holds exactly the rows that failed in that run; the digital
   bench declares chatter_en_max_mv as printed (it is in mV).
+
+## Design failures: the strobe bench's run time (third session)
+
+Attempts at the row strobe-bench-cpu (architecture, section 4, run time: a code-sweep bench <= 2 CPU-minutes a corner). Runs are design-time signoff runs of the strobe deck, tt unless named.
+
+1. **Coarser step or other integration in the strobe bench** (attempt 1 at strobe-bench-cpu this session).
+   Runs: s10, s5, s2p5, t12, t20, g10, g20, lte1, lte05 (build/exp, tt, codes 0..11).
+   - What failed: every step above 10 ps moved the delays by more than 1 ps, and so did Gear and truncation-only
+     control (table above).
+   - Cause: the trapezoidal error of the 17 stages and the spine adds up along the flight. Newton needs three
+     iterations a point whatever the step, so a coarser step saves less than it costs.
+   - Fix: the ceiling stays 10 ps where an edge is measured.
+2. **Clock stopped between bursts** (attempt 2). Run `n_tt`, `n_ss_hot`: the full deck with the input held low
+   through each code change, and a burst of two periods a code.
+   - What failed: at tt, the rising delay was up to +7.9 ps off the old deck's for codes whose delay exceeds one
+     period, and the falling delay up to -1.2 ps. At ss_hot the run failed its own edge count.
+   - Cause: edges in flight couple through the line's shared nodes. A measured edge with no edges ahead of it or
+     behind it in the line is not the clocked delay.
+   - Fix: the clock runs throughout.
+3. **Coarse step up to the falling edge before the measured pair** (attempt 3). Runs `o_tt`, `o_ss_hot`, and
+   `F1`/`F2` for intermediate starts (ss_hot).
+   - What failed: with the fine step from 0.625 ns before the measured rising crossing, the rising delay was up to
+     +2.7 ps off at tt and +7.7 ps off at ss_hot (code 56).
+   - Cause: the edges ahead of the measured one that are still in the line during its flight had been integrated
+     coarsely, and they couple to it. Starting at half a delay before: +6.0 ps. At 3/4: +0.7 ps.
+   - Fix (committed): fine from a whole previous-code delay + 0.2 ns before. Starting 2.5 ns before (`o2_ss_hot`)
+     gave -0.30..+0.20 ps, which showed the cause.
+4. **Further cuts on top of the committed deck** (attempt 4). Run `v_ss_hot`: a breakpoint-free B-source input, trtol
+   20, and the fine window started 0.1 ns (not 0.2) before the edges ahead. Together they saved 16 % of the iterations.
+   - What failed: -3.3..+4.1 ps at ss_hot.
+   - Likely cause (not separated): without the input's breakpoints, the coarse step overshoots the start of the fine
+     window. trtol 20 alone (`i20`, tt) was -0.20..+0.11 ps for 6 %.
+   - Fix: not taken; the committed deck keeps the pulse input and the default trtol.
+5. Device bypass: -0.94 ps at 10 ps (`byp10`). Not used. It was already noted in the second session.
+
+## CPU before and after
+
+Before/after, run side by side at tt on the same load (load average 7-8), both decks with `rusage all` appended.
+Dirs build/exp/ab_old (the run.sp of base_tt = old deck) and build/exp/ab_new (the run.sp of new_tt = commit
+6f01c51's deck). The rusage figures are for the second transient ({vdd} - 90 mV): `reset` starts the counts anew.
+
+Taken (commit 6f01c51): the 10 ps ceiling only over each measured pair's flight and the edges ahead of it, ngspice's own step elsewhere, odd codes measured 2.95 ns after the change, codes 0-11 one period shorter: per-code delays within 0.3 ps of the previous deck at all five corners; side by side at tt 237.7 against 388.0 CPU-s (0.61). Still above 120 CPU-s: pending.
+
+## Design failures: the latch at the slow corners and the crossings (third session)
+
+- **Latch: converters too slow at ss with CK high at 0.85 V, and at the crossing ss_cold_rclow at every level.**
+  Run: design-time probes of the latch of 81804e2 (ss_cold 1.62 V; ss_cold_rclow 1.62 V). Cause: the regenerated swing
+  I x R (0.8-0.85 V: tail starved at T = 0.05-0.08 V, or the low poly sheet) drives lvt pfets whose threshold follows the
+  transistors; they took ~300 ps after the core had decided. Fix: 6.5 kohm loads, regenerate swing to ~0.4-0.8 V.
+- **Latch: wrong or no decision at the hot crossings (ff_hot_rchigh, fs_hot) and slow at ss_hot.** Run: design-time AC
+  and probes. Cause: track-phase time constant 73-84 ps (converter pfets at Vsg ~0.5 V, more gate capacitance when hot)
+  and converter conduction in the track phase: X1/X2 drift, fall together when CK rises and kick back into LON/LOP.
+  Fix: CK-gated hvt pfet shunts (track load ~1.9 kohm, 29-43 ps), converter pfets off in the track phase.
+- **Attempt 1 (v1): loads 0.35 x 5 um, converter pfets W=2.** Design-time: ff_hot_rchigh met (<= 320.5 ps, 5-10 mV), but
+  ss_cold narrow 616.8 ps and no small input, ss_cold_rclow nominal 594.5 ps / none, fs_hot no decision (nominal and narrow).
+- **Attempt 2 (v2): loads 4.25 um, pfets W=2.** Design-time: fs_hot and sf_cold met; ss_cold narrow 683.7 ps / none;
+  ss_cold_rclow nominal 829 ps / none.
+- **Attempt 3 (v3, v4): clock pair W=30, loads 4.25-5 um.** Design-time: ss_cold_rclow nominal met only with 5 um loads
+  (559 ps, 10 mV), narrow 724 ps / none; +50 % clock-pin load. Dropped.
+- **Attempt 4 (v5, v6): loads 5 um with W=20, and an asymmetric clock pair (M87 12, M88 28).** Design-time: ss_cold_rclow
+  nominal 548/525 ps met, narrow 781/658 ps; fs_hot and ss_hot no decision at any level: the hot RC/kick-back cause above.
+- **Attempt 5 (v7): converter mirror ratio 2 instead of 4.** Design-time: ss_cold narrow 765 ps, ss_cold_rclow worse (wide
+  862 ps). Reverted.
+- **Attempt 6 (v8): hvt shunts + 6 um loads + pfets W=2.** Design-time: tt, ss_hot, fs_hot, ff_hot_rchigh met (2-5 mV);
+  ss_cold narrow 612 ps / none, ss_cold_rclow narrow 711 ps / none. Then (v9) M816/M826 removed and M852/M854 W=3: ss_cold
+  met (532 ps); (v10) converter pfets W=3: ss_cold_rclow narrow 583 ps / 20 mV; (v11) M88 W=24: 566 ps / 10 mV, all 13
+  corners met design-time; (v12) set-stage nfets W=2.5: 604 ps, reverted. Commit 5510b49 = v11.
+- **Commit 5510b49 on the signoff runs: met, no margin at ss_cold_rclow.** crossed fe_latch_crossed: 571.3 ps and 10 mV
+  (limits 575, 10). Fix: output inverters 2/1 um (M88 W=28 gave only 566.7 ps): 551.2 ps, 5 mV (commit 9c3d084).
+- **Held output lost before the next CK rise at fs_hot (row met, 634 ps).** Run: crossed fe_latch_crossed2 and a
+  design-time probe: under a 400 mV track-phase bit, the regular-nfet mirror grounding (gate CKB at 0.85 V) left R2 at
+  0.19 V, X2 discharged through M824 and QP left its band 9 ps after the next CK rise. Fix attempt W=4: 706 ps but
+  563 ps / 10 mV at ss_cold_rclow; fix: M815/M825 lvt W=2: 706 ps, ss_cold_rclow 552 ps / 5 mV (commit 4b1c0ed).
+- **Latch bench: 5.3 CPU-minutes a corner.** Cause: 72 transients at a 1 ps largest step. Fix: one transient per
+  setting with all four amplitudes, 5 ps step, only the read vectors saved (section 1).
+
+## 5. Review lines
+
+- L2 (latch side): met at every corner and crossing at the three level sets (sections 2); the latch no longer asks the
+  deskew line for more than 0.85 V. Open only as far as the deskew line's own levels at the crossings are concerned.
+- L8: latch rows at every corner at the real clock levels: met (fe_latch3, fe_latch_crossed3).
+- L10: unchanged check (each hold event against its waveform 5 ps either side); hold 701.0 against clk-q 360.6 ps at tt.
+- L3: hold 684-985 ps over corners and crossings against 550 (same runs).
+
+## 6. Lane at ss_cold (commit 4b1c0ed latch; later commits change comments only)
+
+
+## Design failures: the latch clock driver and the deskew and clkduty benches (third session)
+
+This session's attempts:
+
+- **DC-coupled latch clock driver (clkduty_mismatch, deskew_ckl_edge_max, deskew_power,
+  latch-clock-startup, crossed-corners).** What failed: the bandgap-referenced native-follower
+  driver met the edges (73.7-93.7 ps at tt, 90 missed by 3.7 ps) and cut the power to 2.95 mW at tt,
+  but the deskew line with it moved 0.371 ps/mV at tt against 0.10 (signoff run dc1_tt on a
+  hand-substituted netlist; today's driver 0.029), and at ss_hot the bench gave no value (about 450
+  ps more delay). Cause: the VDD-referenced to VSS-referenced converter's single-ended level follows
+  VDD through its pfet mirrors and sets the switching time of one of the two inverter chains, which
+  were 130 ps apart; the VP rail moved 21 mV over the droop (bandgap mirror headroom) and the
+  pre-driver's delay moves about 1 ps per mV of VP. Attempt 1: mirror-folded converter, three
+  inverters a side (run dc1_tt, 0.371 ps/mV). Attempt 2: pull-downs from each output's own chain
+  instead of the other's (design decks: fall 322 -> 57 ps at ss_hot) and cross-coupled first
+  inverters (worse, +34 ps at fixed VP). Attempt 3: currents compared in the VP domain (design deck,
+  ideal VP: +8.1 ps at tt, 0.09 ps/mV with the line's share), then larger mirror diodes, cascoded
+  copies, longer mirrors and tail (+4 to +13 ps). Fix: not found this session; the driver stays
+  AC-coupled. A next attempt needs a converter switching at the differential current crossing with
+  balanced chains, a VP rail with more than 30 dB of supply rejection, and fewer stages.
+- **Clkduty mismatch run voids (clkduty_mismatch).** What failed: 30 of 30 samples void (run
+  cdmm20_tt; 5 with no CKL after the code step). Cause: at the operating point mismatch leaves the
+  deskew line at one rail; the AC-coupled driver's gates then start 0.4-0.6 V apart and recover with
+  its 64 ns time constant (probe of sample 1). Fix: a DC-coupled driver (above, not yet); the bench
+  is not at fault.
+- **Deskew bench CPU (architecture, run time).** Attempt 1: 3.0 ns windows, 0.35 ns wait (run
+  cut1): 47.5 CPU-s at tt but one delay moved 1.97 ps at ss_hot. Attempt 2: 40 ps step ceiling (run
+  cut3): delays moved up to 10.7 ps. Attempt 3: 3.25 ns windows, 0.6 ns wait and KLU (commit
+  c32889a, runs fin_C): delays within 0.70 ps, 15-25 % less CPU, but the model bench (`signoff sim
+  signoff/karlrx.toml model --corner tt`, run model_tt) stopped: "ngspice run sweep_deskew reported:
+  Warning: singular matrix" (KLU's op at tt, ss_cold and ff_cold; benches/lane.py refuses any such
+  line). Taken: the windows without KLU (commit 9b2e842, runs fin2_C): delays within 0.70 ps, 10 %
+  less CPU; the model bench then built its deskew table (code 0 690.1 ps, code 31 1079.6 ps, largest
+  step 13.8 ps, run model2_tt).
+
+History (second session, for the record; figures and runs as in that session's notes):
+- Latch clock edges: attempt 1 (run a1) 111-164 ps; attempt 2 (design run, wider pre-driver)
+  119-142 ps; attempt 3 (faster stage in place of XBUF) 87-131 ps but steps 17.7-18.5 ps at ff_hot;
+  attempt 4 (run a4, faster input stage after XBUF) 63-142 ps, taken; with the new latch 119-162 ps
+  (run dk1).
+- Latch clock low level at ff_hot: 0.239 V (run a1) -> 0.152 V (replica VB, wider pair and
+  pre-driver) -> 0.060 V with cross-coupled holds (run a4): met.
+- Latch clock high level window: 0.813-1.049 V (run a1), 0.872-1.088 V (run a2), 0.854-1.070 V
+  (run a3), 0.856-1.063 V (run a4), met with the new latch 0.860-1.047 V (run dk1); the crossed
+  corners 0.776-1.16 V (I x R follows passives and transistors apart).
+- Deskew power: 5.19 (run a1), 5.29 (a2, a3), 5.70 mW (a4) at tt.
+- CKL duty at codes 0/0 (duty helper): -12.85 ps with the 8 ns gate bias (run cd0); -4.25 ps (L=14),
+  -2.02 ps (L=28, taken, commit 29e891e); clkduty_nominal met at all five corners (run cd1).
+
