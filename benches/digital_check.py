@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Reads the four transients of benches/digital.sp (digital_a0/a1.txt: div4 and deser at VDD and
-VDD - 90 mV; digital_b0/b1.txt: clkdet at both levels) and prints the bench's figures as
-"name = number".
+"""Reads the transients of the digital benches and prints their figures as "name = number".
 
-Usage: digital_check.py [DIR]   (DIR defaults to $SIGNOFF_DIR, else the current folder)
+Usage: digital_check.py [DIR]          run A of benches/digital.sp (digital_a0/a1.txt: div4 and deser at
+                                       VDD and VDD - 90 mV)
+       digital_check.py clkdet [DIR]   run B of benches/clkdet.sp (digital_b0/b1.txt: clkdet at both levels)
+DIR defaults to $SIGNOFF_DIR, else the current folder.
 
 Run A (schedule from benches/digital_wave.py): word j is the one whose WCK rises after the shared
 clock's edge c(m_j), m_j = 6 + 4j, with the lane clock DELAYS[j] behind; it must hold bit(2(m_j-4)+i) on
@@ -203,10 +204,8 @@ def check_b(d, label):
     return r
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+def main_a(folder):
     ra = [check_a(load(os.path.join(folder, f"digital_a{k}.txt"), A_COLS), f"run A{k}") for k in (0, 1)]
-    rb = [check_b(load(os.path.join(folder, f"digital_b{k}.txt"), B_COLS), f"run B{k}") for k in (0, 1)]
     for k, r in enumerate(ra):
         print(f"# run A{k} (VDD {r['vdd']:.3f} V): words {r['checked']}, errors {r['errors']}, "
               f"WCK high/low min {r['wck_high'] * 1e12:.0f}/{r['wck_low'] * 1e12:.0f} ps, "
@@ -214,9 +213,6 @@ def main():
               f"LD setup/hold min {r['ld_setup'] * 1e12:.0f}/{r['ld_hold'] * 1e12:.0f} ps")
         for line in r["lines"]:
             print(line)
-    for k, r in enumerate(rb):
-        print(f"# run B{k} (VDD {r['vdd']:.3f} V): EN delay {max(r['en_delay']) * 1e9:.2f} ns, "
-              f"EN fall {max(r['en_fall']) * 1e9:.2f} ns, bad-input EN max {r['chatter'] * 1e3:.1f} mV")
     # the widest run of consecutive delays with no word error at either level
     bad = set(ra[0]["bad"]) | set(ra[1]["bad"])
     best, cur = (0, -1), None
@@ -232,19 +228,38 @@ def main():
     if best[1] >= best[0]:
         print(f"delay_ok_lo_ns = {W.DELAYS[best[0]] * 1e9:.3f}")
         print(f"delay_ok_hi_ns = {W.DELAYS[best[1]] * 1e9:.3f}")
-    print(f"en_delay_ns = {max(max(r['en_delay']) for r in rb) * 1e9:.3f}")
-    print(f"en_delay_cycles = {max(max(r['en_delay']) for r in rb) / W.T:.2f}")
-    print(f"en_fall_ns = {max(max(r['en_fall']) for r in rb) * 1e9:.3f}")
-    print(f"chatter_en_max_mv = {max(r['chatter'] for r in rb) * 1e3:.1f}")
     print(f"wck_min_high_ps = {min(r['wck_high'] for r in ra) * 1e12:.1f}")
     print(f"wck_min_low_ps = {min(r['wck_low'] for r in ra) * 1e12:.1f}")
     print(f"q_after_wck_min_ns = {min(r['q_min'] for r in ra) * 1e9:.3f}")
     print(f"q_after_wck_max_ns = {max(r['q_max'] for r in ra) * 1e9:.3f}")
     print(f"ld_setup_ps = {min(r['ld_setup'] for r in ra) * 1e12:.1f}")
     print(f"ld_hold_ps = {min(r['ld_hold'] for r in ra) * 1e12:.1f}")
-    print(f"power_clkdet_uw = {rb[0]['p_cd'] * 1e6:.1f}")
     print(f"power_div4_uw = {ra[0]['p_dv'] * 1e6:.1f}")
     print(f"power_deser_uw = {ra[0]['p_ds'] * 1e6:.1f}")
+
+
+def main_b(folder):
+    rb = [check_b(load(os.path.join(folder, f"digital_b{k}.txt"), B_COLS), f"run B{k}") for k in (0, 1)]
+    for k, r in enumerate(rb):
+        print(f"# run B{k} (VDD {r['vdd']:.3f} V): EN delay {max(r['en_delay']) * 1e9:.2f} ns, "
+              f"EN fall {max(r['en_fall']) * 1e9:.2f} ns, bad-input EN max {r['chatter'] * 1e3:.1f} mV")
+    print(f"en_delay_ns = {max(max(r['en_delay']) for r in rb) * 1e9:.3f}")
+    print(f"en_delay_cycles = {max(max(r['en_delay']) for r in rb) / W.T:.2f}")
+    print(f"en_fall_ns = {max(max(r['en_fall']) for r in rb) * 1e9:.3f}")
+    print(f"chatter_en_max_mv = {max(r['chatter'] for r in rb) * 1e3:.1f}")
+    print(f"power_clkdet_uw = {rb[0]['p_cd'] * 1e6:.1f}")
+
+
+def main():
+    args = sys.argv[1:]
+    mode = "clkdet" if args[:1] == ["clkdet"] else "deser"
+    if mode == "clkdet":
+        args = args[1:]
+    folder = args[0] if args else os.environ.get("SIGNOFF_DIR", ".")
+    if mode == "clkdet":
+        main_b(folder)
+    else:
+        main_a(folder)
 
 
 if __name__ == "__main__":

@@ -139,7 +139,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l88 lab=LD}
 C {lab_pin.sym} 980 400 0 0 {name=l89 lab=ldb}
 C {lab_pin.sym} 1020 430 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l91 lab=VSS}
-T {WCK chain from AB: ten inverters 1.26/0.64 um, then 4/2 um into the logic clock root (bench: 50 fF). Its length makes Q[7:0] change 0.3-1.5 ns after WCK rises over the whole span of lane-clock lags (deser: Q changes d + delta + t_cq after the shared clock's edge; WCK here after t_cq + this chain, which tracks delta)} 700 500 0 0 0.2 0.2 {}
+T {WCK chain from AB: fourteen inverters 1.26/0.64 um (MP8-MP17, MP19-MP22), then 4/2 um into the logic clock root (bench: 50 fF). Its length makes Q[7:0] change 0.3-1.5 ns after WCK rises over the whole span of lane-clock lags (deser: Q changes d + delta + t_cq after the shared clock's edge; WCK here after t_cq + this chain, which tracks delta). Ten inverters left Q at up to 1.587 ns after WCK at ss_cold (span's upper end, 1.27 ns); four more (~40-55 ps each, tt-ss) put WCK ~0.16-0.21 ns later and centre Q in the window: ss max ~1.38 ns, ff min ~0.53 ns (even count keeps WCK's polarity)} 700 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MP8 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 620 0 0 {name=l92 lab=VDD}
 C {lab_pin.sym} 780 650 0 0 {name=l93 lab=ab}
@@ -240,13 +240,53 @@ C {lab_pin.sym} 2620 770 0 0 {name=l252 lab=w10}
 C {lab_pin.sym} 2580 800 0 0 {name=l253 lab=w9}
 C {lab_pin.sym} 2620 830 0 0 {name=l254 lab=VSS}
 C {lab_pin.sym} 2620 800 0 0 {name=l255 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 650 0 0 {name=MP18 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 620 0 0 {name=l256 lab=VDD}
-C {lab_pin.sym} 2780 650 0 0 {name=l257 lab=w10}
-C {lab_pin.sym} 2820 680 0 0 {name=l258 lab=WCK}
-C {lab_pin.sym} 2820 650 0 0 {name=l259 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MN18 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 770 0 0 {name=l260 lab=WCK}
-C {lab_pin.sym} 2780 800 0 0 {name=l261 lab=w10}
-C {lab_pin.sym} 2820 830 0 0 {name=l262 lab=VSS}
-C {lab_pin.sym} 2820 800 0 0 {name=l263 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 650 0 0 {name=MP18 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 620 0 0 {name=l256 lab=VDD}
+C {lab_pin.sym} 3580 650 0 0 {name=l257 lab=w14}
+C {lab_pin.sym} 3620 680 0 0 {name=l258 lab=WCK}
+C {lab_pin.sym} 3620 650 0 0 {name=l259 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 800 0 0 {name=MN18 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 770 0 0 {name=l260 lab=WCK}
+C {lab_pin.sym} 3580 800 0 0 {name=l261 lab=w14}
+C {lab_pin.sym} 3620 830 0 0 {name=l262 lab=VSS}
+C {lab_pin.sym} 3620 800 0 0 {name=l263 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 650 0 0 {name=MP19 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 620 0 0 {name=l264 lab=VDD}
+C {lab_pin.sym} 2780 650 0 0 {name=l265 lab=w10}
+C {lab_pin.sym} 2820 680 0 0 {name=l266 lab=w11}
+C {lab_pin.sym} 2820 650 0 0 {name=l267 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MN19 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 0 {name=l268 lab=w11}
+C {lab_pin.sym} 2780 800 0 0 {name=l269 lab=w10}
+C {lab_pin.sym} 2820 830 0 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 2820 800 0 0 {name=l271 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 650 0 0 {name=MP20 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 620 0 0 {name=l272 lab=VDD}
+C {lab_pin.sym} 2980 650 0 0 {name=l273 lab=w11}
+C {lab_pin.sym} 3020 680 0 0 {name=l274 lab=w12}
+C {lab_pin.sym} 3020 650 0 0 {name=l275 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=MN20 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 0 {name=l276 lab=w12}
+C {lab_pin.sym} 2980 800 0 0 {name=l277 lab=w11}
+C {lab_pin.sym} 3020 830 0 0 {name=l278 lab=VSS}
+C {lab_pin.sym} 3020 800 0 0 {name=l279 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 650 0 0 {name=MP21 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 620 0 0 {name=l280 lab=VDD}
+C {lab_pin.sym} 3180 650 0 0 {name=l281 lab=w12}
+C {lab_pin.sym} 3220 680 0 0 {name=l282 lab=w13}
+C {lab_pin.sym} 3220 650 0 0 {name=l283 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 800 0 0 {name=MN21 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 770 0 0 {name=l284 lab=w13}
+C {lab_pin.sym} 3180 800 0 0 {name=l285 lab=w12}
+C {lab_pin.sym} 3220 830 0 0 {name=l286 lab=VSS}
+C {lab_pin.sym} 3220 800 0 0 {name=l287 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 650 0 0 {name=MP22 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 620 0 0 {name=l288 lab=VDD}
+C {lab_pin.sym} 3380 650 0 0 {name=l289 lab=w13}
+C {lab_pin.sym} 3420 680 0 0 {name=l290 lab=w14}
+C {lab_pin.sym} 3420 650 0 0 {name=l291 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 800 0 0 {name=MN22 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 770 0 0 {name=l292 lab=w14}
+C {lab_pin.sym} 3380 800 0 0 {name=l293 lab=w13}
+C {lab_pin.sym} 3420 830 0 0 {name=l294 lab=VSS}
+C {lab_pin.sym} 3420 800 0 0 {name=l295 lab=VSS}
