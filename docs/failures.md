@@ -778,3 +778,35 @@ History (second session, for the record; figures and runs as in that session's n
 - CKL duty at codes 0/0 (duty helper): -12.85 ps with the 8 ns gate bias (run cd0); -4.25 ps (L=14),
   -2.02 ps (L=28, taken, commit 29e891e); clkduty_nominal met at all five corners (run cd1).
 
+
+## Design failures: the digital bench's run time and Q after WCK at ss (third session)
+
+- **Digital bench 16 CPU-minutes a corner** (CI of 0e6e3e0; window runs e0/e1). Cause: one circuit for
+  four transients: each run carried the other's cells (run A's clkdets idle: an iteration 1.6x dearer)
+  and the other's PWL corners (breakpoints of the step), e.g. run B's 600-corner noise in run A.
+  Fix: the clock detector in its own deck (bench `clkdet`), 4 cycles off run A's tail, no first reset:
+  digital 349 + clkdet 31 CPU-s at tt at the old ceiling (o1_tt, o1c_tt); with the 20 ps ceiling
+  528 CPU-s (n2_tt). Against the brief's 3 CPU-minutes: attempt 1 (split) 6.3, attempt 2 (step
+  settings: reltol, trtol, gear, bypass, KLU, abstol; window runs) no gain, attempt 3 (smooth sources
+  without breakpoints; window runs) fewer points but edges stepped over (52-75 ps late) or
+  a costly source. Best figures: 6.3 CPU-minutes at tt at the old ceiling (o1_tt + o1c_tt), 8.8 with the 20 ps ceiling chosen for accuracy (n2_tt + o1c_tt); open.
+- **`.if` blocks in a deck with the kit's header** (first attempt at the split; tiny decks in /tmp/dz2).
+  Any `.if` made ngspice print "Undefined parameter [rrdl]", [cp1f], ... (45 lines) and a deck with
+  sky130_fd_pr__res_high_po or cap_mim_m3_1 inside died ("fatal error"); MOS-only decks ran. Cause: the
+  `.if` pass evaluates parameters before the corner's res/cap parameter file is read. Fix: two decks.
+- **Old digital deck's timing up to 28 ps late** (window runs r1 against ref). Cause: the 50 ps ceiling
+  let the solver take whole inverter transitions of div4's chain and the flops in a few steps (trtol 7);
+  the run-B corners in the same deck had happened to hold the step down (40 ps once removed).
+  Fix: 20 ps ceiling (11 ps; 12 % more iterations).
+- **`option klu` inert** in the old deck: set before `reset`, which reloads the options; the runs used
+  SPARSE. Fix: dropped (KLU was no faster when it did take effect).
+- **Q after WCK over 1.5 ns at ss (attempt 1 of the fix)**: runs CI ss_cold/ss_hot 1.587/1.569 ns.
+  Cause: the lag span reaches 1.27 ns and Q changes d + ~0.28 ns after WCK at ss. Fix: four more
+  inverters in div4's WCK chain: 1.409 / 1.399 ns at ss_cold / ss_hot, minimum 0.561 ns (ff_cold), all
+  five corners met (n2_C).
+- **EN delay moves by a whole clock cycle between equal runs** (found, not a miss): ss_cold 1.62 V read
+  10.60 ns in CI and 11.86 ns in o1c_ss_cold (8.48 -> 9.48 cycles; tt reads 7.92 ns at 1.8 V and 9.20
+  at 1.71 V). Cause: the activity detector releases the counters asynchronously, so whether the next
+  clock edge counts is a race that the integration's step decides. The row (5-10 cycles) holds with
+  either; 9.48 is 0.52 cycles from its limit. Not mended.
+
