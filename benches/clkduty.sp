@@ -11,12 +11,31 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path 
 * channel's 4 dB it is close to one), 1.2 V CM, 440 mVppd (700 mVppd less 4 dB), so an
 * offset of any stage turns into duty error as it does in the lane. The data pair sits
 * at a static +50 mV, so the latches decide every edge as in the lane.
-* The codes step in one transient: strobe 0 / deskew 0 until 7 ns, then strobe 63 /
-* deskew 31 (the full codes) until the end, after a settling time.
+* Start: the running steady state. The latch clock driver (dsk_out) is AC-coupled:
+* its pfet gates GA/GB hang from VB through 160 kohm behind 400 fF (tau about 64 ns).
+* In the product the clock runs for tens of microseconds (training, about 36 us)
+* before any decision counts, so each coupling capacitor holds mean(XA) - mean(VB),
+* the mean of its pre-driver side less the gates' bias, and the gates swing about VB.
+* A transient started from a still clock does not hold that state: the operating
+* point (clock at its midpoint) leaves a mismatched line at one rail, and the
+* capacitors charge to the static pre-driver levels (gates 0.4-0.6 V apart, decaying
+* with 64 ns); after a code step the wave's mean moves and decays the same way.
+* The start from a still clock is a separate property (the latch clock start-up
+* row), not this one. So each code is simulated on its own, codes static, and the
+* capacitors' state at t = 0 is set as the running state: switches SGA/SGB hold
+* GA/GB at VB + VGA / VB + VGB through the transient's operating point and open at
+* 1 ps (VB is the driver's own bias node, so the hold carries no net current out
+* of it). Pass 1: VGA = (XA - XB)/2 at the operating point (the middle of a 50 %
+* wave between the two static levels), VGB = -VGA; the gates' mean offset from VB
+* over two whole periods of the window is what that guess missed (the wave's
+* own duty error, unequal high and low levels). Pass 2: VGA, VGB less those
+* offsets; the duty is measured on pass 2, whose remaining gate offsets are
+* printed (clkduty: lines) to show the start settled.
 * Measured on V(CKL) - V(CKLB): each high time (rising crossing to the next falling
-* crossing) over two clock periods after each code has settled, their mean less half
-* the period (625 ps). A missing crossing fails its measure and voids the run; a window
-* whose two periods are not 1.25 ns each (a lost or extra edge) stops the deck.
+* crossing) over two clock periods (from 3.0 ns at codes 0/0, 7.0 ns at the full
+* codes, once the line carries a steady wave), their mean less half the period
+* (625 ps). A missing crossing fails its measure and voids the run; a window whose
+* two periods are not 1.25 ns each (a lost or extra edge) stops the deck.
 * Run at every corner (nominal) and, for the L4 row, as a 30-sample mismatch run at tt
 * (signoff's fixed seeds): the architecture's duty line is the worst of the samples.
 * Prints:
@@ -27,7 +46,6 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path 
 .include $ROOT/lane/clkpath.spice
 .include $ROOT/lane/sampler.spice
 
-.param tsw=7n
 VDD vdd 0 {vdd}
 Iref iref 0 100u
 
@@ -38,18 +56,19 @@ VCN ckn 0 sin(1.2 0.11 800meg 0 0 180)
 VDP dp 0 1.225
 VDN dn 0 1.175
 
-* code pins: 0 until tsw, then the full codes
-VS0 s0 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VS1 s1 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VS2 s2 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VS3 s3 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VS4 s4 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VS5 s5 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VD0 d0 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VD1 d1 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VD2 d2 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VD3 d3 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
-VD4 d4 0 pwl(0 0 {tsw} 0 {tsw+50p} {vdd})
+* code pins, static in each transient: 0 (codes 0/0), then altered to the supply
+* (strobe 63, deskew 31: the full codes)
+VS0 s0 0 dc 0
+VS1 s1 0 dc 0
+VS2 s2 0 dc 0
+VS3 s3 0 dc 0
+VS4 s4 0 dc 0
+VS5 s5 0 dc 0
+VD0 d0 0 dc 0
+VD1 d1 0 dc 0
+VD2 d2 0 dc 0
+VD3 d3 0 dc 0
+VD4 d4 0 dc 0
 
 Xcp ckp ckn iref s0 s1 s2 s3 s4 s5 cks cksb wck ld nbias ndly vdd 0 clkpath
 * the lane under test, its clock side as in lane/lane.spice
@@ -67,53 +86,118 @@ CWD2 ckdb 0 15f
 CWQ1 qe 0 9f
 CWQ2 qo 0 9f
 
+* the coupling capacitors' start state (see the header): the driver's gates held
+* at VB + VGA / VB + VGB through the transient's operating point, let go at 1 ps;
+* open, the switches leave 1 Tohm on the 160 kohm gate bias (no effect)
+VGA gaf xdsk.xout.vb dc 0
+VGB gbf xdsk.xout.vb dc 0
+SGA gaf xdsk.xout.ga hold 0 shold
+SGB gbf xdsk.xout.gb hold 0 shold
+VHOLD hold 0 pwl(0 1 1p 0)
+.model shold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
 .control
 set num_threads=1
 option klu
-* time step at most 20 ps (it was 5 ps): about a third of the CPU time (ff_hot: 70 s at 5 ps,
-* 45 s at 10 ps, 25 s at 20 ps); the duty figures move by 0.01-0.24 ps against 5 ps at the five
-* corners (largest at ff_cold, full codes), against a 9 ps row
-tran 5p 17n 0 20p
-let vd = v(ckl) - v(cklb)
-* codes 0/0: two periods from 3.0 ns; full codes: two periods from 13 ns (the code
-* decoders are slew-limited: the line settles about 5 ns after the codes step)
-meas tran r0a when vd=0 rise=1 from=3.0n
-meas tran r0b when vd=0 rise=2 from=3.0n
-meas tran r0c when vd=0 rise=3 from=3.0n
-meas tran f0a when vd=0 fall=1 from=3.0n
-meas tran f0b when vd=0 fall=2 from=3.0n
-meas tran f0c when vd=0 fall=3 from=3.0n
-meas tran r1a when vd=0 rise=1 from=13n
-meas tran r1b when vd=0 rise=2 from=13n
-meas tran r1c when vd=0 rise=3 from=13n
-meas tran f1a when vd=0 fall=1 from=13n
-meas tran f1b when vd=0 fall=2 from=13n
-meas tran f1c when vd=0 fall=3 from=13n
-let per0 = (r0c - r0a) / 2
-let per1 = (r1c - r1a) / 2
-* each high time runs from a rising crossing to the next falling one: if the
-* window opens on a falling crossing, the falls pair from the second one on
-if f0a > r0a
-  let hi0 = ((f0a - r0a) + (f0b - r0b)) / 2
-else
-  let hi0 = ((f0b - r0a) + (f0c - r0b)) / 2
+* codes 0/0 (code pins at 0): the clock's first edge reaches CKL about 2.2 ns after
+* the start at tt, so two periods from 3.0 ns; full codes (code pins at the supply,
+* strobe 63 / deskew 31): first edge about 4.1 ns, upstream duty steady from about
+* 5.5 ns (design runs at tt, nominal and sample 1), so two periods from 7.0 ns
+set code = 0
+while $code < 2
+  if $code = 0
+    set w0 = 3.0n
+    set w1 = 5.5n
+    set t1 = 5.5n
+    set t2 = 6.8n
+  else
+    set w0 = 7.0n
+    set w1 = 9.5n
+    set t1 = 9.5n
+    set t2 = 10.8n
+    alter vs0 dc = $vsup
+    alter vs1 dc = $vsup
+    alter vs2 dc = $vsup
+    alter vs3 dc = $vsup
+    alter vs4 dc = $vsup
+    alter vs5 dc = $vsup
+    alter vd0 dc = $vsup
+    alter vd1 dc = $vsup
+    alter vd2 dc = $vsup
+    alter vd3 dc = $vsup
+    alter vd4 dc = $vsup
+  end
+  * pass 1: the gates at VB +/- half the pre-driver's static difference
+  op
+  if $code = 0
+    let vs = v(vdd)
+    set vsup = $&vs
+  end
+  let dga = (v(xdsk.xout.xa) - v(xdsk.xout.xb)) / 2
+  let dgb = -dga
+  set sga = $&dga
+  set sgb = $&dgb
+  alter vga dc = $sga
+  alter vgb dc = $sgb
+  * time step at most 20 ps (it was 5 ps): about a third of the CPU time; the duty
+  * figures moved by 0.01-0.24 ps against 5 ps at the five corners
+  tran 5p $t1 0 20p
+  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
+  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
+  meas tran ea1 avg ga from=$w0 to=$w1
+  meas tran eb1 avg gb from=$w0 to=$w1
+  let ea1m = ea1 * 1e3
+  let eb1m = eb1 * 1e3
+  set sea1 = $&ea1m
+  set seb1 = $&eb1m
+  * pass 2: less what pass 1 missed
+  let dga = $sga - ea1
+  let dgb = $sgb - eb1
+  alter vga dc = $&dga
+  alter vgb dc = $&dgb
+  tran 5p $t2 0 20p
+  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
+  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
+  meas tran ea2 avg ga from=$w0 to=$w1
+  meas tran eb2 avg gb from=$w0 to=$w1
+  let ea2m = ea2 * 1e3
+  let eb2m = eb2 * 1e3
+  echo "clkduty: code set $code: gates' mean less VB (GA / GB), pass 1 $sea1 / $seb1 mV, pass 2 $&ea2m / $&eb2m mV"
+  let vd = v(ckl) - v(cklb)
+  meas tran ra when vd=0 rise=1 from=$w0
+  meas tran rb when vd=0 rise=2 from=$w0
+  meas tran rc when vd=0 rise=3 from=$w0
+  meas tran fa when vd=0 fall=1 from=$w0
+  meas tran fb when vd=0 fall=2 from=$w0
+  meas tran fc when vd=0 fall=3 from=$w0
+  let per = (rc - ra) / 2
+  * each high time runs from a rising crossing to the next falling one: if the
+  * window opens on a falling crossing, the falls pair from the second one on
+  if fa > ra
+    let hi = ((fa - ra) + (fb - rb)) / 2
+  else
+    let hi = ((fb - ra) + (fc - rb)) / 2
+  end
+  * a window that did not hold two whole periods of 1.25 ns stops the deck
+  if abs(per - 1.25e-9) > 5e-12
+    if $code = 0
+      echo "clkduty: codes 0/0: CKL period is not 1.25 ns over two cycles"
+    else
+      echo "clkduty: full codes: CKL period is not 1.25 ns over two cycles"
+    end
+    quit 1
+  end
+  let duty = (hi - 625e-12) * 1e12
+  if $code = 0
+    set duty_c0 = $&duty
+  else
+    set duty_full = $&duty
+  end
+  let code = $code + 1
+  set code = $&code
 end
-if f1a > r1a
-  let hi1 = ((f1a - r1a) + (f1b - r1b)) / 2
-else
-  let hi1 = ((f1b - r1a) + (f1c - r1b)) / 2
-end
-* a window that did not hold two whole periods of 1.25 ns stops the deck
-if abs(per0 - 1.25e-9) > 5e-12
-  echo "clkduty: codes 0/0: CKL period is not 1.25 ns over two cycles"
-  quit 1
-end
-if abs(per1 - 1.25e-9) > 5e-12
-  echo "clkduty: full codes: CKL period is not 1.25 ns over two cycles"
-  quit 1
-end
-let duty_c0 = (hi0 - 625e-12) * 1e12
-let duty_full = (hi1 - 625e-12) * 1e12
+let duty_c0 = $duty_c0
+let duty_full = $duty_full
 let duty_abs = abs(duty_c0)
 if abs(duty_full) > duty_abs
   let duty_abs = abs(duty_full)
