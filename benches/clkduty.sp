@@ -29,8 +29,9 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path 
 * wave between the two static levels), VGB = -VGA; the gates' mean offset from VB
 * over two whole periods of the window is what that guess missed (the wave's
 * own duty error, unequal high and low levels). Pass 2: VGA, VGB less those
-* offsets; the duty is measured on pass 2, whose remaining gate offsets are
-* printed (clkduty: lines) to show the start settled.
+* offsets; pass 3: a secant step from passes 1 and 2 (the hold is referred to VB,
+* which moves with the held gates). The duty is measured on pass 3; each pass's
+* remaining gate offsets are printed (clkduty: lines) to show the start settled.
 * Measured on V(CKL) - V(CKLB): each high time (rising crossing to the next falling
 * crossing) over two clock periods (from 3.0 ns at codes 0/0, 7.0 ns at the full
 * codes, once the line carries a steady wave), their mean less half the period
@@ -153,16 +154,42 @@ while $code < 2
   * pass 2: less what pass 1 missed
   let dga = $sga - ea1
   let dgb = $sgb - eb1
-  alter vga dc = $&dga
-  alter vgb dc = $&dgb
-  tran 5p $t2 0 20p
+  set sga2 = $&dga
+  set sgb2 = $&dgb
+  alter vga dc = $sga2
+  alter vgb dc = $sgb2
+  tran 5p $t1 0 20p
   let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
   let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
   meas tran ea2 avg ga from=$w0 to=$w1
   meas tran eb2 avg gb from=$w0 to=$w1
   let ea2m = ea2 * 1e3
   let eb2m = eb2 * 1e3
-  echo "clkduty: code set $code: gates' mean less VB (GA / GB), pass 1 $sea1 / $seb1 mV, pass 2 $&ea2m / $&eb2m mV"
+  set sea2 = $&ea2m
+  set seb2 = $&eb2m
+  * pass 3: a secant step on each gate from passes 1 and 2 (the hold is referred to
+  * VB, which moves with the held gates, so one step of -1 V/V overshoots: by up to
+  * 1.8 times at ss_cold); a secant slope under 0.2 V/V is not trusted (step -1)
+  let ka = (ea2 - $sea1 / 1e3) / ($sga2 - $sga)
+  let kb = (eb2 - $seb1 / 1e3) / ($sgb2 - $sgb)
+  if abs(ka) < 0.2
+    let ka = -1
+  end
+  if abs(kb) < 0.2
+    let kb = -1
+  end
+  let dga = $sga2 - ea2 / ka
+  let dgb = $sgb2 - eb2 / kb
+  alter vga dc = $&dga
+  alter vgb dc = $&dgb
+  tran 5p $t2 0 20p
+  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
+  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
+  meas tran ea3 avg ga from=$w0 to=$w1
+  meas tran eb3 avg gb from=$w0 to=$w1
+  let ea3m = ea3 * 1e3
+  let eb3m = eb3 * 1e3
+  echo "clkduty: code set $code: gates' mean less VB (GA / GB), pass 1 $sea1 / $seb1 mV, pass 2 $sea2 / $seb2 mV, pass 3 $&ea3m / $&eb3m mV"
   let vd = v(ckl) - v(cklb)
   meas tran ra when vd=0 rise=1 from=$w0
   meas tran rb when vd=0 rise=2 from=$w0
