@@ -810,3 +810,34 @@ History (second session, for the record; figures and runs as in that session's n
   clock edge counts is a race that the integration's step decides. The row (5-10 cycles) holds with
   either; 9.48 is 0.52 cycles from its limit. Not mended.
 
+
+## Design failures: the CKL duty under mismatch (third session)
+
+- **Clkduty bench start (clkduty_mismatch).** What failed: the brief's one-step start (coupling
+  capacitors set from the operating point, gate at VB + (XA - XB)/2) left the gates' mean 20-60 mV
+  off VB at tt (pass-1 offsets, run ssmm_tt), and up to 0.28 V at the full codes when the clock
+  does not reach the driver; sample 1 read 1.35 ps that way (design deck, no hsa) against -15.7 ps
+  settled. Cause: the running pre-driver wave is not a 50 % wave between its static levels (its
+  own duty error, unequal high and low levels), VB runs 66 mV below its balanced operating point
+  (tt nominal), and the pfet gate charge is not linear. Fix: measure the gates' mean offset over two
+  whole periods and correct (pass 2).
+- **Clkduty bench, pass 2 overshoot (clkduty_nominal at ss_cold).** What failed: with two passes
+  the nominal ss_cold deck read -12.4 / +11.0 ps (run ssnom_ss_cold, commit feec0f9; row missed,
+  the old deck 0.36 / 1.29). Cause: the hold is referred to VB, and VB moves with the held gates
+  (through the pair's source S and MPQ), so a -1 V/V correction overshot by up to 1.8 times
+  (pass-2 offsets -88 / -24 mV). Fix: a third pass, a secant step per gate (run ss3p_C: pass-3
+  offsets within 8 mV at every corner, see the table).
+- **Design decks drew other samples (method).** What failed: a design deck copied from a signoff
+  run deck gave sample 1 at -17.0 ps where signoff's run gave +25.2 ps. Cause: signoff runs ngspice
+  with `set ngbehavior=hsa`; without it the same deck draws another mismatch sample (and the
+  operating point took the other rail). Fix: a .spiceinit with that line beside every design deck.
+- **CKL duty under mismatch (clkduty_mismatch, L4).** What failed: with the driver settled the
+  30-sample run at tt gives -31..+50 ps at codes 0/0 and -217..+246 ps at the full codes, two
+  samples losing CKL at the full codes (run ssmm_tt). Cause: the strobe line at high codes turns
+  its stages' offsets into duty error (sample 1: +380 ps at its output at code 63) and the deskew
+  line's ten current-mode stages add more and, at the full code, drop the short half-period by
+  stage A4; the AC-coupled driver is not the cause (it takes out part of the error). Fix: not in
+  this helper's files: the strobe line and deskew stages need offset-limited design (larger input
+  pairs, duty correction or a duty-restoring stage before the driver). Attempts at this row this
+  session: none on the circuits (bench only).
+
