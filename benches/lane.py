@@ -71,12 +71,28 @@ EDGE = 200e-12               # linear 0-100 % ramp: 20-80 % = 120 ps
 DROOP = 0.090                # the specification's supply step, V
 IREF = 100e-6                # sunk from the IREF pin
 DT = 1e-12                   # the model's time grid
-N_LANE = 300                 # bits in the lane deck (189.5 ns): 33-34 words checked
-SKIP_WORDS = 1               # the first word read may hold bits from before the
-                             # channel's data reached the latches
+N_LANE = 290                 # bits in the lane deck (183.25 ns). Start-up ends at
+                             # the deserialiser's first load (LD): every word read
+                             # at a WCK falling edge after it is compared. The
+                             # first such word came at 21.0-24.6 ns at the five
+                             # corners (.ci/run of 0e6e3e0, error-free at each),
+                             # so 32 words (256 bits, the row asks 254) need the
+                             # run to 179.6 ns; 3.6 ns more cover a strobe code
+                             # far from the one trained there (~22 ps a code)
+LANE_TMAX = 20e-12           # the lane deck's step ceiling. Against 10 ps (the
+                             # reference, itself ~2 ps from a 5 ps run) at tt,
+                             # codes 27/15: 46 % fewer Newton iterations; ps/mV
+                             # +0.002 rising and falling, eye height +0.6 %, VP-VN
+                             # crossings +0.7 ps, the lane clock's edges a steady
+                             # +7.3 ps (max 7.7) later; 14 ps: 29 % fewer, +2.4 ps
 PULSE_TAIL = 14e-9           # pulse deck runs to T0 + this: channel ~3.6 ns, then
                              # more than the 8 ns round trip the reader asks for
 T_STEP = 2.5e-9              # the preamp deck's small-signal step
+DC_STEP = 0.010              # the preamp's DC sweep step, V: F is interpolated
+                             # linearly, within 0.3 mV of a 2 mV sweep (ff_cold,
+                             # tt); each point costs ~270 Newton iterations at
+                             # ff_cold (and falls into gmin stepping at 664 of
+                             # 801 points with the default itl2): 58 -> 10 CPU-s
 # The clock deck's window, at each supply level: the host clock starts from the
 # midpoint, and the window opens 3 ns after its first edge reaches the pads
 # (~3.6 ns of channel); the crossings must have settled there (SETTLED).
@@ -158,9 +174,13 @@ def prbs7(n, state=0x7F):
     return out
 
 
-def pwl(bits, idle):
-    """Switch state in volts (+1 = bit 1), bit k from T0 + k*UI, ramps centred
-    on the bit boundary."""
+def pattern(name, node, bits, idle):
+    """Switch state in volts (+1 = bit 1), bit k from T0 + k*UI, linear ramps of
+    EDGE centred on the bit boundary: a behavioural source V = pwl(time, ...),
+    not a PWL voltage source, since a PWL source sets a breakpoint at each
+    corner and the simulator restarts from a 1/10 step after each (four a clock
+    period: in the lane deck at tt, 40 ns at a 10 ps ceiling, 4347 timepoints
+    against 4010 for the same edges within 0.2 ps)."""
     pts = [(0.0, idle)]
     prev = idle
     for k, b in enumerate(bits):
@@ -170,9 +190,9 @@ def pwl(bits, idle):
             pts.append((tk - EDGE / 2, prev))
             pts.append((tk + EDGE / 2, v))
             prev = v
-    words = [f"{t * 1e12:.3f}p {v:g}" for t, v in pts]
-    lines = ["+ " + " ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
-    return "PWL(\n" + "\n".join(lines) + "\n+ )"
+    words = [f"{t * 1e12:.3f}e-12, {v:g}" for t, v in pts]
+    lines = ["+ , " + ", ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
+    return "\n".join([f"B{name} {node} 0 V = pwl(time"] + lines + ["+ )"])
 
 
 def edge_times(bits, idle_bit):
@@ -377,7 +397,7 @@ def pulse_deck(vdd, temp, raw, sup):
         f"Vdd vdd 0 {sup}",
         f"Iref iref 0 {IREF}",
         "Xb iref nbias ndly vdd 0 bias",
-        "Vpd pd 0 " + pwl(bits, -1.0),
+        pattern("pd", "pd", bits, -1.0),
         "Xhd pd hdp hdn host",
         "Xpdh hdp hdn pad",
         "Xchd hdp hdn xdp xdn chan",
@@ -390,6 +410,7 @@ def pulse_deck(vdd, temp, raw, sup):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
+        "save v(xdp) v(xdn) v(vp) v(vn)",
         "run",
         f"write {raw} v(xdp) v(xdn) v(vp) v(vn)",
         "quit",
@@ -421,7 +442,7 @@ def preamp_deck(vdd, temp, vcm, raw_dc, raw_step, sup):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "dc vdc -0.8 0.8 0.002",
+        f"dc vdc -0.8 0.8 {DC_STEP}",
         f"write {raw_dc} v(vid) v(vp) v(vn)",
         "alter vdc dc = -0.002",
         f"tran 1p {(T_STEP + 5e-9) * 1e9:.2f}n 0 2p",
@@ -444,7 +465,7 @@ def clock_deck(vdd, temp, raw, nets, tstop, sup):
         "* the host clock starts from the midpoint (0), not from a -1 idle: after",
         "* a long idle the channel's slow tail (baseline wander) still moved the",
         "* clock's high time at the pads by 3 ps a cycle 10 ns in, 0.3 ps at 30 ns",
-        "Vpc pc 0 " + pwl(clk, 0.0),
+        pattern("pc", "pc", clk, 0.0),
         "Xhc pc hcp hcn host",
         "Xpch hcp hcn pad",
         "Xchc hcp hcn xcp xcn chan",
@@ -458,6 +479,7 @@ def clock_deck(vdd, temp, raw, nets, tstop, sup):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
+        f"save v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
         "run",
         f"write {raw} v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
         "quit",
@@ -811,12 +833,12 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
               " v(q3) v(q4) v(q5) v(q6) v(q7)")
     L += [
         "* host patterns: switch state in volts, 200 ps linear ramps",
-        "Vpd pd 0 " + pwl(bits, -1.0),
+        pattern("pd", "pd", bits, -1.0),
         "* the forwarded clock starts from the midpoint (0), as the clock deck's: in the",
         "* product it runs long before any word is read, and the deskew line's last",
         "* stage is AC-coupled (a ~64 ns time constant), so a clock starting from a",
         "* static -1 would leave it settling through the whole run",
-        "Vpc pc 0 " + pwl(clk, 0.0),
+        pattern("pc", "pc", clk, 0.0),
         "Xhd pd hdp hdn host",
         "Xhc pc hcp hcn host",
         "* replica of the same host, same parameters and pattern, into 100 ohm: VOD",
@@ -855,12 +877,14 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
              "VP": "vp", "VN": "vn", "CKL": "ckl", "CKLB": "cklb", "NBIAS": "nbias",
              "NDLY": "ndly", "VDD": "vddl", "VSS": "0"},
             **{f"Q{i}": f"q{i}" for i in range(8)}), ("D", dcode, "vddl")),
-        "* KLU sparse solver and a 10 ps step ceiling",
+        f"* KLU sparse solver and a {LANE_TMAX * 1e12:g} ps step ceiling",
         ".option klu",
-        f".tran 2p {tstop * 1e9:.3f}n 0 10p",
+        f".tran 2p {tstop * 1e9:.3f}n 0 {LANE_TMAX * 1e12:g}p",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
+        "* keep only the probed vectors, not every node of the deck",
+        f"save {probes}",
         "run",
         f"write {raw} {probes}",
         "quit",
@@ -903,186 +927,204 @@ def run_lane(rundir, corner, vdd, temp, mod):
                               f"{scode}, deskew {dcode} (trained)", bits, scode, dcode,
                               vdd, temp, tstop, raw), "lane", rundir)
     with Step("check"):
-        w = read_raw(raw)
-        t = w["time"]
-        if t[-1] < tstop * 0.999:
-            fail(f"lane deck stopped at {t[-1]:.3e} s")
-        # ---- words: Q[7:0] at WCK falling edges, Q0 earliest
-        wf = crossings(t, w["v(wck)"], vdd / 2, "fall")
-        if len(wf) < SKIP_WORDS + 8:
-            fail(f"only {len(wf)} WCK falling edges: the word clock did not run")
-        tw = wf[SKIP_WORDS:]
-        rx, mid = [], 0
-        for tk in tw:
-            for q in range(8):
-                vq = float(np.interp(tk, t, w[f"v(q{q})"]))
-                vs = float(np.interp(tk, t, w["v(vddl)"]))
-                if abs(vq - vs / 2) < 0.3 * vs:
-                    mid += 1
-                    rx.append(-1)          # neither level: counted as an error
-                else:
-                    rx.append(1 if vq > vs / 2 else 0)
-        rx = np.array(rx)
-        ref = np.array(prbs7(127 + 7))[:127]
-        bestk, besterr = None, None
-        for k in range(127):
-            e = int(np.sum(np.resize(np.roll(ref, -k), len(rx)) != rx))
-            if besterr is None or e < besterr:
-                bestk, besterr = k, e
-        bits_checked = len(rx)
-        t_start = tw[0] - 5e-9
-        print(f"note: {len(tw)} words from WCK falling edges after {SKIP_WORDS} start-up"
-              f" words (first at {tw[0] * 1e9:.2f} ns); stream aligned once against "
-              f"PRBS7 at offset {bestk}; {mid} Q samples at neither level")
-        # ---- launch: replica host into 100 ohm
-        m = t > T0
-        vod = w["v(rp)"][m] - w["v(rn)"][m]
-        launch = (vod.max() - vod.min()) * 1e3
-        # ---- droop at the supply pins
-        vl = w["v(vddl)"]
-        mm = t > t_start
-        hi = vl[mm] > vdd - DROOP / 2
-        if hi.all() or (~hi).all():
-            fail("the supply never stepped")
-        droop = (np.median(vl[mm][hi]) - np.median(vl[mm][~hi])) * 1e3
-        # ---- delays: host clock edge -> CKL edge; host data edge -> VP-VN crossing
-        clk = [1 if k % 2 == 0 else 0 for k in range(N_LANE)]
-        th_c = edge_times(clk, 0)
-        th_d = edge_times(bits, 0)
-        # the lane clock's edges: crossings of the pair CKL - CKLB
-        # The latch clock pair is AC-coupled in the deskew line's last stage: before
-        # the clock arrives it sits balanced (about 0.47 V a side) and its
-        # difference wanders about zero; the forwarded clock starts from its
-        # midpoint, so the clock pins' difference does too. Their edges are
-        # crossings of a real swing (hysteresis of 0.2 V on CKL - CKLB, which
-        # swings about +-0.9 V, and 50 mV on the pins, about +-0.2 V).
-        tc, crise = crossings_hyst(t, w["v(ckl)"] - w["v(cklb)"], 0.2)
-        vdiff = w["v(vp)"] - w["v(vn)"]
-        tx, _ = crossings(t, vdiff, 0.0)
-        tpc, _ = crossings_hyst(t, w["v(xcp)"] - w["v(xcn)"], 0.05)
-        tpd, _ = crossings(t, w["v(xdp)"] - w["v(xdn)"], 0.0)
-        if len(tpc) == 0 or len(tc) == 0:
-            fail("the forwarded clock never reached the clock pins or the latch clock pair")
-        dc, okc, _ = pair_delays(th_c, tc, "CKL")
-        dx, okx, _ = pair_delays(th_d, tx, "VP-VN")
-        dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins")
-        dpd, okpd, _ = pair_delays(th_d, tpd, "data pins")
-        if not (okc.all() and okx.all() and okpc.all() and okpd.all()):
-            print(f"note: unpaired edges: CKL {np.sum(~okc)}, VP-VN {np.sum(~okx)}, "
-                  f"clock pins {np.sum(~okpc)}, data pins {np.sum(~okpd)}")
-        chan_c = np.median(dpc[okpc])
-        chan_d = np.median(dpd[okpd])
+        figs = check_lane(raw, bits, tstop, corner, vdd, mod, rundir)
+    try:
+        sys.path.insert(0, os.path.join(ROOT, "benches"))
+        import plots
+        plots.eye_png(os.path.join(rundir, "eye.npz"), os.path.join(rundir, "eye.png"))
+    except Exception as e:      # the eye plot is part of this bench's output
+        fail(f"eye plot: {e}")
+    return figs
 
-        def mean_supply(tend, dly, chan):
-            """Mean lane supply over an edge's on-chip flight: from its arrival at
-            the receiver's pads (host edge + channel) to tend."""
-            a = tend - max(dly - chan, 20e-12)
-            m_ = (t >= a) & (t <= tend)
-            if m_.sum() < 3:
-                return float(np.interp(tend, t, vl))
-            return float(TRAPZ(vl[m_], t[m_]) / (t[m_][-1] - t[m_][0]))
 
-        def slope(vbar, d, nm):
-            """d(delay)/d(supply), ps/mV: least-squares line of each edge's delay
-            against the mean supply over its on-chip flight (the clock path can
-            outlast one supply level, so most edges see both)."""
-            if len(d) < 16:
-                fail(f"only {len(d)} {nm} edges for the supply sensitivity")
-            if np.ptp(vbar) < 0.5 * DROOP:
-                fail(f"{nm} edges saw supplies within {np.ptp(vbar) * 1e3:.1f} mV of "
-                     "each other: the droop did not reach them")
-            return np.polyfit(vbar - vdd, d, 1)[0] * 1e9
+def check_lane(raw, bits, tstop, corner, vdd, mod, rundir):
+    """The lane deck's figures from its raw file (words, errors, launch, droop,
+    supply sensitivity, eyes against the model, energy)."""
+    scode, dcode = mod["scode"], mod["dcode"]
+    w = read_raw(raw)
+    t = w["time"]
+    if t[-1] < tstop * 0.999:
+        fail(f"lane deck stopped at {t[-1]:.3e} s")
+    # ---- words: Q[7:0] at WCK falling edges, Q0 earliest
+    wf = crossings(t, w["v(wck)"], vdd / 2, "fall")
+    ld = crossings(t, w["v(ld)"], vdd / 2, "rise")
+    if len(ld) == 0:
+        fail("LD never rose: the deserialiser never loaded a word")
+    tw = wf[wf > ld[0]]
+    if len(tw) < 8:
+        fail(f"only {len(tw)} WCK falling edges after the first load: the word clock "
+             f"did not run")
+    rx, mid = [], 0
+    for tk in tw:
+        for q in range(8):
+            vq = float(np.interp(tk, t, w[f"v(q{q})"]))
+            vs = float(np.interp(tk, t, w["v(vddl)"]))
+            if abs(vq - vs / 2) < 0.3 * vs:
+                mid += 1
+                rx.append(-1)          # neither level: counted as an error
+            else:
+                rx.append(1 if vq > vs / 2 else 0)
+    rx = np.array(rx)
+    ref = np.array(prbs7(127 + 7))[:127]
+    bestk, besterr = None, None
+    for k in range(127):
+        e = int(np.sum(np.resize(np.roll(ref, -k), len(rx)) != rx))
+        if besterr is None or e < besterr:
+            bestk, besterr = k, e
+    bits_checked = len(rx)
+    t_start = tw[0] - 5e-9
+    print(f"note: {len(tw)} words from WCK falling edges after the first load (LD at "
+          f"{ld[0] * 1e9:.2f} ns; first word at {tw[0] * 1e9:.2f} ns); stream aligned once against "
+          f"PRBS7 at offset {bestk}; {mid} Q samples at neither level")
+    # ---- launch: replica host into 100 ohm
+    m = t > T0
+    vod = w["v(rp)"][m] - w["v(rn)"][m]
+    launch = (vod.max() - vod.min()) * 1e3
+    # ---- droop at the supply pins
+    vl = w["v(vddl)"]
+    mm = t > t_start
+    hi = vl[mm] > vdd - DROOP / 2
+    if hi.all() or (~hi).all():
+        fail("the supply never stepped")
+    droop = (np.median(vl[mm][hi]) - np.median(vl[mm][~hi])) * 1e3
+    # ---- delays: host clock edge -> CKL edge; host data edge -> VP-VN crossing
+    clk = [1 if k % 2 == 0 else 0 for k in range(len(bits))]
+    th_c = edge_times(clk, 0)
+    th_d = edge_times(bits, 0)
+    # the lane clock's edges: crossings of the pair CKL - CKLB
+    # The latch clock pair is AC-coupled in the deskew line's last stage: before
+    # the clock arrives it sits balanced (about 0.47 V a side) and its
+    # difference wanders about zero; the forwarded clock starts from its
+    # midpoint, so the clock pins' difference does too. Their edges are
+    # crossings of a real swing (hysteresis of 0.2 V on CKL - CKLB, which
+    # swings about +-0.9 V, and 50 mV on the pins, about +-0.2 V).
+    tc, crise = crossings_hyst(t, w["v(ckl)"] - w["v(cklb)"], 0.2)
+    vdiff = w["v(vp)"] - w["v(vn)"]
+    tx, _ = crossings(t, vdiff, 0.0)
+    tpc, _ = crossings_hyst(t, w["v(xcp)"] - w["v(xcn)"], 0.05)
+    tpd, _ = crossings(t, w["v(xdp)"] - w["v(xdn)"], 0.0)
+    if len(tpc) == 0 or len(tc) == 0:
+        fail("the forwarded clock never reached the clock pins or the latch clock pair")
+    dc, okc, _ = pair_delays(th_c, tc, "CKL")
+    dx, okx, _ = pair_delays(th_d, tx, "VP-VN")
+    dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins")
+    dpd, okpd, _ = pair_delays(th_d, tpd, "data pins")
+    if not (okc.all() and okx.all() and okpc.all() and okpd.all()):
+        print(f"note: unpaired edges: CKL {np.sum(~okc)}, VP-VN {np.sum(~okx)}, "
+              f"clock pins {np.sum(~okpc)}, data pins {np.sum(~okpd)}")
+    chan_c = np.median(dpc[okpc])
+    chan_d = np.median(dpd[okpd])
 
-        sel = (tc > t_start) & okc
-        rc, dcs = crise[sel], dc[sel]
-        vc_ = np.array([mean_supply(a, b, chan_c) for a, b in zip(tc[sel], dcs)])
-        selx = (tx > t_start) & okx
-        dxs = dx[selx]
-        vx_ = np.array([mean_supply(a, b, chan_d) for a, b in zip(tx[selx], dxs)])
-        k_data = slope(vx_, dxs, "data")
-        k_rise = slope(vc_[rc], dcs[rc], "CKL rising")
-        k_fall = slope(vc_[~rc], dcs[~rc], "CKL falling")
-        s_rise, s_fall = k_rise - k_data, k_fall - k_data
-        s_worst = max(abs(s_rise), abs(s_fall))
-        # ---- eye at the preamp output
-        # (a) at the lane clock's own sampling instants (each CKL edge, at
-        # whichever supply level it came): what the latches were given
-        dmean = float(np.mean(dxs))
-        ts_ = tc[sel]
-        idx = np.round((ts_ - T0 - dmean - UI / 2) / UI).astype(int)
-        okk = (idx >= 0) & (idx < N_LANE)
-        vs_ = np.interp(ts_[okk], t, vdiff)
-        bs_ = np.array(bits)[idx[okk]]
-        if bs_.all() or (~bs_.astype(bool)).all():
-            fail("eye: samples of one level only")
-        eye_s = vs_[bs_ == 1].min() - vs_[bs_ == 0].max()
-        eye_w = (UI - (dxs.max() - dxs.min())) * 1e12
-        # (b) against the model: at fixed phases after the mean data crossing,
-        # every bit after start-up, so both sides see the same instants (the
-        # CKL edges move with the droop; the model's eye is for a fixed phase).
-        # The phases: the lane clock's mean rising and falling sampling phases.
-        ph_r = circ_mean((ts_[rc] - T0 - dmean) % UI, UI)
-        ph_f = circ_mean((ts_[~rc] - T0 - dmean) % UI, UI)
+    def mean_supply(tend, dly, chan):
+        """Mean lane supply over an edge's on-chip flight: from its arrival at
+        the receiver's pads (host edge + channel) to tend."""
+        a = tend - max(dly - chan, 20e-12)
+        m_ = (t >= a) & (t <= tend)
+        if m_.sum() < 3:
+            return float(np.interp(tend, t, vl))
+        return float(TRAPZ(vl[m_], t[m_]) / (t[m_][-1] - t[m_][0]))
 
-        def eye_at(ph):
-            """min over ones - max over zeros of VP - VN at T0 + dmean + k UI + ph."""
-            k = np.arange(N_LANE)
-            tk = T0 + dmean + k * UI + ph
-            o = (tk > t_start) & (tk < t[-1])
-            v = np.interp(tk[o], t, vdiff)
-            b = np.array(bits)[k[o]]
-            return float(v[b == 1].min() - v[b == 0].max())
+    def slope(vbar, d, nm):
+        """d(delay)/d(supply), ps/mV: least-squares line of each edge's delay
+        against the mean supply over its on-chip flight (the clock path can
+        outlast one supply level, so most edges see both)."""
+        if len(d) < 16:
+            fail(f"only {len(d)} {nm} edges for the supply sensitivity")
+        if np.ptp(vbar) < 0.5 * DROOP:
+            fail(f"{nm} edges saw supplies within {np.ptp(vbar) * 1e3:.1f} mV of "
+                 "each other: the droop did not reach them")
+        return np.polyfit(vbar - vdd, d, 1)[0] * 1e9
 
-        def model_at(ph):
-            """The model's worst-case eye at the output, worst of both levels."""
-            return min(f["W"].eye_out(f["pu"], f["tx"] + ph) for f in mod["fr"].values())
+    sel = (tc > t_start) & okc
+    rc, dcs = crise[sel], dc[sel]
+    vc_ = np.array([mean_supply(a, b, chan_c) for a, b in zip(tc[sel], dcs)])
+    selx = (tx > t_start) & okx
+    dxs = dx[selx]
+    vx_ = np.array([mean_supply(a, b, chan_d) for a, b in zip(tx[selx], dxs)])
+    k_data = slope(vx_, dxs, "data")
+    k_rise = slope(vc_[rc], dcs[rc], "CKL rising")
+    k_fall = slope(vc_[~rc], dcs[~rc], "CKL falling")
+    s_rise, s_fall = k_rise - k_data, k_fall - k_data
+    s_worst = max(abs(s_rise), abs(s_fall))
+    # ---- eye at the preamp output
+    # (a) at the lane clock's own sampling instants (each CKL edge, at
+    # whichever supply level it came): what the latches were given
+    dmean = float(np.mean(dxs))
+    ts_ = tc[sel]
+    idx = np.round((ts_ - T0 - dmean - UI / 2) / UI).astype(int)
+    okk = (idx >= 0) & (idx < len(bits))
+    vs_ = np.interp(ts_[okk], t, vdiff)
+    bs_ = np.array(bits)[idx[okk]]
+    if bs_.all() or (~bs_.astype(bool)).all():
+        fail("eye: samples of one level only")
+    eye_s = vs_[bs_ == 1].min() - vs_[bs_ == 0].max()
+    eye_w = (UI - (dxs.max() - dxs.min())) * 1e12
+    # (b) against the model: at fixed phases after the mean data crossing,
+    # every bit after start-up, so both sides see the same instants (the
+    # CKL edges move with the droop; the model's eye is for a fixed phase).
+    # The phases: the lane clock's mean rising and falling sampling phases.
+    ph_r = circ_mean((ts_[rc] - T0 - dmean) % UI, UI)
+    ph_f = circ_mean((ts_[~rc] - T0 - dmean) % UI, UI)
 
-        try:
-            pairs = [(eye_at(ph), model_at(ph)) for ph in (ph_r, ph_f, UI / 2)]
-        except wiener.WienerError as e:
-            fail(f"model eye at the lane's sampling phase: {e}")
-        # judged at the phase (rising or falling) where the lane's eye is smaller
-        eye_h, h_mod = min(pairs[:2])
-        if eye_h <= 0:
-            fail(f"the lane's eye is closed ({eye_h * 1e3:.1f} mV) at its own sampling "
-                 f"phases")
-        err_pct = abs(h_mod - eye_h) / eye_h * 100
-        # the model's sampling phases (tables + P) against the lane's: the lane's
-        # CKL edges come at both supply levels, so against the mean of the
-        # model's phases at VDD and VDD - 90 mV (the tables are measured on the
-        # benches' loads; the lane has its own)
-        pm = {e: {l: mod["ph"][(e, l)] for l in LVL} for e in EDGES}
-        pm_mean = {e: 0.5 * (pm[e]["hi"] + pm[e]["lo"]) for e in EDGES}
-        ph_err = max(abs(ph_r - pm_mean["rise"]), abs(ph_f - pm_mean["fall"]))
-        print(f"note: lane sampling phase after the mean data crossing at the preamp "
-              f"output: rising {ph_r * 1e12:.1f} ps, falling {ph_f * 1e12:.1f} ps; the "
-              f"model (tables + P) put them at {pm['rise']['hi'] * 1e12:.1f} / "
-              f"{pm['rise']['lo'] * 1e12:.1f} ps (VDD / VDD - 90 mV) and "
-              f"{pm['fall']['hi'] * 1e12:.1f} / {pm['fall']['lo'] * 1e12:.1f} ps")
-        print(f"note: eye height at the preamp output (lane / model, mV): at the rising "
-              f"phase {pairs[0][0] * 1e3:.1f} / {pairs[0][1] * 1e3:.1f}, falling "
-              f"{pairs[1][0] * 1e3:.1f} / {pairs[1][1] * 1e3:.1f}, eye centre (UI/2) "
-              f"{pairs[2][0] * 1e3:.1f} / {pairs[2][1] * 1e3:.1f}; at the CKL edges' own "
-              f"instants (both supply levels) {eye_s * 1e3:.1f}; data crossing after the "
-              f"host edge: lane {dmean * 1e12:.1f} ps, model "
-              f"{(mod['fr']['hi']['tx'] - T0) * 1e12:.1f} ps")
-        # ---- energy: lane + an eighth of the clock path (bias inside it)
-        me = t > t_start
-        tt_ = t[me]
-        pl = TRAPZ(w["v(vddl)"][me] * w["i(vml)"][me], tt_) / (tt_[-1] - tt_[0])
-        pc = TRAPZ(w["v(vddc)"][me] * w["i(vmc)"][me], tt_) / (tt_[-1] - tt_[0])
-        if pl <= 0 or pc <= 0:
-            fail(f"supply power not positive: lane {pl}, clock path {pc}")
-        energy = (pl + pc / 8) / 1.6e9 * 1e12
-        tg = np.arange(t_start, t[-1], 2e-12)
-        np.savez_compressed(os.path.join(rundir, "eye.npz"), t=tg,
-                            v=np.interp(tg, t, vdiff), ui=UI, t0=T0 + dmean,
-                            samp=ph_r, corner=corner, rundir=rundir,
-                            eye_h=eye_s * 1e3, eye_w=eye_w, scode=scode, dcode=dcode)
-        print(f"note: lane power {pl * 1e3:.3f} mW, clock path {pc * 1e3:.3f} mW; "
-              f"channel+pads {chan_d * 1e12:.0f} ps data, {chan_c * 1e12:.0f} ps clock;"
-              f" delay slopes data {k_data:+.3f}, CKL rising {k_rise:+.3f}, falling "
-              f"{k_fall:+.3f} ps/mV")
+    def eye_at(ph):
+        """min over ones - max over zeros of VP - VN at T0 + dmean + k UI + ph."""
+        k = np.arange(len(bits))
+        tk = T0 + dmean + k * UI + ph
+        o = (tk > t_start) & (tk < t[-1])
+        v = np.interp(tk[o], t, vdiff)
+        b = np.array(bits)[k[o]]
+        return float(v[b == 1].min() - v[b == 0].max())
+
+    def model_at(ph):
+        """The model's worst-case eye at the output, worst of both levels."""
+        return min(f["W"].eye_out(f["pu"], f["tx"] + ph) for f in mod["fr"].values())
+
+    try:
+        pairs = [(eye_at(ph), model_at(ph)) for ph in (ph_r, ph_f, UI / 2)]
+    except wiener.WienerError as e:
+        fail(f"model eye at the lane's sampling phase: {e}")
+    # judged at the phase (rising or falling) where the lane's eye is smaller
+    eye_h, h_mod = min(pairs[:2])
+    if eye_h <= 0:
+        fail(f"the lane's eye is closed ({eye_h * 1e3:.1f} mV) at its own sampling "
+             f"phases")
+    err_pct = abs(h_mod - eye_h) / eye_h * 100
+    # the model's sampling phases (tables + P) against the lane's: the lane's
+    # CKL edges come at both supply levels, so against the mean of the
+    # model's phases at VDD and VDD - 90 mV (the tables are measured on the
+    # benches' loads; the lane has its own)
+    pm = {e: {l: mod["ph"][(e, l)] for l in LVL} for e in EDGES}
+    pm_mean = {e: 0.5 * (pm[e]["hi"] + pm[e]["lo"]) for e in EDGES}
+    ph_err = max(abs(ph_r - pm_mean["rise"]), abs(ph_f - pm_mean["fall"]))
+    print(f"note: lane sampling phase after the mean data crossing at the preamp "
+          f"output: rising {ph_r * 1e12:.1f} ps, falling {ph_f * 1e12:.1f} ps; the "
+          f"model (tables + P) put them at {pm['rise']['hi'] * 1e12:.1f} / "
+          f"{pm['rise']['lo'] * 1e12:.1f} ps (VDD / VDD - 90 mV) and "
+          f"{pm['fall']['hi'] * 1e12:.1f} / {pm['fall']['lo'] * 1e12:.1f} ps")
+    print(f"note: eye height at the preamp output (lane / model, mV): at the rising "
+          f"phase {pairs[0][0] * 1e3:.1f} / {pairs[0][1] * 1e3:.1f}, falling "
+          f"{pairs[1][0] * 1e3:.1f} / {pairs[1][1] * 1e3:.1f}, eye centre (UI/2) "
+          f"{pairs[2][0] * 1e3:.1f} / {pairs[2][1] * 1e3:.1f}; at the CKL edges' own "
+          f"instants (both supply levels) {eye_s * 1e3:.1f}; data crossing after the "
+          f"host edge: lane {dmean * 1e12:.1f} ps, model "
+          f"{(mod['fr']['hi']['tx'] - T0) * 1e12:.1f} ps")
+    # ---- energy: lane + an eighth of the clock path (bias inside it)
+    me = t > t_start
+    tt_ = t[me]
+    pl = TRAPZ(w["v(vddl)"][me] * w["i(vml)"][me], tt_) / (tt_[-1] - tt_[0])
+    pc = TRAPZ(w["v(vddc)"][me] * w["i(vmc)"][me], tt_) / (tt_[-1] - tt_[0])
+    if pl <= 0 or pc <= 0:
+        fail(f"supply power not positive: lane {pl}, clock path {pc}")
+    energy = (pl + pc / 8) / 1.6e9 * 1e12
+    tg = np.arange(t_start, t[-1], 2e-12)
+    np.savez_compressed(os.path.join(rundir, "eye.npz"), t=tg,
+                        v=np.interp(tg, t, vdiff), ui=UI, t0=T0 + dmean,
+                        samp=ph_r, corner=corner, rundir=rundir,
+                        eye_h=eye_s * 1e3, eye_w=eye_w, scode=scode, dcode=dcode)
+    print(f"note: lane power {pl * 1e3:.3f} mW, clock path {pc * 1e3:.3f} mW; "
+          f"channel+pads {chan_d * 1e12:.0f} ps data, {chan_c * 1e12:.0f} ps clock;"
+          f" delay slopes data {k_data:+.3f}, CKL rising {k_rise:+.3f}, falling "
+          f"{k_fall:+.3f} ps/mV")
     figs = [("bit_errors", besterr, "d"), ("bits_checked", bits_checked, "d"),
             ("launch_mvppd", launch, ".1f"), ("droop_mv", droop, ".1f"),
             ("clk_data_ps_per_mv", s_worst, ".4f"),
@@ -1098,12 +1140,6 @@ def run_lane(rundir, corner, vdd, temp, mod):
     for n, v, _ in figs:
         if v is None or not np.isfinite(v):
             fail(f"figure {n} was not measured")
-    try:
-        sys.path.insert(0, os.path.join(ROOT, "benches"))
-        import plots
-        plots.eye_png(os.path.join(rundir, "eye.npz"), os.path.join(rundir, "eye.png"))
-    except Exception as e:      # the eye plot is part of this bench's output
-        fail(f"eye plot: {e}")
     return figs
 
 
