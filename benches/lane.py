@@ -174,13 +174,16 @@ def prbs7(n, state=0x7F):
     return out
 
 
-def pattern(name, node, bits, idle):
+def pattern(name, node, bits, idle, exact=False):
     """Switch state in volts (+1 = bit 1), bit k from T0 + k*UI, linear ramps of
-    EDGE centred on the bit boundary: a behavioural source V = pwl(time, ...),
-    not a PWL voltage source, since a PWL source sets a breakpoint at each
-    corner and the simulator restarts from a 1/10 step after each (four a clock
-    period: in the lane deck at tt, 40 ns at a 10 ps ceiling, 4347 timepoints
-    against 4010 for the same edges within 0.2 ps)."""
+    EDGE centred on the bit boundary. As a behavioural source V = pwl(time, ...)
+    for the long decks: a PWL voltage source sets a breakpoint at each corner
+    and the simulator restarts from a tenth of a step after each, four a clock
+    period (in the lane deck at tt, 40 ns at a 10 ps ceiling: 4347 timepoints
+    against 4010, the same edges within 0.2 ps). exact=True gives the PWL
+    voltage source, for the pulse deck (one bit: four corners), whose
+    corners the model's pulse then holds exactly (with the behavioural source
+    its input eye slope read 0.7 % steeper at tt)."""
     pts = [(0.0, idle)]
     prev = idle
     for k, b in enumerate(bits):
@@ -190,6 +193,10 @@ def pattern(name, node, bits, idle):
             pts.append((tk - EDGE / 2, prev))
             pts.append((tk + EDGE / 2, v))
             prev = v
+    if exact:
+        words = [f"{t * 1e12:.3f}p {v:g}" for t, v in pts]
+        lines = ["+ " + " ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
+        return "\n".join([f"V{name} {node} 0 PWL("] + lines + ["+ )"])
     words = [f"{t * 1e12:.3f}e-12, {v:g}" for t, v in pts]
     lines = ["+ , " + ", ".join(words[i:i + 8]) for i in range(0, len(words), 8)]
     return "\n".join([f"B{name} {node} 0 V = pwl(time"] + lines + ["+ )"])
@@ -397,7 +404,7 @@ def pulse_deck(vdd, temp, raw, sup):
         f"Vdd vdd 0 {sup}",
         f"Iref iref 0 {IREF}",
         "Xb iref nbias ndly vdd 0 bias",
-        pattern("pd", "pd", bits, -1.0),
+        pattern("pd", "pd", bits, -1.0, exact=True),
         "Xhd pd hdp hdn host",
         "Xpdh hdp hdn pad",
         "Xchd hdp hdn xdp xdn chan",
@@ -972,7 +979,10 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir):
         if besterr is None or e < besterr:
             bestk, besterr = k, e
     bits_checked = len(rx)
-    t_start = tw[0] - 5e-9
+    # the timing, eye, droop and energy readings start at the first compared
+    # word's WCK edge (with one skipped word they started a word earlier than
+    # the words, at the same instant as now)
+    t_start = tw[0]
     print(f"note: {len(tw)} words from WCK falling edges after the first load (LD at "
           f"{ld[0] * 1e9:.2f} ns; first word at {tw[0] * 1e9:.2f} ns); stream aligned once against "
           f"PRBS7 at offset {bestk}; {mid} Q samples at neither level")
