@@ -40,7 +40,8 @@ Steps of `model` (each prints the CPU seconds it used):
            supplies step down 90 mV with every rising edge of WCK. A replica of
            the same host, same parameters and pattern, drives 100 ohm for VOD.
   check    Q[7:0] read at WCK falling edges, rebuilt into the bit stream, aligned
-           once against PRBS7, errors counted after start-up; eye height at the
+           once against PRBS7, errors counted after start-up (which ends at the
+           deserialiser's first load, LD); eye height at the
            preamp output at the lane clock's mean sampling phases (every bit)
            against the model's at the same phases; supply sensitivity (rising
            and falling lane-clock edges apart), energy and launch from the same
