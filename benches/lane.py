@@ -83,7 +83,7 @@ N_LANE = 290                 # bits in the lane deck (183.25 ns). Start-up ends 
 LANE_TMAX = 20e-12           # the lane deck's step ceiling. Against 10 ps (the
                              # reference, itself ~2 ps from a 5 ps run) at tt,
                              # codes 27/15: 46 % fewer Newton iterations; ps/mV
-                             # +0.002 rising and falling, eye height +0.6 %, VP-VN
+                             # within 0.002 rising and falling, eye height +0.6 %, VP-VN
                              # crossings +0.7 ps, the lane clock's edges a steady
                              # +7.3 ps (max 7.7) later; 14 ps: 30 % fewer, +2.4 ps
 PULSE_TAIL = 14e-9           # pulse deck runs to T0 + this: channel ~3.6 ns, then
