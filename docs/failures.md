@@ -841,3 +841,46 @@ History (second session, for the record; figures and runs as in that session's n
   pairs, duty correction or a duty-restoring stage before the driver). Attempts at this row this
   session: none on the circuits (bench only).
 
+
+## Design failures: the lane and model benches' run time (third session)
+
+- **The lane deck's step ceiling cannot rise without moving the clock path's
+  delay** (lane-runtime, attempt 1). Runs: 40 ns lane decks at tt, codes
+  27/15 (worktree build/prof, not committed), against a 5 ps ceiling: the lane
+  clock's edges came +1.7 ps late at 10 ps, +4.0 at 14, +8.9 at 20, +17.9 at
+  30 ps. Cause: the trapezoidal rule's error over ~20 CML stages, which the
+  truncation-error control does not catch at ngspice's default trtol (trtol=1
+  at 30 ps rejected a third of its points and gained nothing; Gear at 20 ps
+  +30.8 ps). Fix taken: 20 ps (the lane clock's edges +7.3 ps against the 10
+  ps reference, ps/mV +0.002, eye height +0.6 %; LANE_TMAX in benches/lane.py),
+  46 % fewer iterations with the next item; the deck still takes 371-647
+  CPU-s against ~250 sought.
+- **Device bypass broke the lane's waveforms** (lane-runtime, attempt 2). Run:
+  40 ns lane deck, tt, `.option bypass=1`: 14 % less CPU, but lane-clock edges
+  up to 15.8 ps apart, WCK a whole clock cycle off, VP-VN 47 mV apart from the
+  same deck without it. Cause: BSIM4's bypass skips re-evaluation of devices
+  whose terminals moved within tolerance, which the regenerating latches and
+  flops do not bear. Fix: not used. Newton tolerances (abstol 1e-10, reltol
+  2e-3) left the iteration count at 4 a point (-0 % and -2 %): not used.
+- **PWL pattern sources cost 8 % of the lane deck's timepoints** (lane-runtime,
+  attempt 3, with the length). Cause: a PWL voltage source sets a breakpoint at
+  each ramp corner (four a clock period) and ngspice restarts with a tenth of a
+  step after each. Fix: the long decks (lane, clock) take the same ramps from
+  a behavioural `V = pwl(time, ...)` source (edges within 0.2 ps); the pulse
+  deck keeps the PWL source (at 104fd2e it too had the behavioural one, and
+  its input eye slope read 0.7 % steeper: 1.935 -> 1.949 mV/ps at tt; put
+  back at 8ab26b9). With the start-up ending at the deserialiser's first load
+  and 290 bits (183.25 ns, was 189.5), 3.3 % more.
+- **The preamp deck's DC sweep fell into gmin stepping at the cold corners.**
+  Run: the preamp deck at ff_cold (`rusage`): the sweep was 58 of its 61
+  CPU-s, 801 points at ~270 Newton iterations each, gmin stepping at 664 of
+  them (CI logs: 664 at ff_cold, 293 at ss_cold, 40 at tt). itl2=200 and
+  rshunt=1e12 did not help (298150 and 218995 iterations). Cause not found.
+  Fix: a 10 mV sweep (161 points, 10 CPU-s at
+  ff_cold); the same values at the common points; F within 0.30 mV.
+- **An ideal-line channel ran slower, so the ladder's share was not measured
+  that way.** Run: 40 ns lane deck, tt, the channel replaced by two lossless
+  lines (profiling only): slower than with the ladder (more than 250 CPU-s
+  against 168 when stopped; not looked into further: lossless lines pass the
+  host's sharp corners on undamped). The ladder's share stays an estimate (~10 %, from its
+  equations in the factor and solve times); model/channel.py not changed.
