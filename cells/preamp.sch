@@ -12,15 +12,19 @@ no regulator (supply rejection from being differential); resistive loads RL1/RL2
 set the gain and bandwidth; a small CMFB (RS1/RS2 sense, RB1..RB4, XE1..XE4, XCS, XD) holds the output CM
 at 1.125 x NBIAS (about 1.05 V), referenced to ground, not to VDD (design review R8: a bare mirror CM
 follows VDD and Vsg and fell to 0.72 V at ss_cold).} -420 -560 0 0 0.25 0.25 {}
-T {XM1,XM2,XM5,XM6: W=24 L=0.35 (8.4 um2 per device), for offset: the kit's mismatch model gave 3.0 mV sigma
-input-referred at W=16 L=0.25 (an AVt near 8 mV.um, not the 4-5 assumed) and 2.2 mV at this size (preamp alone,
-30 samples, seeds 1-30, tt: a design-time run outside the tree; the offset bench of the sampler is the record);
-wide so Vgs <= 0.75 V at ss_cold and the tail keeps >= 0.23 V at 1.0 V input CM} 760 180 0 0 0.2 0.2 {}
+T {XM1,XM2,XM5,XM6: W=34 L=0.25 nf=8 (8.5 um2 per device, the area offset asks for): the kit's mismatch model gave
+3.0 mV sigma input-referred at W=16 L=0.25 (an AVt near 8 mV.um), 2.2 mV at W=24 L=0.35 and 2.1 mV at this size
+(preamp alone, 30 samples, seeds 1-30, tt: design-time runs outside the tree; the offset bench of the sampler is the record).
+Same area, shorter and wider than W=24 L=0.35: W/L 136 instead of 69 puts the pair nearer weak inversion, so more gm for
+the same 250 uA: gain at 800 MHz 2.85 -> 3.56 at ss_hot_rclow (slow hot transistors, low poly), where the resistor load
+alone set it below 3; bandwidth 1.75 -> 1.68 GHz at ss_hot (more drain capacitance). Vgs falls, the tail keeps more drain} 760 180 0 0 0.2 0.2 {}
 T {XM3,XM4,XM7,XM8: pfet_01v8_lvt W=20 L=0.35 (Lmin of lvt pfet): Vsg ~0.85 V at ss_cold, 250 uA, keeps D1/D2 >= 0.77 V at 1.62 V;
 a wider mirror (W=20 at 100 uA) put its pole near 1.3 GHz; mismatch share small (gm_p/gm_n ~ 0.6)} 760 -20 0 0 0.2 0.2 {}
 T {XT1,XT2: nfet_01v8 W=4 L=0.5 mult=5: 500 uA per OTA from NBIAS (contract: 4 um per 100 uA); ~2.0 mW at tt in all.
 400 uA with RL = 1.1 kohm left 2.95 at 800 MHz at ff_hot; the bandwidth is set by the load capacitance, not the current} 760 380 0 0 0.2 0.2 {}
-T {RL1,RL2: res_high_po W=1 L=2.2 (1.1 kohm): >= 3.3 at 800 MHz and >= 1.65 GHz into two real latches at every corner;
+T {RL1,RL2: res_high_po W=1 L=2.2 (1.1 kohm): gain = gm x RL, so it moves with the poly (+-12.5 % at the res corners) apart
+from the pair's gm; with the W=34 L=0.25 pair >= 3.59 at 800 MHz and >= 1.67 GHz into two real latches at the five corners
+and the eight crossings (signoff sim preamp, branch crossed2; was 2.85 at ss_hot_rclow with W=24 L=0.35);
 1.5 kohm gave 1.45 GHz at ss_hot once the latch estimate (10 fF a side) was replaced by the latch cell;
 VM is a virtual ground for the difference signal} 760 580 0 0 0.2 0.2 {}
 T {XD: nfet_01v8 W=3 L=0.5 diode: sinks what XCS injects at VM (~100 uA at tt), keeps VM low-impedance for the CM loop} 760 660 0 0 0.2 0.2 {}
@@ -56,22 +60,22 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=D2}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=OUTN}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=0.35 W=24 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=0.25 W=34 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=D1}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=T1}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M2 L=0.35 W=24 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M2 L=0.25 W=34 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 180 200 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 220 230 0 0 {name=l23 lab=T1}
 C {lab_pin.sym} 220 200 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M5 L=0.35 W=24 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M5 L=0.25 W=34 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l25 lab=D2}
 C {lab_pin.sym} 380 200 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 420 230 0 0 {name=l27 lab=T2}
 C {lab_pin.sym} 420 200 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M6 L=0.35 W=24 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M6 L=0.25 W=34 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=OUTN}
 C {lab_pin.sym} 580 200 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 620 230 0 0 {name=l31 lab=T2}

@@ -2,9 +2,9 @@
 * under cells/): the data preamplifier (cells/preamp.sch) + ckbuf (cells/ckbuf.sch).
 *   Xpre1, Xpre2  two instances of the data preamp in parallel (inputs, outputs,
 *                 NBIAS tied): the same cell, twice the pair area for the clock,
-*                 so the input-referred offset falls by sqrt(2): 2.2 mV sigma for
-*                 one preamp (30-sample tt mismatch run of cells/preamp.sch) ->
-*                 ~1.6 mV, near the 1.5 mV the duty budget asks of the clock
+*                 so the input-referred offset falls by sqrt(2): 2.1 mV sigma for
+*                 one preamp (30-sample tt mismatch run of cells/preamp.sch,
+*                 design-time) -> ~1.5 mV, the 1.5 mV the duty budget asks of the clock
 *                 preamp (design review R2). Gain and bandwidth stay those of one
 *                 preamp (twice the gm, half the load resistance, twice the
 *                 capacitance); supply current and input capacitance double.
