@@ -15,9 +15,9 @@ follows VDD and Vsg and fell to 0.72 V at ss_cold).} -420 -560 0 0 0.25 0.25 {}
 T {XM1,XM2,XM5,XM6: W=34 L=0.25 nf=8 (8.5 um2 per device, the area offset asks for): the kit's mismatch model gave
 3.0 mV sigma input-referred at W=16 L=0.25 (an AVt near 8 mV.um), 2.2 mV at W=24 L=0.35 and 2.1 mV at this size
 (preamp alone, 30 samples, seeds 1-30, tt: design-time runs outside the tree; the offset bench of the sampler is the record).
-Same area, shorter and wider than W=24 L=0.35: W/L 136 instead of 69 puts the pair nearer weak inversion, so more gm for
-the same 250 uA: gain at 800 MHz 2.85 -> 3.56 at ss_hot_rclow (slow hot transistors, low poly), where the resistor load
-alone set it below 3; bandwidth 1.75 -> 1.68 GHz at ss_hot (more drain capacitance). Vgs falls, the tail keeps more drain} 760 180 0 0 0.2 0.2 {}
+Same area, shorter and wider than W=24 L=0.35: W/L 136 instead of 69 moves the pair toward weak inversion, so more gm for
+the same 250 uA: gain at 800 MHz 2.85 -> 3.59 at ss_hot_rclow (slow hot transistors, low poly), where the resistor load
+alone set it below 3; bandwidth 1.75 -> 1.68 GHz at ss_hot (more drain capacitance) (signoff sim preamp, branch crossed2)} 760 180 0 0 0.2 0.2 {}
 T {XM3,XM4,XM7,XM8: pfet_01v8_lvt W=20 L=0.35 (Lmin of lvt pfet): Vsg ~0.85 V at ss_cold, 250 uA, keeps D1/D2 >= 0.77 V at 1.62 V;
 a wider mirror (W=20 at 100 uA) put its pole near 1.3 GHz; mismatch share small (gm_p/gm_n ~ 0.6)} 760 -20 0 0 0.2 0.2 {}
 T {XT1,XT2: nfet_01v8 W=4 L=0.5 mult=5: 500 uA per OTA from NBIAS (contract: 4 um per 100 uA); ~2.0 mW at tt in all.
