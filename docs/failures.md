@@ -884,3 +884,26 @@ History (second session, for the record; figures and runs as in that session's n
   against 168 when stopped; not looked into further: lossless lines pass the
   host's sharp corners on undamped). The ladder's share stays an estimate (~10 %, from its
   equations in the factor and solve times); model/channel.py not changed.
+
+## Design failures: the preamp at the crossings, and what the crossings found (third session)
+
+- Preamp gain below 3 at a crossing. What failed: gain at 800 MHz 2.849 at ss_hot_rclow against the
+  row's 3 (first crossed run, commit 900551a; reproduced on 81804e2: build/signoff/base_preamp_ss_hot_rclow).
+  Cause: gain = gm x RL with RL a res_high_po that moves +-12.5 % at the res corners apart from the pair's
+  gm, which falls hot at a fixed tail current; slow hot transistors with low poly take both lows.
+  Attempts (design-time deck, gain at ss_hot_rclow / bandwidth at ss_hot): pair W=28 L=0.30 3.208 / 1.701 GHz;
+  W=32 L=0.26 3.491 / 1.693; W=34 L=0.25 3.555 / 1.684 (kept). Raising RL was not tried as a run (it trades
+  the same ratio against the bandwidth row at ss_hot); more tail current would exceed the 2.2 mW power row.
+  Fix: input pair W=34 L=0.25 nf=8 (same gate area as W=24 L=0.35, offset sigma 2.2 -> 2.1 mV design-time):
+  gain >= 3.590 at the eight crossings and >= 4.059 at the five corners, bandwidth >= 1.675 GHz
+  (build/signoff/new_preamp_crossed, new_preamp_locked, branch crossed2). Note: the design-time deck's
+  figures for the new pair differ from signoff's by up to 1.6 % at the res low/high corners (3.555 against
+  3.590 at ss_hot_rclow; equal at the nominal-passive ones and for the old pair); not traced, signoff's
+  figures are the record.
+- c2c at the strobe line's output stops at two crossings (not mended: not mine). What failed: no output
+  edge at ss_cold_rclow and sf_cold (clkrx bench, x_ss_cold_rclow_clkrx and x_sf_cold_clkrx on 81804e2).
+  Cause (reading, section 4 F1): the c2c's nfet input stage has ~0.1 V of drain-source voltage at the
+  spine's VDD-referenced levels at cold, and its output (0.39-0.84 V and 0.39-0.71 V) never crosses the
+  next inverter's threshold; low poly shrinks the spine's swing to 0.30 V a side. Fix: to be made by the
+  owner of the c2c / spine driver (section 4).
+
