@@ -908,19 +908,34 @@ def circ_mean(phases, period):
             * period) % period
 
 
-def pair_delays(t_host, t_out, name):
+def pair_delays(t_host, t_out, name, t_from):
     """Delay of each output edge from its host edge: the first output edge
-    answers the first host edge (both start from DC), later edges are paired
-    within half a UI of that delay."""
+    answers the first host edge (both start from DC), which fixes the whole
+    number of UIs; the pairing window (half a UI either side) is then centred
+    on the delays of the edges after t_from (the circular mean, modulo a UI).
+    The first edge alone may come out of the start-up a fraction of a UI off
+    (the latch clock pair's first edges at ss_cold: a whole-deck run put the
+    settled delays 312 ps from it, on the window's boundary, and its edges fell
+    to two host edges 625 ps apart by the supply level)."""
     if len(t_out) < 4 or len(t_host) < 4:
         fail(f"{name}: too few edges ({len(t_out)} out, {len(t_host)} host)")
     d0 = t_out[0] - t_host[0]
     if d0 <= 0:
         fail(f"{name}: first edge precedes the host's")
-    ref = t_out - d0
-    j = np.clip(np.searchsorted(t_host, ref), 1, len(t_host) - 1)
-    jj = np.where(np.abs(t_host[j - 1] - ref) < np.abs(t_host[j] - ref), j - 1, j)
-    d = t_out - t_host[jj]
+
+    def pair(dref):
+        ref = t_out - dref
+        j = np.clip(np.searchsorted(t_host, ref), 1, len(t_host) - 1)
+        jj = np.where(np.abs(t_host[j - 1] - ref) < np.abs(t_host[j] - ref), j - 1, j)
+        return t_out - t_host[jj]
+
+    d = pair(d0)
+    late = t_out > t_from
+    if late.sum() < 4:
+        fail(f"{name}: too few edges after {t_from * 1e9:.2f} ns ({late.sum()})")
+    c = circ_mean(d[late] - d0, UI)
+    d0 += c - UI if c > UI / 2 else c
+    d = pair(d0)
     ok = np.abs(d - d0) < UI / 2
     return d, ok, d0
 
@@ -1016,10 +1031,10 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir):
     tpd, _ = crossings(t, w["v(xdp)"] - w["v(xdn)"], 0.0)
     if len(tpc) == 0 or len(tc) == 0:
         fail("the forwarded clock never reached the clock pins or the latch clock pair")
-    dc, okc, _ = pair_delays(th_c, tc, "CKL")
-    dx, okx, _ = pair_delays(th_d, tx, "VP-VN")
-    dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins")
-    dpd, okpd, _ = pair_delays(th_d, tpd, "data pins")
+    dc, okc, _ = pair_delays(th_c, tc, "CKL", t_start)
+    dx, okx, _ = pair_delays(th_d, tx, "VP-VN", t_start)
+    dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins", t_start)
+    dpd, okpd, _ = pair_delays(th_d, tpd, "data pins", t_start)
     if not (okc.all() and okx.all() and okpc.all() and okpd.all()):
         print(f"note: unpaired edges: CKL {np.sum(~okc)}, VP-VN {np.sum(~okx)}, "
               f"clock pins {np.sum(~okpc)}, data pins {np.sum(~okpd)}")

@@ -907,3 +907,7 @@ History (second session, for the record; figures and runs as in that session's n
   next inverter's threshold; low poly shrinks the spine's swing to 0.30 V a side. Fix: to be made by the
   owner of the c2c / spine driver (section 4).
 
+
+## Design failures: the lane bench's supply fit at ss_cold (integration, third session)
+
+- **Supply sensitivity read 6.71 ps/mV at ss_cold** (design-time `signoff sim signoff/karlrx.toml lane --corner ss_cold`, main after the merges of this session, run pre_lane_ss_cold; the other four corners read 0.09-0.22). What failed: the CKL falling edges' delay slope was +6.714 ps/mV, the rising +1.552. Cause: benches/lane.py paired each lane-clock edge with the host edge within half a UI of the first edge's delay; the first CKL edges come out of the start-up irregular (an edge missing near 7.5 ns), and the settled edges' delays sat 312 ps from that first delay, on the window's boundary, so by the supply level they fell to two host edges 625 ps apart (read from that run's lane.raw: 63 falling edges at -312 ps and 63 at +312 ps from it). Fix: the pairing window is centred on the delays of the edges after the first word (their circular mean modulo a UI); the first edge still fixes the whole number of UIs. The same run's lane.raw read again with the fixed pairing: 0.2018 ps/mV at ss_cold, and tt, ss_hot, ff_hot, ff_cold unchanged (0.1537, 0.2237, 0.1320, 0.0906). Judged at all five corners by the next CI run.
