@@ -41,7 +41,7 @@ def limits(paths):
                     out[cur["name"]] = cur
                 cur = {} if line == "[[spec]]" else None
                 continue
-            m = re.match(r'^(name|figure|min|max|unit|corners|stretch)\s*=\s*(.+)$', line)
+            m = re.match(r'^(name|figure|min|max|unit|corners|stretch|samples)\s*=\s*(.+)$', line)
             if m and cur is not None:
                 cur[m.group(1)] = m.group(2).strip().strip('"')
         if cur and "name" in cur:
@@ -55,7 +55,10 @@ def from_logs(run, figure, corner):
     folder of that bench and corner, for rows that gave no value at some other
     corner (signoff then records none for the row)."""
     bench, name = figure.split(".", 1)
-    d = os.path.join(run, "spec", bench, corner)
+    return read_figure(os.path.join(run, "spec", bench, corner), name)
+
+
+def read_figure(d, name):
     for log in ("command.log", "post.log", "run.log"):
         f = os.path.join(d, log)
         if os.path.isfile(f):
@@ -67,6 +70,28 @@ def from_logs(run, figure, corner):
                     except ValueError:
                         die(f"{f}: unparsed line {line.strip()!r}")
     return None
+
+
+def from_samples(run, figure, corner, n):
+    """A mismatch row's figures from its n sample folders (CORNER_sample_K):
+    the values found and how many samples printed none."""
+    bench, name = figure.split(".", 1)
+    vals, void = [], 0
+    for k in range(1, n + 1):
+        d = os.path.join(run, "spec", bench, f"{corner}_sample_{k}")
+        if not os.path.isdir(d):
+            die(f"missing {d}: the row asks {n} samples")
+        v = read_figure(d, name)
+        # a sample whose simulator reported an error gave no value (signoff
+        # counts it so), even where the bench printed a figure before it
+        failed = any(line.startswith("Error") for log in ("run.log", "command.log")
+                     if os.path.isfile(os.path.join(d, log))
+                     for line in open(os.path.join(d, log), errors="replace"))
+        if v is None or failed:
+            void += 1
+        else:
+            vals.append(v)
+    return vals, void
 
 
 def main():
@@ -113,13 +138,20 @@ def main():
         cells = []
         for c in CORNERS:
             v = table.get(name, {}).get(c)
+            note = ""
             if only and c not in only:
                 w = None
+            elif row.get("samples") and fig and os.path.isdir(os.path.join(
+                    run, "spec", fig.split(".")[0], f"{c}_sample_1")):
+                # a mismatch row: worst of its sample folders, voids counted
+                sv, void = from_samples(run, fig, c, int(row["samples"]))
+                w = (max(sv) if hi and not lo else min(sv)) if sv else None
+                note = f" ({void} of {row['samples']} samples void)" if void else ""
             elif v:
                 w = max(v) if hi and not lo else min(v)
             else:
                 w = from_logs(run, fig, c) if fig else None
-            cells.append("" if w is None else f"{w:.4g}")
+            cells.append(("" if w is None else f"{w:.4g}") + note)
         unit = units.get(name) or row.get("unit", "")
         it = items.get(name, {})
         st = it.get("status", "stretch: printed, gates nothing" if row.get("stretch") == "true" else "not judged")
