@@ -162,12 +162,12 @@ off. Until then it ends in SIGNOFF OPEN, with what is not met listed in
     make lane     # set-up (venv), netlists, then the lane at tt: docs/eye_tt.png, docs/channel_loss.png
     make test     # set-up, netlists, pytest, then the whole `signoff run signoff/karlrx.toml`
 
-CI (`.ci/run`) prints its whole CPU time and each bench's share: 340.1
-CPU-minutes and 3,168 s on 8 cores for the run above, against the
-architecture's 180 CPU-minutes (lane 107, digital 80, clkduty 39, model 37).
-On a 2-core machine it would not fit in 120 minutes: cutting the code sweeps
-that the strobe, model and lane benches each run, and the digital bench, is
-listed as work to come (`signoff/pending`).
+CI (`.ci/run`) prints its whole CPU time and each bench's share: 275.7
+CPU-minutes and 2,318 s on 8 cores for the run above (340.1 before this
+round's cuts), against the architecture's 180 CPU-minutes (lane 77.9, clkduty
+55.6, digital 48.8, model 35.8, strobe 21.5). On a 2-core machine it would
+need about 140 minutes against 120: still listed (`ci-runtime` in
+`signoff/pending`).
 `make table` rewrites the table above from the last whole run.
 
 While designing: `make bench B=strobe CORNER=ss_cold` runs one bench at one
