@@ -911,3 +911,7 @@ History (second session, for the record; figures and runs as in that session's n
 ## Design failures: the lane bench's supply fit at ss_cold (integration, third session)
 
 - **Supply sensitivity read 6.71 ps/mV at ss_cold** (design-time `signoff sim signoff/karlrx.toml lane --corner ss_cold`, main after the merges of this session, run pre_lane_ss_cold; the other four corners read 0.09-0.22). What failed: the CKL falling edges' delay slope was +6.714 ps/mV, the rising +1.552. Cause: benches/lane.py paired each lane-clock edge with the host edge within half a UI of the first edge's delay; the first CKL edges come out of the start-up irregular (an edge missing near 7.5 ns), and the settled edges' delays sat 312 ps from that first delay, on the window's boundary, so by the supply level they fell to two host edges 625 ps apart (read from that run's lane.raw: 63 falling edges at -312 ps and 63 at +312 ps from it). Fix: the pairing window is centred on the delays of the edges after the first word (their circular mean modulo a UI); the first edge still fixes the whole number of UIs. The same run's lane.raw read again with the fixed pairing: 0.2018 ps/mV at ss_cold, and tt, ss_hot, ff_hot, ff_cold unchanged (0.1537, 0.2237, 0.1320, 0.0906). Judged at all five corners by the next CI run.
+
+## Design failures: the clkduty bench's start at ss_cold (CI run of f83abab)
+
+- **clkduty_nominal 13.30 ps at ss_cold at the full codes** (.ci/run of commit f83abab; tt 1.01, ss_hot 0.71, ff_hot 1.49, ff_cold 0.18 ps). What failed: the bench's third settling pass left the AC-coupled latch clock driver's gates 31.9 mV below and 19.4 mV above their bias at the full codes (the run's own `clkduty:` lines; within 3.5 mV at tt), so the measured duty carries the start offset of the coupling capacitors. Cause: the secant step was sized on the latch and preamp before this session's changes (the same deck read -1.76 ps at ss_cold there, design-time run ss3p); with the new latch load and preamp the passes converge more slowly at ss_cold. Fix: not made this session (a fourth pass, or a state carried between passes); the row is in the pending list with the figure.
