@@ -67,7 +67,10 @@ lane flagged (117 cases, 0 failures). The latch, the preamp and the divider's
 word-clock timing now meet their rows at all five corners. That run's verdict
 was FAIL for one row not then on the pending list (the clock path's nominal
 duty at ss_cold, 13.3 ps, a start offset the bench's settling passes left in
-the AC-coupled latch clock driver; listed since). Open, with figures, in
+the AC-coupled latch clock driver; listed since); a second `.ci/run` on a
+clean clone of c225428 (the list set, nothing else a CI step runs changed)
+gave every figure the same and the verdict SIGNOFF OPEN (2,042 s). Only
+SIGNOFF PASS is signed off. Open, with figures, in
 `signoff/pending`: the offset bench and the flow (not built); the clock path's
 duty under mismatch (up to 219 ps at the full codes: the delay lines' offsets
 turned into duty); the deskew driver's edges and power; the c2c at the spine
