@@ -181,3 +181,47 @@ C {lab_pin.sym} 500 1080 0 0 {name=l173 lab=NP[2]}
 C {lab_pin.sym} 500 1100 0 0 {name=l174 lab=NN[2]}
 C {lab_pin.sym} 500 1120 0 0 {name=l175 lab=B2B}
 C {lab_pin.sym} 620 1120 0 1 {name=l176 lab=VSS}
+T {duty loop (design review L4): stb_dcc senses the spine head CKO/CKOB and drives VC/VR; stb_inj correction pairs on stages 1, 4, 7, 10, 13} 1200 -100 0 0 0.2 0.2 {}
+C {cells/stb_dcc.sym} 1300 0 0 0 {name=XDCC}
+C {lab_pin.sym} 1220 -40 0 0 {name=l200 lab=CKO}
+C {lab_pin.sym} 1220 -20 0 0 {name=l201 lab=CKOB}
+C {lab_pin.sym} 1380 -40 0 1 {name=l202 lab=VC}
+C {lab_pin.sym} 1380 -20 0 1 {name=l203 lab=VR}
+C {lab_pin.sym} 1220 20 0 0 {name=l204 lab=NDLY}
+C {lab_pin.sym} 1220 40 0 0 {name=l205 lab=VDD}
+C {lab_pin.sym} 1380 40 0 1 {name=l206 lab=VSS}
+C {cells/stb_inj.sym} 1300 200 0 0 {name=XJ1}
+C {lab_pin.sym} 1240 160 0 0 {name=l210 lab=NP[1]}
+C {lab_pin.sym} 1240 180 0 0 {name=l211 lab=NN[1]}
+C {lab_pin.sym} 1240 200 0 0 {name=l212 lab=VC}
+C {lab_pin.sym} 1240 220 0 0 {name=l213 lab=VR}
+C {lab_pin.sym} 1240 240 0 0 {name=l214 lab=NDLY}
+C {lab_pin.sym} 1360 240 0 1 {name=l215 lab=VSS}
+C {cells/stb_inj.sym} 1300 350 0 0 {name=XJ4}
+C {lab_pin.sym} 1240 310 0 0 {name=l220 lab=NP[4]}
+C {lab_pin.sym} 1240 330 0 0 {name=l221 lab=NN[4]}
+C {lab_pin.sym} 1240 350 0 0 {name=l222 lab=VC}
+C {lab_pin.sym} 1240 370 0 0 {name=l223 lab=VR}
+C {lab_pin.sym} 1240 390 0 0 {name=l224 lab=NDLY}
+C {lab_pin.sym} 1360 390 0 1 {name=l225 lab=VSS}
+C {cells/stb_inj.sym} 1300 500 0 0 {name=XJ7}
+C {lab_pin.sym} 1240 460 0 0 {name=l230 lab=NP[7]}
+C {lab_pin.sym} 1240 480 0 0 {name=l231 lab=NN[7]}
+C {lab_pin.sym} 1240 500 0 0 {name=l232 lab=VC}
+C {lab_pin.sym} 1240 520 0 0 {name=l233 lab=VR}
+C {lab_pin.sym} 1240 540 0 0 {name=l234 lab=NDLY}
+C {lab_pin.sym} 1360 540 0 1 {name=l235 lab=VSS}
+C {cells/stb_inj.sym} 1300 650 0 0 {name=XJ10}
+C {lab_pin.sym} 1240 610 0 0 {name=l240 lab=NP[10]}
+C {lab_pin.sym} 1240 630 0 0 {name=l241 lab=NN[10]}
+C {lab_pin.sym} 1240 650 0 0 {name=l242 lab=VC}
+C {lab_pin.sym} 1240 670 0 0 {name=l243 lab=VR}
+C {lab_pin.sym} 1240 690 0 0 {name=l244 lab=NDLY}
+C {lab_pin.sym} 1360 690 0 1 {name=l245 lab=VSS}
+C {cells/stb_inj.sym} 1300 800 0 0 {name=XJ13}
+C {lab_pin.sym} 1240 760 0 0 {name=l250 lab=NP[13]}
+C {lab_pin.sym} 1240 780 0 0 {name=l251 lab=NN[13]}
+C {lab_pin.sym} 1240 800 0 0 {name=l252 lab=VC}
+C {lab_pin.sym} 1240 820 0 0 {name=l253 lab=VR}
+C {lab_pin.sym} 1240 840 0 0 {name=l254 lab=NDLY}
+C {lab_pin.sym} 1360 840 0 1 {name=l255 lab=VSS}
