@@ -80,6 +80,13 @@ Cp cki 0 40f
 Cn ckib 0 40f
 
 Xdut cki ckib cksh ckshb s0 s1 s2 s3 s4 s5 ndly vdut 0 strobe_dly
+* The line's duty loop (stb_dcc) is held at its settled nominal state, VC = VR, through the
+* whole run: a nominal line needs no correction (design-time runs at tt, code 63: it settles to
+* VC - VR = -1.7 mV), and the loop (time constant tens of ns, slew ~1.2 V/us) is far slower
+* than a code step here (4.2 ns), so a free loop would still carry the kick of the clock's
+* start (up to 28 ps between rising and falling delays at tt) through the sweep. Its own
+* figures come from the mismatch runs (design failures, the strobe line's duty loop).
+EVC xdut.vc 0 xdut.vr 0 1
 Xsp cksh ckshb cksf cksfb ndly vdd 0 spine
 Xown cksf cksfb ndly vdd 0 dsk_stub
 Xc2c cksh ckshb ck4 ck4b ndly vdd 0 c2c

@@ -48,12 +48,12 @@ C {sky130_fd_pr/res_high_po.sym} 400 80 0 0 {name=RA2 W=0.35 L=160 model=res_hig
 C {lab_pin.sym} 400 50 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 400 110 0 0 {name=l11 lab=AP}
 C {lab_pin.sym} 380 80 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=M1 L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=M1 L=4 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 190 0 0 {name=l13 lab=AN}
 C {lab_pin.sym} 200 220 0 0 {name=l14 lab=FP}
 C {lab_pin.sym} 240 250 0 0 {name=l15 lab=TA}
 C {lab_pin.sym} 240 220 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 380 220 0 0 {name=M2 L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 220 0 0 {name=M2 L=4 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 190 0 0 {name=l17 lab=AP}
 C {lab_pin.sym} 360 220 0 0 {name=l18 lab=FN}
 C {lab_pin.sym} 400 250 0 0 {name=l19 lab=TA}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 660 310 0 0 {name=l41 lab=TB}
 C {lab_pin.sym} 620 340 0 0 {name=l42 lab=NDLY}
 C {lab_pin.sym} 660 370 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 660 340 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 220 0 0 {name=CI L=20 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 220 0 0 {name=CI L=20 W=20 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 190 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 860 220 0 0 {name=l46 lab=VC}
 C {lab_pin.sym} 900 250 0 0 {name=l47 lab=VSS}
