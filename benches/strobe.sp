@@ -276,7 +276,9 @@ foreach lv hi lo
     meas tran tof when v(cksf)=v(cksfb) fall=1 td=$&tdf
     let dr = tor - tir
     let df = tof - tif
-    if tir < tlo | tir > thi | tif < tir | tor < tir | tof < tif | tor > tc1 - 50e-12 | tof > tc1 - 50e-12 | tof > tce
+    * tof is interpolated inside the last step before the stop, so it is at most tce; 1 fs of
+    * slack for rounding (ff_hot, code 48: tof and tce both printed 3.22971E-07 and the deck stopped)
+    if tir < tlo | tir > thi | tif < tir | tor < tir | tof < tif | tor > tc1 - 50e-12 | tof > tc1 - 50e-12 | tof > tce + 1e-15
       echo "strobe bench: code $&k at $lv: edges out of their window (tin $&tir $&tif, tout $&tor $&tof, code from $&tc0 to $&tc1, fine to $&tce)"
       quit 1
     end

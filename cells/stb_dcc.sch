@@ -88,9 +88,9 @@ C {lab_pin.sym} 660 310 0 0 {name=l41 lab=TB}
 C {lab_pin.sym} 620 340 0 0 {name=l42 lab=NDLY}
 C {lab_pin.sym} 660 370 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 660 340 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 220 0 0 {name=CI L=20 W=20 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 220 0 0 {name=CI L=20 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 190 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 860 220 0 0 {name=l46 lab=VC}
+C {lab_pin.sym} 860 220 0 0 {name=l46 lab=VZ}
 C {lab_pin.sym} 900 250 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 900 220 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 80 0 0 {name=MRP L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -103,3 +103,7 @@ C {lab_pin.sym} 1060 190 0 0 {name=l53 lab=VR}
 C {lab_pin.sym} 1020 220 0 0 {name=l54 lab=NDLY}
 C {lab_pin.sym} 1060 250 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1060 220 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 880 80 0 0 {name=RZ W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 880 50 0 0 {name=l57 lab=VC}
+C {lab_pin.sym} 880 110 0 0 {name=l58 lab=VZ}
+C {lab_pin.sym} 860 80 0 0 {name=l59 lab=VSS}
