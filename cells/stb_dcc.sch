@@ -10,21 +10,23 @@ VC - VR steers stb_inj correction pairs on five early line stages, which shift t
 differential, i.e. its duty (high time less half the period, times twice the swing over the period), is zero.
 Why a loop: the line's 17 stages (lvt pairs W=1 L=0.15, sigma ~20 mV a pair) turn their offsets into duty at slow edges,
 up to +380 ps at code 63 in a 30-sample run; stages sized for it would need ~1000x the area (see the design failures).} -420 -640 0 0 0.25 0.25 {}
-T {Error terms (tt, sigma, mean to duty 1.9 ps/mV): A pair 0.42 mV; A loads 0.1 mV; B and its mirror over A's gain ~0.15 mV;
-the spine's own level mismatch (its high levels are VDD, its low levels IxR of each driver load) ~1-2 ps.
-Loop: one integrator (CI) with the sense filter (~7 ns), A's output pole (~5 ns) and the mirror node VR (~10 ns) as the
-parasitic poles; time constant tens of ns at code 63 and slower at code 0 (the line's ps per mV of injected offset is
-~4x lower there): slow against the 5 ns words that switch the droop, so the correction holds over both supply levels.} -420 -470 0 0 0.2 0.2 {}
-T {RFP, RFN: res_high_po W=0.35 L=9 (~9.5 kohm) into M1/M2's gates (~0.7 pF): a ~7 ns low-pass, so A sees the mean and a
+T {Error terms (tt, sigma; mean at the spine head to duty ~1.9 ps/mV): A pair 0.42 mV; A loads ~0.1 mV; B's pair and mirror
+(~2.4 and ~2.7 mV a pair, the mirror's times gm_p/gm_B ~3) over A's gain of ~9.6: ~0.9 mV; the spine's low levels (I x R of each
+driver load, W=10 loads) ~1 ps. Design-time runs at code 63 settled at +0.1 and +2.25 ps (two samples).
+Loop: proportional-integral (RZ + CI on VC); parasitic poles: the sense filter (~7-10 ns), A's output (177 kohm x ~50 fF),
+the mirror node VM. Code 63: within 4 ps in ~120 ns from no correction, one overshoot; code 0 ~4x slower (the line's duty moves
+~4x less per mV of injected offset when its edges are fast). Slow against the 5 ns words that switch the droop.} -420 -470 0 0 0.2 0.2 {}
+T {RFP, RFN: res_high_po W=0.35 L=9 (~9.5 kohm) into M1/M2's gates (~0.7 pF): a ~7-10 ns low-pass, so A sees the mean and a
 ripple of a few mV, not the 0.7 V square wave (a pair driven that hard would rectify its own offset into the mean).
 No current flows in them at DC, so their mismatch does not matter.} -420 -330 0 0 0.2 0.2 {}
-T {M1, M2 (A): nfet_01v8 W=16 L=8: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, the loop's main error term; nfet_01v8, not lvt
-(5.46 mV um). ~2 uA a side (MTA W=1 L=4 on NDLY), weak inversion: gm ~60 uS. RA1, RA2: res_high_po W=0.35 L=100 (~105 kohm,
-0.2 % a device, heads negligible): drop ~0.2 V, so A's outputs sit ~0.2 V below VDD and B's pair keeps headroom at 1.62 V; gain ~7;
-referred to the input their mismatch is 0.3 % x I/gm ~ 0.1 mV.} -420 -250 0 0 0.2 0.2 {}
-T {MB1, MB2 (B): nfet_01v8 W=2 L=4 (its offset is divided by A's gain), ~3.8 uA a side (MTB W=1 L=2); MB3, MB4: pfet_01v8_lvt W=4 L=8,
-lvt for headroom (pfet_01v8 needs ~1.2 V at 1 uA; lvt 0.66 V). CI: nfet_01v8 W=10 L=10 gate capacitor (~0.85 pF) on VC:
-with the pairs' gates on VC and VR it sets the loop's time constant; slew ~9 V/us.} -420 -150 0 0 0.2 0.2 {}
+T {M1, M2 (A): nfet_01v8 W=32 L=4: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, the loop's main error term (nfet_01v8, not lvt:
+5.46 mV um). ~2 uA a side (MTA W=1 L=4 on NDLY), deep weak inversion (W=16 L=8 gave a gain of 5, W=32 L=4 ~9.6 at the same drop).
+RA1, RA2: res_high_po W=0.35 L=160 (~177 kohm, 0.2 % a device, heads negligible): 0.35 V drop, so B keeps its headroom at 1.62 V;
+their mismatch referred to A's input is ~0.3 % x I/gm ~0.1 mV.} -420 -250 0 0 0.2 0.2 {}
+T {MB1, MB2 (B): nfet_01v8 W=1 L=4 (35 fF on A's 177 kohm outputs; W=8 L=2 made A's output pole ~34 ns and the loop rang), ~4 uA tail
+(MTB W=1 L=4). MB3, MB4: pfet_01v8_lvt W=8 L=4 (pfet_01v8 needs ~1.2 V of Vsg at 1 uA: no headroom). MRP, MRN: replica of the
+mirror's diode at ~2 uA, the reference VR of the correction pairs (off the mirror node VM, which stays fast). CI: nfet_01v8 W=20 L=10
+gate capacitor (~1.7 pF) behind RZ (res_high_po W=0.35 L=9, ~9.5 kohm): a zero at ~16 ns for damping; slew ~2.4 V/us.} -420 -150 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=SP}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=SN}
 C {opin.sym} -340 120 0 0 {name=p3 lab=VC}
@@ -88,7 +90,7 @@ C {lab_pin.sym} 660 310 0 0 {name=l41 lab=TB}
 C {lab_pin.sym} 620 340 0 0 {name=l42 lab=NDLY}
 C {lab_pin.sym} 660 370 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 660 340 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 220 0 0 {name=CI L=20 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 220 0 0 {name=CI L=10 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 190 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 860 220 0 0 {name=l46 lab=VZ}
 C {lab_pin.sym} 900 250 0 0 {name=l47 lab=VSS}
@@ -103,7 +105,7 @@ C {lab_pin.sym} 1060 190 0 0 {name=l53 lab=VR}
 C {lab_pin.sym} 1020 220 0 0 {name=l54 lab=NDLY}
 C {lab_pin.sym} 1060 250 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1060 220 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 880 80 0 0 {name=RZ W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 80 0 0 {name=RZ W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 50 0 0 {name=l57 lab=VC}
 C {lab_pin.sym} 880 110 0 0 {name=l58 lab=VZ}
 C {lab_pin.sym} 860 80 0 0 {name=l59 lab=VSS}
