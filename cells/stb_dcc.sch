@@ -9,7 +9,7 @@ averages each side, amplifies the difference of the two means and integrates it 
 VC - VR steers stb_inj correction pairs on five early line stages, which shift those stages' crossings until the spine's mean
 differential, i.e. its duty (high time less half the period, times twice the swing over the period), is zero.
 Why a loop: the line's 17 stages (lvt pairs W=1 L=0.15, sigma ~20 mV a pair) turn their offsets into duty at slow edges,
-up to +380 ps at code 63 in a 30-sample run; stages sized for it would need ~1000x the area (see the design failures).} -420 -640 0 0 0.25 0.25 {}
+up to +380 ps at code 63 in a 30-sample run; stages sized for it would need ~400x the pair area (see the design failures).} -420 -640 0 0 0.25 0.25 {}
 T {Error terms (tt, sigma; mean at the spine head to duty ~1.9 ps/mV): A pair 0.42 mV; A loads ~0.1 mV; B's pair and mirror
 (~2.4 and ~2.7 mV a pair, the mirror's times gm_p/gm_B ~3) over A's gain of ~9.6: ~0.9 mV; the spine's low levels (I x R of each
 driver load, W=10 loads) ~1 ps. Design-time runs at code 63 settled at +0.1 and +2.25 ps (two samples).
