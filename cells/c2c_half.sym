@@ -12,27 +12,18 @@ L 4 60 -60 60 60 {}
 L 4 60 60 -60 60 {}
 L 4 -60 60 -60 -60 {}
 L 4 -80 -40 -60 -40 {}
-L 4 -80 -20 -60 -20 {}
 L 4 60 -40 80 -40 {}
 L 4 60 -20 80 -20 {}
-L 4 -80 0 -60 0 {}
-L 4 -80 10 -60 10 {}
 L 4 -80 20 -60 20 {}
 L 4 -80 40 -60 40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=INP dir=in}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=INN dir=in}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=OA dir=in}
 B 5 77.5 -42.5 82.5 -37.5 {name=Y dir=out}
 B 5 77.5 -22.5 82.5 -17.5 {name=X dir=out}
-B 5 -82.5 -2.5 -77.5 2.5 {name=NDLY dir=in}
-B 5 -82.5 7.5 -77.5 12.5 {name=PB dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=VSS dir=inout}
-T {INP} -55 -45 0 0 0.15 0.15 {}
-T {INN} -55 -25 0 0 0.15 0.15 {}
+T {OA} -55 -45 0 0 0.15 0.15 {}
 T {Y} 55 -45 0 1 0.15 0.15 {}
 T {X} 55 -25 0 1 0.15 0.15 {}
-T {NDLY} -55 -5 0 0 0.12 0.12 {}
-T {PB} -55 5 0 0 0.12 0.12 {}
 T {VDD} -55 15 0 0 0.15 0.15 {}
 T {VSS} -55 35 0 0 0.15 0.15 {}
 T {@symname} -40 -80 0 0 0.2 0.2 {}
