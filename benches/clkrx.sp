@@ -32,6 +32,9 @@ karlrx clkrx: clock receiver against the data preamp, supply sensitivity and dut
 *   c2c_duty_err_ps the c2c's CK high time minus T/2, largest magnitude over its four inputs (strobe
 *                   output, three VSS-referenced level pairs) and both supplies (signed)
 *   c2c_lv_delay_ps, c2c_lv_delay_lo_ps   c2c delay from the 0.05/0.95 V pair, at {vdd} and {vdd} - 90 mV
+*   c2c_spine_delay_ps, c2c_spine_delay_lo_ps   the spine-head c2c's own delay, strobe output (cko - ckob) crossing
+*                   to CS crossing, the longer edge, 700 mVppd, at {vdd} and {vdd} - 90 mV (div4's c2c against
+*                   the lanes' c2c: the digital bench takes their delays as equal to within +40/-20 ps)
 *   power_mw        clock receiver supply power at {vdd}, 700 mVppd
 .include $ROOT/lane/clkrx.spice
 .param droop=0 amp=0.7
@@ -96,7 +99,7 @@ foreach a 0.7 0.4
     let tb = t[1,n-1]
     let inw = (ta ge 5e-9) * (ta lt 11.25e-9)
     * three signals: clock receiver OP-ON, data preamp DOP-DON, ckbuf CK - VDD/2
-    foreach sig 1 2 3 4 5 6 7
+    foreach sig 1 2 3 4 5 6 7 8
       if $sig = 4
         let y = v(CS) - v(VDL) / 2
       end
@@ -108,6 +111,9 @@ foreach a 0.7 0.4
       end
       if $sig = 7
         let y = v(CH) - v(VDL) / 2
+      end
+      if $sig = 8
+        let y = v(cko) - v(ckob)
       end
       if $sig = 1
         let y = v(OP) - v(ON)
@@ -143,7 +149,7 @@ foreach a 0.7 0.4
       let dut = (hi - $per / 2) * 1e12
       let dr_ps = dly_r * 1e12
       let df_ps = dly_f * 1e12
-      echo "point: signal $sig (1 OP/ON, 2 data preamp, 3 CK, 4 c2c on the strobe output, 5-7 c2c on 0.05/0.95, 0.10/0.85, 0.0/1.05 V), amp $a Vppd, droop $dr V: rise delay $&dr_ps ps, fall delay $&df_ps ps, duty error $&dut ps"
+      echo "point: signal $sig (1 OP/ON, 2 data preamp, 3 CK, 4 c2c on the strobe output, 5-7 c2c on 0.05/0.95, 0.10/0.85, 0.0/1.05 V, 8 strobe output), amp $a Vppd, droop $dr V: rise delay $&dr_ps ps, fall delay $&df_ps ps, duty error $&dut ps"
       set r_{$sig}_{$a}_{$dr} = "$&dr_ps"
       set f_{$sig}_{$a}_{$dr} = "$&df_ps"
       set u_{$sig}_{$a}_{$dr} = "$&dut"
@@ -160,7 +166,7 @@ foreach a 0.7 0.4
           end
         end
       end
-      if $sig > 3
+      if $sig > 3 & $sig < 8
         if abs(dut) > abs($c2cw)
           set c2cw = "$&dut"
         end
@@ -228,6 +234,34 @@ echo "ckbuf_duty_err_ps = $u_3_0.4_0"
 echo "c2c_duty_err_ps = $c2cw"
 echo "c2c_lv_delay_ps = $r_5_0.7_0"
 echo "c2c_lv_delay_lo_ps = $r_5_0.7_0.09"
+* the spine-head c2c's own delay: signal 4's phase less signal 8's, modulo a period, longer edge
+let sdr = $r_4_0.7_0 - $r_8_0.7_0
+let sdf = $f_4_0.7_0 - $f_8_0.7_0
+let sdrl = $r_4_0.7_0.09 - $r_8_0.7_0.09
+let sdfl = $f_4_0.7_0.09 - $f_8_0.7_0.09
+let perps = $per * 1e12
+if sdr < 0
+  let sdr = sdr + perps
+end
+if sdf < 0
+  let sdf = sdf + perps
+end
+if sdrl < 0
+  let sdrl = sdrl + perps
+end
+if sdfl < 0
+  let sdfl = sdfl + perps
+end
+let sd = sdr
+if sdf > sd
+  let sd = sdf
+end
+let sdl = sdrl
+if sdfl > sdl
+  let sdl = sdfl
+end
+echo "c2c_spine_delay_ps = $&sd"
+echo "c2c_spine_delay_lo_ps = $&sdl"
 echo "power_mw = $pw"
 .endc
 .end
