@@ -20,15 +20,15 @@ and no device of the nfet pair drives the summing node directly (at ff_hot its t
 T {nfet pair: MN1,MN2 nfet_01v8 W=2 L=0.15; tail M5 nfet W=2 L=1 x4 on NDLY (~100 uA, the diode's W/L).
 MDP,MDN pfet_01v8_lvt W=6 L=0.35 diodes: wide for a low Vsg, the pair's drain headroom at 1.62 V cold (W=2: no edge at sf_cold).
 MOA,MOB the same, push I(DP) into OAA and I(DN) into OAB (the signal, one mirror).
-MCP,MCN the same, sum I(DP) + I(DN) into MCD (nfet W=4 L=0.5 x2 diode); MSA,MSB (W=4 L=0.5 x1) pull half of it from each side:
-the common-mode path; its tail current is constant while the input switches, so its two mirrors' delay does not count.} -420 -330 0 0 0.2 0.2 {}
+MCP,MCN lvt W=3 L=0.35 (half size) sum (I(DP) + I(DN)) / 2 into MCD (nfet W=4 L=0.5 diode); MSA,MSB (the same) pull that from
+each side: the common-mode path. Its tail current is constant while the input switches, so its two mirrors' delay does not
+count; half-size sense devices save ~90 uA a c2c against full-size ones with a x2 diode (design-time deck, tt).} -420 -330 0 0 0.2 0.2 {}
 T {pfet pair: MP1,MP2 pfet_01v8 W=4 L=0.15; tail M15 pfet W=8 L=1 x4 on PB (~100 uA); PB from MNB (NDLY mirror W=2 L=1, ~25 uA)
 into MPB (pfet diode W=8 L=1).
 MGP,MGN nfet_01v8 W=3 L=0.15 diodes; MHA,MHB the same, pull I(GP) from OAA and I(GN) from OAB (the signal, one mirror).
-MJP,MJN the same, sum I(GP) + I(GN) into MUD (pfet_01v8_lvt W=6 L=0.35 x2 diode); MUA,MUB (lvt W=5.1 L=0.35) push it back:
-W=5.1 rather than 6 (0.85 of half the sum) centres the duty at the deskew's levels over the corners (design-time deck: 6 gave
-+11..+22 ps, 5.1 gave -10..+7 ps, 4.5 gave -26..-3 ps); the std-Vt pfet diode there (W=2 L=0.5) sat at 0.13-0.33 V at ss cold
-and starved MJP/MJN (-30..-60 ps).
+MJP,MJN W=1.5 (half size) sum (I(GP) + I(GN)) / 2 into MUD (pfet_01v8_lvt W=6 L=0.35 diode); MUA,MUB (the same) push it back.
+MUD is lvt, as MDP: a std-Vt pfet diode there (W=2 L=0.5) sat at 0.13-0.33 V at ss cold and starved MJP/MJN, -30..-60 ps of duty
+error at the deskew's levels (design-time deck).
 MK1..MK4: cross-coupled inverters (pfet 2 / nfet 1, L=0.15) between XA and XB, a third of MI1/MJ1: each CK edge is the mean of
 the two sides' edges, so a mirror's slower turn-off on one side does not become duty error.} -420 -200 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=CKI}
@@ -85,17 +85,17 @@ C {lab_pin.sym} 1020 350 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 980 380 0 0 {name=l36 lab=DN}
 C {lab_pin.sym} 1020 410 0 0 {name=l37 lab=OAB}
 C {lab_pin.sym} 1020 380 0 0 {name=l38 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 380 0 0 {name=MCP L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 380 0 0 {name=MCP L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 350 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 1180 380 0 0 {name=l40 lab=DP}
 C {lab_pin.sym} 1220 410 0 0 {name=l41 lab=CMN}
 C {lab_pin.sym} 1220 380 0 0 {name=l42 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 380 0 0 {name=MCN L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 380 0 0 {name=MCN L=0.35 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 350 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1380 380 0 0 {name=l44 lab=DN}
 C {lab_pin.sym} 1420 410 0 0 {name=l45 lab=CMN}
 C {lab_pin.sym} 1420 380 0 0 {name=l46 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=MCD L=0.5 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=MCD L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 0 {name=l47 lab=CMN}
 C {lab_pin.sym} 1280 500 0 0 {name=l48 lab=CMN}
 C {lab_pin.sym} 1320 530 0 0 {name=l49 lab=VSS}
@@ -145,27 +145,27 @@ C {lab_pin.sym} 1020 970 0 0 {name=l83 lab=OAB}
 C {lab_pin.sym} 980 1000 0 0 {name=l84 lab=GN}
 C {lab_pin.sym} 1020 1030 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1020 1000 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MJP L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MJP L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l87 lab=CMP}
 C {lab_pin.sym} 1180 1000 0 0 {name=l88 lab=GP}
 C {lab_pin.sym} 1220 1030 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 1220 1000 0 0 {name=l90 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MJN L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MJN L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 0 {name=l91 lab=CMP}
 C {lab_pin.sym} 1380 1000 0 0 {name=l92 lab=GN}
 C {lab_pin.sym} 1420 1030 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 1420 1000 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 880 0 0 {name=MUD L=0.35 W=6 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 880 0 0 {name=MUD L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 850 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 1280 880 0 0 {name=l96 lab=CMP}
 C {lab_pin.sym} 1320 910 0 0 {name=l97 lab=CMP}
 C {lab_pin.sym} 1320 880 0 0 {name=l98 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 880 0 0 {name=MUA L=0.35 W=5.1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 880 0 0 {name=MUA L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 850 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 780 880 0 0 {name=l100 lab=CMP}
 C {lab_pin.sym} 820 910 0 0 {name=l101 lab=OAA}
 C {lab_pin.sym} 820 880 0 0 {name=l102 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 880 0 0 {name=MUB L=0.35 W=5.1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 880 0 0 {name=MUB L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 850 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 980 880 0 0 {name=l104 lab=CMP}
 C {lab_pin.sym} 1020 910 0 0 {name=l105 lab=OAB}
