@@ -18,7 +18,7 @@ T {Why (issue "Crossed corners"): the first c2c loaded its nfet pair with a pfet
 crossing the next inverter at ss_cold_rclow and sf_cold. Here the nfet pair's loads are wide lvt diodes (~0.8 V at ss cold)
 and no device of the nfet pair drives the summing node directly (at ff_hot its tail node sits near 1.0 V, above OAA).} -420 -460 0 0 0.2 0.2 {}
 T {nfet pair: MN1,MN2 nfet_01v8 W=2 L=0.15; tail M5 nfet W=2 L=1 x4 on NDLY (~100 uA, the diode's W/L).
-MDP,MDN pfet_01v8_lvt W=6 L=0.35 diodes: wide for a low Vsg, the pair's drain headroom at 1.62 V cold (W=2: no edge at sf_cold).
+MDP,MDN pfet_01v8_lvt W=6 L=0.35 diodes: wide for a low Vsg, the pair's drain headroom at 1.62 V cold (W=2 with 150 uA tails: no edge at sf_cold).
 MOA,MOB the same, push I(DP) into OAA and I(DN) into OAB (the signal, one mirror).
 MCP,MCN lvt W=3 L=0.35 (half size) sum (I(DP) + I(DN)) / 2 into MCD (nfet W=4 L=0.5 diode); MSA,MSB (the same) pull that from
 each side: the common-mode path. Its tail current is constant while the input switches, so its two mirrors' delay does not

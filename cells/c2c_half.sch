@@ -9,10 +9,11 @@ stages push and pull a differential current of about +-50 uA into it (zero mean)
 shunt-feedback (transimpedance) inverter: it holds OA near its own trip point and turns the current into a swing on X centred
 on that trip point, whatever the input's common mode. MI2/MJ2 has the same p/n ratio and length, so its trip point is the same
 and X crosses it at the middle of each edge (self-referenced: no duty error from a threshold offset). Y follows OA.} -420 -520 0 0 0.25 0.25 {}
-T {RF res_high_po W=0.35 L=12 (~12.5 kohm): X swings +-50 uA x RF, clipped near the rails at 1.62 V; L=10 left too little swing
-at ss_cold_rclow (no edge at VDD - 90 mV, design-time deck), L=20 let OA swing too far and slowed the edges.
-MI1/MJ1 pfet 6 / nfet 3, L=0.15: the feedback inverter; 4/2 was 40-100 ps slower at ss_cold_rclow (design-time deck), 6/3 draws
-~0.15 mA at its trip point at tt (the cost of the self-referenced stage).
+T {RF res_high_po W=0.35 L=12 (~12.5 kohm): X swings +-50 uA x RF, clipped near the rails at 1.62 V; L=10 (4/2 inverter) left too
+little swing at ss_cold_rclow (no edge at VDD - 90 mV, design-time deck); L=20 (2/1 inverter) gave 230-490 ps.
+MI1/MJ1 pfet 6 / nfet 3, L=0.15: the feedback inverter; 4/2 (with a 4/2 output inverter) was 40-100 ps slower at ss_cold_rclow
+(design-time deck). Held at its trip point, it draws its crossing current all the time: the cost of the self-referenced stage
+(the whole c2c ~0.75 mA at tt against the first c2c's ~0.43 mA, design-time deck, 30 fF a side).
 MI2/MJ2 pfet 6 / nfet 3, L=0.15: drives div4 or the deserialiser (~30 fF) and the X node of the other side's keeper.} -420 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=OA}
 C {opin.sym} -340 120 0 0 {name=p3 lab=Y}
