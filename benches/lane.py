@@ -879,6 +879,12 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
             "CKP": "xcp", "CKN": "xcn", "IREF": "iref", "CKS": "cks", "CKSB": "cksb",
             "WCK": "wck", "LD": "ld", "NBIAS": "nbias", "NDLY": "ndly", "VDD": "vddc",
             "VSS": "0"}, ("S", scode, "vddc")),
+        "* the strobe line's duty loop held at its balance (VC = VR), the settled state",
+        "* of a line without mismatch (VC - VR within 0.3 mV in the strobe line's",
+        "* design-time runs): a free loop would carry the clock start's kick (-46 ps at",
+        "* 20 ns, tt, code 63) through this whole run; the loop itself is run free in",
+        "* the clkduty bench's mismatch samples",
+        "EVCS xclk.xstb.vc 0 xclk.xstb.vr 0 1",
         "* the lane under test; deskew code pins at its supply (1) or ground (0)",
         instance("Xlane", os.path.join(ROOT, "lane/lane.spice"), "lane", dict(
             {"INP": "xdp", "INN": "xdn", "CKS": "cks", "CKSB": "cksb", "LD": "ld",

@@ -915,3 +915,160 @@ History (second session, for the record; figures and runs as in that session's n
 ## Design failures: the clkduty bench's start at ss_cold (CI run of f83abab)
 
 - **clkduty_nominal 13.30 ps at ss_cold at the full codes** (.ci/run of commit f83abab; tt 1.01, ss_hot 0.71, ff_hot 1.49, ff_cold 0.18 ps). What failed: the bench's third settling pass left the AC-coupled latch clock driver's gates 31.9 mV below and 19.4 mV above their bias at the full codes (the run's own `clkduty:` lines; within 3.5 mV at tt), so the measured duty carries the start offset of the coupling capacitors. Cause: the secant step was sized on the latch and preamp before this session's changes (the same deck read -1.76 ps at ss_cold there, design-time run ss3p); with the new latch load and preamp the passes converge more slowly at ss_cold. Fix: not made this session (a fourth pass, or a state carried between passes); the row is in the pending list with the figure.
+
+
+## Design failures: the strobe line's duty loop (fourth session)
+
+Design-time runs are plain decks outside the tree (tt, the kit's mismatch models with signoff's seeds and `set ngbehavior=hsa`); the strobe rows are `signoff sim signoff/karlrx.toml strobe --corner C`.
+
+- **Strobe line duty under mismatch: where it grows (probe).** What failed: the CKL duty under
+  mismatch (clkduty_mismatch); the strobe line's output carried +248..+383 ps at code 63.
+  Cause (design-time probe at the stage outputs, main's netlist, tt, code 63, samples 1 and
+  3): each lvt W=1 L=0.15 pair (~20 mV sigma a pair) adds 2 x offset / edge slope, 0-70 ps
+  per two stages at code 63, a random walk; once the error passes ~200 ps the short half no
+  longer settles (sample 1: stage 16's low level -0.16 V) and it grows geometrically until
+  the clock is lost. Fix: a duty loop around the line (stb_dcc, stb_inj), not larger stages
+  (~400x the pair area for 1 mV).
+- **One correction point (attempt 1 of the loop's structure).** Ideal integrator, injection
+  at stage 1 only (run i2): the spine settled, but sample 1 needed 148 mV of offset at stage
+  1 and the stages between carried -120..-160 ps. Fix: five injection points (stages 1, 4,
+  7, 10, 13), each with a third of the range.
+- **Spine levels read as duty (attempt 2).** Ideal error amplifier, eight injection points
+  (run d8): -3.14, -3.28, +3.22, -1.77 ps left at the far end. Cause: mean sensing reads the
+  spine's unequal low levels (driver loads W=5 L=2.8: 67 ohm heads with 6.3 %/sqrt(W)
+  mismatch, ~1.2 % between the two sides, ~3 ps sigma of duty). Fix: driver loads W=10
+  L=6.9 (same 266 ohm).
+- **pfet_01v8 mirror in the integrating stage (attempt 3).** No headroom: 1.18 V Vsg at 1 uA
+  (W=4 L=4, tt), B's pair in triode, sample 1 stuck at +405 ps (run t1). Fix: pfet_01v8_lvt
+  (0.66 V).
+- **Correction range collapsed (attempt 4).** B at 7.7 uA pulled VR to 0.75 V and the
+  correction pairs' tails into triode (TC 0.08 V): sample 3 stalled at +26 ps (runs x1, x2).
+  Fix: ~4 uA, a replica diode for VR.
+- **Limit cycle (attempt 5).** More gain (weak-inversion B, 170 kohm A loads): +/-90..120 ps
+  at a 70-100 ns period, and sample 3 lost the clock on the overshoot (runs x3, x4). Cause:
+  A's output pole (~34 ns) and the mirror node inside the loop. Fix: B's pair W=1 L=4
+  (35 fF), VR off the mirror node.
+- **Residual from the amplifier's second stage (attempt 6).** Sample 3 settled at -9.6 ps
+  (runs y1, y2). Cause: B's input-referred error (pair, lvt mirror times gm_p/gm_B ~3, and
+  VC 0.17 V from the mirror node), -24 mV at A's output, over A's gain of 5. Fix: A pair
+  W=32 L=4 (gain ~9.6 at the same 0.35 V drop).
+- **Slewing (attempt 7).** With the gain of attempt 6's fix and CI doubled for stability
+  the loop slewed at 0.6 mV/ns: sample 3 still +26 ps after 250 ns (run y3). Cause: the
+  slew time over the time constant is A x (gm_B / I_B) x error, ~15 for a 250 ps error.
+  Fix (partial): PI, first RZ 13 kohm + CI 3.4 pF (settled to +0.1 and +2.25 ps at code 63
+  only after ~250 ns, run q1: RZ x CI adds 44 ns to the time constant), then RZ 9.5 kohm +
+  CI 1.7 pF (run v2: within 4 ps in ~120 ns at code 63, ~190 ns at code 0; RZ 6 kohm rang,
+  run v1). Code 0 stays ~4x slower (pending strobe-duty-loop-settling).
+- **Strobe bench with a free loop.** First tt run: strobe_supply 0.411 ps/mV, code-0 rising
+  and falling delays 706.8 / 763.8 ps. Cause: the clock's start kicks the loop (-46 ps at
+  20 ns at tt, code 63, nominal) and a 4.2 ns-a-code sweep runs inside its settling. Fix:
+  the bench holds VC at VR (the nominal loop's settled state, VC - VR within 0.3 mV).
+- **Strobe bench stop-time check.** ff_hot, code 48 at hi: "edges out of their window" with
+  tof and tce both 3.22971E-07. Cause: tof is interpolated within the last step before the
+  stop and rounding put it a hair past tce. Fix: 1 fs of slack in that comparison.
+
+
+## Design failures: the deskew line's duty loop and the clkduty bench's start (fourth session; not merged)
+
+This work is kept on the side branch `deskew-dcc-attempt` and is not in the product: the loop's correction range and own offset are still open (below), the bench's start for it costs about 150 CPU-minutes for the 30 samples and five corners (against 56.8), and it does not yet settle the strobe line's loop. It is the first circuit attempt at clkduty_mismatch in the deskew line; the figures are from that branch's runs (cdN, cdP, s1-s15, dkG, dkH).
+
+- **CKL duty under mismatch (clkduty_mismatch, L4): a duty loop in the deskew line.**
+  Attempt 1 (design decks, ideal 50 % input, tt, build/proto/m1-m3 and o1-o3, 120-250 ns):
+  sinks with no tail (VC and the amplifier's diode VD on two nfets into X1's loads), an
+  nfet-input amplifier. What failed: at the start the integrator ran 0.8 V below VD, where
+  its sink was off (a dead zone), and climbed back at about 2.4 mV/ns (sample 3 still
+  -90 ps at 245 ns); with a regular pfet mirror VD sat at 0.47 V, too low for a steering
+  pair. Cause: an unbounded, one-sided actuator and no headroom. Fix: a steering pair on a
+  tail (bounded, both signs), lvt mirror, pfet-input amplifier on VSS-referenced sense
+  nodes.
+  Attempt 2 (clkduty bench at tt, design runs): one steering pair on X1 only. What failed:
+  0.07 ps of duty per mV of VC at code 0 (build/proto/dbg b.log: 2 mV moved the duty
+  0.14 ps), about +-22 ps of range at code 0. Cause: X1's edges at code 0 are fast (units
+  off), about 10 mV/ps of differential slope. Fix: a second pair on X2.
+  Attempt 3 (design decks, ideal input, 6 samples, build/proto/i1-i6): amplifier W=8 L=4,
+  loads W=1 L=4, sense R W=1 L=180. What failed: the loop's own balance DSTAR spread
+  -2.64..+5.12 ps (i3 stopped: measured pass not at the balance). Cause: the amplifier's
+  and loads' VT mismatch at 1.3 mV per ps. Fix: W=16 L=8, loads W=2 L=8, R W=2 L=360:
+  DSTAR -1.05..+2.56 ps, measured worst 2.39 ps (same seeds).
+  Attempt 4 (clkduty nominal, ff_hot, run cd3/cd4): DSTAR -5.8 ps with no mismatch. Cause:
+  the amplifier's input pair in triode (sense nodes at 0.4 V put its source at 1.15 V,
+  the mirror node at 0.91 V). Fix: sense current 1.5 times (sense nodes near 0.56 V),
+  loads W=4: DSTAR -0.11 ps at ff_hot (run cd5).
+  Attempt 5 (deskew bench at tt, run dkF): a separate replica diode as the steering
+  reference VR. What failed: rising and falling delays 579 / 949 ps at code 0 (step
+  27 ps, smallest step -19 ps). Cause: VR sat 17 mV off VD, so at the bench's balanced
+  operating point the steering pairs unbalanced the DC-coupled line, which went to a
+  rail, and the driver's coupling capacitors started 0.4 V apart. Fix: VR = VD through a
+  0.1 us low-pass (run dkG: 700.6 / 699.9 ps, all rows as before).
+  Result: see the figures (15 of 30 samples run at tt on the whole path: 8 give both figures within -1.0..+2.6 ps; sample 12 -6.9 ps at codes 0/0 from the loop's own offset, sample 14 5.5 ps at codes 0/0; samples 1, 3, 4, 7, 10, 14 give no value where the upstream error exceeds the loop's range or CKL is lost at code 63). Open: the steering tails run in
+  triode (about 19 uA of 34), which halves the range.
+- **clkduty bench start with the loop (clkduty_nominal at ss_cold, 13.30 ps before).**
+  Attempt 1 (run cd1_tt, tt): the old start (gates held at VB + (XA - XB)/2 from the
+  operating point, three passes) with VC held. What failed: no CKL crossing in the window
+  (gates 0.4-0.7 V off). Cause: the clock started at its midpoint leaves a nominal line
+  balanced at the operating point; a millivolt of VC puts it on either rail, and the held
+  sense nodes and VD moved with the gates' hold. Attempt 2 (cd1_tt): gates held from XA
+  (the capacitors' own voltage): pass-2 gates 83 mV off. Cause: only c = 0.84 of the
+  pre-driver's swing reaches a gate, so a rail change still moved the gates' mean by
+  0.15 x 0.78 V. Attempt 3 (cd1_tt): hold from XA with c and the pre-driver's measured
+  mean: gates oscillated (-19, -30, +59, -56 mV). Fix (taken): the clock starts at its
+  peak (one rail whatever VC), gates held from VB, steps on their differential part with
+  the pre-driver mean's share predicted.
+  Attempt 4 (cd1_tt): sense nodes let go at 1 ps in the measured pass: VC drifted 4-8 mV
+  over the window. Cause: a node started at its mean begins its ripple from there, about
+  half the ripple off. Fix: let go a quarter period after a rising CKL crossing.
+  Attempt 5 (cd4/ff_hot, build/proto/i1): VC steps from the raw duty: the gates'
+  remaining difference (0.26 ps/mV at tt, about 0.55 at ff_hot) swamped VC's effect and
+  the secant ran to its clamp. Fix: a gates-only pass gives A; VC steps on the duty less
+  A x (EA - EB); a close pair of passes does not replace the slope (cd3 tt: noise).
+  Attempt 6 (cd3/ss_hot): stop rule |measured - DSTAR| < 1 ps stopped a settled run (VC
+  drift 0.007 mV). Cause: the running loop's balance lies up to about 1.8 ps from the
+  static DSTAR. Fix: the stop rule is the distance from the loop's balance that VC's drift
+  implies. Result: 0.39-1.79 ps at the five corners, ss_cold 0.50 ps (run cdP, final bench).
+
+
+## Design failures: the c2c at the spine's levels (the issue "Crossed corners", fourth session)
+
+deck build/proto/proto.py on branch crossed2 (ideal sources; figures "du" = CK high time less T/2, delay = input
+crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
+
+- **No edge at ss_cold_rclow and sf_cold (the defect).** What failed: the c2c at the strobe line's output gave no
+  output edge (clkrx bench, build/signoff/base_clkrx_ss_cold_rclow on e2ee6f9, and 81804e2's crossed runs). Cause
+  (probe of that run's deck): the nfet pair's pfet_01v8 diode mirror dropped about 1.2 V at ss cold, its drains sat
+  0.44-0.53 V with its tail node at 0.35-0.46 V, so the pair worked in triode and its output swung 0.39-0.84 V, never
+  over the next inverter's trip. Fix: the redesign below (commit a85ed7f, 21af9e6).
+- **Attempt 1: the same cell with a pfet_01v8_lvt mirror (W=4 L=0.35).** Design-time: edges at all corners tried, but
+  duty +48..+94 ps on the spine's levels (sf_cold worst; deskew levels -24..-3 ps). Cause: the output of a five-transistor OTA swings from its
+  tail node to VDD, so a fixed inverter trip sits near one end of the swing. Dropped.
+- **Attempt 2: a symmetric OTA in each half (nfet pair, lvt diodes, pfet mirror to OA, pfet-to-nfet mirror for the
+  pull; the pfet pair likewise).** Design-time: weak keepers gave +68..+103 ps at sf_cold on the spine (the pull
+  side has two mirrors); keepers stronger than the first inverter (3/1.5 against 2/1) took the duty to -3..+18 ps but the delay to
+  300-620 ps; 150 uA tails lost the edge at sf_cold again (the lvt diode W=2 L=0.35 dropped 1.2 V at 75 uA: the
+  diode's width, not its Vt, sets the headroom). Dropped for its delay.
+- **Attempt 3: push-only currents into diode-connected inverter loads.** Design-time: no edges at most corners; the
+  pushed current's mean (half the tail) lifted the summing node 0.3-0.5 V above the trip point. Led to the
+  common-mode return paths of the final cell.
+- **Attempt 4: the symmetric OTA into a shunt-feedback inverter (res_high_po from X to OA).** Design-time: spine and
+  deskew-level delays within ~30 ps of each other, but 270-400 ps (feedback resistor L=20). Dropped for the two mirrors in the signal path.
+- **Common-mode return through a std-Vt pfet diode (final topology, first sizing).** Design-time: -30..-60 ps (diode W=2) and
+  -12..-41 ps (W=8) at the deskew's levels, ss_cold_rclow: the pfet_01v8 diode (L=0.5) sat at 0.13-0.33 V and put the sense nfets into
+  triode, so the return current fell short of the signal's mean. Fix: a pfet_01v8_lvt diode (W=6 L=0.35); a 1:1
+  return then gave +11..+22 ps (three corners), 0.85:1 gave -10..+13 ps (thirteen corners); with half-size sense devices and a single diode (commit
+  21af9e6) 1:1 is centred (design-time -22..+15 ps over the thirteen corners; signoff -23.5..+15.7 ps).
+- **Bleed currents in the mirror diodes (to speed their turn-off).** Design-time: duty worse (-41..-137 ps at the
+  deskew's levels, ss_cold_rclow): the bleed adds to the common-mode current the return path has to match. Dropped.
+- **Lane c2c delay above the digital bench's 290 ps at ss_cold, VDD - 90 mV (three attempts at speed).**
+  signoff: 325.1 ps (n3_clkrx_ss_cold) against the old c2c's 263.8. Attempts (design-time, on the first sizing of the final topology, which read
+  324-330 ps there; ss_cold at 1.62 V, the deskew-level pairs): (1) feedback resistor L=10 instead of 12 and a third inverter: no edge at ss_cold_rclow at
+  1.62 V (too little swing on X); (2) twice the signal current (mirror outputs x2): 363-373 ps, slower (mirror
+  capacitance); (3) shunt-feedback inverter 8/4 instead of 6/3: 317-323 ps (-7 ps) for ~50 uA more a c2c, and lvt
+  devices in the two inverters: 334-360 ps, slower at tt and ff. Cause: at 1.62 V slow cold Vtn + |Vtp| is close to
+  VDD, so an inverter held at its trip point has little gm. Left open as pending c2c-lane-delay.
+
+- **The strobe bench stops at ss_cold with the new c2c as its spine-head load (found, not mended).** What failed:
+  `signoff sim signoff/karlrx.toml strobe --corner ss_cold` and the lane bench's strobe sweep at ss_cold, code 18 at
+  VDD, "edges out of their window" (runs n3_strobe_ss_cold, n3_lane_ss_cold on commit 21af9e6; main's c2c passes,
+  old_strobe_ss_cold). Cause (reading the deck): the term tof > tce compares a crossing with the stop time at that
+  same crossing, equal to the printed digits (read as a rounding tie, not shown). Fix: 1 fs of slack on that term
+  in the strobe bench (the same tie had stopped the strobe line's own ff_hot run, section above); the merged bench
+  passes at ss_cold with the redrawn c2c (design-time signoff run m4_strobe_ss_cold, fourth session: every strobe row met).

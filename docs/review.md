@@ -11,7 +11,7 @@ unchanged); lane, model and logic figures from the CI run named in the README.
 | id | finding, in short | test or run that answers it | where it stands |
 |---|---|---|---|
 | R1 | plain CMOS clock delay moves ~2.8 ps/mV per ns; the row is 0.5 ps/mV | strobe and deskew benches print ps/mV at every code, both edges, VDD against VDD - 90 mV (rows `strobe_supply` <= 0.15, `deskew_supply` <= 0.10); clkrx bench, clock receiver minus data preamp (`clkrx_supply` <= 0.2); the lane's `clk_data_ps_per_mv` from the droop in its run, rising and falling CKL edges apart | block rows met at all five corners: strobe worst 0.131 ps/mV (ss_hot, code 0; commit b99d595), deskew with the latch clock pair worst 0.051 (ss_hot, code 0; commit ea8de16), clkrx <= 0.001. The lane row is met at all five corners: 0.10-0.22 ps/mV, rising and falling apart (.ci/run of commit 0e6e3e0) |
-| R2 | clock preamp offset turns into CKL duty error | `clkduty` bench: the whole clock path from the pads to the latches' clock pair at codes 0/0 and 63/31, the AC-coupled latch clock driver started in its running steady state (three settling passes a code), nominal at every corner (`clkduty_nominal`) and a 30-sample mismatch run at tt (`clkduty_mismatch`), both <= 9 ps; the model's duty line | open. Nominal 0.18-1.49 ps at four corners, 13.3 ps at ss_cold (the settling passes left the driver's gates 32/19 mV off their bias: a start offset, pending); mismatch: 26 of 30 samples -39..+44 ps at codes 0/0 and -219..+207 ps at the full codes, 4 void (.ci/run of commit f83abab): the delay lines' offsets turn into duty at the full codes (pending; no circuit attempt yet); the model takes the duty line at its 9 ps limit (pending `clkrx-duty-model`) |
+| R2 | clock preamp offset turns into CKL duty error | `clkduty` bench: the whole clock path from the pads to the latches' clock pair at codes 0/0 and 63/31, the AC-coupled latch clock driver started in its running steady state (three settling passes a code), nominal at every corner (`clkduty_nominal`) and a 30-sample mismatch run at tt (`clkduty_mismatch`), both <= 9 ps; the model's duty line | open. Nominal: see the results table (the strobe line's duty loop held at its balance in this bench); mismatch: unmet (the figures of the .ci/run named in the README are those of the line without its loop's correction: this bench does not yet settle a free loop per sample). Circuit attempts of the fourth session: a duty loop in the strobe line (merged; design-time: four seeds at code 63 from -272..+524 ps to within -4.2..+2.3 ps, no clock lost) and a duty loop in the deskew line (side branch `deskew-dcc-attempt`, not merged: 8 of 15 samples within -1.0..+2.6 ps, six void for range or a lost clock, a bench start costing about 150 CPU-minutes); the model takes the duty line at its 9 ps limit (pending `clkrx-duty-model`) |
 | R3 | switched inverter loads spread 2.4-2.9x over corners | strobe and deskew benches at all five corners, code-0 delay and every step printed | current-mode cells, thermometer upper bits: strobe steps 16.4-27.7 ps, range 1239-1572 ps (commit b99d595); deskew steps 10.4-15.8 ps, range 358-410 ps (commit ea8de16); every step positive at every corner |
 | R4 | strobe reach less than UI + window; deskew sweep narrower than a window | cocotb `rtl` bench: host phase over a whole UI in 16 steps, pair skews within +-150 ps from fixed seeds, windows 500 ps, at every corner's delay tables | met: training closes at all five corners' tables (117 cases, 0 failures; .ci/run of commit 0e6e3e0) |
 | R5 | lane codes from a Python emulation on nominal tables | `benches/lane.py` (benches `model`, `lane`) simulates its own delay tables at VDD and VDD - 90 mV, runs the SystemVerilog training (`rtl/train.py`, cocotb) on them, and the lane runs at the codes it leaves; margins early and late per supply level | built; a setting passes training only when clean at both supply levels |
@@ -25,7 +25,7 @@ unchanged); lane, model and logic figures from the CI run named in the README.
 | L1 | the lane read 1.59 ps/mV at tt, ~3.3 at ss_cold with bit errors at the slow corners | strobe, deskew and clkrx block rows at every code, both edges, every corner; the lane row at all five corners; `cmcompare` bench (first-cut cell against a current-mode stage at ss_cold) | clock path current mode from the clock preamp to the latches' clock pair; block rows met (R1); cmcompare at ss_cold: first-cut cell 1.05 ps/mV per ns at code 0, current-mode stage 0.158 (commit 67d5c0c); the lane: 0 errors at all five corners, 0.10-0.22 ps/mV (.ci/run of commit 0e6e3e0) |
 | L2 | a resistor-loaded cell cannot switch the latch's clock pair fully | deskew bench: CKL low and high levels at both supply levels (`deskew_ckl_low`, `deskew_ckl_high_min`, `deskew_ckl_high_max`); latch bench at 0.05/0.95, 0.10/0.85 and 0.0/1.05 V clock levels | met at the five corners: CKL low <= 0.050 V, high 0.858-1.046 V; the latch (track-phase shunts, 6.5 kohm loads) meets its rows at all three level sets at every corner (.ci/run of commit f83abab) and at the eight crossings (design-time); the deskew's own levels at the crossings (0.78-1.16 V, first crossed run) are not mended (pending `crossed-corners`) |
 | L3 | the deserialiser captures after the latch output moved | latch holds each decision until the next (set-reset stage; `latch_hold`); the digital bench drives the deserialiser at the latch contract's limits over 32 lags | met: 0 word errors over 32 lags at both levels at all five corners (.ci/run of commit f83abab); latch hold >= 684 ps over corners and crossings (design-time) |
-| L4 | 20-25 current-mode stages give ~22 ps worst duty over 30 samples | `clkduty` bench, whole clock path, codes 0/0 and 63/31, 30 mismatch samples at tt | confirmed and worse than feared: up to 219 ps at the full codes, 4 of 30 samples void (.ci/run of commit f83abab); the strobe line's output carries 248-383 ps of it at code 63 (design-time probes of samples 1 and 3); pending, no circuit attempt yet |
+| L4 | 20-25 current-mode stages give ~22 ps worst duty over 30 samples | `clkduty` bench, whole clock path, codes 0/0 and 63/31, 30 mismatch samples at tt | confirmed and worse than feared: up to 219 ps at the full codes, 4 of 30 samples void (.ci/run of commit f83abab); the strobe line's output carries 248-383 ps of it at code 63 (design-time probes: a random walk of 2 x offset / slope a stage, then geometric growth once the short half stops settling). Designers' choice taken: duty corrected by loops, in the strobe line (merged, design-time figures only, pending `strobe-spine-duty`) and in the deskew line (not merged, side branch); pending |
 | L5 | joined reach too short; a 1.2 ns lane can take the strobe | strobe range >= 1.17 ns (`strobe_range_arch`), strobe + deskew >= 1.5 ns; cocotb: 1.2 ns lane early and late at every corner's tables, flagged alone | strobe range >= 1239 ps at every corner, with the deskew's >= 358 ps: >= 1.60 ns joined; the cocotb rows met: the 1.2 ns lane flagged alone at all five corners' tables (.ci/run of commit 0e6e3e0) |
 | L6 | CI too long for a 2-core machine | `.ci/run` prints CI's whole CPU time and each bench's share | printed: 275.7 CPU-minutes (.ci/run of commit f83abab), 340.1 before, against 180 (pending `ci-runtime`, `strobe-bench-cpu`, `lane-runtime`, `model-runtime`, `digital-bench-cpu`) |
 | L7 | digital cells fail in the droop | digital and clkdet bench rows at every corner at both supply levels | every digital row met at all five corners at both levels (.ci/run of commit f83abab); Q after WCK 0.561-1.409 ns with four more inverters in div4's WCK chain (was 1.57-1.59 ns at ss) |
