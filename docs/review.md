@@ -22,12 +22,12 @@ unchanged); lane, model and logic figures from the CI run named in the README.
 | R10 | linear PDA at a limiting preamp output | the model's Wiener preamp (simulated DC transfer and small-signal step per corner and supply level); pytest on a hand-worked limiter case; `eye_agreement` at all corners | met: eye agreement 0.42-2.96 % at the five corners (.ci/run of commit 0e6e3e0); pytest passes |
 | R11 | launched swing read across the receiver's termination | the lane prints `launch_mvppd` from a replica of the same host subcircuit into 100 ohm | unchanged since the first lane (700.0 mVppd) |
 | R12 | LD crossing tested at two corners only | digital bench: word index over 32 lane-clock lags spanning the deskew codes, every corner, both supply levels | met over the merged deskew line's span (0.52-1.27 ns, 32 lags): the word index unchanged at all five corners, both levels (.ci/run of commit 0e6e3e0); the c2c's delay taken at its extremes at every corner (pending `digital-span-per-corner`) |
-| L1 | the lane read 1.59 ps/mV at tt, ~3.3 at ss_cold with bit errors at the slow corners | strobe, deskew and clkrx block rows at every code, both edges, every corner; the lane row at all five corners; `cmcompare` bench (first-cut cell against a current-mode stage at ss_cold) | clock path current mode from the clock preamp to the latches' clock pair; block rows met (R1); cmcompare at ss_cold: first-cut cell 1.05 ps/mV per ns at code 0, current-mode stage 0.158 (commit 67d5c0c); the lane: 0 errors at all five corners, 0.10-0.22 ps/mV (.ci/run of commit 0e6e3e0) |
+| L1 | the lane read 1.59 ps/mV at tt, ~3.3 at ss_cold with bit errors at the slow corners | strobe, deskew and clkrx block rows at every code, both edges, every corner; the lane row at all five corners; `cmcompare` bench (first-cut cell against a current-mode stage at ss_cold) | clock path current mode from the clock preamp to the latches' clock pair; block rows met (R1); cmcompare at ss_cold: first-cut cell 1.05 ps/mV per ns at code 0, current-mode stage 0.158 (commit 67d5c0c); the lane: 0 errors at all five corners, 0.10-0.23 ps/mV (.ci/run of commit a98baed, with the strobe line's duty loop held at its balance and the redrawn c2c) |
 | L2 | a resistor-loaded cell cannot switch the latch's clock pair fully | deskew bench: CKL low and high levels at both supply levels (`deskew_ckl_low`, `deskew_ckl_high_min`, `deskew_ckl_high_max`); latch bench at 0.05/0.95, 0.10/0.85 and 0.0/1.05 V clock levels | met at the five corners: CKL low <= 0.050 V, high 0.858-1.046 V; the latch (track-phase shunts, 6.5 kohm loads) meets its rows at all three level sets at every corner (.ci/run of commit f83abab) and at the eight crossings (design-time); the deskew's own levels at the crossings (0.78-1.16 V, first crossed run) are not mended (pending `crossed-corners`) |
 | L3 | the deserialiser captures after the latch output moved | latch holds each decision until the next (set-reset stage; `latch_hold`); the digital bench drives the deserialiser at the latch contract's limits over 32 lags | met: 0 word errors over 32 lags at both levels at all five corners (.ci/run of commit f83abab); latch hold >= 684 ps over corners and crossings (design-time) |
 | L4 | 20-25 current-mode stages give ~22 ps worst duty over 30 samples | `clkduty` bench, whole clock path, codes 0/0 and 63/31, 30 mismatch samples at tt | confirmed and worse than feared: up to 219 ps at the full codes, 4 of 30 samples void (.ci/run of commit f83abab); the strobe line's output carries 248-383 ps of it at code 63 (design-time probes: a random walk of 2 x offset / slope a stage, then geometric growth once the short half stops settling). Designers' choice taken: duty corrected by loops, in the strobe line (merged, design-time figures only, pending `strobe-spine-duty`) and in the deskew line (not merged, side branch); pending |
 | L5 | joined reach too short; a 1.2 ns lane can take the strobe | strobe range >= 1.17 ns (`strobe_range_arch`), strobe + deskew >= 1.5 ns; cocotb: 1.2 ns lane early and late at every corner's tables, flagged alone | strobe range >= 1239 ps at every corner, with the deskew's >= 358 ps: >= 1.60 ns joined; the cocotb rows met: the 1.2 ns lane flagged alone at all five corners' tables (.ci/run of commit 0e6e3e0) |
-| L6 | CI too long for a 2-core machine | `.ci/run` prints CI's whole CPU time and each bench's share | printed: 275.7 CPU-minutes (.ci/run of commit f83abab), 340.1 before, against 180 (pending `ci-runtime`, `strobe-bench-cpu`, `lane-runtime`, `model-runtime`, `digital-bench-cpu`) |
+| L6 | CI too long for a 2-core machine | `.ci/run` prints CI's whole CPU time and each bench's share | printed: 268.1 CPU-minutes and 2,178 s on 8 cores (.ci/run of commit a98baed), 246.4 (c225428), 340.1 two sessions before, against 180 (pending `ci-runtime`, `strobe-bench-cpu`, `lane-runtime`, `model-runtime`, `digital-bench-cpu`) |
 | L7 | digital cells fail in the droop | digital and clkdet bench rows at every corner at both supply levels | every digital row met at all five corners at both levels (.ci/run of commit f83abab); Q after WCK 0.561-1.409 ns with four more inverters in div4's WCK chain (was 1.57-1.59 ns at ss) |
 | L8 | latch misses its timing at ss | latch rows at every corner at the real clock levels | met at all three clock-level sets at every corner (.ci/run of commit f83abab) and at the eight crossings (design-time: worst clk-q 552.4 ps and 5 mV at ss_cold_rclow, 0.10/0.85 V) |
 | L9 | six cells written by a program | read at review | every leaf cell drawn by hand in xschem; regular blocks as unit cells with symbols, instanced (strobe: stb_*, c2c_half; deskew: dsk_*; digital: dffr, hbit); cells/gen removed |
