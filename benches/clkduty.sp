@@ -73,8 +73,8 @@ VD4 d4 0 dc 0
 
 Xcp ckp ckn iref s0 s1 s2 s3 s4 s5 cks cksb wck ld nbias ndly vdd 0 clkpath
 * the strobe line's duty loop held at its balance (VC = VR) in every run, the
-* nominal samples' settled state (VC - VR within 0.3 mV in the strobe line's
-* design-time runs). In the mismatch samples this is the line WITHOUT its loop's
+* nominal runs' settled state (a free loop settled within 2 mV of it in the strobe
+* line's design-time runs). In the mismatch samples this is the line WITHOUT its loop's
 * correction: a start that settles a free loop (120-250 ns from no correction at
 * code 63) is not built into this bench yet, so those figures are not the product's
 EVCS xcp.xstb.vc 0 xcp.xstb.vr 0 1
