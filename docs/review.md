@@ -27,7 +27,7 @@ unchanged); lane, model and logic figures from the CI run named in the README.
 | L3 | the deserialiser captures after the latch output moved | latch holds each decision until the next (set-reset stage; `latch_hold`); the digital bench drives the deserialiser at the latch contract's limits over 32 lags | met: 0 word errors over 32 lags at both levels at all five corners (.ci/run of commit f83abab); latch hold >= 684 ps over corners and crossings (design-time) |
 | L4 | 20-25 current-mode stages give ~22 ps worst duty over 30 samples | `clkduty` bench, whole clock path, codes 0/0 and 63/31, 30 mismatch samples at tt | confirmed and worse than feared: up to 219 ps at the full codes, 4 of 30 samples void (.ci/run of commit f83abab); the strobe line's output carries 248-383 ps of it at code 63 (design-time probes: a random walk of 2 x offset / slope a stage, then geometric growth once the short half stops settling). Designers' choice taken: duty corrected by loops, in the strobe line (merged, design-time figures only, pending `strobe-spine-duty`) and in the deskew line (not merged, side branch); pending |
 | L5 | joined reach too short; a 1.2 ns lane can take the strobe | strobe range >= 1.17 ns (`strobe_range_arch`), strobe + deskew >= 1.5 ns; cocotb: 1.2 ns lane early and late at every corner's tables, flagged alone | strobe range >= 1239 ps at every corner, with the deskew's >= 358 ps: >= 1.60 ns joined; the cocotb rows met: the 1.2 ns lane flagged alone at all five corners' tables (.ci/run of commit 0e6e3e0) |
-| L6 | CI too long for a 2-core machine | `.ci/run` prints CI's whole CPU time and each bench's share | printed: 268.1 CPU-minutes and 2,178 s on 8 cores (.ci/run of commit a98baed), 246.4 (c225428), 340.1 two sessions before, against 180 (pending `ci-runtime`, `strobe-bench-cpu`, `lane-runtime`, `model-runtime`, `digital-bench-cpu`) |
+| L6 | CI too long for a 2-core machine | `.ci/run` prints CI's whole CPU time and each bench's share | printed: 239.2 CPU-minutes and 1,957 s on 8 cores (.ci/run of commit dad3d4e; 268.1 for the same figures in the run of a98baed), 246.4 (c225428), 340.1 two sessions before, against 180 (pending `ci-runtime`, `strobe-bench-cpu`, `lane-runtime`, `model-runtime`, `digital-bench-cpu`) |
 | L7 | digital cells fail in the droop | digital and clkdet bench rows at every corner at both supply levels | every digital row met at all five corners at both levels (.ci/run of commit f83abab); Q after WCK 0.561-1.409 ns with four more inverters in div4's WCK chain (was 1.57-1.59 ns at ss) |
 | L8 | latch misses its timing at ss | latch rows at every corner at the real clock levels | met at all three clock-level sets at every corner (.ci/run of commit f83abab) and at the eight crossings (design-time: worst clk-q 552.4 ps and 5 mV at ss_cold_rclow, 0.10/0.85 V) |
 | L9 | six cells written by a program | read at review | every leaf cell drawn by hand in xschem; regular blocks as unit cells with symbols, instanced (strobe: stb_*, c2c_half; deskew: dsk_*; digital: dffr, hbit); cells/gen removed |
