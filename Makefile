@@ -1,6 +1,6 @@
 # karlrx: the index of runs.
 #   make netlists            xschem leaf cells -> build/netlists/*.spice
-#   make lane                set-up, then the lane at tt (writes docs/eye_tt.png, docs/channel_loss.png)
+#   make lane                set-up, then the lane at tt (writes doc/eye_tt.png, doc/channel_loss.png)
 #   make bench B=strobe CORNER=tt   one bench at one corner, while designing
 #   make test                netlists, pytest, the whole signoff run
 SHELL := /bin/bash
@@ -33,15 +33,15 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line: $@" >&2; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol: $@" >&2; rm -f $@; exit 1; }
 
-# The channel ladder is generated; bench/chan.spice is committed with model/channel.py.
+# The channel ladder is generated; board/chan.spice is committed with model/channel.py.
 channel: setup
-	$(PY) model/channel.py --write bench/chan.spice
+	$(PY) model/channel.py --write board/chan.spice
 
 bench: setup netlists
 	signoff sim signoff/karlrx.toml $(B) --corner $(CORNER)
 
 lane: setup netlists
-	$(PY) model/channel.py --plot docs/channel_loss.png
+	$(PY) model/channel.py --plot doc/channel_loss.png
 	signoff sim signoff/karlrx.toml lane --corner tt
 	$(PY) benches/plots.py --corner tt
 
@@ -54,7 +54,7 @@ test: setup netlists pytest
 clean:
 	rm -rf build
 
-# The results table of README.md and docs/datasheet.md, from the last whole run.
+# The results table of README.md and doc/datasheet.md, from the last whole run.
 RUN_NAME ?= signoff run signoff/karlrx.toml
 table:
-	$(PY) benches/table.py build/signoff/karlrx "$(RUN_NAME)" README.md docs/datasheet.md
+	$(PY) benches/table.py build/signoff/karlrx "$(RUN_NAME)" README.md doc/datasheet.md

@@ -122,7 +122,7 @@ LEVELS = sorted(os.path.relpath(p, ROOT) for p in glob.glob(os.path.join(ROOT, "
                                                                           "*.spice")))
 NEEDED_LEVELS = ["lane/sampler.spice", "lane/clkrx.spice", "lane/lane.spice",
                  "lane/clkpath.spice"]
-BENCH_PARTS = ["bench/host.spice", "bench/chan.spice", "bench/pad.spice"]
+BENCH_PARTS = ["board/host.spice", "board/chan.spice", "board/pad.spice"]
 CPU = {}
 
 

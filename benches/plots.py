@@ -5,7 +5,7 @@ and the margin model's scan of the worst-case eye against the sampling phase.
 benches/lane.py saves eye.npz (bench lane) and model.npz (benches model and
 lane) in its run folder. `python3 benches/plots.py --corner tt` (run by `make
 lane`) finds the newest lane run folder of that corner under build/signoff/ and
-writes docs/eye_tt.png; `--margin` writes docs/margin_tt.png from the newest
+writes doc/eye_tt.png; `--margin` writes doc/margin_tt.png from the newest
 model.npz instead (generated files: this script made them; each title names
 the run).
 """
@@ -114,10 +114,10 @@ def main():
         sys.exit(f"plots.py: no {name} at corner {a.corner} under build/signoff/")
     npz = max(found)[1]
     if a.margin:
-        out = a.out or f"docs/margin_{a.corner}.png"
+        out = a.out or f"doc/margin_{a.corner}.png"
         margin_png(npz, out, a.label)
     else:
-        out = a.out or f"docs/eye_{a.corner}.png"
+        out = a.out or f"doc/eye_{a.corner}.png"
         eye_png(npz, out)
     print(f"plots.py: {out} from {npz}")
 

@@ -1,6 +1,6 @@
 karlrx rl: differential input return loss of the receiver input, pads included
 * Bench rl (plain ngspice .ac deck). What the channel sees at its receiver end:
-* the pad pair, 200 fF on each pin to ground (bench/pad.spice) + term
+* the pad pair, 200 fF on each pin to ground (board/pad.spice) + term
 * (cells/term.sch) + the preamp's input (cells/preamp.sch), its outputs loaded
 * by two latch inputs each (estimated 10 fF a latch input, bench capacitors, as
 * in benches/preamp.sp, until cells/latch.sch exists), NBIAS from an ideal
@@ -16,7 +16,7 @@ karlrx rl: differential input return loss of the receiver input, pads included
 * +-50 mV about 1.2 V (poly heads and the corner's res and temperature included).
 * term_cm_ohm_800mhz: |Z| of a third term instance with INP and INN driven
 * together at 800 MHz: the two halves in parallel (25 ohm) plus the CM capacitor.
-.include $ROOT/bench/pad.spice
+.include $ROOT/board/pad.spice
 VDD VDD 0 {vdd}
 VSP sp 0 dc 1.2 ac 0.5
 VSN sn 0 dc 1.2 ac 0.5 180

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""benches/table.py: the results table of README.md and docs/datasheet.md,
+"""benches/table.py: the results table of README.md and doc/datasheet.md,
 written from one signoff run (`make table`).
 
 Reads RUN/spec/values.csv (row, where, value, unit, netlist) and RUN/report.json
@@ -9,7 +9,7 @@ table of every row at every corner between the markers
 is generated: edit this script, not the table. A missing or unreadable run is an
 error, never an empty table.
 
-    python3 benches/table.py build/signoff/karlrx "signoff run signoff/karlrx.toml, 2026-12-20" README.md docs/datasheet.md
+    python3 benches/table.py build/signoff/karlrx "signoff run signoff/karlrx.toml, 2026-12-20" README.md doc/datasheet.md
 """
 import csv
 import glob

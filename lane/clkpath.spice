@@ -86,8 +86,8 @@ Xd7 s7 b7 NDLY VDD VSS dsk_stub
 * nfet_01v8_lvt differential pair W=2 L=0.15 (twice the strobe line's stage),
 * its tail ~45 uA from NDLY (nfet_01v8 W=3 L=1), res_high_po loads (~9.5 kohm)
 * to VDD, ~5 fF of next-stage gates on each output. Its gate and Miller
-* capacitance (~3-4 fF a side) is what the spine sees; the coordinator replaces
-* it by the deskew line's input stage when that cell is merged.
+* capacitance (~3-4 fF a side) is what the spine sees, to be replaced
+* by the deskew line's input stage when that cell is merged.
 .subckt dsk_stub INP INN NDLY VDD VSS
 XM1 on INP t VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
 XM2 op INN t VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1

@@ -51,9 +51,9 @@ than -30 dB somewhere to 2 GHz: the lumped cells then carry too much loss each
 for eq. (4) to hold (with 8 cells that is above about 11 dB).
 
 Usage (from the project root):
-    python3 model/channel.py --write bench/chan.spice   # the generated netlist
-    python3 model/channel.py --plot docs/channel_loss.png
-    python3 model/channel.py --check bench/chan.spice   # re-read it, print its loss
+    python3 model/channel.py --write board/chan.spice   # the generated netlist
+    python3 model/channel.py --plot doc/channel_loss.png
+    python3 model/channel.py --check board/chan.spice   # re-read it, print its loss
 Bad input (a truncated or malformed netlist, a target the ladder cannot
 meet) ends with a message on stderr and exit status 1.
 """

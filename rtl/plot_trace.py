@@ -4,7 +4,7 @@ bench's lanes) at one corner, drawn as each lane's passing codes over the joined
 strobe sweep (sweep A at deskew 0, sweep B at deskew 31 shifted by the measured
 deskew range), the window of the chosen bit, and the codes training left.
 
-    python3 rtl/plot_trace.py --corner tt [--synth-tables] [--out docs/training_tt.png]
+    python3 rtl/plot_trace.py --corner tt [--synth-tables] [--out doc/training_tt.png]
 
 With --synth-tables it uses tables SYNTHESISED from the design targets
 (tests/rtl/synth_tables.py), and says so in the title; without, the corner's
@@ -39,7 +39,7 @@ def main():
     ap.add_argument("--synth-tables", action="store_true")
     ap.add_argument("--phase-ps", type=float, default=312.5)
     ap.add_argument("--window-ps", type=float, default=500.0)
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "training_tt.png"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "training_tt.png"))
     a = ap.parse_args()
     if a.synth_tables:
         from synth_tables import synth_tables

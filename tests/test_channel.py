@@ -46,10 +46,10 @@ def test_write_and_reread(design, tmp_path):
 
 
 def test_committed_netlist_is_current(design):
-    # bench/chan.spice is a generated file: it must be what the generator writes now
-    with open(os.path.join(ROOT, "bench", "chan.spice")) as fh:
+    # board/chan.spice is a generated file: it must be what the generator writes now
+    with open(os.path.join(ROOT, "board", "chan.spice")) as fh:
         committed = fh.read()
-    assert committed == ch.netlist(design, "python3 model/channel.py --write bench/chan.spice")
+    assert committed == ch.netlist(design, "python3 model/channel.py --write board/chan.spice")
 
 
 def test_truncated_netlist_refused(design):
@@ -128,7 +128,7 @@ def test_bench_refuses_missing_channel(tmp_path):
 
 
 def test_bench_refuses_truncated_channel(tmp_path, design):
-    (tmp_path / "bench").mkdir()
-    (tmp_path / "bench" / "chan.spice").write_text(ch.netlist(design, "cmd")[:3000])
+    (tmp_path / "board").mkdir()
+    (tmp_path / "board" / "chan.spice").write_text(ch.netlist(design, "cmd")[:3000])
     r = _run_bench(tmp_path)
     assert r.returncode != 0 and "truncated" in r.stderr and "loss_db" not in r.stdout

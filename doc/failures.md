@@ -13,7 +13,7 @@ Each design failure met while building the first-cut lane: what failed, its caus
   refuses any target for which the ladder alone, connectors out, reflects more
   than -30 dB anywhere to 2 GHz (R_dc alone gives -38.5 dB; the limit falls at
   about 11 dB with 8 cells); the test passes.
-- **Pad part did not fit its user.** `bench/pad.spice` was first written as a
+- **Pad part did not fit its user.** `board/pad.spice` was first written as a
   one-pin `.subckt pad A VSS`; `benches/lane.py` instantiates it once per pair
   (`Xpdh hdp hdn pad`), which would have put 200 fF across the pair instead of
   200 fF from each pin to ground. Found by reading the lane bench. Fix: the pad
