@@ -23,8 +23,14 @@ current netlists and bench decks by their sha256):
 At the typical corner's tables: the clock absent at reset; the clock stopping
 mid-sweep and returning; all-zero lanes, all-one lanes, one lane stuck at 0 and
 one stuck at 1 never pass (the single stuck lane flagged alone); manual codes
-through the slew limiter and the loopback self-test. Every case checks, on
-every logic clock, that no code moves by more than one LSB.
+through the slew limiter and the loopback self-test; and the start-up hold
+(design review D4): every lane erring for the first 0.4 us after the clock
+starts, where the training must reach the same codes and windows as from the
+same start without the errors (at a host phase where four lanes' windows open
+at strobe code 0, so a false early edge would show), and the clock stopping in
+sweep B and returning, where the hold must run again. Every case checks, on
+every logic clock, that no code moves by more than one LSB, and every training,
+that the first word it counts was sampled at least 1 us after the clock started.
 A corner is trained when all its closing cases pass, and counts as a time-out
 corner when both skewed cases pass and the same corner closes without them.
 """
@@ -90,6 +96,8 @@ def misc_cases(corner, window):
         dict(base, name="clock_absent_at_reset", kind="clock_absent", seed=401),
         dict(base, name="clock_stops_mid_sweep_and_returns", kind="clock_stop", seed=402),
         dict(base, name="manual_codes_and_loopback", kind="manual", seed=403),
+        dict(base, name="startup_errors_0p4us_same_codes", kind="startup_errors", garble_ns=400, seed=404),
+        dict(base, name="clock_stops_in_sweep_b_hold_again", kind="clock_return_hold", seed=405),
     ]
     for name, modes, flag in (
             ("all_lanes_zero", ["stuck0"] * NL, [1] * NL),

@@ -5,6 +5,9 @@
 //          released on the clock); it falls only when the forwarded clock has
 //          stopped, so the codes' return to 0 then squeezes no edge in flight;
 //   lclk   logic clock WCK/2 (100 MHz), exported; APB is synchronous to it.
+// After each release of reset (power-up, every return of the clock) the training
+// waits its start-up hold (register HOLD, default 1.28 us) before its first count,
+// while the latch clock and the strobe line's duty loop settle (design review D4).
 // Data: each lane's deserialiser byte Q[7:0] (Q0 earliest) is captured on WCK's
 // falling edge and paired into 16-bit words (gearbox). Codes: strobe[5:0] and
 // each lane's deskew[4:0] move at most one LSB a logic clock (code_slew), from
@@ -68,6 +71,8 @@ module karlrx_core #(
   // ---- registers
   logic train_en, manual, loopback, restart, err_clear;
   logic [23:0] t_max;
+  logic [15:0] hold;
+  logic        holding;
   logic [5:0]  man_strobe, strobe_tgt, strobe_t;
   logic [NL-1:0][4:0] man_deskew, deskew_tgt, deskew_t;
   logic busy;
@@ -104,8 +109,8 @@ module karlrx_core #(
   logic settled;
   train_seq #(.NL(NL)) u_train (
     .clk(lclk), .rst_n(rst_n), .train_en(train_en && !manual), .restart(restart),
-    .t_max(t_max), .err(err), .word(word_d), .hist(hist), .settled(settled),
-    .strobe_tgt(strobe_tgt), .deskew_tgt(deskew_tgt), .busy(busy), .trained(trained),
+    .t_max(t_max), .hold(hold), .err(err), .word(word_d), .hist(hist), .settled(settled),
+    .strobe_tgt(strobe_tgt), .deskew_tgt(deskew_tgt), .holding(holding), .busy(busy), .trained(trained),
     .timed_out(timed_out), .flags(flags), .attempts(attempts), .d8(d8), .hw8(hw8),
     .win_l(win_l), .win_r(win_r), .win_whole(win_whole), .fine_l(fine_l), .fine_r(fine_r),
     .fine_lk(fine_lk), .fine_rk(fine_rk)
@@ -126,8 +131,8 @@ module karlrx_core #(
     .pclk(lclk), .presetn(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .train_en(train_en), .manual(manual), .loopback(loopback), .restart(restart),
-    .err_clear(err_clear), .t_max(t_max), .man_strobe(man_strobe), .man_deskew(man_deskew),
-    .busy(busy), .trained(trained), .timed_out(timed_out), .flags(flags), .attempts(attempts),
+    .err_clear(err_clear), .t_max(t_max), .hold(hold), .man_strobe(man_strobe), .man_deskew(man_deskew),
+    .busy(busy), .holding(holding), .trained(trained), .timed_out(timed_out), .flags(flags), .attempts(attempts),
     .strobe(strobe), .deskew(deskew), .d8(d8), .hw8(hw8), .errcnt(errcnt),
     .win_l(win_l), .win_r(win_r), .win_whole(win_whole), .fine_l(fine_l), .fine_r(fine_r),
     .fine_lk(fine_lk), .fine_rk(fine_rk)

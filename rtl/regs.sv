@@ -5,10 +5,16 @@
 //
 //  0x00 CTRL     RW  [0] train_en (reset 1)  [1] manual codes  [2] loopback (checkers read
 //                    prbs7_gen)  W1 pulses: [8] restart training  [9] clear error counts
-//  0x04 STATUS   RO  [0] busy [1] trained [2] timed out [15:8] flagged lanes [23:16] windows tried
+//  0x04 STATUS   RO  [0] busy [1] trained [2] timed out [3] start-up hold running
+//                    [15:8] flagged lanes [23:16] windows tried
 //  0x08 STROBE   RO [5:0] strobe code now;  RW [13:8] manual strobe code
 //  0x0C TIMEOUT  RW  [23:0] training time-out in logic cycles
 //  0x10 TRAIN    RO  [10:0] deskew range in 1/8 strobe codes (measured)  [26:16] mean half-window, 1/8 strobe codes
+//  0x14 HOLD     RW  [15:0] start-up hold in logic cycles (reset 128: 1.28 us at 100 MHz), counted from
+//                    reset, which clkdet's EN gives at power-up and at every return of the clock;
+//                    the training judges nothing before it ends (design review D4). Like every
+//                    register it returns to its reset value when the clock stops, so the hold
+//                    after a return of the clock is always the reset value's.
 //  0x20+4i DESKEW_i  RO [4:0] lane i's deskew code now;  RW [12:8] manual deskew code
 //  0x40+4i ERR_i     RO [15:0] lane i's error count (saturating)
 //  0x60+4i WIN_i     RO lane i's window of the chosen bit on the joined sweep, 1/8 strobe codes:
@@ -17,7 +23,8 @@
 //                    [16] left seen  [17] right seen
 module regs #(
   parameter int NL = 8,
-  parameter logic [23:0] T_DEFAULT = 24'd16384
+  parameter logic [23:0] T_DEFAULT = 24'd16384,
+  parameter logic [15:0] HOLD_DEFAULT = 16'd128    // 1.28 us: at least 1 us after EN (D4)
 ) (
   input  logic                pclk,
   input  logic                presetn,
@@ -36,10 +43,12 @@ module regs #(
   output logic                restart,
   output logic                err_clear,
   output logic [23:0]         t_max,
+  output logic [15:0]         hold,
   output logic [5:0]          man_strobe,
   output logic [NL-1:0][4:0]  man_deskew,
   // status
   input  logic                busy,
+  input  logic                holding,
   input  logic                trained,
   input  logic                timed_out,
   input  logic [NL-1:0]       flags,
@@ -74,10 +83,11 @@ module regs #(
     case (paddr[7:5])
       3'd0: case (paddr[4:0])
         5'h00: rd = {29'd0, loopback, manual, train_en};
-        5'h04: rd = {8'd0, attempts, 8'(flags), 5'd0, timed_out, trained, busy};
+        5'h04: rd = {8'd0, attempts, 8'(flags), 4'd0, holding, timed_out, trained, busy};
         5'h08: rd = {18'd0, man_strobe, 2'd0, strobe};
         5'h0C: rd = {8'd0, t_max};
         5'h10: rd = {5'd0, hw8, 5'd0, d8};
+        5'h14: rd = {16'd0, hold};
         default: bad = 1'b1;
       endcase
       3'd1: rd = {19'd0, man_deskew[lane], 3'd0, deskew[lane]};
@@ -97,6 +107,7 @@ module regs #(
       restart    <= 1'b0;
       err_clear  <= 1'b0;
       t_max      <= T_DEFAULT;
+      hold       <= HOLD_DEFAULT;
       man_strobe <= '0;
       man_deskew <= '0;
       prdata     <= '0;
@@ -121,6 +132,7 @@ module regs #(
             end
             5'h08: man_strobe <= pwdata[13:8];
             5'h0C: t_max      <= pwdata[23:0];
+            5'h14: hold       <= pwdata[15:0];
             default: ;
           endcase
           3'd1: man_deskew[lane] <= pwdata[12:8];

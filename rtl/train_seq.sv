@@ -6,6 +6,13 @@
 // once every code has reached its target through code_slew); a lane passes a
 // setting when none of those words had an error or was stuck.
 //
+// 0. Start-up hold (design review D4; architecture, section 3): after reset,
+//    which clkdet's EN gives at power-up and at every return of the forwarded
+//    clock, nothing is judged for `hold` logic cycles (a register, default 128:
+//    1.28 us at the 100 MHz logic clock), so the first count comes after the
+//    latch clock driver's coupling and the strobe line's duty loop have settled
+//    (a few hundred ns from a static clock). The hold comes before the
+//    training's time-out count starts. `holding` is high while it runs.
 // 1. Sweep the strobe 0..63 with every deskew at 0 (sweep A), then again with
 //    every deskew at 31 (sweep B). Each run of passing codes is one lane's window
 //    of one bit; the bit is told by the data (the lane's sequence position less a
@@ -44,12 +51,14 @@ module train_seq #(
   input  logic                 train_en,
   input  logic                 restart,
   input  logic [23:0]          t_max,
+  input  logic [15:0]          hold,     // start-up hold, logic cycles after reset
   input  logic [NL-1:0]        err,
   input  logic [NL-1:0][15:0]  word,
   input  logic [NL-1:0][6:0]   hist,     // each checker's last seven bits, [6] the latest
   input  logic                 settled,
   output logic [5:0]           strobe_tgt,
   output logic [NL-1:0][4:0]   deskew_tgt,
+  output logic                 holding,  // the start-up hold is running
   output logic                 busy,
   output logic                 trained,
   output logic                 timed_out,
@@ -67,6 +76,22 @@ module train_seq #(
 );
   localparam int SW = $clog2(NSLOT);
   localparam int LW = $clog2(NL);
+
+  // ---------------------------------------------------------------- start-up hold
+  // Counts logic cycles from reset until it reaches `hold`, then ends for good
+  // (until the next reset: a later write of the register starts no new hold);
+  // the training leaves S_IDLE only once it has ended.
+  logic [15:0] hcnt;
+  logic        hold_done;
+  assign holding = !hold_done;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hcnt <= '0; hold_done <= 1'b0;
+    end else if (!hold_done) begin
+      if (hcnt >= hold) hold_done <= 1'b1;
+      else              hcnt <= hcnt + 16'd1;
+    end
+  end
 
   // ---------------------------------------------------------------- phase, labels
   // ph advances 16 a cycle mod 127, as an in-phase lane's sequence position does,
@@ -399,7 +424,7 @@ module train_seq #(
       case (state)
         S_IDLE: begin
           busy <= 1'b0;
-          if (train_en && !trained && !timed_out) begin
+          if (train_en && !trained && !timed_out && !holding) begin
             busy <= 1'b1; tcnt <= '0; attempts <= '0; flags <= '1; chk_valid <= 1'b0;
             state <= S_INIT;
           end

@@ -5,10 +5,13 @@ directly: the cases, the delay tables and the results file come in the JSON file
 named by $KARLRX_CONFIG. Each case's result is appended to the results file as
 soon as it is decided, so a crash leaves the cases not run missing (the caller
 counts those as failures). Every case also checks, on every word clock while EN
-is high, that no code moves by more than one LSB (design review R6).
+is high, that no code moves by more than one LSB (design review R6), and every
+training case, that the first word the training counts after the clock starts
+was sampled at least 1 us after that start (the start-up hold, design review D4).
 """
 import json
 import os
+import random
 import sys
 import time
 
@@ -20,7 +23,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lanes import NL, Lanes  # noqa: E402
 
 WCK_PS = 5000            # word clock 200 MHz
-A_CTRL, A_STATUS, A_STROBE, A_TIMEOUT, A_TRAIN = 0x00, 0x04, 0x08, 0x0C, 0x10
+A_CTRL, A_STATUS, A_STROBE, A_TIMEOUT, A_TRAIN, A_HOLD = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+MS_COUNT = 3             # train_seq's measurement state that counts a word's errors
+PIPE_NS = 40             # four logic clocks: the lanes' bytes to the checker's error flag
+HOLD_MIN_NS = 1000       # the start-up hold, at least 1 us (design review D4)
 A_DESKEW, A_ERR, A_WIN, A_FINE = 0x20, 0x40, 0x60, 0x80
 TRAIN_STATES = {"S_SWP_WAIT": "sweep", "S_REF_WAIT": "refine", "S_CHK_WAIT": "check"}
 
@@ -36,6 +42,12 @@ class Bench:
         self.x_faults = 0
         self.running = False
         self.trace = None
+        self.t_on = None          # when the word clock last started (ns)
+        self.first_count = None   # ns from t_on to the sampling of the first word counted
+        self.garble_ns = 0        # every lane errs while the clock has run less than this
+        self.garble_rng = None
+        self.garbled = 0          # logic clocks whose words were garbled
+        self.garbled_until = 0.0  # ns from t_on to the end of the last bytes garbled
 
     # ---- clock and EN, as clkdet and div4 give them
     async def power_off(self):
@@ -72,15 +84,33 @@ class Bench:
         await Timer(1, "ns")
         self.clock = Clock(dut.wck, WCK_PS, unit="ps")
         self.clock.start(start_high=False)
+        self.t_on = cocotb.utils.get_sim_time("ns")
+        self.first_count = None
         self.running = True
 
     async def drive(self):
         """Every logic clock (two word clocks): read the codes, check their slew,
         give each lane's next two bytes (the wrapper presents one a word clock).
-        The code flops change only on this edge, so the slew is checked here."""
+        The code flops change only on this edge, so the slew is checked here.
+        Until the first count after the clock's start, it also watches the
+        measurement: the values read here are those before the edge, so an edge
+        that sees MS_COUNT counts a word, whose earliest byte was given here
+        four logic clocks before (wrapper, gearbox, word register, checker).
+        While the clock has run less than garble_ns (plus the one logic clock
+        the bytes take to be presented), every byte of every lane is XORed with
+        a random nonzero mask, from a seeded generator of its own (so that the
+        lanes' own draws are the same as without it): every lane errs."""
         dut = self.dut
+        ms = dut.dut.u_train.ms
         while True:
             await RisingEdge(dut.lclk)
+            now = cocotb.utils.get_sim_time("ns") if self.t_on is not None else 0.0
+            if self.first_count is None and self.t_on is not None:
+                try:
+                    if int(ms.value) == MS_COUNT:
+                        self.first_count = now - PIPE_NS - self.t_on
+                except ValueError:
+                    pass
             try:
                 s = int(dut.strobe.value)
                 ds = unpack(int(dut.deskew.value), 5)
@@ -96,6 +126,12 @@ class Bench:
             if self.lanes is not None:
                 for i in range(NL):
                     q |= self.lanes.word2(i, self.j, s, ds[i]) << (16 * i)
+                if self.garble_ns and now - self.t_on < self.garble_ns + 2 * WCK_PS / 1000:
+                    g = self.garble_rng
+                    for k in range(2 * NL):
+                        q ^= g.randrange(1, 256) << (8 * k)
+                    self.garbled += 1
+                    self.garbled_until = now + 2 * WCK_PS / 1000 - self.t_on
             dut.q2.value = q
             self.j += 2
 
@@ -187,7 +223,18 @@ async def train_case(b, cfg, case):
     b.slew_faults, b.x_faults = [], 0
     await b.power_off()
     b.trace = [] if case.get("trace") else None
+    b.garble_ns = case.get("garble_ns", 0)
+    b.garble_rng = random.Random("garble-%s" % case.get("seed", 1))
+    b.garbled, b.garbled_until = 0, 0.0
     await b.power_on(lanes)
+    probe = {}
+    if case.get("probe_hold_ns"):
+        async def read_hold():
+            await Timer(case["probe_hold_ns"], "ns")
+            st = await b.apb(A_STATUS)
+            probe.update({"t_ns": cocotb.utils.get_sim_time("ns") - b.t_on, "holding": st >> 3 & 1,
+                          "busy": st & 1, "hold_cycles": await b.apb(A_HOLD)})
+        cocotb.start_soon(read_hold())
     if "timeout_cycles" in case:
         await b.apb(A_TIMEOUT, case["timeout_cycles"])
     t_max = case.get("timeout_cycles", 16384)
@@ -199,7 +246,14 @@ async def train_case(b, cfg, case):
     wins, train = await b.windows()
     res = {"status": "trained" if trained else ("timeout" if timed_out else "none"),
            "strobe": st["strobe"], "deskew": st["deskew"], "flagged": flags_list(st["flags"]),
-           "attempts": st["attempts"], "train_ns": sim_ns, "windows": wins, **train}
+           "attempts": st["attempts"], "train_ns": sim_ns, "windows": wins, **train,
+           "first_count_ns": None if b.first_count is None else round(b.first_count, 1)}
+    if b.garble_ns:
+        res["garbled_cycles"] = b.garbled
+        res["garbled_until_ns"] = round(b.garbled_until, 1)
+        b.garble_ns = 0
+    if probe:
+        res["probe"] = probe
     ok_model, margin = lanes.judge(st["strobe"], st["deskew"])
     res["lanes_agree"] = ok_model
     res["margin_ps"] = round(margin, 1)
@@ -229,6 +283,13 @@ def judge(case, res):
     why = []
     if res.get("slew_faults"):
         why.append("a code moved by more than one LSB: %s" % res["slew_faults"][0])
+    if "first_count_ns" in res:
+        fc = res["first_count_ns"]
+        if fc is None:
+            why.append("the training counted no word after the clock started")
+        elif fc < HOLD_MIN_NS:
+            why.append("the first word counted was sampled %.0f ns after the clock started, inside the %d ns "
+                       "start-up hold" % (fc, HOLD_MIN_NS))
     if res.get("x_faults"):
         why.append("codes unknown (X) on %d word clocks" % res["x_faults"])
     exp = case["expect"]
@@ -303,6 +364,70 @@ async def clock_cases(b, cfg, case):
     return r
 
 
+async def startup_errors_case(b, cfg, case):
+    """Every lane errs for the first garble_ns after the clock starts (the latch
+    clock and the duty loop still settling, design review D4): the training must
+    close at the same codes, and record the same windows, as from the same start
+    without those errors."""
+    why = []
+    ref = await train_case(b, cfg, dict(case, garble_ns=0))
+    why += ["without the errors: " + w for w in judge(dict(case, expect="trained"), ref)]
+    r = await train_case(b, cfg, case)
+    why += judge(dict(case, expect="trained"), r)
+    if r.get("garbled_until_ns", 0) < case["garble_ns"]:
+        why.append("the lanes erred only until %s ns after the clock started, %s wanted" % (
+            r.get("garbled_until_ns"), case["garble_ns"]))
+    if (r["strobe"], r["deskew"]) != (ref["strobe"], ref["deskew"]):
+        why.append("codes strobe %s deskew %s, without the errors strobe %s deskew %s" % (
+            r["strobe"], r["deskew"], ref["strobe"], ref["deskew"]))
+    if (r["windows"], r["d8"], r["hw8"]) != (ref["windows"], ref["d8"], ref["hw8"]):
+        why.append("the recorded windows differ from those without the errors")
+    r["without_errors"] = {k: ref[k] for k in ("status", "strobe", "deskew", "train_ns", "first_count_ns")}
+    r["why"] = why
+    return r
+
+
+async def clock_return_hold_case(b, cfg, case):
+    """The clock stops in sweep B, at its strobe code 20, and returns: the
+    start-up hold runs again (STATUS reads it running and HOLD reads the default
+    128 logic cycles 0.5 us after the return), the first word counted after the
+    return is sampled at least 1 us after it, and the training closes."""
+    dut = b.dut
+    tr = dut.dut.u_train
+    why = []
+    lanes = make_lanes(cfg, case)
+    b.slew_faults, b.x_faults = [], 0
+    await b.power_off()
+    await b.power_on(lanes)
+    first = None
+    for _ in range(4000):
+        await RisingEdge(dut.lclk)
+        if first is None and b.first_count is not None:
+            first = b.first_count
+        try:
+            if int(tr.sweep.value) == 1 and int(tr.code.value) >= 20 and int(dut.strobe.value) == int(tr.code.value):
+                break
+        except ValueError:
+            pass
+    s_before, sw_before = int(dut.strobe.value), int(tr.sweep.value)
+    if first is None or first < HOLD_MIN_NS:
+        why.append("at the first start, the first word counted was sampled %s ns after it" % first)
+    if sw_before != 1 or s_before < 20:
+        why.append("sweep B had not reached strobe code 20 after 4000 logic clocks (sweep %d, strobe %d)" % (
+            sw_before, s_before))
+    await b.power_off()
+    await Timer(1, "us")
+    r = await train_case(b, cfg, dict(case, expect="trained", probe_hold_ns=500))
+    why += judge(dict(case, expect="trained"), r)
+    pr = r.get("probe", {})
+    if pr.get("holding") != 1 or pr.get("busy") != 0 or pr.get("hold_cycles") != 128:
+        why.append("0.5 us after the return the status read %s, expected the hold running (128 cycles) "
+                   "and no training" % pr)
+    r.update({"strobe_at_stop": s_before, "sweep_at_stop": sw_before, "first_count_at_start_ns": first})
+    r["why"] = why
+    return r
+
+
 async def manual_case(b, cfg, case):
     """Manual codes go through code_slew too; loopback self-test with clean checkers."""
     dut = b.dut
@@ -361,6 +486,12 @@ async def run_cases(dut):
         try:
             if case["kind"] in ("clock_absent", "clock_stop"):
                 res = await clock_cases(b, cfg, case)
+                why = res.pop("why")
+            elif case["kind"] == "startup_errors":
+                res = await startup_errors_case(b, cfg, case)
+                why = res.pop("why")
+            elif case["kind"] == "clock_return_hold":
+                res = await clock_return_hold_case(b, cfg, case)
                 why = res.pop("why")
             elif case["kind"] == "manual":
                 res = await manual_case(b, cfg, case)

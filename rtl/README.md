@@ -8,13 +8,25 @@ The slice's logic on the word clock (architecture, sections 3 and 5). One module
 | `gearbox` | 1:2, word16 = {later byte, earlier byte}, bit 0 earliest; pairing from the logic clock's divider flop, the same for every lane |
 | `prbs7_gen` | x^7 + x^6 + 1, 16 bits a cycle (loopback self-test source) |
 | `prbs7_chk` | self-synchronising checker, one a lane; a word of sixteen equal bits (PRBS7's longest run is 7) counts as 16 errors, so a lane stuck at 0 or 1 fails; saturating error counter; its last seven bits (a sequence state) go to the training |
-| `train_seq` | the training (below) |
+| `train_seq` | the start-up hold and the training (below) |
 | `win_rec` | one lane's windows in the two strobe sweeps, by bit |
 | `udiv` | sequential divider for the training's three divisions |
 | `code_slew` | a code moves at most one LSB a logic clock (so at most one every two word clocks), manual codes too |
-| `regs` | APB: control, status, strobe and deskew codes with manual override, time-out, error counts, per-lane windows (map in `regs.sv`) |
+| `regs` | APB: control, status, strobe and deskew codes with manual override, time-out, start-up hold, error counts, per-lane windows (map in `regs.sv`) |
 
 ## Training (`train_seq`)
+
+Start-up hold (design review D4; architecture, section 3). clkdet's EN holds the
+whole logic in reset while the forwarded clock is absent, and releases it on the
+clock, at power-up and at every return of the clock. From that release the
+training judges nothing for `HOLD` logic cycles (register 0x14, bits [15:0],
+default 128: 1.28 us at the 100 MHz logic clock), while the latch clock driver's
+coupling (about 0.3 us from a static clock) and the strobe line's duty loop
+(about 190-300 ns) settle; STATUS bit 3 reads 1 while the hold runs. The hold
+ends once a reset; a later write of `HOLD` starts no new hold (a restart through
+CTRL does not wait again: the clock has been running). Every register returns to
+its reset value while the clock is absent, so the hold after a return of the
+clock is always the default. The time-out T is counted from the hold's end.
 
 Every setting is judged over N = 8 words (16 bits a lane) after M = 4 settling
 words, counted once every code has reached its target; a lane passes when none
@@ -43,7 +55,9 @@ of those words had an error or was stuck.
    164 us) time out, flagging the lanes that failed the last check, and return to
    that check's codes, so that the lanes which passed it keep working.
 
-All code arithmetic saturates. A training takes about 3,900 logic cycles (39 us).
+All code arithmetic saturates. A training closes 37.6-37.9 us after the clock
+starts, the 1.28 us hold included (closing cases of the rtl bench at the five
+corners' tables, run of commit HOLDRUN).
 
 ## Benches
 
@@ -53,6 +67,21 @@ All code arithmetic saturates. A training takes about 3,900 logic cycles (39 us)
   `rtl/tables/<corner>.json`. It fails for a missing, malformed or stale table.
   `--synth-tables` runs it on tables synthesised from the design targets
   (`tests/rtl/synth_tables.py`), for development only.
+  Besides the training cases at every corner's tables, it runs at the typical
+  corner's the clock-absence, stuck-lane, manual and loopback cases and two
+  cases of the start-up hold: every lane erring (each byte XORed with a random
+  nonzero mask) for the first 0.4 us after the clock starts, which must train
+  to the same codes and record the same windows as the same start without the
+  errors; and the clock stopping in sweep B (strobe code 20) and returning,
+  where the hold must run again. Every training case checks that the first word
+  the training counts was sampled at least 1 us after the clock started (the
+  edge that counts it, less four logic clocks of pipeline from the lanes to the
+  checker's flag). With the hold set to 0 the first case fails: the first count
+  comes 92 ns after the clock starts, a false early edge makes an earlier bit's
+  window whole, and the training closes at strobe 7 instead of 34.
+- Its fault: `tests/faults/logic_code_slew_two_lsb.patch` (a `[[fault]]` of the
+  logic's sign-off part) lets `code_slew` move a code two LSB a clock; the
+  bench's per-clock slew check fails its cases, so the row rtl_failures fails.
 - `python3 rtl/train.py --tables T.json --phase-ps P ... --out codes.json`: the
   training call used by the model bench.
 - `python3 rtl/tables/make_tables.py`: the delay tables, from the strobe and
