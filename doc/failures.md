@@ -1078,3 +1078,22 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
 
 - **clkduty_nominal at ss_cold gives no figure** (design-time signoff run m4_cd_ss_cold and the .ci/run of commit a98baed). What failed: the bench's third settling pass at codes 0/0 found no operating point (dynamic and true gmin stepping and source stepping failed) and its transient operating point ran past the bench's 15-minute time-out; a copy of the run deck ran 15 CPU-minutes without finishing the first code. The other four corners read 0.48-2.36 ps. Cause: not found this session; the deck differs from the previous one (whose passes converged at ss_cold, 13.30 ps) by the redrawn c2c (shunt-feedback inverters at their trip point and weak cross-coupled inverters, a second solution for the operating point to find) and the hold of the strobe line's duty loop (a controlled source tying VC to VR). Fix: not made; the deskew-line attempt's bench (side branch deskew-dcc-attempt) starts the clock at its peak so that the operating point sits on one rail, and read 0.50 ps at ss_cold with the previous c2c; it is to be merged with that line's loop.
 - **The deskew line's duty loop not merged** (clkduty_mismatch, attempt 2 of the circuit; attempt 1 is the strobe line's loop, merged). What failed: 8 of 15 samples within -1.0..+2.6 ps, six void (range exceeded or CKL lost at code 63), the loop's own offset up to -7.2 ps (sample 12), and a bench start that costs about 150 CPU-minutes for the 30 samples and five corners against 56.8 (design-time runs of the side branch). Cause: the steering tails run in triode (about 19 uA of 34 at tt), which halves the range; the held passes on the whole clock path. Fix: kept on the side branch for the next session, with the strobe line's loop settled in the same bench.
+
+
+## Design failures: the logic's start-up hold (design review D4)
+
+- **The training judged the clock's first few hundred ns.** What failed: with no start-up hold (the logic of
+  commit 8b5d975 with HOLD's reset value set to 0, in a scratch copy; `python3 rtl/bench.py --corners tt --no-synth
+  --only startup`, folder build/rtl/run_tt_misc of that copy), the case startup_errors_0p4us_same_codes, every lane
+  erring for the first 0.4 us after the clock starts, failed: the first word counted was sampled 92 ns after the
+  clock started, the windows recorded differed, and the training closed on another bit, at strobe 7 and deskew
+  [26, 6, 15, 18, 15, 24, 11, 4], against strobe 34 and deskew [27, 7, 17, 20, 17, 26, 12, 6] from the same start
+  without the errors (typical corner's tables, host phase 200 ps). Cause: clkdet's EN releases the logic after 6-10
+  clock cycles and the training's first count followed about 130 ns later, while the latch clock driver's coupling
+  (about 0.3 us from a static clock) and the strobe line's duty loop (190-300 ns) still settle; at this phase four
+  lanes' windows open at strobe code 0, and the errors cut their first codes, so sweep A recorded edges that the
+  settled clock does not have. Fix: train_seq waits a start-up hold from every release of reset (power-up and every
+  return of the clock) before its first count: register HOLD, default 128 logic cycles (1.28 us at 100 MHz). With
+  it the same case trains to the same codes and windows as without the errors, the first word counted sampled
+  1372.5 ns after the clock starts in every training case of the bench (`signoff sim signoff/karlrx.toml rtl` on
+  commit 8b5d975, folder build/signoff/rtl_8b5d975: failures 0, 119 cases).

@@ -57,7 +57,9 @@ of those words had an error or was stuck.
 
 All code arithmetic saturates. A training closes 37.6-37.9 us after the clock
 starts, the 1.28 us hold included (closing cases of the rtl bench at the five
-corners' tables, run of commit HOLDRUN).
+corners' tables; `signoff sim signoff/karlrx.toml rtl` on commit 8b5d975, folder
+build/signoff/rtl_8b5d975, which read failures 0, trained_corners 5,
+timeout_corners 5, 119 cases, 263 CPU-s).
 
 ## Benches
 
@@ -76,12 +78,16 @@ corners' tables, run of commit HOLDRUN).
   where the hold must run again. Every training case checks that the first word
   the training counts was sampled at least 1 us after the clock started (the
   edge that counts it, less four logic clocks of pipeline from the lanes to the
-  checker's flag). With the hold set to 0 the first case fails: the first count
-  comes 92 ns after the clock starts, a false early edge makes an earlier bit's
-  window whole, and the training closes at strobe 7 instead of 34.
+  checker's flag). With HOLD's reset value set to 0 the first case fails: the
+  first word counted is sampled 92 ns after the clock starts, the windows
+  recorded differ, and the training closes on another bit, at strobe 7 instead
+  of 34 (commit 8b5d975 so changed in a scratch copy, `--corners tt --only
+  startup`; the design failures, section of the logic's start-up hold).
 - Its fault: `tests/faults/logic_code_slew_two_lsb.patch` (a `[[fault]]` of the
   logic's sign-off part) lets `code_slew` move a code two LSB a clock; the
-  bench's per-clock slew check fails its cases, so the row rtl_failures fails.
+  bench's per-clock slew check fails its cases, so the row rtl_failures fails
+  (commit 8b5d975 with the patch, `python3 rtl/bench.py` in a scratch copy:
+  failures 119 of 119 cases, trained_corners 0, timeout_corners 0, 261 CPU-s).
 - `python3 rtl/train.py --tables T.json --phase-ps P ... --out codes.json`: the
   training call used by the model bench.
 - `python3 rtl/tables/make_tables.py`: the delay tables, from the strobe and
