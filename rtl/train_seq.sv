@@ -9,10 +9,11 @@
 // 0. Start-up hold (design review D4; architecture, section 3): after reset,
 //    which clkdet's EN gives at power-up and at every return of the forwarded
 //    clock, nothing is judged for `hold` logic cycles (a register, default 128:
-//    1.28 us at the 100 MHz logic clock), so the first count comes after the
-//    latch clock driver's coupling and the strobe line's duty loop have settled
-//    (a few hundred ns from a static clock). The hold comes before the
-//    training's time-out count starts. `holding` is high while it runs.
+//    1.28 us at the 100 MHz logic clock), longer than the few hundred ns that
+//    the latch clock driver's coupling and the strobe line's duty loop take to
+//    settle from a static clock (the review's figures; no transistor run of that
+//    start is built yet). The hold comes before the training's time-out count
+//    starts. `holding` is high while it runs.
 // 1. Sweep the strobe 0..63 with every deskew at 0 (sweep A), then again with
 //    every deskew at 31 (sweep B). Each run of passing codes is one lane's window
 //    of one bit; the bit is told by the data (the lane's sequence position less a

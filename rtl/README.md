@@ -22,7 +22,8 @@ clock, at power-up and at every return of the clock. From that release the
 training judges nothing for `HOLD` logic cycles (register 0x14, bits [15:0],
 default 128: 1.28 us at the 100 MHz logic clock), while the latch clock driver's
 coupling (about 0.3 us from a static clock) and the strobe line's duty loop
-(about 190-300 ns) settle; STATUS bit 3 reads 1 while the hold runs. The hold
+(about 190-300 ns) settle (figures of design review D4; no transistor run of the
+start from a static clock is built yet); STATUS bit 3 reads 1 while the hold runs. The hold
 ends once a reset; a later write of `HOLD` starts no new hold (a restart through
 CTRL does not wait again: the clock has been running). Every register returns to
 its reset value while the clock is absent, so the hold after a return of the
@@ -70,7 +71,7 @@ timeout_corners 5, 119 cases, 263 CPU-s).
   `--synth-tables` runs it on tables synthesised from the design targets
   (`tests/rtl/synth_tables.py`), for development only.
   Besides the training cases at every corner's tables, it runs at the typical
-  corner's the clock-absence, stuck-lane, manual and loopback cases and two
+  corner's tables the clock-absence, stuck-lane, manual and loopback cases and two
   cases of the start-up hold: every lane erring (each byte XORed with a random
   nonzero mask) for the first 0.4 us after the clock starts, which must train
   to the same codes and record the same windows as the same start without the
