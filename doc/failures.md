@@ -268,14 +268,16 @@ corner named.
   of lane-clock edges (deskew 0-31) now covers LD's edges. Fix: not in this
   block; LD's launch must sit half a CKS period from the middle of the deskew
   span (e.g. from CKS rising through a delay tracking the deskew cells, R12),
-  or the deskew code-0 delay must shrink. Reported to the lead.
+  or the deskew code-0 delay must shrink. Left to the lane's integration (LD is
+  launched on the strobed clock's rising edge from commit 6fa783c).
 - **Clock path moves ~1.4-1.6 ps/mV with the droop** (same probe deck): the
   90 mV step at a WCK edge shifted CKS edges by ~128 ps and CKL edges by
   ~145 ps over the next two cycles (row limit 0.5 ps/mV, budget 0.2). Cause:
   ~3 ns of clock path (strobe_dly 1.8 ns at code 0, deskew ~0.9 ns) whose
-  cells are not yet supply-compensated. Fix: not in this block; reported.
+  cells are not yet supply-compensated. Fix: not in this block; left to the
+  delay lines (next section, supply sensitivity, attempt 1 of 3).
 
-## Design failures: integration (lead)
+## Design failures: integration of the first cut (CI run of commit 6fa783c)
 
 - **Whole-transistor lane too slow for CI** (probe deck, tt, 27 ns: 755 s; a
   5 ns cut of it: 158 s, i.e. ~30 CPU-s per ns). Cause: the seven other lanes
@@ -395,7 +397,7 @@ Runs named design-time were decks outside the tree made while sizing; the others
   way out; pending.
 - Deskew power (architecture 1.5 mW at tt). Cause: interface 3's 0.95 V swing into about 65 fF
   with 40-90 ps edges needs about 1.3 mA in a resistor-loaded driver at 1.62 V (a pfet pair on a
-  tail; I found no lower-current stage that works at 1.62 V in this kit: a CMOS driver on a
+  tail; no lower-current stage was found that works at 1.62 V in this kit: a CMOS driver on a
   1 V regulated rail was tried in a design run and its first inverter sat in weak inversion
   at tt; at ss_cold, with higher thresholds, it would be weaker still (not simulated)). Run a1: 5.19 mW at tt; run a2: 5.29; run a3: 5.29.
   Run a4 (with the faster input stage): 5.70 mW. Pending.
@@ -545,7 +547,7 @@ and D = 6fad844 (the logic's training), all bench lane at tt.
   9-UI word per droop cycle), 94 errors in 232 bits, 29 words. At strobe 40 /
   deskew 30 (run A) WCK ran at 5 ns and the lane had no error. Cause not
   found: the CMOS strobe line moves ~140 ps over the droop at long codes and
-  div4 counts CKS (R6/L1/L7 territory); for the strobe and frontend owners.
+  div4 counts CKS (R6/L1/L7 territory); left to the strobe and frontend parts.
 
 
 ## Design failures: integration of the merged parts
@@ -612,7 +614,7 @@ and D = 6fad844 (the logic's training), all bench lane at tt.
   the run's own files, the training re-run): 0 errors in 264 bits, 0.143 ps/mV, eye agreement
   2.90 %, margins 0.296 / 0.313 UI, 7.48 pJ/bit, codes strobe 27 / deskew 15 at tt.
 
-## Crossed corners (the issue "Crossed corners"), first run
+## Design failures: the crossed corners, first run (commit 900551a)
 
 One run outside CI on the merged design (commit 900551a): `signoff sim signoff/crossed.toml
 rl preamp latch deskew clkduty --samples 0 --corner ss_cold_rclow,ss_hot_rclow,ff_hot_lowv,
@@ -643,11 +645,11 @@ in the pending list under crossed-corners.
   unit prefix. Fix: the pending list holds exactly the rows that failed in that run; the digital
   bench declares chatter_en_max_mv as printed (it is in mV).
 
-## Design failures: the strobe bench's run time (third session)
+## Design failures: the strobe bench's run time (runs up to commit 6f01c51)
 
 Attempts at the row strobe-bench-cpu (architecture, section 4, run time: a code-sweep bench <= 2 CPU-minutes a corner). Runs are design-time signoff runs of the strobe deck, tt unless named.
 
-1. **Coarser step or other integration in the strobe bench** (attempt 1 at strobe-bench-cpu this session).
+1. **Coarser step or other integration in the strobe bench** (attempt 1 at strobe-bench-cpu).
    Runs: s10, s5, s2p5, t12, t20, g10, g20, lte1, lte05 (build/exp, tt, codes 0..11).
    - What failed: every step above 10 ps moved the delays by more than 1 ps, and so did Gear and truncation-only
      control (table above).
@@ -675,9 +677,9 @@ Attempts at the row strobe-bench-cpu (architecture, section 4, run time: a code-
    - Likely cause (not separated): without the input's breakpoints, the coarse step overshoots the start of the fine
      window. trtol 20 alone (`i20`, tt) was -0.20..+0.11 ps for 6 %.
    - Fix: not taken; the committed deck keeps the pulse input and the default trtol.
-5. Device bypass: -0.94 ps at 10 ps (`byp10`). Not used. It was already noted in the second session.
+5. Device bypass: -0.94 ps at 10 ps (`byp10`). Not used. It was already noted above (the strobe sweep's run time, before the CI run of 0e6e3e0).
 
-## CPU before and after
+### The strobe bench's run time: CPU before and after (commit 6f01c51)
 
 Before/after, run side by side at tt on the same load (load average 7-8), both decks with `rusage all` appended.
 Dirs build/exp/ab_old (the run.sp of base_tt = old deck) and build/exp/ab_new (the run.sp of new_tt = commit
@@ -685,7 +687,7 @@ Dirs build/exp/ab_old (the run.sp of base_tt = old deck) and build/exp/ab_new (t
 
 Taken (commit 6f01c51): the 10 ps ceiling only over each measured pair's flight and the edges ahead of it, ngspice's own step elsewhere, odd codes measured 2.95 ns after the change, codes 0-11 one period shorter: per-code delays within 0.3 ps of the previous deck at all five corners; side by side at tt 237.7 against 388.0 CPU-s (0.61). Still above 120 CPU-s: pending.
 
-## Design failures: the latch at the slow corners and the crossings (third session)
+## Design failures: the latch at the slow corners and the crossings (runs up to commit 4b1c0ed)
 
 - **Latch: converters too slow at ss with CK high at 0.85 V, and at the crossing ss_cold_rclow at every level.**
   Run: design-time probes of the latch of 81804e2 (ss_cold 1.62 V; ss_cold_rclow 1.62 V). Cause: the regenerated swing
@@ -718,7 +720,7 @@ Taken (commit 6f01c51): the 10 ps ceiling only over each measured pair's flight 
 - **Latch bench: 5.3 CPU-minutes a corner.** Cause: 72 transients at a 1 ps largest step. Fix: one transient per
   setting with all four amplitudes, 5 ps step, only the read vectors saved (section 1).
 
-## 5. Review lines
+### The latch at the slow corners: review lines
 
 - L2 (latch side): met at every corner and crossing at the three level sets (sections 2); the latch no longer asks the
   deskew line for more than 0.85 V. Open only as far as the deskew line's own levels at the crossings are concerned.
@@ -726,12 +728,14 @@ Taken (commit 6f01c51): the 10 ps ceiling only over each measured pair's flight 
 - L10: unchanged check (each hold event against its waveform 5 ps either side); hold 701.0 against clk-q 360.6 ps at tt.
 - L3: hold 684-985 ps over corners and crossings against 550 (same runs).
 
-## 6. Lane at ss_cold (commit 4b1c0ed latch; later commits change comments only)
+### The latch at the slow corners: the lane at ss_cold (commit 4b1c0ed latch; later commits change comments only)
+
+No entry was written under this heading.
 
 
-## Design failures: the latch clock driver and the deskew and clkduty benches (third session)
+## Design failures: the latch clock driver and the deskew and clkduty benches (runs up to commit 9b2e842)
 
-This session's attempts:
+Attempts up to commit 9b2e842:
 
 - **DC-coupled latch clock driver (clkduty_mismatch, deskew_ckl_edge_max, deskew_power,
   latch-clock-startup, crossed-corners).** What failed: the bandgap-referenced native-follower
@@ -746,7 +750,7 @@ This session's attempts:
   instead of the other's (design decks: fall 322 -> 57 ps at ss_hot) and cross-coupled first
   inverters (worse, +34 ps at fixed VP). Attempt 3: currents compared in the VP domain (design deck,
   ideal VP: +8.1 ps at tt, 0.09 ps/mV with the line's share), then larger mirror diodes, cascoded
-  copies, longer mirrors and tail (+4 to +13 ps). Fix: not found this session; the driver stays
+  copies, longer mirrors and tail (+4 to +13 ps). Fix: not found by commit 9b2e842; the driver stays
   AC-coupled. A next attempt needs a converter switching at the differential current crossing with
   balanced chains, a VP rail with more than 30 dB of supply rejection, and fewer stages.
 - **Clkduty mismatch run voids (clkduty_mismatch).** What failed: 30 of 30 samples void (run
@@ -764,7 +768,7 @@ This session's attempts:
   less CPU; the model bench then built its deskew table (code 0 690.1 ps, code 31 1079.6 ps, largest
   step 13.8 ps, run model2_tt).
 
-History (second session, for the record; figures and runs as in that session's notes):
+History (runs up to the CI run of commit 0e6e3e0, for the record; figures and runs as first recorded):
 - Latch clock edges: attempt 1 (run a1) 111-164 ps; attempt 2 (design run, wider pre-driver)
   119-142 ps; attempt 3 (faster stage in place of XBUF) 87-131 ps but steps 17.7-18.5 ps at ff_hot;
   attempt 4 (run a4, faster input stage after XBUF) 63-142 ps, taken; with the new latch 119-162 ps
@@ -775,18 +779,18 @@ History (second session, for the record; figures and runs as in that session's n
   (run a3), 0.856-1.063 V (run a4), met with the new latch 0.860-1.047 V (run dk1); the crossed
   corners 0.776-1.16 V (I x R follows passives and transistors apart).
 - Deskew power: 5.19 (run a1), 5.29 (a2, a3), 5.70 mW (a4) at tt.
-- CKL duty at codes 0/0 (duty helper): -12.85 ps with the 8 ns gate bias (run cd0); -4.25 ps (L=14),
+- CKL duty at codes 0/0 (the duty fix's runs): -12.85 ps with the 8 ns gate bias (run cd0); -4.25 ps (L=14),
   -2.02 ps (L=28, taken, commit 29e891e); clkduty_nominal met at all five corners (run cd1).
 
 
-## Design failures: the digital bench's run time and Q after WCK at ss (third session)
+## Design failures: the digital bench's run time and Q after WCK at ss (runs up to commit 5591c8f)
 
 - **Digital bench 16 CPU-minutes a corner** (CI of 0e6e3e0; window runs e0/e1). Cause: one circuit for
   four transients: each run carried the other's cells (run A's clkdets idle: an iteration 1.6x dearer)
   and the other's PWL corners (breakpoints of the step), e.g. run B's 600-corner noise in run A.
   Fix: the clock detector in its own deck (bench `clkdet`), 4 cycles off run A's tail, no first reset:
   digital 349 + clkdet 31 CPU-s at tt at the old ceiling (o1_tt, o1c_tt); with the 20 ps ceiling
-  528 CPU-s (n2_tt). Against the brief's 3 CPU-minutes: attempt 1 (split) 6.3, attempt 2 (step
+  528 CPU-s (n2_tt). Against the 3 CPU-minutes a corner sought (design review D5): attempt 1 (split) 6.3, attempt 2 (step
   settings: reltol, trtol, gear, bypass, KLU, abstol; window runs) no gain, attempt 3 (smooth sources
   without breakpoints; window runs) fewer points but edges stepped over (52-75 ps late) or
   a costly source. Best figures: 6.3 CPU-minutes at tt at the old ceiling (o1_tt + o1c_tt), 8.8 with the 20 ps ceiling chosen for accuracy (n2_tt + o1c_tt); open.
@@ -811,9 +815,9 @@ History (second session, for the record; figures and runs as in that session's n
   either; 9.48 is 0.52 cycles from its limit. Not mended.
 
 
-## Design failures: the CKL duty under mismatch (third session)
+## Design failures: the CKL duty under mismatch (runs up to commit c80c8cc)
 
-- **Clkduty bench start (clkduty_mismatch).** What failed: the brief's one-step start (coupling
+- **Clkduty bench start (clkduty_mismatch).** What failed: the first, one-step start (coupling
   capacitors set from the operating point, gate at VB + (XA - XB)/2) left the gates' mean 20-60 mV
   off VB at tt (pass-1 offsets, run ssmm_tt), and up to 0.28 V at the full codes when the clock
   does not reach the driver; sample 1 read 1.35 ps that way (design deck, no hsa) against -15.7 ps
@@ -837,12 +841,12 @@ History (second session, for the record; figures and runs as in that session's n
   its stages' offsets into duty error (sample 1: +380 ps at its output at code 63) and the deskew
   line's ten current-mode stages add more and, at the full code, drop the short half-period by
   stage A4; the AC-coupled driver is not the cause (it takes out part of the error). Fix: not in
-  this helper's files: the strobe line and deskew stages need offset-limited design (larger input
-  pairs, duty correction or a duty-restoring stage before the driver). Attempts at this row this
-  session: none on the circuits (bench only).
+  the clkduty bench: the strobe line and deskew stages need offset-limited design (larger input
+  pairs, duty correction or a duty-restoring stage before the driver). Attempts at this row up to
+  commit c80c8cc: none on the circuits (bench only).
 
 
-## Design failures: the lane and model benches' run time (third session)
+## Design failures: the lane and model benches' run time (runs up to commit 8ab26b9)
 
 - **The lane deck's step ceiling cannot rise without moving the clock path's
   delay** (lane-runtime, attempt 1). Runs: 40 ns lane decks at tt, codes
@@ -885,7 +889,7 @@ History (second session, for the record; figures and runs as in that session's n
   host's sharp corners on undamped). The ladder's share stays an estimate (~10 %, from its
   equations in the factor and solve times); model/channel.py not changed.
 
-## Design failures: the preamp at the crossings, and what the crossings found (third session)
+## Design failures: the preamp at the crossings, and what the crossings found (runs up to commit 86d2b28)
 
 - Preamp gain below 3 at a crossing. What failed: gain at 800 MHz 2.849 at ss_hot_rclow against the
   row's 3 (first crossed run, commit 900551a; reproduced on 81804e2: build/signoff/base_preamp_ss_hot_rclow).
@@ -900,24 +904,24 @@ History (second session, for the record; figures and runs as in that session's n
   figures for the new pair differ from signoff's by up to 1.6 % at the res low/high corners (3.555 against
   3.590 at ss_hot_rclow; equal at the nominal-passive ones and for the old pair); not traced, signoff's
   figures are the record.
-- c2c at the strobe line's output stops at two crossings (not mended: not mine). What failed: no output
+- c2c at the strobe line's output stops at two crossings (not mended in the preamp's part). What failed: no output
   edge at ss_cold_rclow and sf_cold (clkrx bench, x_ss_cold_rclow_clkrx and x_sf_cold_clkrx on 81804e2).
   Cause (reading, section 4 F1): the c2c's nfet input stage has ~0.1 V of drain-source voltage at the
   spine's VDD-referenced levels at cold, and its output (0.39-0.84 V and 0.39-0.71 V) never crosses the
-  next inverter's threshold; low poly shrinks the spine's swing to 0.30 V a side. Fix: to be made by the
-  owner of the c2c / spine driver (section 4).
+  next inverter's threshold; low poly shrinks the spine's swing to 0.30 V a side. Fix: to be made in the
+  c2c or the spine driver (made later: the c2c at the spine's levels, below).
 
 
-## Design failures: the lane bench's supply fit at ss_cold (integration, third session)
+## Design failures: the lane bench's supply fit at ss_cold (integration, commit f83abab)
 
-- **Supply sensitivity read 6.71 ps/mV at ss_cold** (design-time `signoff sim signoff/karlrx.toml lane --corner ss_cold`, main after the merges of this session, run pre_lane_ss_cold; the other four corners read 0.09-0.22). What failed: the CKL falling edges' delay slope was +6.714 ps/mV, the rising +1.552. Cause: benches/lane.py paired each lane-clock edge with the host edge within half a UI of the first edge's delay; the first CKL edges come out of the start-up irregular (an edge missing near 7.5 ns), and the settled edges' delays sat 312 ps from that first delay, on the window's boundary, so by the supply level they fell to two host edges 625 ps apart (read from that run's lane.raw: 63 falling edges at -312 ps and 63 at +312 ps from it). Fix: the pairing window is centred on the delays of the edges after the first word (their circular mean modulo a UI); the first edge still fixes the whole number of UIs. The same run's lane.raw read again with the fixed pairing: 0.2018 ps/mV at ss_cold, and tt, ss_hot, ff_hot, ff_cold unchanged (0.1537, 0.2237, 0.1320, 0.0906). Judged at all five corners by the next CI run.
+- **Supply sensitivity read 6.71 ps/mV at ss_cold** (design-time `signoff sim signoff/karlrx.toml lane --corner ss_cold`, main after the merges before commit f83abab, run pre_lane_ss_cold; the other four corners read 0.09-0.22). What failed: the CKL falling edges' delay slope was +6.714 ps/mV, the rising +1.552. Cause: benches/lane.py paired each lane-clock edge with the host edge within half a UI of the first edge's delay; the first CKL edges come out of the start-up irregular (an edge missing near 7.5 ns), and the settled edges' delays sat 312 ps from that first delay, on the window's boundary, so by the supply level they fell to two host edges 625 ps apart (read from that run's lane.raw: 63 falling edges at -312 ps and 63 at +312 ps from it). Fix: the pairing window is centred on the delays of the edges after the first word (their circular mean modulo a UI); the first edge still fixes the whole number of UIs. The same run's lane.raw read again with the fixed pairing: 0.2018 ps/mV at ss_cold, and tt, ss_hot, ff_hot, ff_cold unchanged (0.1537, 0.2237, 0.1320, 0.0906). Judged at all five corners by the next CI run.
 
 ## Design failures: the clkduty bench's start at ss_cold (CI run of f83abab)
 
-- **clkduty_nominal 13.30 ps at ss_cold at the full codes** (.ci/run of commit f83abab; tt 1.01, ss_hot 0.71, ff_hot 1.49, ff_cold 0.18 ps). What failed: the bench's third settling pass left the AC-coupled latch clock driver's gates 31.9 mV below and 19.4 mV above their bias at the full codes (the run's own `clkduty:` lines; within 3.5 mV at tt), so the measured duty carries the start offset of the coupling capacitors. Cause: the secant step was sized on the latch and preamp before this session's changes (the same deck read -1.76 ps at ss_cold there, design-time run ss3p); with the new latch load and preamp the passes converge more slowly at ss_cold. Fix: not made this session (a fourth pass, or a state carried between passes); the row is in the pending list with the figure.
+- **clkduty_nominal 13.30 ps at ss_cold at the full codes** (.ci/run of commit f83abab; tt 1.01, ss_hot 0.71, ff_hot 1.49, ff_cold 0.18 ps). What failed: the bench's third settling pass left the AC-coupled latch clock driver's gates 31.9 mV below and 19.4 mV above their bias at the full codes (the run's own `clkduty:` lines; within 3.5 mV at tt), so the measured duty carries the start offset of the coupling capacitors. Cause: the secant step was sized on the latch and preamp before the changes merged for commit f83abab (the same deck read -1.76 ps at ss_cold there, design-time run ss3p); with the new latch load and preamp the passes converge more slowly at ss_cold. Fix: not made in commit f83abab (a fourth pass, or a state carried between passes); the row is in the pending list with the figure.
 
 
-## Design failures: the strobe line's duty loop (fourth session)
+## Design failures: the strobe line's duty loop (runs up to commit 9478f58)
 
 Design-time runs are plain decks outside the tree (tt, the kit's mismatch models with signoff's seeds and `set ngbehavior=hsa`); the strobe rows are `signoff sim signoff/karlrx.toml strobe --corner C`.
 
@@ -968,7 +972,7 @@ Design-time runs are plain decks outside the tree (tt, the kit's mismatch models
   stop and rounding put it a hair past tce. Fix: 1 fs of slack in that comparison.
 
 
-## Design failures: the deskew line's duty loop and the clkduty bench's start (fourth session; not merged)
+## Design failures: the deskew line's duty loop and the clkduty bench's start (side branch deskew-dcc-attempt; not merged)
 
 This work is kept on the side branch `deskew-dcc-attempt` and is not in the product: the loop's correction range and own offset are still open (below), the bench's start for it costs about 150 CPU-minutes for the 30 samples and five corners (against 56.8), and it does not yet settle the strobe line's loop. It is the first circuit attempt at clkduty_mismatch in the deskew line; the figures are from that branch's runs (cdN, cdP, s1-s15, dkG, dkH).
 
@@ -1027,7 +1031,7 @@ This work is kept on the side branch `deskew-dcc-attempt` and is not in the prod
   implies. Result: 0.39-1.79 ps at the five corners, ss_cold 0.50 ps (run cdP, final bench).
 
 
-## Design failures: the c2c at the spine's levels (the issue "Crossed corners", fourth session)
+## Design failures: the c2c at the spine's levels at the crossed corners (commits a85ed7f, 21af9e6)
 
 deck build/proto/proto.py on branch crossed2 (ideal sources; figures "du" = CK high time less T/2, delay = input
 crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
@@ -1071,10 +1075,10 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
   old_strobe_ss_cold). Cause (reading the deck): the term tof > tce compares a crossing with the stop time at that
   same crossing, equal to the printed digits (read as a rounding tie, not shown). Fix: 1 fs of slack on that term
   in the strobe bench (the same tie had stopped the strobe line's own ff_hot run, section above); the merged bench
-  passes at ss_cold with the redrawn c2c (design-time signoff run m4_strobe_ss_cold, fourth session: every strobe row met).
+  passes at ss_cold with the redrawn c2c (design-time signoff run m4_strobe_ss_cold before commit a98baed: every strobe row met).
 
 
-## Design failures: integration of the fourth session (coordinator)
+## Design failures: integration for commit a98baed
 
-- **clkduty_nominal at ss_cold gives no figure** (design-time signoff run m4_cd_ss_cold and the .ci/run of commit a98baed). What failed: the bench's third settling pass at codes 0/0 found no operating point (dynamic and true gmin stepping and source stepping failed) and its transient operating point ran past the bench's 15-minute time-out; a copy of the run deck ran 15 CPU-minutes without finishing the first code. The other four corners read 0.48-2.36 ps. Cause: not found this session; the deck differs from the previous one (whose passes converged at ss_cold, 13.30 ps) by the redrawn c2c (shunt-feedback inverters at their trip point and weak cross-coupled inverters, a second solution for the operating point to find) and the hold of the strobe line's duty loop (a controlled source tying VC to VR). Fix: not made; the deskew-line attempt's bench (side branch deskew-dcc-attempt) starts the clock at its peak so that the operating point sits on one rail, and read 0.50 ps at ss_cold with the previous c2c; it is to be merged with that line's loop.
+- **clkduty_nominal at ss_cold gives no figure** (design-time signoff run m4_cd_ss_cold and the .ci/run of commit a98baed). What failed: the bench's third settling pass at codes 0/0 found no operating point (dynamic and true gmin stepping and source stepping failed) and its transient operating point ran past the bench's 15-minute time-out; a copy of the run deck ran 15 CPU-minutes without finishing the first code. The other four corners read 0.48-2.36 ps. Cause: not found by commit a98baed; the deck differs from the previous one (whose passes converged at ss_cold, 13.30 ps) by the redrawn c2c (shunt-feedback inverters at their trip point and weak cross-coupled inverters, a second solution for the operating point to find) and the hold of the strobe line's duty loop (a controlled source tying VC to VR). Fix: not made; the deskew-line attempt's bench (side branch deskew-dcc-attempt) starts the clock at its peak so that the operating point sits on one rail, and read 0.50 ps at ss_cold with the previous c2c; it is to be merged with that line's loop.
 - **The deskew line's duty loop not merged** (clkduty_mismatch, attempt 2 of the circuit; attempt 1 is the strobe line's loop, merged). What failed: 8 of 15 samples within -1.0..+2.6 ps, six void (range exceeded or CKL lost at code 63), the loop's own offset up to -7.2 ps (sample 12), and a bench start that costs about 150 CPU-minutes for the 30 samples and five corners against 56.8 (design-time runs of the side branch). Cause: the steering tails run in triode (about 19 uA of 34 at tt), which halves the range; the held passes on the whole clock path. Fix: kept on the side branch for the next session, with the strobe line's loop settled in the same bench.
