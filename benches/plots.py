@@ -7,14 +7,35 @@ lane) in its run folder. `python3 benches/plots.py --corner tt` (run by `make
 lane`) finds the newest lane run folder of that corner under build/signoff/ and
 writes doc/eye_tt.png; `--margin` writes doc/margin_tt.png from the newest
 model.npz instead (generated files: this script made them; each title names
-the run).
+the run by the commit of the checkout that holds the run folder, and says so
+when that checkout has uncommitted changes).
 """
 import argparse
 import glob
 import os
+import subprocess
 import sys
 
 import numpy as np
+
+
+def run_name(npz):
+    """The run that wrote npz, for a title: the commit of the git checkout
+    holding its run folder (marked when tracked files differ from it at
+    plotting time) and the folder inside that checkout; never the checkout's
+    own location."""
+    d = os.path.dirname(os.path.abspath(npz))
+
+    def git(*args):
+        return subprocess.run(["git", "-C", d, *args], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    try:
+        top, commit = git("rev-parse", "--show-toplevel"), git("rev-parse", "--short", "HEAD")
+        dirty = git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError):
+        sys.exit(f"plots.py: {npz} lies in no git checkout, so its run has no commit to name")
+    return (f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+            + f", {os.path.relpath(d, top)}")
 
 
 def eye_png(npz, out):
@@ -35,10 +56,10 @@ def eye_png(npz, out):
                    ls="--")
     ax.set_xlabel("time from mean data crossing (ps); dashed: CKL sampling")
     ax.set_ylabel("VP - VN (mV)")
-    run = os.path.relpath(str(d["rundir"]))
+    run = run_name(npz)
     ax.set_title(f"preamp output eye, corner {d['corner']}: height at the CKL edges "
                  f"{float(d['eye_h']):.0f} mV, width {float(d['eye_w']):.0f} ps\n"
-                 f"run: benches/lane.py lane in {run}", fontsize=7)
+                 f"run: benches/lane.py lane, {run}", fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
@@ -84,8 +105,8 @@ def margin_png(npz, out, label=""):
     ax.set_ylabel("opening at the latch input, u (mV)")
     ax.set_title(f"margin scan, corner {d['corner']}: early {float(d['me']) / ui:.3f} UI, "
                  f"late {float(d['ml']) / ui:.3f} UI; strobe {int(d['scode'])}, deskew "
-                 f"{int(d['dcode'])} ({d['status']})\nrun: benches/lane.py in "
-                 f"{os.path.relpath(str(d['rundir']))}"
+                 f"{int(d['dcode'])} ({d['status']})\nrun: benches/lane.py, "
+                 f"{run_name(npz)}"
                  + ("\n" + "\n".join(textwrap.wrap(label, 100)) if label else ""),
                  fontsize=7)
     ax.legend(fontsize=6, loc="lower center")

@@ -59,7 +59,9 @@ meet) ends with a message on stderr and exit status 1.
 """
 import argparse
 import math
+import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -377,6 +379,23 @@ def mna_s21(elems, f):
     return np.array(out)
 
 
+def run_name():
+    """The commit of the checkout holding this script, for the plot's title
+    (marked when tracked files differ from it at plotting time); never the
+    checkout's location."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+    def git(*args):
+        return subprocess.run(["git", "-C", root, *args], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    try:
+        commit = git("rev-parse", "--short", "HEAD")
+        dirty = git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError):
+        raise ChannelError(f"{root} is no git checkout, so the plot's run has no commit to name")
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
 def plot(d, path, command):
     import matplotlib
     matplotlib.use("Agg")
@@ -393,7 +412,7 @@ def plot(d, path, command):
     ax.set_xlim(0, 2)
     ax.grid(True, lw=0.4)
     ax.set_title("karlrx bench channel, pads excluded", fontsize=9)
-    fig.text(0.01, 0.01, f"run: {command} (ABCD of the ladder)", fontsize=6)
+    fig.text(0.01, 0.01, f"run: {command}, {run_name()} (ABCD of the ladder)", fontsize=6)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(path)
     plt.close(fig)
@@ -417,7 +436,7 @@ def main(argv=None):
             print(f"wrote {a.write}: loss {float(d.loss_db(np.array([F0]))[0]):.4f} dB at 800 MHz, "
                   f"scale {d.s:.4f}")
         if a.plot:
-            plot(d, a.plot, f"python3 model/channel.py --plot {a.plot}")
+            plot(d, a.plot, "python3 model/channel.py --plot")
             print(f"wrote {a.plot}")
         if a.check:
             try:

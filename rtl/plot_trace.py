@@ -14,6 +14,7 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,6 +24,20 @@ sys.path.insert(0, os.path.join(ROOT, "tests", "rtl"))
 import make_tables  # noqa: E402
 import sim  # noqa: E402
 from bench import seeded_skews  # noqa: E402
+
+
+def run_name():
+    """The commit of this checkout, for the title (marked when tracked files
+    differ from it at plotting time); never the checkout's location."""
+    def git(*args):
+        return subprocess.run(["git", "-C", ROOT, *args], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    try:
+        commit = git("rev-parse", "--short", "HEAD")
+        dirty = git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError):
+        sys.exit("plot_trace: %s is no git checkout, so the run has no commit to name" % ROOT)
+    return "commit %s%s" % (commit, " with uncommitted changes" if dirty else "")
 
 
 def state_index(name):
@@ -90,7 +105,9 @@ def main():
     src = "SYNTHESISED delay tables (design targets, not simulated)" if a.synth_tables else "delay tables rtl/tables/%s.json" % a.corner
     ax.set_title("karlrx training trace at %s, %s\nhost phase %.1f ps, window %.0f ps: passing codes at deskew 0 (blue) "
                  "and 31 (green),\nchosen bit's window (grey), strobe %d (dashed) and each lane's deskew (red): %s"
-                 % (a.corner, src, a.phase_ps, a.window_ps, s, res["status"]), fontsize=8)
+                 "\nrun: rtl/plot_trace.py --corner %s, %s"
+                 % (a.corner, src, a.phase_ps, a.window_ps, s, res["status"], a.corner, run_name()),
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(a.out, dpi=110)
     print("plot_trace: wrote %s (%s, strobe %d, deskew %s)" % (os.path.relpath(a.out, ROOT), res["status"], s, res["deskew"]))
