@@ -1,51 +1,308 @@
-Second review of the plan: cases that held
-==========================================
+karlrx design review table
+==========================
 
-These are the cases of the second review of the plan (found by reading the
-plan and the specification, nothing simulated) that held when checked against
-the plan, each in a few lines, with where the project answers it. The first
-review's findings R1..R12 and their tests are in the project's review table
-(*karlrx review table*, docs folder).
+One row per finding of the design reviews: R1..R12 (*karlrx design review of
+the plan*), L1..L10 (its section *Review after the first lane*), D1..D7 (its
+section *Review of the corners*), and the four cases of the second review of
+the plan (found by reading the plan and the specification, nothing
+simulated; each case is written out below the table). A row gives the failing
+case in a line, its severity, the fix taken (or why there is none), and the
+test or run where it stands.
+
+Severity:
+
+- **high**: as found, a row of the specification fails, or passes or is judged
+  falsely, at some corner, or training fails;
+- **medium**: a project row, an architecture target, an interface between
+  blocks or CI's run-time budget is missed, with no row of the specification
+  shown at risk;
+- **low**: method or readability; no figure is at stake.
+
+Runs are named by their commit. "CI of dad3d4e" is `.ci/run` on a clean clone
+of commit dad3d4e (every figure equal to the run of a98baed), the run of the
+README's and the datasheet's results tables. Block figures marked with another
+commit come from `signoff sim signoff/karlrx.toml BENCH --corner C` on that
+commit. Where a finding is open, the row names its key in the pending list
+(`signoff/pending`), which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run; where it stands
+   * - R1
+     - Plain-CMOS clock delay moves ~2.8 ps/mV per ns at ss_cold; the row allows 0.5 ps/mV.
+     - high
+     - Current-mode clock path; block budgets: strobe <= 0.15, deskew with the latch pair <= 0.10, clkrx <= 0.2 ps/mV, at every code, both edges.
+     - Met at all five corners (CI of dad3d4e): strobe_supply 0.061-0.136, deskew_supply 0.022-0.052, clkrx_supply <= 0.001, supply_sensitivity 0.10-0.23 ps/mV, rising and falling lane-clock edges apart.
+   * - R2
+     - Clock preamp offset turns into CKL duty error (~28 ps), measured nowhere.
+     - high
+     - clkduty bench over the whole clock path (own rows clkduty_nominal, clkduty_mismatch <= 9 ps); a duty loop in the strobe line.
+     - Open. Mismatch: worst 237.2 ps at the full codes, 3 of 30 samples void, loop held (CI of a98baed; ``karlrx:spec:clkduty_mismatch``). Nominal: 0.48-2.36 ps, no figure at ss_cold (CI of dad3d4e; ``karlrx:spec:clkduty_nominal``). The model takes the duty at its 9 ps limit (``clkrx-duty-model``).
+   * - R3
+     - Switched inverter loads spread 2.4-2.9x over corners: deskew step and range fail at slow.
+     - high
+     - Current-biased cells, thermometer-coded upper bits.
+     - Met (CI of dad3d4e): strobe steps <= 27.73 ps, range 1237-1564 ps; deskew steps <= 14.62 ps, range 360.7-400.7 ps; every step positive.
+   * - R4
+     - Strobe reach < UI + window at ff; deskew sweep narrower than a window: training fails.
+     - high
+     - Strobe range >= 1.05 ns; joined sweeps; deskew from each lane's window via a step ratio measured in place; saturating codes; retry.
+     - Met: rtl bench, host phase over a UI, pair skews within +-150 ps, every corner's tables: 117 cases, 0 failures (CI of dad3d4e).
+   * - R5
+     - Lane codes came from a Python emulation on nominal tables, not the RTL.
+     - high
+     - benches/lane.py runs the SystemVerilog training under cocotb on tables simulated in the same run at VDD and VDD - 90 mV; margins early and late apart.
+     - Built: the model bench prints the RTL's codes and status; margins 0.274-0.318 UI (CI of dad3d4e). The phase at which they are judged is D7's finding.
+   * - R6
+     - A code jump squeezes clock edges in flight; div4 drops a count or runts WCK.
+     - high
+     - RTL code_slew: <= 1 LSB a logic clock, manual codes too.
+     - cocotb part built, 0 violations (rtl bench, CI of dad3d4e). Open: the transistor code walk (``code-walk``); edges move up to ~110 ps for 2-5 ns after a code change (``code-change-transient``).
+   * - R7
+     - No clock: APB stalls, a floating pair chatters into div4, a stuck lane passes PRBS7.
+     - high
+     - clkdet gates div4 on whole cycles; the checker fails a stuck lane.
+     - clkdet rows met at all five corners (CI of dad3d4e); cocotb cases built. Open: the transistor clock path with the pair open (``clock-absent``); full-swing chatter is not rejected (``clkdet-chatter``).
+   * - R8
+     - Preamp output CM ~0.72 V at ss_cold: the pair in triode, the latch out of range.
+     - high
+     - lvt mirror loads, a CM loop referenced to ground.
+     - Met (CI of dad3d4e): gain 4.08-5.81, bandwidth 1.75-2.57 GHz, output CM 1.038-1.096 V; gain >= 3.59 at the eight crossings (design-time crossed runs, commit 86d2b28).
+   * - R9
+     - Latch offset left out of the offset plan: ~8 mV sigma against the 20 mV row.
+     - high
+     - sigma_total <= 5 mV: <= 3.5 mV preamp, <= 3.5 mV latch through the gain.
+     - Not built: the offset bench comes with the drawn sampler (``karlrx:spec:offset``, ``offset-split``).
+   * - R10
+     - Linear PDA at a limiting preamp overstates the eye; eye_agreement fails.
+     - high
+     - PDA to the preamp input, then the preamp as a Wiener model per corner and supply level.
+     - Met: eye_agreement 2.66-4.96 % (CI of dad3d4e); pytest on a hand-worked limiter case passes.
+   * - R11
+     - Swing read across the receiver's termination: launch_amplitude fails at low res.
+     - high
+     - Launched swing is VOD into 100 ohm from a replica of the same host.
+     - Met: launch_mvppd 700.0 at all five corners (CI of dad3d4e).
+   * - R12
+     - LD crossing tested at two corners; delays invert with temperature, a word lands a clock late.
+     - high
+     - All five corners; LD's delay tracks the deskew cells.
+     - Met: word index unchanged over 32 lags spanning the deskew line, all five corners, both supply levels (digital bench, CI of dad3d4e). Open: the c2c's delay taken at its extremes over all corners (``digital-span-per-corner``); see D3.
+   * - L1
+     - The lane read 1.59 ps/mV at tt and ~3.3 at ss_cold, with bit errors at the slow corners.
+     - high
+     - Clock differential and current mode from the clock preamp to the latches' clock pair; block budgets as in R1.
+     - Met: 0 errors at all five corners, 0.10-0.23 ps/mV (CI of dad3d4e, the strobe line's duty loop held: D1); cmcompare at ss_cold: first-cut cell 1.05 ps/mV per ns at code 0, current-mode stage 0.158 (commit 67d5c0c).
+   * - L2
+     - A resistor-loaded cell cannot switch the latch's clock pair fully.
+     - high
+     - The deskew line's last stage gives VSS-referenced levels; the latch clocked from them.
+     - Met at the five corners: CKL low <= 0.050 V, high 0.858-1.046 V; latch rows met at three clock-level sets (CI of dad3d4e). Open at the crossings: high level 0.776-1.16 V (crossed run of commit 900551a; ``crossed-corners``).
+   * - L3
+     - The deserialiser captures after the latch output has moved (ss_cold, droop).
+     - high
+     - A set-reset stage holds each decision a whole cycle.
+     - Met: 0 word errors over 32 lags, both levels, all five corners; latch_hold >= 684.3 ps (CI of dad3d4e).
+   * - L4
+     - 20-25 current-mode stages give ~22 ps worst duty over 30 samples against 9.
+     - high
+     - Duty corrected by loops: the strobe line's (merged), the deskew line's (side branch deskew-dcc-attempt, not merged).
+     - Open, worse than feared: as R2 (``karlrx:spec:clkduty_mismatch``); the strobe line's loop is shown on design-time decks only (``strobe-spine-duty``, ``duty-loop-held``).
+   * - L5
+     - The joined reach misses host phases at ff_cold; a 1.2 ns lane can take the strobe.
+     - high
+     - Strobe >= 1.17 ns, strobe + deskew >= 1.5 ns; the strobe set where most lanes lie within deskew reach.
+     - Met: strobe range >= 1237 ps, deskew >= 360.7 ps (>= 1.60 ns joined); the 1.2 ns lane flagged alone at all five corners' tables (CI of dad3d4e).
+   * - L6
+     - CI took 75 minutes on 8 cores; a 2-core machine would run ~3 hours.
+     - medium
+     - CI <= 180 CPU-minutes, printed with each bench's share.
+     - Open: 239.2 CPU-minutes (CI of dad3d4e) (``ci-runtime``, ``strobe-bench-cpu``, ``lane-runtime``, ``model-runtime``, ``digital-bench-cpu``).
+   * - L7
+     - clkdet drops EN at tt 1.71 V and Q stops at ss_cold 1.62 V: the droop stops the word clock.
+     - high
+     - clkdet, div4 and deser working down to VDD - 90 mV at every corner.
+     - Met: every digital row at all five corners, both levels; Q after WCK 0.561-1.409 ns (CI of dad3d4e).
+   * - L8
+     - The latch misses 10 mV in time at ss_hot and resolves nothing down to 20 mV at ss.
+     - high
+     - Latch sized for ss at the real clock levels.
+     - Met: clk-q 299.9-493.4 ps, smallest input <= 5 mV (CI of dad3d4e); eight crossings worst 552.4 ps at ss_cold_rclow (design-time, commit 4b1c0ed).
+   * - L9
+     - Six cells were schematics written by a program; no designer edits them.
+     - low
+     - Unit cells drawn by hand with sizing notes and instanced.
+     - Done: every leaf cell drawn in xschem, cells/gen removed (commit 1b464fe); read at review.
+   * - L10
+     - The latch bench's hold figure may echo clk-q (234.948 beside 234.954 ps).
+     - medium
+     - Hold measured to the next opposite decision, each event checked against its waveform.
+     - Closed: 709.8 ps hold beside 431.4 ps clk-q at tt (commit 38fe61e); 701.0 beside 360.6 ps (CI of dad3d4e).
+   * - case 1
+     - The strobe reach leaves out pair skew: no bit has a whole window in every lane.
+     - high
+     - A second strobe sweep with every deskew at 31, joined; windows matched by bit.
+     - Met: rtl bench with pair skews within +-150 ps closes at all five corners' tables (CI of dad3d4e).
+   * - case 2
+     - Supply cancellation at one code only leaves a coefficient at the codes training leaves.
+     - high
+     - Block rows judge ps/mV at the lowest and highest codes, both edges.
+     - Block rows met at the lowest and highest codes (R1). The lane row is judged at the trained codes of one host phase (the specification's "codes centred"); the lane at the extreme codes is not run.
+   * - case 3
+     - Training judged on delay tables older than the circuits.
+     - high
+     - The rtl bench fails when the tables' sha256 differ from the current netlists and decks.
+     - Built: the rtl bench reads the tables current (CI of dad3d4e).
+   * - case 4
+     - No fine centring after the deskew step ratio: tens of ps off at slow.
+     - high
+     - Both edges of each lane found again, strobe coarse and deskew fine, the deskew set between them.
+     - Built in train_seq (refinement step); training closes at all five corners' tables (CI of dad3d4e).
+   * - D1
+     - The strobe line's duty loop is held by an ideal source; freed, the duty swings -87..+51 ps in the droop.
+     - high
+     - Every loop free in every bench, started from its settled state by .ic found in the same bench; control and reference on one rail.
+     - Open: the strobe, lane, model and clkduty benches hold the loop at its balance (``duty-loop-held``); it settles in 120-250 ns, not tens of ns (``strobe-duty-loop-settling``).
+   * - D2
+     - Spine, deskew line and latch clock driver lie outside the only loop; duty -24..+62 ps at 0/0, 237 ps at 63/31.
+     - high
+     - Duty at the latches' clock pair within 9 ps over 30 samples, loops free; the model's duty line from that row or its last figure.
+     - Open: ``karlrx:spec:clkduty_mismatch``, ``clkrx-duty-model``.
+   * - D3
+     - Word alignment judged on sources that assume the two c2c cells cancel; XLR's own margin not printed.
+     - high
+     - Judge alignment through the real c2c cells at both levels; print the retiming register's setup and hold.
+     - Open: ``digital-ld-margin``, ``c2c-spine-lane-skew``, ``digital-span-per-corner``.
+   * - D4
+     - Training starts ~80 ns after the clock, before the latch clock (0.3 us) and the loop settle.
+     - high
+     - train_seq waits a start-up hold (>= 1 us after EN, and after every return of the clock).
+     - Open: not built; the lane bench starts the clock from its midpoint (``latch-clock-startup``).
+   * - D5
+     - CI took 239.2 CPU-minutes against 180, with more parts to come.
+     - medium
+     - Per-bench caps (lane <= 8, model <= 3 a corner, ...); a leaner deserialiser.
+     - Open, as L6 (``ci-runtime`` and the run-time keys).
+   * - D6
+     - The specification's four faults do not exist, and the pending list does not name them.
+     - medium
+     - Each fault a patch applied to a copy, aimed at a short bench, with the part it guards.
+     - Two circuit faults built: ``preamp_pair_wide`` (margin_early, model bench) and ``latch_tail_half`` (latch_clk_q, latch bench), each failing its row on a patched copy of commit 20b69f1 where the clean copy passes (section Faults below); not yet judged by a whole ``signoff run``. Open: the logic fault (``fault-logic``) and the layout fault, with the drawn sampler (``fault-layout``).
+   * - D7
+     - The lane samples 22-28 ps later than the model says; the margins are judged at the model's phase.
+     - high
+     - The model places the sampling instant where the transistors do; margins judged there.
+     - Open: phase_model_error_ps 21.9-27.8 ps (CI of dad3d4e); no own row and no pending key yet.
+
+Faults
+------
+
+Each fault is a slip a designer could make, kept as a patch under
+``tests/faults/`` whose first lines say it is a deliberate test bug. signoff
+applies it to a copy of the project, runs ``make netlists`` there and reruns
+the named row at every corner; the row must fail there. The entries are
+``[[fault]]`` in the part files beside their rows (``latch_tail_half`` in
+``signoff/parts/frontend.toml``, ``preamp_pair_wide`` in
+``signoff/parts/lane.toml``). The figures below are design-time runs of
+``signoff sim signoff/karlrx.toml BENCH --corner C`` on a copy of commit
+20b69f1 with the patch applied by ``patch -p1`` and on the same copy without
+it; no whole ``signoff run`` has judged the faults yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 22 22
+
+   * - fault
+     - slip
+     - row caught
+     - clean copy
+     - patched copy
+   * - preamp_pair_wide
+     - The preamp's input pairs M1, M2, M5, M6 drawn with W=272 for W=34 (nf=8): 34 um times the eight fingers, as if the symbol's W were one finger's. Eight times the drain capacitance on the outputs.
+     - margin_early (and margin_late), model bench
+     - ss_hot: margin_early 0.274, margin_late 0.301 UI; ISI 37.1 early, 35.2 late ps; preamp bench: gain at 800 MHz 4.53, bandwidth 1.75 GHz
+     - ss_hot: margin_early 0.1966, margin_late 0.2045 UI (both rows fail); ISI 76.7 early, 84.8 late ps; preamp bench: gain 4.49 (preamp_gain still met), bandwidth 0.68 GHz
+   * - latch_tail_half
+     - The latch's tail M8B drawn with 12 fingers of W=5 for 24: a mirror ratio of 3 for 6 against the diode M8D, half the 300 uA tail.
+     - latch_clk_q (and latch_min_input), latch bench
+     - tt: clk-q 360.6 ps, 2 mV; ss_cold: 493.4 ps, 2 mV
+     - tt: clk-q 578.3 ps (limit 575), 20 mV; ss_cold: no decision in the window (the bench prints 1000 ps and 1000 mV)
+
+CPU a corner (``/usr/bin/time``): the model bench 264 s patched and 266 s
+clean at ss_hot, so the preamp fault adds about 22 CPU-minutes to CI over the
+five corners; the latch bench 23 s, about 2 CPU-minutes. Both count against
+CI's 180 CPU-minutes (``ci-runtime``).
+
+Tried and not taken, each on the same copy at ss_hot unless named:
+
+- The preamp's tails at half width (W=2 for 4, half the current): gain at 800
+  MHz 2.77, bandwidth 1.39 GHz; margin_early 0.268 UI, met. The margins move
+  little with the preamp's gain: the offset term grew from 15.1 to 17.0 ps.
+- The preamp's tails with one finger (mult=1 for 5, a fifth of the current):
+  gain 1.34, bandwidth 1.05 GHz; margin_early 0.2528 UI, met. The preamp
+  rows catch this slip; the margin rows do not.
+- The preamp's mirror loads at L=3.5 for 0.35: the preamp leaves its working
+  region (DC gain 0.76, its Wiener model 81.5 % off the transistor pulse) and
+  the margins read -0.13 and -0.11 UI; a broken circuit rather than a
+  degraded one, so not taken.
+- The termination sized without its poly heads (res_high_po L=3.53 for 2.25,
+  136 ohm differential at tt): return_loss 15.95 (tt), 12.45 (ss_hot), 13.68
+  (ss_cold), 19.09 (ff_hot), 21.64 dB (ff_cold), met at every corner, with
+  the termination at 136 ohm at tt and 162 ohm at ss_hot. return_loss is the
+  only row on the termination, and no other bench was run with this slip;
+  not taken as a fault.
+
+Second review of the plan: the four cases
+-----------------------------------------
+
+The cases of the second review of the plan (found by reading the plan and the
+specification, nothing simulated) held when checked against the plan. Each is
+given here as it was found, with the rule taken; the table above says where it
+stands.
 
 Case 1: the strobe reach leaves out pair skew
----------------------------------------------
-Held. With every deskew at 0 the strobe sweep reaches UI + one window
-(1.05 ns at the fast corners). Two lanes 300 ps apart can then show whole
-windows only for different bits (the early lane's second window and the late
-lane's first), so the earliest whole window of every lane does not exist for
-one bit, the step-4 word check fails and no other window is left: training
-times out for roughly half of all host phases. Rule for the training logic
-(not built yet): sweep the strobe a second time with every deskew at 31 and
-join the two sweeps (about 1.38 ns of reach), and match windows by bit, not by
-position. The strobe and deskew benches print the line ranges that this rule
-needs at every corner. Listed in the pending list until the logic closes at
-every host phase with +-150 ps of pair skew.
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every deskew at 0 the strobe sweep reaches UI + one window (1.05 ns at
+the fast corners). Two lanes 300 ps apart can then show whole windows only for
+different bits (the early lane's second window and the late lane's first), so
+the earliest whole window of every lane does not exist for one bit, the
+step-4 word check fails and no other window is left: training times out for
+roughly half of all host phases. Rule for the training logic: sweep the strobe
+a second time with every deskew at 31 and join the two sweeps (about 1.38 ns
+of reach), and match windows by bit, not by position. The strobe and deskew
+benches print the line ranges that this rule needs at every corner.
 
 Case 2: supply cancellation at one code only
---------------------------------------------
-Held. A switched-load line's delay grows with its code, and so does its supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A switched-load line's delay grows with its code, and so does its supply
 coefficient; cancelling the clock buffer at one code leaves a net coefficient
 at the other codes that training can leave (up to 625 ps of strobe and 300 ps
-of deskew more). The strobe and deskew benches print ``ps_per_mv`` as the worst
-magnitude over the lowest and the highest code, rising and falling edges apart.
-The lane row still reads the codes of one host phase; judging it at the
-extreme codes that training can leave is listed as open.
+of deskew more). The strobe and deskew benches print ``ps_per_mv`` as the
+worst magnitude over the lowest and the highest code, rising and falling
+edges apart. The lane row reads the codes of one host phase.
 
 Case 3: training judged on stale delay tables
----------------------------------------------
-Held. Tables committed when the logic is written can disagree with later
-circuits, and the rtl rows would then pass on old tables. Rule for the rtl
-bench (not built yet): the sign-off run regenerates the per-corner tables
-from the current netlists before the rtl bench, or the rtl bench fails when
-the committed tables differ from tables simulated in the same run. Listed in
-the pending list.
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Tables committed when the logic is written can disagree with later circuits,
+and the rtl rows would then pass on old tables. Rule for the rtl bench: it
+fails when the committed tables differ from the current netlists and decks
+(each table carries their sha256).
 
 Case 4: no fine centring after the deskew step ratio
-----------------------------------------------------
-Held. Deskew codes computed from strobe-code readings and a measured step
-ratio can be off by tens of picoseconds at the slow corners (about 47 ps in
-the worked case against the 8 ps budgeted), and an error-free lane still
-passes step 4. Rule for the training logic (not built yet): after step 3, find
-both edges of each lane again with the strobe as coarse and the deskew as fine
-position and correct its code; judge the margin rows on the worst skewed lane.
-Listed in the pending list.
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deskew codes computed from strobe-code readings and a measured step ratio can
+be off by tens of picoseconds at the slow corners (about 47 ps in the worked
+case against the 8 ps budgeted), and an error-free lane still passes step 4.
+Rule for the training logic: after step 3, find both edges of each lane again
+with the strobe as coarse and the deskew as fine position and correct its
+code; judge the margin rows on the worst skewed lane.

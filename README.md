@@ -49,7 +49,7 @@ row not met, is in `signoff/pending` with its reason.
 | `model/` | the margin model: pulse reader, peak-distortion analysis, Wiener preamp, timing budget; the channel generator |
 | `rtl/` | SystemVerilog logic, its cocotb bench (`rtl/bench.py`), the training call (`rtl/train.py`) and the delay tables (`rtl/tables/`, generated) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
-| `doc/` | datasheet, review table, design failures, plots |
+| `doc/` | datasheet, design review table (`design_review.rst`: every review finding with its severity, fix and standing, and the circuit faults), design failures, plots |
 
 ## Results
 
