@@ -1082,3 +1082,14 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
 
 - **clkduty_nominal at ss_cold gives no figure** (design-time signoff run m4_cd_ss_cold and the .ci/run of commit a98baed). What failed: the bench's third settling pass at codes 0/0 found no operating point (dynamic and true gmin stepping and source stepping failed) and its transient operating point ran past the bench's 15-minute time-out; a copy of the run deck ran 15 CPU-minutes without finishing the first code. The other four corners read 0.48-2.36 ps. Cause: not found by commit a98baed; the deck differs from the previous one (whose passes converged at ss_cold, 13.30 ps) by the redrawn c2c (shunt-feedback inverters at their trip point and weak cross-coupled inverters, a second solution for the operating point to find) and the hold of the strobe line's duty loop (a controlled source tying VC to VR). Fix: not made; the deskew-line attempt's bench (side branch deskew-dcc-attempt) starts the clock at its peak so that the operating point sits on one rail, and read 0.50 ps at ss_cold with the previous c2c; it is to be merged with that line's loop.
 - **The deskew line's duty loop not merged** (clkduty_mismatch, attempt 2 of the circuit; attempt 1 is the strobe line's loop, merged). What failed: 8 of 15 samples within -1.0..+2.6 ps, six void (range exceeded or CKL lost at code 63), the loop's own offset up to -7.2 ps (sample 12), and a bench start that costs about 150 CPU-minutes for the 30 samples and five corners against 56.8 (design-time runs of the side branch). Cause: the steering tails run in triode (about 19 uA of 34 at tt), which halves the range; the held passes on the whole clock path. Fix: kept on the side branch for the next session, with the strobe line's loop settled in the same bench.
+
+## Design failures: the circuit faults (design review D6)
+
+Runs: design-time `signoff sim signoff/karlrx.toml BENCH --corner C` on a copy of commit 20b69f1 (folders under build/, not committed), with each candidate slip written into the copy's schematic.
+
+- **A preamp fault that the margin rows did not catch (attempt 1).** What failed: the preamp's tails at half width (W=2 for 4) gave gain 2.77 and 1.39 GHz at ss_hot but margin_early 0.268 UI against the clean copy's 0.274 (model bench, ss_hot). Cause: the margins move little with the preamp's gain: the offset term grew from 15.1 to 17.0 ps and the ISI from 37.1 to 43.4 ps, while the bandwidth that sets the ISI fell by a fifth only. Fix: a slip that cuts the bandwidth (below).
+- **Attempt 2: a fifth of the tail current** (mult=1 for 5): gain 1.34, bandwidth 1.05 GHz at ss_hot, ISI 54.2 early, margin_early 0.2528 UI: still met. The preamp's own rows catch it; the margin rows do not.
+- **Attempt 3: mirror loads at L=3.5 for 0.35.** The preamp left its working region (DC gain 0.76, the Wiener model 81.5 % off the transistor pulse) and the margins read -0.13 / -0.11 UI: a broken circuit, not a degraded one. Not taken.
+- **Taken: the input pairs at W=272 for 34 (nf=8).** Bandwidth 0.68 GHz at ss_hot with the gain still 4.49; ISI 76.7 early, 84.8 late; margin_early 0.1966, margin_late 0.2045 UI at ss_hot (clean: 0.274, 0.301).
+- **A termination slip that no row caught.** What failed: res_high_po sized without its poly heads (L=3.53 for 2.25: 136 ohm differential at tt, 162 at ss_hot) kept return_loss at 12.45-21.64 dB at the five corners (rl bench), above the 12 dB row. Cause: 12 dB admits a differential resistance of about 60-167 ohm at DC (|Gamma| <= 0.251); no row reads the termination's own value. Not taken as a fault; the latch's tail (half its fingers) was taken instead: latch_clk_q 578.3 ps at tt and no decision at ss_cold.
+- **Model bench stopped at its training step.** What failed: `signoff sim ... model --corner ss_hot` ended "rtl/train.py exited 1": no module cocotb_tools. Cause: the bench runs the training with the Python found on PATH, and the project's venv was not on it (CI puts it there). Fix: the venv's bin on PATH for every design-time model or lane run.
