@@ -227,7 +227,7 @@ it; no whole ``signoff run`` has judged the faults yet.
      - The preamp's input pairs M1, M2, M5, M6 drawn with W=272 for W=34 (nf=8): 34 um times the eight fingers, as if the symbol's W were one finger's. Eight times the drain capacitance on the outputs.
      - margin_early (and margin_late), model bench
      - ss_hot: margin_early 0.274, margin_late 0.301 UI; ISI 37.1 early, 35.2 late ps; preamp bench: gain at 800 MHz 4.53, bandwidth 1.75 GHz
-     - ss_hot: margin_early 0.1966, margin_late 0.2045 UI (both rows fail); ISI 76.7 early, 84.8 late ps; preamp bench: gain 4.49 (preamp_gain still met), bandwidth 0.68 GHz
+     - ss_hot: margin_early 0.1966, margin_late 0.2045 UI (both rows fail); ISI 76.7 early, 84.8 late ps; preamp bench: gain 4.49 (preamp_gain still met), bandwidth 0.68 GHz. ff_hot: margin_early 0.2678 (met), margin_late 0.2405 UI (fails; CI of dad3d4e read 0.3175 and 0.2891 there); ISI 50.6 early, 52.4 late ps. Not run at tt, ss_cold, ff_cold
    * - latch_tail_half
      - The latch's tail M8B drawn with 12 fingers of W=5 for 24: a mirror ratio of 3 for 6 against the diode M8D, half the 300 uA tail.
      - latch_clk_q (and latch_min_input), latch bench
@@ -235,8 +235,8 @@ it; no whole ``signoff run`` has judged the faults yet.
      - tt: clk-q 578.3 ps (limit 575), 20 mV; ss_cold: no decision in the window (the bench prints 1000 ps and 1000 mV)
 
 CPU a corner (``/usr/bin/time``): the model bench 264 s patched and 266 s
-clean at ss_hot, so the preamp fault adds about 22 CPU-minutes to CI over the
-five corners; the latch bench 23 s, about 2 CPU-minutes. Both count against
+clean at ss_hot, 277 s patched at ff_hot, so the preamp fault adds about 22
+CPU-minutes to CI over the five corners; the latch bench 23 s, about 2 CPU-minutes. Both count against
 CI's 180 CPU-minutes (``ci-runtime``).
 
 Tried and not taken, each on the same copy at ss_hot unless named:
