@@ -198,7 +198,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - The lane samples 22-28 ps later than the model says; the margins are judged at the model's phase.
      - high
      - The model places the sampling instant where the transistors do; margins judged there.
-     - Open: phase_model_error_ps 21.9-27.8 ps (CI of dad3d4e); no own row and no pending key yet.
+     - Open: phase_model_error_ps 21.9-27.8 ps at the five corners (CI of 045358a, as the review of the corners read it); no own row and no pending key yet.
 
 Faults
 ------
