@@ -645,7 +645,7 @@ in the pending list under crossed-corners.
   unit prefix. Fix: the pending list holds exactly the rows that failed in that run; the digital
   bench declares chatter_en_max_mv as printed (it is in mV).
 
-## Design failures: the strobe bench's run time (runs up to commit 6f01c51)
+## Design failures: the strobe bench's run time (runs before the CI run of commit f83abab)
 
 Attempts at the row strobe-bench-cpu (architecture, section 4, run time: a code-sweep bench <= 2 CPU-minutes a corner). Runs are design-time signoff runs of the strobe deck, tt unless named.
 
@@ -687,7 +687,7 @@ Dirs build/exp/ab_old (the run.sp of base_tt = old deck) and build/exp/ab_new (t
 
 Taken (commit 6f01c51): the 10 ps ceiling only over each measured pair's flight and the edges ahead of it, ngspice's own step elsewhere, odd codes measured 2.95 ns after the change, codes 0-11 one period shorter: per-code delays within 0.3 ps of the previous deck at all five corners; side by side at tt 237.7 against 388.0 CPU-s (0.61). Still above 120 CPU-s: pending.
 
-## Design failures: the latch at the slow corners and the crossings (runs up to commit 4b1c0ed)
+## Design failures: the latch at the slow corners and the crossings (runs before the CI run of commit f83abab)
 
 - **Latch: converters too slow at ss with CK high at 0.85 V, and at the crossing ss_cold_rclow at every level.**
   Run: design-time probes of the latch of 81804e2 (ss_cold 1.62 V; ss_cold_rclow 1.62 V). Cause: the regenerated swing
@@ -733,9 +733,9 @@ Taken (commit 6f01c51): the 10 ps ceiling only over each measured pair's flight 
 No entry was written under this heading.
 
 
-## Design failures: the latch clock driver and the deskew and clkduty benches (runs up to commit 9b2e842)
+## Design failures: the latch clock driver and the deskew and clkduty benches (runs before the CI run of commit f83abab)
 
-Attempts up to commit 9b2e842:
+Attempts before the CI run of commit f83abab:
 
 - **DC-coupled latch clock driver (clkduty_mismatch, deskew_ckl_edge_max, deskew_power,
   latch-clock-startup, crossed-corners).** What failed: the bandgap-referenced native-follower
@@ -750,7 +750,7 @@ Attempts up to commit 9b2e842:
   instead of the other's (design decks: fall 322 -> 57 ps at ss_hot) and cross-coupled first
   inverters (worse, +34 ps at fixed VP). Attempt 3: currents compared in the VP domain (design deck,
   ideal VP: +8.1 ps at tt, 0.09 ps/mV with the line's share), then larger mirror diodes, cascoded
-  copies, longer mirrors and tail (+4 to +13 ps). Fix: not found by commit 9b2e842; the driver stays
+  copies, longer mirrors and tail (+4 to +13 ps). Fix: not found then; the driver stays
   AC-coupled. A next attempt needs a converter switching at the differential current crossing with
   balanced chains, a VP rail with more than 30 dB of supply rejection, and fewer stages.
 - **Clkduty mismatch run voids (clkduty_mismatch).** What failed: 30 of 30 samples void (run
@@ -783,7 +783,7 @@ History (runs up to the CI run of commit 0e6e3e0, for the record; figures and ru
   -2.02 ps (L=28, taken, commit 29e891e); clkduty_nominal met at all five corners (run cd1).
 
 
-## Design failures: the digital bench's run time and Q after WCK at ss (runs up to commit 5591c8f)
+## Design failures: the digital bench's run time and Q after WCK at ss (runs before the CI run of commit f83abab)
 
 - **Digital bench 16 CPU-minutes a corner** (CI of 0e6e3e0; window runs e0/e1). Cause: one circuit for
   four transients: each run carried the other's cells (run A's clkdets idle: an iteration 1.6x dearer)
@@ -815,7 +815,7 @@ History (runs up to the CI run of commit 0e6e3e0, for the record; figures and ru
   either; 9.48 is 0.52 cycles from its limit. Not mended.
 
 
-## Design failures: the CKL duty under mismatch (runs up to commit c80c8cc)
+## Design failures: the CKL duty under mismatch (runs before the CI run of commit f83abab)
 
 - **Clkduty bench start (clkduty_mismatch).** What failed: the first, one-step start (coupling
   capacitors set from the operating point, gate at VB + (XA - XB)/2) left the gates' mean 20-60 mV
@@ -842,11 +842,11 @@ History (runs up to the CI run of commit 0e6e3e0, for the record; figures and ru
   line's ten current-mode stages add more and, at the full code, drop the short half-period by
   stage A4; the AC-coupled driver is not the cause (it takes out part of the error). Fix: not in
   the clkduty bench: the strobe line and deskew stages need offset-limited design (larger input
-  pairs, duty correction or a duty-restoring stage before the driver). Attempts at this row up to
-  commit c80c8cc: none on the circuits (bench only).
+  pairs, duty correction or a duty-restoring stage before the driver). Attempts at this row before the
+  CI run of commit f83abab: none on the circuits (bench only).
 
 
-## Design failures: the lane and model benches' run time (runs up to commit 8ab26b9)
+## Design failures: the lane and model benches' run time (runs before the CI run of commit f83abab)
 
 - **The lane deck's step ceiling cannot rise without moving the clock path's
   delay** (lane-runtime, attempt 1). Runs: 40 ns lane decks at tt, codes
@@ -889,7 +889,7 @@ History (runs up to the CI run of commit 0e6e3e0, for the record; figures and ru
   host's sharp corners on undamped). The ladder's share stays an estimate (~10 %, from its
   equations in the factor and solve times); model/channel.py not changed.
 
-## Design failures: the preamp at the crossings, and what the crossings found (runs up to commit 86d2b28)
+## Design failures: the preamp at the crossings, and what the crossings found (runs before the CI run of commit f83abab)
 
 - Preamp gain below 3 at a crossing. What failed: gain at 800 MHz 2.849 at ss_hot_rclow against the
   row's 3 (first crossed run, commit 900551a; reproduced on 81804e2: build/signoff/base_preamp_ss_hot_rclow).
@@ -921,7 +921,7 @@ History (runs up to the CI run of commit 0e6e3e0, for the record; figures and ru
 - **clkduty_nominal 13.30 ps at ss_cold at the full codes** (.ci/run of commit f83abab; tt 1.01, ss_hot 0.71, ff_hot 1.49, ff_cold 0.18 ps). What failed: the bench's third settling pass left the AC-coupled latch clock driver's gates 31.9 mV below and 19.4 mV above their bias at the full codes (the run's own `clkduty:` lines; within 3.5 mV at tt), so the measured duty carries the start offset of the coupling capacitors. Cause: the secant step was sized on the latch and preamp before the changes merged for commit f83abab (the same deck read -1.76 ps at ss_cold there, design-time run ss3p); with the new latch load and preamp the passes converge more slowly at ss_cold. Fix: not made in commit f83abab (a fourth pass, or a state carried between passes); the row is in the pending list with the figure.
 
 
-## Design failures: the strobe line's duty loop (runs up to commit 9478f58)
+## Design failures: the strobe line's duty loop (runs before the CI run of commit a98baed)
 
 Design-time runs are plain decks outside the tree (tt, the kit's mismatch models with signoff's seeds and `set ngbehavior=hsa`); the strobe rows are `signoff sim signoff/karlrx.toml strobe --corner C`.
 
