@@ -193,7 +193,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - The specification's four faults do not exist, and the pending list does not name them.
      - medium
      - Each fault a patch applied to a copy, aimed at a short bench, with the part it guards.
-     - Two circuit faults built: ``preamp_pair_wide`` (margin_early, model bench) and ``latch_tail_half`` (latch_clk_q, latch bench), each failing its row on a patched copy of commit 20b69f1 where the clean copy passes (section Faults below); not yet judged by a whole ``signoff run``. Open: the logic fault (``fault-logic``) and the layout fault, with the drawn sampler (``fault-layout``).
+     - Two circuit faults built: ``preamp_pair_wide`` (margin_late, model bench) and ``latch_tail_half`` (latch_clk_q, latch bench), each failing its row at some corners on a patched copy of commit 20b69f1 where the clean design passes (section Faults below); not yet judged by a whole ``signoff run``. Open: the logic fault (``fault-logic``) and the layout fault, with the drawn sampler (``fault-layout``).
    * - D7
      - The lane samples 22-28 ps later than the model says; the margins are judged at the model's phase.
      - high
@@ -211,8 +211,11 @@ the named row at every corner; the row must fail there. The entries are
 ``signoff/parts/frontend.toml``, ``preamp_pair_wide`` in
 ``signoff/parts/lane.toml``). The figures below are design-time runs of
 ``signoff sim signoff/karlrx.toml BENCH --corner C`` on a copy of commit
-20b69f1 with the patch applied by ``patch -p1`` and on the same copy without
-it; no whole ``signoff run`` has judged the faults yet.
+20b69f1 with the patch applied by ``patch -p1`` (the preamp fault's ss_hot
+model run on a copy with the same edit made in the schematic by hand, whose
+preamp netlist equals the patched one) and on the same copy without it, or,
+where named, the CI of dad3d4e; no whole ``signoff run`` has judged the faults
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -225,19 +228,19 @@ it; no whole ``signoff run`` has judged the faults yet.
      - patched copy
    * - preamp_pair_wide
      - The preamp's input pairs M1, M2, M5, M6 drawn with W=272 for W=34 (nf=8): 34 um times the eight fingers, as if the symbol's W were one finger's. Eight times the drain capacitance on the outputs.
-     - margin_early (and margin_late), model bench
-     - ss_hot: margin_early 0.274, margin_late 0.301 UI; ISI 37.1 early, 35.2 late ps; preamp bench: gain at 800 MHz 4.53, bandwidth 1.75 GHz
-     - ss_hot: margin_early 0.1966, margin_late 0.2045 UI (both rows fail); ISI 76.7 early, 84.8 late ps; preamp bench: gain 4.49 (preamp_gain still met), bandwidth 0.68 GHz. ff_hot: margin_early 0.2678 (met), margin_late 0.2405 UI (fails; CI of dad3d4e read 0.3175 and 0.2891 there); ISI 50.6 early, 52.4 late ps. Not run at tt, ss_cold, ff_cold
+     - margin_late (and margin_early at ss_hot), model bench
+     - margin_early / margin_late (UI): tt 0.3001 / 0.3135, ss_hot 0.274 / 0.301, ss_cold 0.3136 / 0.2895, ff_hot 0.3175 / 0.2891, ff_cold 0.3022 / 0.3099 (ss_hot from the clean copy, the others from the CI of dad3d4e). ss_hot: ISI 37.1 early, 35.2 late ps; preamp bench: gain at 800 MHz 4.53, bandwidth 1.75 GHz
+     - margin_early / margin_late (UI): tt 0.2603 / **0.2378**, ss_hot **0.1966** / **0.2045**, ss_cold 0.2503 / **0.2335**, ff_hot 0.2678 / **0.2405**, ff_cold 0.2775 / 0.2571 (bold: missed). ss_hot: ISI 76.7 early, 84.8 late ps; preamp bench: gain 4.49 (preamp_gain still met), bandwidth 0.68 GHz
    * - latch_tail_half
      - The latch's tail M8B drawn with 12 fingers of W=5 for 24: a mirror ratio of 3 for 6 against the diode M8D, half the 300 uA tail.
      - latch_clk_q (and latch_min_input), latch bench
-     - tt: clk-q 360.6 ps, 2 mV; ss_cold: 493.4 ps, 2 mV
-     - tt: clk-q 578.3 ps (limit 575), 20 mV; ss_cold: no decision in the window (the bench prints 1000 ps and 1000 mV)
+     - clk-q (ps): tt 360.6, ss_cold 493.4 (clean copy); ss_hot 458.4, ff_hot 313.6, ff_cold 299.9 (CI of dad3d4e); smallest input 2-5 mV
+     - clk-q (ps): tt **578.3**, ss_hot **646.1**, ss_cold **none** (no decision in the window: the bench prints 1000 ps and 1000 mV), ff_hot 493.1, ff_cold 515.0 (bold: missed); smallest input 20 mV at tt, none at ss_hot
 
-CPU a corner (``/usr/bin/time``): the model bench 264 s patched and 266 s
-clean at ss_hot, 277 s patched at ff_hot, so the preamp fault adds about 22
-CPU-minutes to CI over the five corners; the latch bench 23 s, about 2 CPU-minutes. Both count against
-CI's 180 CPU-minutes (``ci-runtime``).
+CPU a corner (``/usr/bin/time``): the model bench 264-277 s patched (266 s
+clean at ss_hot), so the preamp fault adds about 23 CPU-minutes to CI over the
+five corners; the latch bench 22-24 s, about 2 CPU-minutes. Both count
+against CI's 180 CPU-minutes (``ci-runtime``).
 
 Tried and not taken, each on the same copy at ss_hot unless named:
 

@@ -1090,6 +1090,6 @@ Runs: design-time `signoff sim signoff/karlrx.toml BENCH --corner C` on a copy o
 - **A preamp fault that the margin rows did not catch (attempt 1).** What failed: the preamp's tails at half width (W=2 for 4) gave gain 2.77 and 1.39 GHz at ss_hot but margin_early 0.268 UI against the clean copy's 0.274 (model bench, ss_hot). Cause: the margins move little with the preamp's gain: the offset term grew from 15.1 to 17.0 ps and the ISI from 37.1 to 43.4 ps, while the bandwidth that sets the ISI fell by a fifth only. Fix: a slip that cuts the bandwidth (below).
 - **Attempt 2: a fifth of the tail current** (mult=1 for 5): gain 1.34, bandwidth 1.05 GHz at ss_hot, ISI 54.2 early, margin_early 0.2528 UI: still met. The preamp's own rows catch it; the margin rows do not.
 - **Attempt 3: mirror loads at L=3.5 for 0.35.** The preamp left its working region (DC gain 0.76, the Wiener model 81.5 % off the transistor pulse) and the margins read -0.13 / -0.11 UI: a broken circuit, not a degraded one. Not taken.
-- **Taken: the input pairs at W=272 for 34 (nf=8).** Bandwidth 0.68 GHz at ss_hot with the gain still 4.49; ISI 76.7 early, 84.8 late; margin_early 0.1966, margin_late 0.2045 UI at ss_hot (clean: 0.274, 0.301).
+- **Taken: the input pairs at W=272 for 34 (nf=8).** Bandwidth 0.68 GHz at ss_hot with the gain still 4.49; ISI 76.7 early, 84.8 late; margin_early 0.1966, margin_late 0.2045 UI at ss_hot (clean: 0.274, 0.301); margin_late missed at tt, ss_cold and ff_hot too (0.2378, 0.2335, 0.2405 UI), margin_early only at ss_hot, so the fault names margin_late.
 - **A termination slip that no row caught.** What failed: res_high_po sized without its poly heads (L=3.53 for 2.25: 136 ohm differential at tt, 162 at ss_hot) kept return_loss at 12.45-21.64 dB at the five corners (rl bench), above the 12 dB row. Cause: 12 dB admits a differential resistance of about 60-167 ohm at DC (|Gamma| <= 0.251); no row reads the termination's own value. Not taken as a fault; the latch's tail (half its fingers) was taken instead: latch_clk_q 578.3 ps at tt and no decision at ss_cold.
 - **Model bench stopped at its training step.** What failed: `signoff sim ... model --corner ss_hot` ended "rtl/train.py exited 1": no module cocotb_tools. Cause: the bench runs the training with the Python found on PATH, and the project's venv was not on it (CI puts it there). Fix: the venv's bin on PATH for every design-time model or lane run.
