@@ -18,12 +18,12 @@ Severity:
   shown at risk;
 - **low**: method or readability; no figure is at stake.
 
-Runs are named by their commit. "CI of dad3d4e" is `.ci/run` on a clean clone
+Runs are named by their commit. "CI of dad3d4e" is ``.ci/run`` on a clean clone
 of commit dad3d4e (every figure equal to the run of a98baed), the run of the
 README's and the datasheet's results tables. Block figures marked with another
-commit come from `signoff sim signoff/karlrx.toml BENCH --corner C` on that
+commit come from ``signoff sim signoff/karlrx.toml BENCH --corner C`` on that
 commit. Where a finding is open, the row names its key in the pending list
-(`signoff/pending`), which CI prints.
+(``signoff/pending``), which CI prints.
 
 .. list-table::
    :header-rows: 1
