@@ -6,14 +6,17 @@ Usage: digital_check.py [DIR]          run A of benches/digital.sp (digital_a0/a
        digital_check.py clkdet [DIR]   run B of benches/clkdet.sp (digital_b0/b1.txt: clkdet at both levels)
 DIR defaults to $SIGNOFF_DIR, else the current folder.
 
-Run A (schedule from benches/digital_wave.py): word j is the one whose WCK rises after the shared
-clock's edge c(m_j), m_j = 6 + 4j, with the lane clock DELAYS[j] behind; it must hold bit(2(m_j-4)+i) on
-Q(i), i = 0..7 (Q0 earliest), read at WCK's falling edge; a Q level within 20 % of VDD of mid-rail
-counts as an error. A wrong word is also matched against the words one and two lane-clock cycles
-earlier and later, and the shift found is printed (design review R12: the word index must not move
-with the lane clock's delay). Also: WCK's shortest high and low (R6), every Q transition's delay
-after the latest WCK rise, LD against the deserialiser's delayed clock (XLR's clock, probed inside
-deser), and each cell's power.
+Run A (schedule from benches/digital_wave.py): word j is the one whose WCK rises after the spine
+pair's crossing c(m_j), m_j = 6 + 4j, with the latch clock pair DELAYS[j] behind; it must hold
+bit(2(m_j-4)+i) on Q(i), i = 0..7 (Q0 earliest), read at WCK's falling edge; a Q level within 20 % of
+VDD of mid-rail counts as an error. A wrong word is also matched against the words one and two
+lane-clock cycles earlier and later, and the shift found is printed (design review R12: the word
+index must not move with the lane clock's delay). Also: WCK's shortest high and low (R6), every Q
+transition's delay after the latest WCK rise, XLR's own setup and hold (design review D3): LD's
+crossings at XLR's D input (the deser's LD pin, which feeds XLR's master alone) against XLR's own clock
+edge (CKX falling, inside deser) of lane cycle m_j - 1, the one that must take LD
+high; the largest excursion from its rail of a Q bit held over two words (a bit equal in consecutive
+words, between their reads); and each block's power.
 Run B: EN's rise after each start of the clock (in clock cycles), its fall after each stop (held low,
 then held high), no fall while the clock runs, and the highest EN of the clkdet with a bad input.
 Exits 1, printing why, when a file is missing, a line is unparsed or an expected event is absent.
@@ -24,8 +27,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import digital_wave as W   # noqa: E402  (the stimulus' own schedule)
 
-A_COLS = ["time", "v(cks)", "v(ckd)", "v(wck)", "v(ld)"] + [f"v(q{i})" for i in range(8)] + \
-         ["v(xds.ckd)", "v(xds.ldr)", "i(vdv)", "i(vds)", "v(vdv)"]
+A_COLS = ["time", "v(ck4)", "v(ckd)", "v(wck)", "v(ld)"] + [f"v(q{i})" for i in range(8)] + \
+         ["v(xds.ldr)", "v(xds.g)", "v(xds.ckx)", "i(vdv)", "i(vds)", "v(vdv)"]
 B_COLS = ["time", "v(ckc)", "v(enc)", "v(enf)", "i(vcd)", "v(vcd)"]
 
 
@@ -106,8 +109,8 @@ def check_a(d, label):
     r["wck_high"], r["wck_low"] = min(highs), min(lows)
     l_r = crossings(t, d["v(ld)"], th, True)
     l_f = crossings(t, d["v(ld)"], th, False)
-    dk_r = crossings(t, d["v(xds.ckd)"], th, True)
-    errors, checked, setups, holds, lines, bad_delays = 0, 0, [], [], [], []
+    ck_f = crossings(t, d["v(xds.ckx)"], th, False)
+    errors, checked, setups, holds, lines, bad_delays, reads = 0, 0, [], [], [], [], []
     for j, m, dly in W.words():
         cm = W.c(m)
         wr = [x for x in w_r if cm < x < cm + W.T]
@@ -117,6 +120,7 @@ def check_a(d, label):
         if not wf:
             die(f"{label}: word {j}: no WCK falling edge")
         ts = wf[0]
+        reads.append(ts)
         got = []
         amb = False
         for i in range(8):
@@ -126,31 +130,49 @@ def check_a(d, label):
         want = [W.bit(2 * (m - 4) + i) for i in range(8)]
         checked += 1
         shift = None
-        for s in (0, -1, 1, -2, 2):
-            if got == [W.bit(2 * (m - 4 + s) + i) for i in range(8)]:
-                shift = s
+        for s_ in (0, -1, 1, -2, 2):
+            if got == [W.bit(2 * (m - 4 + s_) + i) for i in range(8)]:
+                shift = s_
                 break
         ok = (got == want) and not amb
         if not ok:
             errors += 1
             bad_delays.append(dly)
-        # LD into the deserialiser's delayed clock: the pulse that starts after c(m-1)
-        lr = [x for x in l_r if W.c(m - 1) < x < cm]
-        lf = [x for x in l_f if lr and x > lr[0]]
-        su = ho = None
-        if lr and lf:
-            inside = [x for x in dk_r if lr[0] < x < lf[0]]
-            if len(inside) == 1:
-                su, ho = inside[0] - lr[0], lf[0] - inside[0]
-                setups.append(su)
-                holds.append(ho)
-        lines.append(f"#   word {j:2d} delay {dly * 1e9:.3f} ns: {'ok ' if ok else 'ERR'} shift "
+        # XLR's sample for word j: its own clock's (CKX, the lane c2c's CK through deser's two
+        # inverters) falling edge of lane cycle m - 1 (the latch clock pair falls at c(m-1) + L + T/2;
+        # CKX falls after it), against the LD pulse that div4 launches in cycle m - 1 (LD rises after c(m-1))
+        src_f = W.c(m - 1) + W.delay_of_cycle(m - 1) + W.T / 2
+        ef = [x for x in ck_f if x > src_f]
+        lr = [x for x in l_r if W.c(m - 1) < x < cm + W.T]
+        if not ef or not lr:
+            die(f"{label}: word {j}: no lane clock fall or no LD rise for XLR's sample")
+        lf = [x for x in l_f if x > lr[0]]
+        if not lf:
+            die(f"{label}: word {j}: LD does not fall")
+        su, ho = ef[0] - lr[0], lf[0] - ef[0]
+        setups.append(su)
+        holds.append(ho)
+        lines.append(f"#   word {j:2d} lag {dly * 1e9:.3f} ns: {'ok ' if ok else 'ERR'} shift "
                      f"{'none' if shift is None else shift}{' (mid-rail level)' if amb else ''}, "
-                     f"LD setup/hold to XLR's clock "
-                     f"{'-' if su is None else f'{su * 1e12:.0f}'}/{'-' if ho is None else f'{ho * 1e12:.0f}'} ps")
+                     f"XLR setup/hold {su * 1e12:.0f}/{ho * 1e12:.0f} ps")
     r.update(errors=errors, checked=checked, lines=lines, bad=bad_delays)
-    r["ld_setup"] = min(setups) if setups else 0.0
-    r["ld_hold"] = min(holds) if holds else 0.0
+    r["ld_setup"] = min(setups)
+    r["ld_hold"] = min(holds)
+    # a Q bit equal in two consecutive words: its largest distance from its rail between the two reads
+    held = 0.0
+    for i in range(8):
+        q = d[f"v(q{i})"]
+        for (j, m, _), t1, t2 in zip(W.words()[1:], reads, reads[1:]):
+            b = W.bit(2 * (m - 4) + i)
+            if b != W.bit(2 * (m - 8) + i):
+                continue
+            rail = vdd if b else 0.0
+            k1 = next(k for k in range(len(t)) if t[k] >= t1)
+            k = k1
+            while k < len(t) and t[k] <= t2:
+                held = max(held, abs(q[k] - rail))
+                k += 1
+    r["q_held"] = held
     qd = []
     for i in range(8):
         for x in crossings(t, d[f"v(q{i})"], th, True) + crossings(t, d[f"v(q{i})"], th, False):
@@ -210,7 +232,8 @@ def main_a(folder):
         print(f"# run A{k} (VDD {r['vdd']:.3f} V): words {r['checked']}, errors {r['errors']}, "
               f"WCK high/low min {r['wck_high'] * 1e12:.0f}/{r['wck_low'] * 1e12:.0f} ps, "
               f"Q after WCK {r['q_min'] * 1e9:.3f}..{r['q_max'] * 1e9:.3f} ns, "
-              f"LD setup/hold min {r['ld_setup'] * 1e12:.0f}/{r['ld_hold'] * 1e12:.0f} ps")
+              f"XLR setup/hold min {r['ld_setup'] * 1e12:.0f}/{r['ld_hold'] * 1e12:.0f} ps, "
+              f"held Q off its rail {r['q_held'] * 1e3:.1f} mV")
         for line in r["lines"]:
             print(line)
     # the widest run of consecutive delays with no word error at either level
@@ -232,8 +255,9 @@ def main_a(folder):
     print(f"wck_min_low_ps = {min(r['wck_low'] for r in ra) * 1e12:.1f}")
     print(f"q_after_wck_min_ns = {min(r['q_min'] for r in ra) * 1e9:.3f}")
     print(f"q_after_wck_max_ns = {max(r['q_max'] for r in ra) * 1e9:.3f}")
-    print(f"ld_setup_ps = {min(r['ld_setup'] for r in ra) * 1e12:.1f}")
-    print(f"ld_hold_ps = {min(r['ld_hold'] for r in ra) * 1e12:.1f}")
+    print(f"xlr_setup_ps = {min(r['ld_setup'] for r in ra) * 1e12:.1f}")
+    print(f"xlr_hold_ps = {min(r['ld_hold'] for r in ra) * 1e12:.1f}")
+    print(f"q_held_mv = {max(r['q_held'] for r in ra) * 1e3:.1f}")
     print(f"power_div4_uw = {ra[0]['p_dv'] * 1e6:.1f}")
     print(f"power_deser_uw = {ra[0]['p_ds'] * 1e6:.1f}")
 
