@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {deser: 1:8 deserialiser of one lane, clocked by the lane's c2c copy CK/CKB of the latch clock CKL. 132 devices: two 4-bit dynamic shift registers
+T {deser: 1:8 deserialiser of one lane, clocked by the lane's c2c copy CK/CKB of the latch clock CKL. 172 devices: two 4-bit dynamic shift registers
 (unit cell dffd, two clocked inverters clinv), one even tap latch (clinv), the LD retiming flop XLR (dffd) on a clock two inverters late, a clock gate and
 eight static holding latches (unit cell hlat). The former design (522 devices) clocked a holding register of static flops 0.55 ns late through two
 16-inverter chains; here every holding latch opens and closes where its data sits still.
 XE0..XE3: even shift register on CK falling (CK and CKB swapped at each instance); XE0 captures QE (through QEB) (latch_e decides on CKL rising and holds its
 decision for a whole cycle, so the capture at CKL falling + c2c lands mid-window, design review L3).
-XO0..XO3: odd shift register on CK rising. The even register carries its bits inverted (input inverter MPI/MNI on QE), so that the even masters it is read at hold
-the true bits, as the odd slaves do; each holding latch passes its bit uninverted.
+XO0..XO3: odd shift register on CK rising. The even register carries its bits inverted (input inverter MPI/MNI on QE), so that the even masters, where
+the holding latches read it, hold the true bits, as the odd slaves do; each holding latch passes its bit uninverted.
 Word: Q0 = e(m-4) (earliest), Q1 = o(m-4), Q2 = e(m-3), ..., Q6 = e(m-1), Q7 = o(m-1); e(k)/o(k) the bits decided on CKL rising/falling of lane cycle k,
 and m the lane cycle whose CK rising edge follows div4's WCK-raising edge c(m) by the lane's lag D.} -800 -1700 0 0 0.3 0.3 {}
 T {Holding register: the eight latches are transparent while G = LDR and CK is high, once a word, in lane cycle m. From CK rising of that cycle the odd register has shifted and holds o(m-1)..o(m-4) until the next rising edge; the even register shifts only
@@ -19,12 +19,14 @@ on CK falling, and each even master (M of XE1..XE3, and XE4, a master with no sl
 e(m-1)..e(m-4), from the rising edge to the next rising edge. So every latch closes 0.625 ns before its data moves:
 no race and no long chain (the former design needed two 16-inverter chains to clock its holding register between the two shifts).
 Each latch reads its tapped node with a clinv's gates only (hlat), so the register's dynamic nodes are never loaded by the latch's charge.} -800 -1400 0 0 0.2 0.2 {}
-T {LD: div4 launches LD on its clock's falling edge; LD is high from that edge of div4's cycle m-1 plus t_LD to the same edge of cycle m plus t_LD.
-XLR (dffd on CK falling) samples it on the lane's CK falling edge of cycle m - 1, which lies D + 0.625 ns after div4's rising edge c(m-1):
-LD's rise precedes it by D - t_LD and its fall follows it by 1.25 ns - D + t_LD, so XLR's window is D from t_LD + setup to 1.25 ns + t_LD - hold,
-1.25 ns less setup and hold wide, placed by t_LD (div4's flop and LD buffer into the 150 fF spine: ~0.15-0.35 ns over the corners).
-LDR (XLR's slave, moving only while CK is low) stays high through the high phase of lane cycle m: G = LDR and CK has no glitch (clock gating on the
-phase in which its enable is still). The setup and hold at XLR's D input and clock are printed by the digital bench at every corner and both levels.} -800 -1150 0 0 0.2 0.2 {}
+T {LD: div4 launches LD on its clock's falling edge; LD is high from that edge of div4's cycle m-1 plus t_LD to the same edge of cycle m plus t_LD
+(t_LD: div4's flop and LD driver into the 160 fF spine, ~0.4 ns at tt and ~0.57 ns at ss_cold, VDD - 90 mV, with its former 6/3 um driver, design-time).
+XLR (dffd on CKX falling, CKX = CK two inverters, delta, later) samples it D + 0.625 ns + delta after div4's rising edge c(m-1), D the lane clock's lag:
+LD's rise precedes the sample by D + delta - t_LD and its fall follows it by 1.25 ns - D - delta + t_LD, so XLR's window is D from t_LD - delta + setup
+to 1.25 ns + t_LD - delta - hold, 1.25 ns less setup and hold wide, placed by t_LD - delta.
+LDR (XLR's slave, moving only while CKX is low, which ends before CK rises) stays high through the high phase of lane cycle m: G = LDR and CK has no glitch
+(clock gating on the phase in which its enable is still). XLR's setup and hold at its D input and clock are printed by the digital bench at every corner and
+both levels.} -800 -1150 0 0 0.2 0.2 {}
 C {ipin.sym} -800 -900 0 0 {name=p1 lab=QE}
 C {ipin.sym} -800 -860 0 0 {name=p2 lab=QO}
 C {ipin.sym} -800 -820 0 0 {name=p3 lab=CK}
@@ -215,7 +217,7 @@ C {lab_pin.sym} 1620 -180 0 0 {name=l98 lab=g}
 C {lab_pin.sym} 1580 -150 0 0 {name=l99 lab=gb}
 C {lab_pin.sym} 1620 -120 0 0 {name=l100 lab=VSS}
 C {lab_pin.sym} 1620 -150 0 0 {name=l101 lab=VSS}
-T {holding register XH0..XH7 (unit cell hlat): even bits from the masters (me4..me1), odd bits from the inverted odd register (o3q..o0q)} -100 50 0 0 0.2 0.2 {}
+T {holding register XH0..XH7 (unit cell hlat): even bits from the masters (me4..me1), odd bits from the odd register's slaves (o3q..o0q)} -100 50 0 0 0.2 0.2 {}
 C {cells/hlat.sym} 0 200 0 0 {name=XH0}
 C {lab_pin.sym} -60 160 0 0 {name=l102 lab=me4}
 C {lab_pin.sym} -60 180 0 0 {name=l103 lab=g}

@@ -1078,3 +1078,49 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
 
 - **clkduty_nominal at ss_cold gives no figure** (design-time signoff run m4_cd_ss_cold and the .ci/run of commit a98baed). What failed: the bench's third settling pass at codes 0/0 found no operating point (dynamic and true gmin stepping and source stepping failed) and its transient operating point ran past the bench's 15-minute time-out; a copy of the run deck ran 15 CPU-minutes without finishing the first code. The other four corners read 0.48-2.36 ps. Cause: not found this session; the deck differs from the previous one (whose passes converged at ss_cold, 13.30 ps) by the redrawn c2c (shunt-feedback inverters at their trip point and weak cross-coupled inverters, a second solution for the operating point to find) and the hold of the strobe line's duty loop (a controlled source tying VC to VR). Fix: not made; the deskew-line attempt's bench (side branch deskew-dcc-attempt) starts the clock at its peak so that the operating point sits on one rail, and read 0.50 ps at ss_cold with the previous c2c; it is to be merged with that line's loop.
 - **The deskew line's duty loop not merged** (clkduty_mismatch, attempt 2 of the circuit; attempt 1 is the strobe line's loop, merged). What failed: 8 of 15 samples within -1.0..+2.6 ps, six void (range exceeded or CKL lost at code 63), the loop's own offset up to -7.2 ps (sample 12), and a bench start that costs about 150 CPU-minutes for the 30 samples and five corners against 56.8 (design-time runs of the side branch). Cause: the steering tails run in triode (about 19 uA of 34 at tt), which halves the range; the held passes on the whole clock path. Fix: kept on the side branch for the next session, with the strobe line's loop settled in the same bench.
+
+
+## Design failures: the leaner deserialiser and word alignment through the c2c cells
+
+Design-time runs are copies of the digital bench (benches/digital.sp, one corner's kit header, the cells of the
+working tree that led to commit d07fa1d) in build/dd/CORNER, not committed; the digital bench there already clocked
+div4 and the deserialiser through the two c2c cells.
+
+- **Words one lane cycle early with LD launched on div4's falling edge.** Run: design-time tt. The state-01 decode
+  captured on CK falling put LD half a cycle earlier, not later (the decode is high in the cycle before state 00),
+  so the holding latches opened in cycle m - 1. Fix: div4 decodes state 00, NOR(A, B), the cycle before WCK rises.
+- **Holding latch: transmission gate and ratioed keeper.** Run: design-time tt: every word wrong, Q stuck high. The
+  keeper (0.42 um at L = 1 um) fought the tapped master's clinv through the gate: the master node sat at 1.3 V and
+  S at 0.8 V. Cause: a tapped node of a dynamic register is only a clocked inverter's drive. Fix attempt: a clocked
+  keeper (clinv, off while the latch is open).
+- **Holding latch: transmission gate and clocked keeper, gate on CKX.** Runs: design-time ss_hot, ss_cold: every
+  word wrong at ss_hot, Q never changed at ss_cold, VDD - 90 mV. With the latches gated on CKX (CK two inverters
+  late) they stayed open into the low phase, where the odd slaves float: a slave node (o0q) and S shared their charge
+  and stopped at 0.77 V, and the next odd stage read that level. Fix: the latch reads its tapped node through a
+  clinv (gates only, no charge shared), and the gate is back on CK, so it is open only in the lane clock's high phase
+  (with the gate on CKX at L = 0.35 um the latches closed ~0.45 ns after CK fell at ss_cold, VDD - 90 mV, after the
+  next shift: words a cycle late).
+- **XLR on the lane clock itself: too little setup.** Runs: design-time tt and ss_cold with XLR on CK falling: least
+  setup 111 / 78 ps at tt (VDD / VDD - 90 mV; words 0 and 1 lost below ~120 ps) and -56 ps at ss_cold, VDD - 90 mV
+  (21 of 64 words wrong). Cause: LD's clock-to-output from div4's edge into the 160 fF spine (~0.4 ns at tt,
+  ~0.57 ns at ss_cold, VDD - 90 mV) against the span's shortest lag. Fix: XLR on CKX/CKXB, the lane clock pair
+  through two inverters each (delta), which slows with LD's path. Delta by length: L = 0.5 um 0.28 ns at tt
+  (392 / 110 ps of setup / hold, hold needlessly small); L = 0.4 um 0.23 ns (336 / 158 ps); L = 0.35 um ~0.45 ns
+  at ss_cold, VDD - 90 mV with slow, skewed edges; L = 0.25 um ~0.18 ns at ss, where XLR had 120-154 ps of setup and
+  lost words at up to 212 ps (VDD - 90 mV, 6/3 um LD driver). Fix: L = 0.3 um with 1.26 um pfets, and div4's LD
+  driver doubled (2.52/1.26 then 12/6 um) for a sharper LD edge: 236-363 ps of setup and 167-326 ps of hold over the
+  five corners and both levels, 0 word errors (design-time). XLR's need at ss_cold with its clock undelayed: words lost
+  at 182 ps, kept from 204 ps of setup (VDD - 90 mV); the row digital_xlr_setup takes 200 ps.
+- **ngspice stopped at ff_hot on the doubled LD driver.** Run: design-time ff_hot: "Fatal error during BSIM4v5
+  parameter checking" for div4's MN7 (u0 negative at 125 C) with W = 6 um in two fingers of 3 um. Fix: one finger
+  of 6 um (another model bin).
+- **Q after WCK at 0.301 ns at ss_cold (limit 0.3).** Run: design-time ss_cold, transmission-gate latches gated on CK,
+  WCK driven by 4/2 um from AB: Q changed 0.301-1.092 ns after WCK rose. Fix: WCK's driver 8/4 um and AB 2.52/1.26 um
+  (WCK ~50 ps earlier into its 160 fF), and the clinv-input latch: 0.433-1.274 ns over the five corners and both levels
+  (design-time).
+- **Run time (row digital-bench-cpu, closed).** The digital bench took about 7.5 CPU-minutes a corner with the
+  522-device deserialiser and div4's 164 devices. With the 172-device deserialiser and div4 at 138 devices (its WCK
+  chain gone), and the two c2c cells and the bias cell added, it takes 103-119 CPU-s a corner and the clkdet bench
+  23-27 CPU-s (`signoff sim signoff/karlrx.toml digital|clkdet --corner C` on commit d07fa1d, every corner, in
+  build/signoff/karlrx.sim.digital and karlrx.sim.clkdet), against 3 and about 0.6 CPU-minutes; the time step
+  settings are unchanged (20 ps ceiling).
