@@ -15,8 +15,9 @@ karlrx digital cells bench: div4 -> LD -> deser, each clocked through its own c2
 * figures and exits 1 if a file, a column or an expected event is missing.
 * The c2c cells' NDLY comes from the bias cell on an ideal 100 uA IREF (the IP's input); its input pairs
 * see the sources through 10 ohm (ideal sources straight onto gates stall the time step).
-* Time step: 20 ps ceiling, default tolerances (the previous deck's reference check: WCK, LD and Q[7:0]
-* crossed mid-rail within 11 ps of a 5 ps, reltol 1e-4 run).
+* Time step: 20 ps ceiling, default tolerances. Checked against a reference (the first 40 ns at tt, ceiling
+* 5 ps, reltol 1e-4, design-time copy of this deck on commit ada9594): both c2c outputs, CKX, LD, LDR, G, WCK
+* and Q[7:0] cross mid-rail within 2.8 ps of it.
 
 .param vdrop=0
 .include benches/digital_wave.inc
