@@ -28,7 +28,8 @@ plus the c2c's 160-330 ps) then has what the latch really gives it, with no allo
 Run B (clkdet): a second clock CKC runs 28 cycles from T0, stops held low, restarts on a whole cycle
 21.5 ns later, runs 14 cycles and stops held high. A second clkdet sees a bad input: mid-rail to 30 ns,
 mid-rail with uniform noise of +-0.2 V in 50 ps steps (fixed seed) to 60 ns, then runts of 0.4 Vpp at
-800 MHz. Every source here is 0..1 and scaled by the supply in the deck.
+800 MHz. Every source here is 0..1; the decks map it: EN, QE/QO, CKC and the bad input scaled by the supply, the
+spine pair to VDD and VDD - 0.42 V, the latch clock pair to 0.05 and 0.95 V.
 """
 import os
 import random
