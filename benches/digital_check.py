@@ -16,7 +16,9 @@ transition's delay after the latest WCK rise, XLR's own setup and hold (design r
 crossings at XLR's D input (the deser's LD pin, which feeds XLR's master alone) against XLR's own clock
 edge (CKX falling, inside deser) of lane cycle m_j - 1, the one that must take LD
 high; the largest excursion from its rail of a Q bit held over two words (a bit equal in consecutive
-words, between their reads); and each block's power.
+words, between their reads); how far inside the lane clock's low phase LDR moves (the clock gate
+G = LDR and CK is free of glitches only if LDR never moves while CK is high: the least distance of an
+LDR crossing from the CK fall before it and the CK rise after it); and each block's power.
 Run B: EN's rise after each start of the clock (in clock cycles), its fall after each stop (held low,
 then held high), no fall while the clock runs, and the highest EN of the clkdet with a bad input.
 Exits 1, printing why, when a file is missing, a line is unparsed or an expected event is absent.
@@ -173,6 +175,20 @@ def check_a(d, label):
                 held = max(held, abs(q[k] - rail))
                 k += 1
     r["q_held"] = held
+    # the clock gate G = LDR and CK: LDR (XLR's slave, on CKX) must move only while CK is low; the
+    # least distance of an LDR crossing from the CK fall before it and the CK rise after it
+    ckd_r = crossings(t, d["v(ckd)"], th, True)
+    ckd_f = crossings(t, d["v(ckd)"], th, False)
+    gate = []
+    for x in crossings(t, d["v(xds.ldr)"], th, True) + crossings(t, d["v(xds.ldr)"], th, False):
+        pf = [f for f in ckd_f if f <= x]
+        nr = [a for a in ckd_r if a > x]
+        if not pf or not nr:
+            continue    # before the lane clock's first fall or after its last rise: the run's ends
+        gate.append(min(x - pf[-1], nr[0] - x) if nr[0] > pf[-1] else -1.0)
+    if not gate:
+        die(f"{label}: LDR never moves")
+    r["gate"] = min(gate)
     qd = []
     for i in range(8):
         for x in crossings(t, d[f"v(q{i})"], th, True) + crossings(t, d[f"v(q{i})"], th, False):
@@ -233,7 +249,7 @@ def main_a(folder):
               f"WCK high/low min {r['wck_high'] * 1e12:.0f}/{r['wck_low'] * 1e12:.0f} ps, "
               f"Q after WCK {r['q_min'] * 1e9:.3f}..{r['q_max'] * 1e9:.3f} ns, "
               f"XLR setup/hold min {r['ld_setup'] * 1e12:.0f}/{r['ld_hold'] * 1e12:.0f} ps, "
-              f"held Q off its rail {r['q_held'] * 1e3:.1f} mV")
+              f"held Q off its rail {r['q_held'] * 1e3:.1f} mV, LDR inside CK's low phase by {r['gate'] * 1e12:.0f} ps")
         for line in r["lines"]:
             print(line)
     # the widest run of consecutive delays with no word error at either level
@@ -258,6 +274,7 @@ def main_a(folder):
     print(f"xlr_setup_ps = {min(r['ld_setup'] for r in ra) * 1e12:.1f}")
     print(f"xlr_hold_ps = {min(r['ld_hold'] for r in ra) * 1e12:.1f}")
     print(f"q_held_mv = {max(r['q_held'] for r in ra) * 1e3:.1f}")
+    print(f"gate_margin_ps = {min(r['gate'] for r in ra) * 1e12:.1f}")
     print(f"power_div4_uw = {ra[0]['p_dv'] * 1e6:.1f}")
     print(f"power_deser_uw = {ra[0]['p_ds'] * 1e6:.1f}")
 
