@@ -1118,9 +1118,19 @@ div4 and the deserialiser through the two c2c cells.
   WCK driven by 4/2 um from AB: Q changed 0.301-1.092 ns after WCK rose. Fix: WCK's driver 8/4 um and AB 2.52/1.26 um
   (WCK ~50 ps earlier into its 160 fF), and the clinv-input latch: 0.433-1.274 ns over the five corners and both levels
   (design-time).
+- **Hold need of XLR not found; a glitch-prone regime found instead.** Run: design-time ff_cold with XLR's clock
+  chain at L = 0.8 um (delta ~0.5 ns), to push XLR's hold below its need: the bench printed hold down to -165 ps and
+  still no word error. Cause: delta plus XLR's clock-to-output passed half a period, so LDR moved while CK was high,
+  G = LDR and CK split into two short pulses, and the second one, in the right cycle, happened to write the word.
+  Fix: none to the circuit (delta is ~0.15-0.3 ns); the bench now prints how far inside CK's low phase LDR moves,
+  row digital_gate_margin (at least 50 ps; 132.0-253.5 ps over the five corners, least at ff_cold,
+  `signoff sim signoff/karlrx.toml digital --corner C` on commit d2143b8). XLR's hold need stays unmeasured (row digital_xlr_hold's reason says so).
 - **Run time (row digital-bench-cpu, closed).** The digital bench took about 7.5 CPU-minutes a corner with the
   522-device deserialiser and div4's 164 devices. With the 172-device deserialiser and div4 at 138 devices (its WCK
   chain gone), and the two c2c cells and the bias cell added, it takes 103-119 CPU-s a corner and the clkdet bench
   23-27 CPU-s (`signoff sim signoff/karlrx.toml digital|clkdet --corner C` on commit d07fa1d, every corner, in
-  build/signoff/karlrx.sim.digital and karlrx.sim.clkdet), against 3 and about 0.6 CPU-minutes; the time step
-  settings are unchanged (20 ps ceiling).
+  build/signoff/karlrx.sim.digital and karlrx.sim.clkdet; the digital bench again 110-133 CPU-s on commit d2143b8,
+  the machine busier), against 3 and about 0.6 CPU-minutes; the time step settings are unchanged (20 ps ceiling).
+  The eight crossed corners (`signoff sim signoff/crossed.toml digital --corner C` on commit ada9594, same circuits):
+  every digital row met, 103-142 CPU-s each; XLR setup >= 227.6 ps (ss_hot_rclow), hold >= 190.4 ps (ff_cold_lowv),
+  Q 0.412-1.277 ns after WCK, held Q within 10.7 mV of its rail.
