@@ -128,49 +128,51 @@ C {lab_pin.sym} 810 -570 0 0 {name=l68 lab=o3q}
 C {lab_pin.sym} 810 -530 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 810 -510 0 0 {name=l70 lab=VSS}
 T {XLR: LD retimed on CKX falling into LDR (CK pin of the unit = CKXB)} 900 -400 0 0 0.2 0.2 {}
-T {XLR's clock: CKX = CK and CKXB = CKB, each delayed by two inverters (n 0.42 / p 1.26 um at L = 0.3 um: slow, small and alike, the pfet wide enough for even edges at ss_cold;
+T {XLR's clock: CKX = CK and CKXB = CKB, each delayed by two inverters (n 0.42 / p 1.26 um at L = 0.36 um: slow, small and alike, the pfet wide enough for even edges at ss_cold;
 two chains, so that CKX and CKXB stay complementary with no skew). delta, their delay, moves XLR's sample later than the lane clock's fall,
 by ~0.2 ns at tt (L = 0.5 um gave 0.28 ns: 392/110 ps of setup/hold at tt; L = 0.4 um 0.23 ns, 336/158 ps; L = 0.35 um ~0.45 ns at ss_cold,
 VDD - 90 mV, where its weak slow edges skewed CKX from CKXB by ~0.2 ns;
-L = 0.25 um ~0.18 ns at ss, VDD - 90 mV, where XLR then needed ~0.23 ns of setup and had 0.12-0.21 ns), so that the sample sits inside LD's pulse over the whole span of D: XLR has LD's rise D + delta - t_LD before its edge and
+L = 0.25 um ~0.18 ns at ss, VDD - 90 mV, where XLR then needed ~0.23 ns of setup and had 0.12-0.21 ns; at L = 0.3 um, with div4's
+stronger LD driver, XLR had 232-344 ps of setup against a need of ~0.2 ns at ss and 166-284 ps of hold against none found at ff_cold;
+L = 0.36 um moves ~50 ps from hold to setup, the side that binds), so that the sample sits inside LD's pulse over the whole span of D: XLR has LD's rise D + delta - t_LD before its edge and
 LD's fall 1.25 ns + t_LD - D - delta after it, and both inverter delays (delta here, t_LD in div4) grow together at slow corners and in the droop.
 Without delta XLR had 111 ps of setup at tt and -56 ps at ss_cold, VDD - 90 mV, at the shortest lag (design-time).} 900 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=MPX1 L=0.3 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=MPX1 L=0.36 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 0 {name=l200 lab=VDD}
 C {lab_pin.sym} 1980 -700 0 0 {name=l201 lab=CK}
 C {lab_pin.sym} 2020 -670 0 0 {name=l202 lab=ckx1}
 C {lab_pin.sym} 2020 -700 0 0 {name=l203 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -550 0 0 {name=MNX1 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -550 0 0 {name=MNX1 L=0.36 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -580 0 0 {name=l204 lab=ckx1}
 C {lab_pin.sym} 1980 -550 0 0 {name=l205 lab=CK}
 C {lab_pin.sym} 2020 -520 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 2020 -550 0 0 {name=l207 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 -700 0 0 {name=MPX2 L=0.3 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 -700 0 0 {name=MPX2 L=0.36 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 -730 0 0 {name=l208 lab=VDD}
 C {lab_pin.sym} 2130 -700 0 0 {name=l209 lab=ckx1}
 C {lab_pin.sym} 2170 -670 0 0 {name=l210 lab=ckx}
 C {lab_pin.sym} 2170 -700 0 0 {name=l211 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 -550 0 0 {name=MNX2 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 -550 0 0 {name=MNX2 L=0.36 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 -580 0 0 {name=l212 lab=ckx}
 C {lab_pin.sym} 2130 -550 0 0 {name=l213 lab=ckx1}
 C {lab_pin.sym} 2170 -520 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 2170 -550 0 0 {name=l215 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPX3 L=0.3 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPX3 L=0.36 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l216 lab=VDD}
 C {lab_pin.sym} 1980 -400 0 0 {name=l217 lab=CKB}
 C {lab_pin.sym} 2020 -370 0 0 {name=l218 lab=ckxb1}
 C {lab_pin.sym} 2020 -400 0 0 {name=l219 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MNX3 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MNX3 L=0.36 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -280 0 0 {name=l220 lab=ckxb1}
 C {lab_pin.sym} 1980 -250 0 0 {name=l221 lab=CKB}
 C {lab_pin.sym} 2020 -220 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 2020 -250 0 0 {name=l223 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 -400 0 0 {name=MPX4 L=0.3 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 -400 0 0 {name=MPX4 L=0.36 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 -430 0 0 {name=l224 lab=VDD}
 C {lab_pin.sym} 2130 -400 0 0 {name=l225 lab=ckxb1}
 C {lab_pin.sym} 2170 -370 0 0 {name=l226 lab=ckxb}
 C {lab_pin.sym} 2170 -400 0 0 {name=l227 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 -250 0 0 {name=MNX4 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 -250 0 0 {name=MNX4 L=0.36 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 -280 0 0 {name=l228 lab=ckxb}
 C {lab_pin.sym} 2130 -250 0 0 {name=l229 lab=ckxb1}
 C {lab_pin.sym} 2170 -220 0 0 {name=l230 lab=VSS}
