@@ -1122,15 +1122,23 @@ div4 and the deserialiser through the two c2c cells.
   chain at L = 0.8 um (delta ~0.5 ns), to push XLR's hold below its need: the bench printed hold down to -165 ps and
   still no word error. Cause: delta plus XLR's clock-to-output passed half a period, so LDR moved while CK was high,
   G = LDR and CK split into two short pulses, and the second one, in the right cycle, happened to write the word.
-  Fix: none to the circuit (delta is ~0.15-0.3 ns); the bench now prints how far inside CK's low phase LDR moves,
+  A second look with the chain at L = 0.6 um (design-time ff_cold, LDR 244 ps inside CK's low phase): words right down
+  to -7 ps of hold, so XLR has no hold need above zero there; the chain then went from L = 0.3 to 0.36 um, moving
+  ~50 ps from hold to setup (design-time: setup 287 ps at ss_hot and 307 ps at ss_cold, VDD - 90 mV the least;
+  hold 140 ps at ff_cold). Fix for the regime: none to the circuit (delta is ~0.15-0.35 ns); the bench now prints how far inside CK's low phase LDR moves,
   row digital_gate_margin (at least 50 ps; 132.0-253.5 ps over the five corners, least at ff_cold,
-  `signoff sim signoff/karlrx.toml digital --corner C` on commit d2143b8). XLR's hold need stays unmeasured (row digital_xlr_hold's reason says so).
+  `signoff sim signoff/karlrx.toml digital --corner C` on commit d2143b8, chain at L = 0.3 um).
 - **Run time (row digital-bench-cpu, closed).** The digital bench took about 7.5 CPU-minutes a corner with the
   522-device deserialiser and div4's 164 devices. With the 172-device deserialiser and div4 at 138 devices (its WCK
   chain gone), and the two c2c cells and the bias cell added, it takes 103-119 CPU-s a corner and the clkdet bench
   23-27 CPU-s (`signoff sim signoff/karlrx.toml digital|clkdet --corner C` on commit d07fa1d, every corner, in
   build/signoff/karlrx.sim.digital and karlrx.sim.clkdet; the digital bench again 110-133 CPU-s on commit d2143b8,
-  the machine busier), against 3 and about 0.6 CPU-minutes; the time step settings are unchanged (20 ps ceiling).
+  the machine busier, and 115-121 CPU-s on commit a8667d6), against 3 and about 0.6 CPU-minutes; the time step
+  settings are unchanged (20 ps ceiling).
+- **State on commit a8667d6** (`signoff sim signoff/karlrx.toml digital --corner C`, five corners, both levels): no
+  word error; XLR setup 283.4-375.3 ps (least at ss_hot) and hold 140.0-237.0 ps (least at ff_cold); LDR 157.4-281.6 ps
+  inside CK's low phase; Q 0.429-1.270 ns after WCK; held Q within 9.6 mV of its rail; WCK high/low >= 2464.6 ps;
+  deserialiser 186.5 uW and div4 336.6 uW at tt.
   The eight crossed corners (`signoff sim signoff/crossed.toml digital --corner C` on commit ada9594, same circuits):
   every digital row met, 103-142 CPU-s each; XLR setup >= 227.6 ps (ss_hot_rclow), hold >= 190.4 ps (ff_cold_lowv),
   Q 0.412-1.277 ns after WCK, held Q within 10.7 mV of its rail.
