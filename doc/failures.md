@@ -1139,6 +1139,7 @@ div4 and the deserialiser through the two c2c cells.
   word error; XLR setup 283.4-375.3 ps (least at ss_hot) and hold 140.0-237.0 ps (least at ff_cold); LDR 157.4-281.6 ps
   inside CK's low phase; Q 0.429-1.270 ns after WCK; held Q within 9.6 mV of its rail; WCK high/low >= 2464.6 ps;
   deserialiser 186.5 uW and div4 336.6 uW at tt.
-  The eight crossed corners (`signoff sim signoff/crossed.toml digital --corner C` on commit ada9594, same circuits):
-  every digital row met, 103-142 CPU-s each; XLR setup >= 227.6 ps (ss_hot_rclow), hold >= 190.4 ps (ff_cold_lowv),
-  Q 0.412-1.277 ns after WCK, held Q within 10.7 mV of its rail.
+  The eight crossed corners (`signoff sim signoff/crossed.toml digital --corner C`): on commit ada9594 (chain at
+  L = 0.3 um) every digital row met, XLR setup >= 227.6 ps (ss_hot_rclow); on commit 2db2a8d (the circuits of a8667d6)
+  every digital row met, 99.7-110.4 CPU-s each: XLR setup >= 279.4 ps (ss_hot_rclow), hold >= 154.9 ps (ff_cold_lowv),
+  LDR >= 185.6 ps inside CK's low phase (ff_hot_rchigh), Q 0.403-1.279 ns after WCK, held Q within 10.5 mV of its rail.
