@@ -1112,3 +1112,66 @@ Runs: design-time `signoff sim signoff/karlrx.toml BENCH --corner C` on a copy o
 - **Taken: the input pairs at W=272 for 34 (nf=8).** Bandwidth 0.68 GHz at ss_hot with the gain still 4.49; ISI 76.7 early, 84.8 late; margin_early 0.1966, margin_late 0.2045 UI at ss_hot (clean: 0.274, 0.301); margin_late missed at tt, ss_cold and ff_hot too (0.2378, 0.2335, 0.2405 UI), margin_early only at ss_hot, so the fault names margin_late.
 - **A termination slip that no row caught.** What failed: res_high_po sized without its poly heads (L=3.53 for 2.25: 136 ohm differential at tt, 162 at ss_hot) kept return_loss at 12.45-21.64 dB at the five corners (rl bench), above the 12 dB row. Cause: 12 dB admits a differential resistance of about 60-167 ohm at DC (|Gamma| <= 0.251); no row reads the termination's own value. Not taken as a fault; the latch's tail (half its fingers) was taken instead: latch_clk_q 578.3 ps at tt and no decision at ss_cold.
 - **Model bench stopped at its training step.** What failed: `signoff sim ... model --corner ss_hot` ended "rtl/train.py exited 1": no module cocotb_tools. Cause: the bench runs the training with the Python found on PATH, and the project's venv was not on it (CI puts it there). Fix: the venv's bin on PATH for every design-time model or lane run.
+## Design failures: the leaner deserialiser and word alignment through the c2c cells
+
+Design-time runs are copies of the digital bench (benches/digital.sp, one corner's kit header, the cells of the
+working tree that led to commit d07fa1d) in build/dd/CORNER, not committed; the digital bench there already clocked
+div4 and the deserialiser through the two c2c cells.
+
+- **Words one lane cycle early with LD launched on div4's falling edge.** Run: design-time tt. The state-01 decode
+  captured on CK falling put LD half a cycle earlier, not later (the decode is high in the cycle before state 00),
+  so the holding latches opened in cycle m - 1. Fix: div4 decodes state 00, NOR(A, B), the cycle before WCK rises.
+- **Holding latch: transmission gate and ratioed keeper.** Run: design-time tt: every word wrong, Q stuck high. The
+  keeper (0.42 um at L = 1 um) fought the tapped master's clinv through the gate: the master node sat at 1.3 V and
+  S at 0.8 V. Cause: a tapped node of a dynamic register is only a clocked inverter's drive. Fix attempt: a clocked
+  keeper (clinv, off while the latch is open).
+- **Holding latch: transmission gate and clocked keeper, gate on CKX.** Runs: design-time ss_hot, ss_cold: every
+  word wrong at ss_hot, Q never changed at ss_cold, VDD - 90 mV. With the latches gated on CKX (CK two inverters
+  late) they stayed open into the low phase, where the odd slaves float: a slave node (o0q) and S shared their charge
+  and stopped at 0.77 V, and the next odd stage read that level. Fix: the latch reads its tapped node through a
+  clinv (gates only, no charge shared), and the gate is back on CK, so it is open only in the lane clock's high phase
+  (with the gate on CKX at L = 0.35 um the latches closed ~0.45 ns after CK fell at ss_cold, VDD - 90 mV, after the
+  next shift: words a cycle late).
+- **XLR on the lane clock itself: too little setup.** Runs: design-time tt and ss_cold with XLR on CK falling: least
+  setup 111 / 78 ps at tt (VDD / VDD - 90 mV; words 0 and 1 lost below ~120 ps) and -56 ps at ss_cold, VDD - 90 mV
+  (21 of 64 words wrong). Cause: LD's clock-to-output from div4's edge into the 160 fF spine (~0.4 ns at tt,
+  ~0.57 ns at ss_cold, VDD - 90 mV) against the span's shortest lag. Fix: XLR on CKX/CKXB, the lane clock pair
+  through two inverters each (delta), which slows with LD's path. Delta by length: L = 0.5 um 0.28 ns at tt
+  (392 / 110 ps of setup / hold, hold needlessly small); L = 0.4 um 0.23 ns (336 / 158 ps); L = 0.35 um ~0.45 ns
+  at ss_cold, VDD - 90 mV with slow, skewed edges; L = 0.25 um ~0.18 ns at ss, where XLR had 120-154 ps of setup and
+  lost words at up to 212 ps (VDD - 90 mV, 6/3 um LD driver). Fix: L = 0.3 um with 1.26 um pfets, and div4's LD
+  driver doubled (2.52/1.26 then 12/6 um) for a sharper LD edge: 236-363 ps of setup and 167-326 ps of hold over the
+  five corners and both levels, 0 word errors (design-time). XLR's need at ss_cold with its clock undelayed: words lost
+  at 182 ps, kept from 204 ps of setup (VDD - 90 mV); the row digital_xlr_setup takes 200 ps.
+- **ngspice stopped at ff_hot on the doubled LD driver.** Run: design-time ff_hot: "Fatal error during BSIM4v5
+  parameter checking" for div4's MN7 (u0 negative at 125 C) with W = 6 um in two fingers of 3 um. Fix: one finger
+  of 6 um (another model bin).
+- **Q after WCK at 0.301 ns at ss_cold (limit 0.3).** Run: design-time ss_cold, transmission-gate latches gated on CK,
+  WCK driven by 4/2 um from AB: Q changed 0.301-1.092 ns after WCK rose. Fix: WCK's driver 8/4 um and AB 2.52/1.26 um
+  (WCK ~50 ps earlier into its 160 fF), and the clinv-input latch: 0.433-1.274 ns over the five corners and both levels
+  (design-time).
+- **Hold need of XLR not found; a glitch-prone regime found instead.** Run: design-time ff_cold with XLR's clock
+  chain at L = 0.8 um (delta ~0.5 ns), to push XLR's hold below its need: the bench printed hold down to -165 ps and
+  still no word error. Cause: delta plus XLR's clock-to-output passed half a period, so LDR moved while CK was high,
+  G = LDR and CK split into two short pulses, and the second one, in the right cycle, happened to write the word.
+  A second look with the chain at L = 0.6 um (design-time ff_cold, LDR 244 ps inside CK's low phase): words right down
+  to -7 ps of hold, so XLR has no hold need above zero there; the chain then went from L = 0.3 to 0.36 um, moving
+  ~50 ps from hold to setup (design-time: setup 287 ps at ss_hot and 307 ps at ss_cold, VDD - 90 mV the least;
+  hold 140 ps at ff_cold). Fix for the regime: none to the circuit (delta is ~0.15-0.35 ns); the bench now prints how far inside CK's low phase LDR moves,
+  row digital_gate_margin (at least 50 ps; 132.0-253.5 ps over the five corners, least at ff_cold,
+  `signoff sim signoff/karlrx.toml digital --corner C` on commit d2143b8, chain at L = 0.3 um).
+- **Run time (row digital-bench-cpu, closed).** The digital bench took about 7.5 CPU-minutes a corner with the
+  522-device deserialiser and div4's 164 devices. With the 172-device deserialiser and div4 at 138 devices (its WCK
+  chain gone), and the two c2c cells and the bias cell added, it takes 103-119 CPU-s a corner and the clkdet bench
+  23-27 CPU-s (`signoff sim signoff/karlrx.toml digital|clkdet --corner C` on commit d07fa1d, every corner, in
+  build/signoff/karlrx.sim.digital and karlrx.sim.clkdet; the digital bench again 110-133 CPU-s on commit d2143b8,
+  the machine busier, and 115-121 CPU-s on commit a8667d6), against 3 and about 0.6 CPU-minutes; the time step
+  settings are unchanged (20 ps ceiling).
+- **State on commit a8667d6** (`signoff sim signoff/karlrx.toml digital --corner C`, five corners, both levels): no
+  word error; XLR setup 283.4-375.3 ps (least at ss_hot) and hold 140.0-237.0 ps (least at ff_cold); LDR 157.4-281.6 ps
+  inside CK's low phase; Q 0.429-1.270 ns after WCK; held Q within 9.6 mV of its rail; WCK high/low >= 2464.6 ps;
+  deserialiser 186.5 uW and div4 336.6 uW at tt.
+  The eight crossed corners (`signoff sim signoff/crossed.toml digital --corner C`): on commit ada9594 (chain at
+  L = 0.3 um) every digital row met, XLR setup >= 227.6 ps (ss_hot_rclow); on commit 2db2a8d (the circuits of a8667d6)
+  every digital row met, 99.7-110.4 CPU-s each: XLR setup >= 279.4 ps (ss_hot_rclow), hold >= 154.9 ps (ff_cold_lowv),
+  LDR >= 185.6 ps inside CK's low phase (ff_hot_rchigh), Q 0.403-1.279 ns after WCK, held Q within 10.5 mV of its rail.
