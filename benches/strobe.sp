@@ -35,20 +35,24 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * 10 ps step ceiling: against a 2.5 ps ceiling (tt, codes 0..11, this bench's
 * development) 10 ps reads +1.5..+1.9 ps, 12.5 ps +2.3..+3.0, 20 ps +5.8..+7.6, 5 ps
 * +0.3..+0.4; Gear integration is three to four times worse at the same ceiling, and
-* a step left to the truncation-error control (trtol 1 or 0.3) reads +5..+24 ps. But
-* only the measured pair's flight needs it: the ceiling is 10 ps from (previous code's
-* delay + 0.2 ns) before the measured rising input crossing, so that every edge ahead of
-* the measured pair that is still in the line during its flight is integrated finely as
-* well (edges ahead integrated coarsely move the measured rising delay by up to +7.7 ps
-* at ss_hot: the edges in flight couple through the line's shared nodes), until the
-* measured falling edge has left the spine; elsewhere, through each code change and its
-* settling, the step is left to the truncation-error control (`set nostepsizelimit`:
-* the ceiling of a resumed run is then tstop/50). The run is stopped and resumed at the
-* switches (`stop when`): the window's end is the far end's falling crossing, looked for
-* from (previous code's delay + 0.3 ns) after the measured rising input crossing, when
-* the far end must be high (else the run fails); code 0 runs fine from the start.
-* Against the six-periods deck at 10 ps throughout: every per-code line within 0.3 ps at
-* all five corners, 0.65 of its Newton iterations (tt, run side by side).
+* a step left to the truncation-error control (trtol 1 or 0.3) reads +5..+24 ps. The
+* ceiling is 10 ps through the whole run: the line's duty loop runs free and integrates
+* the spine head's duty in every period, and coarse steps between the measured flights
+* (as this deck took while the loop was held) misread that duty by 20-40 ps a period: in a
+* design-time run at tt the loop's integrator wandered over 35 mV through the sweep and the
+* line's duty through the measured pairs by up to 26 ps. The run is still stopped and
+* resumed at each measured pair (`stop when`): the window's end is the far end's falling
+* crossing, looked for from (previous code's delay + 0.3 ns) after the measured rising
+* input crossing, when the far end must be high (else the run fails).
+* Start and settling: the loop starts at the nominal balance read from the operating point
+* of each supply level (VC = VZ = VR, the sense nodes at the spine head's common mode, by
+* .ic); the clock's start from a static line kicks it, so code 0 is held for nset = 48
+* periods (60 ns) before its measured pair (the loop settles within 3 ps in 26-49 ns at
+* tt, spinedc bench). Code 0's delay D for its window is read during that settling (the
+* far end's rising crossing 0.3-1.55 ns after the input's). The loop keeps running through
+* the sweep; each code's line prints how far its integrator VZ moved from the code's change
+* to the measured rising output crossing (loop_vz_drift_*) and VC - VR at the measured
+* input crossing (loop_vcr_*), so a reader sees that the loop sits at its balance.
 * KLU (option klu) gives the same points and figures as the default sparse solver.
 * Prints, for each code NN = 00..63 (ps, input crossing to output crossing):
 *   rise_hi_cNN, fall_hi_cNN   at {vdd}
@@ -64,7 +68,7 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * Any failed measurement, a missing edge or a delay outside its code's window stops the
 * deck with a non-zero exit: no figure is printed from a default.
 .include $ROOT/lane/clkpath.spice
-.param vlev={vdd}
+.param vlev={vdd} vc0=1.2 vz0=1.2 fm0=1.6
 .param tck=1.25n tin1=0.53n
 Vsup vdd 0 {vlev}
 Vdut vdut 0 {vlev}
@@ -80,13 +84,14 @@ Cp cki 0 40f
 Cn ckib 0 40f
 
 Xdut cki ckib cksh ckshb s0 s1 s2 s3 s4 s5 ndly vdut 0 strobe_dly
-* The line's duty loop (stb_dcc) is held at its settled nominal state, VC = VR, through the
-* whole run: a nominal line needs no correction (design-time runs at tt, code 63: it settles to
-* VC - VR = -1.7 mV), and the loop (time constant tens of ns, slew ~1.2 V/us) is far slower
-* than a code step here (4.2 ns), so a free loop would still carry the kick of the clock's
-* start (up to 28 ps between rising and falling delays at tt) through the sweep. Its own
-* figures come from the mismatch runs (design failures, the strobe line's duty loop).
-EVC xdut.vc 0 xdut.vr 0 1
+* The line's duty loop (stb_dcc) runs free: no source on any node of the line or its loop.
+* Its start: the nominal balance read from this deck's operating point (control section):
+* VC = VZ = VR and the sense nodes FP = FN = their mean, by .ic (held in the operating
+* point, let go at t = 0).
+.ic v(xdut.vc)={vc0}
+.ic v(xdut.xdcc.vz)={vz0}
+.ic v(xdut.xdcc.fp)={fm0}
+.ic v(xdut.xdcc.fn)={fm0}
 Xsp cksh ckshb cksf cksfb ndly vdd 0 spine
 Xown cksf cksfb ndly vdd 0 dsk_stub
 Xc2c cksh ckshb ck4 ck4b ndly vdd 0 c2c
@@ -123,9 +128,10 @@ let np = vector(nc)
 let mk = vector(nc)
 let tk = vector(nc + 1)
 let nr = vector(nc)
+let nset = 48
 let k = 0
-let ncr = 1
-let tk[0] = tin1 + tck - lead
+let ncr = 1 + nset
+let tk[0] = tin1 + (1 + nset) * tck - lead
 while k < nc
   let mk[k] = 3
   if k - 2 * floor(k / 2) = 1
@@ -151,6 +157,19 @@ foreach lv hi lo
     let vl = $vn_s - 0.09
   end
   alterparam vlev = $&vl
+  reset
+  * the loop's start at this level: VR and the spine head's common mode at the operating point
+  * (clock static, code 0), set as .ic on VC, VZ (VR) and the sense nodes FP, FN (the mean)
+  op
+  let vr0 = v(xdut.vr)
+  let fm = (v(cksh) + v(ckshb)) / 2
+  if vr0 < 0.5 | vr0 > 1.7
+    echo "strobe bench: VR at the operating point is $&vr0 V at $lv"
+    quit 1
+  end
+  alterparam vc0 = $&vr0
+  alterparam vz0 = $&vr0
+  alterparam fm0 = $&fm
   reset
   * code pins: bit b (weight w) changes at every multiple of w
   let b = 0
@@ -193,51 +212,42 @@ foreach lv hi lo
     let b = b + 1
     let w = 2 * w
   end
-  * ---- the run: 10 ps ceiling from D + 0.2 ns before each measured rising input
-  * crossing (D: the previous code's delay, so every edge ahead of the measured pair in
-  * the line is integrated finely too) until the measured falling edge has left the
-  * spine; the truncation-error control (ceiling tstop/50) elsewhere. Code 0 runs fine
-  * from the start and its window ends at the far end's tenth crossing.
+  * ---- the run, 10 ps ceiling throughout: the loop settles through nset periods at code 0;
+  * code 0's D is read during the settling, from the far end's rising crossing 0.3-1.55 ns
+  * after the input's (code 0's delay is 0.6-1.2 ns at every corner), three periods before
+  * its measured pair; each code's run is stopped at (D + 0.2 ns) before its measured rising
+  * input crossing (D: the previous code's delay) and resumed to its window's end.
+  let tin0 = tin1 + (nr[0] - 1) * tck
+  let tprobe = tin0 - 2e-9
   unset nostepsizelimit
-  stop when v(cksf) > v(cksfb)
+  stop when time > $&tprobe
   tran 10p $&tstop
-  let ie = 1
-  while ie < 2 * nr[0]
-    delete all
-    if ie - 2 * floor(ie / 2) = 0
-      stop when v(cksf) > v(cksfb)
-    else
-      stop when v(cksf) < v(cksfb)
-    end
-    resume
-    let dv = v(cksf) - v(cksfb)
-    let dnow = dv[length(dv) - 1]
-    if ie - 2 * floor(ie / 2) = 0
-      if dnow > 0
-        let ie = ie + 1
-      end
-    else
-      if dnow < 0
-        let ie = ie + 1
-      end
-    end
+  let n0 = nr[0] - 3
+  let tp0 = -1
+  let tq0 = -1
+  meas tran tp0 when v(cki)=v(ckib) rise=$&n0
+  let tq1 = tp0 + 0.3e-9
+  meas tran tq0 when v(cksf)=v(cksfb) rise=1 td=$&tq1
+  let dprev = tq0 - tp0
+  if tp0 < 0 | tq0 < 0 | dprev > 1.55e-9
+    echo "strobe bench: no code-0 delay read during the settling at $lv (input $&tp0, far end $&tq0)"
+    quit 1
   end
+  let dvz = vector(nc)
+  let vcr = vector(nc)
   let k = 0
-  let dprev = 0
   while k < nc
     let n = nr[k]
     let tin = tin1 + (n - 1) * tck
-    if k > 0
+    if k >= 0
       let tfine = tin - dprev - 0.2e-9
       delete all
-      set nostepsizelimit
       stop when time > $&tfine
       resume
       * fine until the far end's falling crossing of the measured pair, looked for from
       * a time after its rising crossing (previous code's delay + 0.3 ns; steps are 16-28 ps)
       let tarm = tin + dprev + 0.3e-9
       delete all
-      unset nostepsizelimit
       stop when time > $&tarm
       resume
       let dv = v(cksf) - v(cksfb)
@@ -268,10 +278,6 @@ foreach lv hi lo
     meas tran tif when v(cki)=v(ckib) fall=$&n
     let tdr = tir + dprev - 0.3e-9
     let tdf = tif + dprev - 0.3e-9
-    if k = 0
-      let tdr = tir
-      let tdf = tif
-    end
     meas tran tor when v(cksf)=v(cksfb) rise=1 td=$&tdr
     meas tran tof when v(cksf)=v(cksfb) fall=1 td=$&tdf
     let dr = tor - tir
@@ -288,10 +294,47 @@ foreach lv hi lo
     end
     let dd[$lev * 2 * nc + k] = dr * 1e12
     let dd[$lev * 2 * nc + nc + k] = df * 1e12
+    * the loop's state over this code: VZ (its integrator) from the code's change to the measured
+    * pair's rising output crossing, and VC - VR at the measured rising input crossing
+    let za = -9
+    let zb = -9
+    let ca = -9
+    let cb = -9
+    meas tran za find v(xdut.xdcc.vz) at=$&tc0
+    meas tran zb find v(xdut.xdcc.vz) at=$&tor
+    meas tran ca find v(xdut.vc) at=$&tir
+    meas tran cb find v(xdut.vr) at=$&tir
+    if za < 0 | zb < 0 | ca < 0 | cb < 0
+      echo "strobe bench: code $&k at $lv: the loop's state was not read"
+      quit 1
+    end
+    let dvz[k] = abs(zb - za) * 1e3
+    let vcr[k] = (ca - cb) * 1e3
     let k = k + 1
   end
+  let zmax = 0
+  let zcode = 0
+  let cmin = 1e9
+  let cmax = -1e9
+  let k = 0
+  while k < nc
+    if dvz[k] > zmax
+      let zmax = dvz[k]
+      let zcode = k
+    end
+    if vcr[k] < cmin
+      let cmin = vcr[k]
+    end
+    if vcr[k] > cmax
+      let cmax = vcr[k]
+    end
+    let k = k + 1
+  end
+  echo "loop_vz_drift_{$lv}_mv = $&zmax"
+  echo "loop_vz_drift_{$lv}_code = $&zcode"
+  echo "loop_vcr_{$lv}_min_mv = $&cmin"
+  echo "loop_vcr_{$lv}_max_mv = $&cmax"
   delete all
-  set nostepsizelimit
   resume
   let k = 0
   while k < nc

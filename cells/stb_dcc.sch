@@ -20,23 +20,29 @@ set .ic on these four nets from them (ngspice holds an .ic net at its value in t
 let the loop run ~60 ns before a figure is read: the clock's start from a static line still kicks it (the line is static for
 its delay). A free first pass of the same deck, read at its end, gives the values for a mismatch sample.} -420 -680 0 0 0.2 0.2 {}
 T {Loop (tt): the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (design-time runs with VC
-held): six times between the codes. So pair B's tail is scheduled by the thermometer segments (stb_dcct units, one a segment,
-on while its segment is off): eight tails at code 0, one at code 63, and the loop's gain moves ~2x over the codes, not 6x.
-Sense pole RF x (A's gates ~0.75 pF) ~7 ns, cancelled by the zero RZ x CI; A's output pole ~3 ns; B's mirror ~1-2 ns.} -420 -500 0 0 0.2 0.2 {}
+held): six times between the codes. So pair B's tail is scheduled by the thermometer segments (stb_dcct units, one a segment, on
+while its segment is off): 4 uA at code 63, 18 uA at code 0, and the loop's gain moves ~1.5x over the codes, not 6x (seven equal
+4 uA units, eight times at code 0, made codes 24-40 twice as fast as 63 and they rang: -62 then +88 ps at code 40).
+Sense pole RF x (A's gates ~0.75 pF) ~7 ns, cancelled by the zero RZ x CI; A's output pole ~1.4 ns; B's mirror ~1-2 ns.
+Settling from the clock's start (loop at .ic on the nominal balance, the line static for its delay: -90 ps at code 63), to within
+3 ps: 26 ns at code 0, 42 at 24, 40 at 40, 47 at 63 (design-time runs at tt); the linear range is ~140 ps / A's gain of duty.
+Loop error (sigma, at A's input; 1 mV of mean ~1.9 ps of spine duty): A pair 0.42 mV, B pair 1.2 mV / 2 = 0.6, B mirror ~0.6 mV.} -420 -500 0 0 0.2 0.2 {}
 T {RFP, RFN: res_high_po W=0.35 L=9 (~9.5 kohm) into M1/M2's gates: a ~7 ns low-pass, so A sees the mean and a ripple of ~+/-9 mV,
 not the 0.4 V square wave (a pair driven that hard would rectify its own offset into the mean); no DC current, so no mismatch term;
 9.5 kohm against the spine's 266 ohm loads does not load the spine.
-M1, M2 (A): nfet_01v8 W=32 L=4: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, 0.42 mV a pair (~0.8 ps of duty): the loop's main
-error term. MTA: nfet_01v8 W=0.8 L=0.5 on NDLY (the bias diode W=4 L=0.5 at 100 uA): ~20 uA. RA1, RA2: res_high_po W=0.35 L=34
-(~36 kohm): 0.36 V drop, gain ~5 (gm ~140 uS in moderate inversion). Gain 5, not 10: the loop's linear range is ~140 ps / A's gain
-of duty before B slews, so a gain of 5 keeps kicks up to ~27 ps linear; B's error over 5 is ~0.3 mV.} -420 -400 0 0 0.2 0.2 {}
-T {MB1, MB2 (B): nfet_01v8 W=8 L=1 (~50 fF on A's 36 kohm outputs: A's pole ~3 ns); weak to moderate inversion over 4-32 uA.
-MTB: nfet_01v8 W=1 L=4 on NDLY, ~4 uA, B's fixed tail; XS1..XS7 (stb_dcct) add ~4 uA each for each segment off.
+M1, M2 (A): nfet_01v8 W=16 L=8: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, 0.42 mV a pair. MTA: nfet_01v8 W=1.6 L=0.5 on NDLY
+(the bias diode W=4 L=0.5 at 100 uA): ~40 uA. RA1, RA2: res_high_po W=0.35 L=17 (~18 kohm): 0.36 V drop, gain ~2 (gm ~110 uS,
+moderate inversion). Gain 2, not 5 or 10: the loop's linear range is ~140 ps / A's gain of duty before B slews; beyond it the loop
+slews through the sense filter's lag and overshoots (gain 5: -90 ps kick, +57 ps overshoot at code 63, design-time run). W=16 L=8,
+not W=32 L=4: the same area and gate, a lower gm/I for the same 0.36 V drop at twice the current (A's output pole ~1.4 ns).} -420 -400 0 0 0.2 0.2 {}
+T {MB1, MB2 (B): nfet_01v8 W=16 L=1 (~50 fF on A's 18 kohm outputs); weak to moderate inversion over 4-18 uA.
+MTB: nfet_01v8 W=1 L=4 on NDLY, ~4 uA, B's fixed tail; XS1..XS7 (stb_dcct, W=1 L=8) add ~2 uA each for each segment off.
 MB3, MB4: pfet_01v8_lvt W=4 L=1 mirror (pfet_01v8 needs ~1.2 V of Vsg at a few uA: no headroom); its pole gm/C ~1-2 ns.
 MRP, MRN: pfet_01v8_lvt W=32 L=1 diode at ~15 uA (MRN nfet_01v8 W=0.6 L=0.5 on NDLY): VR = VDD - 0.57 V at tt, mid-window of VC
 (VC can move from about VDD - 0.85 V to VDD - 0.15 V). 15 uA, not 1.6: VR must follow a supply step as VC does; a W=8 L=4 diode at
-1.6 uA (~33 kohm, with the five MC2 gates) lagged 15 mV and took ~12 ns to follow (design-time run at tt, code 63): ~20 mV of VC - VR. CI: cap_mim_m3_1 27.5 x 27.5 um (~1.55 pF) from VZ to VDD; RZ: res_high_po
-W=0.35 L=4.2 (~4.5 kohm): RZ x CI ~7 ns, the sense pole. Slew: B's tail / CI, ~2.7 mV/ns at code 63, ~20 mV/ns at code 0.} -420 -250 0 0 0.2 0.2 {}
+1.6 uA (~33 kohm, with the five MC2 gates) lagged 15 mV and took ~12 ns to follow (design-time run at tt, code 63): ~20 mV of VC - VR.
+CI: cap_mim_m3_1 27.5 x 27.5 um (~1.55 pF) from VZ to VDD; RZ: res_high_po W=0.35 L=4.2 (~4.5 kohm): RZ x CI ~7 ns, the sense pole.
+Slew: B's tail / CI, ~2.6 mV/ns at code 63 (~3.6 ps/ns), ~12 mV/ns at code 0 (~2.6 ps/ns).} -420 -250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=SP}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=SN}
 C {opin.sym} -340 120 0 0 {name=p3 lab=VC}
@@ -59,25 +65,25 @@ C {sky130_fd_pr/res_high_po.sym} 100 80 0 0 {name=RFN W=0.35 L=9 model=res_high_
 C {lab_pin.sym} 100 50 0 0 {name=l_RFN_a lab=SN}
 C {lab_pin.sym} 100 110 0 0 {name=l_RFN_b lab=FN}
 C {lab_pin.sym} 80 80 0 0 {name=l_RFN_w lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 80 0 0 {name=RA1 W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 80 0 0 {name=RA1 W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 240 50 0 0 {name=l_RA1_a lab=VDD}
 C {lab_pin.sym} 240 110 0 0 {name=l_RA1_b lab=AN}
 C {lab_pin.sym} 220 80 0 0 {name=l_RA1_w lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 80 0 0 {name=RA2 W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 80 0 0 {name=RA2 W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 50 0 0 {name=l_RA2_a lab=VDD}
 C {lab_pin.sym} 400 110 0 0 {name=l_RA2_b lab=AP}
 C {lab_pin.sym} 380 80 0 0 {name=l_RA2_w lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=M1 L=4 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=M1 L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 190 0 0 {name=l_M1_d lab=AN}
 C {lab_pin.sym} 200 220 0 0 {name=l_M1_g lab=FP}
 C {lab_pin.sym} 240 250 0 0 {name=l_M1_s lab=TA}
 C {lab_pin.sym} 240 220 0 0 {name=l_M1_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 380 220 0 0 {name=M2 L=4 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 220 0 0 {name=M2 L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 190 0 0 {name=l_M2_d lab=AP}
 C {lab_pin.sym} 360 220 0 0 {name=l_M2_g lab=FN}
 C {lab_pin.sym} 400 250 0 0 {name=l_M2_s lab=TA}
 C {lab_pin.sym} 400 220 0 0 {name=l_M2_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 340 0 0 {name=MTA L=0.5 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 340 0 0 {name=MTA L=0.5 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 310 0 0 {name=l_MTA_d lab=TA}
 C {lab_pin.sym} 280 340 0 0 {name=l_MTA_g lab=NDLY}
 C {lab_pin.sym} 320 370 0 0 {name=l_MTA_s lab=VSS}
@@ -92,12 +98,12 @@ C {lab_pin.sym} 740 50 0 0 {name=l_MB4_s lab=VDD}
 C {lab_pin.sym} 700 80 0 0 {name=l_MB4_g lab=VM}
 C {lab_pin.sym} 740 110 0 0 {name=l_MB4_d lab=VC}
 C {lab_pin.sym} 740 80 0 0 {name=l_MB4_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=MB1 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=MB1 L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 190 0 0 {name=l_MB1_d lab=VM}
 C {lab_pin.sym} 540 220 0 0 {name=l_MB1_g lab=AP}
 C {lab_pin.sym} 580 250 0 0 {name=l_MB1_s lab=TB}
 C {lab_pin.sym} 580 220 0 0 {name=l_MB1_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=MB2 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=MB2 L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 190 0 0 {name=l_MB2_d lab=VC}
 C {lab_pin.sym} 700 220 0 0 {name=l_MB2_g lab=AN}
 C {lab_pin.sym} 740 250 0 0 {name=l_MB2_s lab=TB}

@@ -1078,3 +1078,15 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
 
 - **clkduty_nominal at ss_cold gives no figure** (design-time signoff run m4_cd_ss_cold and the .ci/run of commit a98baed). What failed: the bench's third settling pass at codes 0/0 found no operating point (dynamic and true gmin stepping and source stepping failed) and its transient operating point ran past the bench's 15-minute time-out; a copy of the run deck ran 15 CPU-minutes without finishing the first code. The other four corners read 0.48-2.36 ps. Cause: not found this session; the deck differs from the previous one (whose passes converged at ss_cold, 13.30 ps) by the redrawn c2c (shunt-feedback inverters at their trip point and weak cross-coupled inverters, a second solution for the operating point to find) and the hold of the strobe line's duty loop (a controlled source tying VC to VR). Fix: not made; the deskew-line attempt's bench (side branch deskew-dcc-attempt) starts the clock at its peak so that the operating point sits on one rail, and read 0.50 ps at ss_cold with the previous c2c; it is to be merged with that line's loop.
 - **The deskew line's duty loop not merged** (clkduty_mismatch, attempt 2 of the circuit; attempt 1 is the strobe line's loop, merged). What failed: 8 of 15 samples within -1.0..+2.6 ps, six void (range exceeded or CKL lost at code 63), the loop's own offset up to -7.2 ps (sample 12), and a bench start that costs about 150 CPU-minutes for the 30 samples and five corners against 56.8 (design-time runs of the side branch). Cause: the steering tails run in triode (about 19 uA of 34 at tt), which halves the range; the held passes on the whole clock path. Fix: kept on the side branch for the next session, with the strobe line's loop settled in the same bench.
+
+## Design failures: the strobe line's duty loop freed (design review D1)
+
+Design-time decks are plain ngspice decks under build/dl of the worktree (tt unless named; the strobe line, the spine with its seven stand-ins, the far-end stand-in and the c2c at the head, as the strobe bench); the loop runs free from .ic at the nominal balance unless a run says "held" (held: a diagnostic source VC = VR + dv, never in a bench). The state before this work is commit 20b69f1; the first redesign is commit f7308a0 (cells stb_dcc, stb_dcct, strobe_dly's loop wiring); later states are named by the commit that carries them.
+
+- **The correction moved with the droop (D1).** What failed: with the loop free at tt, code 63, the 90 mV droop toggled every 5 ns moved VC - VR by -36..+62 mV and the spine's duty by -87..+51 ps (design review, D1). Cause: VR was a pfet_01v8_lvt diode to VDD and followed a supply step at once, while VC sat on its integrator capacitor CI to VSS; the loop slews a few mV/ns. Fix: every node of the loop referred to VDD: CI a cap_mim_m3_1 from VZ to VDD (it was an nfet gate capacitor to VSS), A's resistor loads, B's pfet mirror and VR already were.
+  Attempt 1 (CI alone moved to VDD, design-time runs d1/d2, commit 20b69f1's other sizes): no clean figure: a second pass restarted from .ic still carried the clock start's kick (+52..+68 ps for 50 ns at code 63), so the droop could not be read. The benches therefore run one transient from .ic and let the loop settle before the droop.
+  Attempt 2 (f7308a0's first sizing, VR unchanged: W=8 L=4 diode at 1.6 uA; runs s_63, w_63): code 63, all periods of the droop window: -20.2..+22.8 ps at VDD, -25.0..+25.3 ps at VDD - 90 mV, VC - VR -40..+40 mV. Cause: VR lagged each step by 30 mV and followed it with a ~12 ns time constant (VR - VDD moved from -672 to -642 mV at a drop): the diode at 1.6 uA (~33 kohm) against the five MC2 gates and its own gate. Fix: VR diode W=32 L=1 at ~15 uA (MRN W=0.6 L=0.5): a 13 mV lag for ~1-2 ns (run w_63 of the fix), all periods -11.5..+10.9 ps, and the periods whose edges crossed the line within one level -2.2..+2.3 ps (spinedc bench, first tt run).
+- **Settling: 120-250 ns at code 63, ~190 ns at code 0 (pending strobe-duty-loop-settling).** Cause: the slow parasitic poles (sense filter ~7 ns, A's output ~10 ns, the mirror ~8 ns) forced a slow integrator that slewed at ~2.4 mV/ns, and the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (held runs plant_*, tt): six times between the codes, so no fixed integrator could settle in tens of ns at code 0 and stay stable at 63.
+  Attempt 1 (f7308a0: B's tail scheduled by the thermometer segments, seven equal 4 uA units (stb_dcct), A gain ~5 at 20 uA with 36 kohm loads, B W=8 L=1, mirror W=4 L=1, CI 1.55 pF with RZ 4.5 kohm cancelling the sense pole): codes 0 and 63 settled within 3 ps in 31 and 54 ns (runs s_0, s_63), but code 40 rang (-62 ps kick, +88 ps overshoot, 77 ns) and code 24 took 58 ns (run free, codes 40 and 24); the strobe bench at tt read strobe_step 40.6 ps (limit 40): the loop wandered by up to 28 ps of duty through the sweep. Cause: equal units made the loop at codes 24-40 about twice as fast as at 63, and A's gain of 5 left a linear range of ~27 ps of duty, so the clock's start and the code changes made B slew through the sense filter's lag and overshoot.
+  Attempt 2 (the next commit: A W=16 L=8 at 40 uA with 18 kohm loads, gain ~2, the same 0.36 V drop; B W=16 L=1; units W=1 L=8, ~2 uA, half of B's fixed tail): within 3 ps of the settled duty from the clock's start in 26, 42, 40 and 47 ns at codes 0, 24, 40 and 63 (run free, tt), no ringing.
+- **The strobe bench with the loop free: coarse steps misread the duty.** What failed: with the loop free and the step left to the truncation-error control outside the measured flights (as the deck took while the loop was held), the loop's integrator wandered over 35 mV through the sweep and the line's duty through the measured pairs by up to 26 ps at codes 36-44 (tt, design-time copy of the bench's run deck, sweep_dbg): the head's per-period duty read +-20-40 ps in the coarse segments at a steady code 0. Cause: the loop integrates the spine head's duty in every period, and a coarse step misreads it. Fix: the 10 ps ceiling through the whole run (the bench's CPU time rises: see strobe-bench-cpu).
