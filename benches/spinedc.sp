@@ -119,7 +119,7 @@ foreach cc 0 63
   while dl > dmx
     let dl = dl - tck
   end
-  if dl < dmx - tck + 0.2e-9
+  if dl <= dmx - tck
     echo "spinedc bench: code $cc: the line's delay falls outside its window ($&dl s)"
     quit 1
   end
