@@ -23,30 +23,31 @@ line's output is static for its delay). For a mismatch sample, a free first pass
 values. benches/strobe.sp and benches/spinedc.sp do this.} -420 -680 0 0 0.2 0.2 {}
 T {Loop (tt): the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (design-time runs with VC
 held): six times between the codes. So pair B's tail is scheduled by the thermometer segments (stb_dcct units, one a segment, on
-while its segment is off): 6 uA at code 63, 20 uA at code 0, and the loop's gain moves ~2x over the codes, not 6x (seven equal
+while its segment is off): 4 uA at code 63, 18 uA at code 0, and the loop's gain moves ~1.5x over the codes, not 6x (seven equal
 4 uA units, eight times at code 0, made codes 24-40 twice as fast as 63 and they rang: -62 then +88 ps at code 40).
-Sense pole RF x (A's gates ~0.75 pF) ~3.4 ns, cancelled by the zero RZ x CI; A's output pole ~1.4 ns; B's mirror ~1-2 ns.
-Settling from the clock's start (loop at .ic on the nominal balance, the line static for its delay: -98 ps at code 63), to within
-3 ps: 32 ns at code 40, 44 at 63 (design-time runs at tt); the linear range is ~140 ps / A's gain of duty. The kick is B slewing
-while the sense filter still holds the static start; the filter's memory (its pole) sets how long, so the pole is 3.4 ns, not 7
-(7 ns: 65 ns at ff_hot, code 63, spinedc bench of commit da9b0fe).
+Sense pole RF x (A's gates ~0.75 pF) ~7 ns, cancelled by the zero RZ x CI; A's output pole ~1.4 ns; B's mirror ~1-2 ns.
+Settling from the clock's start (loop at .ic on the nominal balance, the line static for its delay: -90 ps at code 63), to within
+3 ps: 26 ns at code 0, 42 at 24, 40 at 40, 47 at 63 (design-time runs at tt); the linear range is ~140 ps / A's gain of duty.
+The kick is B slewing while the sense filter still holds the static start. A 3.4 ns sense pole with a 6 uA fixed tail cleared it
+sooner at ff_hot (47.7 against 65.2 ns at code 63) but took 84 ns at ss_hot and let the droop's steps push the loop (spine duty
+at tt, code 63: 5.1 against 2.2 ps): see the design failures.
 Loop error (sigma, at A's input; 1 mV of mean ~1.9 ps of spine duty): A pair 0.42 mV, B pair 1.2 mV / 2 = 0.6, B mirror ~0.6 mV.} -420 -500 0 0 0.2 0.2 {}
-T {RFP, RFN: res_high_po W=0.35 L=4.5 (~4.7 kohm) into M1/M2's gates: a ~3.4 ns low-pass, so A sees the mean and a ripple of
-~+/-18 mV (x2 at A's output, inside B's linear range), not the 0.4 V square wave (a pair driven that hard would rectify its own
-offset into the mean); no DC current, so no mismatch term; 4.7 kohm against the spine's 266 ohm loads: ~40 uA of ripple current.
+T {RFP, RFN: res_high_po W=0.35 L=9 (~9.5 kohm) into M1/M2's gates: a ~7 ns low-pass, so A sees the mean and a ripple of ~+/-9 mV,
+not the 0.4 V square wave (a pair driven that hard would rectify its own offset into the mean); no DC current, so no mismatch term;
+9.5 kohm against the spine's 266 ohm loads does not load the spine.
 M1, M2 (A): nfet_01v8 W=16 L=8: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, 0.42 mV a pair. MTA: nfet_01v8 W=1.6 L=0.5 on NDLY
 (the bias diode W=4 L=0.5 at 100 uA): 36 uA at tt. RA1, RA2: res_high_po W=0.35 L=17 (~18 kohm): 0.32 V drop at tt, gain ~2
 (moderate inversion). Gain 2, not 5 or 10: the loop's linear range is ~140 ps / A's gain of duty before B slews; beyond it the loop
 slews through the sense filter's lag and overshoots (gain 5: -90 ps kick, +57 ps overshoot at code 63, design-time run). W=16 L=8,
 not W=32 L=4: the same area and gate, a lower gm/I for about the same drop at twice the current (A's output pole ~1.4 ns).} -420 -400 0 0 0.2 0.2 {}
 T {MB1, MB2 (B): nfet_01v8 W=16 L=1 (~50 fF on A's 18 kohm outputs); weak to moderate inversion over 4-18 uA.
-MTB: nfet_01v8 W=1.5 L=4 on NDLY, ~6 uA, B's fixed tail; XS1..XS7 (stb_dcct, W=1 L=8) add 2.0 uA each for each segment off.
+MTB: nfet_01v8 W=1 L=4 on NDLY, 4.0 uA at tt, B's fixed tail; XS1..XS7 (stb_dcct, W=1 L=8) add 2.0 uA each for each segment off.
 MB3, MB4: pfet_01v8_lvt W=4 L=1 mirror (pfet_01v8 needs ~1.2 V of Vsg at a few uA: no headroom); its pole gm/C ~1-2 ns.
 MRP, MRN: pfet_01v8_lvt W=32 L=1 diode at 13 uA at tt (MRN nfet_01v8 W=0.6 L=0.5 on NDLY): VR = VDD - 0.57 V at tt, mid-window of VC
 (VC can move from about VDD - 0.85 V to VDD - 0.15 V). 13 uA, not 1.6: VR must follow a supply step as VC does; a W=8 L=4 diode at
 1.6 uA (~33 kohm, with the five MC2 gates) lagged 15 mV and took ~12 ns to follow (design-time run at tt, code 63): ~20 mV of VC - VR.
-CI: cap_mim_m3_1 27.5 x 27.5 um (~1.55 pF) from VZ to VDD; RZ: res_high_po W=0.35 L=2.1 (~2.2 kohm): RZ x CI ~3.4 ns, the sense
-pole. Slew: B's tail / CI, ~3.9 mV/ns at code 63 (~5 ps/ns), ~13 mV/ns at code 0 (~3 ps/ns).} -420 -250 0 0 0.2 0.2 {}
+CI: cap_mim_m3_1 27.5 x 27.5 um (~1.55 pF) from VZ to VDD; RZ: res_high_po W=0.35 L=4.2 (~4.5 kohm): RZ x CI ~7 ns, the sense pole.
+Slew: B's tail / CI, ~2.6 mV/ns at code 63 (~3.6 ps/ns), ~12 mV/ns at code 0 (~2.6 ps/ns).} -420 -250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=SP}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=SN}
 C {opin.sym} -340 120 0 0 {name=p3 lab=VC}
@@ -61,11 +62,11 @@ C {ipin.sym} -400 440 0 0 {name=p11 lab=T6B}
 C {ipin.sym} -400 480 0 0 {name=p12 lab=T7B}
 C {iopin.sym} -400 520 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -400 560 0 0 {name=p14 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 80 0 0 {name=RFP W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 80 0 0 {name=RFP W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 50 0 0 {name=l_RFP_a lab=SP}
 C {lab_pin.sym} 0 110 0 0 {name=l_RFP_b lab=FP}
 C {lab_pin.sym} -20 80 0 0 {name=l_RFP_w lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 80 0 0 {name=RFN W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 80 0 0 {name=RFN W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 50 0 0 {name=l_RFN_a lab=SN}
 C {lab_pin.sym} 100 110 0 0 {name=l_RFN_b lab=FN}
 C {lab_pin.sym} 80 80 0 0 {name=l_RFN_w lab=VSS}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 740 190 0 0 {name=l_MB2_d lab=VC}
 C {lab_pin.sym} 700 220 0 0 {name=l_MB2_g lab=AN}
 C {lab_pin.sym} 740 250 0 0 {name=l_MB2_s lab=TB}
 C {lab_pin.sym} 740 220 0 0 {name=l_MB2_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MTB L=4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MTB L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 310 0 0 {name=l_MTB_d lab=TB}
 C {lab_pin.sym} 620 340 0 0 {name=l_MTB_g lab=NDLY}
 C {lab_pin.sym} 660 370 0 0 {name=l_MTB_s lab=VSS}
@@ -152,7 +153,7 @@ C {lab_pin.sym} 1460 460 0 0 {name=l_XS7_t lab=TB}
 C {lab_pin.sym} 1460 480 0 0 {name=l_XS7_e lab=T7B}
 C {lab_pin.sym} 1460 500 0 0 {name=l_XS7_n lab=NDLY}
 C {lab_pin.sym} 1580 500 0 1 {name=l_XS7_v lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 880 80 0 0 {name=RZ W=0.35 L=2.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 80 0 0 {name=RZ W=0.35 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 50 0 0 {name=l_RZ_a lab=VC}
 C {lab_pin.sym} 880 110 0 0 {name=l_RZ_b lab=VZ}
 C {lab_pin.sym} 860 80 0 0 {name=l_RZ_w lab=VSS}
