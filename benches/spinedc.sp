@@ -10,9 +10,10 @@ karlrx spinedc: the spine's far-end duty with the strobe line's duty loop free, 
 * The loop runs free: no source on any node of the line or its loop. It starts from the state
 * of a line without mismatch, found in this run: an operating point with the clock static gives
 * VR and the spine head's common mode (the mean of CKO and CKOB, which the sense nodes FP/FN
-* average to); .ic then sets VC = VZ = VR and FP = FN = that mean (ngspice holds an .ic net during the operating point and lets it go at
-* t = 0). The clock starts at t = 0 from a static line, which kicks the loop (the line's output
-* stays static for its delay, 0.6-2.5 ns): that kick is the settling test.
+* average to); .ic then sets VC = VZ = VR and FP = FN = that mean (ngspice holds an .ic net
+* during the operating point and lets it go at t = 0). The clock starts at t = 0 from a
+* static line, which kicks the loop (the line's output stays static for its delay, 0.6-2.5 ns):
+* that kick is the settling test.
 * Per code (0, then 63; code pins static at the supply or ground), one transient:
 *   0 .. tdr (100.8 ns): supply at {vdd}; the loop settles from the clock's start. The far end's
 *     duty of every period is read; settle_cNN_ns is the far-end time of the last period whose
@@ -33,8 +34,9 @@ karlrx spinedc: the spine's far-end duty with the strobe line's duty loop free, 
 *   VC - VR (mV) at each level: vcr_cNN_hi_min/max, vcr_cNN_lo_min/max over every time point of
 *     the levels (the loop's proportional path carries a few mV of 800 MHz ripple), and their
 *     means vcr_cNN_hi_avg, vcr_cNN_lo_avg.
-* Time step: 20 ps ceiling while the loop settles, 10 ps in the droop window (the strobe bench's
-* ceiling for its delays). Any failed measurement stops the deck with a non-zero exit.
+* Time step: 10 ps ceiling through the whole run (the strobe bench's ceiling for its delays; the
+* loop integrates the duty of every period, which coarser steps misread). Run time: 77-93 CPU-s a
+* corner (runs of commit 3222931). Any failed measurement stops the deck with a non-zero exit.
 .include $ROOT/lane/clkpath.spice
 .param code=0 vc0=1.2 vz0=1.2 fm0=1.6
 .param tck=1.25n tin1=0.53n tdr=100.8n

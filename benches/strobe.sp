@@ -47,12 +47,15 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * Start and settling: the loop starts at the nominal balance read from the operating point
 * of each supply level (VC = VZ = VR, the sense nodes at the spine head's common mode, by
 * .ic); the clock's start from a static line kicks it, so code 0 is held for nset = 48
-* periods (60 ns) before its measured pair (the loop settles within 3 ps in 26-49 ns at
-* tt, spinedc bench). Code 0's delay D for its window is read during that settling (the
-* far end's rising crossing 0.3-1.55 ns after the input's). The loop keeps running through
-* the sweep; each code's line prints how far its integrator VZ moved from the code's change
-* to the measured rising output crossing (loop_vz_drift_*) and VC - VR at the measured
-* input crossing (loop_vcr_*), so a reader sees that the loop sits at its balance.
+* periods (60 ns) before its measured pair (at code 0 the loop settles within 3 ps in
+* 37.5-52.7 ns over the five corners, spinedc bench, commit 3222931). Code 0's delay D for
+* its window is read during that settling (the far end's rising crossing 0.3-1.55 ns after
+* the input's). The loop keeps running through the sweep; the summary prints the largest move
+* of its integrator VZ from a code's change to the code's measured rising output crossing
+* (loop_vz_drift_*, with the code) and the range of VC - VR at the measured input crossings
+* (loop_vcr_*). The carries into a thermometer segment kick the loop: at tt the line's duty
+* through the measured pairs (fall less rise delay) moves by up to -8.7 ps at the code after
+* a carry and returns within about three codes (run G_stb_tt of commit 3222931).
 * KLU (option klu) gives the same points and figures as the default sparse solver.
 * Prints, for each code NN = 00..63 (ps, input crossing to output crossing):
 *   rise_hi_cNN, fall_hi_cNN   at {vdd}
@@ -65,6 +68,9 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 *   ps_per_mv    largest |delay at {vdd} - 90 mV less delay at {vdd}| / 90 mV over every
 *                code and both edges; ps_per_mv_code and ps_per_mv_edge say where (1 rise, 2 fall)
 *   power_mw     the line's own supply power at {vdd}, code 0, its first four clock periods
+* and, at each level LV (hi, lo), the duty loop's state over the sweep:
+*   loop_vz_drift_LV_mv, loop_vz_drift_LV_code   largest move of VZ within a code, and where
+*   loop_vcr_LV_min_mv, loop_vcr_LV_max_mv       VC - VR at the measured input crossings
 * Any failed measurement, a missing edge or a delay outside its code's window stops the
 * deck with a non-zero exit: no figure is printed from a default.
 .include $ROOT/lane/clkpath.spice

@@ -1081,12 +1081,16 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
 
 ## Design failures: the strobe line's duty loop freed (design review D1)
 
-Design-time decks are plain ngspice decks under build/dl of the worktree (tt unless named; the strobe line, the spine with its seven stand-ins, the far-end stand-in and the c2c at the head, as the strobe bench); the loop runs free from .ic at the nominal balance unless a run says "held" (held: a diagnostic source VC = VR + dv, never in a bench). The state before this work is commit 20b69f1; the first redesign is commit f7308a0 (cells stb_dcc, stb_dcct, strobe_dly's loop wiring); later states are named by the commit that carries them.
+Design-time decks are plain ngspice decks in build/dl of the part's worktree (tt unless named): the strobe line, the spine with its seven stand-ins, the far-end stand-in and the c2c at the head, as in the strobe bench, the loop free from .ic at its nominal balance unless a run says "held" (held: a diagnostic source VC = VR + dv, in no bench). The state before this work is commit 20b69f1. Cell states: f7308a0 (first redesign), da9b0fe (second), f7720b6 (third, not kept), 3222931 (da9b0fe's devices again, with sizing notes). Bench runs are `signoff sim signoff/karlrx.toml BENCH --corner C --out build/runs/NAME`, named below by NAME.
 
-- **The correction moved with the droop (D1).** What failed: with the loop free at tt, code 63, the 90 mV droop toggled every 5 ns moved VC - VR by -36..+62 mV and the spine's duty by -87..+51 ps (design review, D1). Cause: VR was a pfet_01v8_lvt diode to VDD and followed a supply step at once, while VC sat on its integrator capacitor CI to VSS; the loop slews a few mV/ns. Fix: every node of the loop referred to VDD: CI a cap_mim_m3_1 from VZ to VDD (it was an nfet gate capacitor to VSS), A's resistor loads, B's pfet mirror and VR already were.
-  Attempt 1 (CI alone moved to VDD, design-time runs d1/d2, commit 20b69f1's other sizes): no clean figure: a second pass restarted from .ic still carried the clock start's kick (+52..+68 ps for 50 ns at code 63), so the droop could not be read. The benches therefore run one transient from .ic and let the loop settle before the droop.
-  Attempt 2 (f7308a0's first sizing, VR unchanged: W=8 L=4 diode at 1.6 uA; runs s_63, w_63): code 63, all periods of the droop window: -20.2..+22.8 ps at VDD, -25.0..+25.3 ps at VDD - 90 mV, VC - VR -40..+40 mV. Cause: VR lagged each step by 30 mV and followed it with a ~12 ns time constant (VR - VDD moved from -672 to -642 mV at a drop): the diode at 1.6 uA (~33 kohm) against the five MC2 gates and its own gate. Fix: VR diode W=32 L=1 at ~15 uA (MRN W=0.6 L=0.5): a 13 mV lag for ~1-2 ns (run w_63 of the fix), all periods -11.5..+10.9 ps, and the periods whose edges crossed the line within one level -2.2..+2.3 ps (spinedc bench, first tt run).
-- **Settling: 120-250 ns at code 63, ~190 ns at code 0 (pending strobe-duty-loop-settling).** Cause: the slow parasitic poles (sense filter ~7 ns, A's output ~10 ns, the mirror ~8 ns) forced a slow integrator that slewed at ~2.4 mV/ns, and the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (held runs plant_*, tt): six times between the codes, so no fixed integrator could settle in tens of ns at code 0 and stay stable at 63.
-  Attempt 1 (f7308a0: B's tail scheduled by the thermometer segments, seven equal 4 uA units (stb_dcct), A gain ~5 at 20 uA with 36 kohm loads, B W=8 L=1, mirror W=4 L=1, CI 1.55 pF with RZ 4.5 kohm cancelling the sense pole): codes 0 and 63 settled within 3 ps in 31 and 54 ns (runs s_0, s_63), but code 40 rang (-62 ps kick, +88 ps overshoot, 77 ns) and code 24 took 58 ns (run free, codes 40 and 24); the strobe bench at tt read strobe_step 40.6 ps (limit 40): the loop wandered by up to 28 ps of duty through the sweep. Cause: equal units made the loop at codes 24-40 about twice as fast as at 63, and A's gain of 5 left a linear range of ~27 ps of duty, so the clock's start and the code changes made B slew through the sense filter's lag and overshoot.
-  Attempt 2 (the next commit: A W=16 L=8 at 40 uA with 18 kohm loads, gain ~2, the same 0.36 V drop; B W=16 L=1; units W=1 L=8, ~2 uA, half of B's fixed tail): within 3 ps of the settled duty from the clock's start in 26, 42, 40 and 47 ns at codes 0, 24, 40 and 63 (run free, tt), no ringing.
-- **The strobe bench with the loop free: coarse steps misread the duty.** What failed: with the loop free and the step left to the truncation-error control outside the measured flights (as the deck took while the loop was held), the loop's integrator wandered over 35 mV through the sweep and the line's duty through the measured pairs by up to 26 ps at codes 36-44 (tt, design-time copy of the bench's run deck, sweep_dbg): the head's per-period duty read +-20-40 ps in the coarse segments at a steady code 0. Cause: the loop integrates the spine head's duty in every period, and a coarse step misreads it. Fix: the 10 ps ceiling through the whole run (the bench's CPU time rises: see strobe-bench-cpu).
+- **The correction moved with the droop (D1).** What failed: the loop free at tt, code 63, the 90 mV droop toggled every 5 ns: VC - VR -36..+62 mV, spine duty -87..+51 ps (design review, D1). Cause: VR was a pfet_01v8_lvt diode to VDD and followed a supply step at once; VC sat on its integrator capacitor CI to VSS, and the loop slews a few mV/ns. Fix: every node of the loop referred to VDD: CI a cap_mim_m3_1 from VZ to VDD (it was an nfet gate capacitor to VSS); A's resistor loads, B's pfet mirror and VR already were.
+  Attempt 1 (CI alone moved to VDD; runs d1, d2): no clean figure: a second pass restarted from .ic still carried the clock start's kick (+52..+68 ps for 50 ns at code 63). So the benches run one transient from .ic and let the loop settle before the droop.
+  Attempt 2 (f7308a0's first sizing, VR a W=8 L=4 diode at 1.6 uA; runs s_63, w_63): code 63, every period of the droop window: -20.2..+22.8 ps at VDD, -25.0..+25.3 ps at VDD - 90 mV; VC - VR -40..+40 mV. Cause: VR lagged each step by 30 mV and followed it with a ~12 ns time constant (VR - VDD from -672 to -642 mV at a drop): ~33 kohm against its own gate and the five MC2 gates. Fix: VR diode W=32 L=1 at 13 uA (MRN W=0.6 L=0.5): a 13 mV lag for 1-2 ns (run w_63 of the fix).
+- **Settling: 120-250 ns at code 63, ~190 ns at code 0 (row strobe-duty-loop-settling).** Cause: slow parasitic poles (sense filter ~7 ns, A's output ~10 ns, the mirror ~8 ns) forced a slow integrator slewing at ~2.4 mV/ns; and the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (held runs plant_*): six times between the codes, so no fixed integrator settles in tens of ns at code 0 and stays stable at 63.
+  Attempt 1 (f7308a0: B's tail scheduled by the thermometer segments with seven equal 4 uA units (stb_dcct); A gain ~5 at 20 uA, 36 kohm loads; B W=8 L=1; mirror W=4 L=1; CI 1.55 pF with RZ 4.5 kohm cancelling the sense pole): codes 0 and 63 within 3 ps in 31 and 54 ns (runs s_0, s_63), but code 40 rang (-62 ps kick, +88 ps overshoot, 77 ns) and code 24 took 58 ns (run free); the strobe bench at tt read strobe_step 40.6 ps (limit 40). Cause: equal units made codes 24-40 twice as fast as 63, and A's gain of 5 left a linear range of ~27 ps of duty, so the clock's start and the code changes made B slew through the sense filter's lag and overshoot.
+  Attempt 2 (da9b0fe: A W=16 L=8 at 36 uA, 18 kohm loads, gain ~2; B W=16 L=1; units W=1 L=8, 2 uA, half of B's 4 uA fixed tail): within 3 ps in 26, 42, 40 and 47 ns at codes 0, 24, 40, 63 (run free, tt), no ringing; spinedc bench: 48.8/45.2 ns (tt), 52.7/59.3 (ss_hot), 48.8/39.0 (ss_cold), 37.5/65.2 (ff_hot) at codes 0/63 (runs sdc_*; ff_cold not read: the bench's delay window, since mended). ff_hot, code 63 over 60 ns: the clock start's kick (86-96 ps: B slews while the sense filter still holds the line's static start) and a slower loop there.
+  Attempt 3 (f7720b6: sense pole 3.4 ns, RF 4.7 kohm and RZ 2.2 kohm; B's fixed tail 6 uA): ff_hot, code 63: 47.7 ns (run sdc_ff_hot_b), but ss_hot, code 63: 84.3 ns, and the spine's duty at the levels grew (tt, code 63: 5.10 against 2.19 ps; ss_hot 8.32 against 3.75 ps): the faster sense lets the droop's steps push the loop (runs F_sdc_tt, F_sdc_ss_hot). Not kept: 3222931 has da9b0fe's devices.
+  Attempt 4 (3222931 with B's fixed tail 6 uA alone, the 7 ns sense pole kept; a variant netlist, not committed; runs V_sdc_ff_hot, V_sdc_ss_hot): ff_hot, code 63: 48.9 ns, but ss_hot, code 63: 99.3 ns with a 135 ps kick (4 uA: 59.3 ns, 86 ps), and ff_hot's spine duty at code 0 8.33 ps (4 uA: 7.63). Cause: the line's duty per mV of correction grows from the fast to the slow corners (the stages' R x C), so a loop gain that clears the kick in 60 ns at ff_hot slews and overshoots at ss_hot; a gain that tracks the resistor corner (B's tail from a resistor-defined current) is the next step, not built. Kept: 4 uA; code 63 at ff_hot stays at 65.2 ns (row duty_loop_settle_c63, pending).
+- **The strobe bench with the loop free: coarse steps misread the duty.** What failed: with the step left to the truncation-error control outside the measured flights (as the deck took while the loop was held), the loop's integrator wandered over 35 mV through the sweep and the line's duty through the measured pairs by up to 26 ps at codes 36-44 (tt, a copy of the bench's run deck with a waveform dump, sweep_dbg): the head's per-period duty read +-20-40 ps in the coarse segments at a steady code 0. Cause: the loop integrates the spine head's duty in every period, and a coarse step misreads it. Fix: the 10 ps ceiling through the whole run (da9b0fe): at tt the line's duty through the measured pairs within -8.7..+3.9 ps (strobe rows: step 26.3 ps, monotonic 16.3 ps, range 1403.4 ps, 0.086 ps/mV; run of da9b0fe in build/runs/stb_tt), for 300.6 CPU-s against 206.5 with coarse segments (strobe-bench-cpu).
+- **The strobe bench's start.** What failed: `meas ... find ... at=tof` (the measured falling output crossing) found no point in a debug copy at tt ("out of interval", code 51 at VDD): tof is interpolated inside the last step before the stop. Fix: the loop's integrator is read at the measured rising output crossing.
+- **spinedc bench, the line's delay from the static start.** What failed: at ss_hot, code 63, the first far-end edge came 3.8 ns after the first input edge (the static start lost the first edge); at ff_cold, code 63, the delay 1.895 ns fell below a window checked 0.2 ns too tightly. Fix: the delay taken modulo the period into the window of the code's delay at every corner ((0.2, 1.45] ns at code 0, (1.7, 2.95] ns at code 63) and checked against that window alone.
