@@ -21,7 +21,10 @@ VC = VZ = VR within ~15 mV: run an operating point of the bench (clock static), 
 let the loop run ~60 ns before a figure is read: the clock's start from a static line still kicks it (up to ~90 ps at code 63; the
 line's output is static for its delay). For a mismatch sample, a free first pass of the same deck read at its end gives the four
 values. benches/strobe.sp and benches/spinedc.sp do this.} -420 -680 0 0 0.2 0.2 {}
-T {Loop (tt): the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (design-time runs with VC
+T {Range: stb_inj's pairs are unchanged; with VC held VR - 0.15 V and VR + 0.15 V the spine's duty at code 63 moved +225 and -243 ps,
+and at VR - 0.28 and VR + 0.42 V the line lost the clock (design-time runs plant_63, tt), so the correction spans more than
++/-243 ps; whether it reaches the four seeds' -272..+524 ps was not rerun under mismatch with this loop.
+Loop (tt): the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (design-time runs with VC
 held): six times between the codes. So pair B's tail is scheduled by the thermometer segments (stb_dcct units, one a segment, on
 while its segment is off): 4 uA at code 63, 18 uA at code 0, and the loop's gain moves ~1.5x over the codes, not 6x (seven equal
 4 uA units, eight times at code 0, made codes 24-40 twice as fast as 63 and they rang: -62 then +88 ps at code 40).
@@ -44,7 +47,7 @@ T {MB1, MB2 (B): nfet_01v8 W=16 L=1 (~50 fF on A's 18 kohm outputs); weak to mod
 MTB: nfet_01v8 W=1 L=4 on NDLY, 4.0 uA at tt, B's fixed tail; XS1..XS7 (stb_dcct, W=1 L=8) add 2.0 uA each for each segment off.
 MB3, MB4: pfet_01v8_lvt W=4 L=1 mirror (pfet_01v8 needs ~1.2 V of Vsg at a few uA: no headroom); its pole gm/C ~1-2 ns.
 MRP, MRN: pfet_01v8_lvt W=32 L=1 diode at 13 uA at tt (MRN nfet_01v8 W=0.6 L=0.5 on NDLY): VR = VDD - 0.57 V at tt, mid-window of VC
-(VC can move from about VDD - 0.85 V to VDD - 0.15 V). 13 uA, not 1.6: VR must follow a supply step as VC does; a W=8 L=4 diode at
+(VC rises to about VDD - 0.15 V and, with B fully steered, falls below VDD - 1.2 V). 13 uA, not 1.6: VR must follow a supply step as VC does; a W=8 L=4 diode at
 1.6 uA (~33 kohm, with the five MC2 gates) lagged 15 mV and took ~12 ns to follow (design-time run at tt, code 63): ~20 mV of VC - VR.
 CI: cap_mim_m3_1 27.5 x 27.5 um (~1.55 pF) from VZ to VDD; RZ: res_high_po W=0.35 L=4.2 (~4.5 kohm): RZ x CI ~7 ns, the sense pole.
 Slew: B's tail / CI, ~2.6 mV/ns at code 63 (~3.6 ps/ns), ~12 mV/ns at code 0 (~2.6 ps/ns).} -420 -250 0 0 0.2 0.2 {}
