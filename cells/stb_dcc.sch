@@ -33,7 +33,7 @@ Settling from the clock's start (loop at .ic on the nominal balance, the line st
 3 ps: 26 ns at code 0, 42 at 24, 40 at 40, 47 at 63 (design-time runs at tt); the linear range is ~140 ps / A's gain of duty.
 The kick is B slewing while the sense filter still holds the static start. A 3.4 ns sense pole with a 6 uA fixed tail cleared it
 sooner at ff_hot (47.7 against 65.2 ns at code 63) but took 84 ns at ss_hot and let the droop's steps push the loop (spine duty
-at tt, code 63: 5.1 against 2.2 ps): see the design failures.
+at tt, code 63: 5.1 against 1.7 ps): see the design failures.
 Loop error (sigma, at A's input; 1 mV of mean ~1.9 ps of spine duty): A pair 0.42 mV, B pair 1.2 mV / 2 = 0.6, B mirror ~0.6 mV.} -420 -500 0 0 0.2 0.2 {}
 T {RFP, RFN: res_high_po W=0.35 L=9 (~9.5 kohm) into M1/M2's gates: a ~7 ns low-pass, so A sees the mean and a ripple of ~+/-9 mV,
 not the 0.4 V square wave (a pair driven that hard would rectify its own offset into the mean); no DC current, so no mismatch term;

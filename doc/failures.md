@@ -1089,7 +1089,7 @@ Design-time decks are plain ngspice decks in build/dl of the part's worktree (tt
 - **Settling: 120-250 ns at code 63, ~190 ns at code 0 (row strobe-duty-loop-settling).** Cause: slow parasitic poles (sense filter ~7 ns, A's output ~10 ns, the mirror ~8 ns) forced a slow integrator slewing at ~2.4 mV/ns; and the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (held runs plant_*): six times between the codes, so no fixed integrator settles in tens of ns at code 0 and stays stable at 63.
   Attempt 1 (f7308a0: B's tail scheduled by the thermometer segments with seven equal 4 uA units (stb_dcct); A gain ~5 at 20 uA, 36 kohm loads; B W=8 L=1; mirror W=4 L=1; CI 1.55 pF with RZ 4.5 kohm cancelling the sense pole): codes 0 and 63 within 3 ps in 31 and 54 ns (runs s_0, s_63), but code 40 rang (-62 ps kick, +88 ps overshoot, 77 ns) and code 24 took 58 ns (run free); the strobe bench at tt read strobe_step 40.6 ps (limit 40). Cause: equal units made codes 24-40 twice as fast as 63, and A's gain of 5 left a linear range of ~27 ps of duty, so the clock's start and the code changes made B slew through the sense filter's lag and overshoot.
   Attempt 2 (da9b0fe: A W=16 L=8 at 36 uA, 18 kohm loads, gain ~2; B W=16 L=1; units W=1 L=8, 2 uA, half of B's 4 uA fixed tail): within 3 ps in 26, 42, 40 and 47 ns at codes 0, 24, 40, 63 (run free, tt), no ringing; spinedc bench: 48.8/45.2 ns (tt), 52.7/59.3 (ss_hot), 48.8/39.0 (ss_cold), 37.5/65.2 (ff_hot), 43.7/46.2 (ff_cold) at codes 0/63 (runs G_sdc_C of commit 3222931, which has these devices). ff_hot, code 63 over 60 ns: the clock start's kick (86-96 ps: B slews while the sense filter still holds the line's static start) and a slower loop there.
-  Attempt 3 (f7720b6: sense pole 3.4 ns, RF 4.7 kohm and RZ 2.2 kohm; B's fixed tail 6 uA): ff_hot, code 63: 47.7 ns (run sdc_ff_hot_b), but ss_hot, code 63: 84.3 ns, and the spine's duty at the levels grew (tt, code 63: 5.10 against 2.19 ps; ss_hot 8.32 against 3.75 ps): the faster sense lets the droop's steps push the loop (runs F_sdc_tt, F_sdc_ss_hot). Not kept: 3222931 has da9b0fe's devices.
+  Attempt 3 (f7720b6: sense pole 3.4 ns, RF 4.7 kohm and RZ 2.2 kohm; B's fixed tail 6 uA): ff_hot, code 63: 47.7 ns (run sdc_ff_hot_b), but ss_hot, code 63: 84.3 ns, and the spine's duty at the levels grew (tt, code 63: 5.10 against 1.72 ps; ss_hot 8.32 against 3.75 ps, runs G_sdc_tt and G_sdc_ss_hot for the latter): the faster sense lets the droop's steps push the loop (runs F_sdc_tt, F_sdc_ss_hot). Not kept: 3222931 has da9b0fe's devices.
   Attempt 4 (3222931 with B's fixed tail 6 uA alone, the 7 ns sense pole kept; a variant netlist, not committed; runs V_sdc_ff_hot, V_sdc_ss_hot): ff_hot, code 63: 48.9 ns, but ss_hot, code 63: 99.3 ns with a 135 ps kick (4 uA: 59.3 ns, 86 ps), and ff_hot's spine duty at code 0 8.33 ps (4 uA: 7.63). Cause: the line's duty per mV of correction grows from the fast to the slow corners (the stages' R x C), so a loop gain that clears the kick in 60 ns at ff_hot slews and overshoots at ss_hot; a gain that tracks the resistor corner (B's tail from a resistor-defined current) is the next step, not built. Kept: 4 uA; code 63 at ff_hot stays at 65.2 ns (row duty_loop_settle_c63, pending).
 - **The strobe bench with the loop free: coarse steps misread the duty.** What failed: with the step left to the truncation-error control outside the measured flights (as the deck took while the loop was held), the loop's integrator wandered over 35 mV through the sweep and the line's duty through the measured pairs by up to 26 ps at codes 36-44 (tt, a copy of the bench's run deck with a waveform dump, sweep_dbg): the head's per-period duty read +-20-40 ps in the coarse segments at a steady code 0. Cause: the loop integrates the spine head's duty in every period, and a coarse step misreads it. Fix: the 10 ps ceiling through the whole run (da9b0fe): at tt the line's duty through the measured pairs within -8.7..+3.9 ps (strobe rows: step 26.3 ps, monotonic 16.3 ps, range 1403.4 ps, 0.086 ps/mV; run of da9b0fe in build/runs/stb_tt), for 300.6 CPU-s against 206.5 with coarse segments (strobe-bench-cpu).
 - **The strobe bench's start.** What failed: `meas ... find ... at=tof` (the measured falling output crossing) found no point in a debug copy at tt ("out of interval", code 51 at VDD): tof is interpolated inside the last step before the stop. Fix: the loop's integrator is read at the measured rising output crossing.
