@@ -44,7 +44,11 @@ M1, M2 (A): nfet_01v8 W=16 L=8: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, 0
 slews through the sense filter's lag and overshoots (gain 5: -90 ps kick, +57 ps overshoot at code 63, design-time run). W=16 L=8,
 not W=32 L=4: the same area and gate, a lower gm/I for about the same drop at twice the current (A's output pole ~1.4 ns).} -420 -400 0 0 0.2 0.2 {}
 T {MB1, MB2 (B): nfet_01v8 W=16 L=1 (~50 fF on A's 18 kohm outputs); weak to moderate inversion over 4-18 uA.
-MTB: nfet_01v8 W=1 L=4 on NDLY, 4.0 uA at tt, B's fixed tail; XS1..XS7 (stb_dcct, W=1 L=8) add 2.0 uA each for each segment off.
+RTB: res_high_po W=0.35 L=200 (~210 kohm) from B's tail to VSS, B's fixed tail, ~4 uA at tt, code 63: a resistor, not a mirror of
+NDLY, so the loop's gain follows the stages' R x C: the line's duty moves more per mV at the slow corners (high resistors), where
+RTB gives less current (TB / RTB falls), and less at the fast ones, where it gives more; with a fixed 4 uA tail code 63 took
+65.2 ns at ff_hot and a fixed 6 uA 99.3 ns at ss_hot (design failures). XS1..XS7 (stb_dcct, W=1 L=8) add 2.0 uA each for each
+segment off. TB follows A's common mode, so the droop moves this tail by ~10 %: the loop's gain, not its balance.
 MB3, MB4: pfet_01v8_lvt W=4 L=1 mirror (pfet_01v8 needs ~1.2 V of Vsg at a few uA: no headroom); its pole gm/C ~1-2 ns.
 MRP, MRN: pfet_01v8_lvt W=32 L=1 diode at 13 uA at tt (MRN nfet_01v8 W=0.6 L=0.5 on NDLY): VR = VDD - 0.57 V at tt, mid-window of VC
 (VC rises to about VDD - 0.15 V and, with B fully steered, falls below VDD - 1.2 V). 13 uA, not 1.6: VR must follow a supply step as VC does; a W=8 L=4 diode at
@@ -116,11 +120,10 @@ C {lab_pin.sym} 740 190 0 0 {name=l_MB2_d lab=VC}
 C {lab_pin.sym} 700 220 0 0 {name=l_MB2_g lab=AN}
 C {lab_pin.sym} 740 250 0 0 {name=l_MB2_s lab=TB}
 C {lab_pin.sym} 740 220 0 0 {name=l_MB2_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MTB L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 310 0 0 {name=l_MTB_d lab=TB}
-C {lab_pin.sym} 620 340 0 0 {name=l_MTB_g lab=NDLY}
-C {lab_pin.sym} 660 370 0 0 {name=l_MTB_s lab=VSS}
-C {lab_pin.sym} 660 340 0 0 {name=l_MTB_b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 640 340 0 0 {name=RTB W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 310 0 0 {name=l_RTB_a lab=TB}
+C {lab_pin.sym} 640 370 0 0 {name=l_RTB_b lab=VSS}
+C {lab_pin.sym} 620 340 0 0 {name=l_RTB_w lab=VSS}
 C {cells/stb_dcct.sym} 560 480 0 0 {name=XS1}
 C {lab_pin.sym} 500 460 0 0 {name=l_XS1_t lab=TB}
 C {lab_pin.sym} 500 480 0 0 {name=l_XS1_e lab=T1B}

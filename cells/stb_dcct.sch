@@ -10,7 +10,7 @@ gain and slew, is largest at code 0 and falls as segments turn on: the line's du
 at code 63 (0.22 against 1.39 ps/mV at tt), and a fixed integrator could not settle in tens of ns at code 0 and stay stable at 63.
 Equal units of B's fixed tail made codes 24-40 twice as fast as 63 (they rang), so a unit is half of it: 4 uA at code 63,
 18 uA at code 0.} -420 -300 0 0 0.2 0.2 {}
-T {MI: nfet_01v8 W=1 L=8 on NDLY, 2.0 uA at tt, half of pair B's fixed tail (MTB W=1 L=4): code 0 carries 4.5 times code 63's current.
+T {MI: nfet_01v8 W=1 L=8 on NDLY, 2.0 uA at tt, half of pair B's fixed tail (RTB, ~4 uA at tt): code 0 carries about 4.5 times code 63's current.
 MS: nfet_01v8 W=1 L=0.15 switch between the source and T: on at VDD on its gate, ~10 kohm, no part of the current's accuracy;
 off, MI's drain falls to VSS and no current flows. A segment switches in the 2-4 ns of stb_dec's slew-limited enables.} -420 -170 0 0 0.2 0.2 {}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=T}
