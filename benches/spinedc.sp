@@ -35,8 +35,8 @@ karlrx spinedc: the spine's far-end duty with the strobe line's duty loop free, 
 *     the levels (the loop's proportional path carries a few mV of 800 MHz ripple), and their
 *     means vcr_cNN_hi_avg, vcr_cNN_lo_avg.
 * Time step: 10 ps ceiling through the whole run (the strobe bench's ceiling for its delays; the
-* loop integrates the duty of every period, which coarser steps misread). Run time: 77-93 CPU-s a
-* corner (runs of commit 3222931). Any failed measurement stops the deck with a non-zero exit.
+* loop integrates the duty of every period, which coarser steps misread). Run time: 86-99 CPU-s a
+* corner (runs H_sdc_C of commit 3c0272d). Any failed measurement stops the deck with a non-zero exit.
 .include $ROOT/lane/clkpath.spice
 .param code=0 vc0=1.2 vz0=1.2 fm0=1.6
 .param tck=1.25n tin1=0.53n tdr=100.8n

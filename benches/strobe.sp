@@ -48,14 +48,14 @@ karlrx strobe: strobe line delay at every code 0..63, both edges, at {vdd} and {
 * of each supply level (VC = VZ = VR, the sense nodes at the spine head's common mode, by
 * .ic); the clock's start from a static line kicks it, so code 0 is held for nset = 48
 * periods (60 ns) before its measured pair (at code 0 the loop settles within 3 ps in
-* 37.5-52.7 ns over the five corners, spinedc bench, commit 3222931). Code 0's delay D for
+* 38.8-51.5 ns over the five corners, spinedc bench, commit 3c0272d). Code 0's delay D for
 * its window is read during that settling (the far end's rising crossing 0.3-1.55 ns after
 * the input's). The loop keeps running through the sweep; the summary prints the largest move
 * of its integrator VZ from a code's change to the code's measured rising output crossing
 * (loop_vz_drift_*, with the code) and the range of VC - VR at the measured input crossings
 * (loop_vcr_*). The carries into a thermometer segment kick the loop: at tt the line's duty
-* through the measured pairs (fall less rise delay) moves by up to -8.7 ps at the code after
-* a carry and returns within about three codes (run G_stb_tt of commit 3222931).
+* through the measured pairs (fall less rise delay) moves by up to -8.6 ps at the code after
+* a carry and returns within about three codes (run H_stb_tt of commit 3c0272d).
 * KLU (option klu) gives the same points and figures as the default sparse solver.
 * Prints, for each code NN = 00..63 (ps, input crossing to output crossing):
 *   rise_hi_cNN, fall_hi_cNN   at {vdd}

@@ -30,7 +30,9 @@ while its segment is off): 4 uA at code 63, 18 uA at code 0, and the loop's gain
 4 uA units, eight times at code 0, made codes 24-40 twice as fast as 63 and they rang: -62 then +88 ps at code 40).
 Sense pole RF x (A's gates ~0.75 pF) ~7 ns, cancelled by the zero RZ x CI; A's output pole ~1.4 ns; B's mirror ~1-2 ns.
 Settling from the clock's start (loop at .ic on the nominal balance, the line static for its delay: -90 ps at code 63), to within
-3 ps: 26 ns at code 0, 42 at 24, 40 at 40, 47 at 63 (design-time runs at tt); the linear range is ~140 ps / A's gain of duty.
+3 ps: 26 ns at code 0, 42 at 24, 40 at 40, 47 at 63 (design-time runs at tt, B's fixed tail then a 4 uA mirror); with RTB,
+38.8-51.5 ns at code 0 and 41.2-59.3 ns at code 63 over the five corners (spinedc bench, commit 3c0272d); the linear range is
+~140 ps / A's gain of duty.
 The kick is B slewing while the sense filter still holds the static start. A 3.4 ns sense pole with a 6 uA fixed tail cleared it
 sooner at ff_hot (47.7 against 65.2 ns at code 63) but took 84 ns at ss_hot and let the droop's steps push the loop (spine duty
 at tt, code 63: 5.1 against 1.7 ps): see the design failures.

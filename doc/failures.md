@@ -1081,7 +1081,7 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
 
 ## Design failures: the strobe line's duty loop freed (design review D1)
 
-Design-time decks are plain ngspice decks in build/dl of the part's worktree (tt unless named): the strobe line, the spine with its seven stand-ins, the far-end stand-in and the c2c at the head, as in the strobe bench, the loop free from .ic at its nominal balance unless a run says "held" (held: a diagnostic source VC = VR + dv, in no bench). The state before this work is commit 20b69f1. Cell states: f7308a0 (first redesign), da9b0fe (second), f7720b6 (third, not kept), 3222931 (da9b0fe's devices again, with sizing notes). Bench runs are `signoff sim signoff/karlrx.toml BENCH --corner C --out build/runs/NAME`, named below by NAME.
+Design-time decks are plain ngspice decks in build/dl of the part's worktree (tt unless named): the strobe line, the spine with its seven stand-ins, the far-end stand-in and the c2c at the head, as in the strobe bench, the loop free from .ic at its nominal balance unless a run says "held" (held: a diagnostic source VC = VR + dv, in no bench). The state before this work is commit 20b69f1. Cell states: f7308a0 (first redesign), da9b0fe (second), f7720b6 (third, not kept), 3222931 (da9b0fe's devices again, with sizing notes), 3c0272d (B's fixed tail a resistor; the state kept). Bench runs are `signoff sim signoff/karlrx.toml BENCH --corner C --out build/runs/NAME`, named below by NAME.
 
 - **The correction moved with the droop (D1).** What failed: the loop free at tt, code 63, the 90 mV droop toggled every 5 ns: VC - VR -36..+62 mV, spine duty -87..+51 ps (design review, D1). Cause: VR was a pfet_01v8_lvt diode to VDD and followed a supply step at once; VC sat on its integrator capacitor CI to VSS, and the loop slews a few mV/ns. Fix: every node of the loop referred to VDD: CI a cap_mim_m3_1 from VZ to VDD (it was an nfet gate capacitor to VSS); A's resistor loads, B's pfet mirror and VR already were.
   Attempt 1 (CI alone moved to VDD; runs d1, d2): no clean figure: a second pass restarted from .ic still carried the clock start's kick (+52..+68 ps for 50 ns at code 63). So the benches run one transient from .ic and let the loop settle before the droop.
@@ -1090,8 +1090,8 @@ Design-time decks are plain ngspice decks in build/dl of the part's worktree (tt
   Attempt 1 (f7308a0: B's tail scheduled by the thermometer segments with seven equal 4 uA units (stb_dcct); A gain ~5 at 20 uA, 36 kohm loads; B W=8 L=1; mirror W=4 L=1; CI 1.55 pF with RZ 4.5 kohm cancelling the sense pole): codes 0 and 63 within 3 ps in 31 and 54 ns (runs s_0, s_63), but code 40 rang (-62 ps kick, +88 ps overshoot, 77 ns) and code 24 took 58 ns (run free); the strobe bench at tt read strobe_step 40.6 ps (limit 40). Cause: equal units made codes 24-40 twice as fast as 63, and A's gain of 5 left a linear range of ~27 ps of duty, so the clock's start and the code changes made B slew through the sense filter's lag and overshoot.
   Attempt 2 (da9b0fe: A W=16 L=8 at 36 uA, 18 kohm loads, gain ~2; B W=16 L=1; units W=1 L=8, 2 uA, half of B's 4 uA fixed tail): within 3 ps in 26, 42, 40 and 47 ns at codes 0, 24, 40, 63 (run free, tt), no ringing; spinedc bench: 48.8/45.2 ns (tt), 52.7/59.3 (ss_hot), 48.8/39.0 (ss_cold), 37.5/65.2 (ff_hot), 43.7/46.2 (ff_cold) at codes 0/63 (runs G_sdc_C of commit 3222931, which has these devices). ff_hot, code 63 over 60 ns: the clock start's kick (86-96 ps: B slews while the sense filter still holds the line's static start) and a slower loop there.
   Attempt 3 (f7720b6: sense pole 3.4 ns, RF 4.7 kohm and RZ 2.2 kohm; B's fixed tail 6 uA): ff_hot, code 63: 47.7 ns (run sdc_ff_hot_b), but ss_hot, code 63: 84.3 ns, and the spine's duty at the levels grew (tt, code 63: 5.10 against 1.72 ps; ss_hot 8.32 against 3.75 ps, runs G_sdc_tt and G_sdc_ss_hot for the latter): the faster sense lets the droop's steps push the loop (runs F_sdc_tt, F_sdc_ss_hot). Not kept: 3222931 has da9b0fe's devices.
-  Attempt 4 (3222931 with B's fixed tail 6 uA alone, the 7 ns sense pole kept; a variant netlist, not committed; runs V_sdc_ff_hot, V_sdc_ss_hot): ff_hot, code 63: 48.9 ns, but ss_hot, code 63: 99.3 ns with a 135 ps kick (4 uA: 59.3 ns, 86 ps), and ff_hot's spine duty at code 0 8.33 ps (4 uA: 7.63). Cause: the line's duty per mV of correction grows from the fast to the slow corners (the stages' R x C), so a loop gain that clears the kick in 60 ns at ff_hot slews and overshoots at ss_hot; a gain that tracks the resistor corner (B's tail from a resistor-defined current) is the next step, not built. Kept: 4 uA; code 63 at ff_hot stays at 65.2 ns (row duty_loop_settle_c63, pending).
+  Attempt 4 (3222931 with B's fixed tail 6 uA alone, the 7 ns sense pole kept; a variant netlist, not committed; runs V_sdc_ff_hot, V_sdc_ss_hot): ff_hot, code 63: 48.9 ns, but ss_hot, code 63: 99.3 ns with a 135 ps kick (4 uA: 59.3 ns, 86 ps), and ff_hot's spine duty at code 0 8.33 ps (4 uA: 7.63). Cause: the line's duty per mV of correction grows from the fast to the slow corners (the stages' R x C), so a loop gain that clears the kick in 60 ns at ff_hot slews and overshoots at ss_hot; a gain that tracks the resistor corner (B's tail from a resistor-defined current) is the next step, not built. Not kept.
+  Attempt 5 (3c0272d: B's fixed tail a res_high_po W=0.35 L=200, ~210 kohm, from TB to VSS, in place of the NDLY mirror, so that its current, TB / RTB, falls at the slow corners and rises at the fast ones with the stages' R x C): code 63 within 3 ps in 58.9 ns at ff_hot and 59.3 ns at ss_hot (design-time runs R_sdc_ff_hot, R_sdc_ss_hot on a variant netlist, then the bench runs H_sdc_C of 3c0272d); every settling row met at the five corners. Kept; the margin at ff_hot and ss_hot is about 1 ns.
 - **The strobe bench with the loop free: coarse steps misread the duty.** What failed: with the step left to the truncation-error control outside the measured flights (as the deck took while the loop was held), the loop's integrator wandered over 35 mV through the sweep and the line's duty through the measured pairs by up to 26 ps at codes 36-44 (tt, a copy of the bench's run deck with a waveform dump, sweep_dbg): the head's per-period duty read +-20-40 ps in the coarse segments at a steady code 0. Cause: the loop integrates the spine head's duty in every period, and a coarse step misreads it. Fix: the 10 ps ceiling through the whole run (da9b0fe): at tt the line's duty through the measured pairs within -8.7..+3.9 ps (strobe rows: step 26.3 ps, monotonic 16.3 ps, range 1403.4 ps, 0.086 ps/mV; run of da9b0fe in build/runs/stb_tt), for 300.6 CPU-s against 206.5 with coarse segments (strobe-bench-cpu).
 - **The strobe bench's start.** What failed: `meas ... find ... at=tof` (the measured falling output crossing) found no point in a debug copy at tt ("out of interval", code 51 at VDD): tof is interpolated inside the last step before the stop. Fix: the loop's integrator is read at the measured rising output crossing.
 - **spinedc bench, the line's delay from the static start.** What failed: at ss_hot, code 63, the first far-end edge came 3.8 ns after the first input edge (the static start lost the first edge); at ff_cold, code 63, the delay 1.895 ns fell below a window checked 0.2 ns too tightly. Fix: the delay taken modulo the period into the window of the code's delay at every corner ((0.2, 1.45] ns at code 0, (1.7, 2.95] ns at code 63) and checked against that window alone.
-- **Result (commit 3222931; runs G_stb_C and G_sdc_C, C the corner).** Strobe rows met at all five corners with the loop free: step 22.6-31.7 ps, smallest step 14.9-17.1 ps, range 1236.6-1559.1 ps, 0.0627-0.1374 ps/mV (ss_hot); the line's duty through the measured pairs -23.9..+9.5 ps over the corners (the carries kick the loop; ss_hot the worst), the integrator's largest move within a code 1.9-5.8 mV. spinedc: spine duty at the levels 1.53-7.63 ps at code 0 (ff_hot the worst: the loop settles there with 7.07 ps of its own, VC - VR about -26 mV) and 1.04-3.75 ps at code 63; the periods in flight across a supply step 3.6-10.0 ps at code 0 and 6.8-29.1 ps at code 63 (no row: the supply line of the budget); settling 37.5-52.7 ns at code 0, 39.0-59.3 ns at code 63 but 65.2 ns at ff_hot (unmet, pending).
