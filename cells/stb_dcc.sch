@@ -26,7 +26,7 @@ and at VR - 0.28 and VR + 0.42 V the line lost the clock (design-time runs plant
 +/-243 ps; whether it reaches the four seeds' -272..+524 ps was not rerun under mismatch with this loop.
 Loop (tt): the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (design-time runs with VC
 held): six times between the codes. So pair B's tail is scheduled by the thermometer segments (stb_dcct units, one a segment, on
-while its segment is off): 4 uA at code 63, 18 uA at code 0, and the loop's gain moves ~1.5x over the codes, not 6x (seven equal
+while its segment is off): ~3.7 uA at code 63, ~17 uA at code 0 (tt), and the loop's gain moves ~1.5x over the codes, not 6x (seven equal
 4 uA units, eight times at code 0, made codes 24-40 twice as fast as 63 and they rang: -62 then +88 ps at code 40).
 Sense pole RF x (A's gates ~0.75 pF) ~7 ns, cancelled by the zero RZ x CI; A's output pole ~1.4 ns; B's mirror ~1-2 ns.
 Settling from the clock's start (loop at .ic on the nominal balance, the line static for its delay: -90 ps at code 63), to within
@@ -46,14 +46,16 @@ M1, M2 (A): nfet_01v8 W=16 L=8: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, 0
 slews through the sense filter's lag and overshoots (gain 5: -90 ps kick, +57 ps overshoot at code 63, design-time run). W=16 L=8,
 not W=32 L=4: the same area and gate, a lower gm/I for about the same drop at twice the current (A's output pole ~1.4 ns).} -420 -400 0 0 0.2 0.2 {}
 T {MB1, MB2 (B): nfet_01v8 W=16 L=1 (~50 fF on A's 18 kohm outputs); weak to moderate inversion over 4-18 uA.
-RTB: res_high_po W=0.35 L=200 (~210 kohm) from B's tail to VSS, B's fixed tail, ~4 uA at tt, code 63: a resistor, not a mirror of
+RTB: res_high_po W=0.35 L=200 (~210 kohm) from B's tail to VSS, B's fixed tail, ~3.7 uA at tt, code 63 (TB 0.78 V; 0.72 V at
+ss_hot, 0.92 V at ff_hot, operating points at code 63): a resistor, not a mirror of
 NDLY, so the loop's gain follows the stages' R x C: the line's duty moves more per mV at the slow corners (high resistors), where
 RTB gives less current (TB / RTB falls), and less at the fast ones, where it gives more; with a fixed 4 uA tail code 63 took
 65.2 ns at ff_hot and a fixed 6 uA 99.3 ns at ss_hot (design failures). XS1..XS7 (stb_dcct, W=1 L=8) add 2.0 uA each for each
 segment off. TB follows A's common mode, so the droop moves this tail by ~10 %: the loop's gain, not its balance.
 MB3, MB4: pfet_01v8_lvt W=4 L=1 mirror (pfet_01v8 needs ~1.2 V of Vsg at a few uA: no headroom); its pole gm/C ~1-2 ns.
 MRP, MRN: pfet_01v8_lvt W=32 L=1 diode at 13 uA at tt (MRN nfet_01v8 W=0.6 L=0.5 on NDLY): VR = VDD - 0.57 V at tt, mid-window of VC
-(VC rises to about VDD - 0.15 V and, with B fully steered, falls below VDD - 1.2 V). 13 uA, not 1.6: VR must follow a supply step as VC does; a W=8 L=4 diode at
+(VC rises to about VDD - 0.15 V and, with B fully steered, falls below VDD - 1.2 V). 13 uA, not 1.6: VR must follow a supply
+step as VC does; a W=8 L=4 diode at
 1.6 uA (~33 kohm, with the five MC2 gates) lagged 15 mV and took ~12 ns to follow (design-time run at tt, code 63): ~20 mV of VC - VR.
 CI: cap_mim_m3_1 27.5 x 27.5 um (~1.55 pF) from VZ to VDD; RZ: res_high_po W=0.35 L=4.2 (~4.5 kohm): RZ x CI ~7 ns, the sense pole.
 Slew: B's tail / CI, ~2.6 mV/ns at code 63 (~3.6 ps/ns), ~12 mV/ns at code 0 (~2.6 ps/ns).} -420 -250 0 0 0.2 0.2 {}

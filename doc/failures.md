@@ -1095,5 +1095,5 @@ Design-time decks are plain ngspice decks in build/dl of the part's worktree (tt
 - **The strobe bench with the loop free: coarse steps misread the duty.** What failed: with the step left to the truncation-error control outside the measured flights (as the deck took while the loop was held), the loop's integrator wandered over 35 mV through the sweep and the line's duty through the measured pairs by up to 26 ps at codes 36-44 (tt, a copy of the bench's run deck with a waveform dump, sweep_dbg): the head's per-period duty read +-20-40 ps in the coarse segments at a steady code 0. Cause: the loop integrates the spine head's duty in every period, and a coarse step misreads it. Fix: the 10 ps ceiling through the whole run (da9b0fe): at tt the line's duty through the measured pairs within -8.7..+3.9 ps (strobe rows: step 26.3 ps, monotonic 16.3 ps, range 1403.4 ps, 0.086 ps/mV; run of da9b0fe in build/runs/stb_tt), for 300.6 CPU-s against 206.5 with coarse segments (strobe-bench-cpu).
 - **The strobe bench's start.** What failed: `meas ... find ... at=tof` (the measured falling output crossing) found no point in a debug copy at tt ("out of interval", code 51 at VDD): tof is interpolated inside the last step before the stop. Fix: the loop's integrator is read at the measured rising output crossing.
 - **spinedc bench, the line's delay from the static start.** What failed: at ss_hot, code 63, the first far-end edge came 3.8 ns after the first input edge (the static start lost the first edge); at ff_cold, code 63, the delay 1.895 ns fell below a window checked 0.2 ns too tightly. Fix: the delay taken modulo the period into the window of the code's delay at every corner ((0.2, 1.45] ns at code 0, (1.7, 2.95] ns at code 63) and checked against that window alone.
-- **Result (commit 3c0272d; runs H_stb_C and H_sdc_C, C the corner).** Strobe rows met at all five corners with the loop free: step 22.8-30.3 ps, smallest step 14.6-17.4 ps, range 1236.7-1558.2 ps, 0.0629-0.1372 ps/mV (ss_hot); the line's duty through the measured pairs -21.4..+9.5 ps over the corners (the carries into a segment kick the loop; ss_hot the worst), the integrator's largest move within a code 1.9-5.1 mV. spinedc rows met at all five corners: spine duty at the levels 1.47-7.71 ps at code 0 (ff_hot the worst: the loop settles there with 7.22 ps of its own, VC - VR about -27 mV, the mean sensing's offset at fast edges) and 0.90-2.90 ps at code 63; periods in flight across a supply step 3.6-10.0 ps at code 0 and 6.8-29.1 ps at code 63 (printed, no row: the supply line of the budget); settling from the clock's start 38.8-51.5 ns at code 0, 41.2-59.3 ns at code 63.
+- **Result (commit 3c0272d; runs H_stb_C and H_sdc_C, C the corner).** Strobe rows met at all five corners with the loop free: step 22.8-30.3 ps, smallest step 14.6-17.4 ps, range 1236.7-1558.2 ps, 0.0629-0.1372 ps/mV (ss_hot); the line's duty through the measured pairs -21.4..+9.5 ps over the corners (the carries into a segment kick the loop; ss_hot the worst), the integrator's largest move within a code 1.9-5.1 mV. spinedc rows met at all five corners: spine duty at the levels 1.47-7.71 ps at code 0 (ff_hot the worst: the loop settles there with 7.22 ps of its own, VC - VR about -27 mV; not separated, likely the mean sensing with unequal rising and falling edges) and 0.90-2.90 ps at code 63; periods in flight across a supply step 3.6-10.0 ps at code 0 and 6.8-29.1 ps at code 63 (printed, no row: the supply line of the budget); settling from the clock's start 38.8-51.5 ns at code 0, 41.2-59.3 ns at code 63.
 
