@@ -281,20 +281,21 @@ def test_table_parser_refusals(edit):
 
 
 def test_margins_lines_per_supply_level():
-    # the same phases as the hand case above, but the ISI at VDD - 90 mV is 30 ps
-    # larger each side: early = min(300 - 100, 340 - 130, 310 - 100, 330 - 130)
-    # = 200 ps (rise_hi, then fall_lo at 200 too: the tie goes to fall_lo, first
-    # in sorted order); late = min(325 - 110, 285 - 140, 315 - 110, 295 - 140)
-    # = 145 ps (rise_lo)
+    # the phases of the hand case above, the falling edge at VDD - 90 mV 1 ps
+    # earlier (329 ps), and the ISI at VDD - 90 mV 30 ps larger each side:
+    # early = min(300 - 100, 340 - 130, 310 - 100, 329 - 130) = 199 ps (fall_lo,
+    # 1 ps clear of rise_hi's 200: no floating-point tie, whose outcome moved
+    # with `sum`'s compensated addition in Python 3.12); late = min(325 - 110,
+    # 285 - 140, 315 - 110, 296 - 140) = 145 ps (rise_lo)
     ui = 625e-12
     ph = {("rise", "hi"): 300e-12, ("rise", "lo"): 340e-12,
-          ("fall", "hi"): 310e-12, ("fall", "lo"): 330e-12}
+          ("fall", "hi"): 310e-12, ("fall", "lo"): 329e-12}
     early = {"hi": {"dj": 20e-12, "rj": 30e-12, "isi": 50e-12},
              "lo": {"dj": 20e-12, "rj": 30e-12, "isi": 80e-12}}
     late = {"hi": {"dj": 20e-12, "rj": 30e-12, "isi": 60e-12},
             "lo": {"dj": 20e-12, "rj": 30e-12, "isi": 90e-12}}
     me, we, ml, wl, _, _ = budget.margins(ph, ui, early, late)
-    assert me == pytest.approx(200e-12) and we == "fall_lo"
+    assert me == pytest.approx(199e-12) and we == "fall_lo"
     assert ml == pytest.approx(145e-12) and wl == "rise_lo"
 
 
