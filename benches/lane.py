@@ -62,7 +62,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from model import budget, pda, pulse, tables, wiener  # noqa: E402
+from model import budget, duty, pda, pulse, tables, wiener  # noqa: E402
 
 TRAPZ = getattr(np, "trapezoid", None) or np.trapz
 
@@ -111,9 +111,6 @@ DJ_PP = 40e-12               # host deterministic jitter, peak to peak
 RJ_HOST = 4e-12              # host random jitter, rms
 NOISE_V = 2e-3               # rms noise on data and on clock
 OFFSET_V = 20e-3             # the offset row's limit, input-referred
-DUTY_MISMATCH = 9e-12        # the clkrx_duty_mismatch row's limit (R2): mismatch is
-                             # not run in this bench; the systematic duty is in the
-                             # rising and falling tables and crossings
 APERTURE = 10e-12            # latch aperture and resolution (latch bench allocation)
 
 # every hand-written level under lane/ (sampler, clkrx, lane, clkpath, and any
@@ -754,10 +751,17 @@ def run_model(rundir, corner, vdd, temp):
     rj = {l: budget.rj(budget.Q_1E12, RJ_HOST, NOISE_V, fr[l]["k_in"], ck[l]["k_clk"])
           for l in LVL}
     qnt = tables.max_step(tabs["deskew"], dcode) * 1e-12 / 2
+    # the duty line (model/duty.py): mismatch is not run in this bench; the
+    # systematic duty is in the rising and falling tables and crossings
+    try:
+        duty_s, duty_src = duty.line(duty.row_limit_ps(ROOT))
+    except duty.DutyError as e:
+        fail(f"duty line: {e}")
+    print(f"note: duty line {duty_s * 1e12:.1f} ps each side, from {duty_src}")
     early, late = {}, {}
     for l in LVL:
         f = fr[l]
-        common = {"dj": DJ_PP / 2, "rj": rj[l], "duty": DUTY_MISMATCH, "quant": qnt,
+        common = {"dj": DJ_PP / 2, "rj": rj[l], "duty": duty_s, "quant": qnt,
                   "aperture": APERTURE}
         early[l] = dict(common, isi=f["tl"] - f["tx"], offset=f["tlo"] - f["tl"])
         late[l] = dict(common, isi=f["tx"] + UI - f["tr"], offset=f["tr"] - f["tro"])
@@ -772,7 +776,7 @@ def run_model(rundir, corner, vdd, temp):
               f"{ck[l]['k_clk'] * 1e-9:.3f} mV/ps clock); ISI {early[l]['isi'] * 1e12:.1f} "
               f"early / {late[l]['isi'] * 1e12:.1f} late (PDA); offset {OFFSET_V * 1e3:.0f}"
               f" mV: {early[l]['offset'] * 1e12:.1f} / {late[l]['offset'] * 1e12:.1f}; CKL "
-              f"duty {DUTY_MISMATCH * 1e12:.1f} (mismatch at its row's limit; systematic "
+              f"duty {duty_s * 1e12:.1f} (mismatch, model/duty.py; systematic "
               f"{ckl_duty[l] * 1e12:+.1f}, in the phases); quantisation {qnt * 1e12:.1f}; "
               f"aperture {APERTURE * 1e12:.1f}; sum {sum(early[l].values()) * 1e12:.1f} "
               f"early, {sum(late[l].values()) * 1e12:.1f} late")
@@ -808,7 +812,7 @@ def run_model(rundir, corner, vdd, temp):
             ("isi_input_late_ps", max(fr[l]["isi_in"][1] for l in LVL) * 1e12, ".1f"),
             ("budget_offset_early_ps", ofs_e * 1e12, ".1f"),
             ("budget_offset_late_ps", ofs_l * 1e12, ".1f"),
-            ("budget_duty_ps", DUTY_MISMATCH * 1e12, ".1f"),
+            ("budget_duty_ps", duty_s * 1e12, ".1f"),
             ("budget_quant_ps", qnt * 1e12, ".1f"),
             ("budget_supply_rise_ps", tab_supply["rise"] * 1e12, ".1f"),
             ("budget_supply_fall_ps", tab_supply["fall"] * 1e12, ".1f"),

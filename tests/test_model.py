@@ -9,7 +9,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import budget, pda, pulse, tables, wiener  # noqa: E402
+from model import budget, duty, pda, pulse, tables, wiener  # noqa: E402
 
 # ---- The hand-worked pulse.
 # UI = 600 ps (half a UI = 300 ps, a whole number of 1 ps steps). h is
@@ -312,3 +312,40 @@ def test_phases_with_p_per_level():
     assert ph[("rise", "hi")] == pytest.approx(300e-12)
     assert ph[("rise", "lo")] == pytest.approx(340e-12)
     assert ph[("fall", "lo")] == pytest.approx(340e-12)
+
+
+# ---- The duty line (model/duty.py, eq. 1): the row's limit only while the row
+# is met, otherwise the last recorded run's worst.
+def test_duty_line_takes_the_limit_only_while_the_row_is_met():
+    met = {"run": "run A", "met": True, "worst_ps": 7.5, "conditions": "c"}
+    unmet = {"run": "run B", "met": False, "worst_ps": 237.2, "conditions": "c"}
+    v, src = duty.line(9.0, met)
+    assert v == pytest.approx(9e-12) and "limit" in src and "run A" in src
+    v, src = duty.line(9.0, unmet)
+    assert v == pytest.approx(237.2e-12) and "run B" in src and "237.2" in src
+
+
+@pytest.mark.parametrize("rec", [
+    {"run": "r", "met": True, "worst_ps": 12.0, "conditions": "c"},    # met, yet over the limit
+    {"run": "r", "met": "yes", "worst_ps": 5.0, "conditions": "c"},    # not a truth value
+    {"run": "r", "met": False, "worst_ps": float("nan"), "conditions": "c"},
+    {"run": "r", "met": False, "conditions": "c"},                     # no figure
+])
+def test_duty_line_refusals(rec):
+    with pytest.raises(duty.DutyError):
+        duty.line(9.0, rec)
+
+
+def test_duty_row_limit_read_from_its_definition(tmp_path):
+    assert duty.row_limit_ps(ROOT) == pytest.approx(9.0)
+    (tmp_path / "signoff/parts").mkdir(parents=True)
+    (tmp_path / duty.ROW_FILE).write_text('[[spec]]\nname = "other"\nmax = 3\nunit = "ps"\n')
+    with pytest.raises(duty.DutyError):
+        duty.row_limit_ps(str(tmp_path))
+    with pytest.raises(duty.DutyError):
+        duty.row_limit_ps(str(tmp_path / "nowhere"))
+
+
+def test_duty_record_in_the_source_is_whole():
+    v, src = duty.line(duty.row_limit_ps(ROOT))
+    assert v > 0 and duty.LAST_RUN["run"] in src
