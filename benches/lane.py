@@ -17,20 +17,26 @@ Steps of `model` (each prints the CPU seconds it used):
            refuses a truncated, malformed or unsettled record).
   preamp   the same preamp and load, input CM as in the pulse deck: its DC
            transfer (differential sweep) and a 4 mV small-signal step: the
-           Wiener model of model/wiener.py.
+           Wiener model of model/wiener.py; the transistor pulse's zero
+           crossings at the preamp output less the model's give the data
+           path's large-signal term (the whole eye moves by it, so P does).
   clock    (at VDD and at VDD - 90 mV) host clock (1010.., from the midpoint)
            -> pads -> channel -> pads -> clkpath at code 0: the rising and
            falling crossings at the strobe line's input (the two nets that
            lane/clkpath.spice wires to strobe_dly's first two ports), settled,
-           and the clock's slope at the pads.
+           and the clock's slope at the pads; at the spine's far end the lane's
+           clock branch (subcircuit lane less its deserialiser) at deskew code
+           0, data pair static: its far end to CKL delay, settled, less the
+           deskew table's code 0 is the in-place term K (model/budget.py eq. 1).
   tables   benches/strobe.sp and benches/deskew.sp with the header and netlist:
            their per-code lines (rise_hi_cNN ...) give the delay tables at VDD
            and VDD - 90 mV (model/tables.py), written as tables.json in the run
            folder in the structure of rtl/tables/<corner>.json.
-  train    python3 rtl/train.py on those tables, host phase P = (mean data
-           crossing at the latch input, from the Wiener model of the pulse) -
-           (clock's rising crossing at the strobe line's input), window W = the
-           worst-case eye width at the latch input less the host's DJ.
+  train    python3 rtl/train.py on those tables, host phase P - K (P = mean data
+           crossing at the latch input, from the Wiener model of the pulse, less
+           the clock's rising crossing at the strobe line's input; K at VDD, both
+           edges' mean: the lane's edges come K after the tables'), window W =
+           the worst-case eye width at the latch input less the host's DJ.
   margins  the budget of the architecture (section 4) at the trained codes,
            early and late apart over both supply levels (model/budget.py).
 `lane` goes on:
@@ -99,6 +105,10 @@ DC_STEP = 0.010              # the preamp's DC sweep step, V: F is interpolated
 # (~3.6 ns of channel); the crossings must have settled there (SETTLED).
 CLK_WIN = (T0 + 6.5e-9, T0 + 9.1e-9)
 SETTLED = 3e-12
+# the clock deck runs on past its window so that the latch clock pair gives at
+# least two settled edges of each direction after the window opens (the far end
+# to CKL at deskew code 0 takes 0.6-0.9 ns over the corners)
+CLK_TAIL = 1.0e-9
 # the supply of the model's decks at each level; the pulse and preamp decks hold
 # the lane clock for the latches' static load on the preamp: CKL at 0, CKLB at
 # the supply, as benches/preamp.sp holds it (one latch tracks, the other
@@ -248,6 +258,43 @@ def instance(inst, path, name, conn, code_pins=None):
     if code_pins and code_pins[1] >= (1 << nbits):
         fail(f"code {code_pins[1]} does not fit the {nbits} {code_pins[0]} pins of {name}")
     return f"{inst} " + " ".join(nets) + f" {name}"
+
+
+def lane_clock_branch():
+    """Subcircuit lane_clk: subcircuit lane of lane/lane.spice, ports and lines as
+    the tree has them now, less its deserialiser instance (a subcircuit named
+    deser) and what drives only it. The model's clock deck puts it at the
+    spine's far end: the lane's own spine tap, deskew line and latch clock pair
+    with their real loads (both latches, the c2c, the wires), without the
+    deserialiser's 1242 MOSFETs, which hang on the c2c's output, not on CKL."""
+    path = os.path.join(ROOT, "lane/lane.spice")
+    body, inside, found = [], False, False
+    for ln in logical_lines(path):
+        tok = ln.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == "lane"
+            if inside:
+                body.append(".subckt lane_clk " + " ".join(tok[2:]))
+            continue
+        if not inside:
+            continue
+        if tok[0].lower() == ".ends":
+            body.append(".ends lane_clk")
+            inside = False
+            continue
+        if tok[0][0].lower() == "x" and tok[-1].lower() == "deser":
+            found = True
+            continue
+        if tok[0].startswith("*"):
+            continue
+        body.append(ln)
+    if not body or body[-1] != ".ends lane_clk":
+        fail("no whole subcircuit lane in lane/lane.spice")
+    if not found:
+        fail("subcircuit lane (lane/lane.spice) has no deser instance to leave out")
+    return body
 
 
 def strobe_input_nets():
@@ -460,7 +507,10 @@ def preamp_deck(vdd, temp, vcm, raw_dc, raw_step, sup):
 
 
 def clock_deck(vdd, temp, raw, nets, tstop, sup):
-    """The host clock through the channel into clkpath at strobe code 0."""
+    """The host clock through the channel into clkpath at strobe code 0, and at
+    the spine's far end the lane's clock branch (lane_clk) at deskew code 0, its
+    data pair held at a static +1 by the host through the channel: the path from
+    the strobe line's input to the latch clock pair as the lane has it."""
     nclk = int(round((tstop - T0) / UI)) + 1
     clk = [1 if k % 2 == 0 else 0 for k in range(nclk)]
     L = ["* karlrx clock deck: host clock to the strobe line's input"] + header_lines(vdd, temp)
@@ -479,14 +529,27 @@ def clock_deck(vdd, temp, raw, nets, tstop, sup):
             "CKP": "xcp", "CKN": "xcn", "IREF": "iref", "CKS": "cks", "CKSB": "cksb",
             "WCK": "wck", "LD": "ld", "NBIAS": "nbias", "NDLY": "ndly", "VDD": "vdd",
             "VSS": "0"}, ("S", 0, "vdd")),
+        "* the lane's clock branch at the spine's far end; data pair at a static +1",
+        *lane_clock_branch(),
+        pattern("pd", "pd", [1], 1.0, exact=True),
+        "Xhd pd hdp hdn host",
+        "Xpdh hdp hdn pad",
+        "Xchd hdp hdn xdp xdn chan",
+        "Xpdr xdp xdn pad",
+        instance("Xlane", os.path.join(ROOT, "lane/lane.spice"), "lane", dict(
+            {"INP": "xdp", "INN": "xdn", "CKS": "cks", "CKSB": "cksb", "LD": "ld",
+             "VP": "vp", "VN": "vn", "CKL": "ckl", "CKLB": "cklb", "NBIAS": "nbias",
+             "NDLY": "ndly", "VDD": "vdd", "VSS": "0"},
+            **{f"Q{i}": "0" for i in range(8)}), ("D", 0, "vdd")).rsplit(" ", 1)[0]
+        + " lane_clk",
         ".option klu",
         f".tran 2p {tstop * 1e9:.3f}n 0 10p",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
+        f"save v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]}) v(cks) v(cksb) v(ckl) v(cklb)",
         "run",
-        f"write {raw} v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]})",
+        f"write {raw} v(xcp) v(xcn) v(xclk.{nets[0]}) v(xclk.{nets[1]}) v(cks) v(cksb) v(ckl) v(cklb)",
         "quit",
         ".endc",
         ".end",
@@ -584,12 +647,25 @@ def front_end(rundir, corner, vdd, temp, lvl):
             fail(f"preamp Wiener model: {e}")
         sel = p_in.t > T0
         werr = float(np.max(np.abs(y_mod - y_tr)[sel]) / np.ptp(y_tr[sel]) * 100)
+        # the preamp's large-signal delay that the Wiener model leaves out: the
+        # transistor pulse's zero crossings at the output less the model's (its
+        # linear part is the 4 mV step's; a limiting preamp crosses sooner)
+        cm_, rm_ = crossings(p_in.t[sel], y_mod[sel], 0.0)
+        ct_, rt_ = crossings(p_in.t[sel], y_tr[sel], 0.0)
+        if len(cm_) != 2 or len(ct_) != 2 or not (rm_[0] and rt_[0]) \
+                or rm_[1] or rt_[1]:
+            fail(f"preamp at {lvl}: the pulse at the output does not cross zero once "
+                 f"rising and once falling (model {len(cm_)}, transistors {len(ct_)})")
+        wdly = float(np.mean(ct_ - cm_))
         step_gain = (ys[-1] - ys[m][0]) / 4e-3
         print(f"note: [{lvl}] preamp: DC gain {F.gain0():.2f} at u0 = {F.zero() * 1e3:+.2f} mV,"
               f" output {F.vout[0] * 1e3:.0f} / {F.vout[-1] * 1e3:.0f} mV at "
               f"{F.vin[0] * 1e3:.0f} / {F.vin[-1] * 1e3:.0f} mV in; the 4 mV step settles to"
               f" gain {step_gain:.2f}; Wiener model against the transistor pulse at the "
-              f"preamp output: largest error {werr:.1f} % of its swing")
+              f"preamp output: largest error {werr:.1f} % of its swing; its zero crossings "
+              f"come {(ct_[0] - cm_[0]) * 1e12:+.1f} ps (rising) and "
+              f"{(ct_[1] - cm_[1]) * 1e12:+.1f} ps (falling) after the model's: the data "
+              f"path's large-signal term {wdly * 1e12:+.1f} ps")
     try:
         pu = W.pulse_u(p_in)
         u0 = W.out_threshold()
@@ -610,7 +686,7 @@ def front_end(rundir, corner, vdd, temp, lvl):
           f"{(tx + UI - tr) * 1e12:.1f} late (the channel alone, at the preamp input: "
           f"{ci * 1e12:.1f} and {cl * 1e12:.1f}); input eye slope {k_in * 1e-9:.3f} mV/ps")
     return dict(W=W, pu=pu, u0=u0, tx=tx, k_in=abs(k_in), tl=tl, tr=tr, tlo=tlo, tro=tro,
-                werr=werr, p_in=p_in, isi_in=(ci, cl))
+                werr=werr, p_in=p_in, isi_in=(ci, cl), wdly=wdly)
 
 
 def clock_arrival(rundir, vdd, temp):
@@ -618,18 +694,23 @@ def clock_arrival(rundir, vdd, temp):
     the rising and falling crossings at the strobe line's input, and the
     clock's slope at the pads, over the window CLK_WIN, where they must have
     settled. (One deck with a supply step in it was tried: at ss_hot the clock
-    receiver was still ringing 3 ns after the step, 10-20 ps.)"""
+    receiver was still ringing 3 ns after the step, 10-20 ps.) And the lane's
+    own delay from the spine's far end to its latch clock pair at deskew code 0,
+    rising and falling (each CKL crossing from the last far-end crossing of the
+    same direction before it), over the CKL crossings after the window opens,
+    which must have settled too."""
     out = {}
     nets = strobe_input_nets()
     t1, t2 = CLK_WIN
     for lvl in LVL:
         with Step(f"clock_{lvl}"):
             raw = os.path.join(rundir, f"clock_{lvl}.raw")
-            run_ngspice(clock_deck(vdd, temp, raw, nets, t2 + 0.1e-9, SUPPLY[lvl]),
+            tstop = t2 + CLK_TAIL
+            run_ngspice(clock_deck(vdd, temp, raw, nets, tstop, SUPPLY[lvl]),
                         f"clock_{lvl}", rundir)
             c = read_raw(raw)
             tc = c["time"]
-            if tc[-1] < t2:
+            if tc[-1] < tstop * 0.999:
                 fail(f"clock deck stopped at {tc[-1]:.3e} s")
             a, b = (f"v(xclk.{n})" for n in nets)
             if a not in c or b not in c:
@@ -657,11 +738,30 @@ def clock_arrival(rundir, vdd, temp):
             tpx, _ = crossings(tc, pads, 0.0)
             tpx = tpx[(tpx > t1) & (tpx < t2)]
             k_clk = float(np.mean(np.abs(np.interp(tpx, tc, np.gradient(pads, tc)))))
-            out[lvl] = dict(t_rise=float(tr_[0]), c_fall=c_fall, k_clk=k_clk)
+            # the lane's branch in place: far end (CKS - CKSB) -> CKL - CKLB, the
+            # deskew line at code 0 with the lane's tap, latches, c2c and wires
+            tfe, rfe = crossings_hyst(tc, c["v(cks)"] - c["v(cksb)"], 0.05)
+            tck, rck = crossings_hyst(tc, c["v(ckl)"] - c["v(cklb)"], 0.2)
+            far_ckl = {}
+            for e, want in (("rise", True), ("fall", False)):
+                a_ = tfe[rfe == want]
+                b_ = tck[(rck == want) & (tck > t1)]
+                d_ = np.array([x - a_[a_ < x][-1] for x in b_ if np.any(a_ < x)])
+                if len(d_) < 2:
+                    fail(f"clock deck: {len(d_)} {e} crossings of the latch clock pair "
+                         f"after {t1 * 1e9:.1f} ns ({lvl})")
+                if np.ptp(d_) > SETTLED:
+                    fail(f"clock deck: the lane's far end to CKL ({e}) not settled "
+                         f"({lvl}): over {np.ptp(d_) * 1e12:.1f} ps")
+                far_ckl[e] = float(np.mean(d_))
+            out[lvl] = dict(t_rise=float(tr_[0]), c_fall=c_fall, k_clk=k_clk,
+                            far_ckl=far_ckl)
             print(f"note: [{lvl}] clock at the strobe line's input ({nets[0]}/{nets[1]}): "
                   f"rising {((tr_[0] - T0) % (2 * UI)) * 1e12:.1f} ps after a host rising "
                   f"edge (mod 2 UI), falling {c_fall * 1e12:.1f} ps later (duty error "
-                  f"{(c_fall - UI) * 1e12:+.1f} ps); pad slope {k_clk * 1e-9:.3f} mV/ps")
+                  f"{(c_fall - UI) * 1e12:+.1f} ps); pad slope {k_clk * 1e-9:.3f} mV/ps; "
+                  f"the lane's far end to CKL at deskew code 0: rising "
+                  f"{far_ckl['rise'] * 1e12:.1f} ps, falling {far_ckl['fall'] * 1e12:.1f} ps")
     # the lo rising crossing taken to the same host edge as the hi one
     n = round((out["lo"]["t_rise"] - out["hi"]["t_rise"]) / (2 * UI))
     out["lo"]["t_rise"] -= n * 2 * UI
@@ -677,7 +777,10 @@ def run_model(rundir, corner, vdd, temp):
     # P at each level: the clock's rising crossing at the line input -> the
     # data's mean crossing at the latch input (both decks share the host's
     # timing; the lo crossing is the one nearest the hi crossing)
-    p_lvl = {l: fr[l]["tx"] - ck[l]["t_rise"] for l in ("hi", "lo")}
+    # (the data's crossings come the preamp's large-signal term wdly after the
+    # Wiener model's: the whole eye moves with them, so P takes it and the ISI
+    # and offset lines, differences inside the eye, do not)
+    p_lvl = {l: fr[l]["tx"] + fr[l]["wdly"] - ck[l]["t_rise"] for l in ("hi", "lo")}
     p_data = p_lvl["hi"] % UI
     p_lvl = {l: v - (p_lvl["hi"] - p_data) for l, v in p_lvl.items()}
     print(f"note: P = {p_data * 1e12:.1f} ps at VDD, {p_lvl['lo'] * 1e12:.1f} ps at "
@@ -711,6 +814,13 @@ def run_model(rundir, corner, vdd, temp):
             print(f"note: {nm} table: code 0 rise {t_['hi']['rise'][0]:.1f} ps, last code "
                   f"rise {t_['hi']['rise'][-1]:.1f} ps at VDD; largest step "
                   f"{tables.max_step(t_):.1f} ps")
+    # K of model/budget.py eq. (1): the lane's branch in place against the deskew table
+    kin = budget.inplace_term({l: ck[l]["far_ckl"] for l in LVL}, tabs["deskew"])
+    print("note: the lane's far end to CKL in place less the deskew table at code 0 (K): "
+          + ", ".join(f"{e} {l} {kin[(e, l)] * 1e12:+.1f} ps" for l in LVL for e in EDGES))
+    # the training emulates the lane, whose edges come K after the tables': its
+    # data are taken K earlier (the mean of both edges at VDD, as P is at VDD)
+    k_train = 0.5 * (kin[("rise", "hi")] + kin[("fall", "hi")])
     # ---- training
     with Step("train"):
         window = max(eye_w - DJ_PP, 0.0)
@@ -721,7 +831,7 @@ def run_model(rundir, corner, vdd, temp):
         if os.path.exists(cj):
             os.remove(cj)
         cmd = [sys.executable, "rtl/train.py", "--tables", tpath, "--phase-ps",
-               f"{p_data * 1e12:.2f}", "--window-ps", f"{window * 1e12:.2f}",
+               f"{(p_data - k_train) * 1e12:.2f}", "--window-ps", f"{window * 1e12:.2f}",
                "--seed", "1", "--out", cj]
         print("note: training: " + " ".join(cmd[1:]))
         with open(os.path.join(rundir, "train.log"), "w") as lf:
@@ -746,7 +856,7 @@ def run_model(rundir, corner, vdd, temp):
     # ---- margins
     times = budget.sample_times({l: ck[l]["c_fall"] for l in ck},
                                 {"strobe_ps": tabs["strobe"], "deskew_ps": tabs["deskew"]},
-                                scode, dcode)
+                                scode, dcode, kin)
     ph = budget.phases(times, p_lvl, UI)
     rj = {l: budget.rj(budget.Q_1E12, RJ_HOST, NOISE_V, fr[l]["k_in"], ck[l]["k_clk"])
           for l in LVL}
@@ -789,6 +899,13 @@ def run_model(rundir, corner, vdd, temp):
               f"margin early {all_e[f'{e}_{l}'] / UI:.3f} UI, late "
               f"{all_l[f'{e}_{l}'] / UI:.3f} UI")
     print(f"note: worst early: {we}; worst late: {wl}")
+    if duty_s * 1e12 > duty.row_limit_ps(ROOT):
+        lim = duty.row_limit_ps(ROOT) * 1e-12
+        me9, _, ml9, _, _, _ = budget.margins(
+            ph, UI, {l: dict(early[l], duty=lim) for l in LVL},
+            {l: dict(late[l], duty=lim) for l in LVL})
+        print(f"note: not judged: with the duty line at the row's limit ({lim * 1e12:g} ps) "
+              f"the margins would read early {me9 / UI:.4f} UI, late {ml9 / UI:.4f} UI")
     h = fr["hi"]
     np.savez_compressed(os.path.join(rundir, "model.npz"),
                         t=h["pu"].t, hu=h["pu"].h, hu_lo=fr["lo"]["pu"].h, ui=UI,
@@ -819,6 +936,12 @@ def run_model(rundir, corner, vdd, temp):
             ("phase_supply_rise_ps", ph_supply["rise"] * 1e12, ".1f"),
             ("phase_supply_fall_ps", ph_supply["fall"] * 1e12, ".1f"),
             ("budget_aperture_ps", APERTURE * 1e12, ".1f"),
+            ("preamp_large_signal_ps", 0.5 * (fr["hi"]["wdly"] + fr["lo"]["wdly"]) * 1e12,
+             ".1f"),
+            ("inplace_k_rise_ps", 0.5 * (kin[("rise", "hi")] + kin[("rise", "lo")]) * 1e12,
+             ".1f"),
+            ("inplace_k_fall_ps", 0.5 * (kin[("fall", "hi")] + kin[("fall", "lo")]) * 1e12,
+             ".1f"),
             ("ckl_duty_hi_ps", ckl_duty["hi"] * 1e12, ".1f"),
             ("ckl_duty_lo_ps", ckl_duty["lo"] * 1e12, ".1f"),
             ("phase_ps", p_data * 1e12, ".1f"), ("window_ps", window * 1e12, ".1f"),

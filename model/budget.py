@@ -6,10 +6,16 @@ the origin. The data's mean crossings at the latch input come at P + n UI
 (P from the simulated data and clock arrival). An edge e (rise, fall) of the
 lane clock at supply level l (hi = VDD, lo = VDD - 90 mV) samples at
 
-    t(e, l) = c_e + S_e,l[s] + D_e,l[d]                                    (1)
+    t(e, l) = c_e + S_e,l[s] + D_e,l[d] + K_e,l                            (1)
 
 c_rise = 0, c_fall = the clock's falling crossing at the line input; S and D
-the strobe and deskew tables at the trained codes s, d. Its place in the bit,
+the strobe and deskew tables at the trained codes s, d. K is the lane's own
+branch in place: the delay from the spine's far end to the latch clock pair at
+deskew code 0 in the lane (its spine tap, its latches, c2c and wires as loads,
+driven by the spine's real edges), less D_e,l[0], which the deskew bench
+measures from ideal 60 ps input edges into stand-in loads. The difference lies
+at the line's input and output, not in its switched units, so it is taken as
+the same at every code. Its place in the bit,
 counted from the mean crossing before it (n chosen at VDD, kept at VDD - 90 mV
 so that a droop that pushes the edge across a crossing shows as a lost margin):
 
@@ -54,10 +60,10 @@ def worst(cands):
     return cands[name], name
 
 
-def sample_times(c_fall, tables, s, d):
+def sample_times(c_fall, tables, s, d, k=None):
     """Eq. (1) for e in (rise, fall), l in (hi, lo). tables: {"strobe_ps": ...,
     "deskew_ps": ...} as the data interface (picoseconds). c_fall: one value,
-    or {level: value}."""
+    or {level: value}. k: K of eq. (1), {(e, l): seconds}, or None for none."""
     if not isinstance(c_fall, dict):
         c_fall = {"hi": c_fall, "lo": c_fall}
     out = {}
@@ -66,7 +72,17 @@ def sample_times(c_fall, tables, s, d):
             c = 0.0 if e == "rise" else c_fall[l]
             out[(e, l)] = c + (tables["strobe_ps"][l][e][s]
                                + tables["deskew_ps"][l][e][d]) * 1e-12
+            if k is not None:
+                out[(e, l)] += k[(e, l)]
     return out
+
+
+def inplace_term(far_ckl, deskew_ps):
+    """K of eq. (1): {(e, l): seconds} from the lane's far end to CKL delay at
+    deskew code 0, far_ckl = {l: {e: seconds}}, less the deskew table's code 0
+    (picoseconds, as the data interface)."""
+    return {(e, l): far_ckl[l][e] - deskew_ps[l][e][0] * 1e-12
+            for l in ("hi", "lo") for e in ("rise", "fall")}
 
 
 def phases(times, p_data, ui):
