@@ -34,8 +34,8 @@ Steps of `model` (each prints the CPU seconds it used):
            folder in the structure of rtl/tables/<corner>.json.
   train    python3 rtl/train.py on those tables, host phase P - K (P = mean data
            crossing at the latch input, from the Wiener model of the pulse, less
-           the clock's rising crossing at the strobe line's input; K at VDD, both
-           edges' mean: the lane's edges come K after the tables'), window W =
+           the clock's rising crossing at the strobe line's input; K at VDD:
+           the lane's edges come K after the tables'), window W =
            the worst-case eye width at the latch input less the host's DJ.
   margins  the budget of the architecture (section 4) at the trained codes,
            early and late apart over both supply levels (model/budget.py).
@@ -816,11 +816,14 @@ def run_model(rundir, corner, vdd, temp):
                   f"{tables.max_step(t_):.1f} ps")
     # K of model/budget.py eq. (1): the lane's branch in place against the deskew table
     kin = budget.inplace_term({l: ck[l]["far_ckl"] for l in LVL}, tabs["deskew"])
-    print("note: the lane's far end to CKL in place less the deskew table at code 0 (K): "
-          + ", ".join(f"{e} {l} {kin[(e, l)] * 1e12:+.1f} ps" for l in LVL for e in EDGES))
+    print("note: the lane's far end to CKL in place less the deskew table at code 0: "
+          + ", ".join(f"{e} {l} {(ck[l]['far_ckl'][e] - tabs['deskew'][l][e][0] * 1e-12) * 1e12:+.1f}"
+                      f" ps" for l in LVL for e in EDGES)
+          + "; K, both edges' mean: " + ", ".join(f"{l} {kin[('rise', l)] * 1e12:+.1f} ps"
+                                                  for l in LVL))
     # the training emulates the lane, whose edges come K after the tables': its
-    # data are taken K earlier (the mean of both edges at VDD, as P is at VDD)
-    k_train = 0.5 * (kin[("rise", "hi")] + kin[("fall", "hi")])
+    # data are taken K earlier (K at VDD, as P is at VDD)
+    k_train = kin[("rise", "hi")]
     # ---- training
     with Step("train"):
         window = max(eye_w - DJ_PP, 0.0)
@@ -938,10 +941,8 @@ def run_model(rundir, corner, vdd, temp):
             ("budget_aperture_ps", APERTURE * 1e12, ".1f"),
             ("preamp_large_signal_ps", 0.5 * (fr["hi"]["wdly"] + fr["lo"]["wdly"]) * 1e12,
              ".1f"),
-            ("inplace_k_rise_ps", 0.5 * (kin[("rise", "hi")] + kin[("rise", "lo")]) * 1e12,
-             ".1f"),
-            ("inplace_k_fall_ps", 0.5 * (kin[("fall", "hi")] + kin[("fall", "lo")]) * 1e12,
-             ".1f"),
+            ("inplace_k_hi_ps", kin[("rise", "hi")] * 1e12, ".1f"),
+            ("inplace_k_lo_ps", kin[("rise", "lo")] * 1e12, ".1f"),
             ("ckl_duty_hi_ps", ckl_duty["hi"] * 1e12, ".1f"),
             ("ckl_duty_lo_ps", ckl_duty["lo"] * 1e12, ".1f"),
             ("phase_ps", p_data * 1e12, ".1f"), ("window_ps", window * 1e12, ".1f"),

@@ -15,7 +15,13 @@ deskew code 0 in the lane (its spine tap, its latches, c2c and wires as loads,
 driven by the spine's real edges), less D_e,l[0], which the deskew bench
 measures from ideal 60 ps input edges into stand-in loads. The difference lies
 at the line's input and output, not in its switched units, so it is taken as
-the same at every code. Its place in the bit,
+the same at every code; and as the same for both edges, the mean of the rising
+and falling differences at each level: the latch clock pair's driver is
+AC-coupled (about 64 ns), and in the model's ~12 ns clock deck its split
+between the edges has not settled (tt, VDD: +4.2 rising, +8.0 falling there,
+against +8.8 and +5.9 at code 17 in a lane deck 20-45 ns after its start, at
+that deck's 20 ps step ceiling), while the means agree within 1.3 ps (+6.1
+against +7.4). Its place in the bit,
 counted from the mean crossing before it (n chosen at VDD, kept at VDD - 90 mV
 so that a droop that pushes the edge across a crossing shows as a lost margin):
 
@@ -78,11 +84,14 @@ def sample_times(c_fall, tables, s, d, k=None):
 
 
 def inplace_term(far_ckl, deskew_ps):
-    """K of eq. (1): {(e, l): seconds} from the lane's far end to CKL delay at
+    """K of eq. (1): {(e, l): seconds}, the lane's far end to CKL delay at
     deskew code 0, far_ckl = {l: {e: seconds}}, less the deskew table's code 0
-    (picoseconds, as the data interface)."""
-    return {(e, l): far_ckl[l][e] - deskew_ps[l][e][0] * 1e-12
-            for l in ("hi", "lo") for e in ("rise", "fall")}
+    (picoseconds, as the data interface), the mean of both edges at each level."""
+    out = {}
+    for l in ("hi", "lo"):
+        k = 0.5 * sum(far_ckl[l][e] - deskew_ps[l][e][0] * 1e-12 for e in ("rise", "fall"))
+        out.update({("rise", l): k, ("fall", l): k})
+    return out
 
 
 def phases(times, p_data, ui):

@@ -354,19 +354,20 @@ def test_duty_record_in_the_source_is_whole():
 def test_inplace_term_moves_every_code_alike():
     # the lane's far end to CKL at deskew code 0 reads 695 / 698 ps at VDD and
     # 700 / 703 at VDD - 90 mV, the deskew table 691 / 692 and 694 / 695 at
-    # code 0: K = +4 / +6 and +6 / +8 ps, added to eq. (1) at every code
+    # code 0: +4 / +6 and +6 / +8 ps, K = their means, +5 at VDD and +7 ps at
+    # VDD - 90 mV, added to eq. (1) at every code and both edges
     tab = {"strobe_ps": {"hi": {"rise": [500.0, 520.0], "fall": [501.0, 521.0]},
                          "lo": {"rise": [505.0, 525.0], "fall": [506.0, 526.0]}},
            "deskew_ps": {"hi": {"rise": [691.0, 704.0], "fall": [692.0, 705.0]},
                          "lo": {"rise": [694.0, 707.0], "fall": [695.0, 708.0]}}}
     far = {"hi": {"rise": 695e-12, "fall": 698e-12}, "lo": {"rise": 700e-12, "fall": 703e-12}}
     k = budget.inplace_term(far, tab["deskew_ps"])
-    assert k[("rise", "hi")] == pytest.approx(4e-12)
-    assert k[("fall", "hi")] == pytest.approx(6e-12)
-    assert k[("rise", "lo")] == pytest.approx(6e-12)
-    assert k[("fall", "lo")] == pytest.approx(8e-12)
+    assert k[("rise", "hi")] == pytest.approx(5e-12)
+    assert k[("fall", "hi")] == pytest.approx(5e-12)
+    assert k[("rise", "lo")] == pytest.approx(7e-12)
+    assert k[("fall", "lo")] == pytest.approx(7e-12)
     t0 = budget.sample_times(625e-12, tab, 1, 1)
     t1 = budget.sample_times(625e-12, tab, 1, 1, k)
     for key in t0:
         assert t1[key] - t0[key] == pytest.approx(k[key])
-    assert t1[("fall", "hi")] == pytest.approx((625 + 521 + 705 + 6) * 1e-12)
+    assert t1[("fall", "hi")] == pytest.approx((625 + 521 + 705 + 5) * 1e-12)

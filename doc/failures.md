@@ -1078,3 +1078,47 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
 
 - **clkduty_nominal at ss_cold gives no figure** (design-time signoff run m4_cd_ss_cold and the .ci/run of commit a98baed). What failed: the bench's third settling pass at codes 0/0 found no operating point (dynamic and true gmin stepping and source stepping failed) and its transient operating point ran past the bench's 15-minute time-out; a copy of the run deck ran 15 CPU-minutes without finishing the first code. The other four corners read 0.48-2.36 ps. Cause: not found this session; the deck differs from the previous one (whose passes converged at ss_cold, 13.30 ps) by the redrawn c2c (shunt-feedback inverters at their trip point and weak cross-coupled inverters, a second solution for the operating point to find) and the hold of the strobe line's duty loop (a controlled source tying VC to VR). Fix: not made; the deskew-line attempt's bench (side branch deskew-dcc-attempt) starts the clock at its peak so that the operating point sits on one rail, and read 0.50 ps at ss_cold with the previous c2c; it is to be merged with that line's loop.
 - **The deskew line's duty loop not merged** (clkduty_mismatch, attempt 2 of the circuit; attempt 1 is the strobe line's loop, merged). What failed: 8 of 15 samples within -1.0..+2.6 ps, six void (range exceeded or CKL lost at code 63), the loop's own offset up to -7.2 ps (sample 12), and a bench start that costs about 150 CPU-minutes for the 30 samples and five corners against 56.8 (design-time runs of the side branch). Cause: the steering tails run in triode (about 19 uA of 34 at tt), which halves the range; the held passes on the whole clock path. Fix: kept on the side branch for the next session, with the strobe line's loop settled in the same bench.
+
+
+## Design failures: the margin model's sampling phase, duty line and run time
+
+Design-time decks in the worktree's build/diag (not committed) on commit 2723437, tt, the
+lane deck of benches/lane.py with probes added, codes 25/17 (the model's training at tt),
+static supply at VDD, 45 ns; signoff runs as named.
+
+- **The lane samples 22-28 ps later than the model places it** (design review D7; the
+  lane bench's phase_model_error_ps 21.9 tt, 24.2 ss_hot, 27.8 ss_cold, 24.7 ff_hot,
+  22.5 ff_cold in the .ci/run of commit 045358a, no row reading it). Cause, segment by
+  segment against the model (probe deck, static VDD): the clock at the strobe line's
+  input +0.9 ps against the clock deck; the strobe line's input to the spine's far end
+  +5.1 ps against the strobe table (the lane deck's 20 ps step ceiling: the same line at
+  code 0 in a 10 ps deck reads the table within 0.1 ps, and the lane-runtime
+  attempt above put the lane clock +7.3 ps late at 20 ps); the far end to CKL +8.7 ps
+  rising, +5.9 falling against the deskew table (the deskew bench drives the line from
+  ideal 60 ps edges into two latches, 22 fF and a 5 fF stand-in for the c2c, where the
+  lane has the spine's own edges, its 40 ohm tap, the sampler and the drawn c2c); the
+  data's crossings at the preamp output 3.7 ps earlier than the model's mean crossing
+  (3535.9 against 3539.6 ps after the host edge; the Wiener model's pattern-mean crossing,
+  3540.1 ps, is no closer: the transistor preamp's output pulse crosses zero 1.9 ps
+  rising and 6.7 ps falling before the Wiener model's, a limiting preamp's large-signal
+  delay that the 4 mV step does not see). The lane deck's phase at VDD read 325.1/322.3 ps
+  after the mean data crossing against the model's 306.5 ps, 18.6 ps; with the droop the
+  CI figure was 21.9 ps. Fix: two terms in the model, each measured in the model bench's
+  own run: K (model/budget.py eq. 1), the lane's far end to CKL at deskew code 0 in the
+  clock deck (subcircuit lane less its deserialiser at the spine's far end) less the deskew
+  table's code 0, +4.2/+8.0 ps at VDD, +4.4/+8.7 ps at VDD - 90 mV at tt (design-time
+  signoff run m1_tt); and the preamp's large-signal term from the pulse deck's transistor
+  output against the Wiener model's, which moves P. Training emulates the lane with both
+  (phase P - K). The strobe segment's +5.1 ps is the lane deck's own step ceiling, not a
+  model term, and is left in the row's figure.
+- **Decks run by hand read the strobe line 25 ps slow (a false lead).** Design-time decks
+  run with ngspice outside signoff (no run folder's .spiceinit, so without
+  ngbehavior=hsa) read the strobe line at code 0 760.0 ps against its table's 734.4,
+  +23.3 to +25.5 ps at codes 0, 25, 26 and 63, and a cut-down copy of the model's own
+  strobe sweep deck read 760.0 too; the same decks with the run folder's .spiceinit read
+  734.4 ps. Cause: the kit's models under ngspice's default compatibility mode. Fix:
+  every design-time deck runs with HOME at a signoff run folder's spice/ (its .spiceinit).
+- **The clock deck with the lane's branch costs 31 CPU-s a level against 12** (model-runtime).
+  Attempt: a coarse start (`set nostepsizelimit` until 7.5 ns, then the 10 ps ceiling):
+  "Too many iterations without convergence" at 7.5 ns (design-time deck, tt); not used.
+  The deck's tail after its window is 1.0 ns (enough for two settled CKL edges each way).
