@@ -4,158 +4,108 @@ K {}
 V {}
 S {}
 E {}
-T {stb_dcc: the strobe line's duty loop (design review L4, D1). It senses the spine head SP/SN (CKO/CKOB), averages each side,
-amplifies the difference of the two means (A) and integrates it (B into CI, with RZ for a zero) into VC; VR is its reference.
-VC - VR steers stb_inj correction pairs on line stages 1, 4, 7, 10, 13 until the spine head's mean differential, i.e. its duty
-(high time less half the period), is zero. Why a loop: the line's 17 stages (lvt pairs W=1 L=0.15, sigma ~20 mV a pair) turn their
-offsets into duty at slow edges, up to +524 ps at code 63 (design-time seeds); stages sized for it would need ~400x the pair area.
-Supply (design review D1): VC and VR answer a supply step alike. VR is a pfet diode to VDD, and the integrator's capacitor CI is a
-MIM capacitor to VDD (it sat on VSS: a 90 mV step moved VR at once and VC not at all, 60-90 mV of VC - VR and up to 87 ps of duty).
-Every node of the loop is now referred to VDD (the A loads, B's mirror, CI, VR), so a step moves VC and VR together and the
-correction pairs, which see only VC - VR, keep their split.} -420 -900 0 0 0.22 0.22 {}
-T {State (for a bench's start; nets as seen from a bench that instances strobe_dly as xstb): xstb.vc, xstb.xdcc.vz (CI), and the
-sense means xstb.xdcc.fp, xstb.xdcc.fn. The loop's balance for a line without mismatch is VC = VZ = VR: read v(xstb.vr) and the
-spine head's mean level (v(xstb.xdcc.fp) with the clock at its midpoint, or (SP + SN)/2) from an operating point of the same deck,
-set .ic on these four nets from them (ngspice holds an .ic net at its value in the operating point and lets it go at t = 0), and
-let the loop run ~60 ns before a figure is read: the clock's start from a static line still kicks it (the line is static for
-its delay). A free first pass of the same deck, read at its end, gives the values for a mismatch sample.} -420 -680 0 0 0.2 0.2 {}
-T {Loop (tt): the line's duty moves -0.22 ps/mV of VC - VR at code 0, -0.40 at 16, -0.68 at 32, -1.39 at 63 (design-time runs with VC
-held): six times between the codes. So pair B's tail is scheduled by the thermometer segments (stb_dcct units, one a segment,
-on while its segment is off): eight tails at code 0, one at code 63, and the loop's gain moves ~2x over the codes, not 6x.
-Sense pole RF x (A's gates ~0.75 pF) ~7 ns, cancelled by the zero RZ x CI; A's output pole ~3 ns; B's mirror ~1-2 ns.} -420 -500 0 0 0.2 0.2 {}
-T {RFP, RFN: res_high_po W=0.35 L=9 (~9.5 kohm) into M1/M2's gates: a ~7 ns low-pass, so A sees the mean and a ripple of ~+/-9 mV,
-not the 0.4 V square wave (a pair driven that hard would rectify its own offset into the mean); no DC current, so no mismatch term;
-9.5 kohm against the spine's 266 ohm loads does not load the spine.
-M1, M2 (A): nfet_01v8 W=32 L=4: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, 0.42 mV a pair (~0.8 ps of duty): the loop's main
-error term. MTA: nfet_01v8 W=0.8 L=0.5 on NDLY (the bias diode W=4 L=0.5 at 100 uA): ~20 uA. RA1, RA2: res_high_po W=0.35 L=34
-(~36 kohm): 0.36 V drop, gain ~5 (gm ~140 uS in moderate inversion). Gain 5, not 10: the loop's linear range is ~140 ps / A's gain
-of duty before B slews, so a gain of 5 keeps kicks up to ~27 ps linear; B's error over 5 is ~0.3 mV.} -420 -400 0 0 0.2 0.2 {}
-T {MB1, MB2 (B): nfet_01v8 W=8 L=1 (~50 fF on A's 36 kohm outputs: A's pole ~3 ns); weak to moderate inversion over 4-32 uA.
-MTB: nfet_01v8 W=1 L=4 on NDLY, ~4 uA, B's fixed tail; XS1..XS7 (stb_dcct) add ~4 uA each for each segment off.
-MB3, MB4: pfet_01v8_lvt W=4 L=1 mirror (pfet_01v8 needs ~1.2 V of Vsg at a few uA: no headroom); its pole gm/C ~1-2 ns.
-MRP, MRN: pfet_01v8_lvt W=32 L=1 diode at ~15 uA (MRN nfet_01v8 W=0.6 L=0.5 on NDLY): VR = VDD - 0.57 V at tt, mid-window of VC
-(VC can move from about VDD - 0.85 V to VDD - 0.15 V). 15 uA, not 1.6: VR must follow a supply step as VC does; a W=8 L=4 diode at
-1.6 uA (~33 kohm, with the five MC2 gates) lagged 15 mV and took ~12 ns to follow (design-time run at tt, code 63): ~20 mV of VC - VR. CI: cap_mim_m3_1 27.5 x 27.5 um (~1.55 pF) from VZ to VDD; RZ: res_high_po
-W=0.35 L=4.2 (~4.5 kohm): RZ x CI ~7 ns, the sense pole. Slew: B's tail / CI, ~2.7 mV/ns at code 63, ~20 mV/ns at code 0.} -420 -250 0 0 0.2 0.2 {}
+T {stb_dcc: the strobe line's duty loop (design review L4: duty corrected at the line's end). It senses the spine head SP/SN (CKO/CKOB),
+averages each side, amplifies the difference of the two means and integrates it on CI into VC (VR is its reference).
+VC - VR steers stb_inj correction pairs on five early line stages, which shift those stages' crossings until the spine's mean
+differential, i.e. its duty (high time less half the period, times twice the swing over the period), is zero.
+Why a loop: the line's 17 stages (lvt pairs W=1 L=0.15, sigma ~20 mV a pair) turn their offsets into duty at slow edges,
+up to +380 ps at code 63 in a 30-sample run; stages sized for it would need ~400x the pair area (see the design failures).} -420 -640 0 0 0.25 0.25 {}
+T {Error terms (tt, sigma; mean at the spine head to duty ~1.9 ps/mV): A pair 0.42 mV; A loads ~0.1 mV; B's pair and mirror
+(~2.4 and ~2.7 mV a pair, the mirror's times gm_p/gm_B ~3) over A's gain of ~9.6: ~0.9 mV; the spine's low levels (I x R of each
+driver load, W=10 loads) ~1 ps. Design-time runs at code 63 settled at +0.1 and +2.25 ps (two samples).
+Loop: proportional-integral (RZ + CI on VC); parasitic poles: the sense filter (~7-10 ns), A's output (177 kohm x ~50 fF),
+the mirror node VM. Code 63: within 4 ps in ~120 ns from no correction, one overshoot; code 0 ~4x slower (the line's duty moves
+~4x less per mV of injected offset when its edges are fast). Slow against the 5 ns words that switch the droop.} -420 -470 0 0 0.2 0.2 {}
+T {RFP, RFN: res_high_po W=0.35 L=9 (~9.5 kohm) into M1/M2's gates (~0.7 pF): a ~7-10 ns low-pass, so A sees the mean and a
+ripple of a few mV, not the 0.7 V square wave (a pair driven that hard would rectify its own offset into the mean).
+No current flows in them at DC, so their mismatch does not matter.} -420 -330 0 0 0.2 0.2 {}
+T {M1, M2 (A): nfet_01v8 W=32 L=4: 3.36 mV um / sqrt(128 um2) = 0.30 mV a device, the loop's main error term (nfet_01v8, not lvt:
+5.46 mV um). ~2 uA a side (MTA W=1 L=4 on NDLY), deep weak inversion (W=16 L=8 gave a gain of 5, W=32 L=4 ~9.6 at the same drop).
+RA1, RA2: res_high_po W=0.35 L=160 (~177 kohm, 0.2 % a device, heads negligible): 0.35 V drop, so B keeps its headroom at 1.62 V;
+their mismatch referred to A's input is ~0.3 % x I/gm ~0.1 mV.} -420 -250 0 0 0.2 0.2 {}
+T {MB1, MB2 (B): nfet_01v8 W=1 L=4 (35 fF on A's 177 kohm outputs; W=8 L=2 made A's output pole ~34 ns and the loop rang), ~4 uA tail
+(MTB W=1 L=4). MB3, MB4: pfet_01v8_lvt W=8 L=4 (pfet_01v8 needs ~1.2 V of Vsg at 1 uA: no headroom). MRP, MRN: replica of the
+mirror's diode at ~2 uA, the reference VR of the correction pairs (off the mirror node VM, which stays fast). CI: nfet_01v8 W=20 L=10
+gate capacitor (~1.7 pF) behind RZ (res_high_po W=0.35 L=9, ~9.5 kohm): a zero at ~16 ns for damping; slew ~2.4 V/us.} -420 -150 0 0 0.2 0.2 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=SP}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=SN}
 C {opin.sym} -340 120 0 0 {name=p3 lab=VC}
 C {opin.sym} -340 160 0 0 {name=p4 lab=VR}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=NDLY}
-C {ipin.sym} -400 240 0 0 {name=p6 lab=T1B}
-C {ipin.sym} -400 280 0 0 {name=p7 lab=T2B}
-C {ipin.sym} -400 320 0 0 {name=p8 lab=T3B}
-C {ipin.sym} -400 360 0 0 {name=p9 lab=T4B}
-C {ipin.sym} -400 400 0 0 {name=p10 lab=T5B}
-C {ipin.sym} -400 440 0 0 {name=p11 lab=T6B}
-C {ipin.sym} -400 480 0 0 {name=p12 lab=T7B}
-C {iopin.sym} -400 520 0 0 {name=p13 lab=VDD}
-C {iopin.sym} -400 560 0 0 {name=p14 lab=VSS}
+C {iopin.sym} -400 240 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 80 0 0 {name=RFP W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 50 0 0 {name=l_RFP_a lab=SP}
-C {lab_pin.sym} 0 110 0 0 {name=l_RFP_b lab=FP}
-C {lab_pin.sym} -20 80 0 0 {name=l_RFP_w lab=VSS}
+C {lab_pin.sym} 0 50 0 0 {name=l1 lab=SP}
+C {lab_pin.sym} 0 110 0 0 {name=l2 lab=FP}
+C {lab_pin.sym} -20 80 0 0 {name=l3 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 100 80 0 0 {name=RFN W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 50 0 0 {name=l_RFN_a lab=SN}
-C {lab_pin.sym} 100 110 0 0 {name=l_RFN_b lab=FN}
-C {lab_pin.sym} 80 80 0 0 {name=l_RFN_w lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 80 0 0 {name=RA1 W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 50 0 0 {name=l_RA1_a lab=VDD}
-C {lab_pin.sym} 240 110 0 0 {name=l_RA1_b lab=AN}
-C {lab_pin.sym} 220 80 0 0 {name=l_RA1_w lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 80 0 0 {name=RA2 W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 50 0 0 {name=l_RA2_a lab=VDD}
-C {lab_pin.sym} 400 110 0 0 {name=l_RA2_b lab=AP}
-C {lab_pin.sym} 380 80 0 0 {name=l_RA2_w lab=VSS}
+C {lab_pin.sym} 100 50 0 0 {name=l4 lab=SN}
+C {lab_pin.sym} 100 110 0 0 {name=l5 lab=FN}
+C {lab_pin.sym} 80 80 0 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 80 0 0 {name=RA1 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 50 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 240 110 0 0 {name=l8 lab=AN}
+C {lab_pin.sym} 220 80 0 0 {name=l9 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 80 0 0 {name=RA2 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 50 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 400 110 0 0 {name=l11 lab=AP}
+C {lab_pin.sym} 380 80 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 220 0 0 {name=M1 L=4 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 190 0 0 {name=l_M1_d lab=AN}
-C {lab_pin.sym} 200 220 0 0 {name=l_M1_g lab=FP}
-C {lab_pin.sym} 240 250 0 0 {name=l_M1_s lab=TA}
-C {lab_pin.sym} 240 220 0 0 {name=l_M1_b lab=VSS}
+C {lab_pin.sym} 240 190 0 0 {name=l13 lab=AN}
+C {lab_pin.sym} 200 220 0 0 {name=l14 lab=FP}
+C {lab_pin.sym} 240 250 0 0 {name=l15 lab=TA}
+C {lab_pin.sym} 240 220 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 380 220 0 0 {name=M2 L=4 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 190 0 0 {name=l_M2_d lab=AP}
-C {lab_pin.sym} 360 220 0 0 {name=l_M2_g lab=FN}
-C {lab_pin.sym} 400 250 0 0 {name=l_M2_s lab=TA}
-C {lab_pin.sym} 400 220 0 0 {name=l_M2_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 340 0 0 {name=MTA L=0.5 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 310 0 0 {name=l_MTA_d lab=TA}
-C {lab_pin.sym} 280 340 0 0 {name=l_MTA_g lab=NDLY}
-C {lab_pin.sym} 320 370 0 0 {name=l_MTA_s lab=VSS}
-C {lab_pin.sym} 320 340 0 0 {name=l_MTA_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 80 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 50 0 0 {name=l_MB3_s lab=VDD}
-C {lab_pin.sym} 540 80 0 0 {name=l_MB3_g lab=VM}
-C {lab_pin.sym} 580 110 0 0 {name=l_MB3_d lab=VM}
-C {lab_pin.sym} 580 80 0 0 {name=l_MB3_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 80 0 0 {name=MB4 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 50 0 0 {name=l_MB4_s lab=VDD}
-C {lab_pin.sym} 700 80 0 0 {name=l_MB4_g lab=VM}
-C {lab_pin.sym} 740 110 0 0 {name=l_MB4_d lab=VC}
-C {lab_pin.sym} 740 80 0 0 {name=l_MB4_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=MB1 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 190 0 0 {name=l_MB1_d lab=VM}
-C {lab_pin.sym} 540 220 0 0 {name=l_MB1_g lab=AP}
-C {lab_pin.sym} 580 250 0 0 {name=l_MB1_s lab=TB}
-C {lab_pin.sym} 580 220 0 0 {name=l_MB1_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=MB2 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 190 0 0 {name=l_MB2_d lab=VC}
-C {lab_pin.sym} 700 220 0 0 {name=l_MB2_g lab=AN}
-C {lab_pin.sym} 740 250 0 0 {name=l_MB2_s lab=TB}
-C {lab_pin.sym} 740 220 0 0 {name=l_MB2_b lab=VSS}
+C {lab_pin.sym} 400 190 0 0 {name=l17 lab=AP}
+C {lab_pin.sym} 360 220 0 0 {name=l18 lab=FN}
+C {lab_pin.sym} 400 250 0 0 {name=l19 lab=TA}
+C {lab_pin.sym} 400 220 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 340 0 0 {name=MTA L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 310 0 0 {name=l21 lab=TA}
+C {lab_pin.sym} 280 340 0 0 {name=l22 lab=NDLY}
+C {lab_pin.sym} 320 370 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 320 340 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 80 0 0 {name=MB3 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 50 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 540 80 0 0 {name=l26 lab=VM}
+C {lab_pin.sym} 580 110 0 0 {name=l27 lab=VM}
+C {lab_pin.sym} 580 80 0 0 {name=l28 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 80 0 0 {name=MB4 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 50 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 700 80 0 0 {name=l30 lab=VM}
+C {lab_pin.sym} 740 110 0 0 {name=l31 lab=VC}
+C {lab_pin.sym} 740 80 0 0 {name=l32 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=MB1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 190 0 0 {name=l33 lab=VM}
+C {lab_pin.sym} 540 220 0 0 {name=l34 lab=AP}
+C {lab_pin.sym} 580 250 0 0 {name=l35 lab=TB}
+C {lab_pin.sym} 580 220 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=MB2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 190 0 0 {name=l37 lab=VC}
+C {lab_pin.sym} 700 220 0 0 {name=l38 lab=AN}
+C {lab_pin.sym} 740 250 0 0 {name=l39 lab=TB}
+C {lab_pin.sym} 740 220 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MTB L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 310 0 0 {name=l_MTB_d lab=TB}
-C {lab_pin.sym} 620 340 0 0 {name=l_MTB_g lab=NDLY}
-C {lab_pin.sym} 660 370 0 0 {name=l_MTB_s lab=VSS}
-C {lab_pin.sym} 660 340 0 0 {name=l_MTB_b lab=VSS}
-C {cells/stb_dcct.sym} 560 480 0 0 {name=XS1}
-C {lab_pin.sym} 500 460 0 0 {name=l_XS1_t lab=TB}
-C {lab_pin.sym} 500 480 0 0 {name=l_XS1_e lab=T1B}
-C {lab_pin.sym} 500 500 0 0 {name=l_XS1_n lab=NDLY}
-C {lab_pin.sym} 620 500 0 1 {name=l_XS1_v lab=VSS}
-C {cells/stb_dcct.sym} 720 480 0 0 {name=XS2}
-C {lab_pin.sym} 660 460 0 0 {name=l_XS2_t lab=TB}
-C {lab_pin.sym} 660 480 0 0 {name=l_XS2_e lab=T2B}
-C {lab_pin.sym} 660 500 0 0 {name=l_XS2_n lab=NDLY}
-C {lab_pin.sym} 780 500 0 1 {name=l_XS2_v lab=VSS}
-C {cells/stb_dcct.sym} 880 480 0 0 {name=XS3}
-C {lab_pin.sym} 820 460 0 0 {name=l_XS3_t lab=TB}
-C {lab_pin.sym} 820 480 0 0 {name=l_XS3_e lab=T3B}
-C {lab_pin.sym} 820 500 0 0 {name=l_XS3_n lab=NDLY}
-C {lab_pin.sym} 940 500 0 1 {name=l_XS3_v lab=VSS}
-C {cells/stb_dcct.sym} 1040 480 0 0 {name=XS4}
-C {lab_pin.sym} 980 460 0 0 {name=l_XS4_t lab=TB}
-C {lab_pin.sym} 980 480 0 0 {name=l_XS4_e lab=T4B}
-C {lab_pin.sym} 980 500 0 0 {name=l_XS4_n lab=NDLY}
-C {lab_pin.sym} 1100 500 0 1 {name=l_XS4_v lab=VSS}
-C {cells/stb_dcct.sym} 1200 480 0 0 {name=XS5}
-C {lab_pin.sym} 1140 460 0 0 {name=l_XS5_t lab=TB}
-C {lab_pin.sym} 1140 480 0 0 {name=l_XS5_e lab=T5B}
-C {lab_pin.sym} 1140 500 0 0 {name=l_XS5_n lab=NDLY}
-C {lab_pin.sym} 1260 500 0 1 {name=l_XS5_v lab=VSS}
-C {cells/stb_dcct.sym} 1360 480 0 0 {name=XS6}
-C {lab_pin.sym} 1300 460 0 0 {name=l_XS6_t lab=TB}
-C {lab_pin.sym} 1300 480 0 0 {name=l_XS6_e lab=T6B}
-C {lab_pin.sym} 1300 500 0 0 {name=l_XS6_n lab=NDLY}
-C {lab_pin.sym} 1420 500 0 1 {name=l_XS6_v lab=VSS}
-C {cells/stb_dcct.sym} 1520 480 0 0 {name=XS7}
-C {lab_pin.sym} 1460 460 0 0 {name=l_XS7_t lab=TB}
-C {lab_pin.sym} 1460 480 0 0 {name=l_XS7_e lab=T7B}
-C {lab_pin.sym} 1460 500 0 0 {name=l_XS7_n lab=NDLY}
-C {lab_pin.sym} 1580 500 0 1 {name=l_XS7_v lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 880 80 0 0 {name=RZ W=0.35 L=4.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 880 50 0 0 {name=l_RZ_a lab=VC}
-C {lab_pin.sym} 880 110 0 0 {name=l_RZ_b lab=VZ}
-C {lab_pin.sym} 860 80 0 0 {name=l_RZ_w lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 220 0 0 {name=CI model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 880 190 0 0 {name=l_CI_a lab=VZ}
-C {lab_pin.sym} 880 250 0 0 {name=l_CI_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 80 0 0 {name=MRP L=1 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 50 0 0 {name=l_MRP_s lab=VDD}
-C {lab_pin.sym} 1020 80 0 0 {name=l_MRP_g lab=VR}
-C {lab_pin.sym} 1060 110 0 0 {name=l_MRP_d lab=VR}
-C {lab_pin.sym} 1060 80 0 0 {name=l_MRP_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=MRN L=0.5 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l_MRN_d lab=VR}
-C {lab_pin.sym} 1020 220 0 0 {name=l_MRN_g lab=NDLY}
-C {lab_pin.sym} 1060 250 0 0 {name=l_MRN_s lab=VSS}
-C {lab_pin.sym} 1060 220 0 0 {name=l_MRN_b lab=VSS}
+C {lab_pin.sym} 660 310 0 0 {name=l41 lab=TB}
+C {lab_pin.sym} 620 340 0 0 {name=l42 lab=NDLY}
+C {lab_pin.sym} 660 370 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 660 340 0 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 220 0 0 {name=CI L=10 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 190 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 860 220 0 0 {name=l46 lab=VZ}
+C {lab_pin.sym} 900 250 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 900 220 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 80 0 0 {name=MRP L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 50 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 1020 80 0 0 {name=l50 lab=VR}
+C {lab_pin.sym} 1060 110 0 0 {name=l51 lab=VR}
+C {lab_pin.sym} 1060 80 0 0 {name=l52 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=MRN L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 190 0 0 {name=l53 lab=VR}
+C {lab_pin.sym} 1020 220 0 0 {name=l54 lab=NDLY}
+C {lab_pin.sym} 1060 250 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1060 220 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 880 80 0 0 {name=RZ W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 880 50 0 0 {name=l57 lab=VC}
+C {lab_pin.sym} 880 110 0 0 {name=l58 lab=VZ}
+C {lab_pin.sym} 860 80 0 0 {name=l59 lab=VSS}

@@ -181,8 +181,7 @@ C {lab_pin.sym} 500 1080 0 0 {name=l173 lab=NP[2]}
 C {lab_pin.sym} 500 1100 0 0 {name=l174 lab=NN[2]}
 C {lab_pin.sym} 500 1120 0 0 {name=l175 lab=B2B}
 C {lab_pin.sym} 620 1120 0 1 {name=l176 lab=VSS}
-T {duty loop (design review L4, D1): stb_dcc senses the spine head CKO/CKOB and drives VC/VR; stb_inj correction pairs on stages 1, 4, 7, 10, 13;
-the thermometer enables T1B..T7B schedule its integrator (stb_dcc). Its state for a bench start: xstb.vc, xstb.xdcc.vz, xstb.xdcc.fp, xstb.xdcc.fn (see stb_dcc)} 1200 -100 0 0 0.2 0.2 {}
+T {duty loop (design review L4): stb_dcc senses the spine head CKO/CKOB and drives VC/VR; stb_inj correction pairs on stages 1, 4, 7, 10, 13} 1200 -100 0 0 0.2 0.2 {}
 C {cells/stb_dcc.sym} 1300 0 0 0 {name=XDCC}
 C {lab_pin.sym} 1220 -40 0 0 {name=l200 lab=CKO}
 C {lab_pin.sym} 1220 -20 0 0 {name=l201 lab=CKOB}
@@ -191,13 +190,6 @@ C {lab_pin.sym} 1380 -20 0 1 {name=l203 lab=VR}
 C {lab_pin.sym} 1220 20 0 0 {name=l204 lab=NDLY}
 C {lab_pin.sym} 1220 40 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 1380 40 0 1 {name=l206 lab=VSS}
-C {lab_pin.sym} 1220 60 0 0 {name=l261 lab=T1B}
-C {lab_pin.sym} 1220 80 0 0 {name=l262 lab=T2B}
-C {lab_pin.sym} 1220 100 0 0 {name=l263 lab=T3B}
-C {lab_pin.sym} 1220 120 0 0 {name=l264 lab=T4B}
-C {lab_pin.sym} 1220 140 0 0 {name=l265 lab=T5B}
-C {lab_pin.sym} 1220 160 0 0 {name=l266 lab=T6B}
-C {lab_pin.sym} 1220 180 0 0 {name=l267 lab=T7B}
 C {cells/stb_inj.sym} 1300 200 0 0 {name=XJ1}
 C {lab_pin.sym} 1240 160 0 0 {name=l210 lab=NP[1]}
 C {lab_pin.sym} 1240 180 0 0 {name=l211 lab=NN[1]}
