@@ -743,18 +743,23 @@ def clock_arrival(rundir, vdd, temp):
             # deskew line at code 0 with the lane's tap, latches, c2c and wires
             tfe, rfe = crossings_hyst(tc, c["v(cks)"] - c["v(cksb)"], 0.05)
             tck, rck = crossings_hyst(tc, c["v(ckl)"] - c["v(cklb)"], 0.2)
-            far_ckl = {}
+            far_ckl, dd = {}, {}
             for e, want in (("rise", True), ("fall", False)):
                 a_ = tfe[rfe == want]
                 b_ = tck[(rck == want) & (tck > t1)]
-                d_ = np.array([x - a_[a_ < x][-1] for x in b_ if np.any(a_ < x)])
-                if len(d_) < 2:
-                    fail(f"clock deck: {len(d_)} {e} crossings of the latch clock pair "
+                dd[e] = np.array([x - a_[a_ < x][-1] for x in b_ if np.any(a_ < x)])
+                if len(dd[e]) < 2:
+                    fail(f"clock deck: {len(dd[e])} {e} crossings of the latch clock pair "
                          f"after {t1 * 1e9:.1f} ns ({lvl})")
-                if np.ptp(d_) > SETTLED:
-                    fail(f"clock deck: the lane's far end to CKL ({e}) not settled "
-                         f"({lvl}): over {np.ptp(d_) * 1e12:.1f} ps")
-                far_ckl[e] = float(np.mean(d_))
+                far_ckl[e] = float(np.mean(dd[e]))
+            # settled: the mean of each rising and the falling delay after it,
+            # which K takes (the AC-coupled driver's split between the edges
+            # drifts for tens of ns, in opposite directions)
+            n_ = min(len(dd["rise"]), len(dd["fall"]))
+            mid = 0.5 * (dd["rise"][:n_] + dd["fall"][:n_])
+            if np.ptp(mid) > SETTLED:
+                fail(f"clock deck: the lane's far end to CKL, both edges' mean, not settled "
+                     f"({lvl}): over {np.ptp(mid) * 1e12:.1f} ps")
             out[lvl] = dict(t_rise=float(tr_[0]), c_fall=c_fall, k_clk=k_clk,
                             far_ckl=far_ckl)
             print(f"note: [{lvl}] clock at the strobe line's input ({nets[0]}/{nets[1]}): "
@@ -762,7 +767,9 @@ def clock_arrival(rundir, vdd, temp):
                   f"edge (mod 2 UI), falling {c_fall * 1e12:.1f} ps later (duty error "
                   f"{(c_fall - UI) * 1e12:+.1f} ps); pad slope {k_clk * 1e-9:.3f} mV/ps; "
                   f"the lane's far end to CKL at deskew code 0: rising "
-                  f"{far_ckl['rise'] * 1e12:.1f} ps, falling {far_ckl['fall'] * 1e12:.1f} ps")
+                  f"{far_ckl['rise'] * 1e12:.1f} ps, falling {far_ckl['fall'] * 1e12:.1f} ps "
+                  f"(over {np.ptp(dd['rise']) * 1e12:.1f} / {np.ptp(dd['fall']) * 1e12:.1f} ps; "
+                  f"their mean over {np.ptp(mid) * 1e12:.1f} ps)")
     # the lo rising crossing taken to the same host edge as the hi one
     n = round((out["lo"]["t_rise"] - out["hi"]["t_rise"]) / (2 * UI))
     out["lo"]["t_rise"] -= n * 2 * UI

@@ -1122,3 +1122,17 @@ static supply at VDD, 45 ns; signoff runs as named.
   Attempt: a coarse start (`set nostepsizelimit` until 7.5 ns, then the 10 ps ceiling):
   "Too many iterations without convergence" at 7.5 ns (design-time deck, tt); not used.
   The deck's tail after its window is 1.0 ns (enough for two settled CKL edges each way).
+- **The clock deck's start is metastable, and the strobe line's redrawn duty loop ran away
+  from it at ss_cold.** What failed: the lane bench at ss_cold on commit e5822f8 (run
+  l2_ss_cold): "clock deck: 0 rise crossings of the latch clock pair after 8.5 ns". Cause
+  (copies of that run's clock deck, 7-26 ns, saving the loop's VC and VR): the host clock
+  starts from its midpoint, so at the operating point the strobe line's input is balanced;
+  at ss_cold the line and its loop leave that point by themselves within about 1.5-2 ns,
+  before the clock reaches the pads (~5.6 ns), and the far end toggles at random. With the
+  loop of the stb_dcc commit f7308a0 (merged at bb15ddb) VC - VR then ran to +194 mV at
+  15 ns and +330 mV at 25 ns and the latch clock pair stopped at +0.25 V from 18 ns on;
+  with the loop before it, VC - VR stayed within 13 mV and the latch clock pair toggled
+  from 7.7 ns (far end to CKL 682.7-683.9 ps rising, 787.9-785.8 falling after 8.5 ns: the
+  AC-coupled driver's split still drifting, their mean within 0.3 ps). Fix: the merge
+  reverted (e04d4e8) until the loop starts from initial conditions found in the bench's
+  own run; the clock deck's settling check is on both edges' mean, which K takes.
