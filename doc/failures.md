@@ -1129,8 +1129,8 @@ static supply at VDD, 45 ns; signoff runs as named.
   starts from its midpoint, so at the operating point the strobe line's input is balanced;
   at ss_cold the line and its loop leave that point by themselves within about 1.5-2 ns,
   before the clock reaches the pads (~5.6 ns), and the far end toggles at random. With the
-  loop of the stb_dcc commit f7308a0 (merged at bb15ddb) VC - VR then ran to +194 mV at
-  15 ns and +330 mV at 25 ns and the latch clock pair stopped at +0.25 V from 18 ns on;
+  loop of the stb_dcc commit f7308a0 (merged at bb15ddb) VC - VR then ran to about +195 mV
+  by 13 ns and +330 mV by 25 ns and the latch clock pair stopped at +0.25 V from 18 ns on;
   with the loop before it, VC - VR stayed within 13 mV and the latch clock pair toggled
   from 7.7 ns (far end to CKL 682.7-683.9 ps rising, 787.9-785.8 falling after 8.5 ns: the
   AC-coupled driver's split still drifting, their mean within 0.3 ps). Fix: the merge
