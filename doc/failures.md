@@ -1136,3 +1136,18 @@ static supply at VDD, 45 ns; signoff runs as named.
   AC-coupled driver's split still drifting, their mean within 0.3 ps). Fix: the merge
   reverted (e04d4e8) until the loop starts from initial conditions found in the bench's
   own run; the clock deck's settling check is on both edges' mean, which K takes.
+- **phase_model_error after the two terms (row max 5 ps): met at ss_cold, not at tt.**
+  Attempt 1 (commit 44db014, K per edge): tt 11.9 ps (lane bench run l1_tt; lane
+  318.3/318.4 ps, model 306.5/311.5 ps). Attempt 2 (K the mean of both edges, commit
+  1b385ca): ss_cold 4.0 ps (run l3_ss_cold; lane 324.2/319.4, model 320.3/321.7; 27.8 ps
+  in the CI run of 045358a); tt 9.9 ps on commit 5e63357 (run l4_tt; lane 318.3/318.4,
+  model 308.5/309.5). In both, the preamp's large-signal term (-4.8 ps tt, -7.2 ss_cold)
+  brought the data crossing within 0.7 ps (tt) of the lane's. What remains at tt: the lane
+  deck's own 20 ps step ceiling (+5.1 ps on the strobe segment in the probe deck above) and
+  the lane clock's delay moving about twice as much with the stepped supply as between the
+  static tables (the lane's CKL rising -0.196 ps/mV against data -0.039, about 14 ps over
+  90 mV, against the model's 7.1 ps between its levels, run l1_tt): about 3.5 ps on the mean
+  phase. Neither is a term of the model's delay path: the first is the lane deck's
+  accuracy (a 10 ps ceiling costs it about twice the CPU), the second a dynamic supply
+  response that static tables at two levels do not hold. Left open (pending
+  karlrx:spec:phase_model_error).
