@@ -263,7 +263,7 @@ def instance(inst, path, name, conn, code_pins=None):
 def lane_clock_branch():
     """Subcircuit lane_clk: subcircuit lane of lane/lane.spice, ports and lines as
     the tree has them now, less its deserialiser instance (a subcircuit named
-    deser) and what drives only it. The model's clock deck puts it at the
+    deser; the wires on the deserialiser's pins stay). The model's clock deck puts it at the
     spine's far end: the lane's own spine tap, deskew line and latch clock pair
     with their real loads (both latches, the c2c, the wires), without the
     deserialiser's 1242 MOSFETs, which hang on the c2c's output, not on CKL."""
