@@ -1143,7 +1143,9 @@ static supply at VDD, 45 ns; signoff runs as named.
   in the CI run of 045358a); tt 9.9 ps on commit 5e63357 (run l4_tt; lane 318.3/318.4,
   model 308.5/309.5); ff_hot 8.6 ps on commit 3b155c6 (run l5_ff_hot; lane 324.8/324.0,
   model 316.2/317.1; 24.7 ps in that CI run); ss_hot 8.4 ps on commit c4d0a7e (run
-  l6_ss_hot; lane 317.7/317.2, model 309.3/310.5; 24.2 ps in that CI run). In both attempts, the preamp's large-signal term (-4.8 ps tt, -7.2 ss_cold)
+  l6_ss_hot; lane 317.7/317.2, model 309.3/310.5; 24.2 ps in that CI run); ff_cold 15.1
+  ps on commit 68ca454 (run l7_ff_cold; lane 333.9/332.5, model 318.7/320.0; 22.5 ps in that
+  CI run; K +4.9 ps, the preamp's term -2.5 ps; the rest there not read apart). In both attempts, the preamp's large-signal term (-4.8 ps tt, -7.2 ss_cold)
   brought the data crossing within 0.7 ps (tt) of the lane's. What remains at tt: the lane
   deck's own 20 ps step ceiling (+5.1 ps on the strobe segment in the probe deck above) and
   the lane clock's delay moving about twice as much with the stepped supply as between the
