@@ -9,7 +9,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import budget, pda, pulse, tables, wiener  # noqa: E402
+from model import budget, duty, pda, pulse, tables, wiener  # noqa: E402
 
 # ---- The hand-worked pulse.
 # UI = 600 ps (half a UI = 300 ps, a whole number of 1 ps steps). h is
@@ -281,20 +281,21 @@ def test_table_parser_refusals(edit):
 
 
 def test_margins_lines_per_supply_level():
-    # the same phases as the hand case above, but the ISI at VDD - 90 mV is 30 ps
-    # larger each side: early = min(300 - 100, 340 - 130, 310 - 100, 330 - 130)
-    # = 200 ps (rise_hi, then fall_lo at 200 too: the tie goes to fall_lo, first
-    # in sorted order); late = min(325 - 110, 285 - 140, 315 - 110, 295 - 140)
-    # = 145 ps (rise_lo)
+    # the phases of the hand case above, the falling edge at VDD - 90 mV 1 ps
+    # earlier (329 ps), and the ISI at VDD - 90 mV 30 ps larger each side:
+    # early = min(300 - 100, 340 - 130, 310 - 100, 329 - 130) = 199 ps (fall_lo,
+    # 1 ps clear of rise_hi's 200: no floating-point tie, whose outcome moved
+    # with `sum`'s compensated addition in Python 3.12); late = min(325 - 110,
+    # 285 - 140, 315 - 110, 296 - 140) = 145 ps (rise_lo)
     ui = 625e-12
     ph = {("rise", "hi"): 300e-12, ("rise", "lo"): 340e-12,
-          ("fall", "hi"): 310e-12, ("fall", "lo"): 330e-12}
+          ("fall", "hi"): 310e-12, ("fall", "lo"): 329e-12}
     early = {"hi": {"dj": 20e-12, "rj": 30e-12, "isi": 50e-12},
              "lo": {"dj": 20e-12, "rj": 30e-12, "isi": 80e-12}}
     late = {"hi": {"dj": 20e-12, "rj": 30e-12, "isi": 60e-12},
             "lo": {"dj": 20e-12, "rj": 30e-12, "isi": 90e-12}}
     me, we, ml, wl, _, _ = budget.margins(ph, ui, early, late)
-    assert me == pytest.approx(200e-12) and we == "fall_lo"
+    assert me == pytest.approx(199e-12) and we == "fall_lo"
     assert ml == pytest.approx(145e-12) and wl == "rise_lo"
 
 
@@ -311,3 +312,62 @@ def test_phases_with_p_per_level():
     assert ph[("rise", "hi")] == pytest.approx(300e-12)
     assert ph[("rise", "lo")] == pytest.approx(340e-12)
     assert ph[("fall", "lo")] == pytest.approx(340e-12)
+
+
+# ---- The duty line (model/duty.py, eq. 1): the row's limit only while the row
+# is met, otherwise the last recorded run's worst.
+def test_duty_line_takes_the_limit_only_while_the_row_is_met():
+    met = {"run": "run A", "met": True, "worst_ps": 7.5, "conditions": "c"}
+    unmet = {"run": "run B", "met": False, "worst_ps": 237.2, "conditions": "c"}
+    v, src = duty.line(9.0, met)
+    assert v == pytest.approx(9e-12) and "limit" in src and "run A" in src
+    v, src = duty.line(9.0, unmet)
+    assert v == pytest.approx(237.2e-12) and "run B" in src and "237.2" in src
+
+
+@pytest.mark.parametrize("rec", [
+    {"run": "r", "met": True, "worst_ps": 12.0, "conditions": "c"},    # met, yet over the limit
+    {"run": "r", "met": "yes", "worst_ps": 5.0, "conditions": "c"},    # not a truth value
+    {"run": "r", "met": False, "worst_ps": float("nan"), "conditions": "c"},
+    {"run": "r", "met": False, "conditions": "c"},                     # no figure
+])
+def test_duty_line_refusals(rec):
+    with pytest.raises(duty.DutyError):
+        duty.line(9.0, rec)
+
+
+def test_duty_row_limit_read_from_its_definition(tmp_path):
+    assert duty.row_limit_ps(ROOT) == pytest.approx(9.0)
+    (tmp_path / "signoff/parts").mkdir(parents=True)
+    (tmp_path / duty.ROW_FILE).write_text('[[spec]]\nname = "other"\nmax = 3\nunit = "ps"\n')
+    with pytest.raises(duty.DutyError):
+        duty.row_limit_ps(str(tmp_path))
+    with pytest.raises(duty.DutyError):
+        duty.row_limit_ps(str(tmp_path / "nowhere"))
+
+
+def test_duty_record_in_the_source_is_whole():
+    v, src = duty.line(duty.row_limit_ps(ROOT))
+    assert v > 0 and duty.LAST_RUN["run"] in src
+
+
+def test_inplace_term_moves_every_code_alike():
+    # the lane's far end to CKL at deskew code 0 reads 695 / 698 ps at VDD and
+    # 700 / 703 at VDD - 90 mV, the deskew table 691 / 692 and 694 / 695 at
+    # code 0: +4 / +6 and +6 / +8 ps, K = their means, +5 at VDD and +7 ps at
+    # VDD - 90 mV, added to eq. (1) at every code and both edges
+    tab = {"strobe_ps": {"hi": {"rise": [500.0, 520.0], "fall": [501.0, 521.0]},
+                         "lo": {"rise": [505.0, 525.0], "fall": [506.0, 526.0]}},
+           "deskew_ps": {"hi": {"rise": [691.0, 704.0], "fall": [692.0, 705.0]},
+                         "lo": {"rise": [694.0, 707.0], "fall": [695.0, 708.0]}}}
+    far = {"hi": {"rise": 695e-12, "fall": 698e-12}, "lo": {"rise": 700e-12, "fall": 703e-12}}
+    k = budget.inplace_term(far, tab["deskew_ps"])
+    assert k[("rise", "hi")] == pytest.approx(5e-12)
+    assert k[("fall", "hi")] == pytest.approx(5e-12)
+    assert k[("rise", "lo")] == pytest.approx(7e-12)
+    assert k[("fall", "lo")] == pytest.approx(7e-12)
+    t0 = budget.sample_times(625e-12, tab, 1, 1)
+    t1 = budget.sample_times(625e-12, tab, 1, 1, k)
+    for key in t0:
+        assert t1[key] - t0[key] == pytest.approx(k[key])
+    assert t1[("fall", "hi")] == pytest.approx((625 + 521 + 705 + 5) * 1e-12)

@@ -1193,3 +1193,78 @@ Design-time decks are plain ngspice decks in build/dl of the part's worktree (tt
 - **spinedc bench, the line's delay from the static start.** What failed: at ss_hot, code 63, the first far-end edge came 3.8 ns after the first input edge (the static start lost the first edge); at ff_cold, code 63, the delay 1.895 ns fell below a window checked 0.2 ns too tightly. Fix: the delay taken modulo the period into the window of the code's delay at every corner ((0.2, 1.45] ns at code 0, (1.7, 2.95] ns at code 63) and checked against that window alone.
 - **Result (commit 3c0272d; runs H_stb_C and H_sdc_C, C the corner).** Strobe rows met at all five corners with the loop free: step 22.8-30.3 ps, smallest step 14.6-17.4 ps, range 1236.7-1558.2 ps, 0.0629-0.1372 ps/mV (ss_hot); the line's duty through the measured pairs -21.4..+9.5 ps over the corners (the carries into a segment kick the loop; ss_hot the worst), the integrator's largest move within a code 1.9-5.1 mV. spinedc rows met at all five corners: spine duty at the levels 1.47-7.71 ps at code 0 (ff_hot the worst: the loop settles there with 7.22 ps of its own, VC - VR about -27 mV; not separated, likely the mean sensing with unequal rising and falling edges) and 0.90-2.90 ps at code 63; periods in flight across a supply step 3.6-10.0 ps at code 0 and 6.8-29.1 ps at code 63 (printed, no row: the supply line of the budget); settling from the clock's start 38.8-51.5 ns at code 0, 41.2-59.3 ns at code 63.
 
+## Design failures: the margin model's sampling phase, duty line and run time
+
+Design-time decks in the worktree's build/diag (not committed) on commit 2723437, tt, the
+lane deck of benches/lane.py with probes added, codes 25/17 (the model's training at tt),
+static supply at VDD, 45 ns; signoff runs as named.
+
+- **The lane samples 22-28 ps later than the model places it** (design review D7; the
+  lane bench's phase_model_error_ps 21.9 tt, 24.2 ss_hot, 27.8 ss_cold, 24.7 ff_hot,
+  22.5 ff_cold in the .ci/run of commit 045358a, no row reading it). Cause, segment by
+  segment against the model (probe deck, static VDD): the clock at the strobe line's
+  input +0.9 ps against the clock deck; the strobe line's input to the spine's far end
+  +5.1 ps against the strobe table (the lane deck's 20 ps step ceiling: the same line at
+  code 0 in a 10 ps deck reads the table within 0.1 ps, and the lane-runtime
+  attempt above put the lane clock +7.3 ps late at 20 ps); the far end to CKL +8.7 ps
+  rising, +5.9 falling against the deskew table (the deskew bench drives the line from
+  ideal 60 ps edges into two latches, 22 fF and a 5 fF stand-in for the c2c, where the
+  lane has the spine's own edges, its 40 ohm tap, the sampler and the drawn c2c); the
+  data's crossings at the preamp output 3.7 ps earlier than the model's mean crossing
+  (3535.9 against 3539.6 ps after the host edge; the Wiener model's pattern-mean crossing,
+  3540.1 ps, is no closer: the transistor preamp's output pulse crosses zero 1.9 ps
+  rising and 6.7 ps falling before the Wiener model's, a limiting preamp's large-signal
+  delay that the 4 mV step does not see). The lane deck's phase at VDD read 325.1/322.3 ps
+  after the mean data crossing against the model's 306.5 ps, 18.6 ps; with the droop the
+  CI figure was 21.9 ps. Fix: two terms in the model, each measured in the model bench's
+  own run: K (model/budget.py eq. 1), the lane's far end to CKL at deskew code 0 in the
+  clock deck (subcircuit lane less its deserialiser at the spine's far end) less the deskew
+  table's code 0, +4.2/+8.0 ps at VDD, +4.4/+8.7 ps at VDD - 90 mV at tt (design-time
+  signoff run m1_tt); and the preamp's large-signal term from the pulse deck's transistor
+  output against the Wiener model's, which moves P. Training emulates the lane with both
+  (phase P - K). The strobe segment's +5.1 ps is the lane deck's own step ceiling, not a
+  model term, and is left in the row's figure.
+- **Decks run by hand read the strobe line 25 ps slow (a false lead).** Design-time decks
+  run with ngspice outside signoff (no run folder's .spiceinit, so without
+  ngbehavior=hsa) read the strobe line at code 0 760.0 ps against its table's 734.4,
+  +23.3 to +25.5 ps at codes 0, 25, 26 and 63, and a cut-down copy of the model's own
+  strobe sweep deck read 760.0 too; the same decks with the run folder's .spiceinit read
+  734.4 ps. Cause: the kit's models under ngspice's default compatibility mode. Fix:
+  every design-time deck runs with HOME at a signoff run folder's spice/ (its .spiceinit).
+- **The clock deck with the lane's branch costs 31 CPU-s a level against 12** (model-runtime).
+  Attempt: a coarse start (`set nostepsizelimit` until 7.5 ns, then the 10 ps ceiling):
+  "Too many iterations without convergence" at 7.5 ns (design-time deck, tt); not used.
+  The deck's tail after its window is 1.0 ns (enough for two settled CKL edges each way).
+- **The clock deck's start is metastable, and the strobe line's redrawn duty loop ran away
+  from it at ss_cold.** What failed: the lane bench at ss_cold on commit e5822f8 (run
+  l2_ss_cold): "clock deck: 0 rise crossings of the latch clock pair after 8.5 ns". Cause
+  (copies of that run's clock deck, 7-26 ns, saving the loop's VC and VR): the host clock
+  starts from its midpoint, so at the operating point the strobe line's input is balanced;
+  at ss_cold the line and its loop leave that point by themselves within about 1.5-2 ns,
+  before the clock reaches the pads (~5.6 ns), and the far end toggles at random. With the
+  loop of the stb_dcc commit f7308a0 (merged at bb15ddb) VC - VR then ran to about +195 mV
+  by 13 ns and +330 mV by 25 ns and the latch clock pair stopped at +0.25 V from 18 ns on;
+  with the loop before it, VC - VR stayed within 13 mV and the latch clock pair toggled
+  from 7.7 ns (far end to CKL 682.7-683.9 ps rising, 787.9-785.8 falling after 8.5 ns: the
+  AC-coupled driver's split still drifting, their mean within 0.3 ps). Fix: the merge
+  reverted (e04d4e8) until the loop starts from initial conditions found in the bench's
+  own run; the clock deck's settling check is on both edges' mean, which K takes.
+- **phase_model_error after the two terms (row max 5 ps): met at ss_cold, not at tt.**
+  Attempt 1 (commit 44db014, K per edge): tt 11.9 ps (lane bench run l1_tt; lane
+  318.3/318.4 ps, model 306.5/311.5 ps). Attempt 2 (K the mean of both edges, commit
+  1b385ca): ss_cold 4.0 ps (run l3_ss_cold; lane 324.2/319.4, model 320.3/321.7; 27.8 ps
+  in the CI run of 045358a); tt 9.9 ps on commit 5e63357 (run l4_tt; lane 318.3/318.4,
+  model 308.5/309.5); ff_hot 8.6 ps on commit 3b155c6 (run l5_ff_hot; lane 324.8/324.0,
+  model 316.2/317.1; 24.7 ps in that CI run); ss_hot 8.4 ps on commit c4d0a7e (run
+  l6_ss_hot; lane 317.7/317.2, model 309.3/310.5; 24.2 ps in that CI run); ff_cold 15.1
+  ps on commit 68ca454 (run l7_ff_cold; lane 333.9/332.5, model 318.7/320.0; 22.5 ps in that
+  CI run; K +4.9 ps, the preamp's term -2.5 ps; the rest there not read apart). In both attempts, the preamp's large-signal term (-4.8 ps tt, -7.2 ss_cold)
+  brought the data crossing within 0.7 ps (tt) of the lane's. What remains at tt: the lane
+  deck's own 20 ps step ceiling (+5.1 ps on the strobe segment in the probe deck above) and
+  the lane clock's delay moving about twice as much with the stepped supply as between the
+  static tables (the lane's CKL rising -0.196 ps/mV against data -0.039, about 14 ps over
+  90 mV, against the model's 7.1 ps between its levels, run l1_tt): about 3.5 ps on the mean
+  phase. Neither is a term of the model's delay path: the first is the lane deck's
+  accuracy (a 10 ps ceiling costs it about twice the CPU), the second a dynamic supply
+  response that static tables at two levels do not hold. Left open (pending
+  karlrx:spec:phase_model_error).
