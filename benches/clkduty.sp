@@ -1,37 +1,39 @@
-karlrx clkduty: duty error of the latches' clock pair over the whole clock path (design review L4, R2)
+karlrx clkduty: duty error of the latches' clock pair over the whole clock path, every loop free (design review L4, R2, D1, D2)
 * Bench clkduty (plain ngspice deck). The whole sampling clock path of one lane, in
 * transistors, from the clock pads to the latches' clock pair: term, the clock receiver's
-* preamps, the strobe line, the spine with seven other lanes' loads (lane/clkpath.spice),
-* and the lane under test's clock: its spine tap, deskew line, the two latches (the
-* sampler, lane/sampler.spice) and the lane's c2c, with the wires of lane/lane.spice.
-* The deserialiser behind the c2c is left out (it loads only the c2c's CMOS outputs,
-* here 15 fF a side as in the lane), since it holds 40 % of the lane's devices and
-* does not touch CKL/CKLB; this keeps a mismatch sample near half a minute.
+* preamps, the strobe line with its duty loop, the spine with seven other lanes' loads
+* (lane/clkpath.spice), and the lane under test's clock: its spine tap, deskew line, the
+* two latches (the sampler, lane/sampler.spice) and the lane's c2c, with the wires of
+* lane/lane.spice. The deserialiser behind the c2c is left out (it loads only the c2c's
+* CMOS outputs, here 15 fF a side as in the lane): it holds 40 % of the lane's devices
+* and does not touch CKL/CKLB.
 * Source: the forwarded 800 MHz clock at the pads as a differential sine (after the
 * channel's 4 dB it is close to one), 1.2 V CM, 440 mVppd (700 mVppd less 4 dB), so an
-* offset of any stage turns into duty error as it does in the lane. The data pair sits
-* at a static +50 mV, so the latches decide every edge as in the lane.
-* Start: the running steady state. The latch clock driver (dsk_out) is AC-coupled:
-* its pfet gates GA/GB hang from VB through 160 kohm behind 400 fF (tau about 64 ns).
-* In the product the clock runs for tens of microseconds (training, about 36 us)
-* before any decision counts, so each coupling capacitor holds mean(XA) - mean(VB),
-* the mean of its pre-driver side less the gates' bias, and the gates swing about VB.
-* A transient started from a still clock does not hold that state: the operating
-* point (clock at its midpoint) leaves a mismatched line at one rail, and the
-* capacitors charge to the static pre-driver levels (gates 0.4-0.6 V apart, decaying
-* with 64 ns); after a code step the wave's mean moves and decays the same way.
-* The start from a still clock is a separate property (the latch clock start-up
-* row), not this one. So each code is simulated on its own, codes static, and the
-* capacitors' state at t = 0 is set as the running state: switches SGA/SGB hold
-* GA/GB at VB + VGA / VB + VGB through the transient's operating point and open at
-* 1 ps (VB is the driver's own bias node, so the hold carries no net current out
-* of it). Pass 1: VGA = (XA - XB)/2 at the operating point (the middle of a 50 %
-* wave between the two static levels), VGB = -VGA; the gates' mean offset from VB
-* over two whole periods of the window is what that guess missed (the wave's
-* own duty error, unequal high and low levels). Pass 2: VGA, VGB less those
-* offsets; pass 3: a secant step from passes 1 and 2 (the hold is referred to VB,
-* which moves with the held gates). The duty is measured on pass 3; each pass's
-* remaining gate offsets are printed (clkduty: lines) to show the start settled.
+* offset of any stage turns into duty error as it does in the lane. It starts at its
+* peak, so the operating point puts every stage on one rail (at its midpoint a
+* mismatched line sits anywhere, and at ss_cold the operating point was not found).
+* The data pair sits at a static +50 mV, so the latches decide every edge.
+*
+* No source or switch touches a node of the IP: every loop runs free in every pass.
+* What holds state over many clock periods, and how its running value is found in
+* this run (each code set simulated on its own, codes static):
+*   - the strobe line's duty loop (stb_dcc): its integrator node VZ (on XCI), its
+*     output VC (started at VZ: no current in RZ, the integrator at rest) and its
+*     sense filter nodes FP/FN (RF into the first pair's gates);
+*   - the latch clock driver's coupling capacitors (dsk_out): its gates GA/GB (RGA/RGB
+*     from VB, 400 fF, about 64 ns).
+* These nodes get .ic values (parameters i_*) for the transient's start only; every
+* other node, AN/AP and VM of the loop among them, takes its DC value from them.
+* Pass 1 starts from the operating point: VZ at the loop's reference VR (the balance
+* of a line without mismatch), FP/FN at the middle of the static SP/SN, the gates at
+* VB +/- half the pre-driver's static difference. Each pass reads, over two whole
+* clock periods of its window: the drift of VZ (VZ(end) - VZ(start): zero once the
+* loop's integrator sits at its balance), the means of SP/SN (the settled FP/FN) and
+* the gates' mean less VB (zero once the capacitors hold their running charge). The
+* next pass starts FP/FN at those means, the gates' common and differential parts
+* by steps of their own (below), VZ by a 3 mV trial step against its drift (pass 2),
+* then by secant steps. The duty is measured on pass 4; its remaining VZ
+* drift and gate offsets are printed (clkduty: lines) to show the start settled.
 * Measured on V(CKL) - V(CKLB): each high time (rising crossing to the next falling
 * crossing) over two clock periods (from 3.0 ns at codes 0/0, 7.0 ns at the full
 * codes, once the line carries a steady wave), their mean less half the period
@@ -47,37 +49,34 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path 
 .include $ROOT/lane/clkpath.spice
 .include $ROOT/lane/sampler.spice
 
+* code pins (cpin 0: codes 0/0; 1: the supply, the full codes) and the start values of the state nodes, set per pass
+.param cpin=0
+.param i_vz=0 i_fp=0 i_fn=0 i_ga=0 i_gb=0
+
 VDD vdd 0 {vdd}
 Iref iref 0 100u
 
-* forwarded clock at the pads: 800 MHz sine, 1.2 V CM, 220 mV peak a side pair
-VCP ckp 0 sin(1.2 0.11 800meg 0 0 0)
-VCN ckn 0 sin(1.2 0.11 800meg 0 0 180)
+* forwarded clock at the pads: 800 MHz sine, 1.2 V CM, 220 mV peak a side pair, from its peak
+VCP ckp 0 sin(1.2 0.11 800meg 0 0 90)
+VCN ckn 0 sin(1.2 0.11 800meg 0 0 270)
 * the data pair, static
 VDP dp 0 1.225
 VDN dn 0 1.175
 
-* code pins, static in each transient: 0 (codes 0/0), then altered to the supply
-* (strobe 63, deskew 31: the full codes)
-VS0 s0 0 dc 0
-VS1 s1 0 dc 0
-VS2 s2 0 dc 0
-VS3 s3 0 dc 0
-VS4 s4 0 dc 0
-VS5 s5 0 dc 0
-VD0 d0 0 dc 0
-VD1 d1 0 dc 0
-VD2 d2 0 dc 0
-VD3 d3 0 dc 0
-VD4 d4 0 dc 0
+* code pins, static in each transient: 0 (codes 0/0) or the supply (strobe 63, deskew 31)
+VS0 s0 0 {cpin*vdd}
+VS1 s1 0 {cpin*vdd}
+VS2 s2 0 {cpin*vdd}
+VS3 s3 0 {cpin*vdd}
+VS4 s4 0 {cpin*vdd}
+VS5 s5 0 {cpin*vdd}
+VD0 d0 0 {cpin*vdd}
+VD1 d1 0 {cpin*vdd}
+VD2 d2 0 {cpin*vdd}
+VD3 d3 0 {cpin*vdd}
+VD4 d4 0 {cpin*vdd}
 
 Xcp ckp ckn iref s0 s1 s2 s3 s4 s5 cks cksb wck ld nbias ndly vdd 0 clkpath
-* the strobe line's duty loop held at its balance (VC = VR) in every run, the
-* nominal runs' settled state (a free loop settled within 2 mV of it in the strobe
-* line's design-time runs). In the mismatch samples this is the line WITHOUT its loop's
-* correction: a start that settles a free loop (120-250 ns from no correction at
-* code 63) is not built into this bench yet, so those figures are not the product's
-EVCS xcp.xstb.vc 0 xcp.xstb.vr 0 1
 * the lane under test, its clock side as in lane/lane.spice
 RTS cks cksl 40
 RTSB cksb cksbl 40
@@ -93,23 +92,13 @@ CWD2 ckdb 0 15f
 CWQ1 qe 0 9f
 CWQ2 qo 0 9f
 
-* the coupling capacitors' start state (see the header): the driver's gates held
-* at VB + VGA / VB + VGB through the transient's operating point, let go at 1 ps;
-* open, the switches leave 1 Tohm on the 160 kohm gate bias (no effect)
-VGA gaf xdsk.xout.vb dc 0
-VGB gbf xdsk.xout.vb dc 0
-SGA gaf xdsk.xout.ga hold 0 shold
-SGB gbf xdsk.xout.gb hold 0 shold
-VHOLD hold 0 pwl(0 1 1p 0)
-.model shold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+* start values of the state nodes (transient start only; see the header)
+.ic v(xcp.xstb.xdcc.vz)={i_vz} v(xcp.xstb.vc)={i_vz} v(xcp.xstb.xdcc.fp)={i_fp} v(xcp.xstb.xdcc.fn)={i_fn}
+.ic v(xdsk.xout.ga)={i_ga} v(xdsk.xout.gb)={i_gb}
 
 .control
 set num_threads=1
 option klu
-* codes 0/0 (code pins at 0): the clock's first edge reaches CKL about 2.2 ns after
-* the start at tt, so two periods from 3.0 ns; full codes (code pins at the supply,
-* strobe 63 / deskew 31): first edge about 4.1 ns, upstream duty steady from about
-* 5.5 ns (design runs at tt, nominal and sample 1), so two periods from 7.0 ns
 set code = 0
 while $code < 2
   if $code = 0
@@ -117,85 +106,125 @@ while $code < 2
     set w1 = 5.5n
     set t1 = 5.5n
     set t2 = 6.8n
+    alterparam cpin = 0
   else
     set w0 = 7.0n
     set w1 = 9.5n
     set t1 = 9.5n
     set t2 = 10.8n
-    alter vs0 dc = $vsup
-    alter vs1 dc = $vsup
-    alter vs2 dc = $vsup
-    alter vs3 dc = $vsup
-    alter vs4 dc = $vsup
-    alter vs5 dc = $vsup
-    alter vd0 dc = $vsup
-    alter vd1 dc = $vsup
-    alter vd2 dc = $vsup
-    alter vd3 dc = $vsup
-    alter vd4 dc = $vsup
+    alterparam cpin = 1
   end
-  * pass 1: the gates at VB +/- half the pre-driver's static difference
+  reset
+  * pass 1's start from the operating point (clock at its peak: one rail)
   op
-  if $code = 0
-    let vs = v(vdd)
-    set vsup = $&vs
+  let p_vz = v(xcp.xstb.vr)
+  let p_fp = (v(xcp.cksh) + v(xcp.ckshb)) / 2
+  let p_fn = p_fp
+  let dx = (v(xdsk.xout.xa) - v(xdsk.xout.xb)) / 2
+  let p_ga = v(xdsk.xout.vb) + dx
+  let p_gb = v(xdsk.xout.vb) - dx
+  set s_vz = $&p_vz
+  set s_fp = $&p_fp
+  set s_fn = $&p_fn
+  set s_ga = $&p_ga
+  set s_gb = $&p_gb
+  set pass = 1
+  while $pass < 5
+    alterparam i_vz = $s_vz
+    alterparam i_fp = $s_fp
+    alterparam i_fn = $s_fn
+    alterparam i_ga = $s_ga
+    alterparam i_gb = $s_gb
+    reset
+    if $pass < 4
+      tran 5p $t1 0 20p
+    else
+      tran 5p $t2 0 20p
+    end
+    * what the pass left unsettled, over two whole periods of its window
+    meas tran z0 find v(xcp.xstb.xdcc.vz) at=$w0
+    meas tran z1 find v(xcp.xstb.xdcc.vz) at=$w1
+    meas tran msp avg v(xcp.cksh) from=$w0 to=$w1
+    meas tran msn avg v(xcp.ckshb) from=$w0 to=$w1
+    let fd = v(xcp.xstb.xdcc.fp) - v(xcp.xstb.xdcc.fn)
+    meas tran mf avg fd from=$w0 to=$w1
+    let sd = v(xcp.cksh) - v(xcp.ckshb)
+    meas tran es avg sd from=$w0 to=$w1
+    let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
+    let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
+    meas tran ea avg ga from=$w0 to=$w1
+    meas tran eb avg gb from=$w0 to=$w1
+    let dz = z1 - z0
+    let dzu = dz * 1e6
+    let eam = ea * 1e3
+    let ebm = eb * 1e3
+    let esm = es * 1e3
+    let mfm = mf * 1e3
+    echo "clkduty: code set $code pass $pass: VZ $s_vz V drifts $&dzu uV, SP - SN $&esm mV, FP - FN $&mfm mV, gates' mean less VB (GA / GB) $&eam / $&ebm mV"
+    if $pass < 4
+      * FP/FN: the means of what they filter
+      set s_fp = $&msp
+      set s_fn = $&msn
+      * VZ: a 3 mV trial step against its drift, then secant steps on the drift (at
+      * most 30 mV a step)
+      if $pass = 1
+        let nz = $s_vz + 3e-3
+        if dz > 0
+          let nz = $s_vz - 3e-3
+        end
+      else
+        let kz = (dz - $q_dz) / ($s_vz - $q_vz)
+        let nz = $s_vz - dz / kz
+        if nz > $s_vz + 0.03
+          let nz = $s_vz + 0.03
+        end
+        if nz < $s_vz - 0.03
+          let nz = $s_vz - 0.03
+        end
+      end
+      * gates: their common and differential parts step apart (the common part
+      * moves VB, the pair's bias, with it: about 0.3 V/V of the start value reaches
+      * the mean less VB; the differential part about 1 V/V), at first by those
+      * slopes, then by secant steps; a secant slope outside 0.1-2 V/V is not trusted
+      let cm = (ea + eb) / 2
+      let dm = (ea - eb) / 2
+      let sc = ($s_ga + $s_gb) / 2
+      let sd = ($s_ga - $s_gb) / 2
+      let kc = 0.3
+      let kd = 1
+      if $pass > 1
+        let kc = (cm - $q_cm) / (sc - $q_sc)
+        let kd = (dm - $q_dm) / (sd - $q_sd)
+        if kc < 0.1
+          let kc = 0.3
+        end
+        if kc > 2
+          let kc = 0.3
+        end
+        if kd < 0.1
+          let kd = 1
+        end
+        if kd > 2
+          let kd = 1
+        end
+      end
+      let nc = sc - cm / kc
+      let nd = sd - dm / kd
+      let na = nc + nd
+      let nb = nc - nd
+      set q_cm = $&cm
+      set q_dm = $&dm
+      set q_sc = $&sc
+      set q_sd = $&sd
+      set q_vz = $s_vz
+      set q_dz = $&dz
+      set s_vz = $&nz
+      set s_ga = $&na
+      set s_gb = $&nb
+    end
+    let pass = $pass + 1
+    set pass = $&pass
   end
-  let dga = (v(xdsk.xout.xa) - v(xdsk.xout.xb)) / 2
-  let dgb = -dga
-  set sga = $&dga
-  set sgb = $&dgb
-  alter vga dc = $sga
-  alter vgb dc = $sgb
-  * time step at most 20 ps (it was 5 ps): about a third of the CPU time; the duty
-  * figures moved by 0.01-0.24 ps against 5 ps at the five corners
-  tran 5p $t1 0 20p
-  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
-  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
-  meas tran ea1 avg ga from=$w0 to=$w1
-  meas tran eb1 avg gb from=$w0 to=$w1
-  let ea1m = ea1 * 1e3
-  let eb1m = eb1 * 1e3
-  set sea1 = $&ea1m
-  set seb1 = $&eb1m
-  * pass 2: less what pass 1 missed
-  let dga = $sga - ea1
-  let dgb = $sgb - eb1
-  set sga2 = $&dga
-  set sgb2 = $&dgb
-  alter vga dc = $sga2
-  alter vgb dc = $sgb2
-  tran 5p $t1 0 20p
-  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
-  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
-  meas tran ea2 avg ga from=$w0 to=$w1
-  meas tran eb2 avg gb from=$w0 to=$w1
-  let ea2m = ea2 * 1e3
-  let eb2m = eb2 * 1e3
-  set sea2 = $&ea2m
-  set seb2 = $&eb2m
-  * pass 3: a secant step on each gate from passes 1 and 2 (the hold is referred to
-  * VB, which moves with the held gates, so one step of -1 V/V overshoots: by up to
-  * 1.8 times at ss_cold); a secant slope under 0.2 V/V is not trusted (step -1)
-  let ka = (ea2 - $sea1 / 1e3) / ($sga2 - $sga)
-  let kb = (eb2 - $seb1 / 1e3) / ($sgb2 - $sgb)
-  if abs(ka) < 0.2
-    let ka = -1
-  end
-  if abs(kb) < 0.2
-    let kb = -1
-  end
-  let dga = $sga2 - ea2 / ka
-  let dgb = $sgb2 - eb2 / kb
-  alter vga dc = $&dga
-  alter vgb dc = $&dgb
-  tran 5p $t2 0 20p
-  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
-  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
-  meas tran ea3 avg ga from=$w0 to=$w1
-  meas tran eb3 avg gb from=$w0 to=$w1
-  let ea3m = ea3 * 1e3
-  let eb3m = eb3 * 1e3
-  echo "clkduty: code set $code: gates' mean less VB (GA / GB), pass 1 $sea1 / $seb1 mV, pass 2 $sea2 / $seb2 mV, pass 3 $&ea3m / $&eb3m mV"
   let vd = v(ckl) - v(cklb)
   meas tran ra when vd=0 rise=1 from=$w0
   meas tran rb when vd=0 rise=2 from=$w0

@@ -10,6 +10,7 @@ T {X1..X7: one thermometer segment each (four units on T1..T7 from XDEC). X8: D1
 T {Every stage's delay is about 0.69 * RL * C: VDD enters only through junction capacitances and the tails' output resistance (L=1).} -400 -640 0 0 0.22 0.22 {}
 T {XBUF: a dsk_cell with its units off after the last switched stage: it restores the edge, so the driver sees nearly the same edge at every code (the last switched stage's edge is 110-240 ps at 20-80 % from code 0 to 31).} -400 -580 0 0 0.22 0.22 {}
 T {XOUT: drives CKO/CKOB at levels referenced to VSS (low about 0 V, high = tail current * ROP) into two latches' clock pairs, about 22 fF of wire a side and one c2c.} -400 -550 0 0 0.22 0.22 {}
+T {XDCC: the lane's duty loop (design review D2): it senses the latch clock pair CKO/CKOB itself, so the spine, this line's eleven stages and the AC-coupled driver all lie inside it, and steers XOUT's gates GA/GB. Its sense, integrator and actuator are differential or VSS-referenced, so the 90 mV droop moves none of them apart.} -400 -520 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=CKI}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=CKIB}
 C {opin.sym} -400 -440 0 0 {name=p3 lab=CKO}
@@ -147,9 +148,19 @@ C {lab_pin.sym} 1220 340 0 0 {name=l100 lab=A9P}
 C {lab_pin.sym} 1220 360 0 0 {name=l101 lab=A9N}
 C {lab_pin.sym} 1380 340 0 0 {name=l102 lab=CKO}
 C {lab_pin.sym} 1380 360 0 0 {name=l103 lab=CKOB}
+C {lab_pin.sym} 1380 400 0 0 {name=l119 lab=GA}
+C {lab_pin.sym} 1380 420 0 0 {name=l120 lab=GB}
 C {lab_pin.sym} 1220 420 0 0 {name=l104 lab=NDLY}
 C {lab_pin.sym} 1380 440 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 1380 460 0 0 {name=l106 lab=VSS}
+C {cells/dsk_dcc.sym} 1700 400 0 0 {name=XDCC}
+C {lab_pin.sym} 1620 340 0 0 {name=l121 lab=CKO}
+C {lab_pin.sym} 1620 360 0 0 {name=l122 lab=CKOB}
+C {lab_pin.sym} 1780 340 0 0 {name=l123 lab=GA}
+C {lab_pin.sym} 1780 360 0 0 {name=l124 lab=GB}
+C {lab_pin.sym} 1620 420 0 0 {name=l125 lab=NDLY}
+C {lab_pin.sym} 1780 440 0 0 {name=l126 lab=VDD}
+C {lab_pin.sym} 1780 460 0 0 {name=l127 lab=VSS}
 C {cells/dsk_dec.sym} 300 800 0 0 {name=XDEC}
 C {lab_pin.sym} 220 720 0 0 {name=l107 lab=D2}
 C {lab_pin.sym} 220 740 0 0 {name=l108 lab=D3}

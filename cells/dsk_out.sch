@@ -10,7 +10,7 @@ T {Input stage M3/M4 + RC/RD + MT2: a faster current-mode stage than the line (r
 T {Pre-driver M1/M2 + RA/RB: nfet_01v8 W=12 L=0.15 (wide, so the line swing of 0.40 V at ff_hot still steers its 560 uA fully) at a current density that puts its source low enough for the drains to swing about 0.75 V below VDD at 1.62 V; RA/RB res_high_po W=1 L=3.0 (about 1.36 kohm). At ff_hot with W=6 and 1.2 kohm the gate swing was 0.46 V and the off pfet passed 0.35 mA (CKL low 0.24 V).} -400 -720 0 0 0.22 0.22 {}
 T {MT: nfet_01v8 L=1 W=36 from NDLY (about 560 uA at tt), long L against the droop.} -400 -690 0 0 0.22 0.22 {}
 T {CA/CB: cap_mim_m3_1 14 x 14 um, about 400 fF: about five times the pfet gate with its Miller part, so about 85 % of the swing reaches GA/GB. CPA/CPB: the plates' own capacitance to substrate (m3 over field, about 0.035 fF/um2), not in the kit's MIM model, on the pre-driver side.} -400 -660 0 0 0.22 0.22 {}
-T {RGA/RGB: res_xhigh_po W=0.35 L=28 (about 160 kohm) from VB: with 400 fF a time constant of about 64 ns. The gates reach their mean VB only after several time constants; until then the coupling capacitors carry a start offset of about the swing x T / (4 tau) from the clock start, which moves the two edges the opposite way and is CKL duty error (whole clock path at tt, 3 ns after the clock starts: -13.1 ps with L=3.5, -4.2 ps with L=14, -2.0 ps with L=28; the offset falls as 1/tau faster than it decays). Cost: after a clock that starts from one level the gates settle in about 0.3 us, far inside training.} -400 -630 0 0 0.22 0.22 {}
+T {GA/GB are ports: the deskew line's duty loop (dsk_dcc) steers a few uA into each gate to move the crossing of the two gate waves, which is the latch clock pair's duty. RGA/RGB: res_xhigh_po W=0.35 L=28 (about 160 kohm) from VB: with 400 fF a time constant of about 64 ns. The gates reach their mean VB only after several time constants; until then the coupling capacitors carry a start offset of about the swing x T / (4 tau) from the clock start, which moves the two edges the opposite way and is CKL duty error (whole clock path at tt, 3 ns after the clock starts: -13.1 ps with L=3.5, -4.2 ps with L=14, -2.0 ps with L=28; the offset falls as 1/tau faster than it decays). Cost: after a clock that starts from one level the gates settle in about 0.3 us, far inside training.} -400 -630 0 0 0.22 0.22 {}
 T {Bias: MND nfet W=1 L=0.5 mirrors NDLY (25 uA, the bias diode current density) into MPD (lvt L=1 W=10); MPR (pfet W=0.55 L=0.15, gate at VSS: the switching pair at its current density and its on gate level) holds MPD drain PD at the pair common source S, so MPD and MPT see the same drain voltage and the 66:1 ratio holds across the droop. VB, the gates mean level, hangs from S through MPQ (pfet W=0.5 L=0.15 diode at 10 uA from MNQ): it sits a pfet threshold below S, so the off gate (VB + half the swing) stays above S - |VT| at every corner; a VB of I*R (the first cut) let the off pfet conduct at ff_hot, where |VT| is lowest.} -400 -600 0 0 0.22 0.22 {}
 T {MPT: pfet_01v8_lvt L=1 W=660 from PB (66 x 25 uA, about 1.3 mA at tt): the current that sets the high level. lvt, wide and L=1 so it stays saturated with about 0.35 V across it at VDD = 1.62 V and its current moves little with the droop (its drain S follows the gates, not VDD; L=0.5 moved the high level 50 mV over the 90 mV droop, L=1 about 40 mV, L=1 with MPR 25-40 mV).} -400 -570 0 0 0.22 0.22 {}
 T {MPOP/MPON: pfet_01v8 W=48 L=0.15: the switching pair, on with its gate near VB - 0.3 V (in triode: its drain sits at the 0.95 V high level), off near VB + 0.3 V; wide so its on overdrive stays below the gate swing at ff_hot. MKP/MKN: nfet W=8 L=0.15 cross-coupled from each output to VSS, gate on the other output: they hold the low output at VSS against what the off pfet still passes at ff_hot (0.15 V without them, 0.07 V with), and carry nothing once the edge is over.} -400 -540 0 0 0.22 0.22 {}
@@ -19,6 +19,8 @@ C {ipin.sym} -400 -420 0 0 {name=p1 lab=IP}
 C {ipin.sym} -400 -390 0 0 {name=p2 lab=IN}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=OP}
 C {opin.sym} -400 -330 0 0 {name=p4 lab=ON}
+C {iopin.sym} -400 -150 0 0 {name=p8 lab=GA}
+C {iopin.sym} -400 -120 0 0 {name=p9 lab=GB}
 C {ipin.sym} -400 -300 0 0 {name=p5 lab=NDLY}
 C {iopin.sym} -400 -270 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p7 lab=VSS}

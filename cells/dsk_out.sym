@@ -14,6 +14,8 @@ L 4 -80 -60 -60 -60 {}
 L 4 -80 -40 -60 -40 {}
 L 4 60 -60 80 -60 {}
 L 4 60 -40 80 -40 {}
+L 4 60 0 80 0 {}
+L 4 60 20 80 20 {}
 L 4 -80 20 -60 20 {}
 L 4 60 40 80 40 {}
 L 4 60 60 80 60 {}
@@ -21,6 +23,8 @@ B 5 -82.5 -62.5 -77.5 -57.5 {name=IP dir=in}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=IN dir=in}
 B 5 77.5 -62.5 82.5 -57.5 {name=OP dir=out}
 B 5 77.5 -42.5 82.5 -37.5 {name=ON dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=GA dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=GB dir=inout}
 B 5 -82.5 17.5 -77.5 22.5 {name=NDLY dir=in}
 B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout}
 B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
@@ -28,6 +32,8 @@ T {IP} -55 -67 0 0 0.15 0.15 {}
 T {IN} -55 -47 0 0 0.15 0.15 {}
 T {OP} 35 -67 0 0 0.15 0.15 {}
 T {ON} 35 -47 0 0 0.15 0.15 {}
+T {GA} 35 -7 0 0 0.15 0.15 {}
+T {GB} 35 13 0 0 0.15 0.15 {}
 T {NDLY} -55 13 0 0 0.15 0.15 {}
 T {VDD} 30 33 0 0 0.15 0.15 {}
 T {VSS} 30 53 0 0 0.15 0.15 {}
