@@ -32,9 +32,11 @@
 * 5 fF standing in for the lane's c2c input (the c2c is the strobe helper's cell, not yet drawn).
 * Code pins: static CMOS levels (0 or the supply), 50 ps edges.
 
-Vsup vdd 0 {vdd}
-Vdut vdut 0 {vdd}
-Vlat vlat 0 {vdd}
+* the supply level of each transient (vsp: {vdd}, then {vdd} - 90 mV)
+.param vsp={vdd}
+Vsup vdd 0 {vsp}
+Vdut vdut 0 {vsp}
+Vlat vlat 0 {vsp}
 Iref iref 0 100u
 Xbias iref nbias ndly vdd 0 bias
 
@@ -42,12 +44,12 @@ Xbias iref nbias ndly vdd 0 bias
 Vi1 cki vdd pwl(0 -0.21 100p -0.21 130p 0 695p 0 755p -0.42 1320p -0.42 1350p -0.21) r=100p
 Vi2 ckib vdd pwl(0 -0.21 100p -0.21 130p -0.42 695p -0.42 755p 0 1320p 0 1350p -0.21) r=100p
 
-* code k from 3 ns + k * 3.25 ns for 3.25 ns: unit waveforms u0..u4 (bit b toggles every 2^b windows), scaled to the supply
-Vu0 u0 0 pwl(0 0 50p 0 3.25n 0 3.3n 1 6.5n 1 6.55n 0) r=50p td=3n
-Vu1 u1 0 pwl(0 0 50p 0 6.5n 0 6.55n 1 13n 1 13.05n 0) r=50p td=3n
-Vu2 u2 0 pwl(0 0 50p 0 13n 0 13.05n 1 26n 1 26.05n 0) r=50p td=3n
-Vu3 u3 0 pwl(0 0 50p 0 26n 0 26.05n 1 52n 1 52.05n 0) r=50p td=3n
-Vu4 u4 0 pwl(0 0 50p 0 52n 0 52.05n 1 104n 1 104.05n 0) r=50p td=3n
+* code k from 63 ns + k * 3.25 ns for 3.25 ns (60 ns at code 0 first: the duty loop settles): unit waveforms u0..u4 (bit b toggles every 2^b windows), scaled to the supply
+Vu0 u0 0 pwl(0 0 50p 0 3.25n 0 3.3n 1 6.5n 1 6.55n 0) r=50p td=63n
+Vu1 u1 0 pwl(0 0 50p 0 6.5n 0 6.55n 1 13n 1 13.05n 0) r=50p td=63n
+Vu2 u2 0 pwl(0 0 50p 0 13n 0 13.05n 1 26n 1 26.05n 0) r=50p td=63n
+Vu3 u3 0 pwl(0 0 50p 0 26n 0 26.05n 1 52n 1 52.05n 0) r=50p td=63n
+Vu4 u4 0 pwl(0 0 50p 0 52n 0 52.05n 1 104n 1 104.05n 0) r=50p td=63n
 Bd0 d0 0 v=v(u0)*v(vdd)
 Bd1 d1 0 v=v(u1)*v(vdd)
 Bd2 d2 0 v=v(u2)*v(vdd)
@@ -85,11 +87,20 @@ while $run < 2
     set vs = $vlow_s
     set lv = lo
   end
-  alter vsup dc = $vs
-  alter vdut dc = $vs
-  alter vlat dc = $vs
+  alterparam vsp = $vs
+  * The deskew line's duty loop runs free from the operating point: the clock runs at
+  * code 0 for 60 ns before the code sweep starts (the code pins' steps are 60 ns later
+  * than the clock's start), long enough for the loop to settle from the start kick
+  * (the latch clock pair's first pulse, about 0.6 ns long, as the pair leaves its
+  * balanced operating point: 25-60 ns in design-time decks). VZ's drift over the two
+  * periods before the sweep is printed to show it settled.
+  reset
   * the 20 ps step ceiling holds the delays: 40 ps moved them by up to 11 ps
-  tran 10p 107n 0 20p
+  tran 10p 167n 0 20p
+  meas tran y0 find v(xdut.xdcc.vz) at=60.1n
+  meas tran y1 find v(xdut.xdcc.vz) at=62.6n
+  let dy = (y1 - y0) * 1e6
+  echo "deskew: $lv: the duty loop's VZ drifts $&dy uV over the two periods before the sweep"
   let dxi = v(cki) - v(ckib)
   let dxo = v(cko) - v(ckob)
   let dr = vector(32)
@@ -104,7 +115,7 @@ while $run < 2
   let gr = 0.15e-9
   let gf = 0.15e-9
   while k < 32
-    let ws = 3e-9 + k * 3.25e-9
+    let ws = 63e-9 + k * 3.25e-9
     let tm = ws + 0.6e-9
     let te = ws + 3.25e-9
     meas tran tir when dxi=0 rise=1 td=$&tm
@@ -172,6 +183,7 @@ while $run < 2
   if $run = 0
     let rhi = dr
     let fhi = df
+    set hiplot = $curplot
     set lmax0 = $&lmax
     set hmin0 = $&hmin
     set hmax0 = $&hmax
@@ -184,9 +196,10 @@ while $run < 2
   set run = $&nrun
 end
 
-* summary: the lo-level vectors dr/df are in the current plot (tran2), the hi level's in tran1
-let rhi = tran1.rhi
-let fhi = tran1.fhi
+* summary: the lo-level vectors dr/df are in the current plot, the hi level's in its own
+* (each level's start passes make plots of their own before it)
+let rhi = {$hiplot}.rhi
+let fhi = {$hiplot}.fhi
 let stmax = -1
 let stmin = 1
 let kmax = 0

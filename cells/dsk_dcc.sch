@@ -116,17 +116,17 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l74 lab=TS}
 C {lab_pin.sym} 1580 0 0 0 {name=l75 lab=KD}
 C {lab_pin.sym} 1620 30 0 0 {name=l76 lab=GB}
 C {lab_pin.sym} 1620 0 0 0 {name=l77 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MKA L=4 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MKA L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l78 lab=GA}
 C {lab_pin.sym} 1380 400 0 0 {name=l79 lab=KD}
 C {lab_pin.sym} 1420 430 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 1420 400 0 0 {name=l81 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MKB L=4 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MKB L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l82 lab=GB}
 C {lab_pin.sym} 1580 400 0 0 {name=l83 lab=KD}
 C {lab_pin.sym} 1620 430 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MKD L=4 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MKD L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 370 0 0 {name=l86 lab=KD}
 C {lab_pin.sym} 1880 400 0 0 {name=l87 lab=KD}
 C {lab_pin.sym} 1920 430 0 0 {name=l88 lab=VSS}
