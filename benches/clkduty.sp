@@ -14,29 +14,32 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path,
 * mismatched line sits anywhere, and at ss_cold the operating point was not found).
 * The data pair sits at a static +50 mV, so the latches decide every edge.
 *
-* No source or switch touches a node of the IP: every loop runs free in every pass.
-* What holds state over many clock periods, and how its running value is found in
-* this run (each code set simulated on its own, codes static):
+* No source or switch touches a node of the IP: every loop runs free. What holds state
+* over many clock periods:
 *   - the strobe line's duty loop (stb_dcc): its integrator node VZ (on XCI), its
-*     output VC (started at VZ: no current in RZ, the integrator at rest) and its
-*     sense filter nodes FP/FN (RF into the first pair's gates);
+*     output VC and its sense filter nodes FP/FN (RF into the first pair's gates);
 *   - the latch clock driver's coupling capacitors (dsk_out): its gates GA/GB (RGA/RGB
-*     from VB, 400 fF, about 64 ns).
-* These nodes get .ic values (parameters i_*) for the transient's start only; every
-* other node, AN/AP and VM of the loop among them, takes its DC value from them.
-* Pass 1 starts from the operating point: VZ at the loop's reference VR (the balance
-* of a line without mismatch), FP/FN at the middle of the static SP/SN, the gates at
-* VB +/- half the pre-driver's static difference. Each pass reads, over two whole
-* clock periods of its window: the drift of VZ (VZ(end) - VZ(start): zero once the
-* loop's integrator sits at its balance), the means of SP/SN (the settled FP/FN) and
-* the gates' mean less VB (zero once the capacitors hold their running charge). The
-* next pass starts FP/FN at those means, the gates' common and differential parts
-* by steps of their own (below), VZ by a 3 mV trial step against its drift (pass 2),
-* then by secant steps. The duty is measured on pass 4; its remaining VZ
-* drift and gate offsets are printed (clkduty: lines) to show the start settled.
+*     from VB, 400 fF, about 64 ns);
+*   - the deskew line's duty loop (dsk_dcc): its integrator node VZ (on CI) and its
+*     sense filter nodes SP/SN (RSP/RSN from the limiter's LP/LN).
+* These nodes get .ic values (parameters i_*), found in this run from the operating
+* point, for the transient's start only: the strobe loop's VZ and VC at its reference
+* VR (the balance of a line without mismatch), FP/FN at the middle of the static
+* SP/SN, the deskew loop's VZ at KD (its steering pair's reference, where a line with
+* no duty error rests), SP/SN at the middle of LP/LN, the gates at VB +/- half the
+* pre-driver's static difference; every other node takes its DC value from them.
+* Then the loops run free for 60 ns after the clock's first edge reaches CKL: the
+* deskew loop settles from the start kick in 25-60 ns (design-time decks), and it
+* takes out what the strobe line's slower loop (120-250 ns from no correction) has
+* still to settle, as it does in the product. Each code set is one transient; the
+* drift of each loop's integrator and of GA - GB over the measured periods is printed
+* (clkduty: lines) to show how far from settled the measurement was taken.
+* (Starts from .ic values stepped by secants over short passes did not converge:
+* the latch clock pair's first pulse after a static start kicks the deskew loop's
+* sense filter, see the design failures.)
 * Measured on V(CKL) - V(CKLB): each high time (rising crossing to the next falling
-* crossing) over two clock periods (from 3.0 ns at codes 0/0, 7.0 ns at the full
-* codes, once the line carries a steady wave), their mean less half the period
+* crossing) over two clock periods (from 62.2 ns at codes 0/0, 64.1 ns at the full
+* codes), their mean less half the period
 * (625 ps). A missing crossing fails its measure and voids the run; a window whose
 * two periods are not 1.25 ns each (a lost or extra edge) stops the deck.
 * Run at every corner (nominal) and, for the L4 row, as a 30-sample mismatch run at tt
@@ -51,7 +54,7 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path,
 
 * code pins (cpin 0: codes 0/0; 1: the supply, the full codes) and the start values of the state nodes, set per pass
 .param cpin=0
-.param i_vz=0 i_fp=0 i_fn=0 i_ga=0 i_gb=0
+.param i_vz=0 i_fp=0 i_fn=0 i_ga=0 i_gb=0 i_dz=0 i_dp=0 i_dn=0
 
 VDD vdd 0 {vdd}
 Iref iref 0 100u
@@ -94,137 +97,71 @@ CWQ2 qo 0 9f
 
 * start values of the state nodes (transient start only; see the header)
 .ic v(xcp.xstb.xdcc.vz)={i_vz} v(xcp.xstb.vc)={i_vz} v(xcp.xstb.xdcc.fp)={i_fp} v(xcp.xstb.xdcc.fn)={i_fn}
-.ic v(xdsk.xout.ga)={i_ga} v(xdsk.xout.gb)={i_gb}
+.ic v(xdsk.ga)={i_ga} v(xdsk.gb)={i_gb}
+.ic v(xdsk.xdcc.vz)={i_dz} v(xdsk.xdcc.sp)={i_dp} v(xdsk.xdcc.sn)={i_dn}
 
 .control
 set num_threads=1
 option klu
 set code = 0
 while $code < 2
+  * codes 0/0: the clock's first edge reaches CKL about 2.2 ns after the start at tt;
+  * full codes (strobe 63, deskew 31): about 4.1 ns. The loops run free for 60 ns
+  * after that, then two periods are measured.
   if $code = 0
-    set w0 = 3.0n
-    set w1 = 5.5n
-    set t1 = 5.5n
-    set t2 = 6.8n
+    set w0 = 62.2n
+    set w1 = 64.7n
+    set t2 = 66n
     alterparam cpin = 0
   else
-    set w0 = 7.0n
-    set w1 = 9.5n
-    set t1 = 9.5n
-    set t2 = 10.8n
+    set w0 = 64.1n
+    set w1 = 66.6n
+    set t2 = 68n
     alterparam cpin = 1
   end
   reset
-  * pass 1's start from the operating point (clock at its peak: one rail)
+  * the start values, from the operating point (clock at its peak: one rail)
   op
-  let p_vz = v(xcp.xstb.vr)
-  let p_fp = (v(xcp.cksh) + v(xcp.ckshb)) / 2
-  let p_fn = p_fp
+  let x = v(xcp.xstb.vr)
+  set s_vz = $&x
+  let x = (v(xcp.cksh) + v(xcp.ckshb)) / 2
+  set s_fp = $&x
+  set s_fn = $&x
+  let x = v(xdsk.xdcc.kd)
+  set s_dz = $&x
+  let x = (v(xdsk.xdcc.lp) + v(xdsk.xdcc.ln)) / 2
+  set s_dp = $&x
+  set s_dn = $&x
   let dx = (v(xdsk.xout.xa) - v(xdsk.xout.xb)) / 2
-  let p_ga = v(xdsk.xout.vb) + dx
-  let p_gb = v(xdsk.xout.vb) - dx
-  set s_vz = $&p_vz
-  set s_fp = $&p_fp
-  set s_fn = $&p_fn
-  set s_ga = $&p_ga
-  set s_gb = $&p_gb
-  set pass = 1
-  while $pass < 5
-    alterparam i_vz = $s_vz
-    alterparam i_fp = $s_fp
-    alterparam i_fn = $s_fn
-    alterparam i_ga = $s_ga
-    alterparam i_gb = $s_gb
-    reset
-    if $pass < 4
-      tran 5p $t1 0 20p
-    else
-      tran 5p $t2 0 20p
-    end
-    * what the pass left unsettled, over two whole periods of its window
-    meas tran z0 find v(xcp.xstb.xdcc.vz) at=$w0
-    meas tran z1 find v(xcp.xstb.xdcc.vz) at=$w1
-    meas tran msp avg v(xcp.cksh) from=$w0 to=$w1
-    meas tran msn avg v(xcp.ckshb) from=$w0 to=$w1
-    let fd = v(xcp.xstb.xdcc.fp) - v(xcp.xstb.xdcc.fn)
-    meas tran mf avg fd from=$w0 to=$w1
-    let sd = v(xcp.cksh) - v(xcp.ckshb)
-    meas tran es avg sd from=$w0 to=$w1
-    let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
-    let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
-    meas tran ea avg ga from=$w0 to=$w1
-    meas tran eb avg gb from=$w0 to=$w1
-    let dz = z1 - z0
-    let dzu = dz * 1e6
-    let eam = ea * 1e3
-    let ebm = eb * 1e3
-    let esm = es * 1e3
-    let mfm = mf * 1e3
-    echo "clkduty: code set $code pass $pass: VZ $s_vz V drifts $&dzu uV, SP - SN $&esm mV, FP - FN $&mfm mV, gates' mean less VB (GA / GB) $&eam / $&ebm mV"
-    if $pass < 4
-      * FP/FN: the means of what they filter
-      set s_fp = $&msp
-      set s_fn = $&msn
-      * VZ: a 3 mV trial step against its drift, then secant steps on the drift (at
-      * most 30 mV a step)
-      if $pass = 1
-        let nz = $s_vz + 3e-3
-        if dz > 0
-          let nz = $s_vz - 3e-3
-        end
-      else
-        let kz = (dz - $q_dz) / ($s_vz - $q_vz)
-        let nz = $s_vz - dz / kz
-        if nz > $s_vz + 0.03
-          let nz = $s_vz + 0.03
-        end
-        if nz < $s_vz - 0.03
-          let nz = $s_vz - 0.03
-        end
-      end
-      * gates: their common and differential parts step apart (the common part
-      * moves VB, the pair's bias, with it: about 0.3 V/V of the start value reaches
-      * the mean less VB; the differential part about 1 V/V), at first by those
-      * slopes, then by secant steps; a secant slope outside 0.1-2 V/V is not trusted
-      let cm = (ea + eb) / 2
-      let dm = (ea - eb) / 2
-      let sc = ($s_ga + $s_gb) / 2
-      let sd = ($s_ga - $s_gb) / 2
-      let kc = 0.3
-      let kd = 1
-      if $pass > 1
-        let kc = (cm - $q_cm) / (sc - $q_sc)
-        let kd = (dm - $q_dm) / (sd - $q_sd)
-        if kc < 0.1
-          let kc = 0.3
-        end
-        if kc > 2
-          let kc = 0.3
-        end
-        if kd < 0.1
-          let kd = 1
-        end
-        if kd > 2
-          let kd = 1
-        end
-      end
-      let nc = sc - cm / kc
-      let nd = sd - dm / kd
-      let na = nc + nd
-      let nb = nc - nd
-      set q_cm = $&cm
-      set q_dm = $&dm
-      set q_sc = $&sc
-      set q_sd = $&sd
-      set q_vz = $s_vz
-      set q_dz = $&dz
-      set s_vz = $&nz
-      set s_ga = $&na
-      set s_gb = $&nb
-    end
-    let pass = $pass + 1
-    set pass = $&pass
-  end
+  let x = v(xdsk.xout.vb) + dx
+  set s_ga = $&x
+  let x = v(xdsk.xout.vb) - dx
+  set s_gb = $&x
+  alterparam i_vz = $s_vz
+  alterparam i_fp = $s_fp
+  alterparam i_fn = $s_fn
+  alterparam i_dz = $s_dz
+  alterparam i_dp = $s_dp
+  alterparam i_dn = $s_dn
+  alterparam i_ga = $s_ga
+  alterparam i_gb = $s_gb
+  reset
+  tran 5p $t2 0 20p
+  * what is still moving over the two measured periods: each loop's integrator
+  * and the gates' difference (the coupling capacitors' charge)
+  meas tran z0 find v(xcp.xstb.xdcc.vz) at=$w0
+  meas tran z1 find v(xcp.xstb.xdcc.vz) at=$w1
+  meas tran y0 find v(xdsk.xdcc.vz) at=$w0
+  meas tran y1 find v(xdsk.xdcc.vz) at=$w1
+  let e = v(xdsk.ga) - v(xdsk.gb)
+  meas tran g0 find e at=$w0
+  meas tran g1 find e at=$w1
+  let m1 = (z1 - z0) * 1e6
+  let m2 = (y1 - y0) * 1e6
+  let m3 = (g1 - g0) * 1e6
+  let vcr = (v(xcp.xstb.vc) - v(xcp.xstb.vr)) * 1e3
+  meas tran mvcr avg vcr from=$w0 to=$w1
+  echo "clkduty: code set $code: over the measured periods the strobe loop's VZ drifts $&m1 uV (VC - VR $&mvcr mV), the deskew loop's VZ $&m2 uV, GA - GB $&m3 uV"
   let vd = v(ckl) - v(cklb)
   meas tran ra when vd=0 rise=1 from=$w0
   meas tran rb when vd=0 rise=2 from=$w0
