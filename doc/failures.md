@@ -1090,3 +1090,63 @@ Design-time decks are plain ngspice decks under build/dl of the worktree (tt unl
   Attempt 1 (f7308a0: B's tail scheduled by the thermometer segments, seven equal 4 uA units (stb_dcct), A gain ~5 at 20 uA with 36 kohm loads, B W=8 L=1, mirror W=4 L=1, CI 1.55 pF with RZ 4.5 kohm cancelling the sense pole): codes 0 and 63 settled within 3 ps in 31 and 54 ns (runs s_0, s_63), but code 40 rang (-62 ps kick, +88 ps overshoot, 77 ns) and code 24 took 58 ns (run free, codes 40 and 24); the strobe bench at tt read strobe_step 40.6 ps (limit 40): the loop wandered by up to 28 ps of duty through the sweep. Cause: equal units made the loop at codes 24-40 about twice as fast as at 63, and A's gain of 5 left a linear range of ~27 ps of duty, so the clock's start and the code changes made B slew through the sense filter's lag and overshoot.
   Attempt 2 (the next commit: A W=16 L=8 at 40 uA with 18 kohm loads, gain ~2, the same 0.36 V drop; B W=16 L=1; units W=1 L=8, ~2 uA, half of B's fixed tail): within 3 ps of the settled duty from the clock's start in 26, 42, 40 and 47 ns at codes 0, 24, 40 and 63 (run free, tt), no ringing.
 - **The strobe bench with the loop free: coarse steps misread the duty.** What failed: with the loop free and the step left to the truncation-error control outside the measured flights (as the deck took while the loop was held), the loop's integrator wandered over 35 mV through the sweep and the line's duty through the measured pairs by up to 26 ps at codes 36-44 (tt, design-time copy of the bench's run deck, sweep_dbg): the head's per-period duty read +-20-40 ps in the coarse segments at a steady code 0. Cause: the loop integrates the spine head's duty in every period, and a coarse step misreads it. Fix: the 10 ps ceiling through the whole run (the bench's CPU time rises: see strobe-bench-cpu).
+
+## Design failures: the latch clock pair's duty with every loop free (the deskew line's duty loop, the clkduty and deskew benches)
+
+Design-time decks are plain ngspice decks under build/dd of the worktree: the deskew cell
+alone with the deskew bench's latches as load, an ideal 800 MHz input whose duty is 40 ps
+long until 150 ns and 50 % after, started from a static clock, tt unless named. Signoff runs
+are `signoff sim signoff/karlrx.toml BENCH --corner C --samples 0` into build/runs/NAME.
+
+- **CKL duty under mismatch with every loop free (clkduty_mismatch, design review D2): a duty
+  loop in the deskew line (dsk_dcc), sensing the latch clock pair, steering the driver's gates.**
+  Attempt 1 (decks a0, a1, b1): the means of CKL/CKLB through 40 kohm into an OTA whose two
+  drains fed GA/GB, nfet sinks from NDLY. What failed: 16.5 ps left of the input's 40 ps (the
+  open loop's settled share about 30 ps: loop gain about 1.4). Cause: the pfet pair in strong
+  inversion (about 20 uS against 140 expected), and the means of CKL/CKLB read the off pfet's
+  leak as duty: the OTA's unbalanced DC current moved the gates' common mode 0.1 V, the high
+  levels parted, SP - SN read -4 mV with CKL +13.7 ps. Fix: a limiter (pfet pair into two
+  matched resistors) before the means, five-transistor OTAs with no DC output current at balance.
+  Attempt 2 (decks c1-c4): limiter and two such OTAs into GA and GB. What failed: 12.4 ps left
+  at 300 ns. Cause: the mirrors' outputs ride the gates' 0.46 V swing and leave saturation at its
+  bottom; the gain stayed near 2. Attempt 3 (deck e1): an integrator steering the tops of
+  RGA/RGB through 50 kohm. What failed: +66 ps at 120 ns. Cause: the gates reach a new bias only
+  through their 64 ns RC, and 50 kohm gave 0.11 V of range. Attempt 4 (decks f1-f5, g1-g5,
+  h1-h5): a PI integrator (OTA into RZ and CI) steering a pfet pair's current into GA/GB, sinks
+  mirrored from the same units. What failed: rings with a 45-50 ns period (RZ 514 kohm against
+  the steering pair's 80 fF gate, and the OTA's mirror node as the steering reference), and with
+  an lvt input pair it rested at +17..+19 ps (its output device in triode: VI 0.785 V under its
+  source at 0.89 V). Fix: a regular-Vt input pair (source near 1.3 V), RZ about 90 kohm, CI an
+  nfet W=6 L=6, a small steering pair referred to the sinks' own diode KD: 0.0 ps left of the
+  input's 40 ps, the 40 ps step back within 2 ps in 56 ns (deck h5), code 31 at ss_cold and
+  ff_hot -0.9 and -0.5 ps (decks k2, k3). Taken (commit ceea65f).
+- **The loop's gate sinks slowed the latch clock's edges (deskew_ckl_edge_max, the deskew
+  line's delay).** What failed: with sinks W=40 L=4 (weak inversion, to stay saturated at the
+  gates' low swing) CKL's edges took 196-235 ps and code 0's delay grew from 691 to 758 ps (run
+  dk7_tt on the working tree after ceea65f; the same deck without the loop: 104-137 ps, 691 ps).
+  Cause: at the bottom of the gates' swing the sinks enter triode and their gate-drain
+  capacitance (about 0.7 pF each) loads the gates: GA swung 0.46 V against 0.70 V without the
+  sinks (decks e_full, e_noact). Fix: sinks W=4 L=0.5 (run dk8_tt, commit b351962: every deskew
+  row in its previous standing at tt, edges 109.5-145.6 ps, 0.029 ps/mV).
+- **The loop's start in the deskew bench.** What failed: from the operating point with the
+  code sweep from 3 ns, code 0 read 728.9 ps rising and 805.4 ps falling (run dk5_tt, working
+  tree after ceea65f). Cause: from the balanced start the latch clock pair's first pulse is
+  about 0.6 ns long; it kicks the sense filter, drives the OTA to its limit, and the gates
+  integrate the full steering current for a few ns: -23..-40 ps for 13 ns, 25-60 ns to recover
+  (deck dkt1). Attempt: six 6 ns passes with secant steps on VZ and SP/SN (runs dk4_tt, dk6_tt):
+  SP/SN reached their means within 4 mV but VZ's drift stayed 3.5-9.8 mV a window and VZ ran
+  100 mV away; not taken. Fix: the code sweep starts after 60 ns at code 0, the loop free from
+  the operating point (run dk8_tt: rising and falling within 0.6 ps at every code).
+- **clkduty's start with every loop free (clkduty_nominal, clkduty_mismatch).** Attempt 1 (runs
+  f1_tt-f6_ss_cold on the working tree after 20b69f1, the strobe line's previous loop): passes of
+  5.5 ns (9.5 ns at the full codes) with secant steps on the loop's VZ and the gates. What failed:
+  the gates settled (within 2 mV of VB) but VZ's drift did not follow VZ (-161, -61, -112 uV at
+  codes 0/0; +1.8, +1.9, +2.3 mV at the full codes). Cause: the static start pulls the sense nodes
+  FP/FN (FP - FN 26 mV at codes 0/0 and 47-50 mV at the full codes against a spine-head SP - SN
+  within 4 mV), which the integrator then follows. Attempt 2 (run f4_tt): FP/FN started so that
+  they reach the spine head's means at the window: drifts of -2.2..-3.6 mV (the kick moved to
+  the first stage's outputs). Attempt 3 (run f5_tt): the loop's rest point E0 fitted from two
+  passes: drifts of +3.4..+4.3 mV. Attempt 4 (run c1_tt, with the deskew line's loop): eight
+  states by secant steps: the gates' difference drifted 0.2 mV a window and grew. Fix: the
+  loops start at the operating point's balance values (.ic) and run free for 60 ns (run c3_tt,
+  commit 7418c0d with the strobe line's loop merged: -0.68 / +2.74 ps at tt, 132 CPU-s).
