@@ -9,6 +9,9 @@
 *   code 31, lands before the next step). The window was 3.75 ns with edges from 1 ns after the
 *   step: the shorter window moves no per-code delay by more than 0.7 ps at any of the five corners
 *   (0.5 ps at tt) and a 0.35 ns wait moved one by 2.0 ps at ss_hot, so 0.6 ns it is.
+*   The deskew line's duty loop (dsk_dcc) runs free: the clock runs 60 ns at code 0 before
+*   the sweep, so the loop has settled from the clock's start (its VZ drift over the two
+*   periods before the sweep is printed, deskew: lines); it keeps running through the sweep.
 * Prints, per code: rise_hi_cNN, fall_hi_cNN, rise_lo_cNN, fall_lo_cNN (ps, NN = 00..31).
 * Figures:
 *   step_ps       largest step between adjacent codes, both edges, both supply levels

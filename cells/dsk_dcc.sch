@@ -8,9 +8,9 @@ T {dsk_dcc: the lane's duty loop (design review D2). It senses the latch clock p
 T {Limiter MLA/MLB + RLA/RLB: a pfet_01v8_lvt pair (W=2 L=0.35, gates at the 0-0.95 V latch clock levels, tail MLT about 35 uA) into res_high_po loads to VSS (W=0.35 L=22, about 11 kohm): LP/LN swing 0.06-0.42 V between levels that the tail current and two matched resistors set, so the means below read the crossing duty and not CKL's high level (mean sensing straight on CKL/CKLB read the off pfet's leak, which the gates' bias moves, as duty: design failures).} -400 -920 0 0 0.22 0.22 {}
 T {RSP/RSN (res_xhigh_po W=0.35 L=7, about 40 kohm) with MA/MB's gates and CS (cap_mim_m3_1 2 x 2 um across SP/SN): the means of LP/LN, about 3 ns; 0.58 mV of SP - SN a ps of duty.} -400 -860 0 0 0.22 0.22 {}
 T {Integrator: MA/MB pfet_01v8 W=8 L=1 (regular Vt, so their common source TA sits near 1.3 V and VI keeps 0.4 V of headroom under it; the lvt pair left VI in triode, a 13 mV offset), tail MTA lvt W=0.42 L=1.5 (about 2 uA) from PBL, nfet mirror MD/MO W=2 L=2. VI rises when CKL is high too long. RZ (res_xhigh_po W=0.35 L=16, about 90 kohm) and CI (nfet_01v8 W=6 L=6 as a capacitor, about 0.3 pF at VZ near 0.6 V): the zero (about 27 ns) lies near the gates' own pole (RGA x 400 fF, 64 ns) and sets the loop's proportional gain; VI's own pole, RZ x its 40 fF, lies near 4 ns.} -400 -820 0 0 0.22 0.22 {}
-T {Actuator: MSA/MSB pfet_01v8_lvt W=4 L=1 steer MTS (four units W=0.42 L=1, about 11 uA) into GA/GB against KD (a replica of the gates' sinks, VSS-referenced as VI's CI); MKA/MKB nfet W=40 L=4 sink half of it each from the gates (MTK two units into MKD), so the gates' mean stays at VB; wide and long so they stay in weak inversion, saturated at the gates' low swing (about 0.1 V), and the source-sink difference (mirror against mirror) moves the gates' mean by a few mV through 160 kohm. VI up: GA down, GB up: CKL (OP, gate GB) high for less.} -400 -740 0 0 0.22 0.22 {}
+T {Actuator: MSA/MSB pfet_01v8_lvt W=4 L=1 steer MTS (four units W=0.42 L=1, about 11 uA) into GA/GB against KD (the sinks' own diode, VSS-referenced as VI's CI, where a line with no duty error rests); MKA/MKB nfet W=4 L=0.5 sink half of it each from the gates (MTK, two of the same units, into MKD), so the gates' mean stays at VB (source and sink are unit against unit; a mismatch moves the gates' mean through 160 kohm and is corrected by the loop in their difference). Small sinks: at the bottom of the gates' swing they leave saturation, and W=40 L=4 sinks' gate-drain capacitance there (about 0.7 pF) took a third of the gates' swing (design failures). VI up: GA down, GB up: CKL (OP, gate GB) high for less.} -400 -740 0 0 0.22 0.22 {}
 T {Bias: MNR nfet W=1 L=1 from NDLY (about 13 uA) into the lvt diode MPB W=2 L=1 (PBL).} -400 -660 0 0 0.22 0.22 {}
-T {Design-time decks (deskew cell alone, ideal 800 MHz input, tt): a +40 ps input duty error leaves 0.0 ps at CKL; a step of 40 ps recovers to within 2 ps in 56 ns (overshoot 10 ps); code 31 at ss_cold and ff_hot settle to -0.9 and -0.5 ps.} -400 -630 0 0 0.22 0.22 {}
+T {Design-time deck r2 (deskew cell alone, ideal 800 MHz input, tt): a +40 ps input duty error leaves under 1 ps at CKL; a 40 ps step is back within 9 ps in about 33 ns and within 3 ps in 56 ns. Whole clock path, every loop free (clkduty bench, run cdn_7418c0d and c3_tt, commit 7418c0d): 0.15-8.4 ps at the five corners.}} -400 -630 0 0 0.22 0.22 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=CKP}
 C {ipin.sym} -400 -530 0 0 {name=p2 lab=CKN}
 C {iopin.sym} -400 -500 0 0 {name=p3 lab=GA}
