@@ -1150,3 +1150,15 @@ are `signoff sim signoff/karlrx.toml BENCH --corner C --samples 0` into build/ru
   states by secant steps: the gates' difference drifted 0.2 mV a window and grew. Fix: the
   loops start at the operating point's balance values (.ic) and run free for 60 ns (run c3_tt,
   commit 7418c0d with the strobe line's loop merged: -0.68 / +2.74 ps at tt, 132 CPU-s).
+- **CKL duty under mismatch with every loop free (clkduty_mismatch, attempt 3 of the circuit: the
+  deskew line's duty loop dsk_dcc, merged).** What failed: 30 of 30 samples at tt give -27.66..+22.55 ps
+  at codes 0/0 and -55.22..+86.22 ps at the full codes, worst 86.22 ps (sample 18), 5 within 9 ps at
+  both (design-time signoff run cdm_7418c0d, commit 7418c0d; nominal 0.15-8.38 ps at the five
+  corners, runs c3_tt and cdn_7418c0d). Cause: 60 ns after the start the samples' loops are still
+  moving (the strobe line's VZ drifting up to 5.6 mV a window, sample 10, the deskew loop's
+  up to 8.2 mV, sample 12): with the clock at its peak the operating point puts
+  a mismatched line at one rail, and the loops start from a nominal line's balance. The deskew cell alone
+  with its mismatch (design-time decks mm2, mm5, mm11) settles in 120-160 ns to +1.4, +0.4,
+  -0.7 ps, so the loop's own offset is not what is left. Fix: not found yet; a bench
+  start at each sample's rest within the run time (a longer free run costs about 1.7 CPU-s a ns of
+  the whole path), or a loop that settles from such a start in tens of ns.
