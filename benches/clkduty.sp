@@ -1,40 +1,45 @@
-karlrx clkduty: duty error of the latches' clock pair over the whole clock path (design review L4, R2)
+karlrx clkduty: duty error of the latches' clock pair over the whole clock path, every loop free (design review L4, R2, D1, D2)
 * Bench clkduty (plain ngspice deck). The whole sampling clock path of one lane, in
 * transistors, from the clock pads to the latches' clock pair: term, the clock receiver's
-* preamps, the strobe line, the spine with seven other lanes' loads (lane/clkpath.spice),
-* and the lane under test's clock: its spine tap, deskew line, the two latches (the
-* sampler, lane/sampler.spice) and the lane's c2c, with the wires of lane/lane.spice.
-* The deserialiser behind the c2c is left out (it loads only the c2c's CMOS outputs,
-* here 15 fF a side as in the lane), since it holds 40 % of the lane's devices and
-* does not touch CKL/CKLB; this keeps a mismatch sample near half a minute.
+* preamps, the strobe line with its duty loop, the spine with seven other lanes' loads
+* (lane/clkpath.spice), and the lane under test's clock: its spine tap, deskew line, the
+* two latches (the sampler, lane/sampler.spice) and the lane's c2c, with the wires of
+* lane/lane.spice. The deserialiser behind the c2c is left out (it loads only the c2c's
+* CMOS outputs, here 15 fF a side as in the lane): it holds 40 % of the lane's devices
+* and does not touch CKL/CKLB.
 * Source: the forwarded 800 MHz clock at the pads as a differential sine (after the
 * channel's 4 dB it is close to one), 1.2 V CM, 440 mVppd (700 mVppd less 4 dB), so an
-* offset of any stage turns into duty error as it does in the lane. The data pair sits
-* at a static +50 mV, so the latches decide every edge as in the lane.
-* Start: the running steady state. The latch clock driver (dsk_out) is AC-coupled:
-* its pfet gates GA/GB hang from VB through 160 kohm behind 400 fF (tau about 64 ns).
-* In the product the clock runs for tens of microseconds (training, about 36 us)
-* before any decision counts, so each coupling capacitor holds mean(XA) - mean(VB),
-* the mean of its pre-driver side less the gates' bias, and the gates swing about VB.
-* A transient started from a still clock does not hold that state: the operating
-* point (clock at its midpoint) leaves a mismatched line at one rail, and the
-* capacitors charge to the static pre-driver levels (gates 0.4-0.6 V apart, decaying
-* with 64 ns); after a code step the wave's mean moves and decays the same way.
-* The start from a still clock is a separate property (the latch clock start-up
-* row), not this one. So each code is simulated on its own, codes static, and the
-* capacitors' state at t = 0 is set as the running state: switches SGA/SGB hold
-* GA/GB at VB + VGA / VB + VGB through the transient's operating point and open at
-* 1 ps (VB is the driver's own bias node, so the hold carries no net current out
-* of it). Pass 1: VGA = (XA - XB)/2 at the operating point (the middle of a 50 %
-* wave between the two static levels), VGB = -VGA; the gates' mean offset from VB
-* over two whole periods of the window is what that guess missed (the wave's
-* own duty error, unequal high and low levels). Pass 2: VGA, VGB less those
-* offsets; pass 3: a secant step from passes 1 and 2 (the hold is referred to VB,
-* which moves with the held gates). The duty is measured on pass 3; each pass's
-* remaining gate offsets are printed (clkduty: lines) to show the start settled.
+* offset of any stage turns into duty error as it does in the lane. It starts at its
+* peak, so the operating point puts every stage on one rail (at its midpoint a
+* mismatched line sits anywhere, and at ss_cold the operating point was not found).
+* The data pair sits at a static +50 mV, so the latches decide every edge.
+*
+* No source or switch touches a node of the IP: every loop runs free. What holds state
+* over many clock periods:
+*   - the strobe line's duty loop (stb_dcc): its integrator node VZ (on XCI), its
+*     output VC and its sense filter nodes FP/FN (RF into the first pair's gates);
+*   - the latch clock driver's coupling capacitors (dsk_out): its gates GA/GB (RGA/RGB
+*     from VB, 400 fF, about 64 ns);
+*   - the deskew line's duty loop (dsk_dcc): its integrator node VZ (on CI) and its
+*     sense filter nodes SP/SN (RSP/RSN from the limiter's LP/LN).
+* These nodes get .ic values (parameters i_*), found in this run from the operating
+* point, for the transient's start only: the strobe loop's VZ and VC at its reference
+* VR (the balance of a line without mismatch), FP/FN at the middle of the static
+* SP/SN, the deskew loop's VZ at KD (its steering pair's reference, where a line with
+* no duty error rests), SP/SN at the middle of LP/LN, the gates at VB +/- half the
+* pre-driver's static difference; every other node takes its DC value from them.
+* Then the loops run free for 60 ns after the clock's first edge reaches CKL: the
+* deskew loop settles from the start kick in 25-60 ns (design-time decks), and it
+* takes out what the strobe line's slower loop (120-250 ns from no correction) has
+* still to settle, as it does in the product. Each code set is one transient; the
+* drift of each loop's integrator and of GA - GB over the measured periods is printed
+* (clkduty: lines) to show how far from settled the measurement was taken.
+* (Starts from .ic values stepped by secants over short passes did not converge:
+* the latch clock pair's first pulse after a static start kicks the deskew loop's
+* sense filter, see the design failures.)
 * Measured on V(CKL) - V(CKLB): each high time (rising crossing to the next falling
-* crossing) over two clock periods (from 3.0 ns at codes 0/0, 7.0 ns at the full
-* codes, once the line carries a steady wave), their mean less half the period
+* crossing) over two clock periods (from 62.2 ns at codes 0/0, 64.1 ns at the full
+* codes), their mean less half the period
 * (625 ps). A missing crossing fails its measure and voids the run; a window whose
 * two periods are not 1.25 ns each (a lost or extra edge) stops the deck.
 * Run at every corner (nominal) and, for the L4 row, as a 30-sample mismatch run at tt
@@ -47,37 +52,34 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path 
 .include $ROOT/lane/clkpath.spice
 .include $ROOT/lane/sampler.spice
 
+* code pins (cpin 0: codes 0/0; 1: the supply, the full codes) and the start values of the state nodes, set per pass
+.param cpin=0
+.param i_vz=0 i_fp=0 i_fn=0 i_ga=0 i_gb=0 i_dz=0 i_dp=0 i_dn=0
+
 VDD vdd 0 {vdd}
 Iref iref 0 100u
 
-* forwarded clock at the pads: 800 MHz sine, 1.2 V CM, 220 mV peak a side pair
-VCP ckp 0 sin(1.2 0.11 800meg 0 0 0)
-VCN ckn 0 sin(1.2 0.11 800meg 0 0 180)
+* forwarded clock at the pads: 800 MHz sine, 1.2 V CM, 220 mV peak a side pair, from its peak
+VCP ckp 0 sin(1.2 0.11 800meg 0 0 90)
+VCN ckn 0 sin(1.2 0.11 800meg 0 0 270)
 * the data pair, static
 VDP dp 0 1.225
 VDN dn 0 1.175
 
-* code pins, static in each transient: 0 (codes 0/0), then altered to the supply
-* (strobe 63, deskew 31: the full codes)
-VS0 s0 0 dc 0
-VS1 s1 0 dc 0
-VS2 s2 0 dc 0
-VS3 s3 0 dc 0
-VS4 s4 0 dc 0
-VS5 s5 0 dc 0
-VD0 d0 0 dc 0
-VD1 d1 0 dc 0
-VD2 d2 0 dc 0
-VD3 d3 0 dc 0
-VD4 d4 0 dc 0
+* code pins, static in each transient: 0 (codes 0/0) or the supply (strobe 63, deskew 31)
+VS0 s0 0 {cpin*vdd}
+VS1 s1 0 {cpin*vdd}
+VS2 s2 0 {cpin*vdd}
+VS3 s3 0 {cpin*vdd}
+VS4 s4 0 {cpin*vdd}
+VS5 s5 0 {cpin*vdd}
+VD0 d0 0 {cpin*vdd}
+VD1 d1 0 {cpin*vdd}
+VD2 d2 0 {cpin*vdd}
+VD3 d3 0 {cpin*vdd}
+VD4 d4 0 {cpin*vdd}
 
 Xcp ckp ckn iref s0 s1 s2 s3 s4 s5 cks cksb wck ld nbias ndly vdd 0 clkpath
-* the strobe line's duty loop held at its balance (VC = VR) in every run, the
-* nominal runs' settled state (a free loop settled within 2 mV of it in the strobe
-* line's design-time runs). In the mismatch samples this is the line WITHOUT its loop's
-* correction: a start that settles a free loop (120-250 ns from no correction at
-* code 63) is not built into this bench yet, so those figures are not the product's
-EVCS xcp.xstb.vc 0 xcp.xstb.vr 0 1
 * the lane under test, its clock side as in lane/lane.spice
 RTS cks cksl 40
 RTSB cksb cksbl 40
@@ -93,109 +95,73 @@ CWD2 ckdb 0 15f
 CWQ1 qe 0 9f
 CWQ2 qo 0 9f
 
-* the coupling capacitors' start state (see the header): the driver's gates held
-* at VB + VGA / VB + VGB through the transient's operating point, let go at 1 ps;
-* open, the switches leave 1 Tohm on the 160 kohm gate bias (no effect)
-VGA gaf xdsk.xout.vb dc 0
-VGB gbf xdsk.xout.vb dc 0
-SGA gaf xdsk.xout.ga hold 0 shold
-SGB gbf xdsk.xout.gb hold 0 shold
-VHOLD hold 0 pwl(0 1 1p 0)
-.model shold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+* start values of the state nodes (transient start only; see the header)
+.ic v(xcp.xstb.xdcc.vz)={i_vz} v(xcp.xstb.vc)={i_vz} v(xcp.xstb.xdcc.fp)={i_fp} v(xcp.xstb.xdcc.fn)={i_fn}
+.ic v(xdsk.ga)={i_ga} v(xdsk.gb)={i_gb}
+.ic v(xdsk.xdcc.vz)={i_dz} v(xdsk.xdcc.sp)={i_dp} v(xdsk.xdcc.sn)={i_dn}
 
 .control
 set num_threads=1
 option klu
-* codes 0/0 (code pins at 0): the clock's first edge reaches CKL about 2.2 ns after
-* the start at tt, so two periods from 3.0 ns; full codes (code pins at the supply,
-* strobe 63 / deskew 31): first edge about 4.1 ns, upstream duty steady from about
-* 5.5 ns (design runs at tt, nominal and sample 1), so two periods from 7.0 ns
 set code = 0
 while $code < 2
+  * codes 0/0: the clock's first edge reaches CKL about 2.2 ns after the start at tt;
+  * full codes (strobe 63, deskew 31): about 4.1 ns. The loops run free for 60 ns
+  * after that, then two periods are measured.
   if $code = 0
-    set w0 = 3.0n
-    set w1 = 5.5n
-    set t1 = 5.5n
-    set t2 = 6.8n
+    set w0 = 62.2n
+    set w1 = 64.7n
+    set t2 = 66n
+    alterparam cpin = 0
   else
-    set w0 = 7.0n
-    set w1 = 9.5n
-    set t1 = 9.5n
-    set t2 = 10.8n
-    alter vs0 dc = $vsup
-    alter vs1 dc = $vsup
-    alter vs2 dc = $vsup
-    alter vs3 dc = $vsup
-    alter vs4 dc = $vsup
-    alter vs5 dc = $vsup
-    alter vd0 dc = $vsup
-    alter vd1 dc = $vsup
-    alter vd2 dc = $vsup
-    alter vd3 dc = $vsup
-    alter vd4 dc = $vsup
+    set w0 = 64.1n
+    set w1 = 66.6n
+    set t2 = 68n
+    alterparam cpin = 1
   end
-  * pass 1: the gates at VB +/- half the pre-driver's static difference
+  reset
+  * the start values, from the operating point (clock at its peak: one rail)
   op
-  if $code = 0
-    let vs = v(vdd)
-    set vsup = $&vs
-  end
-  let dga = (v(xdsk.xout.xa) - v(xdsk.xout.xb)) / 2
-  let dgb = -dga
-  set sga = $&dga
-  set sgb = $&dgb
-  alter vga dc = $sga
-  alter vgb dc = $sgb
-  * time step at most 20 ps (it was 5 ps): about a third of the CPU time; the duty
-  * figures moved by 0.01-0.24 ps against 5 ps at the five corners
-  tran 5p $t1 0 20p
-  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
-  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
-  meas tran ea1 avg ga from=$w0 to=$w1
-  meas tran eb1 avg gb from=$w0 to=$w1
-  let ea1m = ea1 * 1e3
-  let eb1m = eb1 * 1e3
-  set sea1 = $&ea1m
-  set seb1 = $&eb1m
-  * pass 2: less what pass 1 missed
-  let dga = $sga - ea1
-  let dgb = $sgb - eb1
-  set sga2 = $&dga
-  set sgb2 = $&dgb
-  alter vga dc = $sga2
-  alter vgb dc = $sgb2
-  tran 5p $t1 0 20p
-  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
-  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
-  meas tran ea2 avg ga from=$w0 to=$w1
-  meas tran eb2 avg gb from=$w0 to=$w1
-  let ea2m = ea2 * 1e3
-  let eb2m = eb2 * 1e3
-  set sea2 = $&ea2m
-  set seb2 = $&eb2m
-  * pass 3: a secant step on each gate from passes 1 and 2 (the hold is referred to
-  * VB, which moves with the held gates, so one step of -1 V/V overshoots: by up to
-  * 1.8 times at ss_cold); a secant slope under 0.2 V/V is not trusted (step -1)
-  let ka = (ea2 - $sea1 / 1e3) / ($sga2 - $sga)
-  let kb = (eb2 - $seb1 / 1e3) / ($sgb2 - $sgb)
-  if abs(ka) < 0.2
-    let ka = -1
-  end
-  if abs(kb) < 0.2
-    let kb = -1
-  end
-  let dga = $sga2 - ea2 / ka
-  let dgb = $sgb2 - eb2 / kb
-  alter vga dc = $&dga
-  alter vgb dc = $&dgb
+  let x = v(xcp.xstb.vr)
+  set s_vz = $&x
+  let x = (v(xcp.cksh) + v(xcp.ckshb)) / 2
+  set s_fp = $&x
+  set s_fn = $&x
+  let x = v(xdsk.xdcc.kd)
+  set s_dz = $&x
+  let x = (v(xdsk.xdcc.lp) + v(xdsk.xdcc.ln)) / 2
+  set s_dp = $&x
+  set s_dn = $&x
+  let dx = (v(xdsk.xout.xa) - v(xdsk.xout.xb)) / 2
+  let x = v(xdsk.xout.vb) + dx
+  set s_ga = $&x
+  let x = v(xdsk.xout.vb) - dx
+  set s_gb = $&x
+  alterparam i_vz = $s_vz
+  alterparam i_fp = $s_fp
+  alterparam i_fn = $s_fn
+  alterparam i_dz = $s_dz
+  alterparam i_dp = $s_dp
+  alterparam i_dn = $s_dn
+  alterparam i_ga = $s_ga
+  alterparam i_gb = $s_gb
+  reset
   tran 5p $t2 0 20p
-  let ga = v(xdsk.xout.ga) - v(xdsk.xout.vb)
-  let gb = v(xdsk.xout.gb) - v(xdsk.xout.vb)
-  meas tran ea3 avg ga from=$w0 to=$w1
-  meas tran eb3 avg gb from=$w0 to=$w1
-  let ea3m = ea3 * 1e3
-  let eb3m = eb3 * 1e3
-  echo "clkduty: code set $code: gates' mean less VB (GA / GB), pass 1 $sea1 / $seb1 mV, pass 2 $sea2 / $seb2 mV, pass 3 $&ea3m / $&eb3m mV"
+  * what is still moving over the two measured periods: each loop's integrator
+  * and the gates' difference (the coupling capacitors' charge)
+  meas tran z0 find v(xcp.xstb.xdcc.vz) at=$w0
+  meas tran z1 find v(xcp.xstb.xdcc.vz) at=$w1
+  meas tran y0 find v(xdsk.xdcc.vz) at=$w0
+  meas tran y1 find v(xdsk.xdcc.vz) at=$w1
+  let e = v(xdsk.ga) - v(xdsk.gb)
+  meas tran g0 find e at=$w0
+  meas tran g1 find e at=$w1
+  let m1 = (z1 - z0) * 1e6
+  let m2 = (y1 - y0) * 1e6
+  let m3 = (g1 - g0) * 1e6
+  let vcr = (v(xcp.xstb.vc) - v(xcp.xstb.vr)) * 1e3
+  meas tran mvcr avg vcr from=$w0 to=$w1
+  echo "clkduty: code set $code: over the measured periods the strobe loop's VZ drifts $&m1 uV (VC - VR $&mvcr mV), the deskew loop's VZ $&m2 uV, GA - GB $&m3 uV"
   let vd = v(ckl) - v(cklb)
   meas tran ra when vd=0 rise=1 from=$w0
   meas tran rb when vd=0 rise=2 from=$w0
