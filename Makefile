@@ -3,6 +3,7 @@
 #   make lane                set-up, then the lane at tt (writes doc/eye_tt.png, doc/channel_loss.png)
 #   make bench B=strobe CORNER=tt   one bench at one corner, while designing
 #   make test                netlists, pytest, the whole signoff run
+#   make clkduty-mc          outside CI: the clkduty bench's 30 mismatch samples -> doc/clkduty_mc.md
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -15,7 +16,7 @@ B ?= lane
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists channel lane bench test pytest signoff clean table
+.PHONY: all setup netlists channel lane bench test pytest signoff clean table clkduty-mc
 all: netlists
 
 setup: $(VENV)/.done
@@ -50,6 +51,12 @@ pytest: setup
 
 test: setup netlists pytest
 	signoff run signoff/karlrx.toml
+
+# Outside CI (an unmet, long own row: architecture, section 4, run time): the
+# CKL duty under mismatch, every sample recorded in doc/clkduty_mc.md.
+J ?= 4
+clkduty-mc: setup netlists
+	$(PY) benches/clkduty_mc.py -j $(J)
 
 clean:
 	rm -rf build
