@@ -58,3 +58,35 @@ clean:
 RUN_NAME ?= signoff run signoff/karlrx.toml
 table:
 	$(PY) benches/table.py build/signoff/karlrx "$(RUN_NAME)" README.md doc/datasheet.md
+
+# ---- The lane's runs outside CI, one run at a time (signoff/lane_runs.toml); each
+# run's output is kept in build/lane_runs/BENCH_CORNER.log with the commit it ran
+# on, and doc/lane_runs.md is regenerated from those logs by benches/lane_runs_note.py.
+#   make lane-cm        the lane at 1.0 V and 1.4 V of host common mode, five corners
+#                       (ten runs of about 16 CPU-minutes each)
+#   make lane-startup   the start-up run from a static clock at tt (codes STB, DSK)
+#   make lane-runs-note the note alone
+LANE_CM_CORNERS ?= tt ss_hot ss_cold ff_hot ff_cold
+LANE_CM_BENCHES ?= lane_cm10 lane_cm14
+STB ?= 25
+DSK ?= 15
+.PHONY: lane-cm lane-startup lane-runs-note
+# $(call lane_run,BENCH,CORNER,ENV): one run, its log kept with the commit it ran on
+lane_run = mkdir -p build/lane_runs; \
+	log=build/lane_runs/$(1)_$(2).log; \
+	{ echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/lane_runs.md' || echo ' (with uncommitted changes)')"; \
+	  echo "run folder: build/signoff/lane_runs.sim.$(1)/spec/$(1)/$(2)"; } > $$log; \
+	{ $(3) signoff sim signoff/lane_runs.toml $(1) --corner $(2); echo "exit status: $$?"; } >> $$log 2>&1; \
+	tail -2 $$log
+
+lane-cm: netlists
+	@for c in $(LANE_CM_CORNERS); do for b in $(LANE_CM_BENCHES); do \
+	  $(call lane_run,$${b},$${c},); done; done
+	$(PY) benches/lane_runs_note.py
+
+lane-startup: netlists
+	@$(call lane_run,lane_startup,tt,KARLRX_STROBE=$(STB) KARLRX_DESKEW=$(DSK))
+	$(PY) benches/lane_runs_note.py
+
+lane-runs-note:
+	$(PY) benches/lane_runs_note.py

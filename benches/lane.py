@@ -34,7 +34,15 @@ Steps of `model` (each prints the CPU seconds it used):
   margins  the budget of the architecture (section 4) at the trained codes,
            early and late apart over both supply levels (model/budget.py).
 `lane` goes on:
-  lane     the whole deck at the trained codes: host (PRBS7, x^7+x^6+1, 1.6 Gb/s)
+  settle   the settling pass: the clock path and the lane without its
+           deserialiser (lane_ana) at the trained codes, the host clock from its
+           midpoint, the data pair idle, the droop toggled by the pass's own WCK,
+           every loop free from the operating point for SETTLE_T; its closing
+           window gives each loop's settled state (the strobe line's duty-loop
+           integrator, the latch clock driver's coupling charge) as the whole
+           deck's initial conditions (design review D1: no loop held by a source).
+  lane     the whole deck at the trained codes, every loop free from the
+           settling pass's state: host (PRBS7, x^7+x^6+1, 1.6 Gb/s)
            -> pads -> channel -> pads -> lane; the host's clock pair through the
            same channel -> clkpath; IREF 100 uA sunk; the lane and clock-path
            supplies step down 90 mV with every rising edge of WCK. A replica of
@@ -44,8 +52,12 @@ Steps of `model` (each prints the CPU seconds it used):
            deserialiser's first load, LD); eye height at the
            preamp output at the lane clock's mean sampling phases (every bit)
            against the model's at the same phases; supply sensitivity (rising
-           and falling lane-clock edges apart), energy and launch from the same
-           run.
+           and falling lane-clock edges apart), energy at the full supply (the
+           full-supply words of the droop) and over the drooped supply, launch;
+           the loops' state (VC - VR of the strobe line's duty loop at each
+           supply level, the coupling gates against their bias) and the lane
+           clock's duty (CKL high time less half the period) at each supply
+           level, from the same run.
 Any failed simulation, missing file or unparsed number ends the run non-zero.
 """
 import glob
@@ -832,32 +844,28 @@ def run_model(rundir, corner, vdd, temp):
 
 
 # ---------------------------------------------------------------- the lane
-def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
-    """The whole lane: host -> pads -> channel -> pads -> lane, clock likewise."""
-    L = [f"* {title}"] + header_lines(vdd, temp) + includes()
-    clk = [1 if k % 2 == 0 else 0 for k in range(len(bits))]
-    probes = ("v(pd) v(pc) v(rp) v(rn) v(xdp) v(xdn) v(xcp) v(xcn) v(vp) v(vn) v(ckl)"
-              " v(cklb) v(wck) v(ld) v(vddl) v(vddc) i(vml) i(vmc) v(q0) v(q1) v(q2)"
-              " v(q3) v(q4) v(q5) v(q6) v(q7)")
-    L += [
-        "* host patterns: switch state in volts, 200 ps linear ramps",
-        pattern("pd", "pd", bits, -1.0),
-        "* the forwarded clock starts from the midpoint (0), as the clock deck's: in the",
-        "* product it runs long before any word is read, and the deskew line's last",
-        "* stage is AC-coupled (a ~64 ns time constant), so a clock starting from a",
-        "* static -1 would leave it settling through the whole run",
-        pattern("pc", "pc", clk, 0.0),
-        "Xhd pd hdp hdn host",
-        "Xhc pc hcp hcn host",
-        "* replica of the same host, same parameters and pattern, into 100 ohm: VOD",
-        "Xhr pd rp rn host",
-        "Rload rp rn 100",
-        "Xpdh hdp hdn pad",
-        "Xchd hdp hdn xdp xdn chan",
-        "Xpdr xdp xdn pad",
-        "Xpch hcp hcn pad",
-        "Xchc hcp hcn xcp xcn chan",
-        "Xpcr xcp xcn pad",
+# The loops of the IP and the nodes that hold each one's state (design review D1:
+# every loop runs free, started from its settled state by initial conditions found
+# in the same run). Paths below the deck's instances Xclk (clkpath) and Xlane (lane,
+# whose analogue part is Xana).
+STB_LOOP = {"vc": "xstb.vc", "vr": "xstb.vr", "vz": "xstb.xdcc.vz"}   # under Xclk
+CPL_NODES = {"ga": "xdsk.xout.ga", "gb": "xdsk.xout.gb", "vb": "xdsk.xout.vb",
+             "xa": "xdsk.xout.xa", "xb": "xdsk.xout.xb"}               # under the lane's Xana
+SETTLE_T = 40e-9             # a settling pass's length (see settle): the clock reaches
+                             # the strobe line's duty sensor about 8 ns in
+SETTLE_WIN = 10e-9           # its two closing windows, one droop period (two words) each
+SETTLE_DX = 0.020            # the second pass's strobe-loop start beside the first's, V
+LANE_VCM = float(os.environ.get("KARLRX_LANE_VCM", "1.2"))
+                             # the host's common mode in the whole deck and the settling
+                             # pass: the specification's 1.2 V; the common-mode runs
+                             # outside CI (make lane-cm) set 1.0 and 1.4 V
+
+
+def droop_lines():
+    """The slice supplies: lane (vddl, current through Vml) and clock path (vddc,
+    Vmc), both stepping down by the droop with every rising WCK edge (a bench
+    toggle flip-flop on WCK, starting at the full supply)."""
+    return [
         "* slice supplies: lane and clock path apart; both step down by the",
         "* droop with every rising WCK edge (a bench toggle flip-flop on WCK)",
         "Btm 0 tm I = 1m*(1-v(tq)-v(tm))*0.5*(1-tanh(50*(v(wck)-{vdd}/2)))",
@@ -873,24 +881,228 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw):
         "Vml vls vddl 0",
         f"Bvc vcs 0 V = {{vdd}} - {DROOP}*v(tq)",
         "Vmc vcs vddc 0",
+    ]
+
+
+def host_lines(bits, clk, clk_idle, vcm):
+    """Host data and clock through pads and channel to xdp/xdn and xcp/xcn."""
+    h = f" vcm={vcm:g}"
+    return [
+        "* host patterns: switch state in volts, 200 ps linear ramps",
+        pattern("pd", "pd", bits, -1.0) if any(bits) else "Vpd pd 0 -1",
+        pattern("pc", "pc", clk, clk_idle),
+        f"Xhd pd hdp hdn host{h}",
+        f"Xhc pc hcp hcn host{h}",
+        "Xpdh hdp hdn pad",
+        "Xchd hdp hdn xdp xdn chan",
+        "Xpdr xdp xdn pad",
+        "Xpch hcp hcn pad",
+        "Xchc hcp hcn xcp xcn chan",
+        "Xpcr xcp xcn pad",
+    ]
+
+
+def clkpath_line(scode, sup):
+    return instance("Xclk", os.path.join(ROOT, "lane/clkpath.spice"), "clkpath", {
+        "CKP": "xcp", "CKN": "xcn", "IREF": "iref", "CKS": "cks", "CKSB": "cksb",
+        "WCK": "wck", "LD": "ld", "NBIAS": "nbias", "NDLY": "ndly", "VDD": sup,
+        "VSS": "0"}, ("S", scode, sup))
+
+
+def lane_ana_line(inst, dcode, sup):
+    return instance(inst, os.path.join(ROOT, "lane/lane.spice"), "lane_ana", {
+        "INP": "xdp", "INN": "xdn", "CKS": "cks", "CKSB": "cksb", "QE": "qe", "QO": "qo",
+        "CKD": "ckd", "CKDB": "ckdb", "VP": "vp", "VN": "vn", "CKL": "ckl",
+        "CKLB": "cklb", "NBIAS": "nbias", "NDLY": "ndly", "VDD": sup, "VSS": "0"},
+        ("D", dcode, sup))
+
+
+def loop_probes(lane_path):
+    """The loops' state nodes as saved vectors, keyed as in STB_LOOP / CPL_NODES."""
+    p = {k: f"v(xclk.{n})" for k, n in STB_LOOP.items()}
+    p.update({k: f"v({lane_path}.{n})" for k, n in CPL_NODES.items()})
+    return p
+
+
+def settle_deck(title, scode, dcode, vdd, temp, raw, ic):
+    """A settling pass: the same clock path at the trained strobe code and the
+    lane without its deserialiser (lane_ana, the same level the lane instances) at
+    the trained deskew code, the same host clock (from its midpoint) through the
+    same channel, the data pair at the host's idle, the same droop toggled by the
+    pass's own WCK; every loop free, from the operating point with the initial
+    conditions ic (none in the first pass). The deserialiser and the data
+    pattern are left out: they load neither loop (the deserialiser hangs on the
+    c2c's output)."""
+    L = [f"* {title}"] + header_lines(vdd, temp) + includes()
+    clk = [1 if k % 2 == 0 else 0 for k in range(int(SETTLE_T / UI) + 2)]
+    pr = loop_probes("xana")
+    probes = " ".join(list(pr.values()) + ["v(vddl)", "v(ckl)", "v(cklb)", "v(wck)"])
+    L += host_lines([], clk, 0.0, LANE_VCM) + droop_lines() + [
+        f"Iref iref 0 {IREF}",
+        clkpath_line(scode, "vddc"),
+        lane_ana_line("Xana", dcode, "vddl"),
+        "* the deserialiser's wires on the c2c's and latches' outputs, as in lane",
+        "CWD1 ckd 0 15f",
+        "CWD2 ckdb 0 15f",
+        "CWQ1 qe 0 9f",
+        "CWQ2 qo 0 9f",
+    ] + ic_lines(pr, ic) + [
+        ".option klu",
+        f".tran 2p {SETTLE_T * 1e9:.3f}n 0 {LANE_TMAX * 1e12:g}p",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {probes}",
+        "run",
+        f"write {raw} {probes}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(L) + "\n"
+
+
+def ic_lines(pr, ic):
+    """Initial conditions of the operating point (released at t = 0) for the
+    loops' state nodes: the strobe loop's integrator VZ and its output VC (equal
+    at rest: the loop's integrator is balanced while the clock is still), the
+    coupling gates GA and GB."""
+    if not ic:
+        return []
+    out = [f".ic {pr['vz']}={ic['vz']:.6f} {pr['vc']}={ic['vz']:.6f}"]
+    if "ga" in ic:
+        out.append(f".ic {pr['ga']}={ic['ga']:.6f} {pr['gb']}={ic['gb']:.6f}")
+    return out
+
+
+def pass_reading(raw):
+    """One settling pass read over its two closing windows (W1, W2, one droop
+    period each): the strobe loop integrator's start and drift rate (the change
+    of its mean from W1 to W2), and over W2 each coupling capacitor's voltage
+    against its gate's settled mean (drain's mean - VB's mean) and the loop
+    figures."""
+    w = read_raw(raw)
+    t = w["time"]
+    pr = loop_probes("xana")
+    for k, n in pr.items():
+        if n not in w:
+            fail(f"settling pass: no {n} in its raw file")
+    if t[-1] < SETTLE_T * 0.999:
+        fail(f"settling pass stopped at {t[-1]:.3e} s")
+    w1 = (t > t[-1] - 2 * SETTLE_WIN) & (t <= t[-1] - SETTLE_WIN)
+    w2 = t > t[-1] - SETTLE_WIN
+
+    def mean(y, sel):
+        if sel.sum() < 3:
+            fail("settling pass: too few points in a window")
+        return float(TRAPZ(y[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+    vz = w[pr["vz"]]
+    return {"vz": float(vz[0]), "vz_rate": (mean(vz, w2) - mean(vz, w1)) / SETTLE_WIN,
+            "vcvr": mean(w[pr["vc"]] - w[pr["vr"]], w2),
+            "ga_vb": mean(w[pr["ga"]] - w[pr["vb"]], w2),
+            "gb_vb": mean(w[pr["gb"]] - w[pr["vb"]], w2),
+            "cap_a": mean(w[pr["xa"]] - w[pr["vb"]], w2),
+            "cap_b": mean(w[pr["xb"]] - w[pr["vb"]], w2)}
+
+
+def static_drains(rundir, corner, scode, dcode, vdd, temp, vz):
+    """The latch clock driver's drains XA, XB at the deck's static start with the
+    strobe loop's integrator at vz: an operating point of the settling pass's
+    deck. (With the loop off its balance the static clock at its midpoint no
+    longer holds the current-mode lines balanced, and they rest on one side.)"""
+    pr = loop_probes("xana")
+    deck = settle_deck(f"karlrx lane static start: corner {corner}", scode, dcode, vdd, temp,
+                       "", {"vz": vz})
+    a = deck.index(".option klu")
+    deck = deck[:a] + "\n".join([
+        ".option klu", ".control", "set num_threads=1", "op",
+        f"print {pr['xa']} {pr['xb']}", "quit", ".endc", ".end"]) + "\n"
+    txt = run_ngspice(deck, "settle_op", rundir)
+    out = {}
+    for k in ("xa", "xb"):
+        m = re.search(re.escape(pr[k]) + r"\s*=\s*([-+0-9.eE]+)", txt)
+        if not m:
+            fail(f"static start: no {pr[k]} printed")
+        out[k] = float(m.group(1))
+    return out
+
+
+def settle(rundir, corner, scode, dcode, vdd, temp):
+    """The loops' settled state, found by settling passes of this run.
+    The strobe line's duty loop: its integrator VZ drifts over the closing
+    windows at a rate that falls with its start's distance from the settled
+    state; the first pass starts from the operating point (the clock still at its
+    midpoint), the second SETTLE_DX beside it on the side it drifted to, and the
+    secant between the two gives the start of no drift.
+    The latch clock driver's coupling holds its state as the coupling
+    capacitors' charge; settled, no mean current flows in the gate resistors, so
+    each gate's mean is VB's and each capacitor holds its drain's mean less VB's
+    mean, read over the first pass's closing window (where the gates sit within
+    tens of mV of VB, still relaxing with the bias's slow time constant). At the
+    deck's static start each gate is then its drain's static level (an operating
+    point with the strobe loop at its settled state) less that voltage."""
+    reads = []
+    ic = None
+    for k in range(2):
+        raw = os.path.join(rundir, f"settle{k + 1}.raw")
+        run_ngspice(settle_deck(f"karlrx lane settling pass {k + 1}: corner {corner}, strobe "
+                                f"{scode}, deskew {dcode} (trained)", scode, dcode, vdd,
+                                temp, raw, ic), f"settle{k + 1}", rundir)
+        reads.append(pass_reading(raw))
+        if k == 0:
+            ic = {"vz": reads[0]["vz"] + math.copysign(SETTLE_DX, reads[0]["vz_rate"])}
+    r0, r1 = reads
+    if r1["vz_rate"] == r0["vz_rate"]:
+        fail("settling passes: the strobe loop drifted alike from both starts")
+    x = r1["vz"] - r1["vz_rate"] * (r1["vz"] - r0["vz"]) / (r1["vz_rate"] - r0["vz_rate"])
+    vz = min(max(x, r0["vz"] - 5 * SETTLE_DX), r0["vz"] + 5 * SETTLE_DX)
+    x0 = static_drains(rundir, corner, scode, dcode, vdd, temp, vz)
+    ic = {"vz": vz, "ga": x0["xa"] - r0["cap_a"], "gb": x0["xb"] - r0["cap_b"]}
+    for k, r in enumerate(reads):
+        print(f"note: settling pass {k + 1} ({SETTLE_T * 1e9:.0f} ns): the strobe loop from "
+              f"VZ {r['vz']:.4f} V drifts {r['vz_rate'] * 1e-6:+.3f} mV/ns over the last "
+              f"{2 * SETTLE_WIN * 1e9:.0f} ns, VC - VR {r['vcvr'] * 1e3:+.2f} mV; coupling "
+              f"gates against VB {r['ga_vb'] * 1e3:+.2f} / {r['gb_vb'] * 1e3:+.2f} mV")
+    print(f"note: the loops' settled state for the whole deck's start: VZ = VC = "
+          f"{vz:.4f} V (secant); coupling capacitors {r0['cap_a']:.4f} / {r0['cap_b']:.4f} "
+          f"V, drains at the static start {x0['xa']:.4f} / {x0['xb']:.4f} V, so GA "
+          f"{ic['ga']:.4f} V and GB {ic['gb']:.4f} V")
+    return ic
+
+
+def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw, st):
+    """The whole lane: host -> pads -> channel -> pads -> lane, clock likewise;
+    every loop free from the settled state st of the settling pass."""
+    L = [f"* {title}"] + header_lines(vdd, temp) + includes()
+    clk = [1 if k % 2 == 0 else 0 for k in range(len(bits))]
+    pr = loop_probes("xlane.xana")
+    probes = ("v(pd) v(pc) v(rp) v(rn) v(xdp) v(xdn) v(xcp) v(xcn) v(vp) v(vn) v(ckl)"
+              " v(cklb) v(wck) v(ld) v(vddl) v(vddc) i(vml) i(vmc) v(q0) v(q1) v(q2)"
+              " v(q3) v(q4) v(q5) v(q6) v(q7) " + " ".join(pr.values()))
+    L += [
+        "* the forwarded clock starts from the midpoint (0), as the clock deck's: in the",
+        "* product it runs long before any word is read (the start from a static clock",
+        "* is the start-up run's, make lane-startup)",
+    ] + host_lines(bits, clk, 0.0, LANE_VCM) + [
+        "* replica of the same host, same parameters and pattern, into 100 ohm: VOD",
+        f"Xhr pd rp rn host vcm={LANE_VCM:g}",
+        "Rload rp rn 100",
+    ] + droop_lines() + [
         f"Iref iref 0 {IREF}",
         "* clock path; strobe code pins at its supply (1) or ground (0)",
-        instance("Xclk", os.path.join(ROOT, "lane/clkpath.spice"), "clkpath", {
-            "CKP": "xcp", "CKN": "xcn", "IREF": "iref", "CKS": "cks", "CKSB": "cksb",
-            "WCK": "wck", "LD": "ld", "NBIAS": "nbias", "NDLY": "ndly", "VDD": "vddc",
-            "VSS": "0"}, ("S", scode, "vddc")),
-        "* the strobe line's duty loop held at its balance (VC = VR), the settled state",
-        "* of a line without mismatch (a free loop settled within 2 mV of it in the strobe",
-        "* line's design-time runs): a free loop would carry the clock start's kick (-46 ps",
-        "* at 20 ns, tt, code 63) through this whole run. No CI bench runs the loop free",
-        "* yet (pending duty-loop-held)",
-        "EVCS xclk.xstb.vc 0 xclk.xstb.vr 0 1",
+        clkpath_line(scode, "vddc"),
         "* the lane under test; deskew code pins at its supply (1) or ground (0)",
         instance("Xlane", os.path.join(ROOT, "lane/lane.spice"), "lane", dict(
             {"INP": "xdp", "INN": "xdn", "CKS": "cks", "CKSB": "cksb", "LD": "ld",
              "VP": "vp", "VN": "vn", "CKL": "ckl", "CKLB": "cklb", "NBIAS": "nbias",
              "NDLY": "ndly", "VDD": "vddl", "VSS": "0"},
             **{f"Q{i}": f"q{i}" for i in range(8)}), ("D", dcode, "vddl")),
+        "* every loop free, started from its settled state found by this run's settling",
+        "* passes: the strobe line's duty loop's integrator (VZ and VC), the",
+        "* latch clock driver's coupling gates where the capacitors' settled charge",
+        "* puts them at the static start (initial conditions of the operating point only)",
+    ] + ic_lines(pr, st) + [
         f"* KLU sparse solver and a {LANE_TMAX * 1e12:g} ps step ceiling",
         ".option klu",
         f".tran 2p {tstop * 1e9:.3f}n 0 {LANE_TMAX * 1e12:g}p",
@@ -949,12 +1161,17 @@ def pair_delays(t_host, t_out, name, t_from):
 def run_lane(rundir, corner, vdd, temp, mod):
     scode, dcode = mod["scode"], mod["dcode"]
     bits = prbs7(N_LANE)
+    if abs(LANE_VCM - 1.2) > 1e-9:
+        print(f"note: host common mode {LANE_VCM:g} V in the settling pass and the whole "
+              f"deck (the model's decks keep 1.2 V)")
+    with Step("settle"):
+        st = settle(rundir, corner, scode, dcode, vdd, temp)
     with Step("lane"):
         tstop = T0 + N_LANE * UI
         raw = os.path.join(rundir, "lane.raw")
         run_ngspice(lane_deck(f"karlrx lane: PRBS7 1.6 Gb/s, corner {corner}, strobe "
                               f"{scode}, deskew {dcode} (trained)", bits, scode, dcode,
-                              vdd, temp, tstop, raw), "lane", rundir)
+                              vdd, temp, tstop, raw, st), "lane", rundir)
     with Step("check"):
         figs = check_lane(raw, bits, tstop, corner, vdd, mod, rundir)
     try:
@@ -1141,13 +1358,94 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir):
           f"host edge: lane {dmean * 1e12:.1f} ps, model "
           f"{(mod['fr']['hi']['tx'] - T0) * 1e12:.1f} ps")
     # ---- energy: lane + an eighth of the clock path (bias inside it)
+    # (a) at the full supply (1.80 V at tt): the charge drawn over the full-supply
+    # halves of the droop, each taken from the supply's midpoint crossing on its way
+    # up to the one on its way down (a whole word: the droop toggles on WCK), so
+    # the supply step's capacitive charge, half of it on each side of a midpoint
+    # crossing, comes in at one end and goes back at the other; times VDD.
+    # (b) the run's average over the drooped supply (mean about VDD - 45 mV).
     me = t > t_start
     tt_ = t[me]
     pl = TRAPZ(w["v(vddl)"][me] * w["i(vml)"][me], tt_) / (tt_[-1] - tt_[0])
     pc = TRAPZ(w["v(vddc)"][me] * w["i(vmc)"][me], tt_) / (tt_[-1] - tt_[0])
     if pl <= 0 or pc <= 0:
         fail(f"supply power not positive: lane {pl}, clock path {pc}")
-    energy = (pl + pc / 8) / 1.6e9 * 1e12
+    energy_droop = (pl + pc / 8) / 1.6e9 * 1e12
+    sup_up = crossings(t, vl, vdd - DROOP / 2, "rise")
+    sup_dn = crossings(t, vl, vdd - DROOP / 2, "fall")
+    q_l = q_c = t_hi = 0.0
+    n_win = 0
+    for a in sup_up[sup_up > t_start]:
+        b = sup_dn[sup_dn > a]
+        if len(b) == 0:
+            break
+        b = b[0]
+        m_ = (t >= a) & (t <= b)
+        tw_ = np.concatenate(([a], t[m_], [b]))
+        q_l += TRAPZ(np.interp(tw_, t, w["i(vml)"]), tw_)
+        q_c += TRAPZ(np.interp(tw_, t, w["i(vmc)"]), tw_)
+        t_hi += b - a
+        n_win += 1
+    if n_win < 4:
+        fail(f"only {n_win} full-supply windows for the energy at VDD")
+    energy = vdd * (q_l + q_c / 8) / t_hi / 1.6e9 * 1e12
+    print(f"note: energy at the full supply ({vdd:g} V): {n_win} full-supply words "
+          f"({t_hi * 1e9:.2f} ns), lane {vdd * q_l / t_hi * 1e3:.3f} mW, clock path "
+          f"{vdd * q_c / t_hi * 1e3:.3f} mW; over the drooped supply "
+          f"{energy_droop:.3f} pJ/bit")
+    # ---- the loops, every one free (design review D1): the strobe line's duty
+    # loop (VC - VR at each supply level; the drift of its integrator, VZ, from the
+    # first to the last 20 ns after start-up, shows whether it started settled),
+    # the latch clock driver's coupling (each gate's mean against VB), and the
+    # lane clock's duty at each supply level: each CKL high time (CKL - CKLB
+    # rising to falling crossing) less half the period, the level by the mean
+    # supply over both edges' flight
+    pr = loop_probes("xlane.xana")
+    for k, n in pr.items():
+        if n not in w:
+            fail(f"lane deck: no {n} in its raw file")
+    lvl_hi = vl > vdd - DROOP / 2
+
+    def wmean(y, sel):
+        if sel.sum() < 3:
+            fail("too few points for a loop figure")
+        return float(np.mean(y[sel]))
+
+    vcvr = w[pr["vc"]] - w[pr["vr"]]
+    vcvr_hi = wmean(vcvr, mm & lvl_hi) * 1e3
+    vcvr_lo = wmean(vcvr, mm & ~lvl_hi) * 1e3
+    vcvr_min, vcvr_max = vcvr[mm].min() * 1e3, vcvr[mm].max() * 1e3
+    win = 20e-9
+    vz = w[pr["vz"]]
+    first = (t > t_start) & (t < t_start + win)
+    last = t > t[-1] - win
+    vz_drift = (wmean(vz, last) - wmean(vz, first)) * 1e3
+    ga_off = wmean(w[pr["ga"]] - w[pr["vb"]], mm) * 1e3
+    gb_off = wmean(w[pr["gb"]] - w[pr["vb"]], mm) * 1e3
+    ga_drift = (wmean(w[pr["ga"]] - w[pr["vb"]], last)
+                - wmean(w[pr["ga"]] - w[pr["vb"]], first)) * 1e3
+    tcs, vcs_ = tc[sel], vc_
+    highs = {"hi": [], "lo": []}
+    for i in np.nonzero(rc)[0]:
+        j = i + 1
+        if j >= len(tcs) or rc[j]:
+            continue
+        a_hi, b_hi = vcs_[i] > vdd - DROOP / 2, vcs_[j] > vdd - DROOP / 2
+        if a_hi == b_hi:
+            highs["hi" if a_hi else "lo"].append(tcs[j] - tcs[i] - UI)
+    for l in LVL:
+        if len(highs[l]) < 8:
+            fail(f"only {len(highs[l])} CKL high times at the {l} supply level")
+    duty = {l: float(np.mean(highs[l])) * 1e12 for l in LVL}
+    print(f"note: loops free: strobe line VC - VR {vcvr_hi:+.2f} mV at VDD, {vcvr_lo:+.2f} mV"
+          f" at VDD - 90 mV (range {vcvr_min:+.2f}..{vcvr_max:+.2f} mV), its integrator "
+          f"moved {vz_drift:+.2f} mV from the first to the last {win * 1e9:.0f} ns after "
+          f"start-up; latch clock driver's gates against VB {ga_off:+.2f} / {gb_off:+.2f} mV"
+          f" (GA moved {ga_drift:+.2f} mV); CKL duty {duty['hi']:+.1f} ps at VDD "
+          f"({len(highs['hi'])} high times, {np.min(highs['hi']) * 1e12:+.1f}.."
+          f"{np.max(highs['hi']) * 1e12:+.1f}), {duty['lo']:+.1f} ps at VDD - 90 mV "
+          f"({len(highs['lo'])}, {np.min(highs['lo']) * 1e12:+.1f}.."
+          f"{np.max(highs['lo']) * 1e12:+.1f})")
     tg = np.arange(t_start, t[-1], 2e-12)
     np.savez_compressed(os.path.join(rundir, "eye.npz"), t=tg,
                         v=np.interp(tg, t, vdiff), ui=UI, t0=T0 + dmean,
@@ -1168,7 +1466,15 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir):
             ("eye_height_sampled_mv", eye_s * 1e3, ".1f"),
             ("eye_width_ps", eye_w, ".1f"),
             ("phase_model_error_ps", ph_err * 1e12, ".1f"),
-            ("energy_pj_per_bit", energy, ".3f")]
+            ("energy_pj_per_bit", energy, ".3f"),
+            ("energy_droop_avg_pj_per_bit", energy_droop, ".3f"),
+            ("stb_vc_vr_hi_mv", vcvr_hi, ".2f"), ("stb_vc_vr_lo_mv", vcvr_lo, ".2f"),
+            ("stb_vc_vr_min_mv", vcvr_min, ".2f"), ("stb_vc_vr_max_mv", vcvr_max, ".2f"),
+            ("stb_vz_drift_mv", vz_drift, ".2f"),
+            ("cpl_ga_vb_mv", ga_off, ".2f"), ("cpl_gb_vb_mv", gb_off, ".2f"),
+            ("cpl_ga_drift_mv", ga_drift, ".2f"),
+            ("ckl_duty_lane_hi_ps", duty["hi"], ".1f"),
+            ("ckl_duty_lane_lo_ps", duty["lo"], ".1f")]
     for n, v, _ in figs:
         if v is None or not np.isfinite(v):
             fail(f"figure {n} was not measured")
