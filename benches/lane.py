@@ -36,7 +36,7 @@ Steps of `model` (each prints the CPU seconds it used):
 `lane` goes on:
   settle   the settling pass: the clock path and the lane without its
            deserialiser (lane_ana) at the trained codes, the host clock from its
-           midpoint, the data pair idle, the droop toggled by the pass's own WCK,
+           still level (CLK_STILL), the data pair idle, the droop toggled by the pass's own WCK,
            every loop free from the operating point for SETTLE_T; its closing
            window gives each loop's settled state (the strobe line's duty-loop
            integrator, the latch clock driver's coupling charge) as the whole
@@ -855,6 +855,16 @@ SETTLE_T = 40e-9             # a settling pass's length (see settle): the clock 
                              # the strobe line's duty sensor about 8 ns in
 SETTLE_WIN = 10e-9           # its two closing windows, one droop period (two words) each
 SETTLE_DX = 0.020            # the second pass's strobe-loop start beside the first's, V
+CLK_STILL = -0.25            # the forwarded clock's still level before its first edge
+                             # (switch state): at the midpoint (0) the current-mode
+                             # stages balance at the operating point, a metastable
+                             # state that each deck left on its own side (design-time
+                             # decks at tt: the coupling's drains 1.39/1.43 V in one,
+                             # 1.02/1.80 V in another), so the settling passes did
+                             # not foretell the deck; a quarter of the swing rests
+                             # every stage on one side, the same in every deck,
+                             # with a quarter of the channel's slow tail that a
+                             # still -1 leaves (the clock deck's note)
 LANE_VCM = float(os.environ.get("KARLRX_LANE_VCM", "1.2"))
                              # the host's common mode in the whole deck and the settling
                              # pass: the specification's 1.2 V; the common-mode runs
@@ -927,7 +937,7 @@ def loop_probes(lane_path):
 def settle_deck(title, scode, dcode, vdd, temp, raw, ic):
     """A settling pass: the same clock path at the trained strobe code and the
     lane without its deserialiser (lane_ana, the same level the lane instances) at
-    the trained deskew code, the same host clock (from its midpoint) through the
+    the trained deskew code, the same host clock (from its still level) through the
     same channel, the data pair at the host's idle, the same droop toggled by the
     pass's own WCK; every loop free, from the operating point with the initial
     conditions ic (none in the first pass). The deserialiser and the data
@@ -937,7 +947,7 @@ def settle_deck(title, scode, dcode, vdd, temp, raw, ic):
     clk = [1 if k % 2 == 0 else 0 for k in range(int(SETTLE_T / UI) + 2)]
     pr = loop_probes("xana")
     probes = " ".join(list(pr.values()) + ["v(vddl)", "v(ckl)", "v(cklb)", "v(wck)"])
-    L += host_lines([], clk, 0.0, LANE_VCM) + droop_lines() + [
+    L += host_lines([], clk, CLK_STILL, LANE_VCM) + droop_lines() + [
         f"Iref iref 0 {IREF}",
         clkpath_line(scode, "vddc"),
         lane_ana_line("Xana", dcode, "vddl"),
@@ -1006,21 +1016,23 @@ def pass_reading(raw):
             "cap_b": mean(w[pr["xb"]] - w[pr["vb"]], w2)}
 
 
-def static_drains(rundir, corner, scode, dcode, vdd, temp, vz):
-    """The latch clock driver's drains XA, XB at the deck's static start with the
-    strobe loop's integrator at vz: an operating point of the settling pass's
-    deck. (With the loop off its balance the static clock at its midpoint no
-    longer holds the current-mode lines balanced, and they rest on one side.)"""
+def static_start(rundir, corner, scode, dcode, vdd, temp):
+    """The deck's static start (an operating point of the settling pass's deck,
+    no initial conditions): the clock still at CLK_STILL leaves every
+    current-mode stage resting on one side, the same in every deck of the run;
+    the drains XA, XB of the latch clock driver's coupling and VB, and the strobe
+    loop's reference VR."""
     pr = loop_probes("xana")
     deck = settle_deck(f"karlrx lane static start: corner {corner}", scode, dcode, vdd, temp,
-                       "", {"vz": vz})
+                       "", None)
     a = deck.index(".option klu")
+    names = ("xa", "xb", "vb", "vr")
     deck = deck[:a] + "\n".join([
         ".option klu", ".control", "set num_threads=1", "op",
-        f"print {pr['xa']} {pr['xb']}", "quit", ".endc", ".end"]) + "\n"
+        "print " + " ".join(pr[k] for k in names), "quit", ".endc", ".end"]) + "\n"
     txt = run_ngspice(deck, "settle_op", rundir)
     out = {}
-    for k in ("xa", "xb"):
+    for k in names:
         m = re.search(re.escape(pr[k]) + r"\s*=\s*([-+0-9.eE]+)", txt)
         if not m:
             fail(f"static start: no {pr[k]} printed")
@@ -1029,45 +1041,52 @@ def static_drains(rundir, corner, scode, dcode, vdd, temp, vz):
 
 
 def settle(rundir, corner, scode, dcode, vdd, temp):
-    """The loops' settled state, found by settling passes of this run.
-    The strobe line's duty loop: its integrator VZ drifts over the closing
+    """The loops' settled state, found by settling passes of this run, as the
+    whole deck's initial conditions. Every deck of the run starts from the same
+    static state (static_start: the clock still at CLK_STILL).
+    The strobe line's duty loop: its integrator VZ drifts over a pass's closing
     windows at a rate that falls with its start's distance from the settled
-    state; the first pass starts from the operating point (the clock still at its
-    midpoint), the second SETTLE_DX beside it on the side it drifted to, and the
-    secant between the two gives the start of no drift.
+    state (the kick of the clock's start included, the same in every pass and in
+    the whole deck); the first pass starts it at the reference VR (the balance of
+    a line without mismatch), the second SETTLE_DX beside it on the side it
+    drifted to, and the secant between the two gives the start of no drift.
     The latch clock driver's coupling holds its state as the coupling
     capacitors' charge; settled, no mean current flows in the gate resistors, so
     each gate's mean is VB's and each capacitor holds its drain's mean less VB's
-    mean, read over the first pass's closing window (where the gates sit within
-    tens of mV of VB, still relaxing with the bias's slow time constant). At the
-    deck's static start each gate is then its drain's static level (an operating
-    point with the strobe loop at its settled state) less that voltage."""
+    mean. The first pass starts the capacitors as a balanced clock would leave
+    them (both at the drains' static mid-level less VB), the second from the
+    first's closing window, and the whole deck from the second's; at the static
+    start each gate is its drain's static level less its capacitor's voltage."""
+    s0 = static_start(rundir, corner, scode, dcode, vdd, temp)
+    mid = 0.5 * (s0["xa"] + s0["xb"]) - s0["vb"]
+    ic = {"vz": s0["vr"], "ga": s0["xa"] - mid, "gb": s0["xb"] - mid}
     reads = []
-    ic = None
     for k in range(2):
         raw = os.path.join(rundir, f"settle{k + 1}.raw")
         run_ngspice(settle_deck(f"karlrx lane settling pass {k + 1}: corner {corner}, strobe "
                                 f"{scode}, deskew {dcode} (trained)", scode, dcode, vdd,
                                 temp, raw, ic), f"settle{k + 1}", rundir)
-        reads.append(pass_reading(raw))
+        r = pass_reading(raw)
+        r["vz"] = ic["vz"]
+        reads.append(r)
+        ic = {"ga": s0["xa"] - r["cap_a"], "gb": s0["xb"] - r["cap_b"]}
         if k == 0:
-            ic = {"vz": reads[0]["vz"] + math.copysign(SETTLE_DX, reads[0]["vz_rate"])}
+            ic["vz"] = r["vz"] + math.copysign(SETTLE_DX, r["vz_rate"])
     r0, r1 = reads
     if r1["vz_rate"] == r0["vz_rate"]:
         fail("settling passes: the strobe loop drifted alike from both starts")
     x = r1["vz"] - r1["vz_rate"] * (r1["vz"] - r0["vz"]) / (r1["vz_rate"] - r0["vz_rate"])
-    vz = min(max(x, r0["vz"] - 5 * SETTLE_DX), r0["vz"] + 5 * SETTLE_DX)
-    x0 = static_drains(rundir, corner, scode, dcode, vdd, temp, vz)
-    ic = {"vz": vz, "ga": x0["xa"] - r0["cap_a"], "gb": x0["xb"] - r0["cap_b"]}
+    ic["vz"] = min(max(x, r0["vz"] - 5 * SETTLE_DX), r0["vz"] + 5 * SETTLE_DX)
+    print(f"note: static start (clock still at {CLK_STILL:+g}): drains {s0['xa']:.4f} / "
+          f"{s0['xb']:.4f} V, VB {s0['vb']:.4f} V, VR {s0['vr']:.4f} V")
     for k, r in enumerate(reads):
         print(f"note: settling pass {k + 1} ({SETTLE_T * 1e9:.0f} ns): the strobe loop from "
               f"VZ {r['vz']:.4f} V drifts {r['vz_rate'] * 1e-6:+.3f} mV/ns over the last "
               f"{2 * SETTLE_WIN * 1e9:.0f} ns, VC - VR {r['vcvr'] * 1e3:+.2f} mV; coupling "
-              f"gates against VB {r['ga_vb'] * 1e3:+.2f} / {r['gb_vb'] * 1e3:+.2f} mV")
+              f"gates against VB {r['ga_vb'] * 1e3:+.2f} / {r['gb_vb'] * 1e3:+.2f} mV, "
+              f"capacitors {r['cap_a']:.4f} / {r['cap_b']:.4f} V")
     print(f"note: the loops' settled state for the whole deck's start: VZ = VC = "
-          f"{vz:.4f} V (secant); coupling capacitors {r0['cap_a']:.4f} / {r0['cap_b']:.4f} "
-          f"V, drains at the static start {x0['xa']:.4f} / {x0['xb']:.4f} V, so GA "
-          f"{ic['ga']:.4f} V and GB {ic['gb']:.4f} V")
+          f"{ic['vz']:.4f} V (secant), GA {ic['ga']:.4f} V, GB {ic['gb']:.4f} V")
     return ic
 
 
@@ -1081,10 +1100,11 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw, st):
               " v(cklb) v(wck) v(ld) v(vddl) v(vddc) i(vml) i(vmc) v(q0) v(q1) v(q2)"
               " v(q3) v(q4) v(q5) v(q6) v(q7) " + " ".join(pr.values()))
     L += [
-        "* the forwarded clock starts from the midpoint (0), as the clock deck's: in the",
-        "* product it runs long before any word is read (the start from a static clock",
+        f"* the forwarded clock starts from a still level of {CLK_STILL:g} (a quarter of its",
+        "* swing), as in the settling passes: every current-mode stage rests on one side,",
+        "* the same in every deck of the run (the start from a still -1 and its settling",
         "* is the start-up run's, make lane-startup)",
-    ] + host_lines(bits, clk, 0.0, LANE_VCM) + [
+    ] + host_lines(bits, clk, CLK_STILL, LANE_VCM) + [
         "* replica of the same host, same parameters and pattern, into 100 ohm: VOD",
         f"Xhr pd rp rn host vcm={LANE_VCM:g}",
         "Rload rp rn 100",
