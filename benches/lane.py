@@ -848,23 +848,28 @@ def run_model(rundir, corner, vdd, temp):
 # every loop runs free, started from its settled state by initial conditions found
 # in the same run). Paths below the deck's instances Xclk (clkpath) and Xlane (lane,
 # whose analogue part is Xana).
-STB_LOOP = {"vc": "xstb.vc", "vr": "xstb.vr", "vz": "xstb.xdcc.vz"}   # under Xclk
+STB_LOOP = {"vc": "xstb.vc", "vr": "xstb.vr", "vz": "xstb.xdcc.vz",
+            "fp": "xstb.xdcc.fp", "fn": "xstb.xdcc.fn"}                  # under Xclk
 CPL_NODES = {"ga": "xdsk.xout.ga", "gb": "xdsk.xout.gb", "vb": "xdsk.xout.vb",
              "xa": "xdsk.xout.xa", "xb": "xdsk.xout.xb"}               # under the lane's Xana
 SETTLE_T = 40e-9             # a settling pass's length (see settle): the clock reaches
                              # the strobe line's duty sensor about 8 ns in
 SETTLE_WIN = 10e-9           # its two closing windows, one droop period (two words) each
-SETTLE_DX = 0.020            # the second pass's strobe-loop start beside the first's, V
+SETTLE_PASSES = 2
 CLK_STILL = -0.25            # the forwarded clock's still level before its first edge
-                             # (switch state): at the midpoint (0) the current-mode
-                             # stages balance at the operating point, a metastable
-                             # state that each deck left on its own side (design-time
-                             # decks at tt: the coupling's drains 1.39/1.43 V in one,
-                             # 1.02/1.80 V in another), so the settling passes did
-                             # not foretell the deck; a quarter of the swing rests
-                             # every stage on one side, the same in every deck,
-                             # with a quarter of the channel's slow tail that a
-                             # still -1 leaves (the clock deck's note)
+                             # (switch state). At the midpoint (0) the clock path's
+                             # current-mode stages balance at the operating point, and
+                             # the duty loop's first moves after t = 0 flipped the still
+                             # line: lane-clock edges at 1.0, 2.4, 3.6 and 5.1 ns, before
+                             # the clock reached the pads (design-time deck at tt, the
+                             # strobe line's redesigned loop); a start 5 mV off the
+                             # loop's balance left the coupling's drains at 1.02/1.80 V
+                             # in one deck and 1.39/1.43 V in another. A quarter of the
+                             # swing rests every stage on one side, the same in every
+                             # deck of the run, with a quarter of the channel's slow tail
+                             # that a still -1 leaves (the clock deck's note). The deck
+                             # checks its own static drains against the passes'
+STATIC_TOL = 0.020           # V
 LANE_VCM = float(os.environ.get("KARLRX_LANE_VCM", "1.2"))
                              # the host's common mode in the whole deck and the settling
                              # pass: the specification's 1.2 V; the common-mode runs
@@ -973,16 +978,16 @@ def settle_deck(title, scode, dcode, vdd, temp, raw, ic):
 
 
 def ic_lines(pr, ic):
-    """Initial conditions of the operating point (released at t = 0) for the
-    loops' state nodes: the strobe loop's integrator VZ and its output VC (equal
-    at rest: the loop's integrator is balanced while the clock is still), the
-    coupling gates GA and GB."""
+    """Initial conditions of the operating point (ngspice holds an .ic net at its
+    value there and lets it go at t = 0) for the loops' state nets: the strobe
+    line's duty loop at its balance (VC = VZ = VR, its sense means FP = FN at the
+    spine head's mean level: the state of a line without mismatch, cells/stb_dcc's
+    note), the coupling gates GA and GB."""
     if not ic:
         return []
-    out = [f".ic {pr['vz']}={ic['vz']:.6f} {pr['vc']}={ic['vz']:.6f}"]
-    if "ga" in ic:
-        out.append(f".ic {pr['ga']}={ic['ga']:.6f} {pr['gb']}={ic['gb']:.6f}")
-    return out
+    return [f".ic {pr['vz']}={ic['vr']:.6f} {pr['vc']}={ic['vr']:.6f}",
+            f".ic {pr['fp']}={ic['sm']:.6f} {pr['fn']}={ic['sm']:.6f}",
+            f".ic {pr['ga']}={ic['ga']:.6f} {pr['gb']}={ic['gb']:.6f}"]
 
 
 def pass_reading(raw):
@@ -1017,16 +1022,15 @@ def pass_reading(raw):
 
 
 def static_start(rundir, corner, scode, dcode, vdd, temp):
-    """The deck's static start (an operating point of the settling pass's deck,
-    no initial conditions): the clock still at CLK_STILL leaves every
-    current-mode stage resting on one side, the same in every deck of the run;
-    the drains XA, XB of the latch clock driver's coupling and VB, and the strobe
-    loop's reference VR."""
+    """The deck's static start: an operating point of the settling pass's deck
+    with no initial conditions, the clock still at CLK_STILL. It
+    gives the coupling's drains XA, XB and VB, the strobe loop's reference VR and
+    its sense means FP, FN."""
     pr = loop_probes("xana")
     deck = settle_deck(f"karlrx lane static start: corner {corner}", scode, dcode, vdd, temp,
                        "", None)
     a = deck.index(".option klu")
-    names = ("xa", "xb", "vb", "vr")
+    names = ("xa", "xb", "vb", "vr", "fp", "fn")
     deck = deck[:a] + "\n".join([
         ".option klu", ".control", "set num_threads=1", "op",
         "print " + " ".join(pr[k] for k in names), "quit", ".endc", ".end"]) + "\n"
@@ -1041,52 +1045,45 @@ def static_start(rundir, corner, scode, dcode, vdd, temp):
 
 
 def settle(rundir, corner, scode, dcode, vdd, temp):
-    """The loops' settled state, found by settling passes of this run, as the
-    whole deck's initial conditions. Every deck of the run starts from the same
-    static state (static_start: the clock still at CLK_STILL).
-    The strobe line's duty loop: its integrator VZ drifts over a pass's closing
-    windows at a rate that falls with its start's distance from the settled
-    state (the kick of the clock's start included, the same in every pass and in
-    the whole deck); the first pass starts it at the reference VR (the balance of
-    a line without mismatch), the second SETTLE_DX beside it on the side it
-    drifted to, and the secant between the two gives the start of no drift.
+    """The loops' start for the whole deck, found in this run. The static start
+    (static_start: an operating point of the settling pass's deck, the clock
+    still at CLK_STILL) gives the strobe line's duty loop its balance, VC = VZ
+    = VR and FP = FN at the spine head's mean level, the settled state of a line
+    without mismatch (cells/stb_dcc's note); the passes read how far it drifts
+    from there (VZ's rate and VC - VR over the closing windows, printed).
     The latch clock driver's coupling holds its state as the coupling
-    capacitors' charge; settled, no mean current flows in the gate resistors, so
+    capacitors' charge, which settles with the bias's slow time constant (tens
+    to hundreds of ns); settled, no mean current flows in the gate resistors, so
     each gate's mean is VB's and each capacitor holds its drain's mean less VB's
-    mean. The first pass starts the capacitors as a balanced clock would leave
-    them (both at the drains' static mid-level less VB), the second from the
-    first's closing window, and the whole deck from the second's; at the static
-    start each gate is its drain's static level less its capacitor's voltage."""
+    mean. The first pass starts the capacitors as a balanced clock leaves them
+    (the drains' static mid-level less VB), the second from the first's closing
+    window, and the whole deck from the second's: at the static start each gate
+    is its drain's static level less its capacitor's voltage."""
     s0 = static_start(rundir, corner, scode, dcode, vdd, temp)
     mid = 0.5 * (s0["xa"] + s0["xb"]) - s0["vb"]
-    ic = {"vz": s0["vr"], "ga": s0["xa"] - mid, "gb": s0["xb"] - mid}
+    ic = {"vr": s0["vr"], "sm": 0.5 * (s0["fp"] + s0["fn"]),
+          "ga": s0["xa"] - mid, "gb": s0["xb"] - mid}
     reads = []
-    for k in range(2):
+    for k in range(SETTLE_PASSES):
         raw = os.path.join(rundir, f"settle{k + 1}.raw")
         run_ngspice(settle_deck(f"karlrx lane settling pass {k + 1}: corner {corner}, strobe "
                                 f"{scode}, deskew {dcode} (trained)", scode, dcode, vdd,
                                 temp, raw, ic), f"settle{k + 1}", rundir)
         r = pass_reading(raw)
-        r["vz"] = ic["vz"]
         reads.append(r)
-        ic = {"ga": s0["xa"] - r["cap_a"], "gb": s0["xb"] - r["cap_b"]}
-        if k == 0:
-            ic["vz"] = r["vz"] + math.copysign(SETTLE_DX, r["vz_rate"])
-    r0, r1 = reads
-    if r1["vz_rate"] == r0["vz_rate"]:
-        fail("settling passes: the strobe loop drifted alike from both starts")
-    x = r1["vz"] - r1["vz_rate"] * (r1["vz"] - r0["vz"]) / (r1["vz_rate"] - r0["vz_rate"])
-    ic["vz"] = min(max(x, r0["vz"] - 5 * SETTLE_DX), r0["vz"] + 5 * SETTLE_DX)
-    print(f"note: static start (clock still at {CLK_STILL:+g}): drains {s0['xa']:.4f} / "
-          f"{s0['xb']:.4f} V, VB {s0['vb']:.4f} V, VR {s0['vr']:.4f} V")
+        ic = dict(ic, ga=s0["xa"] - r["cap_a"], gb=s0["xb"] - r["cap_b"])
+    print(f"note: static start (clock still at {CLK_STILL:+g}): the coupling's drains "
+          f"{s0['xa']:.4f} / {s0['xb']:.4f} V, VB {s0['vb']:.4f} V; the strobe loop's VR "
+          f"{s0['vr']:.4f} V, sense means {s0['fp']:.4f} / {s0['fn']:.4f} V")
     for k, r in enumerate(reads):
         print(f"note: settling pass {k + 1} ({SETTLE_T * 1e9:.0f} ns): the strobe loop from "
-              f"VZ {r['vz']:.4f} V drifts {r['vz_rate'] * 1e-6:+.3f} mV/ns over the last "
+              f"its balance drifts {r['vz_rate'] * 1e-6:+.3f} mV/ns over the last "
               f"{2 * SETTLE_WIN * 1e9:.0f} ns, VC - VR {r['vcvr'] * 1e3:+.2f} mV; coupling "
               f"gates against VB {r['ga_vb'] * 1e3:+.2f} / {r['gb_vb'] * 1e3:+.2f} mV, "
               f"capacitors {r['cap_a']:.4f} / {r['cap_b']:.4f} V")
-    print(f"note: the loops' settled state for the whole deck's start: VZ = VC = "
-          f"{ic['vz']:.4f} V (secant), GA {ic['ga']:.4f} V, GB {ic['gb']:.4f} V")
+    print(f"note: the whole deck's start: VZ = VC = VR = {ic['vr']:.4f} V, FP = FN = "
+          f"{ic['sm']:.4f} V, GA {ic['ga']:.4f} V, GB {ic['gb']:.4f} V")
+    ic["xa0"], ic["xb0"] = s0["xa"], s0["xb"]
     return ic
 
 
@@ -1101,9 +1098,9 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw, st):
               " v(q3) v(q4) v(q5) v(q6) v(q7) " + " ".join(pr.values()))
     L += [
         f"* the forwarded clock starts from a still level of {CLK_STILL:g} (a quarter of its",
-        "* swing), as in the settling passes: every current-mode stage rests on one side,",
-        "* the same in every deck of the run (the start from a still -1 and its settling",
-        "* is the start-up run's, make lane-startup)",
+        "* swing below the midpoint), as in the settling passes: every current-mode stage",
+        "* rests on one side, the same in every deck of the run (the start from the host's",
+        "* idle and its settling is the start-up run's, make lane-startup)",
     ] + host_lines(bits, clk, CLK_STILL, LANE_VCM) + [
         "* replica of the same host, same parameters and pattern, into 100 ohm: VOD",
         f"Xhr pd rp rn host vcm={LANE_VCM:g}",
@@ -1193,7 +1190,7 @@ def run_lane(rundir, corner, vdd, temp, mod):
                               f"{scode}, deskew {dcode} (trained)", bits, scode, dcode,
                               vdd, temp, tstop, raw, st), "lane", rundir)
     with Step("check"):
-        figs = check_lane(raw, bits, tstop, corner, vdd, mod, rundir)
+        figs = check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st)
     try:
         sys.path.insert(0, os.path.join(ROOT, "benches"))
         import plots
@@ -1203,7 +1200,7 @@ def run_lane(rundir, corner, vdd, temp, mod):
     return figs
 
 
-def check_lane(raw, bits, tstop, corner, vdd, mod, rundir):
+def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
     """The lane deck's figures from its raw file (words, errors, launch, droop,
     supply sensitivity, eyes against the model, energy)."""
     scode, dcode = mod["scode"], mod["dcode"]
@@ -1261,10 +1258,9 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir):
     th_c = edge_times(clk, 0)
     th_d = edge_times(bits, 0)
     # the lane clock's edges: crossings of the pair CKL - CKLB
-    # The latch clock pair is AC-coupled in the deskew line's last stage: before
-    # the clock arrives it sits balanced (about 0.47 V a side) and its
-    # difference wanders about zero; the forwarded clock starts from its
-    # midpoint, so the clock pins' difference does too. Their edges are
+    # The latch clock pair is AC-coupled in the deskew line's last stage; before
+    # the clock arrives it rests on the side of the still clock (CLK_STILL), and
+    # the clock pins' difference at a quarter of its swing. Their edges are
     # crossings of a real swing (hysteresis of 0.2 V on CKL - CKLB, which
     # swings about +-0.9 V, and 50 mV on the pins, about +-0.2 V).
     tc, crise = crossings_hyst(t, w["v(ckl)"] - w["v(cklb)"], 0.2)
@@ -1424,6 +1420,16 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir):
     for k, n in pr.items():
         if n not in w:
             fail(f"lane deck: no {n} in its raw file")
+    if st is not None:
+        # the coupling's start holds only if this deck's operating point left the
+        # clock path as the settling passes' did
+        dxa, dxb = w[pr["xa"]][0] - st["xa0"], w[pr["xb"]][0] - st["xb0"]
+        print(f"note: the deck's static drains against the settling passes': "
+              f"{dxa * 1e3:+.1f} / {dxb * 1e3:+.1f} mV")
+        if max(abs(dxa), abs(dxb)) > STATIC_TOL:
+            fail(f"the deck's operating point left the coupling's drains {dxa * 1e3:+.1f} / "
+                 f"{dxb * 1e3:+.1f} mV from the settling passes' (more than "
+                 f"{STATIC_TOL * 1e3:.0f} mV): its start is not theirs")
     lvl_hi = vl > vdd - DROOP / 2
 
     def wmean(y, sel):
