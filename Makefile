@@ -69,7 +69,7 @@ table:
 LANE_CM_CORNERS ?= tt ss_hot ss_cold ff_hot ff_cold
 LANE_CM_BENCHES ?= lane_cm10 lane_cm14
 STB ?= 25
-DSK ?= 15
+DSK ?= 17
 .PHONY: lane-cm lane-startup lane-runs-note
 # $(call lane_run,BENCH,CORNER,ENV): one run, its log kept with the commit it ran on
 lane_run = mkdir -p build/lane_runs; \

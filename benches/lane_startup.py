@@ -32,7 +32,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lane as L  # noqa: E402  (benches/lane.py: decks, parsers, the loops' nodes)
 
 T_CLK = 20e-9                # the clock pair still until here
-T_RUN = 700e-9               # the run's length (the loops' start-up is a few hundred ns)
+T_RUN = 700e-9               # the run's length (the coupling's start-up is about 0.3 us)
 TAIL = 50e-9                 # closing window: the settled values
 SETTLED = 3e-12
 HOLD = 1e-6                  # train_seq's start-up hold after EN (design review D4)
@@ -102,7 +102,7 @@ def main():
     corner = L.env("SIGNOFF_CORNER")
     vdd, temp = float(L.env("SIGNOFF_VDD")), float(L.env("SIGNOFF_TEMP"))
     scode = int(os.environ.get("KARLRX_STROBE", "25"))
-    dcode = int(os.environ.get("KARLRX_DESKEW", "15"))
+    dcode = int(os.environ.get("KARLRX_DESKEW", "17"))
     print(f"note: start-up run, corner {corner}, strobe {scode}, deskew {dcode} "
           f"(KARLRX_STROBE / KARLRX_DESKEW), run folder {rundir}")
     raw = os.path.join(rundir, "startup.raw")
