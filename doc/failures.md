@@ -1078,3 +1078,51 @@ crossing to CK at VDD/2); the others are `signoff sim ... clkrx` as named.
 
 - **clkduty_nominal at ss_cold gives no figure** (design-time signoff run m4_cd_ss_cold and the .ci/run of commit a98baed). What failed: the bench's third settling pass at codes 0/0 found no operating point (dynamic and true gmin stepping and source stepping failed) and its transient operating point ran past the bench's 15-minute time-out; a copy of the run deck ran 15 CPU-minutes without finishing the first code. The other four corners read 0.48-2.36 ps. Cause: not found this session; the deck differs from the previous one (whose passes converged at ss_cold, 13.30 ps) by the redrawn c2c (shunt-feedback inverters at their trip point and weak cross-coupled inverters, a second solution for the operating point to find) and the hold of the strobe line's duty loop (a controlled source tying VC to VR). Fix: not made; the deskew-line attempt's bench (side branch deskew-dcc-attempt) starts the clock at its peak so that the operating point sits on one rail, and read 0.50 ps at ss_cold with the previous c2c; it is to be merged with that line's loop.
 - **The deskew line's duty loop not merged** (clkduty_mismatch, attempt 2 of the circuit; attempt 1 is the strobe line's loop, merged). What failed: 8 of 15 samples within -1.0..+2.6 ps, six void (range exceeded or CKL lost at code 63), the loop's own offset up to -7.2 ps (sample 12), and a bench start that costs about 150 CPU-minutes for the 30 samples and five corners against 56.8 (design-time runs of the side branch). Cause: the steering tails run in triode (about 19 uA of 34 at tt), which halves the range; the held passes on the whole clock path. Fix: kept on the side branch for the next session, with the strobe line's loop settled in the same bench.
+
+## Design failures: the lane deck with every loop free (design review D1, D4, D5)
+
+Runs named here: design-time decks of benches/lane.py's functions at tt, codes 25/17 (build/dev, not
+committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/karlrx.toml lane --corner C`
+(run folder build/signoff/karlrx.sim.lane/spec/lane/C, kept as build/runs/lane_C).
+
+- **The strobe line's duty loop freed from the operating point did not settle in a 100 ns pass** (commit
+  a9eece1, the previous loop, deck s1). What failed: from the deck's operating point (clock at its midpoint,
+  VC = VR by the loop's symmetry) its integrator moved 1.1294 -> 1.1355 -> 1.1170 V over the pass's last two
+  20 ns windows, and the coupling gates still sat +31/+24 mV from VB; 122 CPU-s. Cause: the loop slews for
+  120-250 ns (pending strobe-duty-loop-settling); the coupling's bias VB follows the gates through the
+  driver's common source, so the coupling relaxes more slowly than its 64 ns RC. Fix: shorter passes with the
+  start found otherwise (next items).
+- **Initial conditions on the coupling gates kicked the lane clock** (a9eece1 with the gate start by secant,
+  deck s4, 72 ns). What failed: 10 errors in 88 bits, the gates +236/-195 mV from VB, CKL duty +169 ps.
+  Cause: with the clock still at its midpoint the clock path's current-mode stages balance at the operating
+  point, a metastable state: a strobe-loop start 5 mV off its balance left the coupling's drains at
+  1.02/1.80 V in the lane deck and 1.39/1.43 V in the pass's, so gates set for one sat ~0.4 V off in the
+  other. Fix: the clock still at a quarter of its swing before its first edge (every stage rests on one side,
+  the same in every deck), the gates set from each capacitor's voltage against the deck's own static drains,
+  and the deck checks its static drains against the passes' (0.0 mV at tt, run below).
+- **A secant on the strobe loop's drift found no settled state** (a556b26 and 1b9ae3d's first form, decks s5):
+  the integrator drifted +10.6 and +10.3 mV/ns (redesigned loop) from two starts 20 mV apart, so the secant ran
+  to its 100 mV clamp, and the deck's integrator then moved +90 mV over 72 ns. Cause: over 40 ns the loop is
+  slewing, not in its linear range, so its drift does not fall with the start's distance. Fix: the loop
+  starts at its balance (VC = VZ = VR, sense means at the spine head's mean level, from an operating point of
+  the same deck), as its schematic's note prescribes; the passes now set the coupling alone.
+- **With the clock still at its midpoint the redesigned loop flipped the still line** (1b9ae3d's first form,
+  deck s5): lane-clock edges at 1.0, 2.4, 3.6 and 5.1 ns, before the clock reached the pads (6.1 ns), and the
+  bench stopped ("first edge precedes the host's"). Cause: the loop's first moves after t = 0 unbalanced the
+  balanced still line. Fix: the still level at -0.25 (as above).
+- **The strobe loop does not settle within the lane's run** (open; signoff run of 1b9ae3d at tt,
+  build/runs/lane_tt). Figures: VC - VR -6.51 mV at VDD and -8.44 mV at VDD - 90 mV (means), but over
+  -216.5..+53.0 mV; its integrator VZ moved +97.8 mV from the first to the last 20 ns after start-up; the CKL
+  high time less half the period averages -0.4 / -4.8 ps at the two levels but spreads -32.0..+65.6 and
+  -45.2..+125.0 ps edge to edge. The locked rows hold there (0 errors in 264 bits, 0.1663 ps/mV, eye agreement
+  4.87 %). Cause not found in this part: both settling passes read a +9.9 mV/ns drift from the balance over
+  20-40 ns at code 25; the loop is the strobe line's cell (pending strobe-loop-lane).
+- **Energy at the full supply above the stretch row** (signoff run of 1b9ae3d at tt): 8.232 pJ/bit at a steady
+  1.80 V (the charge of the full-supply words times 1.80 V; lane 11.529 mW, clock path 13.132 mW), 7.871 over
+  the drooped supply (the figure the row read before, 7.857 at dad3d4e). Cause: the row read the drooped
+  average; at 1.80 V the slice draws about 4.6 % more. No attempt at the power in this part (pending energy).
+- **Run time** (lane-runtime; signoff run of 1b9ae3d at tt): 659.6 CPU-s in all (code sweeps 224.8, settling
+  passes and the operating point 87.8, whole deck 306.8) against 480; the previous figures were 953-1065
+  (.ci/run of a98baed). The settling passes add 88 CPU-s; the whole deck took 307 CPU-s against 493-573 before
+  (same length and step ceiling; the machine's load differs between the runs, so the cause of the fall is
+  not established).
