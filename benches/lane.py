@@ -850,8 +850,14 @@ def run_model(rundir, corner, vdd, temp):
 # whose analogue part is Xana).
 STB_LOOP = {"vc": "xstb.vc", "vr": "xstb.vr", "vz": "xstb.xdcc.vz",
             "fp": "xstb.xdcc.fp", "fn": "xstb.xdcc.fn"}                  # under Xclk
-CPL_NODES = {"ga": "xdsk.xout.ga", "gb": "xdsk.xout.gb", "vb": "xdsk.xout.vb",
-             "xa": "xdsk.xout.xa", "xb": "xdsk.xout.xb"}               # under the lane's Xana
+CPL_NODES = {"ga": "xdsk.ga", "gb": "xdsk.gb", "vb": "xdsk.xout.vb",
+             "xa": "xdsk.xout.xa", "xb": "xdsk.xout.xb",
+             # the deskew line's own duty loop (dsk_dcc): its integrator VZ behind
+             # RZ from VI, balanced when VI = KD (the actuator's reference), and
+             # its sense means SP, SN
+             "dvz": "xdsk.xdcc.vz", "dvi": "xdsk.xdcc.vi", "dkd": "xdsk.xdcc.kd",
+             "dsp": "xdsk.xdcc.sp", "dsn": "xdsk.xdcc.sn",
+             "dlp": "xdsk.xdcc.lp", "dln": "xdsk.xdcc.ln"}            # under the lane's Xana
 SETTLE_T = 40e-9             # a settling pass's length (see settle): the clock reaches
                              # the strobe line's duty sensor about 8 ns in
 SETTLE_WIN = 10e-9           # its two closing windows, one droop period (two words) each
@@ -987,6 +993,8 @@ def ic_lines(pr, ic):
         return []
     return [f".ic {pr['vz']}={ic['vr']:.6f} {pr['vc']}={ic['vr']:.6f}",
             f".ic {pr['fp']}={ic['sm']:.6f} {pr['fn']}={ic['sm']:.6f}",
+            f".ic {pr['dvz']}={ic['kd']:.6f} {pr['dvi']}={ic['kd']:.6f}",
+            f".ic {pr['dsp']}={ic['lm']:.6f} {pr['dsn']}={ic['lm']:.6f}",
             f".ic {pr['ga']}={ic['ga']:.6f} {pr['gb']}={ic['gb']:.6f}"]
 
 
@@ -1016,6 +1024,8 @@ def pass_reading(raw):
     return {"vz": float(vz[0]), "vz_rate": (mean(vz, w2) - mean(vz, w1)) / SETTLE_WIN,
             "vcvr": mean(w[pr["vc"]] - w[pr["vr"]], w2),
             "ga_vb": mean(w[pr["ga"]] - w[pr["vb"]], w2),
+            "dvi_kd": mean(w[pr["dvi"]] - w[pr["dkd"]], w2),
+            "dvz_rate": (mean(w[pr["dvz"]], w2) - mean(w[pr["dvz"]], w1)) / SETTLE_WIN,
             "gb_vb": mean(w[pr["gb"]] - w[pr["vb"]], w2),
             "cap_a": mean(w[pr["xa"]] - w[pr["vb"]], w2),
             "cap_b": mean(w[pr["xb"]] - w[pr["vb"]], w2)}
@@ -1030,7 +1040,7 @@ def static_start(rundir, corner, scode, dcode, vdd, temp):
     deck = settle_deck(f"karlrx lane static start: corner {corner}", scode, dcode, vdd, temp,
                        "", None)
     a = deck.index(".option klu")
-    names = ("xa", "xb", "vb", "vr", "fp", "fn")
+    names = ("xa", "xb", "vb", "vr", "fp", "fn", "dkd", "dlp", "dln")
     deck = deck[:a] + "\n".join([
         ".option klu", ".control", "set num_threads=1", "op",
         "print " + " ".join(pr[k] for k in names), "quit", ".endc", ".end"]) + "\n"
@@ -1061,8 +1071,8 @@ def settle(rundir, corner, scode, dcode, vdd, temp):
     is its drain's static level less its capacitor's voltage."""
     s0 = static_start(rundir, corner, scode, dcode, vdd, temp)
     mid = 0.5 * (s0["xa"] + s0["xb"]) - s0["vb"]
-    ic = {"vr": s0["vr"], "sm": 0.5 * (s0["fp"] + s0["fn"]),
-          "ga": s0["xa"] - mid, "gb": s0["xb"] - mid}
+    ic = {"vr": s0["vr"], "sm": 0.5 * (s0["fp"] + s0["fn"]), "kd": s0["dkd"],
+          "lm": 0.5 * (s0["dlp"] + s0["dln"]), "ga": s0["xa"] - mid, "gb": s0["xb"] - mid}
     reads = []
     for k in range(SETTLE_PASSES):
         raw = os.path.join(rundir, f"settle{k + 1}.raw")
@@ -1078,11 +1088,14 @@ def settle(rundir, corner, scode, dcode, vdd, temp):
     for k, r in enumerate(reads):
         print(f"note: settling pass {k + 1} ({SETTLE_T * 1e9:.0f} ns): the strobe loop from "
               f"its balance drifts {r['vz_rate'] * 1e-6:+.3f} mV/ns over the last "
-              f"{2 * SETTLE_WIN * 1e9:.0f} ns, VC - VR {r['vcvr'] * 1e3:+.2f} mV; coupling "
+              f"{2 * SETTLE_WIN * 1e9:.0f} ns, VC - VR {r['vcvr'] * 1e3:+.2f} mV; the deskew "
+              f"line's loop drifts {r['dvz_rate'] * 1e-6:+.3f} mV/ns, VI - KD "
+              f"{r['dvi_kd'] * 1e3:+.2f} mV; coupling "
               f"gates against VB {r['ga_vb'] * 1e3:+.2f} / {r['gb_vb'] * 1e3:+.2f} mV, "
               f"capacitors {r['cap_a']:.4f} / {r['cap_b']:.4f} V")
-    print(f"note: the whole deck's start: VZ = VC = VR = {ic['vr']:.4f} V, FP = FN = "
-          f"{ic['sm']:.4f} V, GA {ic['ga']:.4f} V, GB {ic['gb']:.4f} V")
+    print(f"note: the whole deck's start: strobe loop VZ = VC = VR = {ic['vr']:.4f} V, FP = "
+          f"FN = {ic['sm']:.4f} V; deskew loop VZ = VI = KD = {ic['kd']:.4f} V, SP = SN = "
+          f"{ic['lm']:.4f} V; GA {ic['ga']:.4f} V, GB {ic['gb']:.4f} V")
     ic["xa0"], ic["xb0"] = s0["xa"], s0["xb"]
     return ic
 
@@ -1446,6 +1459,11 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
     first = (t > t_start) & (t < t_start + win)
     last = t > t[-1] - win
     vz_drift = (wmean(vz, last) - wmean(vz, first)) * 1e3
+    dvk = w[pr["dvi"]] - w[pr["dkd"]]
+    dvk_hi = wmean(dvk, mm & lvl_hi) * 1e3
+    dvk_lo = wmean(dvk, mm & ~lvl_hi) * 1e3
+    dvk_min, dvk_max = dvk[mm].min() * 1e3, dvk[mm].max() * 1e3
+    dvz_drift = (wmean(w[pr["dvz"]], last) - wmean(w[pr["dvz"]], first)) * 1e3
     ga_off = wmean(w[pr["ga"]] - w[pr["vb"]], mm) * 1e3
     gb_off = wmean(w[pr["gb"]] - w[pr["vb"]], mm) * 1e3
     ga_drift = (wmean(w[pr["ga"]] - w[pr["vb"]], last)
@@ -1466,7 +1484,9 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
     print(f"note: loops free: strobe line VC - VR {vcvr_hi:+.2f} mV at VDD, {vcvr_lo:+.2f} mV"
           f" at VDD - 90 mV (range {vcvr_min:+.2f}..{vcvr_max:+.2f} mV), its integrator "
           f"moved {vz_drift:+.2f} mV from the first to the last {win * 1e9:.0f} ns after "
-          f"start-up; latch clock driver's gates against VB {ga_off:+.2f} / {gb_off:+.2f} mV"
+          f"start-up; the deskew line's loop VI - KD {dvk_hi:+.2f} / {dvk_lo:+.2f} mV (range "
+          f"{dvk_min:+.2f}..{dvk_max:+.2f}), its integrator moved {dvz_drift:+.2f} mV; "
+          f"latch clock driver's gates against VB {ga_off:+.2f} / {gb_off:+.2f} mV"
           f" (GA moved {ga_drift:+.2f} mV); CKL duty {duty['hi']:+.1f} ps at VDD "
           f"({len(highs['hi'])} high times, {np.min(highs['hi']) * 1e12:+.1f}.."
           f"{np.max(highs['hi']) * 1e12:+.1f}), {duty['lo']:+.1f} ps at VDD - 90 mV "
@@ -1497,6 +1517,9 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
             ("stb_vc_vr_hi_mv", vcvr_hi, ".2f"), ("stb_vc_vr_lo_mv", vcvr_lo, ".2f"),
             ("stb_vc_vr_min_mv", vcvr_min, ".2f"), ("stb_vc_vr_max_mv", vcvr_max, ".2f"),
             ("stb_vz_drift_mv", vz_drift, ".2f"),
+            ("dsk_vi_kd_hi_mv", dvk_hi, ".2f"), ("dsk_vi_kd_lo_mv", dvk_lo, ".2f"),
+            ("dsk_vi_kd_min_mv", dvk_min, ".2f"), ("dsk_vi_kd_max_mv", dvk_max, ".2f"),
+            ("dsk_vz_drift_mv", dvz_drift, ".2f"),
             ("cpl_ga_vb_mv", ga_off, ".2f"), ("cpl_gb_vb_mv", gb_off, ".2f"),
             ("cpl_ga_drift_mv", ga_drift, ".2f"),
             ("ckl_duty_lane_hi_ps", duty["hi"], ".1f"),
