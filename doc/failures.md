@@ -1175,12 +1175,21 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
   -45.2..+125.0 ps edge to edge. The locked rows hold there (0 errors in 264 bits, 0.1663 ps/mV, eye agreement
   4.87 %). Cause not found in this part: both settling passes read a +9.9 mV/ns drift from the balance over
   20-40 ns at code 25; the loop is the strobe line's cell (pending strobe-loop-lane).
-- **Energy at the full supply above the stretch row** (signoff run of 1b9ae3d at tt): 8.232 pJ/bit at a steady
-  1.80 V (the charge of the full-supply words times 1.80 V; lane 11.529 mW, clock path 13.132 mW), 7.871 over
-  the drooped supply (the figure the row read before, 7.857 at dad3d4e). Cause: the row read the drooped
-  average; at 1.80 V the slice draws about 4.6 % more. No attempt at the power in this part (pending energy).
-- **Run time** (lane-runtime; signoff run of 1b9ae3d at tt): 659.6 CPU-s in all (code sweeps 224.8, settling
-  passes and the operating point 87.8, whole deck 306.8) against 480; the previous figures were 953-1065
-  (.ci/run of a98baed). The settling passes add 88 CPU-s; the whole deck took 307 CPU-s against 493-573 before
-  (same length and step ceiling; the machine's load differs between the runs, so the cause of the fall is
-  not established).
+- **Energy at the full supply above the stretch row, before the leaner deserialiser** (signoff run of 1b9ae3d
+  at tt): 8.232 pJ/bit at a steady 1.80 V (the charge of the full-supply words times 1.80 V; lane 11.529 mW,
+  clock path 13.132 mW), 7.871 over the drooped supply (the figure the row read before, 7.857 at dad3d4e). Fix:
+  none in this part; with the leaner deserialiser merged the row reads 7.881 pJ/bit at 1.80 V (lane
+  10.971 mW, clock path 13.112 mW; 7.542 drooped; signoff run of fddc25a at tt, build/runs/lane_tt).
+- **Run time** (lane-runtime; signoff runs at tt): 659.6 CPU-s in all at 1b9ae3d (code sweeps 224.8, settling
+  passes and the operating point 87.8, whole deck 306.8) and 812.6 at fddc25a with the redesigned loops and the
+  leaner deserialiser merged (sweeps 421.1, settling 104.5, whole deck 245.4), against 480; the previous
+  figures were 953-1065 (.ci/run of a98baed). The leaner deserialiser took the whole deck from 306.8 to 245.4
+  CPU-s; the strobe sweep now settles its free loop 60 ns (the strobe bench's deck).
+- **With both lines' loops merged, neither loop nor the coupling settles within the lane's run** (open;
+  signoff run of fddc25a at tt, build/runs/lane_tt; pending strobe-loop-lane): strobe loop integrator +96.1 mV
+  and deskew loop integrator +39.3 mV from the first to the last 20 ns after start-up, coupling gates +61.5 /
+  +54.3 mV from VB; CKL high time less half the period +6.7 / +8.8 ps on average at the two supply levels,
+  -10.6..+125.1 ps edge to edge; 0 errors in 264 bits, 0.1912 ps/mV, eye agreement 5.16 %. Cause: the two
+  40 ns settling passes read both loops still drifting (+2.0 and +3.7 mV/ns) from their balance, and the
+  coupling gates still +83 / +37 mV from VB at the second pass's end, so the start is the loops' balance, not
+  their settled state. Not mended in this part (a longer pass costs about 1.3 CPU-s a ns).
