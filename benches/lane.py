@@ -34,15 +34,17 @@ Steps of `model` (each prints the CPU seconds it used):
   margins  the budget of the architecture (section 4) at the trained codes,
            early and late apart over both supply levels (model/budget.py).
 `lane` goes on:
-  settle   the settling pass: the clock path and the lane without its
-           deserialiser (lane_ana) at the trained codes, the host clock from its
-           still level (CLK_STILL), the data pair idle, the droop toggled by the pass's own WCK,
-           every loop free from the operating point for SETTLE_T; its closing
-           window gives each loop's settled state (the strobe line's duty-loop
-           integrator, the latch clock driver's coupling charge) as the whole
-           deck's initial conditions (design review D1: no loop held by a source).
-  lane     the whole deck at the trained codes, every loop free from the
-           settling pass's state: host (PRBS7, x^7+x^6+1, 1.6 Gb/s)
+  settle   the loops' start (design review D1: no loop held by a source): an
+           operating point of the settling deck (the clock path and the lane
+           without its deserialiser, lane_ana, at the trained codes, the host
+           clock still at CLK_STILL, the data pair idle) gives each duty loop's
+           balance (the strobe line's VC = VZ = VR, the deskew line's VI = VZ =
+           KD, their sense means) and the coupling's static drains; two settling
+           passes of SETTLE_T (the droop toggled by the pass's own WCK, every
+           loop free) give the coupling capacitors' charge and read how far the
+           loops drift from their balance.
+  lane     the whole deck at the trained codes, every loop free from that
+           start (initial conditions of the operating point only): host (PRBS7, x^7+x^6+1, 1.6 Gb/s)
            -> pads -> channel -> pads -> lane; the host's clock pair through the
            same channel -> clkpath; IREF 100 uA sunk; the lane and clock-path
            supplies step down 90 mV with every rising edge of WCK. A replica of
