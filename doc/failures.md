@@ -1192,4 +1192,10 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
   -10.6..+125.1 ps edge to edge; 0 errors in 264 bits, 0.1912 ps/mV, eye agreement 5.16 %. Cause: the two
   40 ns settling passes read both loops still drifting (+2.0 and +3.7 mV/ns) from their balance, and the
   coupling gates still +83 / +37 mV from VB at the second pass's end, so the start is the loops' balance, not
-  their settled state. Not mended in this part (a longer pass costs about 1.3 CPU-s a ns).
+  their settled state. Not mended in this part (a longer pass costs about 1.3 CPU-s a ns). A second cause for
+  the coupling, found reading the merged deskew line: its loop's actuator (dsk_dcc) steers a current into GA
+  and GB against its sinks, so once that loop is merged a mean current may flow in the gate resistors and the
+  settled gate mean need not equal VB; the start estimate (each capacitor at its drain's mean less VB's mean)
+  assumes it does. The same holds at ss_cold (signoff run of 2d23925, build/runs/lane_ss_cold: gates +121.5 /
+  +107.5 mV from VB, GA moving -42.4 mV; strobe loop integrator +126.0 mV, deskew loop +40.1 mV; locked rows met).
+  A start from each capacitor's voltage at the end of a longer pass would not assume it.
