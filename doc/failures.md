@@ -1196,6 +1196,6 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
   the coupling, found reading the merged deskew line: its loop's actuator (dsk_dcc) steers a current into GA
   and GB against its sinks, so once that loop is merged a mean current may flow in the gate resistors and the
   settled gate mean need not equal VB; the start estimate (each capacitor at its drain's mean less VB's mean)
-  assumes it does. The same holds at ss_cold (signoff run of 2d23925, build/runs/lane_ss_cold: gates +121.5 /
+  assumes it does. The same holds at ss_cold (signoff run of fddc25a, build/runs/lane_ss_cold: gates +121.5 /
   +107.5 mV from VB, GA moving -42.4 mV; strobe loop integrator +126.0 mV, deskew loop +40.1 mV; locked rows met).
   A start from each capacitor's voltage at the end of a longer pass would not assume it.
