@@ -19,7 +19,7 @@ CM_FIGS = ["bit_errors", "bits_checked", "clk_data_ps_per_mv", "eye_height_error
            "ckl_duty_lane_lo_ps", "energy_pj_per_bit", "strobe_code", "deskew_code",
            "cpu_total_s"]
 SU_FIGS = ["t_clock_start_ns", "t_en_ns", "t_first_count_ns", "t_ckl_phase_settled_ns",
-           "t_ckl_duty_settled_ns", "t_stb_loop_settled_ns", "t_cpl_ga_settled_ns",
+           "t_ckl_duty_settled_ns", "t_stb_loop_settled_ns", "t_dsk_loop_settled_ns", "t_cpl_ga_settled_ns",
            "t_cpl_gb_settled_ns", "t_all_settled_ns", "settled_before_count_ns",
            "ckl_duty_settled_ps", "stb_vc_vr_end_mv", "run_end_ns", "cpu_startup_s"]
 FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")

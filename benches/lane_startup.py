@@ -17,7 +17,10 @@ clock (mod one clock period) and each CKL high time stay within SETTLED (3 ps,
 the lane bench's settling tolerance for the clock deck) of their means over the
 run's last 50 ns; the strobe loop's VC (its mean over each clock period) within
 2 mV of its closing mean; each coupling gate's mean against VB within 1 mV of its
-closing value. Run by `make lane-startup` through signoff/lane_runs.toml (bench
+closing value (the gates' resting offset under the deskew line's loop); the
+deskew line's loop's VI - KD (its mean over each clock period) within 2 mV of
+its closing mean. A quantity not settled within the run is printed as such and
+the run fails after its figures. Run by `make lane-startup` through signoff/lane_runs.toml (bench
 lane_startup), which supplies SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_VDD and SIGNOFF_TEMP as for the lane bench.
 """
@@ -144,20 +147,23 @@ def main():
 
     vc = pmean(w[pr["vc"]])
     vcvr = pmean(w[pr["vc"]] - w[pr["vr"]])
+    dvi = pmean(w[pr["dvi"]] - w[pr["dkd"]])
     ga = pmean(w[pr["ga"]] - w[pr["vb"]])
     gb = pmean(w[pr["gb"]] - w[pr["vb"]])
     t_vc, _ = settle_time(grid, vc, 2e-3, t_end)
+    t_dv, _ = settle_time(grid, dvi, 2e-3, t_end)
     t_ga, ga_ref = settle_time(grid, ga, 1e-3, t_end)
     t_gb, gb_ref = settle_time(grid, gb, 1e-3, t_end)
     t_ckl = max(t_ph, t_du)
-    t_all = max(t_ckl, t_vc, t_ga, t_gb)
+    t_all = max(t_ckl, t_vc, t_dv, t_ga, t_gb)
     print(f"note: EN rose at {t_en * 1e9:.2f} ns; the logic's first count at "
           f"{t_count * 1e9:.1f} ns (EN + {HOLD * 1e9:.0f} ns hold + {m_settle()} words); "
           f"the run ends at {t_end * 1e9:.1f} ns")
     print(f"note: CKL phase settled (within {SETTLED * 1e12:.0f} ps) at {t_ph * 1e9:.1f} ns, "
           f"high time at {t_du * 1e9:.1f} ns (duty {du_ref * 1e12:+.1f} ps over the last "
           f"{TAIL * 1e9:.0f} ns); strobe loop VC within 2 mV at {t_vc * 1e9:.1f} ns (VC - VR "
-          f"{vcvr[-1] * 1e3:+.2f} mV at the end); coupling gates within 1 mV at "
+          f"{vcvr[-1] * 1e3:+.2f} mV at the end); the deskew line's loop VI - KD within 2 mV at "
+          f"{t_dv * 1e9:.1f} ns ({dvi[-1] * 1e3:+.2f} mV at the end); coupling gates within 1 mV at "
           f"{t_ga * 1e9:.1f} / {t_gb * 1e9:.1f} ns (closing {ga_ref * 1e3:+.2f} / "
           f"{gb_ref * 1e3:+.2f} mV against VB)")
     np.savez_compressed(os.path.join(rundir, "startup.npz"), tr=tr, ph=ph, ht=highs_t,
@@ -168,6 +174,7 @@ def main():
             ("t_ckl_phase_settled_ns", t_ph * 1e9, ".1f"),
             ("t_ckl_duty_settled_ns", t_du * 1e9, ".1f"),
             ("t_stb_loop_settled_ns", t_vc * 1e9, ".1f"),
+            ("t_dsk_loop_settled_ns", t_dv * 1e9, ".1f"),
             ("t_cpl_ga_settled_ns", t_ga * 1e9, ".1f"),
             ("t_cpl_gb_settled_ns", t_gb * 1e9, ".1f"),
             ("t_all_settled_ns", t_all * 1e9, ".1f"),
@@ -175,12 +182,14 @@ def main():
             ("ckl_duty_settled_ps", du_ref * 1e12, ".1f"),
             ("stb_vc_vr_end_mv", vcvr[-1] * 1e3, ".2f"),
             ("run_end_ns", t_end * 1e9, ".1f")]
+    unsettled = [n for n, v, _ in figs if not np.isfinite(v)]
     for n, v, f in figs:
-        if not np.isfinite(v):
-            L.fail(f"{n}: not settled within the run ({T_RUN * 1e9:.0f} ns)")
-        print(f"{n} = {format(v, f)}")
+        if np.isfinite(v):
+            print(f"{n} = {format(v, f)}")
     for k, v in L.CPU.items():
         print(f"cpu_{k}_s = {v:.1f}")
+    if unsettled:
+        L.fail(f"not settled within the run ({T_RUN * 1e9:.0f} ns): {', '.join(unsettled)}")
 
 
 if __name__ == "__main__":
