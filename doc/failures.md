@@ -1199,3 +1199,12 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
   assumes it does. The same holds at ss_cold (signoff run of fddc25a, build/runs/lane_ss_cold: gates +121.5 /
   +107.5 mV from VB, GA moving -42.4 mV; strobe loop integrator +126.0 mV, deskew loop +40.1 mV; locked rows met).
   A start from each capacitor's voltage at the end of a longer pass would not assume it.
+- **The five corners with every loop free** (design-time signoff runs build/runs/lane_C on the code of commit
+  fddc25a; later commits up to 46c282e change docs and the start-up script only). Every locked lane row met:
+  0 errors in 264 bits (256 at ss_cold), 700 mVppd, 90 mV, 0.1282-0.2834 ps/mV (ss_hot the most), eye
+  agreement 3.04-5.16 %; energy at the full supply 7.881 pJ/bit at tt (7.187 at ss_cold, 7.297 ss_hot, 9.226
+  ff_hot, 8.684 ff_cold, each at its corner's VDD; the row is tt's). Not settled within the run at any corner
+  (pending strobe-loop-lane): strobe loop integrator +86.6..+136.2 mV, deskew loop +20.6..+59.5 mV from the first
+  to the last 20 ns after start-up; CKL high time less half the period +2.5..+14.0 ps on average at either
+  level. Run time 659.8-818.7 CPU-s a corner (pending lane-runtime).
+
