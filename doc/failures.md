@@ -1207,4 +1207,11 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
   (pending strobe-loop-lane): strobe loop integrator +86.6..+136.2 mV, deskew loop +20.6..+59.5 mV from the first
   to the last 20 ns after start-up; CKL high time less half the period +2.5..+14.0 ps on average at either
   level. Run time 659.8-818.7 CPU-s a corner (pending lane-runtime).
+- **The start-up run does not show the coupling settled within 700 ns** (make lane-startup, design-time run of
+  commit 46c282e at tt, build/signoff/lane_runs.sim.lane_startup; doc/lane_runs.md). The lane clock's phase
+  settled within 3 ps at 178.4 ns and its high time at 182.1 ns, the deskew loop at 206.3 ns and the strobe loop
+  at 375.0 ns, all before the first count at 1051.7 ns; the coupling gates' means still moved by more than 1 mV
+  up to 688.8 ns, inside the closing 50 ns against which they are judged. Cause: the coupling's bias settles
+  with a time constant of hundreds of ns (VB follows the gates through the driver's common source). Not mended:
+  a longer run (about 1.25 CPU-s a ns) would show whether it settles before 1051.7 ns (pending latch-clock-startup).
 
