@@ -1175,6 +1175,7 @@ div4 and the deserialiser through the two c2c cells.
   L = 0.3 um) every digital row met, XLR setup >= 227.6 ps (ss_hot_rclow); on commit 2db2a8d (the circuits of a8667d6)
   every digital row met, 99.7-110.4 CPU-s each: XLR setup >= 279.4 ps (ss_hot_rclow), hold >= 154.9 ps (ff_cold_lowv),
   LDR >= 185.6 ps inside CK's low phase (ff_hot_rchigh), Q 0.403-1.279 ns after WCK, held Q within 10.5 mV of its rail.
+
 ## Design failures: the strobe line's duty loop freed (design review D1)
 
 Design-time decks are plain ngspice decks in build/dl of the part's worktree (tt unless named): the strobe line, the spine with its seven stand-ins, the far-end stand-in and the c2c at the head, as in the strobe bench, the loop free from .ic at its nominal balance unless a run says "held" (held: a diagnostic source VC = VR + dv, in no bench). The state before this work is commit 20b69f1. Cell states: f7308a0 (first redesign), da9b0fe (second), f7720b6 (third, not kept), 3222931 (da9b0fe's devices again, with sizing notes), 3c0272d (B's fixed tail a resistor; the state kept). Bench runs are `signoff sim signoff/karlrx.toml BENCH --corner C --out build/runs/NAME`, named below by NAME.
@@ -1347,3 +1348,81 @@ are `signoff sim signoff/karlrx.toml BENCH --corner C --samples 0` into build/ru
   -0.7 ps, so the loop's own offset is not what is left. Fix: not found yet; a bench
   start at each sample's rest within the run time (a longer free run costs about 1.7 CPU-s a ns of
   the whole path), or a loop that settles from such a start in tens of ns.
+## Design failures: the lane deck with every loop free (design review D1, D4, D5)
+
+Runs named here: design-time decks of benches/lane.py's functions at tt, codes 25/17 (build/dev, not
+committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/karlrx.toml lane --corner C`
+(run folder build/signoff/karlrx.sim.lane/spec/lane/C, kept as build/runs/lane_C).
+
+- **The strobe line's duty loop freed from the operating point did not settle in a 100 ns pass** (commit
+  a9eece1, the previous loop, deck s1). What failed: from the deck's operating point (clock at its midpoint,
+  VC = VR by the loop's symmetry) its integrator moved 1.1294 -> 1.1355 -> 1.1170 V over the pass's last two
+  20 ns windows, and the coupling gates still sat +31/+24 mV from VB; 122 CPU-s. Cause: the loop slews for
+  120-250 ns (pending strobe-duty-loop-settling); the coupling's bias VB follows the gates through the
+  driver's common source, so the coupling relaxes more slowly than its 64 ns RC. Fix: shorter passes with the
+  start found otherwise (next items).
+- **Initial conditions on the coupling gates kicked the lane clock** (a9eece1 with the gate start by secant,
+  deck s4, 72 ns). What failed: 10 errors in 88 bits, the gates +236/-195 mV from VB, CKL duty +169 ps.
+  Cause: with the clock still at its midpoint the clock path's current-mode stages balance at the operating
+  point, a metastable state: a strobe-loop start 5 mV off its balance left the coupling's drains at
+  1.02/1.80 V in the lane deck and 1.39/1.43 V in the pass's, so gates set for one sat ~0.4 V off in the
+  other. Fix: the clock still at a quarter of its swing before its first edge (every stage rests on one side,
+  the same in every deck), the gates set from each capacitor's voltage against the deck's own static drains,
+  and the deck checks its static drains against the passes' (0.0 mV at tt, run below).
+- **A secant on the strobe loop's drift found no settled state** (a556b26 and 1b9ae3d's first form, decks s5):
+  the integrator drifted +10.6 and +10.3 mV/ns (redesigned loop) from two starts 20 mV apart, so the secant ran
+  to its 100 mV clamp, and the deck's integrator then moved +90 mV over 72 ns. Cause: over 40 ns the loop is
+  slewing, not in its linear range, so its drift does not fall with the start's distance. Fix: the loop
+  starts at its balance (VC = VZ = VR, sense means at the spine head's mean level, from an operating point of
+  the same deck), as its schematic's note prescribes; the passes now set the coupling alone.
+- **With the clock still at its midpoint the redesigned loop flipped the still line** (1b9ae3d's first form,
+  deck s5): lane-clock edges at 1.0, 2.4, 3.6 and 5.1 ns, before the clock reached the pads (6.1 ns), and the
+  bench stopped ("first edge precedes the host's"). Cause: the loop's first moves after t = 0 unbalanced the
+  balanced still line. Fix: the still level at -0.25 (as above).
+- **The strobe loop does not settle within the lane's run** (open; signoff run of 1b9ae3d at tt,
+  build/runs/lane_tt). Figures: VC - VR -6.51 mV at VDD and -8.44 mV at VDD - 90 mV (means), but over
+  -216.5..+53.0 mV; its integrator VZ moved +97.8 mV from the first to the last 20 ns after start-up; the CKL
+  high time less half the period averages -0.4 / -4.8 ps at the two levels but spreads -32.0..+65.6 and
+  -45.2..+125.0 ps edge to edge. The locked rows hold there (0 errors in 264 bits, 0.1663 ps/mV, eye agreement
+  4.87 %). Cause not found in this part: both settling passes read a +9.9 mV/ns drift from the balance over
+  20-40 ns at code 25; the loop is the strobe line's cell (pending strobe-loop-lane).
+- **Energy at the full supply above the stretch row, before the leaner deserialiser** (signoff run of 1b9ae3d
+  at tt): 8.232 pJ/bit at a steady 1.80 V (the charge of the full-supply words times 1.80 V; lane 11.529 mW,
+  clock path 13.132 mW), 7.871 over the drooped supply (the figure the row read before, 7.857 at dad3d4e). Fix:
+  none in this part; with the leaner deserialiser merged the row reads 7.881 pJ/bit at 1.80 V (lane
+  10.971 mW, clock path 13.112 mW; 7.542 drooped; signoff run of fddc25a at tt, build/runs/lane_tt).
+- **Run time** (lane-runtime; signoff runs at tt): 659.6 CPU-s in all at 1b9ae3d (code sweeps 224.8, settling
+  passes and the operating point 87.8, whole deck 306.8) and 812.6 at fddc25a with the redesigned loops and the
+  leaner deserialiser merged (sweeps 421.1, settling 104.5, whole deck 245.4), against 480; the previous
+  figures were 953-1065 (.ci/run of a98baed). The leaner deserialiser took the whole deck from 306.8 to 245.4
+  CPU-s; the strobe sweep now settles its free loop 60 ns (the strobe bench's deck).
+- **With both lines' loops merged, neither loop nor the coupling settles within the lane's run** (open;
+  signoff run of fddc25a at tt, build/runs/lane_tt; pending strobe-loop-lane): strobe loop integrator +96.1 mV
+  and deskew loop integrator +39.3 mV from the first to the last 20 ns after start-up, coupling gates +61.5 /
+  +54.3 mV from VB; CKL high time less half the period +6.7 / +8.8 ps on average at the two supply levels,
+  -10.6..+125.1 ps edge to edge; 0 errors in 264 bits, 0.1912 ps/mV, eye agreement 5.16 %. Cause: the two
+  40 ns settling passes read both loops still drifting (+2.0 and +3.7 mV/ns) from their balance, and the
+  coupling gates still +83 / +37 mV from VB at the second pass's end, so the start is the loops' balance, not
+  their settled state. Not mended in this part (a longer pass costs about 1.3 CPU-s a ns). A second cause for
+  the coupling, found reading the merged deskew line: its loop's actuator (dsk_dcc) steers a current into GA
+  and GB against its sinks, so once that loop is merged a mean current may flow in the gate resistors and the
+  settled gate mean need not equal VB; the start estimate (each capacitor at its drain's mean less VB's mean)
+  assumes it does. The same holds at ss_cold (signoff run of fddc25a, build/runs/lane_ss_cold: gates +121.5 /
+  +107.5 mV from VB, GA moving -42.4 mV; strobe loop integrator +126.0 mV, deskew loop +40.1 mV; locked rows met).
+  A start from each capacitor's voltage at the end of a longer pass would not assume it.
+- **The five corners with every loop free** (design-time signoff runs build/runs/lane_C on the code of commit
+  fddc25a; later commits up to 46c282e change docs and the start-up script only). Every locked lane row met:
+  0 errors in 264 bits (256 at ss_cold), 700 mVppd, 90 mV, 0.1282-0.2834 ps/mV (ss_hot the most), eye
+  agreement 3.04-5.16 %; energy at the full supply 7.881 pJ/bit at tt (7.187 at ss_cold, 7.297 ss_hot, 9.226
+  ff_hot, 8.684 ff_cold, each at its corner's VDD; the row is tt's). Not settled within the run at any corner
+  (pending strobe-loop-lane): strobe loop integrator +86.6..+136.2 mV, deskew loop +20.6..+59.5 mV from the first
+  to the last 20 ns after start-up; CKL high time less half the period +2.5..+14.0 ps on average at either
+  level. Run time 659.8-818.7 CPU-s a corner (pending lane-runtime).
+- **The start-up run does not show the coupling settled within 700 ns** (make lane-startup, design-time run of
+  commit 46c282e at tt, build/signoff/lane_runs.sim.lane_startup; doc/lane_runs.md). The lane clock's phase
+  settled within 3 ps at 178.4 ns and its high time at 182.1 ns, the deskew loop at 206.3 ns and the strobe loop
+  at 375.0 ns, all before the first count at 1051.7 ns; the coupling gates' means still moved by more than 1 mV
+  up to 688.8 ns, inside the closing 50 ns against which they are judged. Cause: the coupling's bias settles
+  with a time constant of hundreds of ns (VB follows the gates through the driver's common source). Not mended:
+  a longer run (about 1.25 CPU-s a ns) would show whether it settles before 1051.7 ns (pending latch-clock-startup).
+
