@@ -32,7 +32,7 @@
 * both pins starting at their mid level so the driver's coupling capacitors start balanced.
 * Load a side (interface 3): the clock pins of two latches of today's cell (CK of one and CKB of
 * the other on each net; their DP/DN held 0.1 V apart at the preamp's output CM), 22 fF of wire, and
-* 5 fF standing in for the lane's c2c input (the c2c is the strobe helper's cell, not yet drawn).
+* 5 fF standing in for the lane's c2c input (the lane's c2c is not part of this deck).
 * Code pins: static CMOS levels (0 or the supply), 50 ps edges.
 
 * the supply level of each transient (vsp: {vdd}, then {vdd} - 90 mV)

@@ -21,7 +21,8 @@ import math
 import os
 import tomllib
 
-# The last recorded run of the clkduty_mismatch row (signoff/parts/clkpath.toml).
+# The last recorded run of the clkduty_mismatch row (signoff/clkduty_mc.toml, run outside CI
+# by `make clkduty-mc`, which writes every sample into doc/clkduty_mc.md).
 LAST_RUN = {
     "run": ".ci/run of commit dad3d4e",
     "met": False,
@@ -34,7 +35,7 @@ LAST_RUN = {
 }
 
 ROW = "clkduty_mismatch"
-ROW_FILE = "signoff/parts/clkpath.toml"
+ROW_FILE = "signoff/clkduty_mc.toml"
 
 
 class DutyError(ValueError):

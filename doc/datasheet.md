@@ -6,8 +6,8 @@ Forwarded-clock LVDS receive slice: eight data pairs and one clock pair at
 schematic transistors (the sampling clock current mode from the clock preamp
 to the latches' clock pair), the SystemVerilog training and the margin model;
 the drawn sampler, the offset bench and the logic's flow are not built yet
-(see the pending list). The full datasheet comes with the issue on the
-datasheet. Every figure below names the run that made it.
+(see the pending list). The full datasheet comes later, with the logic's flow
+and the rest of the specification. Every figure below names the run that made it.
 
 ## Pins (one data lane and the clock path)
 
@@ -38,7 +38,7 @@ and why:
 | latch outputs | current-source inverters to 2.5 V swing | the same current-source inverters (lvt pfets, NMOS mirrors) to 1.8 V, with mirror nodes cleared in the track phase | full-swing CMOS for the deserialiser; clearing stops a large previous bit from holding the mirror (design failures, latch) |
 | clock receiver | not in the original | the same preamp (two in parallel); its outputs feed the current-mode strobe line directly, and a self-referenced inverter buffer feeds only the clock detector | the forwarded clock needs the same front end; the sampling clock stays current mode, whose delay (R x C) does not follow VDD, so clock and data delays track the supply (R1, L1) |
 | latch clock and hold | not in the original | the deskew line's last stage drives the latch clock pair at VSS-referenced levels (about 0 and 0.95 V); a set-reset stage holds each decision a whole cycle | a resistor-loaded stage cannot switch the latch's clock pair fully (L2); the deserialiser captures mid-window whatever its clock's lag (L3) |
-| clock duty | not in the original | a duty loop around the strobe line: the spine head's two levels low-passed and compared (stb_dcc), correction currents on five of its stages (stb_inj) | the current-mode lines turn their stages' offsets into duty error at high codes (up to about 520 ps at code 63 in the strobe line's design-time mismatch decks, run v3 of the fourth session, seed 1); the loop's correction is shown on design-time decks only, and every CI bench holds it at its balance (pending `duty-loop-held`) |
+| clock duty | not in the original | a duty loop around the strobe line: the spine head's two levels low-passed and compared (stb_dcc), correction currents on five of its stages (stb_inj) | the current-mode lines turn their stages' offsets into duty error at high codes (up to about 520 ps at code 63 in the strobe line's design-time mismatch decks, design-time run v3 before commit dad3d4e, seed 1); the loop's correction is shown on design-time decks only, and every CI bench holds it at its balance (pending `duty-loop-held`) |
 
 ## Parameters
 
