@@ -1105,19 +1105,7 @@ def settle_deck(title, scode, dcode, vdd, temp, raw, ic):
         "CWD2 ckdb 0 15f",
         "CWQ1 qe 0 9f",
         "CWQ2 qo 0 9f",
-    ] + ic_lines(pr, ic) + [
-        ".option klu",
-        f".tran 2p {SETTLE_T * 1e9:.3f}n 0 {LANE_TMAX * 1e12:g}p",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"save {probes}",
-        "run",
-        f"write {raw} {probes}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    ] + ic_lines(pr, ic) + tran_control(SETTLE_T, probes, raw)
     return "\n".join(L) + "\n"
 
 
@@ -1272,6 +1260,15 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw, st):
         "* puts them at the static start (initial conditions of the operating point only)",
     ] + ic_lines(pr, st) + [
         f"* KLU sparse solver and a {LANE_TMAX * 1e12:g} ps step ceiling",
+    ] + tran_control(tstop, probes, raw)
+    return "\n".join(L) + "\n"
+
+
+def tran_control(tstop, probes, raw):
+    """The end of every whole-lane deck: the transient (2 ps print step, the
+    LANE_TMAX step ceiling) and a control block that runs it on one thread and
+    writes only the probed vectors to the raw file."""
+    return [
         ".option klu",
         f".tran 2p {tstop * 1e9:.3f}n 0 {LANE_TMAX * 1e12:g}p",
         ".control",
@@ -1285,7 +1282,6 @@ def lane_deck(title, bits, scode, dcode, vdd, temp, tstop, raw, st):
         ".endc",
         ".end",
     ]
-    return "\n".join(L) + "\n"
 
 
 def circ_mean(phases, period):

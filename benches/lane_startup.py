@@ -72,18 +72,7 @@ def deck(scode, dcode, vdd, temp, raw):
         "CWD2 ckdb 0 15f",
         "CWQ1 qe 0 9f",
         "CWQ2 qo 0 9f",
-        ".option klu",
-        f".tran 2p {T_RUN * 1e9:.3f}n 0 {L.LANE_TMAX * 1e12:g}p",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"save {probes}",
-        "run",
-        f"write {raw} {probes}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    ] + L.tran_control(T_RUN, probes, raw)
     return "\n".join(D) + "\n"
 
 
