@@ -24,14 +24,14 @@ import tomllib
 # The last recorded run of the clkduty_mismatch row (signoff/clkduty_mc.toml, run outside CI
 # by `make clkduty-mc`, which writes every sample into doc/clkduty_mc.md).
 LAST_RUN = {
-    "run": ".ci/run of commit dad3d4e",
+    "run": "make clkduty-mc on commit 2b49fba (doc/clkduty_mc.md)",
     "met": False,
     # worst magnitude over the samples that gave a value, ps
-    "worst_ps": 237.2,            # at codes 63/31 (-237.2..+173.8 ps)
-    "worst_codes00_ps": 61.9,     # at codes 0/0 (-24.4..+61.9 ps)
-    "conditions": ("27 of 30 samples at tt (samples 1, 3 and 10 gave no value); the "
-                   "strobe line's duty loop held at its balance, the deskew line "
-                   "without a duty loop"),
+    "worst_ps": 75.25,            # at codes 63/31, sample 3 (-75.25..+61.05 ps)
+    "worst_codes00_ps": 15.53,    # at codes 0/0, sample 2 (-15.53..+13.50 ps)
+    "conditions": ("30 of 30 samples at tt, every loop free (the strobe line's and "
+                   "the deskew line's duty loops, the latch clock driver's coupling), "
+                   "read 60 ns after a start at the operating point's balance"),
 }
 
 ROW = "clkduty_mismatch"
