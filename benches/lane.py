@@ -115,9 +115,13 @@ DC_STEP = 0.010              # the preamp's DC sweep step, V: F is interpolated
                              # ff_cold (and falls into gmin stepping at 664 of
                              # 801 points with the default itl2): 58 -> 10 CPU-s
 # The clock deck's window, at each supply level: the host clock starts from the
-# midpoint, and the window opens 3 ns after its first edge reaches the pads
-# (~3.6 ns of channel); the crossings must have settled there (SETTLED).
-CLK_WIN = (T0 + 6.5e-9, T0 + 9.1e-9)
+# midpoint, and the window opens 60 ns after its first edge, when the duty loops
+# of the strobe and deskew lines and the latch clock driver's coupling have
+# rested from the start's kick (the clkduty bench reads its periods 60 ns after
+# its start too); the crossings must have settled there (SETTLED). A window 3 ns
+# after the first edge (T0 + 6.5 ns) left the lane's far end to CKL moving by
+# 4.8 ps at ss_hot and 3.6 ps at ff_hot with the deskew line's duty loop in place.
+CLK_WIN = (T0 + 60.0e-9, T0 + 62.6e-9)
 SETTLED = 3e-12
 # the clock deck runs on past its window so that the latch clock pair gives at
 # least two settled edges of each direction after the window opens (the far end

@@ -38,7 +38,7 @@ and why:
 | latch outputs | current-source inverters to 2.5 V swing | the same current-source inverters (lvt pfets, NMOS mirrors) to 1.8 V, with mirror nodes cleared in the track phase | full-swing CMOS for the deserialiser; clearing stops a large previous bit from holding the mirror (design failures, latch) |
 | clock receiver | not in the original | the same preamp (two in parallel); its outputs feed the current-mode strobe line directly, and a self-referenced inverter buffer feeds only the clock detector | the forwarded clock needs the same front end; the sampling clock stays current mode, whose delay (R x C) does not follow VDD, so clock and data delays track the supply (R1, L1) |
 | latch clock and hold | not in the original | the deskew line's last stage drives the latch clock pair at VSS-referenced levels (about 0 and 0.95 V); a set-reset stage holds each decision a whole cycle | a resistor-loaded stage cannot switch the latch's clock pair fully (L2); the deserialiser captures mid-window whatever its clock's lag (L3) |
-| clock duty | not in the original | a duty loop around the strobe line: the spine head's two levels low-passed and compared (stb_dcc), correction currents on five of its stages (stb_inj) | the current-mode lines turn their stages' offsets into duty error at high codes (up to about 520 ps at code 63 in the strobe line's design-time mismatch decks, design-time run v3 before commit dad3d4e, seed 1); the loop's correction is shown on design-time decks only, and every CI bench holds it at its balance (pending `duty-loop-held`) |
+| clock duty | not in the original | two duty loops, free in every bench: one around the strobe line (stb_dcc: the spine head's two levels low-passed and compared, integrated on a capacitor to VDD against a reference diode to VDD, correction currents on five of its stages through stb_inj), and one in each lane's deskew line (dsk_dcc: the latch clock pair CKL/CKLB sensed through a limiter, integrated against a reference on VSS, steering the latch clock driver's gates) | the current-mode lines turn their stages' offsets into duty error at high codes (up to about 520 ps at code 63 in the strobe line's design-time mismatch decks before commit dad3d4e); with both loops free the 30-sample run reads a worst of 75.25 ps at the full codes and 15.53 ps at codes 0/0 against the 9 ps line (make clkduty-mc on commit 2b49fba, doc/clkduty_mc.md): the samples' loops are still settling when read (pending `clkduty-mismatch`) |
 
 ## Parameters
 

@@ -1426,3 +1426,9 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
   with a time constant of hundreds of ns (VB follows the gates through the driver's common source). Not mended:
   a longer run (about 1.25 CPU-s a ns) would show whether it settles before 1051.7 ns (pending latch-clock-startup).
 
+
+## Design failures: integration of the free loops (merge of the strobe line's loop, the deskew line's loop, the leaner deserialiser, the model's phase and the lane deck)
+
+- **clkduty_nominal at ss_hot with the strobe line's final loop.** What failed: 14.605 ps at the full codes (limit 9; -2.745 at codes 0/0), where the same bench read 3.675 ps with the strobe line's loop of commit 3222931 (run cdn_7418c0d); ss_cold 0.245, ff_cold 0.485, ff_hot 7.9 ps (signoff sim of the clkduty bench on commit a3a0446, run cdnom), tt 3.04 ps (make clkduty-mc on commit 2b49fba). Cause: the bench reads two periods 60 ns after its start from the operating point's balance; at the full codes at ss_hot the loops still move over those periods (key clkduty-settling), and the strobe line's final loop (its tail a resistor, commit 3c0272d) moves the start's kick there. Fix: not made; pending with its figures.
+- **The model branch's return to the older strobe-line loop.** What failed: the model's clock deck could not measure its in-place term at ss_cold with the loop of commit f7308a0 free (VC - VR ran to +330 mV in 25 ns and the latch clock stopped), so that branch reverted the loop (commit e04d4e8). Cause: the first redrawn loop from a balanced operating point. Fix: the merge takes the strobe line's loop as on its own branch (commit 3c0272d and later), not the revert; the model's clock deck runs with it in CI.
+- **CKL duty under mismatch moved out of CI.** What failed: clkduty_mismatch, 30 samples with every loop free, takes about 70 CPU-minutes (4304 CPU-s for tt and its samples, run cdm_7418c0d) against the architecture's 15 for the whole clkduty bench, and is unmet (worst 75.25 ps, make clkduty-mc on commit 2b49fba). Fix: the row runs outside CI by `make clkduty-mc` (its own configuration, signoff/clkduty_mc.toml), every sample recorded in doc/clkduty_mc.md; the model's duty line takes that record's worst (model/duty.py) while the row is unmet.
