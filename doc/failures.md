@@ -1432,3 +1432,4 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
 - **clkduty_nominal at ss_hot with the strobe line's final loop.** What failed: 14.605 ps at the full codes (limit 9; -2.745 at codes 0/0), where the same bench read 3.675 ps with the strobe line's loop of commit 3222931 (run cdn_7418c0d); ss_cold 0.245, ff_cold 0.485, ff_hot 7.9 ps (signoff sim of the clkduty bench on commit a3a0446, run cdnom), tt 3.04 ps (make clkduty-mc on commit 2b49fba). Cause: the bench reads two periods 60 ns after its start from the operating point's balance; at the full codes at ss_hot the loops still move over those periods (key clkduty-settling), and the strobe line's final loop (its tail a resistor, commit 3c0272d) moves the start's kick there. Fix: not made; pending with its figures.
 - **The model branch's return to the older strobe-line loop.** What failed: the model's clock deck could not measure its in-place term at ss_cold with the loop of commit f7308a0 free (VC - VR ran to +330 mV in 25 ns and the latch clock stopped), so that branch reverted the loop (commit e04d4e8). Cause: the first redrawn loop from a balanced operating point. Fix: the merge takes the strobe line's loop as on its own branch (commit 3c0272d and later), not the revert; the model's clock deck runs with it in CI.
 - **CKL duty under mismatch moved out of CI.** What failed: clkduty_mismatch, 30 samples with every loop free, takes about 70 CPU-minutes (4304 CPU-s for tt and its samples, run cdm_7418c0d) against the architecture's 15 for the whole clkduty bench, and is unmet (worst 75.25 ps, make clkduty-mc on commit 2b49fba). Fix: the row runs outside CI by `make clkduty-mc` (its own configuration, signoff/clkduty_mc.toml), every sample recorded in doc/clkduty_mc.md; the model's duty line takes that record's worst (model/duty.py) while the row is unmet.
+- **The model's clock deck stopped at ss_hot and ff_hot with the deskew line's duty loop in place.** What failed: the lane bench (and so the model bench) ended "clock deck: the lane's far end to CKL, both edges' mean, not settled (hi): over 4.8 ps" at ss_hot and "over 3.6 ps" at ff_hot (.ci/run of commit 00fb4f8, stopped when it showed; the common-mode runs of commit a3a0446 at those corners stopped the same way), against the deck's own 3 ps settling check. Cause: the deck's window opened 3 ns after the clock's first edge, while the deskew line's duty loop (merged after the model's term K was built) and the latch clock driver's coupling still moved from the start's kick. Fix: the window opens 60 ns after the first edge, as the clkduty bench reads its periods (commit d8eae8f: the mean moves by 0.0-0.1 ps over the window at all five corners, signoff sim of the model bench on that tree); the clock deck costs about 5 times as much (its 10 ps step ceiling over 60 ns more).
