@@ -41,6 +41,15 @@ def read(logdir, bench, corner):
         m = FIG.match(ln)
         if m:
             r["figs"][m.group(1)] = m.group(2)
+    # the bench's own log in its run folder (copied beside this one's logs when
+    # the run was made in another checkout of the same commit) holds every
+    # figure as "name = value"; signoff's one-line summary in the log is cut short
+    cmd_log = os.path.join(r["folder"], "command.log")
+    if os.path.isfile(cmd_log):
+        for ln in open(cmd_log, errors="replace").read().splitlines():
+            m = FIG.match(ln)
+            if m:
+                r["figs"].setdefault(m.group(1), m.group(2))
     # signoff prints the bench's figures as name=value lists too
     for ln in lines:
         for k, v in re.findall(r"([A-Za-z_]\w*)=([-+0-9.eE]+)", ln):

@@ -168,37 +168,37 @@ commit. Where a finding is open, the row names its key in the pending list
      - The strobe line's duty loop is held by an ideal source; freed, the duty swings -87..+51 ps in the droop.
      - high
      - Every loop free in every bench, started from its settled state by .ic found in the same bench; control and reference on one rail.
-     - Open: the strobe, lane, model and clkduty benches hold the loop at its balance (``duty-loop-held``); it settles in 120-250 ns, not tens of ns (``strobe-duty-loop-settling``).
+     - Built: the strobe line's loop redrawn (integrator capacitor and reference diode both on VDD, its integrator tail scheduled by the thermometer segments, a resistor tail; commit 3c0272d); no bench holds a node of the IP with a source, and every loop starts from .ic values found in the same run. spinedc (droop toggled every word, loop free): spine duty 0.90-7.71 ps at codes 0 and 63, settling 38.8-59.3 ns (runs H_sdc_C on 3c0272d; the CI of d8eae8f has its rows). The lane at the five corners with every loop free: 0 errors, VC - VR -16.1..-37.6 mV and CKL duty +1.7..+13.9 ps at the two levels (CI of d8eae8f). Open: the lane's loops start at their balance and still move within the run (``strobe-loop-lane``); periods in flight across a supply step read up to 29.1 ps at code 63 (spinedc, printed, no row).
    * - D2
      - Spine, deskew line and latch clock driver lie outside the only loop; duty -24..+62 ps at 0/0, 237 ps at 63/31.
      - high
      - Duty at the latches' clock pair within 9 ps over 30 samples, loops free; the model's duty line from that row or its last figure.
-     - Open: ``karlrx:spec:clkduty_mismatch``, ``clkrx-duty-model``.
+     - Built: a duty loop in each lane's deskew line (dsk_dcc) sensing the latch clock pair; clkduty with every loop free in every sample. Open: worst 75.25 ps over 30 samples at codes 63/31, 15.53 at codes 0/0 (make clkduty-mc on 2b49fba, doc/clkduty_mc.md; 237.2 ps in the CI of dad3d4e with the loop held), run outside CI as an unmet long row (``clkduty-mismatch``); clkduty_nominal 14.6 ps at ss_hot (``karlrx:spec:clkduty_nominal``); the model's duty line takes the recorded worst, so the margin rows are unmet (``karlrx:spec:margin_early``, ``margin_late``).
    * - D3
      - Word alignment judged on sources that assume the two c2c cells cancel; XLR's own margin not printed.
      - high
      - Judge alignment through the real c2c cells at both levels; print the retiming register's setup and hold.
-     - Open: ``digital-ld-margin``, ``c2c-spine-lane-skew``, ``digital-span-per-corner``.
+     - Built and met: the digital bench clocks div4 and the deserialiser through the real c2c cells at the spine's and the latch clock pair's levels over 32 lags spanning the deskew line; word errors 0, XLR setup >= 283.4 ps and hold >= 140.0 ps at the five corners and both levels (rows digital_xlr_setup >= 200, digital_xlr_hold >= 100; signoff sim on a8667d6, and the CI of d8eae8f). Open: per-corner spans (``digital-span-per-corner``).
    * - D4
      - Training starts ~80 ns after the clock, before the latch clock (0.3 us) and the loop settle.
      - high
      - train_seq waits a start-up hold (>= 1 us after EN, and after every return of the clock).
-     - Open: not built; the lane bench starts the clock from its midpoint (``latch-clock-startup``).
+     - Built: train_seq's start-up hold (register HOLD, default 128 logic cycles, 1.28 us) after every release of reset; cocotb cases: all lanes erring for 0.4 us train to the same codes, and the hold is applied again after the clock returns (rtl bench, 119 cases, 0 failures). Start-up run (make lane-startup on 46c282e, outside CI, 871.9 CPU-s): CKL phase within 3 ps at 178.4 ns, its duty at 182.1 ns, the deskew loop at 206.3 ns, the strobe loop at 375.0 ns, all before the first count at 1051.7 ns. Open: the coupling gates still move past 688.8 ns (``latch-clock-startup``).
    * - D5
      - CI took 239.2 CPU-minutes against 180, with more parts to come.
      - medium
      - Per-bench caps (lane <= 8, model <= 3 a corner, ...); a leaner deserialiser.
-     - Open, as L6 (``ci-runtime`` and the run-time keys).
+     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run moved outside CI. Open: CI's CPU time over 180 (``ci-runtime``: figures from the CI of d8eae8f); the lane, model and strobe benches over their caps (``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``).
    * - D6
      - The specification's four faults do not exist, and the pending list does not name them.
      - medium
      - Each fault a patch applied to a copy, aimed at a short bench, with the part it guards.
-     - Two circuit faults built: ``preamp_pair_wide`` (margin_late, model bench) and ``latch_tail_half`` (latch_clk_q, latch bench), each failing its row at some corners on a patched copy of commit 20b69f1 where the clean design passes (section Faults below); not yet judged by a whole ``signoff run``. Open: the logic fault (``fault-logic``) and the layout fault, with the drawn sampler (``fault-layout``).
+     - Built: ``logic_code_slew_two_lsb`` (code_slew moves 2 LSB a clock; caught by rtl_failures, 119 of 119 cases failing on a patched copy of 8b5d975), ``latch_tail_half`` (latch_clk_q), ``preamp_pair_wide`` (margin_late; section Faults below). Open: the preamp fault's row is unmet without it while the duty line is the recorded worst (``karlrx:faults:*preamp_pair_wide*``); the layout fault comes with the drawn sampler (``fault-layout``).
    * - D7
      - The lane samples 22-28 ps later than the model says; the margins are judged at the model's phase.
      - high
      - The model places the sampling instant where the transistors do; margins judged there.
-     - Open: phase_model_error_ps 21.9-27.8 ps at the five corners (CI of 045358a, as the review of the corners read it); no own row and no pending key yet.
+     - Built: the lane's clock branch in the model's clock deck (the in-place term K, read 60 ns after the first edge) and the preamp's large-signal term; own row phase_model_error <= 5 ps. Open: 6.6-16.9 ps at the five corners (CI of d8eae8f; 21.9-27.8 ps in the CI of 045358a) (``karlrx:spec:phase_model_error``).
 
 Faults
 ------

@@ -57,26 +57,26 @@ row not met, is in `signoff/pending` with its reason.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit dad3d4e (2026-12-21, 1,957 s on 8
-cores, 239.2 CPU-minutes, verdict SIGNOFF OPEN; every figure equal to the run
-of a98baed): the lane, trained by the
-SystemVerilog logic on delay tables simulated in the same run, carries PRBS7 at
-1.6 Gb/s through the 4 dB channel with 700.0 mVppd launched and the 90 mV droop
-switched with the word clock, **0 errors in 264 bits (256 at ss_cold) at all
-five corners**. Clock-minus-data supply sensitivity **0.10 to 0.23 ps/mV** (0.5
-allowed; the first lane read 1.59 at tt and about 3.3 at ss_cold); the model's
-trained margins **0.274 to 0.318 UI** early and late (0.25 required); eye
-agreement 2.7-5.0 %; 7.86 pJ/bit at tt (lane and an eighth of the clock path;
-stretch row 8). The logic closes training at all five corners' tables and
-times out with exactly the 1.2 ns lane flagged (117 cases, 0 failures). The
-strobe line now carries a duty loop (held at its balance in every CI bench; its
-correction under mismatch is shown on design-time decks only), and the c2c is
-redrawn so that it switches at every crossed corner. Only SIGNOFF PASS is
-signed off. Open, with figures, in `signoff/pending`: the offset bench and the
-flow (not built); the clock path's duty under mismatch (up to 237 ps at the
-full codes without the loops' correction) and its nominal duty at ss_cold (the
-bench's start finds no operating point there); the deskew driver's edges and
-power; CI's run time.
+From `.ci/run` on a clean clone of commit d8eae8f (2026-12-22, CPUTIME, verdict
+VERDICT), with every loop of the IP free in every bench: the lane, trained by
+the SystemVerilog logic on delay tables simulated in the same run, carries
+PRBS7 at 1.6 Gb/s through the 4 dB channel with 700 mVppd launched and the
+90 mV droop switched with the word clock, **0 errors in 264 bits (256 at
+ss_cold) at all five corners**. Clock-minus-data supply sensitivity **0.129 to
+0.271 ps/mV** (0.5 allowed); eye agreement 3.2-5.4 %; the strobe duty loop's
+VC - VR -16.1..-37.6 mV and the lane clock's duty +1.7..+13.9 ps at the two
+supply levels; 7.888 pJ/bit at a steady 1.80 V at tt (7.547 averaged over the
+drooped supply; stretch row 8). The logic closes training at all five corners'
+tables, waits its 1.28 us start-up hold, and times out with exactly the 1.2 ns
+lane flagged. Not met, with figures in `signoff/pending`: the model's margins
+(0.159-0.205 UI against 0.25), because the model's duty line is the last
+recorded 30-sample duty run with every loop free, whose worst is 75.25 ps
+against 9 (`make clkduty-mc` on commit 2b49fba, `doc/clkduty_mc.md`; the loops
+are still settling when the samples are read; with the duty line at 9 ps the
+same run prints 0.265-0.311 UI, not judged); the model's sampling phase 6.6-16.9
+ps from the lane's against 5; the nominal duty at ss_hot; the deskew driver's
+edges and power; CI's run time; and the parts not built yet (the offset bench,
+the drawn sampler, the logic's flow). Only SIGNOFF PASS is signed off.
 
 ![eye at the preamp output, tt](doc/eye_tt.png)
 ![margin scan at tt](doc/margin_tt.png)

@@ -13,8 +13,8 @@ and the rest of the specification. Every figure below names the run that made it
 
 | pin | direction | description | range |
 |---|---|---|---|
-| INP, INN | in | LVDS data pair (per lane), 100 Ω terminated on chip | CM 1.0-1.4 V, 200-700 mVppd |
-| CKP, CKN | in | LVDS forwarded clock pair, 800 MHz, 100 Ω terminated on chip | CM 1.0-1.4 V |
+| INP, INN | in | LVDS data pair (per lane), 100 Ω terminated on chip | 700 mVppd launched through the 4 dB channel, error-free at host common modes 1.0, 1.2 and 1.4 V at all five corners (1.2 V: .ci/run of commit d8eae8f; 1.0 and 1.4 V: `make lane-cm` on commits a3a0446 and c9540bd, doc/lane_runs.md); smaller swings not yet run (200 mVppd: lane_small, not built) |
+| CKP, CKN | in | LVDS forwarded clock pair, 800 MHz, 100 Ω terminated on chip | the same host and channel as the data, at the same common modes (runs as above) |
 | IREF | in | reference current, sunk by the bench from the pin | 100 µA |
 | S0..S5 | in | strobe delay code, binary, S0 LSB (from the logic) | CMOS 0 / VDD |
 | D0..D4 | in | deskew code of the lane, binary, D0 LSB | CMOS 0 / VDD |
