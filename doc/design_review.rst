@@ -193,7 +193,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - The specification's four faults do not exist, and the pending list does not name them.
      - medium
      - Each fault a patch applied to a copy, aimed at a short bench, with the part it guards.
-     - Built: ``logic_code_slew_two_lsb`` (code_slew moves 2 LSB a clock; caught by rtl_failures, 119 of 119 cases failing on a patched copy of 8b5d975), ``latch_tail_half`` (latch_clk_q), ``preamp_pair_wide`` (margin_late; section Faults below). Open: the preamp fault's row is unmet without it while the duty line is the recorded worst (``karlrx:faults:*preamp_pair_wide*``); the layout fault comes with the drawn sampler (``fault-layout``).
+     - Built: ``logic_code_slew_two_lsb`` (code_slew moves 2 LSB a clock; caught by rtl_failures, 119 of 119 cases failing on a patched copy of 8b5d975), ``latch_tail_half`` (latch_clk_q), ``preamp_pair_wide`` (margin_late; section Faults below). Open: the preamp fault is not entered while its row, margin_late, is unmet without it (the duty line is the recorded worst; ``fault-model-row``); the layout fault comes with the drawn sampler (``fault-layout``).
    * - D7
      - The lane samples 22-28 ps later than the model says; the margins are judged at the model's phase.
      - high
@@ -214,8 +214,11 @@ the named row at every corner; the row must fail there. The entries are
 20b69f1 with the patch applied by ``patch -p1`` (the preamp fault's ss_hot
 model run on a copy with the same edit made in the schematic by hand, whose
 preamp netlist equals the patched one) and on the same copy without it, or,
-where named, the CI of dad3d4e; no whole ``signoff run`` has judged the faults
-yet.
+where named, the CI of dad3d4e. In the CI of d8eae8f signoff caught
+``latch_tail_half`` (latch_clk_q 1000 ps, no decision, at ss_cold; 3 of 5
+corners over 575 ps) and ``logic_code_slew_two_lsb`` (rtl_failures 119); the
+preamp fault is not entered while margin_late fails without it
+(``fault-model-row``; its entry stands commented in ``signoff/parts/lane.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -237,10 +240,11 @@ yet.
      - clk-q (ps): tt 360.6, ss_cold 493.4 (clean copy); ss_hot 458.4, ff_hot 313.6, ff_cold 299.9 (CI of dad3d4e); smallest input 2-5 mV
      - clk-q (ps): tt **578.3**, ss_hot **646.1**, ss_cold **none** (no decision in the window: the bench prints 1000 ps and 1000 mV), ff_hot 493.1, ff_cold 515.0 (bold: missed); smallest input 20 mV at tt, none at ss_hot
 
-CPU a corner (``/usr/bin/time``): the model bench 264-277 s patched (266 s
-clean at ss_hot), so the preamp fault adds about 23 CPU-minutes to CI over the
-five corners; the latch bench 22-24 s, about 2 CPU-minutes. Both count
-against CI's 180 CPU-minutes (``ci-runtime``).
+CPU a corner (``/usr/bin/time``, copy of 20b69f1): the model bench 264-277 s
+patched (266 s clean at ss_hot); the latch bench 22-24 s, about 2 CPU-minutes
+for the fault's five corners in CI (``ci-runtime``). The model bench now takes
+about three times as long (its code sweeps and clock deck with the loops free
+and rested), which is one reason the preamp fault waits for its row.
 
 Tried and not taken, each on the same copy at ss_hot unless named:
 
