@@ -103,22 +103,28 @@ CWQ2 qo 0 9f
 .control
 set num_threads=1
 option klu
+* the loops' free run before the measured periods (the one line that the mismatch run
+* outside CI, benches/clkduty_mc.py, replaces: it reads the samples once they rest)
+setplot const
+let tfree = 60e-9
 set code = 0
 while $code < 2
   * codes 0/0: the clock's first edge reaches CKL about 2.2 ns after the start at tt;
-  * full codes (strobe 63, deskew 31): about 4.1 ns. The loops run free for 60 ns
+  * full codes (strobe 63, deskew 31): about 4.1 ns. The loops run free for tfree
   * after that, then two periods are measured.
   if $code = 0
-    set w0 = 62.2n
-    set w1 = 64.7n
-    set t2 = 66n
+    let wv = tfree + 2.2e-9
+    let t2v = wv + 3.8e-9
     alterparam cpin = 0
   else
-    set w0 = 64.1n
-    set w1 = 66.6n
-    set t2 = 68n
+    let wv = tfree + 4.1e-9
+    let t2v = wv + 3.9e-9
     alterparam cpin = 1
   end
+  let w1v = wv + 2.5e-9
+  set w0 = "$&wv"
+  set w1 = "$&w1v"
+  set t2 = "$&t2v"
   reset
   * the start values, from the operating point (clock at its peak: one rail)
   op
