@@ -28,18 +28,21 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path,
 * SP/SN, the deskew loop's VZ at KD (its steering pair's reference, where a line with
 * no duty error rests), SP/SN at the middle of LP/LN, the gates at VB +/- half the
 * pre-driver's static difference; every other node takes its DC value from them.
-* Then the loops run free for 60 ns after the clock's first edge reaches CKL: the
-* deskew loop settles from the start kick in 25-60 ns (design-time decks), and it
-* takes out what the strobe line's slower loop (120-250 ns from no correction) has
-* still to settle, as it does in the product. Each code set is one transient; the
-* drift of each loop's integrator and of GA - GB over the measured periods is printed
-* (clkduty: lines) to show how far from settled the measurement was taken.
+* Then the loops run free for tfree = 100 ns after the clock's first edge reaches CKL.
+* A line without mismatch rests by then: at ss_hot, the full codes, the CKL duty read
+* +30.1 ps at 60 ns (the bench read 14.6 ps there with a 60 ns free run), -2.7 ps at
+* 80 ns, +1.3 ps at 100 ns and +0.55 ps at 300 ns (design-time deck of this bench with
+* its free run at 300 ns, commit e630adb). A mismatched sample starts farther from its
+* rest and needs more: the 30-sample run outside CI (benches/clkduty_mc.py) sets tfree
+* to 300 ns. Each code set is one transient; the drift of each loop's integrator and of
+* GA - GB over the measured periods is printed (clkduty: lines) to show how far from
+* settled the measurement was taken.
 * (Starts from .ic values stepped by secants over short passes did not converge:
 * the latch clock pair's first pulse after a static start kicks the deskew loop's
 * sense filter, see the design failures.)
 * Measured on V(CKL) - V(CKLB): each high time (rising crossing to the next falling
-* crossing) over two clock periods (from 62.2 ns at codes 0/0, 64.1 ns at the full
-* codes), their mean less half the period
+* crossing) over two clock periods (from tfree + 2.2 ns at codes 0/0, tfree + 4.1 ns at
+* the full codes), their mean less half the period
 * (625 ps). A missing crossing fails its measure and voids the run; a window whose
 * two periods are not 1.25 ns each (a lost or extra edge) stops the deck.
 * Run at every corner (nominal) and, for the L4 row, as a 30-sample mismatch run at tt
@@ -104,9 +107,9 @@ CWQ2 qo 0 9f
 set num_threads=1
 option klu
 * the loops' free run before the measured periods (the one line that the mismatch run
-* outside CI, benches/clkduty_mc.py, replaces: it reads the samples once they rest)
+* outside CI, benches/clkduty_mc.py, replaces: it reads the samples after 300 ns)
 setplot const
-let tfree = 60e-9
+let tfree = 100e-9
 set code = 0
 while $code < 2
   * codes 0/0: the clock's first edge reaches CKL about 2.2 ns after the start at tt;

@@ -10,7 +10,7 @@ configuration signoff/clkduty_mc.toml:
 
 That configuration's bench `clkduty` is this script's --bench mode, a command
 bench: it takes benches/clkduty.sp unchanged but for its one free-run line
-(`let tfree = 60e-9`, the CI bench's nominal read), which it sets to TFREE, so
+(`let tfree = 100e-9`, the CI bench's nominal read), which it sets to TFREE, so
 each sample's two periods are read once its loops rest; it puts the sample's
 header and netlist in front, runs ngspice on one thread in the run folder, and
 prints the deck's figures and drift lines. A mismatched sample starts from a
@@ -46,7 +46,7 @@ OUT = "build/clkduty_mc"
 NOTE = "doc/clkduty_mc.md"
 LIMIT_PS = 9.0
 DECK = "benches/clkduty.sp"
-FREE_LINE = "let tfree = 60e-9"
+FREE_LINE = "let tfree = 100e-9"
 TFREE = 300e-9               # the loops' free run before the measured periods, here
 SAMPLES = 30
 FIG = re.compile(r"^(duty_c0_ps|duty_full_ps|duty_err_abs_ps)\s*=\s*(\S+)\s*$", re.M)
@@ -159,7 +159,7 @@ def main():
         "",
         "The clkduty bench's deck at tt, 30 mismatch samples (signoff's fixed seeds), every loop",
         "free in every sample, its two periods read after a free run of %.0f ns (the CI bench reads" % (TFREE * 1e9),
-        "the nominal corners after 60 ns): CKL high time less half the period at codes 0/0 and",
+        "the nominal corners after 100 ns): CKL high time less half the period at codes 0/0 and",
         "63/31, and the larger magnitude of the two against the row's limit of %.0f ps. Each" % LIMIT_PS,
         "sample's drift lines (each loop's integrator and the coupling gates over the two measured",
         "periods) follow the table.",
