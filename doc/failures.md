@@ -1433,3 +1433,61 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
 - **The model branch's return to the older strobe-line loop.** What failed: the model's clock deck could not measure its in-place term at ss_cold with the loop of commit f7308a0 free (VC - VR ran to +330 mV in 25 ns and the latch clock stopped), so that branch reverted the loop (commit e04d4e8). Cause: the first redrawn loop from a balanced operating point. Fix: the merge takes the strobe line's loop as on its own branch (commit 3c0272d and later), not the revert; the model's clock deck runs with it in CI.
 - **CKL duty under mismatch moved out of CI.** What failed: clkduty_mismatch, 30 samples with every loop free, takes about 70 CPU-minutes (4304 CPU-s for tt and its samples, run cdm_7418c0d) against the architecture's 15 for the whole clkduty bench, and is unmet (worst 75.25 ps, make clkduty-mc on commit 2b49fba). Fix: the row runs outside CI by `make clkduty-mc` (its own configuration, signoff/clkduty_mc.toml), every sample recorded in doc/clkduty_mc.md; the model's duty line takes that record's worst (model/duty.py) while the row is unmet.
 - **The model's clock deck stopped at ss_hot and ff_hot with the deskew line's duty loop in place.** What failed: the lane bench (and so the model bench) ended "clock deck: the lane's far end to CKL, both edges' mean, not settled (hi): over 4.8 ps" at ss_hot and "over 3.6 ps" at ff_hot (.ci/run of commit 00fb4f8, stopped when it showed; the common-mode runs of commit a3a0446 at those corners stopped the same way), against the deck's own 3 ps settling check. Cause: the deck's window opened 3 ns after the clock's first edge, while the deskew line's duty loop (merged after the model's term K was built) and the latch clock driver's coupling still moved from the start's kick. Fix: the window opens 60 ns after the first edge, as the clkduty bench reads its periods (commit d8eae8f: the mean moves by 0.0-0.1 ps over the window at all five corners, signoff sim of the model bench on that tree); the clock deck costs about 5 times as much (its 10 ps step ceiling over 60 ns more).
+
+## Design failures: the crossed corners on commit 63ecac1
+
+Each short block bench (strobe, clkduty, clkrx, digital, spinedc, deskew, clkdet, latch, preamp,
+rl) ran once at each of the eight crossings of signoff/crossed.toml on commit 63ecac1, outside CI:
+`signoff sim signoff/crossed.toml BENCH --corner CROSSING --samples 0 --out build/x/BENCH_CROSSING`,
+two runs at a time, 80 runs, 10236 CPU-s in all. All 80 ended and printed every row of their bench;
+none was voided. Every row of the strobe, clkrx, digital, clkdet, latch, preamp and rl benches held
+at all eight, and so did every locked row on the block benches. What failed, with the cause where the
+runs' own figures show it; nothing is mended here.
+
+- **spine_duty_c0 at fs_hot** (spinedc, run build/x/spinedc_fs_hot). What failed: 9.1676 ps at the
+  droop's low level, code 0, against 9 (high level 7.09-7.36 ps). Cause, from the run: not settling;
+  the far-end duty at code 0 rests at 8.41 ps over the last 15 ns before the droop (settled at 40.2 ns)
+  with VC - VR averaging -30.3 mV at VDD and -32.0 mV at VDD - 90 mV, and the low level adds about
+  0.8 ps. The code-0 rest is largest at the hot crossings (5.84 ss_hot_rclow, 7.24 ff_hot_lowv,
+  8.41 fs_hot; 1.13-3.76 ps at the other five): the loop holds the spine head, which it senses,
+  and the far end reads the spine's and its loads' own duty on top; this run does not split the two.
+- **duty_loop_settle_c63 at four crossings** (spinedc, runs build/x/spinedc_ss_cold_rclow,
+  _ss_hot_rclow, _ff_hot_lowv, _ff_hot_rchigh). What failed: the strobe line's duty loop settles
+  (last far-end period more than 3 ps from its rest) at 63.65, 70.15, 66.42 and 80.56 ns after the
+  clock's start at code 63, against 60. Cause, from the runs: the start's kick at code 63 (the largest
+  far-end duty from the rest) is 27.9, 81.5, 88.1 and 113.5 ps there, the line's delay 1.86, 2.17,
+  2.19 and 2.57 ns; at code 0 (kick 6.9-22.6 ps) every crossing settles within 27.6-50.0 ns. The
+  kick alone does not set it: ss_cold_highv (124.9 ps) settles at 49.0 ns and fs_hot (179.9 ps) at
+  57.9 ns; these runs do not split the cause further. At the locked ss_hot and ff_hot the loop
+  already settles at 59.3 and 58.9 ns (.ci/run of commit d8eae8f).
+- **clkduty_nominal at ff_hot_rchigh and fs_hot** (clkduty, runs build/x/clkduty_ff_hot_rchigh,
+  build/x/clkduty_fs_hot). What failed: CKL duty at the full codes -66.83 ps and +17.055 ps against 9
+  (codes 0/0: 1.74 and -3.955 ps). Cause, from the runs' clkduty: lines: over the measured periods at
+  the full codes the deskew line's loop VZ drifts 3.78 and 1.85 mV and GA - GB -38.5 and -4.76 mV (at
+  the full codes of the six crossings that met, at most 1.10 and 1.57 mV in magnitude), so the bench reads the path 60 ns after
+  its start while the deskew line's loop and the coupling gates still move, as at the locked ss_hot
+  (pending clkduty-settling). At ff_hot_rchigh the same line's CKL high level is 1.12-1.15 V (deskew
+  bench, next item), above interface 3's 1.05 V.
+- **The deskew line's CKL high level** (deskew, runs build/x/deskew_CROSSING). What failed:
+  deskew_ckl_high_min 0.764 V at ss_cold_rclow, 0.791 at ss_hot_rclow, 0.846 at ff_hot_lowv, 0.830
+  at ff_cold_lowv (at least 0.85), and deskew_ckl_high_max 1.147 V at ff_hot_rchigh (at most 1.05);
+  0.96-1.05 V at sf_cold, fs_hot and ss_cold_highv (sf_cold's highest 1.04997 V).
+  Cause: the high level is the driver's tail current (mirrored from NDLY) times a res_high_po
+  (dsk_out), so it follows the passives corner apart from the transistors: low at all four
+  crossings with low passives, high with high passives and fast hot transistors.
+- **deskew_range_arch at ss_cold_rclow** (deskew, run build/x/deskew_ss_cold_rclow). What failed:
+  320.71 ps against 330 (the locked deskew_range's 300 holds; smallest step 9.6 ps). Cause: the
+  current-mode stages' delay is R x C of poly and capacitors, shortest with low passives, and slow
+  cold transistors give the least of it; 342.1-458.6 ps at the other seven.
+- **deskew_step_arch at ff_hot_rchigh** (deskew, run build/x/deskew_ff_hot_rchigh). What failed:
+  16.15 ps against 16 (the locked deskew_step's 30 holds). Cause: the same R x C, longest with high
+  passives; range 458.6 ps there.
+- **deskew_ckl_edge_max at all eight** (deskew runs). What failed: the slowest CKL 20-80 % edge is
+  128.0-182.1 ps (ss_hot_rclow the slowest) against 90. Cause: as at the five corners (pending
+  karlrx:spec:deskew_ckl_edge_max): the resistor-loaded pfet driver and the pre-driver's RC.
+- **deskew_power at all eight** (deskew runs). A row of tt alone, which `--corner` judges at each
+  crossing: 5.37-6.42 mW against 1.5, unmet at tt too (pending karlrx:spec:deskew_power).
+
+Met, but within 1 % or a few ps of the limit: strobe_step 39.4 ps at ff_hot_rchigh (40; smallest step
+6.2 ps there), deskew_ckl_high_max 1.04997 V at sf_cold (1.05), latch_clk_q 552.4 ps at ss_cold_rclow
+(575), duty_loop_settle_c63 57.88 ns at fs_hot (60), digital_en_delay 9.48 cycles at ss_cold_rclow (10).
