@@ -10,7 +10,7 @@ karlrx clkrx: clock receiver against the data preamp, supply sensitivity and dut
 * forwarded clock is close to a sine; data edges cross zero at the same instants), at
 * 700 mVppd and 400 mVppd, each at {vdd} and at {vdd} - 90 mV. NBIAS from an ideal 100 uA
 * into an nfet_01v8 W=4 L=0.5 diode on its own source; IREF 100 uA into the bias cell (NDLY).
-* What the figures mean since issue 7: the sampling clock leaves the clock receiver at
+* What the figures mean since the current-mode clock path: the sampling clock leaves the clock receiver at
 * OP/ON and stays current mode to the latches, so the clock receiver's delay is input
 * crossing -> OP/ON crossing. Its supply coefficient counts against the data preamp's own
 * (input -> OUTP/OUTN crossing): clock receiver minus data preamp <= 0.2 ps/mV

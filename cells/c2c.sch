@@ -13,7 +13,7 @@ an nfet pair (works at the spine's levels, CM VDD - 0.15..0.22 V) and a pfet pai
 gives one fast signal current through one mirror (push from the nfet pair, pull from the pfet pair) and a matching constant
 current of the other sign through a slow common-mode path, so the net current into OAA/OAB has zero mean at either input level.
 XA and XB (c2c_half) turn those currents into CMOS through a shunt-feedback inverter centred on its own trip point.} -420 -660 0 0 0.25 0.25 {}
-T {Why (issue "Crossed corners"): the first c2c loaded its nfet pair with a pfet_01v8 diode mirror; at ss cold that diode drops
+T {Why (the crossed corners): the first c2c loaded its nfet pair with a pfet_01v8 diode mirror; at ss cold that diode drops
 ~1.2 V, so at the spine's levels the pair's drains sat ~0.1 V above its tail node and the output swung 0.39-0.84 V, never
 crossing the next inverter at ss_cold_rclow and sf_cold. Here the nfet pair's loads are wide lvt diodes (~0.8 V at ss cold)
 and no device of the nfet pair drives the summing node directly (at ff_hot its tail node sits near 1.0 V, above OAA).} -420 -460 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ ENB low (0 V): the channel is inverted (Vgs = 1.2-1.9 V), C = Cox W L ~ 4.6 fF a
 ENB high (VDD): gate and channel terminals are both referred to VDD, no channel forms: overlap and depletion only (~1.2 fF): unit off.
 A and B carry opposite charges at each clock edge, so ENB (shared by the pair) carries almost no signal current.
 ENB moves slowly (~2 ns, current-limited in stb_dec): filling or emptying the channels pulls their charge through the stage's loads.} -420 -460 0 0 0.25 0.25 {}
-T {Attempts (issue 7, design-time runs at tt and ss_hot):
+T {Attempts (the current-mode line, design-time runs at tt and ss_hot):
 1. pfet series switch (W=0.42, gate at 0 V) + gate capacitor to VSS: its on-resistance follows VDD (Vsg = the output level) and is
    comparable to the 9.5 kohm load: -5 ps per unit over a 90 mV droop (~ -3.5 ps/mV at full code). Dropped.
 2. as drawn, with ENB from plain CMOS gates: a thermometer carry filled 8 channels and emptied 7 in ~0.1 ns; the stage outputs' common

@@ -19,7 +19,7 @@
 * Wire loads (CW*): the preamps sit at the clock pads, the strobe line's input and
 * the ckbuf ~100 um away (M2 at ~0.2 fF/um, with neighbours): 20 fF on each preamp
 * output net. CK runs ~50 um to clkdet: 10 fF (CKB the same, for balance).
-* Port change (issue 7): OP and ON are ports now (they were internal), for the
+* Port change (the current-mode clock path): OP and ON are ports now (they were internal), for the
 * strobe line; CK/CKB keep their names and now feed clkdet only.
 .subckt clkrx INP INN OP ON CK CKB NBIAS VDD VSS
 Xpre1 INP INN OP ON NBIAS VDD VSS preamp
