@@ -24,14 +24,15 @@ import tomllib
 # The last recorded run of the clkduty_mismatch row (signoff/clkduty_mc.toml, run outside CI
 # by `make clkduty-mc`, which writes every sample into doc/clkduty_mc.md).
 LAST_RUN = {
-    "run": "make clkduty-mc on commit 2b49fba (doc/clkduty_mc.md)",
+    "run": "make clkduty-mc on commit e630adb (doc/clkduty_mc.md)",
     "met": False,
     # worst magnitude over the samples that gave a value, ps
-    "worst_ps": 75.25,            # at codes 63/31, sample 3 (-75.25..+61.05 ps)
-    "worst_codes00_ps": 15.53,    # at codes 0/0, sample 2 (-15.53..+13.50 ps)
+    "worst_ps": 15.65,            # at codes 63/31, sample 16 (-12.35..+15.65 ps)
+    "worst_codes00_ps": 14.9,     # at codes 0/0, sample 16 (-13.4..+14.9 ps)
     "conditions": ("30 of 30 samples at tt, every loop free (the strobe line's and "
                    "the deskew line's duty loops, the latch clock driver's coupling), "
-                   "read 60 ns after a start at the operating point's balance"),
+                   "read after a free run of 300 ns from a start at the operating "
+                   "point's balance, when the loops rest"),
 }
 
 ROW = "clkduty_mismatch"
