@@ -1491,3 +1491,34 @@ runs' own figures show it; nothing is mended here.
 Met, but within 1 % or a few ps of the limit: strobe_step 39.4 ps at ff_hot_rchigh (40; smallest step
 6.2 ps there), deskew_ckl_high_max 1.04997 V at sf_cold (1.05), latch_clk_q 552.4 ps at ss_cold_rclow
 (575), duty_loop_settle_c63 57.88 ns at fs_hot (60), digital_en_delay 9.48 cycles at ss_cold_rclow (10).
+
+## Design failures: the CKL duty read after the loops rest (the clkduty bench and its mismatch run)
+
+Design-time decks are copies of a signoff run's deck with the free run lengthened and the loop
+nodes written out; signoff runs are named by their run folders under build/x.
+
+- **clkduty_nominal at ss_hot read before the loops rest.** What failed: 14.605 ps at the full
+  codes (limit 9). Cause: the bench read its two periods after 60 ns of free run, while the
+  loops were still settling from the start: a copy of its ss_hot deck run to 300 ns (commit
+  e630adb) read the CKL duty at the full codes +30.1 ps at 60 ns, -2.7 at 80 ns, +1.3 at 100 ns
+  and +0.55 ps at 300 ns, the deskew loop's VI - KD within 1 mV after 120 ns. Fix: the bench's
+  free run is one line of its deck, now 100 ns (commit 974705d): tt 0.4, ss_hot 1.15, ff_hot
+  1.75 ps (runs cdn100_ss_hot, cdn100_b), about 1.7 CPU-s a ns more per code set.
+- **CKL duty under mismatch (clkduty_mismatch, attempt 4: the bench reads after the loops
+  rest).** What failed: the 30-sample run with every loop free read 75.25 ps at 60 ns (make
+  clkduty-mc on commit 2b49fba) while its samples' loops were still moving; a copy of sample 3's
+  deck run to 400 ns at the full codes (commit 2b49fba's run deck) settled from -171 ps at 30 ns
+  to -1.0 ps by 300 ns. Change: the mismatch run outside CI sets the free run to 300 ns (a
+  command bench, benches/clkduty_mc.py --bench; commit e630adb). Figure: every sample's loops
+  rest over the measured periods (each integrator drifts by tens of uV at most), worst 15.65 ps
+  (sample 16, the full codes; 14.9 at codes 0/0), -13.4..+14.9 ps at codes 0/0 and
+  -12.35..+15.65 ps at the full codes, 23 of 30 within 9 ps (make clkduty-mc on commit e630adb,
+  doc/clkduty_mc.md). Cause of what is left: the samples' codes 0/0 and full-code figures agree
+  within a few ps, so one offset of the deskew line's duty loop dominates, not the line: the loop
+  equalises the means of its two limiter loads, and a mismatch of those loads (RLA/RLB,
+  res_high_po 0.35 x 22 um), of the OTA's pair (MA/MB, pfet 8/1) or its mirror (MD/MO, nfet
+  2/2) reads as duty (an estimate from the devices: about 3 ps of duty per 1 % of load mismatch,
+  about 1.2 ps per mV at the OTA's input; not simulated device by device). Fix: not made; the
+  next attempt is larger sense devices in dsk_dcc (wider loads, a larger OTA pair and mirror),
+  which changes the deskew line and every table. The model's duty line takes this run's worst,
+  15.65 ps (model/duty.py).
