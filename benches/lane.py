@@ -45,9 +45,9 @@ Steps of `model` (each prints the CPU seconds it used):
            without its deserialiser, lane_ana, at the trained codes, the host
            clock still at CLK_STILL, the data pair idle) gives each duty loop's
            balance (the strobe line's VC = VZ = VR, the deskew line's VI = VZ =
-           KD, their sense means) and the coupling's static drains; two settling
-           passes of SETTLE_T (the droop toggled by the pass's own WCK, every
-           loop free) give the coupling capacitors' charge and read how far the
+           KD, their sense means) and the coupling's static drains; one settling
+           pass of SETTLE_T (the droop toggled by the pass's own WCK, every
+           loop free) gives the coupling capacitors' charge and reads how far the
            loops drift from their balance.
   lane     the whole deck at the trained codes, every loop free from that
            start (initial conditions of the operating point only): host (PRBS7, x^7+x^6+1, 1.6 Gb/s)
@@ -1003,7 +1003,12 @@ CPL_NODES = {"ga": "xdsk.ga", "gb": "xdsk.gb", "vb": "xdsk.xout.vb",
 SETTLE_T = 40e-9             # a settling pass's length (see settle): the clock reaches
                              # the strobe line's duty sensor about 8 ns in
 SETTLE_WIN = 10e-9           # its two closing windows, one droop period (two words) each
-SETTLE_PASSES = 2
+SETTLE_PASSES = 1            # a second pass, started from the first's closing window,
+                             # moved the capacitors' start by 3-13 mV over the corners
+                             # (make lane-cm on commits a3a0446 and c9540bd), while the
+                             # whole deck's own coupling gates move by 40-55 mV during
+                             # its run (pending strobe-loop-lane); it cost a pass
+                             # (SETTLE_T with its operating point) a corner
 CLK_STILL = -0.25            # the forwarded clock's still level before its first edge
                              # (switch state). At the midpoint (0) the clock path's
                              # current-mode stages balance at the operating point, and
@@ -1093,7 +1098,7 @@ def settle_deck(title, scode, dcode, vdd, temp, raw, ic):
     the trained deskew code, the same host clock (from its still level) through the
     same channel, the data pair at the host's idle, the same droop toggled by the
     pass's own WCK; every loop free, from the operating point with the initial
-    conditions ic (none in the first pass). The deserialiser and the data
+    conditions ic. The deserialiser and the data
     pattern are left out: they load neither loop (the deserialiser hangs on the
     c2c's output)."""
     L = [f"* {title}"] + header_lines(vdd, temp) + includes()
@@ -1196,9 +1201,10 @@ def settle(rundir, corner, scode, dcode, vdd, temp):
     to hundreds of ns); settled, no mean current flows in the gate resistors, so
     each gate's mean is VB's and each capacitor holds its drain's mean less VB's
     mean. The first pass starts the capacitors as a balanced clock leaves them
-    (the drains' static mid-level less VB), the second from the first's closing
-    window, and the whole deck from the second's: at the static start each gate
-    is its drain's static level less its capacitor's voltage."""
+    (the drains' static mid-level less VB), each further pass (SETTLE_PASSES)
+    from the one before's closing window, and the whole deck from the last's:
+    at the static start each gate is its drain's static level less its
+    capacitor's voltage."""
     s0 = static_start(rundir, corner, scode, dcode, vdd, temp)
     mid = 0.5 * (s0["xa"] + s0["xb"]) - s0["vb"]
     ic = {"vr": s0["vr"], "sm": 0.5 * (s0["fp"] + s0["fn"]), "kd": s0["dkd"],
