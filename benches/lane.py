@@ -713,7 +713,12 @@ def clock_arrival(rundir, vdd, temp):
     the rising and falling crossings at the strobe line's input, and the
     clock's slope at the pads, over the window CLK_WIN, where they must have
     settled. (One deck with a supply step in it was tried: at ss_hot the clock
-    receiver was still ringing 3 ns after the step, 10-20 ps.) And the lane's
+    receiver was still ringing 3 ns after the step, 10-20 ps; with the step
+    after the VDD window, the lane's far end to CKL was still 7.0-7.5 ps off 21
+    ns after it, since the latch clock driver's coupling settles to another
+    charge at each level with a time constant of about 60 ns. Starting the VDD
+    - 90 mV deck from the VDD deck's state did no better: design failures, the
+    run time of the model and lane benches.) And the lane's
     own delay from the spine's far end to its latch clock pair at deskew code 0,
     rising and falling (each CKL crossing from the last far-end crossing of the
     same direction before it), over the CKL crossings after the window opens,

@@ -1433,3 +1433,63 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
 - **The model branch's return to the older strobe-line loop.** What failed: the model's clock deck could not measure its in-place term at ss_cold with the loop of commit f7308a0 free (VC - VR ran to +330 mV in 25 ns and the latch clock stopped), so that branch reverted the loop (commit e04d4e8). Cause: the first redrawn loop from a balanced operating point. Fix: the merge takes the strobe line's loop as on its own branch (commit 3c0272d and later), not the revert; the model's clock deck runs with it in CI.
 - **CKL duty under mismatch moved out of CI.** What failed: clkduty_mismatch, 30 samples with every loop free, takes about 70 CPU-minutes (4304 CPU-s for tt and its samples, run cdm_7418c0d) against the architecture's 15 for the whole clkduty bench, and is unmet (worst 75.25 ps, make clkduty-mc on commit 2b49fba). Fix: the row runs outside CI by `make clkduty-mc` (its own configuration, signoff/clkduty_mc.toml), every sample recorded in doc/clkduty_mc.md; the model's duty line takes that record's worst (model/duty.py) while the row is unmet.
 - **The model's clock deck stopped at ss_hot and ff_hot with the deskew line's duty loop in place.** What failed: the lane bench (and so the model bench) ended "clock deck: the lane's far end to CKL, both edges' mean, not settled (hi): over 4.8 ps" at ss_hot and "over 3.6 ps" at ff_hot (.ci/run of commit 00fb4f8, stopped when it showed; the common-mode runs of commit a3a0446 at those corners stopped the same way), against the deck's own 3 ps settling check. Cause: the deck's window opened 3 ns after the clock's first edge, while the deskew line's duty loop (merged after the model's term K was built) and the latch clock driver's coupling still moved from the start's kick. Fix: the window opens 60 ns after the first edge, as the clkduty bench reads its periods (commit d8eae8f: the mean moves by 0.0-0.1 ps over the window at all five corners, signoff sim of the model bench on that tree); the clock deck costs about 5 times as much (its 10 ps step ceiling over 60 ns more).
+
+
+## Design failures: the run time of the model and lane benches (design review D5)
+
+Design-time decks in the worktree's build/ck (not committed) on commit 63ecac1 (the circuits and
+decks of commit d8eae8f), run with signoff's ngspice start-up settings (hsa compatibility);
+references: the model bench's clock decks of the tree of commit d8eae8f (run folders
+build/signoff/karlrx.sim.model/spec/model/CORNER of the main tree, window 60 ns after the first
+edge). CPU seconds are read under a machine load of about 9 on 8 cores, so they run above the CI
+run's (the VDD clock deck at tt: 195.8 CPU-s in lane0_tt against 137.5).
+
+- **The VDD - 90 mV clock deck started from the VDD deck's state, attempt 1: one deck with the
+  supply stepped after the VDD window** (decks s1_tt, s1_ss_hot: the supply ramped down 90 mV over
+  0.5 ns at 65.6 ns, run to 91 ns; 251.2 and 234.4 CPU-s). What failed: the arrival at the strobe
+  line's input, its high time and the pad slope agree with the VDD - 90 mV deck from 2 ns after the
+  step (within 0.07, 0.12 and 0.001 ps at tt; 0.10, 0.19, 0.001 at ss_hot), but the lane's far end to
+  CKL, both edges' mean (the in-place term K), is still +7.0 ps (tt) and +7.5 ps (ss_hot) off 21 ns
+  after the step (rising +8.2 / +11.2, falling +5.9 / +3.8 ps), closing by about 0.1 ps a ns. Cause:
+  the coupling capacitors of the latch clock driver keep their charge through the step, and the
+  settled charge differs between the levels: -48.6 / -64.8 mV from the VDD window to the VDD - 90 mV
+  window at ss_hot (deck r1_ss_hot against e1_ss_hot; the drains' means move -85.0 / -82.0 mV, the
+  gates' only -36.4 / -17.2 mV); the gates relax through their 28-square xhigh_po resistors into the
+  14 x 14 um MIM capacitors with VB following through the driver's common source, a time constant of
+  about 60 ns. Fix: none.
+- **Attempt 2: a VDD - 90 mV deck from its own operating point, every state net moved by how far the
+  VDD window sat from the VDD operating point** (decks e1_tt, e1_ss_hot; both duty loops' integrators,
+  controls and sense means, and each coupling capacitor's charge; the patch is kept beside the decks).
+  What failed: the gates started at 0.735 / -0.098 V (tt) and 0.871 / -0.131 V (ss_hot), the latch
+  clock pair gave no crossings in the windows opening before 7 ns (tt) and 17 ns (ss_hot) after the
+  first edge, and 28 ns after the first
+  edge K was still +2.1 ps (tt) and +9.4 ps (ss_hot) off, each edge -9.7 / +13.8 and -48.5 / +67.2 ps;
+  the lo deck cost 96-100 CPU-s for 33.6 ns with its operating point (7-15 s an operating point).
+  Cause: with the host clock at its midpoint the operating point leaves the driver's pre-stage drains
+  far apart (XA / XB 1.878 / 1.217 V at ss_hot, VDD), far from their running means, so an offset
+  from one level's operating point does not carry to the other's. Fix: none.
+- **Attempt 3: the VDD deck's coupling started as a balanced clock leaves it** (the settling passes'
+  estimate, each gate at its drain's static level less the drains' mid-level plus VB; deck g1_ss_hot,
+  40 ns). What failed: each edge's far end to CKL ran away from the 60 ns deck's, +67.5 / -57.9 ps at
+  34 ns, K +4.8 ps. Cause: the deskew line's duty loop steers a mean current through the gate
+  resistors, so the settled gates do not sit at VB (as the lane deck's notes say). Fix: none.
+- **Shorter windows from each level's own start** (read from the reference decks' raw files, no
+  new run). K, the arrival and the high time are within 0.5 ps of the 60 ns window's from 30 ns at
+  every corner but ff_hot (1.0-1.7 ps, within 0.7 ps from 50 ns); each edge's far end to CKL takes
+  longer: at 30 ns up to 14.6 / 15.3 ps off (ss_hot VDD / VDD - 90 mV) and 10-17 ps at ff_hot, and at
+  ff_hot it still moves 2.1 ps between the windows at 58 and 60 ns, so no other start agrees with the
+  60 ns deck's edges within 1 ps there. Not taken: the clock deck keeps its 60 ns at each level
+  (pending model-runtime).
+- **The lane bench's settling passes** (lane-runtime). What changed: one 40 ns settling pass in place of
+  two before the whole deck (commit 1364f84). The second pass had moved the coupling capacitors' start
+  by 7.3 / 7.6 mV at tt and 13.0 / 13.5 mV at ss_hot, while the whole deck's own coupling gate GA moves by
+  54-85 mV during its run. Figures, one pass (signoff sim runs lane1_tt, lane1_ss_hot of commit 1364f84)
+  against two (design-time runs lane0_tt, lane0_ss_hot: the same tree and signoff environment with two
+  passes): 0 errors in 264 bits at both; 0.1911 / 0.1912 ps/mV (tt), 0.2714 / 0.2713 (ss_hot); eye
+  agreement 5.44 and 5.08 % at both; phase_model_error 15.3 and 7.7 ps at both; VC - VR -16.10 / -16.84 mV
+  at both (tt), -37.39 / -37.60 against -37.40 / -37.60 mV (ss_hot); the lane clock's duty +6.9 / +8.5 ps
+  at both (tt), +10.9 / +13.8 against +11.0 / +13.9 ps (ss_hot); the deskew loop's VI - KD within 0.15 mV;
+  energy 7.888 and 7.304 against 7.888 and 7.303 pJ/bit. The settle step took 89.3 and 95.5 CPU-s
+  against 137.3 and 137.5 (the one-pass runs under the heavier load: their code sweeps read 623.2 and
+  628.1 CPU-s against 488.5 and 493.9); the bench 1463.6 and 1440.7 CPU-s against 1330.8 and 1282.7, both
+  above the architecture's 480 (pending lane-runtime). The model steps are untouched.
