@@ -1009,11 +1009,14 @@ SETTLE_T = 40e-9             # a settling pass's length (see settle): the clock 
                              # the strobe line's duty sensor about 8 ns in
 SETTLE_WIN = 10e-9           # its two closing windows, one droop period (two words) each
 SETTLE_PASSES = 1            # a second pass, started from the first's closing window,
-                             # moved the capacitors' start by 3-13 mV over the corners
+                             # moved the capacitors' start by 3-14 mV over the corners
                              # (make lane-cm on commits a3a0446 and c9540bd), while the
-                             # whole deck's own coupling gates move by 40-55 mV during
-                             # its run (pending strobe-loop-lane); it cost a pass
-                             # (SETTLE_T with its operating point) a corner
+                             # whole deck's own gate GA moves by 54-85 mV during its run
+                             # (tt, ss_hot); with two passes every lane figure at tt and
+                             # ss_hot held within 0.0001 ps/mV, 0.01 mV of VC - VR and
+                             # 0.1 ps of CKL duty, and the settle step took 42-48 CPU-s
+                             # more (design failures, the run time of the model and lane
+                             # benches)
 CLK_STILL = -0.25            # the forwarded clock's still level before its first edge
                              # (switch state). At the midpoint (0) the clock path's
                              # current-mode stages balance at the operating point, and
