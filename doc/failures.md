@@ -1466,8 +1466,10 @@ run's (the VDD clock deck at tt: 195.8 CPU-s in lane0_tt against 137.5).
   edge K was still +2.1 ps (tt) and +9.4 ps (ss_hot) off, each edge -9.7 / +13.8 and -48.5 / +67.2 ps;
   the lo deck cost 96-100 CPU-s for 33.6 ns with its operating point (7-15 s an operating point).
   Cause: with the host clock at its midpoint the operating point leaves the driver's pre-stage drains
-  far apart (XA / XB 1.878 / 1.217 V at ss_hot, VDD), far from their running means, so an offset
-  from one level's operating point does not carry to the other's. Fix: none.
+  far apart (XA / XB 1.709 / 0.805 V at ss_hot and 1.878 / 1.217 V at ff_hot, VDD), far from their
+  running means, so an offset from one level's operating point does not carry to the other's: the
+  operating points put the capacitors -42.1 / -29.3 mV apart between the levels at ss_hot, where the
+  60 ns decks settle them -48.6 / -64.8 mV apart. Fix: none.
 - **Attempt 3: the VDD deck's coupling started as a balanced clock leaves it** (the settling passes'
   estimate, each gate at its drain's static level less the drains' mid-level plus VB; deck g1_ss_hot,
   40 ns). What failed: each edge's far end to CKL ran away from the 60 ns deck's, +67.5 / -57.9 ps at
