@@ -1439,10 +1439,10 @@ committed: s1-s5), each on the commit named; signoff runs `signoff sim signoff/k
 
 Design-time decks in the worktree's build/ck (not committed) on commit 63ecac1 (the circuits and
 decks of commit d8eae8f), run with signoff's ngspice start-up settings (hsa compatibility);
-references: the model bench's clock decks of the tree of commit d8eae8f (run folders
-build/signoff/karlrx.sim.model/spec/model/CORNER of the main tree, window 60 ns after the first
-edge). CPU seconds are read under a machine load of about 9 on 8 cores, so they run above the CI
-run's (the VDD clock deck at tt: 195.8 CPU-s in lane0_tt against 137.5).
+references: the model bench's clock decks as at commit d8eae8f (run folders
+build/signoff/karlrx.sim.model/spec/model/CORNER of the main tree, decks identical to this tree's,
+window 60 ns after the first edge). CPU seconds are read under a machine load of about 9 on 8 cores, so they run above the CI
+run's (the VDD clock deck at tt: 199.3 CPU-s in run lane1_tt against 137.5 in the reference).
 
 - **The VDD - 90 mV clock deck started from the VDD deck's state, attempt 1: one deck with the
   supply stepped after the VDD window** (decks s1_tt, s1_ss_hot: the supply ramped down 90 mV over
