@@ -1494,4 +1494,9 @@ run's (the VDD clock deck at tt: 199.3 CPU-s in run lane1_tt against 137.5 in th
   energy 7.888 and 7.304 against 7.888 and 7.303 pJ/bit. The settle step took 89.3 and 95.5 CPU-s
   against 137.3 and 137.5 (the one-pass runs under the heavier load: their code sweeps read 623.2 and
   628.1 CPU-s against 488.5 and 493.9); the bench 1463.6 and 1440.7 CPU-s against 1330.8 and 1282.7, both
-  above the architecture's 480 (pending lane-runtime). The model steps are untouched.
+  above the architecture's 480 (pending lane-runtime). The model steps are untouched. At ss_cold and ff_hot
+  with one pass (signoff sim runs lane1_ss_cold, lane1_ff_hot of commit 5d62ed7, no two-pass run beside them)
+  every locked lane row reads as in the .ci/run of commit d8eae8f (0 errors; 0.1663 and 0.1850 ps/mV against
+  0.1663 and 0.1851; eye agreement 3.56 and 3.22 %; phase_model_error 16.9 and 6.6 ps); the settle step took
+  57.5 and 51.3 CPU-s, the bench 1206.6 and 1191.1. Under --corner signoff judges the energy row (tt's) at
+  ff_hot too: 9.234 pJ/bit there, as before (9.226 in the lane runs of commit fddc25a).
