@@ -1206,9 +1206,11 @@ def settle(rundir, corner, scode, dcode, vdd, temp):
     from there (VZ's rate and VC - VR over the closing windows, printed).
     The latch clock driver's coupling holds its state as the coupling
     capacitors' charge, which settles with the bias's slow time constant (tens
-    to hundreds of ns); settled, no mean current flows in the gate resistors, so
-    each gate's mean is VB's and each capacitor holds its drain's mean less VB's
-    mean. The first pass starts the capacitors as a balanced clock leaves them
+    to hundreds of ns). The first pass's start assumes that, settled, no mean
+    current flows in the gate resistors, so that each gate's mean is VB's and
+    each capacitor holds its drain's mean less VB's mean (the deskew line's duty
+    loop steers a mean current into the gates, so this is an estimate: design
+    failures, the lane deck with every loop free). The first pass starts the capacitors as a balanced clock leaves them
     (the drains' static mid-level less VB), each further pass (SETTLE_PASSES)
     from the one before's closing window, and the whole deck from the last's:
     at the static start each gate is its drain's static level less its
