@@ -43,7 +43,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - Clock preamp offset turns into CKL duty error (~28 ps), measured nowhere.
      - high
      - clkduty bench over the whole clock path (own rows clkduty_nominal, clkduty_mismatch <= 9 ps); a duty loop in the strobe line.
-     - Open. Mismatch: worst 237.2 ps at the full codes, 3 of 30 samples void, loop held (CI of a98baed; ``karlrx:spec:clkduty_mismatch``). Nominal: 0.48-2.36 ps, no figure at ss_cold (CI of dad3d4e; ``karlrx:spec:clkduty_nominal``). The model takes the duty at its 9 ps limit (``clkrx-duty-model``).
+     - Partly. Nominal: met at the five corners, 0.3-1.75 ps, every loop free and read after 100 ns of free run (signoff sim runs on 974705d). Mismatch: worst 15.65 ps over 30 samples, 23 within 9 ps, read once the loops rest (make clkduty-mc on e630adb, doc/clkduty_mc.md; ``clkduty-mismatch``); the model's duty line takes that worst (``clkrx-duty-model``).
    * - R3
      - Switched inverter loads spread 2.4-2.9x over corners: deskew step and range fail at slow.
      - high
@@ -173,7 +173,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - Spine, deskew line and latch clock driver lie outside the only loop; duty -24..+62 ps at 0/0, 237 ps at 63/31.
      - high
      - Duty at the latches' clock pair within 9 ps over 30 samples, loops free; the model's duty line from that row or its last figure.
-     - Built: a duty loop in each lane's deskew line (dsk_dcc) sensing the latch clock pair; clkduty with every loop free in every sample. Open: worst 75.25 ps over 30 samples at codes 63/31, 15.53 at codes 0/0 (make clkduty-mc on 2b49fba, doc/clkduty_mc.md; 237.2 ps in the CI of dad3d4e with the loop held), run outside CI as an unmet long row (``clkduty-mismatch``); clkduty_nominal 14.6 ps at ss_hot (``karlrx:spec:clkduty_nominal``); the model's duty line takes the recorded worst, so the margin rows are unmet (``karlrx:spec:margin_early``, ``margin_late``).
+     - Built: a duty loop in each lane's deskew line (dsk_dcc) sensing the latch clock pair; clkduty with every loop free in every sample, read after the loops rest (100 ns at the nominal corners, 300 ns for the mismatch samples). Open: worst 15.65 ps over 30 samples at codes 63/31, 14.9 at codes 0/0, 23 of 30 within 9 ps (make clkduty-mc on e630adb, doc/clkduty_mc.md; 75.25 ps when read after 60 ns, before the loops rested; 237.2 ps in the CI of dad3d4e with the loop held), run outside CI as an unmet long row (``clkduty-mismatch``): what is left is the deskew loop's own offset. The model's duty line takes the recorded 15.65 ps and the margin rows are met with it (CI of ae3fc6b).
    * - D3
      - Word alignment judged on sources that assume the two c2c cells cancel; XLR's own margin not printed.
      - high
@@ -193,7 +193,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - The specification's four faults do not exist, and the pending list does not name them.
      - medium
      - Each fault a patch applied to a copy, aimed at a short bench, with the part it guards.
-     - Built: ``logic_code_slew_two_lsb`` (code_slew moves 2 LSB a clock; caught by rtl_failures, 119 of 119 cases failing on a patched copy of 8b5d975), ``latch_tail_half`` (latch_clk_q), ``preamp_pair_wide`` (margin_late; section Faults below). Open: the preamp fault is not entered while its row, margin_late, is unmet without it (the duty line is the recorded worst; ``fault-model-row``); the layout fault comes with the drawn sampler (``fault-layout``).
+     - Built: ``logic_code_slew_two_lsb`` (code_slew moves 2 LSB a clock; caught by rtl_failures, 119 of 119 cases failing on a patched copy of 8b5d975), ``latch_tail_half`` (latch_clk_q), ``preamp_pair_wide`` (margin_late; section Faults below), all three entered. Open: the layout fault comes with the drawn sampler (``fault-layout``).
    * - D7
      - The lane samples 22-28 ps later than the model says; the margins are judged at the model's phase.
      - high
@@ -217,8 +217,8 @@ preamp netlist equals the patched one) and on the same copy without it, or,
 where named, the CI of dad3d4e. In the CI of d8eae8f signoff caught
 ``latch_tail_half`` (latch_clk_q 1000 ps, no decision, at ss_cold; 3 of 5
 corners over 575 ps) and ``logic_code_slew_two_lsb`` (rtl_failures 119); the
-preamp fault is not entered while margin_late fails without it
-(``fault-model-row``; its entry stands commented in ``signoff/parts/lane.toml``).
+preamp fault was entered once margin_late was met without it (the duty line at
+the recorded 15.65 ps); its catch in CI is named in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,8 @@ CPU a corner (``/usr/bin/time``, copy of 20b69f1): the model bench 264-277 s
 patched (266 s clean at ss_hot); the latch bench 22-24 s, about 2 CPU-minutes
 for the fault's five corners in CI (``ci-runtime``). The model bench now takes
 about three times as long (its code sweeps and clock deck with the loops free
-and rested), which is one reason the preamp fault waits for its row.
+and rested: 776-786 CPU-s at tt and ss_hot, signoff sim on e0f1b66), so the
+preamp fault's five reruns cost about an hour of CPU in CI (``ci-runtime``).
 
 Tried and not taken, each on the same copy at ss_hot unless named:
 
