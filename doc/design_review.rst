@@ -188,7 +188,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - CI took 239.2 CPU-minutes against 180, with more parts to come.
      - medium
      - Per-bench caps (lane <= 8, model <= 3 a corner, ...); a leaner deserialiser.
-     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run moved outside CI. Open: CI's CPU time over 180 (``ci-runtime``: figures from the CI of d8eae8f); the lane, model and strobe benches over their caps (``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``).
+     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run moved outside CI, one settling pass in the lane bench. Open: CI took 404.2 CPU-minutes and 5,213 s on 8 cores with the preamp fault's five model reruns (CI of ae3fc6b; 317.7 without it in the CI of d8eae8f) (``ci-runtime``); the lane, model, strobe and clkduty benches over their caps (``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``, ``clkduty-settling``).
    * - D6
      - The specification's four faults do not exist, and the pending list does not name them.
      - medium
@@ -218,7 +218,10 @@ where named, the CI of dad3d4e. In the CI of d8eae8f signoff caught
 ``latch_tail_half`` (latch_clk_q 1000 ps, no decision, at ss_cold; 3 of 5
 corners over 575 ps) and ``logic_code_slew_two_lsb`` (rtl_failures 119); the
 preamp fault was entered once margin_late was met without it (the duty line at
-the recorded 15.65 ps); its catch in CI is named in the table below.
+the recorded 15.65 ps): in the CI of ae3fc6b signoff caught all three, the
+preamp fault with margin_late 0.2294 / 0.1763 / 0.2218 / 0.2383 / 0.2460 UI at
+tt / ss_hot / ss_cold / ff_hot / ff_cold (0.2942 / 0.2927 / 0.2930 / 0.2798 /
+0.2999 without it).
 
 .. list-table::
    :header-rows: 1
