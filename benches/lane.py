@@ -66,6 +66,11 @@ Steps of `model` (each prints the CPU seconds it used):
            supply level, the coupling gates against their bias) and the lane
            clock's duty (CKL high time less half the period) at each supply
            level, from the same run.
+The model's decks (pulse, preamp, clock, the two code sweeps) go through the
+store of finished runs (benches/simstore.py): within one sign-off run, the
+model bench, the lane bench and the strobe and deskew benches (benches/sweep.py)
+simulate each of them once a corner, and a bench that finds one already run
+copies its log and output files and prints a note naming the run folder.
 Any failed simulation, missing file or unparsed number ends the run non-zero.
 """
 import glob
@@ -83,6 +88,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from model import budget, duty, pda, pulse, tables, wiener  # noqa: E402
+from benches import simstore  # noqa: E402
 
 TRAPZ = getattr(np, "trapezoid", None) or np.trapz
 
@@ -336,7 +342,22 @@ def strobe_input_nets():
 FIGURE_LINE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
 
 
-def run_ngspice(deck_text, name, rundir):
+def run_ngspice(deck_text, name, rundir, share=False):
+    """Run a deck with ngspice -b in rundir; fail the bench on a failed run.
+    share: a deck that other benches of the sign-off run simulate alike (the
+    model's steps, the code sweeps) goes through the store of finished runs
+    (benches/simstore.py) and runs once a corner."""
+    if not share:
+        return ngspice_once(deck_text, name, rundir)
+    try:
+        return simstore.run(deck_text, name, rundir, ROOT, env("SIGNOFF_HEADER"),
+                            env("SIGNOFF_NETLIST"),
+                            lambda: ngspice_once(deck_text, name, rundir))
+    except simstore.StoreError as e:
+        fail(f"deck {name}: {e}")
+
+
+def ngspice_once(deck_text, name, rundir):
     deck = os.path.join(rundir, name + ".sp")
     log = os.path.join(rundir, name + ".log")
     with open(deck, "w") as f:
@@ -620,7 +641,7 @@ def front_end(rundir, corner, vdd, temp, lvl):
     with Step(f"pulse_{lvl}"):
         raw = os.path.join(rundir, f"pulse_{lvl}.raw")
         text, tstop = pulse_deck(vdd, temp, raw, sup)
-        run_ngspice(text, f"pulse_{lvl}", rundir)
+        run_ngspice(text, f"pulse_{lvl}", rundir, share=True)
         w = read_raw(raw)
         t = w["time"]
         if t[-1] < tstop * 0.999:
@@ -640,7 +661,8 @@ def front_end(rundir, corner, vdd, temp, lvl):
     with Step(f"preamp_{lvl}"):
         rdc = os.path.join(rundir, f"preamp_dc_{lvl}.raw")
         rst = os.path.join(rundir, f"preamp_step_{lvl}.raw")
-        run_ngspice(preamp_deck(vdd, temp, vcm, rdc, rst, sup), f"preamp_{lvl}", rundir)
+        run_ngspice(preamp_deck(vdd, temp, vcm, rdc, rst, sup), f"preamp_{lvl}", rundir,
+                    share=True)
         d = read_raw(rdc)
         s = read_raw(rst)
         for k in ("v(vid)", "v(vp)", "v(vn)"):
@@ -731,7 +753,7 @@ def clock_arrival(rundir, vdd, temp):
             raw = os.path.join(rundir, f"clock_{lvl}.raw")
             tstop = t2 + CLK_TAIL
             run_ngspice(clock_deck(vdd, temp, raw, nets, tstop, SUPPLY[lvl]),
-                        f"clock_{lvl}", rundir)
+                        f"clock_{lvl}", rundir, share=True)
             c = read_raw(raw)
             tc = c["time"]
             if tc[-1] < tstop * 0.999:
@@ -824,7 +846,7 @@ def run_model(rundir, corner, vdd, temp):
         tabs = {}
         for nm, path, n in (("strobe", "benches/strobe.sp", 64),
                             ("deskew", "benches/deskew.sp", 32)):
-            txt = run_ngspice(sweep_deck(path, vdd, temp), f"sweep_{nm}", rundir)
+            txt = run_ngspice(sweep_deck(path, vdd, temp), f"sweep_{nm}", rundir, share=True)
             try:
                 tabs[nm] = tables.parse(txt, n, path)
             except tables.TableError as e:
