@@ -201,6 +201,7 @@ def design(target_db=TARGET_DB):
                            f"(at most {miss(hi) + target_db:.2f} dB with the branches scaled x{hi})")
     s = brentq(miss, lo, hi, xtol=1e-9)
     d = Design(s, r_k, l_k, td_line)
+    d.target_db = float(target_db)     # the netlist's header names the target it was made for
     # validity of the lumped ladder: without its connectors it must reflect less than
     # LADDER_S11_DB to 2 GHz (R_dc alone gives -38.5 dB); too much loss in too few
     # cells breaks eq. (4)'s Z = Z0
@@ -274,7 +275,7 @@ def netlist(d, command):
         "* karlrx bench channel: board trace, two connectors, 50 cm flat flex (model/channel.py docstring",
         "* has the equations).  Two uncoupled 50 ohm lines (odd mode), P and N, referenced to the",
         "* global ground node 0 inside the subcircuit.  A = host end, B = receiver end.  Pads excluded.",
-        f"* target {TARGET_DB:.3f} dB at {F0/1e6:.0f} MHz; ABCD loss of this netlist {loss:.4f} dB;"
+        f"* target {d.target_db:.3f} dB at {F0/1e6:.0f} MHz; ABCD loss of this netlist {loss:.4f} dB;"
         f" scale s = {d.s:.6f}",
         f"* R_dc {R_DC} ohm/side, conductor share {CONDUCTOR_SHARE}, delay {DELAY*1e9:.3f} ns,"
         f" {N_CELLS} cells of {TAU_C*1e12:.1f} ps",
@@ -429,14 +430,17 @@ def main(argv=None):
         p.error("nothing to do: give --write, --plot or --check")
     try:
         d = design(a.target_db)
+        # the command line recorded in the netlist and the plot, with a target
+        # other than the specification's
+        opt = "" if a.target_db == TARGET_DB else f" --target-db {a.target_db:g}"
         if a.write:
-            cmd = f"python3 model/channel.py --write {a.write}"
+            cmd = f"python3 model/channel.py --write {a.write}{opt}"
             with open(a.write, "w") as fh:
                 fh.write(netlist(d, cmd))
             print(f"wrote {a.write}: loss {float(d.loss_db(np.array([F0]))[0]):.4f} dB at 800 MHz, "
                   f"scale {d.s:.4f}")
         if a.plot:
-            plot(d, a.plot, "python3 model/channel.py --plot")
+            plot(d, a.plot, f"python3 model/channel.py --plot{opt}")
             print(f"wrote {a.plot}")
         if a.check:
             try:

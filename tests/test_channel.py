@@ -132,3 +132,13 @@ def test_bench_refuses_truncated_channel(tmp_path, design):
     (tmp_path / "board" / "chan.spice").write_text(ch.netlist(design, "cmd")[:3000])
     r = _run_bench(tmp_path)
     assert r.returncode != 0 and "truncated" in r.stderr and "loss_db" not in r.stdout
+
+
+def test_header_names_its_own_target(tmp_path):
+    # a ladder made for another target says so, and records the option it was made with
+    out = tmp_path / "chan5.spice"
+    assert ch.main(["--write", str(out), "--target-db", "5"]) == 0
+    head = out.read_text().splitlines()[:8]
+    assert any(ln.startswith("* Command:") and ln.endswith("--target-db 5") for ln in head)
+    assert any(ln.startswith("* target 5.000 dB") for ln in head)
+    assert not any("target 4.000 dB" in ln for ln in head)
