@@ -242,6 +242,13 @@ def store_dir(rundir):
         d = up
 
 
+def names(text, rundir, n):
+    """Does the deck name the file n of its run folder (by its path or its name)?"""
+    if os.path.join(rundir, n) in text:
+        return True
+    return re.search(r"(^|[\s\"'=(,])" + re.escape(n) + r"($|[\s\"'),])", text, re.M) is not None
+
+
 def snapshot(rundir):
     out = {}
     for n in os.listdir(rundir):
@@ -281,8 +288,10 @@ def run(text, name, rundir, root, header, netlist, simulate, say=print):
         before = snapshot(rundir)
         log_text = simulate()
         after = snapshot(rundir)
+        # the simulation's output files: those it wrote that the deck names
+        # (the bench's own logs, signoff's command.log among them, are not)
         outs = sorted(n for n in after if after[n] != before.get(n)
-                      and n not in (name + ".sp", name + ".log"))
+                      and n not in (name + ".sp", name + ".log") and names(text, rundir, n))
         tmp = kdir + ".tmp"
         shutil.rmtree(tmp, ignore_errors=True)
         os.makedirs(tmp)

@@ -55,6 +55,9 @@ def run_folder(tmp_path, name, netlist=NETLIST):
 def simulate(text, name, run, calls):
     def go():
         calls.append(run)
+        # the bench's own output, which signoff writes in the same folder
+        with open(os.path.join(run, "command.log"), "a") as f:
+            f.write(f"output of the bench in {run}\n")
         with open(os.path.join(run, name + ".sp"), "w") as f:
             f.write(text)
         p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run, capture_output=True,
@@ -89,6 +92,8 @@ def test_second_run_is_copied_with_its_outputs(tmp_path):
     with open(os.path.join(a, "div.raw"), "rb") as fa, open(os.path.join(b, "div.raw"), "rb") as fb:
         assert fa.read() == fb.read()
     assert os.path.isfile(os.path.join(b, "div.reused"))
+    # only what the deck wrote and names is copied, never the first bench's own log
+    assert not os.path.exists(os.path.join(b, "command.log"))
 
 
 def test_key_follows_reached_cells_only(tmp_path):

@@ -1588,3 +1588,29 @@ run's (the VDD clock deck at tt: 199.3 CPU-s in run lane1_tt against 137.5 in th
   0.1663 and 0.1851; eye agreement 3.56 and 3.22 %; phase_model_error 16.9 and 6.6 ps); the settle step took
   57.5 and 51.3 CPU-s, the bench 1206.6 and 1191.1. Under --corner signoff judges the energy row (tt's) at
   ff_hot too: 9.234 pJ/bit there, as before (9.226 in the lane runs of commit fddc25a).
+
+## Design failures: the model's pulse and preamp decks without the held latch clock (design review D1)
+
+- **A static clock path leaves the latch pair half on.** What was tried: the model's pulse and preamp
+  decks hold the latch clock pair with sources (CKL at 0, CKLB at the supply; pending
+  model-latch-clock-held); in their place, the clock path from the pads with the host's clock held at
+  +1 (clkpath and the lane's clock branch, as in the model's clock deck). Figure: the operating point of
+  the model's clock deck with the host clock held at +1 (tt, design-time deck on commit ed3fa20, HOME at
+  the run's spice folder for its .spiceinit) puts CKL at 0.4877 V and CKLB at 0.4875 V, and a 3 ns
+  transient from there keeps them. Cause: the deskew line's last stage drives the latch clock pair
+  through coupling capacitors (dsk_out), whose gates rest at their bias VB when the clock stands still,
+  and its cross-coupled keeper does not pick a side; the spine's far end reads 1.793 / 1.418 V. Both
+  latches then sit half on, a state the preamp never drives in operation. Not used; the next attempt is
+  a running clock in the decks (the clock deck's structure, the data pulse after its window), whose
+  latch kickback the pulse record and the Wiener model's step must then tolerate.
+
+## Design failures: the store of finished runs (architecture, section 4, run time)
+
+- **A reused run overwrote the bench's own output.** What failed: the .ci/run of commit ed3fa20 (the
+  first with benches/simstore.py) printed no figure of the model and lane benches at any corner and
+  none of the strobe bench at two: their command.log held two lines of the deskew bench. Cause: the
+  store took as a run's outputs every file of the run folder that changed while ngspice ran, and
+  signoff writes the bench's own stdout, command.log, in that folder; a bench that reused the run
+  copied the first bench's command.log over its own. Fix: a run's outputs are the files it wrote that
+  its deck names (the raw files of its `write` lines); the store's test writes a bench log beside the
+  run and checks that it is not copied.
