@@ -22,9 +22,10 @@ What makes two runs the same (the key, a sha256 over):
   - every file of the run folder that the deck names, by content;
   - the .spiceinit that ngspice reads (run folder, then HOME).
 
-The store lives beside the sign-off run's own folders (the nearest folder
+The store lives beside the sign-off run's own folders (the outermost folder
 above the run folder that holds signoff's `.signoff`), so it is emptied with
-them at every run.  Outside a sign-off run folder nothing is stored.
+them at every run, and a fault's reruns (whose folders signoff puts inside the
+whole run's) find it.  Outside a sign-off run folder nothing is stored.
 
 A run that fails is not stored.  A stored run is listed in done.json with the
 size and sha256 of every file it wrote.  One whose file is missing or differs
@@ -231,14 +232,19 @@ def sha256(path):
 
 
 def store_dir(rundir):
-    """The store of the sign-off run that holds rundir, or None."""
+    """The store of the sign-off run that holds rundir, or None: the outermost
+    folder above it that signoff marks as a run's (`.signoff`).  A fault's run
+    writes its own marked folder inside the whole run's, so a fault's benches
+    find the runs of the whole run: a deck that the fault leaves unchanged (no
+    subcircuit it reaches is patched) is not simulated again."""
     d = os.path.abspath(rundir)      # not resolved: a copied build keeps its own store
+    found = None
     while True:
         if os.path.exists(os.path.join(d, ".signoff")):
-            return os.path.join(d, "simstore")
+            found = d
         up = os.path.dirname(d)
         if up == d:
-            return None
+            return found and os.path.join(found, "simstore")
         d = up
 
 

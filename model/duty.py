@@ -4,7 +4,7 @@ error"; design review D2).
 The line is the lane clock's duty error from mismatch: the high time of the
 latches' clock pair less half a period, whole clock path, worst of the
 clkduty_mismatch row's 30 samples at codes 0/0 and 63/31. The model bench does
-not run that mismatch run (benches share no results, and it does not fit the
+not run that mismatch run (no bench reads another's figures, and it does not fit the
 model's time), so the line comes from the row's definition and a recorded run:
 
     DUTY = the row's limit                      while the row is met       (1)

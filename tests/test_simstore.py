@@ -4,6 +4,7 @@ refusal of a stored run whose file is truncated.  The decks are two-resistor
 dividers run by ngspice here (a fraction of a second each)."""
 import importlib.util
 import os
+import shutil
 import subprocess
 
 import pytest
@@ -146,3 +147,26 @@ def test_failed_run_is_not_stored(tmp_path):
                os.path.join(a, "cells.spice"), broken, say=lambda s: None)
     through_store(b, calls)
     assert calls == [a, b], "a failed run must leave nothing to copy"
+
+
+def test_fault_run_inside_the_whole_run_finds_its_store(tmp_path):
+    # signoff puts a fault's run folder, itself marked, inside the whole run's folder
+    a = run_folder(tmp_path, "a")
+    inner = tmp_path / "cfg" / "faults" / "f" / "run"
+    (inner / "spec" / "a").mkdir(parents=True)
+    (inner / ".signoff").touch()
+    f = str(inner / "spec" / "a")
+    for n in ("header.spice", "cells.spice"):
+        shutil.copyfile(os.path.join(a, n), os.path.join(f, n))
+    calls = []
+    through_store(a, calls)
+    through_store(f, calls)
+    assert calls == [a]
+    # a fault that patches the reached cell makes another key: simulated again
+    g = str(inner / "spec" / "g")
+    os.makedirs(g)
+    shutil.copyfile(os.path.join(a, "header.spice"), os.path.join(g, "header.spice"))
+    with open(os.path.join(g, "cells.spice"), "w") as fh:
+        fh.write(NETLIST.replace("R1 A B 1k", "R1 A B 8k"))
+    through_store(g, calls)
+    assert calls == [a, g]
