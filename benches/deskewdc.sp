@@ -43,8 +43,8 @@ karlrx deskewdc: the latch clock pair's duty with the deskew line's duty loop fr
 * Time step: 10 ps ceiling through the whole run (the strobe and spinedc benches' ceiling; the
 * loop integrates the duty of every period, which coarser steps misread; a 20 ps ceiling read the
 * rows within 0.22 ps at tt but moved the settling by one period, and was not taken). Run time:
-* 61-67 CPU-s a corner in design-time runs of this deck. Any failed measurement stops the deck
-* with a non-zero exit.
+* 62.6-75.5 CPU-s a corner (signoff sim runs dkdc_C of commit 0b7f57d, three at a time). Any
+* failed measurement stops the deck with a non-zero exit.
 * No KLU (benches/deskew.sp: its operating point reports a singular matrix at some corners).
 
 .param code=0 vz0=0.6
@@ -117,7 +117,8 @@ foreach cc 0 31
     quit 1
   end
   * the delay modulo the period into the window that the deskew bench's delays fall in at
-  * every corner: (0.2, 1.45] ns at code 0 (0.52-0.8 ns), (0.5, 1.75] ns at code 31 (0.85-1.27 ns)
+  * every corner: (0.2, 1.45] ns at code 0 (0.56-0.86 ns), (0.5, 1.75] ns at code 31 (0.92-1.26 ns;
+  * the delays read at the five corners, signoff sim runs dkdc_C of commit 0b7f57d)
   let dmx = 1.45e-9
   if $cc > 0
     let dmx = 1.75e-9

@@ -165,3 +165,8 @@ rows' 60 ns at code 63 at four crossings and leaves 9.17 ps at fs_hot, code 0; a
 clkduty bench reads the deskew line's loop still moving at ff_hot_rchigh and fs_hot at the
 full codes. These are open (pending `crossed-corners`; design failures, the crossed corners
 on commit 63ecac1).
+
+The deskew line's duty loop bench (deskewdc), built after those runs, ran at the eight crossings
+on commit 0b7f57d (`signoff sim signoff/crossed.toml deskewdc --corner CROSSING --samples 0`, run
+folders build/x/deskewdc_CROSSING): the latch clock pair's duty under the droop 1.24-3.90 ps and the
+loop's settling 10.7-48.8 ns at codes 0 and 31, its rows met at all eight.

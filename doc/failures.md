@@ -1588,3 +1588,42 @@ run's (the VDD clock deck at tt: 199.3 CPU-s in run lane1_tt against 137.5 in th
   0.1663 and 0.1851; eye agreement 3.56 and 3.22 %; phase_model_error 16.9 and 6.6 ps); the settle step took
   57.5 and 51.3 CPU-s, the bench 1206.6 and 1191.1. Under --corner signoff judges the energy row (tt's) at
   ff_hot too: 9.234 pJ/bit there, as before (9.226 in the lane runs of commit fddc25a).
+
+## Design failures: the deskew line's duty loop under the droop (bench deskewdc, design review D1)
+
+The bench deskewdc (the deskew line with its duty loop dsk_dcc free, the deskew bench's latch
+load, the 90 mV droop toggled every word, codes 0 and 31) was built on commit 0b7f57d. Design-time
+runs are plain ngspice runs of the deck with the corner's header and the cells of the deskew
+bench's netlist; signoff runs are `signoff sim signoff/karlrx.toml deskewdc --corner C` into
+build/runs/dkdc_C (runs dkdc_C of commit 0b7f57d).
+
+- **The first CKL period's high time** (design-time run at tt, before commit 0b7f57d). What failed:
+  the deck stopped at code 0, "CKL period after 2.046 ns not measured (high -0.637 ns)". Cause: from
+  the static balance the pair's first crossing after the clock's start is a falling one (1.41 ns;
+  the first input edge gives CKL no rising crossing from the balance), and the high time's falling
+  crossing was searched from the search's start, ahead of the period's rising crossing. Fix: each
+  period's high time and period are measured from 50 ps before its own rising crossing.
+- **A 20 ps step ceiling** (design-time runs at tt, 10 and 20 ps). The rows read 1.23 against
+  1.39 ps at code 0 and 1.52 against 1.74 ps at code 31, the settling 25.8 against 27.0 ns at
+  code 0 (one CKL period earlier) and 31.19 ns at both at code 31, in 43 against 61 CPU-s. Not
+  taken: the settling read moves by a period, and the 10 ps deck stays within the run-time aim.
+- **Result** (runs dkdc_C of commit 0b7f57d). Met at all five corners: CKL duty at the levels
+  0.96-3.07 ps at code 0 and 1.50-3.07 ps at code 31 (ff_hot the largest: +1.06..+3.07 ps at
+  VDD - 90 mV against -0.97..+0.96 ps at VDD); settling from the clock's start 15.8-33.5 ns at
+  code 0 and 20.0-40.1 ns at code 31 (ss_hot the slowest), from a kick of 10.0-18.8 and 15.1-29.1 ps.
+  Periods in flight across a supply edge 3.9-6.2 ps at code 0 and 6.3-8.6 ps at code 31 (printed,
+  no row). The loop's state: VZ from 5.6 mV below to 1.6 mV above its settled value over the droop, and
+  moving -1.46..+0.59 mV over the 12.5 ns before the droop (not yet quite at rest; its duty is
+  within 3 ps of the settled value from the settling time on); VI - KD settles at +0.06..+10.2 mV
+  and jumps about +40..+58 mV at each supply step up and -35..-52 mV at each step down, averaging
+  +13.1..+27.1 mV at VDD and -10.9..-16.0 mV at VDD - 90 mV over the levels. Cause of the jumps:
+  VZ (on CI to VSS) and KD (a diode to VSS) share the rail, but VI, the integrator's output, is a
+  high-impedance node between the pfet pair's drain (its source TA follows VDD) and the nfet
+  mirror, and the supply step couples onto it; RZ and the gates' 64 ns coupling filter the steering
+  it causes, and the duty moves by at most about 2 ps between the levels. No cell changed.
+  The bench takes 62.6-75.5 CPU-s a corner (three runs at a time).
+- **At the crossed corners** (`signoff sim signoff/crossed.toml deskewdc --corner NAME --samples 0` on
+  commit 0b7f57d, run folders build/x/deskewdc_NAME). Met at all eight: CKL duty 1.24-3.90 ps (fs_hot
+  the largest, 3.90 ps at code 31), settling 10.7-48.8 ns (fs_hot the slowest: 45.9 ns at code 0,
+  48.8 ns at code 31), kick 8.6-36.2 ps (ff_hot_rchigh), periods in flight across a supply edge up to
+  10.05 ps (fs_hot, code 31; printed, no row); 67.8-78.7 CPU-s a run.
