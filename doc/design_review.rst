@@ -123,7 +123,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - CI took 75 minutes on 8 cores; a 2-core machine would run ~3 hours.
      - medium
      - CI <= 180 CPU-minutes, printed with each bench's share.
-     - Open: 239.2 CPU-minutes (CI of dad3d4e) (``ci-runtime``, ``strobe-bench-cpu``, ``lane-runtime``, ``model-runtime``, ``digital-bench-cpu``).
+     - Met: 144.5 CPU-minutes and 1,744 s on 8 cores (CI of f3a54e4; 239.2 in the CI of dad3d4e). Per-bench caps still open (``strobe-bench-cpu``, ``lane-runtime``, ``model-runtime``).
    * - L7
      - clkdet drops EN at tt 1.71 V and Q stops at ss_cold 1.62 V: the droop stops the word clock.
      - high
@@ -188,7 +188,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - CI took 239.2 CPU-minutes against 180, with more parts to come.
      - medium
      - Per-bench caps (lane <= 8, model <= 3 a corner, ...); a leaner deserialiser.
-     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run moved outside CI, one settling pass in the lane bench. Open: CI took 404.2 CPU-minutes and 5,213 s on 8 cores with the preamp fault's five model reruns (CI of ae3fc6b; 317.7 without it in the CI of d8eae8f) (``ci-runtime``); the lane, model, strobe and clkduty benches over their caps (``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``, ``clkduty-settling``).
+     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run moved outside CI, one settling pass in the lane bench. The store of finished runs (each model deck and code sweep simulated once a corner for the model, lane, strobe and deskew benches and the fault's reruns): CI took 144.5 CPU-minutes and 1,744 s on 8 cores (CI of f3a54e4; 404.2 and 5,213 s in the CI of ae3fc6b). Open: the lane, model, strobe and clkduty benches over their caps (``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``, ``clkduty-settling``).
    * - D6
      - The specification's four faults do not exist, and the pending list does not name them.
      - medium
@@ -245,10 +245,12 @@ tt / ss_hot / ss_cold / ff_hot / ff_cold (0.2942 / 0.2927 / 0.2930 / 0.2798 /
 
 CPU a corner (``/usr/bin/time``, copy of 20b69f1): the model bench 264-277 s
 patched (266 s clean at ss_hot); the latch bench 22-24 s, about 2 CPU-minutes
-for the fault's five corners in CI (``ci-runtime``). The model bench now takes
+for the fault's five corners in CI. The model bench now takes
 about three times as long (its code sweeps and clock deck with the loops free
-and rested: 776-786 CPU-s at tt and ss_hot, signoff sim on e0f1b66), so the
-preamp fault's five reruns cost about an hour of CPU in CI (``ci-runtime``).
+and rested: 776-786 CPU-s at tt and ss_hot, signoff sim on e0f1b66); the
+preamp fault's five reruns reuse the whole run's code sweeps, which the fault
+leaves unchanged (store of finished runs), and the faults group took 653 s in
+the CI of f3a54e4.
 
 Tried and not taken, each on the same copy at ss_hot unless named:
 
