@@ -168,7 +168,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - The strobe line's duty loop is held by an ideal source; freed, the duty swings -87..+51 ps in the droop.
      - high
      - Every loop free in every bench, started from its settled state by .ic found in the same bench; control and reference on one rail.
-     - Built: the strobe line's loop redrawn (integrator capacitor and reference diode both on VDD, its integrator tail scheduled by the thermometer segments, a resistor tail; commit 3c0272d); no bench holds a node of the IP with a source, and every loop starts from .ic values found in the same run. spinedc (droop toggled every word, loop free): spine duty 0.90-7.71 ps at codes 0 and 63, settling 38.8-59.3 ns (runs H_sdc_C on 3c0272d; the CI of d8eae8f has its rows). The lane at the five corners with every loop free: 0 errors, VC - VR -16.1..-37.6 mV and CKL duty +1.7..+13.9 ps at the two levels (CI of d8eae8f). The deskew line's loop (dsk_dcc), its own test: deskewdc (the deskew line with the latch load, droop toggled every word, loop free from its static balance, codes 0 and 31): CKL duty at the levels 0.96-3.07 ps at code 0 and 1.50-3.07 ps at code 31, settling from the clock's start 15.8-33.5 and 20.0-40.1 ns (rows deskew_ckl_duty_c0/c31, deskew_loop_settle_c0/c31; signoff sim runs dkdc_C on 0b7f57d), 1.24-3.90 ps and 10.7-48.8 ns at the eight crossings (build/x/deskewdc_NAME on 0b7f57d). Its VZ and KD share VSS, but VI, the integrator's high-impedance output, jumps +40..+58 and -35..-52 mV at the supply steps (VI - KD averaging +13.1..+27.1 mV at VDD and -10.9..-16.0 mV at VDD - 90 mV); the duty moves by about 2 ps between the levels. Open: the lane's loops start at their balance and still move within the run (``strobe-loop-lane``); periods in flight across a supply step read up to 29.1 ps at code 63 (spinedc, printed, no row).
+     - Partly built: the strobe line's loop redrawn (integrator capacitor and reference diode both on VDD, its integrator tail scheduled by the thermometer segments, a resistor tail; commit 3c0272d); every loop starts from .ic values found in the same run. Open: the model bench's pulse and preamp decks still hold the latch clock pair (CKL, CKLB) with sources (``model-latch-clock-held``; a static clock path from the pads leaves both at 0.488 V at tt, the latch pair half on, so the decks need the clock running). spinedc (droop toggled every word, loop free): spine duty 0.90-7.71 ps at codes 0 and 63, settling 38.8-59.3 ns (runs H_sdc_C on 3c0272d; the CI of d8eae8f has its rows). The lane at the five corners with every loop free: 0 errors, VC - VR -16.1..-37.6 mV and CKL duty +1.7..+13.9 ps at the two levels (CI of d8eae8f). The deskew line's loop (dsk_dcc), its own test: deskewdc (the deskew line with the latch load, droop toggled every word, loop free from its static balance, codes 0 and 31): CKL duty at the levels 0.96-3.07 ps at code 0 and 1.50-3.07 ps at code 31, settling from the clock's start 15.8-33.5 and 20.0-40.1 ns (rows deskew_ckl_duty_c0/c31, deskew_loop_settle_c0/c31; signoff sim runs dkdc_C on 0b7f57d), 1.24-3.90 ps and 10.7-48.8 ns at the eight crossings (build/x/deskewdc_NAME on 0b7f57d). Its VZ and KD share VSS, but VI, the integrator's high-impedance output, jumps +40..+58 and -35..-52 mV at the supply steps (VI - KD averaging +13.1..+27.1 mV at VDD and -10.9..-16.0 mV at VDD - 90 mV); the duty moves by about 2 ps between the levels. Open: the lane's loops start at their balance and still move within the run (``strobe-loop-lane``); periods in flight across a supply step read up to 29.1 ps at code 63 (spinedc, printed, no row).
    * - D2
      - Spine, deskew line and latch clock driver lie outside the only loop; duty -24..+62 ps at 0/0, 237 ps at 63/31.
      - high
