@@ -1603,6 +1603,19 @@ run's (the VDD clock deck at tt: 199.3 CPU-s in run lane1_tt against 137.5 in th
   latches then sit half on, a state the preamp never drives in operation. Not used; the next attempt is
   a running clock in the decks (the clock deck's structure, the data pulse after its window), whose
   latch kickback the pulse record and the Wiener model's step must then tolerate.
+- **The pulse with the clock running: the record holds, the preamp output carries the kickback.**
+  What was run: the model's clock deck at tt (its host clock, channel, clkpath and the lane's clock
+  branch with the sampler, every loop free from its operating point, 10 ps ceiling), its data pair at
+  +1 with one -1 bit launched at 64.5 ns, after the clock deck's window, run to 78.5 ns (design-time deck
+  on commit 93b8fd9, 84.6 CPU-s), against the model's pulse deck of the .ci/run of 93b8fd9 (latch clock
+  held, a +1 bit from a -1 idle, negated for the comparison, both aligned on the bit's launch).
+  Figures: at the preamp input the two pulses agree within 0.5 mV (0.06 mV rms; peak 208.4 and
+  208.1 mV, zero crossings within 0.2 ps), so the pulse record does not depend on the held clock; at the
+  preamp output they differ by up to 43.6 mV (9.9 mV rms; peak 731.0 against 718.5 mV), the latches'
+  kickback at each clock edge, and its zero crossings move by -1.2 and +2.8 ps. Not yet used: the
+  preamp deck's DC transfer and 4 mV step need a latch state the clock does not pass through
+  statically (the static path leaves it half on, above), and the model's large-signal term reads the
+  output crossings.
 
 ## Design failures: the store of finished runs (architecture, section 4, run time)
 
