@@ -66,11 +66,10 @@ Steps of `model` (each prints the CPU seconds it used):
            supply level, the coupling gates against their bias) and the lane
            clock's duty (CKL high time less half the period) at each supply
            level, from the same run.
-The model's decks (pulse, preamp, clock, the two code sweeps) go through the
-store of finished runs (benches/simstore.py): within one sign-off run, the
-model bench, the lane bench and the strobe and deskew benches (benches/sweep.py)
-simulate each of them once a corner, and a bench that finds one already run
-copies its log and output files and prints a note naming the run folder.
+Each bench simulates every deck it reads, in its own run folder, every run
+(architecture, section 6; design review E5): the model and lane benches run
+their own pulse, preamp, clock and code-sweep decks, and share no result with
+the strobe and deskew benches or with each other.
 Any failed simulation, missing file or unparsed number ends the run non-zero.
 """
 import glob
@@ -88,7 +87,6 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 from model import budget, duty, pda, pulse, tables, wiener  # noqa: E402
-from benches import simstore  # noqa: E402
 
 TRAPZ = getattr(np, "trapezoid", None) or np.trapz
 
@@ -342,22 +340,8 @@ def strobe_input_nets():
 FIGURE_LINE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$")
 
 
-def run_ngspice(deck_text, name, rundir, share=False):
-    """Run a deck with ngspice -b in rundir; fail the bench on a failed run.
-    share: a deck that other benches of the sign-off run simulate alike (the
-    model's steps, the code sweeps) goes through the store of finished runs
-    (benches/simstore.py) and runs once a corner."""
-    if not share:
-        return ngspice_once(deck_text, name, rundir)
-    try:
-        return simstore.run(deck_text, name, rundir, ROOT, env("SIGNOFF_HEADER"),
-                            env("SIGNOFF_NETLIST"),
-                            lambda: ngspice_once(deck_text, name, rundir))
-    except simstore.StoreError as e:
-        fail(f"deck {name}: {e}")
-
-
-def ngspice_once(deck_text, name, rundir):
+def run_ngspice(deck_text, name, rundir):
+    """Run a deck with ngspice -b in rundir; fail the bench on a failed run."""
     deck = os.path.join(rundir, name + ".sp")
     log = os.path.join(rundir, name + ".log")
     with open(deck, "w") as f:
@@ -641,7 +625,7 @@ def front_end(rundir, corner, vdd, temp, lvl):
     with Step(f"pulse_{lvl}"):
         raw = os.path.join(rundir, f"pulse_{lvl}.raw")
         text, tstop = pulse_deck(vdd, temp, raw, sup)
-        run_ngspice(text, f"pulse_{lvl}", rundir, share=True)
+        run_ngspice(text, f"pulse_{lvl}", rundir)
         w = read_raw(raw)
         t = w["time"]
         if t[-1] < tstop * 0.999:
@@ -661,8 +645,7 @@ def front_end(rundir, corner, vdd, temp, lvl):
     with Step(f"preamp_{lvl}"):
         rdc = os.path.join(rundir, f"preamp_dc_{lvl}.raw")
         rst = os.path.join(rundir, f"preamp_step_{lvl}.raw")
-        run_ngspice(preamp_deck(vdd, temp, vcm, rdc, rst, sup), f"preamp_{lvl}", rundir,
-                    share=True)
+        run_ngspice(preamp_deck(vdd, temp, vcm, rdc, rst, sup), f"preamp_{lvl}", rundir)
         d = read_raw(rdc)
         s = read_raw(rst)
         for k in ("v(vid)", "v(vp)", "v(vn)"):
@@ -753,7 +736,7 @@ def clock_arrival(rundir, vdd, temp):
             raw = os.path.join(rundir, f"clock_{lvl}.raw")
             tstop = t2 + CLK_TAIL
             run_ngspice(clock_deck(vdd, temp, raw, nets, tstop, SUPPLY[lvl]),
-                        f"clock_{lvl}", rundir, share=True)
+                        f"clock_{lvl}", rundir)
             c = read_raw(raw)
             tc = c["time"]
             if tc[-1] < tstop * 0.999:
@@ -846,7 +829,7 @@ def run_model(rundir, corner, vdd, temp):
         tabs = {}
         for nm, path, n in (("strobe", "benches/strobe.sp", 64),
                             ("deskew", "benches/deskew.sp", 32)):
-            txt = run_ngspice(sweep_deck(path, vdd, temp), f"sweep_{nm}", rundir, share=True)
+            txt = run_ngspice(sweep_deck(path, vdd, temp), f"sweep_{nm}", rundir)
             try:
                 tabs[nm] = tables.parse(txt, n, path)
             except tables.TableError as e:

@@ -6,8 +6,8 @@ For each corner this runs the strobe and deskew benches,
     signoff sim signoff/karlrx.toml strobe --corner C
     signoff sim signoff/karlrx.toml deskew --corner C
 
-(each runs its deck, benches/strobe.sp or benches/deskew.sp, through
-benches/sweep.py), reads each run's per-code lines from the deck's log under build/signoff/
+(each a plain deck, benches/strobe.sp or benches/deskew.sp), reads each run's
+per-code lines from its log under build/signoff/
 (rise_hi_c00 = 812.3, fall_hi_c00, rise_lo_c00, fall_lo_c00, ... c63 for the
 strobe line, c31 for the deskew line: absolute delay in ps from the line's input
 crossing to its output crossing, at VDD and at VDD - 90 mV), and writes the table
@@ -44,9 +44,7 @@ NETLIST = "build/netlists/{}.spice"
 
 
 def log_path(bench, corner):
-    # the deck's own ngspice log, written by benches/sweep.py in the bench's run folder
-    return os.path.join(ROOT, "build", "signoff", "karlrx.sim." + bench, "spec", bench, corner,
-                        "sweep_%s.log" % bench)
+    return os.path.join(ROOT, "build", "signoff", "karlrx.sim." + bench, "spec", bench, corner, "run.log")
 
 
 def parse_log(text, ncodes, where="log"):
