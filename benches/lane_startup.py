@@ -9,8 +9,9 @@ steady supply (VDD, no droop). The forwarded clock pair is still (the host at it
 the same instant. Every loop starts from the deck's own operating point with the
 clock still, as in the product (no initial condition: this is the start itself).
 It prints when the lane clock CKL and each loop have settled, against the time
-of the logic's first count: EN's rise + the start-up hold (1 us) + M_SETTLE
-settling words of train_seq (rtl/train_seq.sv) at 5 ns a word.
+of the logic's first count: EN's rise + the start-up hold (the HOLD register's
+reset value, HOLD_DEFAULT in rtl/regs.sv: 128 logic cycles of 10 ns, 1.28 us) +
+M_SETTLE settling words of train_seq (rtl/train_seq.sv) at 5 ns a word.
 
 Settled: from that instant on, each CKL rising edge's phase against the host
 clock (mod one clock period) and each CKL high time stay within SETTLED (3 ps,
@@ -38,8 +39,18 @@ T_CLK = 20e-9                # the clock pair still until here
 T_RUN = 700e-9               # the run's length (the coupling's start-up is about 0.3 us)
 TAIL = 50e-9                 # closing window: the settled values
 SETTLED = 3e-12
-HOLD = 1e-6                  # train_seq's start-up hold after EN (design review D4)
 WORD = 8 * L.UI
+LOGIC_CYCLE = 4 * WORD       # the logic clock is WCK / 2 (100 MHz)
+
+
+def hold_s():
+    """train_seq's start-up hold after EN (design review D4): the HOLD register's
+    reset value in logic cycles (rtl/regs.sv) times the logic clock's period."""
+    txt = open(L.need_file(os.path.join(ROOT, "rtl/regs.sv"))).read()
+    m = re.search(r"HOLD_DEFAULT\s*=\s*16'd(\d+)", txt)
+    if not m:
+        L.fail("no HOLD_DEFAULT parameter in rtl/regs.sv")
+    return int(m.group(1)) * LOGIC_CYCLE
 
 
 def m_settle():
@@ -109,7 +120,7 @@ def main():
     if len(en) == 0:
         L.fail("EN never rose")
     t_en = float(en[0])
-    t_count = t_en + HOLD + m_settle() * WORD
+    t_count = t_en + hold_s() + m_settle() * WORD
     # the lane clock: CKL - CKLB crossings of a real swing
     tc, rise = L.crossings_hyst(t, w["v(ckl)"] - w["v(cklb)"], 0.2)
     tc = np.asarray(tc)
@@ -146,7 +157,7 @@ def main():
     t_ckl = max(t_ph, t_du)
     t_all = max(t_ckl, t_vc, t_dv, t_ga, t_gb)
     print(f"note: EN rose at {t_en * 1e9:.2f} ns; the logic's first count at "
-          f"{t_count * 1e9:.1f} ns (EN + {HOLD * 1e9:.0f} ns hold + {m_settle()} words); "
+          f"{t_count * 1e9:.1f} ns (EN + {hold_s() * 1e9:.0f} ns hold + {m_settle()} words); "
           f"the run ends at {t_end * 1e9:.1f} ns")
     print(f"note: CKL phase settled (within {SETTLED * 1e12:.0f} ps) at {t_ph * 1e9:.1f} ns, "
           f"high time at {t_du * 1e9:.1f} ns (duty {du_ref * 1e12:+.1f} ps over the last "
