@@ -3,7 +3,8 @@ karlrx design review table
 
 One row per finding of the design reviews: R1..R12 (*karlrx design review of
 the plan*), L1..L10 (its section *Review after the first lane*), D1..D7 (its
-section *Review of the corners*), and the four cases of the second review of
+section *Review of the corners*), E1..E6 (its section *Review of the free loops*),
+and the four cases of the second review of
 the plan (found by reading the plan and the specification, nothing
 simulated; each case is written out below the table). A row gives the failing
 case in a line, its severity, the fix taken (or why there is none), and the
@@ -43,7 +44,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - Clock preamp offset turns into CKL duty error (~28 ps), measured nowhere.
      - high
      - clkduty bench over the whole clock path (own rows clkduty_nominal, clkduty_mismatch <= 9 ps); a duty loop in the strobe line.
-     - Partly. Nominal: met at the five corners, 0.3-1.75 ps, every loop free and read after 100 ns of free run (signoff sim runs on 974705d). Mismatch: worst 15.65 ps over 30 samples, 23 within 9 ps, read once the loops rest (make clkduty-mc on e630adb, doc/clkduty_mc.md; ``clkduty-mismatch``); the model's duty line takes that worst (``clkrx-duty-model``).
+     - Partly. Nominal: met at the five corners, 0.3-1.75 ps, every loop free, read after 100 ns (signoff sim on 974705d). Mismatch: worst 15.65 ps, 23 of 30 within 9 ps (make clkduty-mc on e630adb; ``clkduty-mismatch``); the model's duty line takes it (``clkrx-duty-model``).
    * - R3
      - Switched inverter loads spread 2.4-2.9x over corners: deskew step and range fail at slow.
      - high
@@ -103,7 +104,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - A resistor-loaded cell cannot switch the latch's clock pair fully.
      - high
      - The deskew line's last stage gives VSS-referenced levels; the latch clocked from them.
-     - Met at the five corners: CKL low <= 0.050 V, high 0.858-1.046 V; latch rows met at three clock-level sets (CI of dad3d4e). Open at the crossings: high level 0.776-1.16 V (crossed run of commit 900551a; ``crossed-corners``).
+     - Met at the five corners: CKL low <= 0.050 V, high 0.858-1.046 V; latch rows met at three clock-level sets (CI of dad3d4e). Open at the crossings: high level 0.764-1.147 V (crossed runs on 63ecac1; ``crossed-corners``).
    * - L3
      - The deserialiser captures after the latch output has moved (ss_cold, droop).
      - high
@@ -112,8 +113,8 @@ commit. Where a finding is open, the row names its key in the pending list
    * - L4
      - 20-25 current-mode stages give ~22 ps worst duty over 30 samples against 9.
      - high
-     - Duty corrected by loops: the strobe line's (merged), the deskew line's (side branch deskew-dcc-attempt, not merged).
-     - Open, worse than feared: as R2 (``karlrx:spec:clkduty_mismatch``); the strobe line's loop is shown on design-time decks only (``strobe-spine-duty``, ``duty-loop-held``).
+     - Duty corrected by loops: the strobe line's (stb_dcc) and each lane's deskew line's (dsk_dcc), both merged.
+     - Open: as R2 (``clkduty-mismatch``); the strobe line's loop under mismatch is read on design-time decks only (``strobe-spine-duty``).
    * - L5
      - The joined reach misses host phases at ff_cold; a 1.2 ns lane can take the strobe.
      - high
@@ -123,7 +124,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - CI took 75 minutes on 8 cores; a 2-core machine would run ~3 hours.
      - medium
      - CI <= 180 CPU-minutes, printed with each bench's share.
-     - Met: 144.5 CPU-minutes and 1,744 s on 8 cores (CI of f3a54e4; 239.2 in the CI of dad3d4e). Per-bench caps still open (``strobe-bench-cpu``, ``lane-runtime``, ``model-runtime``).
+     - 144.5 CPU-minutes and 1,744 s on 8 cores with the store of finished runs (CI of f3a54e4; 239.2 in the CI of dad3d4e); the store removed for E5 (commit f6fa01f), CI without it not yet measured (``ci-runtime``). Per-bench caps open (``strobe-bench-cpu``, ``lane-runtime``, ``model-runtime``).
    * - L7
      - clkdet drops EN at tt 1.71 V and Q stops at ss_cold 1.62 V: the droop stops the word clock.
      - high
@@ -168,27 +169,27 @@ commit. Where a finding is open, the row names its key in the pending list
      - The strobe line's duty loop is held by an ideal source; freed, the duty swings -87..+51 ps in the droop.
      - high
      - Every loop free in every bench, started from its settled state by .ic found in the same bench; control and reference on one rail.
-     - Partly built: the strobe line's loop redrawn (integrator capacitor and reference diode both on VDD, its integrator tail scheduled by the thermometer segments, a resistor tail; commit 3c0272d); every loop starts from .ic values found in the same run. Open: the model bench's pulse and preamp decks still hold the latch clock pair (CKL, CKLB) with sources (``model-latch-clock-held``; a static clock path from the pads leaves both at 0.488 V at tt, the latch pair half on, so the decks need the clock running). spinedc (droop toggled every word, loop free): spine duty 0.90-7.71 ps at codes 0 and 63, settling 38.8-59.3 ns (runs H_sdc_C on 3c0272d; the CI of d8eae8f has its rows). The lane at the five corners with every loop free: 0 errors, VC - VR -16.1..-37.6 mV and CKL duty +1.7..+13.9 ps at the two levels (CI of d8eae8f). The deskew line's loop (dsk_dcc), its own test: deskewdc (the deskew line with the latch load, droop toggled every word, loop free from its static balance, codes 0 and 31): CKL duty at the levels 0.96-3.07 ps at code 0 and 1.50-3.07 ps at code 31, settling from the clock's start 15.8-33.5 and 20.0-40.1 ns (rows deskew_ckl_duty_c0/c31, deskew_loop_settle_c0/c31; signoff sim runs dkdc_C on 0b7f57d), 1.24-3.90 ps and 10.7-48.8 ns at the eight crossings (build/x/deskewdc_NAME on 0b7f57d). Its VZ and KD share VSS, but VI, the integrator's high-impedance output, jumps +40..+58 and -35..-52 mV at the supply steps (VI - KD averaging +13.1..+27.1 mV at VDD and -10.9..-16.0 mV at VDD - 90 mV); the duty moves by about 2 ps between the levels. Open: the lane's loops start at their balance and still move within the run (``strobe-loop-lane``); periods in flight across a supply step read up to 29.1 ps at code 63 (spinedc, printed, no row).
+     - Partly built: the strobe line's loop redrawn (every node on VDD, a resistor tail; commit 3c0272d); every loop starts from .ic found in its own run. spinedc: spine duty 0.90-7.71 ps, settling 38.8-59.3 ns (runs H_sdc_C on 3c0272d); deskewdc: CKL duty 0.96-3.07 ps, settling 15.8-40.1 ns (runs dkdc_C on 0b7f57d); the lane with every loop free: 0 errors, CKL duty +1.7..+13.9 ps (CI of d8eae8f). Open: the lane's loops still move within the run (``strobe-loop-lane``). The model's pulse and preamp decks drive the sampler's own clock pins, which the rule allows (*Review of the free loops*, lesser findings).
    * - D2
      - Spine, deskew line and latch clock driver lie outside the only loop; duty -24..+62 ps at 0/0, 237 ps at 63/31.
      - high
      - Duty at the latches' clock pair within 9 ps over 30 samples, loops free; the model's duty line from that row or its last figure.
-     - Built: a duty loop in each lane's deskew line (dsk_dcc) sensing the latch clock pair; clkduty with every loop free in every sample, read after the loops rest (100 ns at the nominal corners, 300 ns for the mismatch samples). Open: worst 15.65 ps over 30 samples at codes 63/31, 14.9 at codes 0/0, 23 of 30 within 9 ps (make clkduty-mc on e630adb, doc/clkduty_mc.md; 75.25 ps when read after 60 ns, before the loops rested; 237.2 ps in the CI of dad3d4e with the loop held), run outside CI as an unmet long row (``clkduty-mismatch``): what is left is the deskew loop's own offset. The model's duty line takes the recorded 15.65 ps and the margin rows are met with it (CI of ae3fc6b).
+     - Built: a duty loop in each lane's deskew line (dsk_dcc) sensing the latch clock pair; clkduty with every loop free, read after the loops rest. Open: worst 15.65 ps over 30 samples, 23 within 9 ps (make clkduty-mc on e630adb; ``clkduty-mismatch``); the model's duty line takes it and the margin rows are met with it (CI of ae3fc6b).
    * - D3
      - Word alignment judged on sources that assume the two c2c cells cancel; XLR's own margin not printed.
      - high
      - Judge alignment through the real c2c cells at both levels; print the retiming register's setup and hold.
-     - Built and met: the digital bench clocks div4 and the deserialiser through the real c2c cells at the spine's and the latch clock pair's levels over 32 lags spanning the deskew line; word errors 0, XLR setup >= 283.4 ps and hold >= 140.0 ps at the five corners and both levels (rows digital_xlr_setup >= 200, digital_xlr_hold >= 100; signoff sim on a8667d6, and the CI of d8eae8f). Open: per-corner spans (``digital-span-per-corner``).
+     - Met: 0 word errors, XLR setup >= 283.4 ps and hold >= 140.0 ps through the real c2c cells over 32 lags, five corners, both levels (rows digital_xlr_setup, digital_xlr_hold; signoff sim on a8667d6 and the CI of d8eae8f). Open: per-corner spans (``digital-span-per-corner``).
    * - D4
      - Training starts ~80 ns after the clock, before the latch clock (0.3 us) and the loop settle.
      - high
      - train_seq waits a start-up hold (>= 1 us after EN, and after every return of the clock).
-     - Built: train_seq's start-up hold (register HOLD, default 128 logic cycles, 1.28 us) after every release of reset; cocotb cases: all lanes erring for 0.4 us train to the same codes, and the hold is applied again after the clock returns (rtl bench, 119 cases, 0 failures). Start-up run (make lane-startup on 46c282e, outside CI, 871.9 CPU-s): CKL phase within 3 ps at 178.4 ns, its duty at 182.1 ns, the deskew loop at 206.3 ns, the strobe loop at 375.0 ns, all before the first count at 1051.7 ns. Open: the coupling gates still move past 688.8 ns (``latch-clock-startup``).
+     - Built: train_seq's hold (HOLD, default 128 logic cycles, 1.28 us) after every release of reset; rtl bench 119 cases, 0 failures. Start-up run (make lane-startup on 46c282e, outside CI): CKL settled by 182.1 ns, the loops by 375.0 ns, before the first count (1372.5 ns after the clock's start in the rtl bench on 8b5d975). Open: the coupling gates still move at 688.8 ns (``latch-clock-startup``).
    * - D5
      - CI took 239.2 CPU-minutes against 180, with more parts to come.
      - medium
      - Per-bench caps (lane <= 8, model <= 3 a corner, ...); a leaner deserialiser.
-     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run moved outside CI, one settling pass in the lane bench. The store of finished runs (each model deck and code sweep simulated once a corner for the model, lane, strobe and deskew benches and the fault's reruns): CI took 144.5 CPU-minutes and 1,744 s on 8 cores (CI of f3a54e4; 404.2 and 5,213 s in the CI of ae3fc6b). Open: the lane, model, strobe and clkduty benches over their caps (``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``, ``clkduty-settling``).
+     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run outside CI, one settling pass in the lane bench; 144.5 CPU-minutes with the store of finished runs (CI of f3a54e4), removed for E5 (commit f6fa01f), CI without it not yet measured (``ci-runtime``). Open: ``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``, ``clkduty-settling``.
    * - D6
      - The specification's four faults do not exist, and the pending list does not name them.
      - medium
@@ -198,7 +199,37 @@ commit. Where a finding is open, the row names its key in the pending list
      - The lane samples 22-28 ps later than the model says; the margins are judged at the model's phase.
      - high
      - The model places the sampling instant where the transistors do; margins judged there.
-     - Built: the lane's clock branch in the model's clock deck (the in-place term K, read 60 ns after the first edge) and the preamp's large-signal term; own row phase_model_error <= 5 ps. Open: 6.6-16.9 ps at the five corners (CI of d8eae8f; 21.9-27.8 ps in the CI of 045358a) (``karlrx:spec:phase_model_error``).
+     - Built: the in-place term K (the lane's clock branch in the model's clock deck, read 60 ns after the first edge) and the preamp's large-signal term; own row phase_model_error <= 5 ps. Open: 6.6-16.9 ps at the five corners (CI of d8eae8f; 21.9-27.8 ps in the CI of 045358a), three attempts recorded (``karlrx:spec:phase_model_error``); see E2.
+   * - E1
+     - A held 90 mV supply step is simulated nowhere; after one, the spine-to-CKL delay is still +7.0 ps (tt) and +7.5 ps (ss_hot) off 21 ns later (design-time decks s1_tt, s1_ss_hot on 63ecac1).
+     - high
+     - The latch clock's phase follows a held step within the supply budget; the model's supply term takes the worst over a held step.
+     - In work: the model bench's clock deck with a held supply step, printing the phase excursion 2-60 ns after it; the margins judged with it at every corner.
+   * - E2
+     - The strobe tables are read while the strobe line's duty loop still moves (line duty -21.4..+9.5 ps against 0.90-7.71 ps settled); K is read at strobe code 0 only.
+     - high
+     - The model's in-place terms come from the line settled at the trained codes.
+     - Open: the clock deck at the trained codes; ``karlrx:spec:phase_model_error`` re-read.
+   * - E3
+     - The latch bench clocks its cell with 60 ps edges and high levels >= 0.85 V; the driver gives 127-170 ps and 0.764 V at ss_cold_rclow; the model's 10 ps aperture is an allocation no bench measures.
+     - high
+     - The latch judged at the clock the driver gives it; the model's aperture line the measured one.
+     - In work: the latch bench at the driver's slowest edge and lowest high level, clk-q and the aperture as own rows (row latch_aperture; ``model-aperture``).
+   * - E4
+     - The lane reads its timing from 21 ns, while CKL still settles from its start (half periods -133..+129 ps off 625 ps over 20-30 ns at tt, CI of a888ae9).
+     - high
+     - Timing readings start once the clock has settled; errors still counted over every word.
+     - In work: the lane bench prints CKL's half-period spread over the words it reads timing from (``strobe-loop-lane``).
+   * - E5
+     - A store of finished runs (benches/simstore.py) shared results between benches and a fault's reruns, against the rule that benches share no results, and hid each bench's cost (model 0.2 CPU-minutes in CI).
+     - medium
+     - Removed: each bench simulates every deck it reads, in its own run folder, every run.
+     - Done: the store removed (commit f6fa01f). Open: ``.ci/run``'s CPU print with each bench's share without it (``ci-runtime``).
+   * - E6
+     - The latch clock driver (dsk_out): edges 127.2-169.7 ps against 90, 5.78 mW against 1.5; its 60 ns coupling costs the clock deck 60 ns a level and causes E1.
+     - high
+     - After the specification is built: a driver whose coupling settles within 10 ns, or a DC-coupled one within the deskew line's supply budget.
+     - Open, after the specification is built: ``karlrx:spec:deskew_ckl_edge_max``, ``karlrx:spec:deskew_power``, ``ci-runtime``; E1's held step and the clock deck without its 60 ns.
 
 Faults
 ------
@@ -247,10 +278,11 @@ CPU a corner (``/usr/bin/time``, copy of 20b69f1): the model bench 264-277 s
 patched (266 s clean at ss_hot); the latch bench 22-24 s, about 2 CPU-minutes
 for the fault's five corners in CI. The model bench now takes
 about three times as long (its code sweeps and clock deck with the loops free
-and rested: 776-786 CPU-s at tt and ss_hot, signoff sim on e0f1b66); the
-preamp fault's five reruns reuse the whole run's code sweeps, which the fault
-leaves unchanged (store of finished runs), and the faults group took 653 s in
-the CI of f3a54e4.
+and rested: 776-786 CPU-s at tt and ss_hot, signoff sim on e0f1b66). In the CI
+of f3a54e4 the faults group took 653 s, the preamp fault's reruns reusing the
+run's code sweeps through the store of finished runs; with the store removed
+(commit f6fa01f, E5) each rerun simulates its own decks, not yet timed
+(``ci-runtime``).
 
 Tried and not taken, each on the same copy at ss_hot unless named:
 
