@@ -40,7 +40,7 @@ T_RUN = 700e-9               # the run's length (the coupling's start-up is abou
 TAIL = 50e-9                 # closing window: the settled values
 SETTLED = 3e-12
 WORD = 8 * L.UI
-LOGIC_CYCLE = 4 * WORD       # the logic clock is WCK / 2 (100 MHz)
+LOGIC_CYCLE = 2 * WORD       # the logic clock is WCK / 2: 10 ns (100 MHz)
 
 
 def hold_s():
