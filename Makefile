@@ -4,6 +4,7 @@
 #   make bench B=strobe CORNER=tt   one bench at one corner, while designing
 #   make test                netlists, pytest, the whole signoff run
 #   make clkduty-mc          outside CI: the clkduty bench's 30 mismatch samples -> doc/clkduty_mc.md
+#   make offset              the offset bench: 30 mismatch samples of the sampler at tt (R9)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -16,7 +17,7 @@ B ?= lane
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists channel lane bench test pytest signoff clean table clkduty-mc
+.PHONY: all setup netlists channel lane bench test pytest signoff clean table clkduty-mc offset
 all: netlists
 
 setup: $(VENV)/.done
@@ -97,3 +98,8 @@ lane-startup: netlists
 
 lane-runs-note:
 	$(PY) benches/lane_runs_note.py
+
+# The offset bench's 30 mismatch samples at tt (design review R9), as the locked row `offset` and
+# the split rows run them, on two cores; the per-sample figures are in each run folder's run.log.
+offset: netlists
+	signoff sim signoff/karlrx.toml offset --corner tt --samples 30 -j 2 --out build/offset

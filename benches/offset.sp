@@ -11,15 +11,14 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 * 800 MHz, as the latch and preamp benches drive them; CKL rises (crossing) at 0.3225 ns +
 * k x 1.25 ns. latch_e decides on CKL rising, latch_o on CKL falling.
 * Input: one differential staircase, one clock period a step, up from -26 mV to +26 mV and down
-* again (47 levels a sweep, 94 periods, 118 ns). Levels, in mV either side of zero:
-*   0, 0.5 ... 5 in 0.5;  6 ... 12 in 1;  14, 16, 18, 20;  23, 26
+* again (35 levels a sweep, 70 periods, 88 ns). Levels, in mV either side of zero:
+*   0, 0.5 ... 4 in 0.5;  5, 6, 7, 8;  10, 12;  16, 20;  26
 * so the steps are 0.5 mV near zero, where most samples flip, and 20 mV (the locked row's limit)
 * is a level (see offset_mv below). Step j holds from -0.2025 ns + j x 1.25 ns (a 50 ps ramp
 * 100 ps after a CKL falling crossing; step 0 from the operating point): latch_e samples it 525 ps
 * later and latch_o 1.15 ns later, when the preamp (about 1.7 GHz) has long settled. The up sweep
 * reads each latch's threshold after decisions of 0, the down sweep after decisions of 1: the
-* latch keeps a memory of its last decision (about 1 mV at tt, design-time deck below), so both
-* sweeps count.
+* latch keeps a memory of its last decision (hyst_mv), so both sweeps count.
 * Read per step at fixed instants of the transient (on the 5 ps grid of `linearize`):
 *   V(vd) and VP - VN 62.5 ps before each CKL crossing, i.e. before the clock edge starts
 *   (VP - VN as the mean of the two readings); QE at CKL rise + 852.5 ps and QO at CKL fall +
@@ -28,10 +27,11 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 * A latch's flip point in a sweep lies between the last level of its old decision and the next
 * level. A latch or a preamp output that does not flip in a sweep (an offset beyond 26 mV, or a
 * stuck output) gives the failing figure 99 for every offset figure, never a pass.
-* Accuracy: trap integration, reltol 1e-3, steps of at most 40 ps. On a fine staircase (0.1 mV
-* steps over +-2.5 mV) of one mismatch sample these settings read the same flip points as gear,
-* reltol 1e-4 and 5 ps steps to within 0.1 mV (design-time deck, the offset bench at commit
-* of its first version), at about a fifth of the CPU time.
+* Accuracy: trap integration, reltol 1e-3, steps of at most 40 ps, about a fifth of the CPU time
+* of gear, reltol 1e-4 and 5 ps steps. Looser settings were tried and moved flip points by a level
+* (the design failures, offset bench).
+* Resolution: 0.5 mV up to 4 mV, 1 mV up to 8 mV, then 2, 4 and 6 mV; the signed figures of a
+* sample beyond 8 mV are that coarse, offset_mv's verdict at 20 mV is exact.
 * Prints (mV, input-referred, signed unless said):
 *   offset_mv          worst |threshold| over both latches and both sweeps, read as the larger
 *                      magnitude of the two levels around each flip: an upper bound within one
@@ -55,7 +55,7 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 
 * staircase: nm levels each side of zero, nst = 2 nm + 1 a sweep; tper the clock period; tst the
 * start of step 0; trmp each step's ramp
-.param nm=23 nst=47 tper=1.25n tst=-0.2025n trmp=50p vcm=1.2
+.param nm=17 nst=35 tper=1.25n tst=-0.2025n trmp=50p vcm=1.2
 
 VDD vdd 0 {vdd}
 IREF iref 0 100u
@@ -67,7 +67,7 @@ VCKB cklb 0 PULSE(0.95 0.05 0.2725n 100p 100p 525p 1.25n)
 * twice); mag(m) the level table above; each step ramps from the last level over trmp
 .func jst(t) = min(max(floor((t - tst) / tper), 0), 2 * nst - 1)
 .func ju(j) = (j < nst ? j : 2 * nst - 1 - j) - nm
-.func mag(m) = m <= 10 ? 0.5e-3 * m : (m <= 17 ? 5e-3 + 1e-3 * (m - 10) : (m <= 21 ? 12e-3 + 2e-3 * (m - 17) : 20e-3 + 3e-3 * (m - 21)))
+.func mag(m) = m <= 8 ? 0.5e-3 * m : (m <= 12 ? 4e-3 + 1e-3 * (m - 8) : (m <= 14 ? 8e-3 + 2e-3 * (m - 12) : (m <= 16 ? 12e-3 + 4e-3 * (m - 14) : 26e-3)))
 .func lev(j) = sgn(ju(j)) * mag(abs(ju(j)))
 .func rmp(t) = max(1 - (t - tst - tper * floor((t - tst) / tper)) / trmp, 0)
 BVD vd 0 V = lev(jst(time)) + (lev(max(jst(time) - 1, 0)) - lev(jst(time))) * rmp(time)
@@ -98,24 +98,41 @@ let w = 0 * vector(nst2)
 let de = 0 * vector(nst2)
 let dop = 0 * vector(nst2)
 let vhalf = v(vdd)[0] / 2
+* reading instants of step j, from its CKL rise crossing tc: tc - 62.5 ps and tc + tper/2 -
+* 62.5 ps (input, VP - VN), tc + 852.5 ps (QE) and tc + tper/2 + 852.5 ps (QO); each must be a
+* point of the grid, or the run is void
+let toff = vector(4)
+let toff[0] = -62.5e-12
+let toff[1] = tpv / 2 - 62.5e-12
+let toff[2] = 852.5e-12
+let toff[3] = tpv / 2 + 852.5e-12
+let ix = vector(4)
 let j = 0
-let ir = 0
-let iq = 0
-let tr = 0
+let k = 0
+let tc = 0
+let tk = 0
 while j < nst2
-  let tr = 0.3225e-9 - 62.5e-12 + j * tpv
-  let ir = floor(tr / tsv + 0.5)
-  let iq = floor((tr + 62.5e-12 + 852.5e-12 + tpv / 2) / tsv + 0.5)
-  if (iq >= npts) | (abs(time[ir] - tr) > tsv / 100)
-    echo "offset bench: reading instant $&tr s is not on the linearized grid: the run is void"
-    quit 1
+  let tc = 0.3225e-9 + j * tpv
+  let k = 0
+  while k < 4
+    let tk = tc + toff[k]
+    let ix[k] = floor(tk / tsv + 0.5)
+    if ix[k] >= npts
+      echo "offset bench: reading instant $&tk s lies beyond the transient: the run is void"
+      quit 1
+    end
+    if abs(time[ix[k]] - tk) > tsv / 100
+      echo "offset bench: reading instant $&tk s is not on the linearized grid: the run is void"
+      quit 1
+    end
+    let k = k + 1
   end
-  let x[j] = v(vd)[ir]
-  let w[j] = (wd[ir] + wd[floor((tr + tpv / 2) / tsv + 0.5)]) / 2
-  if v(qe)[floor((tr + 62.5e-12 + 852.5e-12) / tsv + 0.5)] > vhalf
+  let x[j] = v(vd)[ix[0]]
+  let w[j] = (wd[ix[0]] + wd[ix[1]]) / 2
+  if v(qe)[ix[2]] > vhalf
     let de[j] = 1
   end
-  if v(qo)[iq] > vhalf
+  if v(qo)[ix[3]] > vhalf
     let dop[j] = 1
   end
   let j = j + 1
