@@ -4,7 +4,7 @@
 #   make bench B=strobe CORNER=tt   one bench at one corner, while designing
 #   make test                netlists, pytest, the whole signoff run
 #   make clkduty-mc          outside CI: the clkduty bench's 30 mismatch samples -> doc/clkduty_mc.md
-#   make offset              the offset bench: 30 mismatch samples of the sampler at tt (R9)
+#   make offset              the offset bench: 30 mismatch samples of the sampler at tt (R9) -> doc/offset_tt.png
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -100,6 +100,8 @@ lane-runs-note:
 	$(PY) benches/lane_runs_note.py
 
 # The offset bench's 30 mismatch samples at tt (design review R9), as the locked row `offset` and
-# the split rows run them, on two cores; the per-sample figures are in each run folder's run.log.
+# the split rows run them, on two cores; the per-sample figures are in each run folder's run.log,
+# and doc/offset_tt.png is drawn from them.
 offset: netlists
 	signoff sim signoff/karlrx.toml offset --corner tt --samples 30 -j 2 --out build/offset
+	$(PY) benches/offset_plot.py --run build/offset
