@@ -11,8 +11,8 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 * 800 MHz, as the latch and preamp benches drive them; CKL rises (crossing) at 0.3225 ns +
 * k x 1.25 ns. latch_e decides on CKL rising, latch_o on CKL falling.
 * Input: one differential staircase, one clock period a step, up from -26 mV to +26 mV and down
-* again (35 levels a sweep, 70 periods, 88 ns). Levels, in mV either side of zero:
-*   0, 0.5 ... 4 in 0.5;  5, 6, 7, 8;  10, 12;  16, 20;  26
+* again (29 levels a sweep, 58 periods, 73 ns). Levels, in mV either side of zero:
+*   0, 0.5 ... 3 in 0.5;  4, 5, 6;  8, 10;  14;  20;  26
 * so the steps are 0.5 mV near zero, where most samples flip, and 20 mV (the locked row's limit)
 * is a level (see offset_mv below). Step j holds from -0.2025 ns + j x 1.25 ns (a 50 ps ramp
 * 100 ps after a CKL falling crossing; step 0 from the operating point): latch_e samples it 525 ps
@@ -33,8 +33,8 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 * 30-sample run of commit 7d03b96 (design-time decks): the same 24 flip brackets, VP - VN's zero
 * within 0.032 mV, at 4.4-5.8 times less CPU time. Looser settings moved flip points by a level
 * (the design failures, offset bench).
-* Resolution: 0.5 mV up to 4 mV, 1 mV up to 8 mV, then 2, 4 and 6 mV; the signed figures of a
-* sample beyond 8 mV are that coarse, offset_mv's verdict at 20 mV is exact.
+* Resolution: 0.5 mV up to 3 mV, 1 mV up to 6 mV, then 2, 4 and 6 mV; the signed figures of a
+* sample beyond 6 mV are that coarse, offset_mv's verdict at 20 mV is exact.
 * Prints (mV, input-referred, signed unless said):
 *   offset_mv          worst |threshold| over both latches and both sweeps, read as the larger
 *                      magnitude of the two levels around each flip: an upper bound within one
@@ -58,7 +58,7 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 
 * staircase: nm levels each side of zero, nst = 2 nm + 1 a sweep; tper the clock period; tst the
 * start of step 0; trmp each step's ramp
-.param nm=17 nst=35 tper=1.25n tst=-0.2025n trmp=50p vcm=1.2
+.param nm=14 nst=29 tper=1.25n tst=-0.2025n trmp=50p vcm=1.2
 
 VDD vdd 0 {vdd}
 IREF iref 0 100u
@@ -70,7 +70,7 @@ VCKB cklb 0 PULSE(0.95 0.05 0.2725n 100p 100p 525p 1.25n)
 * twice); mag(m) the level table above; each step ramps from the last level over trmp
 .func jst(t) = min(max(floor((t - tst) / tper), 0), 2 * nst - 1)
 .func ju(j) = (j < nst ? j : 2 * nst - 1 - j) - nm
-.func mag(m) = m <= 8 ? 0.5e-3 * m : (m <= 12 ? 4e-3 + 1e-3 * (m - 8) : (m <= 14 ? 8e-3 + 2e-3 * (m - 12) : (m <= 16 ? 12e-3 + 4e-3 * (m - 14) : 26e-3)))
+.func mag(m) = m <= 6 ? 0.5e-3 * m : (m <= 9 ? 3e-3 + 1e-3 * (m - 6) : (m <= 11 ? 6e-3 + 2e-3 * (m - 9) : (m <= 12 ? 14e-3 : (m <= 13 ? 20e-3 : 26e-3))))
 .func lev(j) = sgn(ju(j)) * mag(abs(ju(j)))
 .func rmp(t) = max(1 - (t - tst - tper * floor((t - tst) / tper)) / trmp, 0)
 BVD vd 0 V = lev(jst(time)) + (lev(max(jst(time) - 1, 0)) - lev(jst(time))) * rmp(time)
