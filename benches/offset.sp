@@ -18,8 +18,8 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 * 100 ps after a CKL falling crossing; step 0 from the operating point): latch_e samples it 525 ps
 * later and latch_o 1.15 ns later, when the preamp (about 1.7 GHz) has long settled. The up sweep
 * reads each latch's threshold after decisions of 0, the down sweep after decisions of 1: the
-* latch keeps a memory of its last decision (hyst_mv: up to 1.75 mV, 0.69 mV on average, in the
-* 30-sample run at tt of commit 7d03b96, either sign), so both sweeps count.
+* latch keeps a memory of its last decision (hyst_mv: up to 1.75 mV, 0.71 mV on average, either
+* sign, in the 30-sample run at tt of commit 42b3a77), so both sweeps count.
 * Read per step at fixed instants of the transient (on the 5 ps grid of `linearize`):
 *   V(vd) and VP - VN 62.5 ps before each CKL crossing, i.e. before the clock edge starts
 *   (VP - VN as the mean of the two readings); QE at CKL rise + 852.5 ps and QO at CKL fall +
@@ -30,9 +30,12 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 * stuck output) gives the failing figure 99 for every offset figure, never a pass.
 * Accuracy: trap integration, reltol 1e-3, steps of at most 40 ps. Against gear, reltol 1e-4 and
 * steps of at most 5 ps (2.5 ps grid) on the decks of samples 3, 9, 12, 15, 18 and 20 of the
-* 30-sample run of commit 7d03b96 (design-time decks): the same 24 flip brackets, VP - VN's zero
-* within 0.032 mV, at 4.4-5.8 times less CPU time. Looser settings moved flip points by a level
-* (the design failures, offset bench).
+* 30-sample run of commit 7d03b96 (these settings, a finer staircase; design-time decks): the same
+* 24 flip brackets, VP - VN's zero within 0.032 mV, at about 4-6 times less CPU time. This
+* staircase (run of commit 42b3a77) brackets the same thresholds but one, latch_o of sample 12 in
+* the down sweep, which sits at the 3.0 mV level itself and falls on its other side after the
+* coarser step before it. Looser settings moved flip points by a level (the design failures,
+* offset bench).
 * Resolution: 0.5 mV up to 3 mV, 1 mV up to 6 mV, then 2, 4 and 6 mV; the signed figures of a
 * sample beyond 6 mV are that coarse, offset_mv's verdict at 20 mV is exact.
 * Prints (mV, input-referred, signed unless said):
