@@ -51,6 +51,16 @@ findings. Attempts at a limit still pending are numbered.
   2. Twice the signal current: 363-373 ps.
   3. Shunt inverter 8/4: 317-323 ps for 50 uA more; lvt inverters 334-360 ps.
 
+- **Offset bench, loose integration moved flip points (R9)**: trap, reltol 1e-3, trtol 15 moved 6
+  of 24 flip brackets by one level and VP - VN's zero by up to 0.3 mV (six samples, design-time
+  decks from bb3a37c) against gear, reltol 1e-4, 5 ps steps; so did 80 ps steps. Cause: a decision
+  near threshold rides on the track phase's end and on kickback. Fix: trap, reltol 1e-3, trtol 7,
+  steps of at most 40 ps: the same 24 brackets, zero within 0.032 mV (7d03b96).
+- **Offset bench over its 6 CPU-s a sample**: a 94-period staircase 5.9 CPU-s a sample (bb3a37c,
+  load about 6), 70 periods 5.7 (7d03b96, load 7.6; single samples 4.3-6.8). Cause: about 50
+  points a period on the sampler's ~100 devices. Fix: 58 periods, about 4.8 CPU-s a sample under
+  load 8 (make offset on 42b3a77).
+
 ## Latch
 
 - **First cut**: converters stuck mid-rail (~500 ps; 0.85 V swing against the pfet threshold): 300
