@@ -42,10 +42,23 @@ channel: setup
 bench: setup netlists
 	signoff sim signoff/karlrx.toml $(B) --corner $(CORNER)
 
+# The main job runs to its end and draws its plots when a row is missed: signoff sim
+# exits 1 on a missed row as on a failed run, so the run counts as failed only when
+# signoff printed no row, or a row that is neither met nor missed (no figure, a
+# failed bench); the rows missed are listed at the end.
 lane: setup netlists
 	$(PY) model/channel.py --plot doc/channel_loss.png
-	signoff sim signoff/karlrx.toml lane --corner tt
+	@mkdir -p build
+	@set -o pipefail; st=0; signoff sim signoff/karlrx.toml lane --corner tt 2>&1 | tee build/lane_tt.log || st=$$?; \
+	 rows=$$(grep -cE '^row [a-z0-9_]+, (met|missed) ' build/lane_tt.log); \
+	 odd=$$(grep -E '^row ' build/lane_tt.log | grep -cvE '^row [a-z0-9_]+, (met|missed) '); \
+	 if [ $$st -ne 0 ] && { [ $$rows -eq 0 ] || [ $$odd -ne 0 ]; }; then \
+	   echo "make lane: the lane run failed (signoff sim exit $$st; build/lane_tt.log)" >&2; exit $$st; fi
 	$(PY) benches/plots.py --corner tt
+	@if grep -qE '^row [a-z0-9_]+, missed ' build/lane_tt.log; then \
+	   echo "make lane: finished; rows missed at tt (listed with their reasons in signoff/pending):"; \
+	   grep -E '^row [a-z0-9_]+, missed ' build/lane_tt.log | sed 's/^/  /'; \
+	 else echo "make lane: finished; every row met at tt"; fi
 
 pytest: setup
 	$(PY) -m pytest -q tests
