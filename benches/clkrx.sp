@@ -32,6 +32,7 @@ karlrx clkrx: clock receiver against the data preamp, supply sensitivity and dut
 *   c2c_duty_err_ps the c2c's CK high time minus T/2, largest magnitude over its four inputs (strobe
 *                   output, three VSS-referenced level pairs) and both supplies (signed)
 *   c2c_lv_delay_ps, c2c_lv_delay_lo_ps   c2c delay from the 0.05/0.95 V pair, at {vdd} and {vdd} - 90 mV
+*   c2c_narrow_delay_ps, c2c_narrow_delay_lo_ps   the same from the 0.10/0.76 V pair
 *   c2c_spine_delay_ps, c2c_spine_delay_lo_ps   the spine-head c2c's own delay, strobe output (cko - ckob) crossing
 *                   to CS crossing, the longer edge, 700 mVppd, at {vdd} and {vdd} - 90 mV (div4's c2c against
 *                   the lanes' c2c: the digital bench takes their delays as equal to within +40/-20 ps)
@@ -60,18 +61,22 @@ CDN DON 0 10f
 * c2c checks (interface 4), 30 fF on each output (div4 or the deserialiser):
 *   XCS on the strobe line's output (spine levels, VDD-referenced, its real swing);
 *   XCL, XCM, XCH on the deskew's VSS-referenced levels from sources: 0.05/0.95 V (nominal),
-*   0.10/0.85 V and 0.0/1.05 V (the interface's extremes), 80 ps ramps, crossing at k*T.
+*   0.10/0.76 V (interface 3's highest low level under the latch clock driver's lowest high level,
+*   0.764 V at the crossing ss_cold_rclow) and 0.0/1.05 V (interface 3's highest), with the driver's
+*   slowest edge (design review E3): 170 ps 20-80 % (169.7 ps at ff_hot), a linear ramp of
+*   {trl} = 283.3 ps 0-100 %, crossing at k*T.
+.param trl=283.333p
 XCS cko ckob CS CSB ndly VDL 0 c2c
 CCS CS 0 30f
 CCSB CSB 0 30f
-VLP LP 0 pulse(0.05 0.95 {1.25n - 40p} 80p 80p 545p 1.25n)
-VLN LN 0 pulse(0.95 0.05 {1.25n - 40p} 80p 80p 545p 1.25n)
+VLP LP 0 pulse(0.05 0.95 {1.25n - trl/2} {trl} {trl} {625p - trl} 1.25n)
+VLN LN 0 pulse(0.95 0.05 {1.25n - trl/2} {trl} {trl} {625p - trl} 1.25n)
 XCL LP LN CL CLB ndly VDL 0 c2c
-VMP MP 0 pulse(0.10 0.85 {1.25n - 40p} 80p 80p 545p 1.25n)
-VMN MN 0 pulse(0.85 0.10 {1.25n - 40p} 80p 80p 545p 1.25n)
+VMP MP 0 pulse(0.10 0.76 {1.25n - trl/2} {trl} {trl} {625p - trl} 1.25n)
+VMN MN 0 pulse(0.76 0.10 {1.25n - trl/2} {trl} {trl} {625p - trl} 1.25n)
 XCM MP MN CM CMB ndly VDL 0 c2c
-VHP HP 0 pulse(0.0 1.05 {1.25n - 40p} 80p 80p 545p 1.25n)
-VHN HN 0 pulse(1.05 0.0 {1.25n - 40p} 80p 80p 545p 1.25n)
+VHP HP 0 pulse(0.0 1.05 {1.25n - trl/2} {trl} {trl} {625p - trl} 1.25n)
+VHN HN 0 pulse(1.05 0.0 {1.25n - trl/2} {trl} {trl} {625p - trl} 1.25n)
 XCH HP HN CH CHB ndly VDL 0 c2c
 CCL CL 0 30f
 CCLB CLB 0 30f
@@ -149,7 +154,7 @@ foreach a 0.7 0.4
       let dut = (hi - $per / 2) * 1e12
       let dr_ps = dly_r * 1e12
       let df_ps = dly_f * 1e12
-      echo "point: signal $sig (1 OP/ON, 2 data preamp, 3 CK, 4 c2c on the strobe output, 5-7 c2c on 0.05/0.95, 0.10/0.85, 0.0/1.05 V, 8 strobe output), amp $a Vppd, droop $dr V: rise delay $&dr_ps ps, fall delay $&df_ps ps, duty error $&dut ps"
+      echo "point: signal $sig (1 OP/ON, 2 data preamp, 3 CK, 4 c2c on the strobe output, 5-7 c2c on 0.05/0.95, 0.10/0.76, 0.0/1.05 V, 8 strobe output), amp $a Vppd, droop $dr V: rise delay $&dr_ps ps, fall delay $&df_ps ps, duty error $&dut ps"
       set r_{$sig}_{$a}_{$dr} = "$&dr_ps"
       set f_{$sig}_{$a}_{$dr} = "$&df_ps"
       set u_{$sig}_{$a}_{$dr} = "$&dut"
@@ -234,6 +239,8 @@ echo "ckbuf_duty_err_ps = $u_3_0.4_0"
 echo "c2c_duty_err_ps = $c2cw"
 echo "c2c_lv_delay_ps = $r_5_0.7_0"
 echo "c2c_lv_delay_lo_ps = $r_5_0.7_0.09"
+echo "c2c_narrow_delay_ps = $r_6_0.7_0"
+echo "c2c_narrow_delay_lo_ps = $r_6_0.7_0.09"
 * the spine-head c2c's own delay: signal 4's phase less signal 8's, modulo a period, longer edge
 let sdr = $r_4_0.7_0 - $r_8_0.7_0
 let sdf = $f_4_0.7_0 - $f_8_0.7_0

@@ -2,7 +2,8 @@ karlrx digital cells bench: div4 -> LD -> deser, each clocked through its own c2
 * Stimulus: benches/digital_wave.inc, written by benches/digital_wave.py (its docstring gives the timing).
 * Run A, at {vdd} and at {vdd} - 90 mV: div4 clocked through the spine head's c2c (Xc4) from the spine pair's
 * levels (VDD and VDD - 0.42 V, 130 ps ramps), with an ideal EN that rises mid-cycle; the deserialiser clocked
-* through the lane's c2c (Xcl) from the latch clock pair's levels (0.05/0.95 V, VSS-referenced, 200 ps ramps),
+* through the lane's c2c (Xcl) from the latch clock pair's levels (0.10/0.76 V, VSS-referenced, 283.3 ps ramps:
+* the latch clock driver's lowest high level and slowest edge, 170 ps 20-80 %, design review E3),
 * lagging the spine pair by 32 evenly spaced lags from 0.52 to 1.27 ns, one a word (the deskew line's CKL
 * 0.539-1.234 ns behind the spine's crossing over codes 0..31, corners and both levels, with 40 ps for the
 * spine's propagation and 20 ps below); QE/QO ideal sources timed as the latch's output contract gives them
@@ -34,8 +35,9 @@ Xbias iref nbx ndly vcc 0 bias
 * ---- spine pair (div4's c2c input) and latch clock pair (the lane's c2c input) ----
 Bsp sp_i 0 V = ({vdd-vdrop}) - 0.42 * (1 - v(pcks))
 Bsn sn_i 0 V = ({vdd-vdrop}) - 0.42 * v(pcks)
-Blp lp_i 0 V = 0.05 + 0.9 * v(pckl)
-Bln ln_i 0 V = 0.05 + 0.9 * (1 - v(pckl))
+* the latch clock pair at 0.10/0.76 V (design review E3)
+Blp lp_i 0 V = 0.10 + 0.66 * v(pckl)
+Bln ln_i 0 V = 0.10 + 0.66 * (1 - v(pckl))
 Rsp sp_i sp 10
 Rsn sn_i sn 10
 Rlp lp_i lp 10

@@ -11,15 +11,17 @@ Run A (div4 and deser, each clocked through its own c2c cell): the spine pair (d
 the strobe line's output at the spine head: VDD and VDD - 0.42 V) crosses at c(k) = T0 + k T for NCYC cycles of
 1.25 ns; EN rises mid-cycle after c(2), so the counter's first WCK rise follows c(6), and word j is the one whose
 WCK rises after c(m_j), m_j = 6 + 4j. The latch clock pair (the lane's c2c input, standing for the deskew line's
-output, VSS-referenced at 0.05/0.95 V) crosses L(k) after c(k) in cycle k: word j sees DELAYS[j] from cycle 4j + 3
+output, VSS-referenced at 0.10/0.76 V) crosses L(k) after c(k) in cycle k: word j sees DELAYS[j] from cycle 4j + 3
 to cycle 4j + 6, so its LD sample (cycle m_j - 1) and its load (cycle m_j) both see it. DELAYS: 32 evenly spaced
 lags from 0.52 to 1.27 ns: the deskew line's span of CKL behind the spine pair's crossing at the lane's tap
 (0.539-1.234 ns over codes 0..31, five corners, both supply levels: deskew bench, run a4 of the deskew part),
 plus up to 40 ps for the spine's propagation from its head (where div4's c2c sits) to the lane's tap and 20 ps
 below the span. The two c2c cells are in the deck, each on its own input levels and its own load, so their
 different delays (the spine's c2c is the slower, clkrx bench) are simulated, not assumed.
-Input edges: linear ramps of 130 ps (spine pair, about 80 ps 20-80 %) and 200 ps (latch clock pair, about 120 ps
-20-80 %), both 0-100 %.
+Input edges: linear ramps of 130 ps (spine pair, about 80 ps 20-80 %) and 283.3 ps (latch clock pair, 170 ps
+20-80 %: the latch clock driver's slowest edge over the five corners, 169.7 ps at ff_hot; design review E3), both
+0-100 %. The latch clock pair's levels are the driver's lowest high level (0.764 V at the crossing ss_cold_rclow)
+under interface 3's highest low level (0.10 V), 0.10/0.76 V (E3).
 QE/QO are the latches' outputs as their contract gives them, in CKL's own time: the decision taken on a CKL
 edge is valid from that edge + 575 ps to the edge + 1175 ps (CK fall + 550 ps), and is the complement of the bit
 outside that window, until the next decision's window opens. The capture on the lane's c2c output (CKL
@@ -29,7 +31,7 @@ Run B (clkdet): a second clock CKC runs 28 cycles from T0, stops held low, resta
 21.5 ns later, runs 14 cycles and stops held high. A second clkdet sees a bad input: mid-rail to 30 ns,
 mid-rail with uniform noise of +-0.2 V in 50 ps steps (fixed seed) to 60 ns, then runts of 0.4 Vpp at
 800 MHz. Every source here is 0..1; the decks map it: EN, QE/QO, CKC and the bad input scaled by the supply, the
-spine pair to VDD and VDD - 0.42 V, the latch clock pair to 0.05 and 0.95 V.
+spine pair to VDD and VDD - 0.42 V, the latch clock pair to 0.10 and 0.76 V.
 """
 import os
 import random
@@ -39,7 +41,7 @@ T = 1.25e-9           # clock period
 T0 = 2.0e-9           # 50 % point of the first rising edge of CKS and CKC
 EDGE = 40e-12         # clock ramps of run B (full swing), 0-100 %
 EDGE_S = 130e-12      # spine pair ramps, 0-100 % (current mode, about 80 ps 20-80 %)
-EDGE_L = 200e-12      # latch clock pair ramps, 0-100 % (about 120 ps 20-80 %)
+EDGE_L = 170e-12 / 0.6  # latch clock pair ramps, 0-100 % (170 ps 20-80 %, the driver's slowest, E3)
 DEDGE = 30e-12        # data ramps
 NWORDS = 32
 # span of CKL's lag behind the spine pair at its head: the deskew line puts CKL 0.539-1.234 ns behind
