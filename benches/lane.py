@@ -87,7 +87,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from model import budget, duty, pda, pulse, tables, wiener  # noqa: E402
+from model import aperture, budget, duty, pda, pulse, tables, wiener  # noqa: E402
 from benches import simstore  # noqa: E402
 
 TRAPZ = getattr(np, "trapezoid", None) or np.trapz
@@ -145,7 +145,6 @@ DJ_PP = 40e-12               # host deterministic jitter, peak to peak
 RJ_HOST = 4e-12              # host random jitter, rms
 NOISE_V = 2e-3               # rms noise on data and on clock
 OFFSET_V = 20e-3             # the offset row's limit, input-referred
-APERTURE = 10e-12            # latch aperture and resolution (latch bench allocation)
 
 # every hand-written level under lane/ (sampler, clkrx, lane, clkpath, and any
 # level added there), included by every deck of this bench
@@ -924,11 +923,17 @@ def run_model(rundir, corner, vdd, temp):
     except duty.DutyError as e:
         fail(f"duty line: {e}")
     print(f"note: duty line {duty_s * 1e12:.1f} ps each side, from {duty_src}")
+    # the aperture line (model/aperture.py): the latch_aperture row's limit where it is met
+    try:
+        apt_s, apt_src = aperture.line(aperture.row_limit_ps(ROOT), corner)
+    except aperture.ApertureError as e:
+        fail(f"aperture line: {e}")
+    print(f"note: aperture line {apt_s * 1e12:.1f} ps each side, from {apt_src}")
     early, late = {}, {}
     for l in LVL:
         f = fr[l]
         common = {"dj": DJ_PP / 2, "rj": rj[l], "duty": duty_s, "quant": qnt,
-                  "aperture": APERTURE}
+                  "aperture": apt_s}
         early[l] = dict(common, isi=f["tl"] - f["tx"], offset=f["tlo"] - f["tl"])
         late[l] = dict(common, isi=f["tx"] + UI - f["tr"], offset=f["tr"] - f["tro"])
     me, we, ml, wl, all_e, all_l = budget.margins(ph, UI, early, late)
@@ -944,7 +949,7 @@ def run_model(rundir, corner, vdd, temp):
               f" mV: {early[l]['offset'] * 1e12:.1f} / {late[l]['offset'] * 1e12:.1f}; CKL "
               f"duty {duty_s * 1e12:.1f} (mismatch, model/duty.py; systematic "
               f"{ckl_duty[l] * 1e12:+.1f}, in the phases); quantisation {qnt * 1e12:.1f}; "
-              f"aperture {APERTURE * 1e12:.1f}; sum {sum(early[l].values()) * 1e12:.1f} "
+              f"aperture {apt_s * 1e12:.1f}; sum {sum(early[l].values()) * 1e12:.1f} "
               f"early, {sum(late[l].values()) * 1e12:.1f} late")
     print(f"note: supply, VDD - 90 mV against VDD: tables at the trained codes rise "
           f"{tab_supply['rise'] * 1e12:+.1f} ps, fall {tab_supply['fall'] * 1e12:+.1f} ps; "
@@ -991,7 +996,7 @@ def run_model(rundir, corner, vdd, temp):
             ("budget_supply_fall_ps", tab_supply["fall"] * 1e12, ".1f"),
             ("phase_supply_rise_ps", ph_supply["rise"] * 1e12, ".1f"),
             ("phase_supply_fall_ps", ph_supply["fall"] * 1e12, ".1f"),
-            ("budget_aperture_ps", APERTURE * 1e12, ".1f"),
+            ("budget_aperture_ps", apt_s * 1e12, ".1f"),
             ("preamp_large_signal_ps", 0.5 * (fr["hi"]["wdly"] + fr["lo"]["wdly"]) * 1e12,
              ".1f"),
             ("inplace_k_hi_ps", kin[("rise", "hi")] * 1e12, ".1f"),

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import budget, duty, pda, pulse, tables, wiener  # noqa: E402
+from model import aperture, budget, duty, pda, pulse, tables, wiener  # noqa: E402
 
 # ---- The hand-worked pulse.
 # UI = 600 ps (half a UI = 300 ps, a whole number of 1 ps steps). h is
@@ -349,6 +349,55 @@ def test_duty_row_limit_read_from_its_definition(tmp_path):
 def test_duty_record_in_the_source_is_whole():
     v, src = duty.line(duty.row_limit_ps(ROOT))
     assert v > 0 and duty.LAST_RUN["run"] in src
+
+
+# ---- The aperture line (model/aperture.py, eq. 1): at the model's corner, the
+# latch_aperture row's limit while the row is met there, otherwise the last
+# recorded run's figure there; a corner without a figure is refused.
+REC = {"run": "run A", "by_corner_ps": {"tt": 7.0, "ss_hot": 29.0, "ss_cold": None},
+       "conditions": "c"}
+
+
+def test_aperture_line_takes_the_limit_where_the_row_is_met():
+    v, src = aperture.line(10.0, "tt", REC)
+    assert v == pytest.approx(10e-12) and "limit" in src and "run A" in src
+
+
+def test_aperture_line_takes_the_record_where_the_row_is_unmet():
+    v, src = aperture.line(10.0, "ss_hot", REC)
+    assert v == pytest.approx(29e-12) and "run A" in src and "29" in src
+
+
+@pytest.mark.parametrize("corner, rec", [
+    ("ss_cold", REC),                                                         # no aperture found
+    ("ff_hot", REC),                                                          # corner not recorded
+    ("tt", {"run": "r", "by_corner_ps": {"tt": float("nan")}, "conditions": "c"}),
+    ("tt", {"run": "r", "by_corner_ps": {"tt": -1.0}, "conditions": "c"}),   # negative span
+    ("tt", {"run": "r", "by_corner_ps": {"tt": True}, "conditions": "c"}),   # not a figure
+    ("tt", {"run": "r", "conditions": "c"}),                                  # no figures
+])
+def test_aperture_line_refusals(corner, rec):
+    with pytest.raises(aperture.ApertureError):
+        aperture.line(10.0, corner, rec)
+
+
+def test_aperture_row_limit_read_from_its_definition(tmp_path):
+    assert aperture.row_limit_ps(ROOT) == pytest.approx(10.0)
+    (tmp_path / "signoff/parts").mkdir(parents=True)
+    # a file without the row, and one where the row has no limit in ps, are refused
+    (tmp_path / aperture.ROW_FILE).write_text('[[spec]]\nname = "other"\nmax = 3\nunit = "ps"\n')
+    with pytest.raises(aperture.ApertureError):
+        aperture.row_limit_ps(str(tmp_path))
+    (tmp_path / aperture.ROW_FILE).write_text('[[spec]]\nname = "latch_aperture"\nmin = 3\nunit = "ps"\n')
+    with pytest.raises(aperture.ApertureError):
+        aperture.row_limit_ps(str(tmp_path))
+    with pytest.raises(aperture.ApertureError):
+        aperture.row_limit_ps(str(tmp_path / "nowhere"))
+
+
+def test_aperture_record_in_the_source_gives_tt():
+    v, src = aperture.line(aperture.row_limit_ps(ROOT), "tt")
+    assert v > 0 and aperture.LAST_RUN["run"] in src
 
 
 def test_inplace_term_moves_every_code_alike():
