@@ -55,6 +55,9 @@ karlrx latch: the sampler's latch at the clock its driver gives it (design revie
 * track phase (memory), and is followed by an opposite input in the track phase and an opposite next
 * decision (hold), as in the twelve-bit pattern this bench ran once per amplitude before (four transients
 * of 15.3 ns at a 1 ps step per setting; now one of 24 ns at a 5 ps largest step).
+* Cost: 61-77 CPU-s a corner (signoff sim runs of commit 51a8325), about half of it the aperture's 130 trials
+* of 2.06-2.75 ns at a 5 ps largest step (in a design-time prototype of the 10 % / 90 % searches at tt, a
+* 1-2 ps largest step moved those points by at most 0.35 ps; the capture searches were not compared).
 .param cm=1.05 ckl=0.05 ckh=0.95 vdrop=0
 * the driver's slowest edge: 170 ps 20-80 % is a linear ramp of 170 / 0.6 = 283.3 ps
 .param tr=283.333p
