@@ -16,27 +16,29 @@ recorded run of it:
 The row holds at every corner and the latch bench measures each corner
 apart, so the rule is read at the model's own corner: a corner where the
 recorded run is met gives the limit, one where it is unmet gives the
-recorded figure, and a corner the record lacks, or where the run found no
-aperture (the latch gave no decision in time at either end of a search), is
-refused: the model cannot be judged there. LAST_RUN, below, is the one place
-that names the last recorded run of the row, with its figures and the
-conditions it ran under. A new recorded run replaces LAST_RUN as a whole;
-nothing else in the model changes. The line enters each side of the budget
-once, whole: an edge inside the span may be taken for either bit, so the
-span is lost to the side the edge comes from.
+recorded figure, and a corner the record lacks is refused. Where the run
+found no aperture (an end of a search gave the wrong decision: the latch
+gave no decision in time), the record holds the bench's failure marker,
+1000 ps, and the line takes it as it stands: the margins then fail there,
+as they must, while the bench's other figures are still printed. LAST_RUN,
+below, is the one place that names the last recorded run of the row, with
+its figures and the conditions it ran under. A new recorded run replaces
+LAST_RUN as a whole; nothing else in the model changes. The line enters each
+side of the budget once, whole: an edge inside the span may be taken for
+either bit, so the span is lost to the side the edge comes from.
 """
 import math
 import os
 import tomllib
 
 # The last recorded run of the latch_aperture row: the latch bench at the five corners.
-# A figure of None is a corner where the bench printed its failure marker (1000 ps): an end
-# of a search gave the wrong decision, because the latch gave no decision in time.
+# ss_cold's 1000 is the bench's failure marker: at the clock 0.10/0.76 V the latch gave no decision
+# in time at the ends of the searches, at VDD and at VDD - 90 mV.
 LAST_RUN = {
     "run": ("signoff sim signoff/karlrx.toml latch --corner C, C = tt, ss_hot, ss_cold, "
             "ff_hot, ff_cold, on commit 51a8325"),
     # latch.aperture_ps per corner, ps (the worse of VDD and VDD - 90 mV)
-    "by_corner_ps": {"tt": 7.03, "ss_hot": 29.0, "ss_cold": None, "ff_hot": 6.59,
+    "by_corner_ps": {"tt": 7.03, "ss_hot": 29.0, "ss_cold": 1000.0, "ff_hot": 6.59,
                      "ff_cold": 5.27},
     "conditions": ("latch clock 0.10/0.76 V with 170 ps 20-80 % edges, input CM 1.05 V, "
                    "data edge -400 to +400 mV at 2 mV/ps, bounds to 0.44 ps, VDD and "
@@ -81,10 +83,6 @@ def line(limit_ps, corner, last_run=None):
     if not isinstance(by, dict) or corner not in by:
         raise ApertureError(f"aperture record has no figure at {corner} ({rec['run']})")
     w = by[corner]
-    if w is None:
-        raise ApertureError(f"the last recorded run of the {ROW} row found no aperture at "
-                            f"{corner}: the latch gave no decision in time ({rec['run']}; "
-                            f"{rec['conditions']})")
     if not isinstance(w, (int, float)) or isinstance(w, bool) or not math.isfinite(w) or w < 0:
         raise ApertureError(f"aperture record unreadable at {corner}: {w!r}")
     if w <= limit_ps:

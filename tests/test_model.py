@@ -354,7 +354,7 @@ def test_duty_record_in_the_source_is_whole():
 # ---- The aperture line (model/aperture.py, eq. 1): at the model's corner, the
 # latch_aperture row's limit while the row is met there, otherwise the last
 # recorded run's figure there; a corner without a figure is refused.
-REC = {"run": "run A", "by_corner_ps": {"tt": 7.0, "ss_hot": 29.0, "ss_cold": None},
+REC = {"run": "run A", "by_corner_ps": {"tt": 7.0, "ss_hot": 29.0, "ss_cold": 1000.0},
        "conditions": "c"}
 
 
@@ -366,10 +366,13 @@ def test_aperture_line_takes_the_limit_where_the_row_is_met():
 def test_aperture_line_takes_the_record_where_the_row_is_unmet():
     v, src = aperture.line(10.0, "ss_hot", REC)
     assert v == pytest.approx(29e-12) and "run A" in src and "29" in src
+    # the bench's failure marker (no aperture found) is taken as it stands: the margins fail
+    v, src = aperture.line(10.0, "ss_cold", REC)
+    assert v == pytest.approx(1000e-12) and "unmet" in src
 
 
 @pytest.mark.parametrize("corner, rec", [
-    ("ss_cold", REC),                                                         # no aperture found
+    ("tt", {"run": "r", "by_corner_ps": {"tt": None}, "conditions": "c"}),   # no figure
     ("ff_hot", REC),                                                          # corner not recorded
     ("tt", {"run": "r", "by_corner_ps": {"tt": float("nan")}, "conditions": "c"}),
     ("tt", {"run": "r", "by_corner_ps": {"tt": -1.0}, "conditions": "c"}),   # negative span
