@@ -44,6 +44,10 @@ findings. Attempts at a limit still pending are numbered.
   (no edges), OTA into a shunt inverter (270-400 ps), std-Vt CM diode (-30..-60 ps), bleeds (worse).
   Fix (a85ed7f, 21af9e6): shunt-feedback inverter, lvt-diode CM return: duty -23.5..+15.7 ps with
   the crossings (sim n3_clkrx_C; open: c2c-duty, c2c-power).
+- **c2c at the driver's slowest edges (E3)**: duty -24.5 ps and lane delay 332.7 ps at ss_cold,
+  VDD - 90 mV, with 170 ps edges (clkrx on c1e8955; -10.0..+10.3 and 325.1 ps with 48 ps edges).
+  Cause not traced; outside the sampling path, and the digital rows hold at tt, ss_hot, ss_cold.
+  Open (c2c-duty, c2c-lane-delay).
 - **The lane c2c's delay**: 325.1 ps at ss_cold, VDD - 90 mV (n3_clkrx_ss_cold) against 290 ps; an
   inverter at its trip point has little gm where Vtn + |Vtp| nears VDD. Open: c2c-lane-delay.
   Attempts, design-time:
@@ -80,8 +84,20 @@ findings. Attempts at a limit still pending are numbered.
 - **Hold echoed clk-q (L10)**: 234.948 beside 234.954 ps. Fix: hold to the next opposite decision,
   checked against the waveform: 701.0 against 360.6 ps (CI of dad3d4e).
 - **Clocked as the driver never clocks it (E3)**: 60 ps edges and >= 0.85 V in the bench; the driver
-  gives 127-170 ps and 0.764 V at ss_cold_rclow; the 10 ps aperture is unmeasured. Open
-  (model-aperture).
+  gives 127-170 ps and 0.764 V at ss_cold_rclow; the 10 ps aperture was unmeasured. Fix: the bench
+  at 170 ps edges and 0.10/0.76 V, the aperture a row (latch_aperture, 51a8325).
+- **The latch at the driver's lowest high level (E3)**: at 0.10/0.76 V, 170 ps edges, clk-q 632.7 ps
+  (ss_hot) and 1156.6 ps (ss_cold) against 575, no input resolved at either, hold 0 at ss_cold, no
+  decision at ss_cold_rclow (sim latch on 51a8325; crossed on 90f1b9d). Cause (design-time waveform,
+  ss_cold, 1.71 V): the tail node sits at 0.03 V (0.14 V at 0.95 V), so M88 passes less current, and
+  the hvt shunts M8S1/M8S2 with ~0.95 V of gate drive stay on while the core regenerates; LON reaches
+  only 1.11 V by CK rise + 280 ps. Open (latch_clk_q, latch_min_input, latch_hold): the latch's
+  CK-gated devices need full swing from their own pin, or the driver its >= 0.85 V at every crossing
+  (E6); with 0.85 V every row is met at ss_cold and ss_hot (design-time copies).
+- **Aperture 29.0 ps at ss_hot (E3)** against 10 (0.10/0.76 V, VDD - 90 mV; 22.0 at VDD; 51a8325);
+  12.3 ps at 0.85 V (design-time). Cause: the latch's memory of its last decision: the new-bit bound
+  after an opposite decision is 26.3 ps, after an equal one 48.2 ps; the mechanism is not traced.
+  Open (latch_aperture).
 
 ## Delay lines and loops
 
