@@ -3,9 +3,14 @@ karlrx latch: the sampler's latch at the clock its driver gives it (design revie
 * Clock (design review E3): CK/CKB from PULSE sources, referenced to VSS as the deskew line's last stage
 * (the latch clock driver, cells/dsk_out.sch) drives them, with that driver's slowest edge: 170 ps 20-80 %
 * (its slowest over the five corners, 169.7 ps at ff_hot; linear ramps of 283.3 ps 0-100 %), 800 MHz; CK
-* rises (crossing) at 0.3225 ns + k x 1.25 ns. Three level sets: nominal 0.05/0.95 V; narrow 0.10/0.76 V,
-* the driver's lowest high level (0.764 V at the crossing ss_cold_rclow) under interface 3's highest low
-* level (0.10 V; the driver's highest is 0.055 V at ff_hot); wide 0.0/1.05 V (interface 3's highest).
+* rises (crossing) at 0.3225 ns + k x 1.25 ns. Four level sets: nominal 0.05/0.95 V; narrow 0.10/0.85 V,
+* interface 3's lowest high level under its highest low level (the deskew rows hold the driver to
+* them at the five corners; the driver's highest low level is 0.055 V, at ff_hot); wide 0.0/1.05 V
+* (interface 3's highest); and low 0.10/0.76 V, the driver's lowest high level over the corners and
+* the crossings (0.764 V at the crossing ss_cold_rclow, where the driver misses its interface's 0.85 V).
+* The latch rows take the worst of the first three (the interface); the low set is printed apart
+* (_low figures, their own rows), so that the latch is judged at the clock the driver gives it at
+* every crossing as well (design review E3).
 * Supply {vdd} and {vdd} - 90 mV (signoff sets {vdd} per corner).
 * Output contract (re-derived from the deserialiser's capture, design review L3): the deserialiser takes
 * QE/QO on the c2c copy of the lane clock, which lags CKL by 0.1-0.4 ns, and captures QE at that copy's
@@ -20,11 +25,13 @@ karlrx latch: the sampler's latch at the clock its driver gives it (design revie
 *   min_decided_mv     smallest tested |input| (and all larger) whose decision is right at CK fall + 550 ps
 *   hold_after_fall_ps CK fall to the first output leaving its band for the next, opposite decision, 10 mV
 *                      (each event checked against the waveform 5 ps either side, L10)
-*   and the same three per clock-level set (_nom 0.05/0.95, _narrow 0.10/0.76, _wide 0.0/1.05)
+*   and the same three per clock-level set (_nom 0.05/0.95, _narrow 0.10/0.85, _wide 0.0/1.05,
+*   _low 0.10/0.76: the low set is in no worst above)
 *   power_uw           latch supply power at {vdd}, CM 1.05 V, 0.05/0.95 V clock, over 4 clock periods
 *   cin_track_ff       DP input capacitance in the track phase (CK low), .ac at 100 MHz, CM 1.05 V
 * Aperture (the budget's line "latch aperture and resolution", architecture section 4; design review E3),
-* at the narrow levels, CM 1.05 V, {vdd} and {vdd} - 90 mV, from trials of one clock period each (after one
+* at the narrow levels (and again at the low levels: aperture_ps_low), CM 1.05 V, {vdd} and {vdd} - 90 mV,
+* from trials of one clock period each (after one
 * opposite decision) with a data edge at position tau from the CK rise crossing:
 *   aperture_ps        the latch's aperture and resolution: the largest over both supplies of tau_h - tau_s,
 *                      where tau_s is the latest edge position at which the new bit is still captured (valid
@@ -38,9 +45,10 @@ karlrx latch: the sampler's latch at the clock its driver gives it (design revie
 *                      between -400 and +500 ps; both ends of each search must give the expected decisions, else
 *                      the figure is 1000 (a search that finds nothing fails the row)
 *   aperture_ps_hi, aperture_ps_lo        the same at {vdd} and at {vdd} - 90 mV
+*   aperture_ps_low, _low_hi, _low_lo     the same three at the low levels (0.10/0.76 V)
 *   aperture_centre_ps_hi, _lo            (tau_s + tau_h) / 2, the latch's own sampling instant after the CK
 *                                         crossing; aperture_centre_ps_per_mv its move between the levels / 90 mV
-*   isf_10_ps, isf_90_ps, isf_width_ps    the small-signal sampling window at {vdd} - 90 mV: a step from
+*   isf_10_ps, isf_90_ps, isf_width_ps    the small-signal sampling window at {vdd} - 90 mV, narrow levels: a step from
 *                      -a to +b at tau flips the decision where the fraction of the decision's weight on the
 *                      input before tau is b / (a + b) (in the linear limit), so steps of -45 -> +5 mV and -5 ->
 *                      +45 mV mark where 10 % and 90 % of the weight has passed (10 ps steps, the regenerative
@@ -103,31 +111,36 @@ let cq_worst = 0
 let hold_worst = 1
 let minin_worst = 0
 let mindec_worst = 0
-let cqs = vector(3)
-let holds = vector(3)
-let mins = vector(3)
+let cqs = vector(4)
+let holds = vector(4)
+let mins = vector(4)
 let cqs[0] = 0
 let cqs[1] = 0
 let cqs[2] = 0
+let cqs[3] = 0
 let holds[0] = 1
 let holds[1] = 1
 let holds[2] = 1
+let holds[3] = 1
 let mins[0] = 0
 let mins[1] = 0
 let mins[2] = 0
+let mins[3] = 0
 let pwr = -1
 let cmlist = vector(3)
 let cmlist[0] = 1.05
 let cmlist[1] = 0.95
 let cmlist[2] = 1.15
-let ckls = vector(3)
-let ckhs = vector(3)
+let ckls = vector(4)
+let ckhs = vector(4)
 let ckls[0] = 0.05
 let ckhs[0] = 0.95
 let ckls[1] = 0.10
-let ckhs[1] = 0.76
+let ckhs[1] = 0.85
 let ckls[2] = 0.0
 let ckhs[2] = 1.05
+let ckls[3] = 0.10
+let ckhs[3] = 0.76
 let drops = vector(2)
 let drops[0] = 0
 let drops[1] = 0.09
@@ -305,7 +318,17 @@ let ap_lo = 1000
 let ap = 1000
 let cen_hi = 1000
 let cen_lo = 1000
+let cen_hi0 = 1000
+let cen_lo0 = 1000
 let cen_pmv = 1000
+let iap = 0
+let nj = 10
+let apck = vector(2)
+let apck[0] = 0.85
+let apck[1] = 0.76
+let apv = vector(2)
+let aphiv = vector(2)
+let aplov = vector(2)
 let isf10 = 1000
 let isf90 = 1000
 let isfw = 1000
@@ -313,7 +336,7 @@ while idr < 2
   let dr = drops[idr]
   alterparam vdrop = $&dr
   let ilv = 0
-  while ilv < 3
+  while ilv < 4
     let cklv = ckls[ilv]
     let ckhv = ckhs[ilv]
     alterparam ckl = $&cklv
@@ -450,11 +473,11 @@ while idr < 2
         echo "vdd $&vddv ck $&cklv/$&ckhv cm $&cmv amp_mv $&ampmv : valid_in_window $&okx decided $&decx clk_q_s $&cqx hold_s $&hx"
         let ia = ia + 1
       end
-      * clk-q and hold are judged at 10 mV
-      if cqv[1] > cq_worst
+      * clk-q and hold are judged at 10 mV; the rows' worst over the interface's sets (not the low set)
+      if (cqv[1] > cq_worst) & (ilv < 3)
         let cq_worst = cqv[1]
       end
-      if hdv[1] < hold_worst
+      if (hdv[1] < hold_worst) & (ilv < 3)
         let hold_worst = hdv[1]
       end
       if cqv[1] > cqs[ilv]
@@ -475,13 +498,13 @@ while idr < 2
       if mindec = 0
         let mindec = 1000
       end
-      if minin > minin_worst
+      if (minin > minin_worst) & (ilv < 3)
         let minin_worst = minin
       end
       if minin > mins[ilv]
         let mins[ilv] = minin
       end
-      if mindec > mindec_worst
+      if (mindec > mindec_worst) & (ilv < 3)
         let mindec_worst = mindec
       end
       let ic = ic + 1
@@ -494,12 +517,23 @@ end
 * tau = lo must give g = 1 and tau = hi g = 0 (checked first: a search that finds nothing fails), then
 * eleven halvings of 900 ps (0.44 ps). g is the kind's decision: 0 the new bit captured, 1 the old bit
 * not captured, 2 the regenerative pair's sign positive
+* Two passes: the narrow levels (0.10/0.85 V: row latch_aperture, jobs 0-9) and the low levels
+* (0.10/0.76 V: row latch_aperture_low, jobs 0-7)
 alterparam apt = 1
 alterparam ckl = 0.10
-alterparam ckh = 0.76
 alterparam cm = 1.05
+let iap = 0
+while iap < 2
+let vj = apck[iap]
+alterparam ckh = $&vj
+let nj = 10
+if iap = 1
+  let nj = 8
+end
+let ap_hi = 1000
+let ap_lo = 1000
 let ij = 0
-while ij < 10
+while ij < nj
   let kd = jkd[ij]
   let vj = jdr[ij]
   alterparam vdrop = $&vj
@@ -586,7 +620,7 @@ while ij < 10
   end
   let x = jres[ij]*1e12
   let vj = jdr[ij]
-  echo "aperture job $&ij: drop $&vj V, kind $&kd, both ends as expected $&okj, tau $&x ps"
+  echo "aperture pass $&iap, job $&ij: drop $&vj V, kind $&kd, both ends as expected $&okj, tau $&x ps"
   let ij = ij + 1
 end
 * each level: tau_s the earliest of the two new-bit bounds, tau_h the latest of the two old-bit bounds
@@ -614,18 +648,29 @@ if jok[4] & jok[5] & jok[6] & jok[7]
   let ap_lo = (dv - x)*1e12
   let cen_lo = (dv + x)*0.5e12
 end
-let ap = ap_hi
-if ap_lo > ap
-  let ap = ap_lo
+let apv[iap] = ap_hi
+if ap_lo > ap_hi
+  let apv[iap] = ap_lo
 end
-if jok[0] & jok[1] & jok[2] & jok[3] & jok[4] & jok[5] & jok[6] & jok[7]
-  let cen_pmv = (cen_lo - cen_hi)/90
+let aphiv[iap] = ap_hi
+let aplov[iap] = ap_lo
+if iap = 0
+  if jok[0] & jok[1] & jok[2] & jok[3] & jok[4] & jok[5] & jok[6] & jok[7]
+    let cen_pmv = (cen_lo - cen_hi)/90
+  end
+  if jok[8] & jok[9]
+    let isf10 = jres[8]*1e12
+    let isf90 = jres[9]*1e12
+    let isfw = isf90 - isf10
+  end
+  let cen_hi0 = cen_hi
+  let cen_lo0 = cen_lo
 end
-if jok[8] & jok[9]
-  let isf10 = jres[8]*1e12
-  let isf90 = jres[9]*1e12
-  let isfw = isf90 - isf10
+let iap = iap + 1
 end
+let ap = apv[0]
+let cen_hi = cen_hi0
+let cen_lo = cen_lo0
 alterparam apt = 0
 alterparam vdrop = 0
 alterparam ckl = 0.05
@@ -660,11 +705,25 @@ let x = holds[1]*1e12
 echo "hold_after_fall_ps_narrow = $&x"
 let x = holds[2]*1e12
 echo "hold_after_fall_ps_wide = $&x"
+let x = cqs[3]*1e12
+echo "clk_q_ps_low = $&x"
+let x = mins[3]
+echo "min_input_mv_low = $&x"
+let x = holds[3]*1e12
+echo "hold_after_fall_ps_low = $&x"
 echo "power_uw = $&pwr"
 * aperture failure marker: 1000 (an end of a search gave the wrong decision)
 echo "aperture_ps = $&ap"
-echo "aperture_ps_hi = $&ap_hi"
-echo "aperture_ps_lo = $&ap_lo"
+let x = aphiv[0]
+echo "aperture_ps_hi = $&x"
+let x = aplov[0]
+echo "aperture_ps_lo = $&x"
+let x = apv[1]
+echo "aperture_ps_low = $&x"
+let x = aphiv[1]
+echo "aperture_ps_low_hi = $&x"
+let x = aplov[1]
+echo "aperture_ps_low_lo = $&x"
 echo "aperture_centre_ps_hi = $&cen_hi"
 echo "aperture_centre_ps_lo = $&cen_lo"
 echo "aperture_centre_ps_per_mv = $&cen_pmv"
