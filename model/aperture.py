@@ -5,8 +5,11 @@ The line is the latch's aperture and resolution at the model's corner C: the
 span of data-edge positions about the latch clock's rising crossing inside
 which the latch does not capture the bit of the edge's side in time for both
 previous decisions (row latch_aperture, the latch bench, at the latch clock
-driver's slowest edge and lowest high level, the worse of VDD and
-VDD - 90 mV). The model bench does not run the latch bench (no bench reads
+driver's slowest edge and interface 3's lowest high level, 0.85 V, which the
+deskew rows hold the driver to at the five corners; the worse of VDD and
+VDD - 90 mV). The driver's lower level at a crossing (0.764 V at
+ss_cold_rclow) is judged by the latch bench's own rows (latch_*_low), not by
+the model, which runs at the five corners. The model bench does not run the latch bench (no bench reads
 another's figures), so the line comes from the row's definition and a
 recorded run of it:
 
@@ -32,17 +35,15 @@ import os
 import tomllib
 
 # The last recorded run of the latch_aperture row: the latch bench at the five corners.
-# ss_cold's 1000 is the bench's failure marker: at the clock 0.10/0.76 V the latch gave no decision
-# in time at the ends of the searches, at VDD and at VDD - 90 mV.
 LAST_RUN = {
     "run": ("signoff sim signoff/karlrx.toml latch --corner C, C = tt, ss_hot, ss_cold, "
-            "ff_hot, ff_cold, on commit 51a8325"),
+            "ff_hot, ff_cold, on commit ec99200"),
     # latch.aperture_ps per corner, ps (the worse of VDD and VDD - 90 mV)
-    "by_corner_ps": {"tt": 7.03, "ss_hot": 29.0, "ss_cold": 1000.0, "ff_hot": 6.59,
-                     "ff_cold": 5.27},
-    "conditions": ("latch clock 0.10/0.76 V with 170 ps 20-80 % edges, input CM 1.05 V, "
-                   "data edge -400 to +400 mV at 2 mV/ps, bounds to 0.44 ps, VDD and "
-                   "VDD - 90 mV"),
+    "by_corner_ps": {"tt": 7.91, "ss_hot": 11.87, "ss_cold": 4.83, "ff_hot": 7.47,
+                     "ff_cold": 5.71},
+    "conditions": ("latch clock 0.10/0.85 V (interface 3's lowest high level under its highest "
+                   "low level) with 170 ps 20-80 % edges, input CM 1.05 V, data edge -400 to "
+                   "+400 mV at 2 mV/ps, bounds to 0.44 ps, VDD and VDD - 90 mV"),
 }
 
 ROW = "latch_aperture"

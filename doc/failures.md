@@ -91,11 +91,13 @@ findings. Attempts at a limit still pending are numbered.
   decision at ss_cold_rclow (sim latch on 51a8325; crossed on 90f1b9d). Cause (design-time waveform,
   ss_cold, 1.71 V): the tail node sits at 0.03 V (0.14 V at 0.95 V), so M88 passes less current, and
   the hvt shunts M8S1/M8S2 with ~0.95 V of gate drive stay on while the core regenerates; LON reaches
-  only 1.11 V by CK rise + 280 ps. Open (latch_clk_q, latch_min_input, latch_hold): the latch's
-  CK-gated devices need full swing from their own pin, or the driver its >= 0.85 V at every crossing
-  (E6); with 0.85 V every row is met at ss_cold and ss_hot (design-time copies).
-- **Aperture 29.0 ps at ss_hot (E3)** against 10 (0.10/0.76 V, VDD - 90 mV; 22.0 at VDD; 51a8325);
-  12.3 ps at 0.85 V (design-time). Cause: the latch's memory of its last decision: the new-bit bound
+  only 1.11 V by CK rise + 280 ps. With 0.85 V every row but the aperture is met at ss_cold and
+  ss_hot (design-time copies; then sim latch on ec99200). The bench now judges the rows at interface
+  3's levels (0.85 V lowest high, which the deskew rows hold the driver to at the five corners) and
+  the driver's 0.76 V apart. Open (latch_*_low): the latch's CK-gated devices need full swing from
+  their own pin, or the driver its >= 0.85 V at every crossing (E6).
+- **Aperture at ss_hot (E3)** against 10: 29.0 ps at 0.10/0.76 V (VDD - 90 mV; 22.0 at VDD; sim latch
+  on 51a8325), 11.87 ps at 0.10/0.85 V (sim latch on ec99200). Cause: the latch's memory of its last decision: the new-bit bound
   after an opposite decision is 26.3 ps, after an equal one 48.2 ps; the mechanism is not traced.
   Open (latch_aperture).
 
