@@ -45,6 +45,38 @@ table change t(e, lo) - t(e, hi)), not as a symmetric allowance:
 
     margin_early = min_{e,l} phi(e, l) - sum_early                          (5)
     margin_late  = min_{e,l} (UI - phi(e, l)) - sum_late
+
+A supply step that holds (design review E1; architecture, section 2, Loops)
+moves the lane clock for tens of ns after it, which the two steady levels of
+eq. (2) do not show: the latch clock driver's coupling takes its new charge
+with a time constant of about 60 ns. The clock deck steps its supply down by
+the droop and holds it, then up and holds it, and reads each lane-clock edge's
+phase x_e(t) against the host clock's own edges from 2 to 60 ns after each
+step. Its departure from the settled phase of the level held, xbar_e,l (read
+in the same deck: VDD before the step down, VDD - 90 mV at the end of its
+hold), wrapped into one clock period T:
+
+    d(e, l, t) = ((x_e(t) - xbar_e,l + T/2) mod T) - T/2                    (6)
+
+taken as the same at the trained codes as at the deck's codes 0/0 (its cause
+is the driver at the line's end, not the switched units). The reads place the
+edge at phi(e, l) + d(e, l, t), so eq. (5) takes, beside the two levels'
+phases, their extremes, judged with the lines of the level held:
+
+    margin_early = min(eq. 5, min_{e,l} [phi(e, l) + min_t d(e, l, t)] - sum_early)   (7)
+    margin_late  = min(eq. 5, min_{e,l} [UI - phi(e, l) - max_t d(e, l, t)] - sum_late)
+
+Counted from the phase at VDD, which the trained strobe sits on when the
+supply is steady, the supply term of each edge and side is the larger of the
+word-rate toggle and the held step:
+
+    SUP_early(e) = max(0, phi(e,hi) - phi(e,lo),
+                       max_l [phi(e,hi) - phi(e,l) - min_t d(e, l, t)])     (8)
+    SUP_late(e)  = max(0, phi(e,lo) - phi(e,hi),
+                       max_l [phi(e,l) + max_t d(e, l, t) - phi(e,hi)])
+
+and with the same lines at both levels eq. (7) reads
+margin_side = min_e [phi or UI - phi](e, hi) - SUP_side(e) - sum_side.
 """
 import math
 
@@ -107,14 +139,56 @@ def phases(times, p_data, ui):
     return out
 
 
-def margins(ph, ui, early_lines, late_lines):
-    """Eq. (4), (5): (margin_early, which, margin_late, which, per-candidate
+def margins(ph, ui, early_lines, late_lines, held=None):
+    """Eq. (4), (5), (7): (margin_early, which, margin_late, which, per-candidate
     dict). Lines are {name: seconds}, or {level: {name: seconds}} where a line
-    differs between the supply levels."""
+    differs between the supply levels. held: the held step's departures,
+    {(e, l): (min_t d, max_t d)} of eq. (6) (held_extremes), or None."""
     def total(lines, l):
         return sum((lines[l] if l in lines else lines).values())
     early = {f"{e}_{l}": v - total(early_lines, l) for (e, l), v in ph.items()}
     late = {f"{e}_{l}": (ui - v) - total(late_lines, l) for (e, l), v in ph.items()}
+    for (e, l), (dmin, dmax) in sorted((held or {}).items()):
+        early[f"{e}_{l}_held"] = ph[(e, l)] + dmin - total(early_lines, l)
+        late[f"{e}_{l}_held"] = ui - (ph[(e, l)] + dmax) - total(late_lines, l)
     me, we = worst(early)
     ml, wl = worst(late)
     return me, we, ml, wl, early, late
+
+
+def held_departures(x, xbar, period):
+    """Eq. (6): d = ((x - xbar + T/2) mod T) - T/2 for each read phase x (a
+    sequence, seconds) against the settled phase xbar of the level held."""
+    return [((float(v) - xbar + period / 2) % period) - period / 2 for v in x]
+
+
+def held_extremes(d):
+    """{(e, l): (min_t d, max_t d)} from {(e, l): departures of eq. (6)}; a key
+    with no read is refused (a held step read nowhere is not a zero)."""
+    out = {}
+    for k, v in sorted(d.items()):
+        if len(v) == 0:
+            raise ValueError(f"no held-step read for {k}")
+        out[k] = (float(min(v)), float(max(v)))
+    return out
+
+
+def supply_term(ph, held=None):
+    """Eq. (8): {(e, side): (SUP, source)} for e in (rise, fall), side in
+    (early, late), source "toggle", "held" or "none" (the larger wins; on a tie
+    the toggle). held: {(e, l): (min_t d, max_t d)} of eq. (6), or None."""
+    out = {}
+    for e in ("rise", "fall"):
+        p_hi, p_lo = ph[(e, "hi")], ph[(e, "lo")]
+        tog = {"early": p_hi - p_lo, "late": p_lo - p_hi}
+        hld = {"early": 0.0, "late": 0.0}
+        for l in ("hi", "lo"):
+            if held and (e, l) in held:
+                dmin, dmax = held[(e, l)]
+                hld["early"] = max(hld["early"], p_hi - ph[(e, l)] - dmin)
+                hld["late"] = max(hld["late"], ph[(e, l)] + dmax - p_hi)
+        for side in ("early", "late"):
+            v = max(0.0, tog[side], hld[side])
+            src = ("none" if v == 0.0 else "toggle" if v == tog[side] else "held")
+            out[(e, side)] = (v, src)
+    return out

@@ -299,6 +299,62 @@ def test_margins_lines_per_supply_level():
     assert ml == pytest.approx(145e-12) and wl == "rise_lo"
 
 
+# ---- The supply term (model/budget.py eq. 6-8): the larger of the word-rate
+# toggle and the held step.
+def test_supply_term_takes_the_larger_of_toggle_and_held_step():
+    # UI 625 ps. Phases (ps after the mean crossing): rising 300 at VDD, 304 at
+    # VDD - 90 mV; falling 310 and 306. The held step's departures from the level
+    # held (eq. 6), min .. max: rising -2..+1 after the step down (reads 302..305),
+    # -3..+1 after the step up (297..301); falling +1..+2 (307..308) and -2..+2
+    # (308..312). Eq. (8), against the phase at VDD:
+    #   rise early: toggle 300 - 304 = -4, held max(300-304+2, 300-300+3) = 3 -> 3 held
+    #   rise late:  toggle 4, held max(304+1-300, 300+1-300) = 5              -> 5 held
+    #   fall early: toggle 310 - 306 = 4, held max(310-306-1, 310-310+2) = 3  -> 4 toggle
+    #   fall late:  toggle -4, held max(306+2-310, 310+2-310) = 2            -> 2 held
+    # Lines 100 ps early, 110 late at both levels (eq. 7):
+    #   early = min(300 - 3, 310 - 4) - 100 = 197 ps (rise_hi_held: 300 - 3)
+    #   late  = min(625 - 300 - 5, 625 - 310 - 2) - 110 = 203 ps (fall_hi_held: 312)
+    # against 200 and 205 with the toggle alone.
+    ui, p = 625e-12, 1e-12
+    ph = {("rise", "hi"): 300 * p, ("rise", "lo"): 304 * p,
+          ("fall", "hi"): 310 * p, ("fall", "lo"): 306 * p}
+    held = {("rise", "lo"): (-2 * p, 1 * p), ("rise", "hi"): (-3 * p, 1 * p),
+            ("fall", "lo"): (1 * p, 2 * p), ("fall", "hi"): (-2 * p, 2 * p)}
+    sup = budget.supply_term(ph, held)
+    for key, (v, src) in {("rise", "early"): (3, "held"), ("rise", "late"): (5, "held"),
+                          ("fall", "early"): (4, "toggle"),
+                          ("fall", "late"): (2, "held")}.items():
+        assert sup[key][0] == pytest.approx(v * p) and sup[key][1] == src
+    early = {"dj": 20 * p, "rj": 30 * p, "isi": 50 * p}
+    late = {"dj": 20 * p, "rj": 30 * p, "isi": 60 * p}
+    for h in (held, dict(reversed(list(held.items())))):
+        me, we, ml, wl, _, _ = budget.margins(ph, ui, early, late, h)
+        assert me == pytest.approx(197 * p) and we == "rise_hi_held"
+        assert ml == pytest.approx(203 * p) and wl == "fall_hi_held"
+    # the toggle alone, as before the held step was read
+    me, we, ml, wl, _, _ = budget.margins(ph, ui, early, late)
+    assert me == pytest.approx(200 * p) and we == "rise_hi"
+    assert ml == pytest.approx(205 * p) and wl == "fall_hi"
+    tog = budget.supply_term(ph)
+    assert tog[("rise", "early")] == (0.0, "none")
+    assert tog[("fall", "early")][0] == pytest.approx(4 * p)
+    assert tog[("fall", "early")][1] == "toggle"
+
+
+def test_held_departures_wrap_into_one_period():
+    # eq. (6), T = 1250 ps: a read at 1245 ps against a settled 5 ps is 10 ps
+    # early, not 1240 ps late; one at 20 ps is 15 ps late
+    d = budget.held_departures([1245e-12, 20e-12, 5e-12], 5e-12, 1250e-12)
+    assert d == pytest.approx([-10e-12, 15e-12, 0.0], abs=1e-18)
+    assert budget.held_extremes({("rise", "lo"): d}) == (
+        {("rise", "lo"): pytest.approx((-10e-12, 15e-12), abs=1e-18)})
+
+
+def test_held_step_read_nowhere_is_refused():
+    with pytest.raises(ValueError):
+        budget.held_extremes({("rise", "lo"): [1e-12], ("fall", "lo"): []})
+
+
 def test_phases_with_p_per_level():
     # P moves 10 ps later at VDD - 90 mV (the data path slows): the drooped
     # phase is 10 ps less than with one P
