@@ -20,14 +20,19 @@ Steps of `model` (each prints the CPU seconds it used):
            Wiener model of model/wiener.py; the transistor pulse's zero
            crossings at the preamp output less the model's give the data
            path's large-signal term (the whole eye moves by it, so P does).
-  clock    (at VDD and at VDD - 90 mV) host clock (1010.., from the midpoint)
-           -> pads -> channel -> pads -> clkpath at code 0: the rising and
-           falling crossings at the strobe line's input (the two nets that
-           lane/clkpath.spice wires to strobe_dly's first two ports), settled,
-           and the clock's slope at the pads; at the spine's far end the lane's
-           clock branch (subcircuit lane less its deserialiser) at deskew code
-           0, data pair static: its far end to CKL delay, settled, less the
-           deskew table's code 0 is the in-place term K (model/budget.py eq. 1).
+  clock    one deck, the supply stepped and held (design review E1): VDD for
+           60 ns and its window, a step down by 90 mV held 63.6 ns with the
+           VDD - 90 mV window at its end, a step up held 60 ns. Host clock
+           (1010.., from the midpoint) -> pads -> channel -> pads -> clkpath at
+           code 0: at each level's window the rising and falling crossings at
+           the strobe line's input (the two nets that lane/clkpath.spice wires
+           to strobe_dly's first two ports), settled, and the clock's slope at
+           the pads; at the spine's far end the lane's clock branch (subcircuit
+           lane less its deserialiser) at deskew code 0, data pair static: its
+           far end to CKL delay, settled, less the deskew table's code 0 is the
+           in-place term K (model/budget.py eq. 1). From 2 to 60 ns after each
+           step, the lane clock's phase against the host clock's edges, as
+           departures from the level's settled phase (model/budget.py eq. 6).
   tables   benches/strobe.sp and benches/deskew.sp with the header and netlist:
            their per-code lines (rise_hi_cNN ...) give the delay tables at VDD
            and VDD - 90 mV (model/tables.py), written as tables.json in the run
@@ -38,7 +43,8 @@ Steps of `model` (each prints the CPU seconds it used):
            the lane's edges come K after the tables'), window W =
            the worst-case eye width at the latch input less the host's DJ.
   margins  the budget of the architecture (section 4) at the trained codes,
-           early and late apart over both supply levels (model/budget.py).
+           early and late apart over both supply levels and the held step's
+           reads (model/budget.py eq. 5-8).
 `lane` goes on:
   settle   the loops' start (design review D1: no loop held by a source): an
            operating point of the settling deck (the clock path and the lane
@@ -118,19 +124,31 @@ DC_STEP = 0.010              # the preamp's DC sweep step, V: F is interpolated
                              # tt); each point costs ~270 Newton iterations at
                              # ff_cold (and falls into gmin stepping at 664 of
                              # 801 points with the default itl2): 58 -> 10 CPU-s
-# The clock deck's window, at each supply level: the host clock starts from the
-# midpoint, and the window opens 60 ns after its first edge, when the duty loops
-# of the strobe and deskew lines and the latch clock driver's coupling have
-# rested from the start's kick (the clkduty bench reads its periods 60 ns after
-# its start too); the crossings must have settled there (SETTLED). A window 3 ns
-# after the first edge (T0 + 6.5 ns) left the lane's far end to CKL moving by
-# 4.8 ps at ss_hot and 3.6 ps at ff_hot with the deskew line's duty loop in place.
-CLK_WIN = (T0 + 60.0e-9, T0 + 62.6e-9)
+# The clock deck: one deck whose supply steps by the droop and holds (design
+# review E1; architecture, section 2, Loops, and section 6). The host clock starts
+# from the midpoint at VDD, and the VDD window opens 60 ns after its first edge,
+# when the duty loops of the strobe and deskew lines and the latch clock driver's
+# coupling have rested from the start's kick (the clkduty bench reads its periods
+# 60 ns after its start too); the crossings must have settled there (SETTLED). A
+# window 3 ns after the first edge (T0 + 6.5 ns) left the lane's far end to CKL
+# moving by 4.8 ps at ss_hot and 3.6 ps at ff_hot with the deskew line's duty loop
+# in place. The supply then steps down by the droop at STEP_DN and holds; the lane
+# clock's phase is read from 2 to 60 ns after the step (HELD_READ), and the VDD -
+# 90 mV window opens 60 ns after it, at the hold's end; the supply steps up at
+# STEP_UP and holds, and the phase is read from 2 to 60 ns after that step too.
+CLK_WIN = {"hi": (T0 + 60.0e-9, T0 + 62.6e-9)}
 SETTLED = 3e-12
-# the clock deck runs on past its window so that the latch clock pair gives at
-# least two settled edges of each direction after the window opens (the far end
-# to CKL at deskew code 0 takes 0.6-0.9 ns over the corners)
+# each window reads on past its end so that the latch clock pair gives at least
+# two settled edges of each direction after the window opens (the far end to CKL
+# at deskew code 0 takes 0.6-0.9 ns over the corners); the steps come after that
 CLK_TAIL = 1.0e-9
+STEP_DN = CLK_WIN["hi"][1] + CLK_TAIL
+CLK_WIN["lo"] = (STEP_DN + 60.0e-9, STEP_DN + 62.6e-9)
+STEP_UP = CLK_WIN["lo"][1] + CLK_TAIL
+HELD_READ = (2e-9, 60e-9)    # the held step's reads, after each step
+CLK_STOP = STEP_UP + HELD_READ[1] + 0.2e-9
+STEP_EDGE = 60e-12           # the step's linear ramp: about the lane deck's droop edge
+                             # (its toggle's 1 kohm x 30 fF, 66 ps from 10 to 90 %)
 # the supply of the model's decks at each level; the pulse and preamp decks hold
 # the lane clock for the latches' static load on the preamp: CKL at 0, CKLB at
 # the supply, as benches/preamp.sp holds it (one latch tracks, the other
@@ -529,15 +547,26 @@ def preamp_deck(vdd, temp, vcm, raw_dc, raw_step, sup):
     return "\n".join(L) + "\n"
 
 
+def held_step_supply():
+    """The clock deck's supply: VDD, stepped down by the droop at STEP_DN and held,
+    stepped up at STEP_UP and held (linear ramps of STEP_EDGE)."""
+    pts = [(0.0, "{vdd}"), (STEP_DN, "{vdd}"), (STEP_DN + STEP_EDGE, f"{{vdd-{DROOP}}}"),
+           (STEP_UP, f"{{vdd-{DROOP}}}"), (STEP_UP + STEP_EDGE, "{vdd}")]
+    return "PWL(" + " ".join(f"{t * 1e9:.3f}n {v}" for t, v in pts) + ")"
+
+
 def clock_deck(vdd, temp, raw, nets, tstop, sup):
     """The host clock through the channel into clkpath at strobe code 0, and at
     the spine's far end the lane's clock branch (lane_clk) at deskew code 0, its
     data pair held at a static +1 by the host through the channel: the path from
-    the strobe line's input to the latch clock pair as the lane has it."""
+    the strobe line's input to the latch clock pair as the lane has it. sup: the
+    supply source's value (held_step_supply: the held step of design review E1)."""
     nclk = int(round((tstop - T0) / UI)) + 1
     clk = [1 if k % 2 == 0 else 0 for k in range(nclk)]
-    L = ["* karlrx clock deck: host clock to the strobe line's input"] + header_lines(vdd, temp)
+    L = ["* karlrx clock deck: host clock to the latch clock pair, the supply stepped "
+         "and held"] + header_lines(vdd, temp)
     L += includes() + [
+        "* the slice's supply: VDD, a held step down by the droop, a held step up",
         f"Vdd vdd 0 {sup}",
         f"Iref iref 0 {IREF}",
         "* the host clock starts from the midpoint (0), not from a -1 idle: after",
@@ -714,93 +743,130 @@ def front_end(rundir, corner, vdd, temp, lvl):
 
 
 def clock_arrival(rundir, vdd, temp):
-    """The clock deck at each supply level (static, as the delay tables are):
-    the rising and falling crossings at the strobe line's input, and the
-    clock's slope at the pads, over the window CLK_WIN, where they must have
-    settled. (One deck with a supply step in it was tried: at ss_hot the clock
-    receiver was still ringing 3 ns after the step, 10-20 ps; with the step
-    after the VDD window, the lane's far end to CKL was still 7.0-7.5 ps off 21
-    ns after it, since the latch clock driver's coupling settles to another
-    charge at each level with a time constant of about 60 ns. Starting the VDD
-    - 90 mV deck from the VDD deck's state did no better: design failures, the
-    run time of the model and lane benches.) And the lane's
-    own delay from the spine's far end to its latch clock pair at deskew code 0,
-    rising and falling (each CKL crossing from the last far-end crossing of the
-    same direction before it), over the CKL crossings after the window opens,
-    which must have settled too."""
+    """The clock deck, one run with the supply stepped and held (design review
+    E1): at each supply level's window (VDD before the step down, VDD - 90 mV at
+    the end of its hold), where they must have settled, the rising and falling
+    crossings at the strobe line's input and the clock's slope at the pads; and
+    the lane's own delay from the spine's far end to its latch clock pair at
+    deskew code 0, rising and falling (each CKL crossing from the last far-end
+    crossing of the same direction before it), over the CKL crossings from the
+    window's start to CLK_TAIL after its end, which must have settled too. After
+    each step, from 2 to 60 ns (HELD_READ), each CKL - CKLB crossing's phase
+    against the host clock's own edges (mod one clock period), as departures
+    from the settled phase of the level held, read at that level's window
+    (model/budget.py eq. 6). (Two decks, one at each level from its own start,
+    were used before: they show the levels, not the latch clock driver's
+    coupling taking its new charge, about 60 ns, after a step that holds; the
+    VDD - 90 mV window now sits 60 ns into the hold, not 60 ns after a start.)"""
     out = {}
     nets = strobe_input_nets()
-    t1, t2 = CLK_WIN
+    with Step("clock"):
+        raw = os.path.join(rundir, "clock.raw")
+        run_ngspice(clock_deck(vdd, temp, raw, nets, CLK_STOP, held_step_supply()),
+                    "clock", rundir)
+        c = read_raw(raw)
+    tc = c["time"]
+    if tc[-1] < CLK_STOP * 0.999:
+        fail(f"clock deck stopped at {tc[-1]:.3e} s")
+    a, b = (f"v(xclk.{n})" for n in nets)
+    if a not in c or b not in c:
+        fail(f"clock deck: no {a} / {b} in the raw file")
+    cin = c[a] - c[b]
+    pads = c["v(xcp)"] - c["v(xcn)"]
+    tfe, rfe = crossings_hyst(tc, c["v(cks)"] - c["v(cksb)"], 0.05)
+    tck, rck = crossings_hyst(tc, c["v(ckl)"] - c["v(cklb)"], 0.2)
+    xbar = {}
     for lvl in LVL:
-        with Step(f"clock_{lvl}"):
-            raw = os.path.join(rundir, f"clock_{lvl}.raw")
-            tstop = t2 + CLK_TAIL
-            run_ngspice(clock_deck(vdd, temp, raw, nets, tstop, SUPPLY[lvl]),
-                        f"clock_{lvl}", rundir)
-            c = read_raw(raw)
-            tc = c["time"]
-            if tc[-1] < tstop * 0.999:
-                fail(f"clock deck stopped at {tc[-1]:.3e} s")
-            a, b = (f"v(xclk.{n})" for n in nets)
-            if a not in c or b not in c:
-                fail(f"clock deck: no {a} / {b} in the raw file")
-            cin = c[a] - c[b]
-            pads = c["v(xcp)"] - c["v(xcn)"]
-            tr_ = crossings(tc, cin, 0.0, "rise")
-            tf_ = crossings(tc, cin, 0.0, "fall")
-            tr_, tf_ = tr_[(tr_ > t1) & (tr_ < t2)], tf_[(tf_ > t1) & (tf_ < t2)]
-            if len(tr_) < 2 or not np.any(tf_ > tr_[0]):
-                fail(f"clock deck: {len(tr_)} rising, {len(tf_)} falling crossings at the "
-                     f"strobe line's input in its window ({lvl})")
-            period = float(np.mean(np.diff(tr_)))
-            if abs(period - 2 * UI) > 5e-12:
-                fail(f"clock at the strobe input has period {period * 1e12:.1f} ps ({lvl})")
-            highs = np.array([tf_[tf_ > r][0] - r for r in tr_ if np.any(tf_ > r)])
-            c_fall = float(np.mean(highs))
-            # settled: the arrival (against the host's edges) and the high time
-            # each stay within SETTLED of themselves over the window
-            arr = (tr_ - T0) % (2 * UI)
-            if np.ptp(arr) > SETTLED or np.ptp(highs) > SETTLED:
-                fail(f"clock at the strobe line's input not settled in its window ({lvl}): "
-                     f"arrival over {np.ptp(arr) * 1e12:.1f} ps, high time over "
-                     f"{np.ptp(highs) * 1e12:.1f} ps")
-            tpx, _ = crossings(tc, pads, 0.0)
-            tpx = tpx[(tpx > t1) & (tpx < t2)]
-            k_clk = float(np.mean(np.abs(np.interp(tpx, tc, np.gradient(pads, tc)))))
-            # the lane's branch in place: far end (CKS - CKSB) -> CKL - CKLB, the
-            # deskew line at code 0 with the lane's tap, latches, c2c and wires
-            tfe, rfe = crossings_hyst(tc, c["v(cks)"] - c["v(cksb)"], 0.05)
-            tck, rck = crossings_hyst(tc, c["v(ckl)"] - c["v(cklb)"], 0.2)
-            far_ckl, dd = {}, {}
-            for e, want in (("rise", True), ("fall", False)):
-                a_ = tfe[rfe == want]
-                b_ = tck[(rck == want) & (tck > t1)]
-                dd[e] = np.array([x - a_[a_ < x][-1] for x in b_ if np.any(a_ < x)])
-                if len(dd[e]) < 2:
-                    fail(f"clock deck: {len(dd[e])} {e} crossings of the latch clock pair "
-                         f"after {t1 * 1e9:.1f} ns ({lvl})")
-                far_ckl[e] = float(np.mean(dd[e]))
-            # settled: the mean of each rising and the falling delay after it,
-            # which K takes (the AC-coupled driver's split between the edges
-            # drifts for tens of ns, in opposite directions)
-            n_ = min(len(dd["rise"]), len(dd["fall"]))
-            mid = 0.5 * (dd["rise"][:n_] + dd["fall"][:n_])
-            if np.ptp(mid) > SETTLED:
-                fail(f"clock deck: the lane's far end to CKL, both edges' mean, not settled "
-                     f"({lvl}): over {np.ptp(mid) * 1e12:.1f} ps")
-            out[lvl] = dict(t_rise=float(tr_[0]), c_fall=c_fall, k_clk=k_clk,
-                            far_ckl=far_ckl)
-            print(f"note: [{lvl}] clock at the strobe line's input ({nets[0]}/{nets[1]}): "
-                  f"rising {((tr_[0] - T0) % (2 * UI)) * 1e12:.1f} ps after a host rising "
-                  f"edge (mod 2 UI), falling {c_fall * 1e12:.1f} ps later (duty error "
-                  f"{(c_fall - UI) * 1e12:+.1f} ps); pad slope {k_clk * 1e-9:.3f} mV/ps; "
-                  f"the lane's far end to CKL at deskew code 0: rising "
-                  f"{far_ckl['rise'] * 1e12:.1f} ps, falling {far_ckl['fall'] * 1e12:.1f} ps "
-                  f"(over {np.ptp(dd['rise']) * 1e12:.1f} / {np.ptp(dd['fall']) * 1e12:.1f} ps; "
-                  f"their mean over {np.ptp(mid) * 1e12:.1f} ps)")
+        t1, t2 = CLK_WIN[lvl]
+        tr_ = crossings(tc, cin, 0.0, "rise")
+        tf_ = crossings(tc, cin, 0.0, "fall")
+        tr_, tf_ = tr_[(tr_ > t1) & (tr_ < t2)], tf_[(tf_ > t1) & (tf_ < t2)]
+        if len(tr_) < 2 or not np.any(tf_ > tr_[0]):
+            fail(f"clock deck: {len(tr_)} rising, {len(tf_)} falling crossings at the "
+                 f"strobe line's input in its window ({lvl})")
+        period = float(np.mean(np.diff(tr_)))
+        if abs(period - 2 * UI) > 5e-12:
+            fail(f"clock at the strobe input has period {period * 1e12:.1f} ps ({lvl})")
+        highs = np.array([tf_[tf_ > r][0] - r for r in tr_ if np.any(tf_ > r)])
+        c_fall = float(np.mean(highs))
+        # settled: the arrival (against the host's edges) and the high time
+        # each stay within SETTLED of themselves over the window
+        arr = (tr_ - T0) % (2 * UI)
+        if np.ptp(arr) > SETTLED or np.ptp(highs) > SETTLED:
+            fail(f"clock at the strobe line's input not settled in its window ({lvl}): "
+                 f"arrival over {np.ptp(arr) * 1e12:.1f} ps, high time over "
+                 f"{np.ptp(highs) * 1e12:.1f} ps")
+        tpx, _ = crossings(tc, pads, 0.0)
+        tpx = tpx[(tpx > t1) & (tpx < t2)]
+        k_clk = float(np.mean(np.abs(np.interp(tpx, tc, np.gradient(pads, tc)))))
+        # the lane's branch in place: far end (CKS - CKSB) -> CKL - CKLB, the
+        # deskew line at code 0 with the lane's tap, latches, c2c and wires
+        far_ckl, dd = {}, {}
+        for e, want in (("rise", True), ("fall", False)):
+            a_ = tfe[rfe == want]
+            b_ = tck[(rck == want) & (tck > t1) & (tck < t2 + CLK_TAIL)]
+            dd[e] = np.array([x - a_[a_ < x][-1] for x in b_ if np.any(a_ < x)])
+            if len(dd[e]) < 2:
+                fail(f"clock deck: {len(dd[e])} {e} crossings of the latch clock pair "
+                     f"in {t1 * 1e9:.1f}-{(t2 + CLK_TAIL) * 1e9:.1f} ns ({lvl})")
+            far_ckl[e] = float(np.mean(dd[e]))
+            # the settled phase of the lane clock against the host clock (eq. 6)
+            xbar[(e, lvl)] = circ_mean((b_ - T0) % (2 * UI), 2 * UI)
+        # settled: the mean of each rising and the falling delay after it,
+        # which K takes (the AC-coupled driver's split between the edges
+        # drifts for tens of ns, in opposite directions)
+        n_ = min(len(dd["rise"]), len(dd["fall"]))
+        mid = 0.5 * (dd["rise"][:n_] + dd["fall"][:n_])
+        if np.ptp(mid) > SETTLED:
+            fail(f"clock deck: the lane's far end to CKL, both edges' mean, not settled "
+                 f"({lvl}): over {np.ptp(mid) * 1e12:.1f} ps")
+        out[lvl] = dict(t_rise=float(tr_[0]), c_fall=c_fall, k_clk=k_clk,
+                        far_ckl=far_ckl)
+        print(f"note: [{lvl}] clock at the strobe line's input ({nets[0]}/{nets[1]}), "
+              f"window {t1 * 1e9:.1f}-{t2 * 1e9:.1f} ns: "
+              f"rising {((tr_[0] - T0) % (2 * UI)) * 1e12:.1f} ps after a host rising "
+              f"edge (mod 2 UI), falling {c_fall * 1e12:.1f} ps later (duty error "
+              f"{(c_fall - UI) * 1e12:+.1f} ps); pad slope {k_clk * 1e-9:.3f} mV/ps; "
+              f"the lane's far end to CKL at deskew code 0: rising "
+              f"{far_ckl['rise'] * 1e12:.1f} ps, falling {far_ckl['fall'] * 1e12:.1f} ps "
+              f"(over {np.ptp(dd['rise']) * 1e12:.1f} / {np.ptp(dd['fall']) * 1e12:.1f} ps; "
+              f"their mean over {np.ptp(mid) * 1e12:.1f} ps)")
     # the lo rising crossing taken to the same host edge as the hi one
     n = round((out["lo"]["t_rise"] - out["hi"]["t_rise"]) / (2 * UI))
     out["lo"]["t_rise"] -= n * 2 * UI
+    # the held step's reads (model/budget.py eq. 6): after the step down the level
+    # held is lo, after the step up hi
+    held, at = {}, {}
+    for lvl, t_step in (("lo", STEP_DN), ("hi", STEP_UP)):
+        r1, r2 = t_step + HELD_READ[0], t_step + HELD_READ[1]
+        for e, want in (("rise", True), ("fall", False)):
+            x_ = tck[(rck == want) & (tck >= r1) & (tck <= r2)]
+            if len(x_) < 0.8 * (r2 - r1) / (2 * UI):
+                fail(f"clock deck: {len(x_)} {e} crossings of the latch clock pair "
+                     f"{HELD_READ[0] * 1e9:g}-{HELD_READ[1] * 1e9:g} ns after the step to "
+                     f"{lvl}: the lane clock did not run through the held step")
+            held[(e, lvl)] = budget.held_departures((x_ - T0) % (2 * UI), xbar[(e, lvl)],
+                                                    2 * UI)
+            at[(e, lvl)] = x_ - t_step
+    # the VDD - 90 mV window's own settling: the phase's drift over the hold's last
+    # 10 ns (a read 60 ns into the hold, while the coupling still moves)
+    for (e, lvl), d in sorted(held.items()):
+        d = np.array(d)
+        tt_ = at[(e, lvl)]
+        last = tt_ > HELD_READ[1] - 10e-9
+        rate = np.polyfit(tt_[last], d[last], 1)[0] if last.sum() > 2 else float("nan")
+        i_lo, i_hi = int(np.argmin(d)), int(np.argmax(d))
+        print(f"note: held step to {'VDD - 90 mV' if lvl == 'lo' else 'VDD'}, CKL {e}: "
+              f"{len(d)} edges {HELD_READ[0] * 1e9:g}-{HELD_READ[1] * 1e9:g} ns after it, "
+              f"phase against the level's settled phase {d[i_lo] * 1e12:+.1f} ps (at "
+              f"{tt_[i_lo] * 1e9:.1f} ns) .. {d[i_hi] * 1e12:+.1f} ps (at "
+              f"{tt_[i_hi] * 1e9:.1f} ns); over the last 10 ns "
+              f"{rate * 1e12 * 1e-9:+.3f} ps/ns")
+    steady = {e: ((xbar[(e, "lo")] - xbar[(e, "hi")] + UI) % (2 * UI)) - UI for e in EDGES}
+    print(f"note: the lane clock's settled phase at VDD - 90 mV (the hold's end) against "
+          f"VDD (before the step) at codes 0/0: rise {steady['rise'] * 1e12:+.1f} ps, fall "
+          f"{steady['fall'] * 1e12:+.1f} ps")
+    out["held"] = held
     return out
 
 
@@ -914,7 +980,13 @@ def run_model(rundir, corner, vdd, temp):
                   "aperture": APERTURE}
         early[l] = dict(common, isi=f["tl"] - f["tx"], offset=f["tlo"] - f["tl"])
         late[l] = dict(common, isi=f["tx"] + UI - f["tr"], offset=f["tr"] - f["tro"])
-    me, we, ml, wl, all_e, all_l = budget.margins(ph, UI, early, late)
+    # the held step's reads (model/budget.py eq. 6-8) beside the word-rate toggle
+    try:
+        held = budget.held_extremes(ck["held"])
+    except ValueError as e:
+        fail(f"held step: {e}")
+    sup = budget.supply_term(ph, held)
+    me, we, ml, wl, all_e, all_l = budget.margins(ph, UI, early, late, held)
     tab_supply = {e: times[(e, "lo")] - times[(e, "hi")] for e in EDGES}
     ph_supply = {e: ph[(e, "lo")] - ph[(e, "hi")] for e in EDGES}
     ckl_duty = {l: (times[("fall", l)] - times[("rise", l)]) - UI for l in LVL}
@@ -937,12 +1009,20 @@ def run_model(rundir, corner, vdd, temp):
         print(f"note: {e} edge at {l}: {v * 1e12:.1f} ps after the mean crossing, "
               f"margin early {all_e[f'{e}_{l}'] / UI:.3f} UI, late "
               f"{all_l[f'{e}_{l}'] / UI:.3f} UI")
+    for (e, l), (dmin, dmax) in sorted(held.items()):
+        print(f"note: held step to {l}, {e} edge: {dmin * 1e12:+.1f} .. {dmax * 1e12:+.1f} ps "
+              f"from the level's settled phase: {(ph[(e, l)] + dmin) * 1e12:.1f} .. "
+              f"{(ph[(e, l)] + dmax) * 1e12:.1f} ps after the mean crossing, margin early "
+              f"{all_e[f'{e}_{l}_held'] / UI:.3f} UI, late {all_l[f'{e}_{l}_held'] / UI:.3f} UI")
+    for (e, side), (v, src) in sorted(sup.items()):
+        print(f"note: supply term, {e} edge, {side}: {v * 1e12:.1f} ps ({src}; model/budget.py "
+              f"eq. 8)")
     print(f"note: worst early: {we}; worst late: {wl}")
     if duty_s * 1e12 > duty.row_limit_ps(ROOT):
         lim = duty.row_limit_ps(ROOT) * 1e-12
         me9, _, ml9, _, _, _ = budget.margins(
             ph, UI, {l: dict(early[l], duty=lim) for l in LVL},
-            {l: dict(late[l], duty=lim) for l in LVL})
+            {l: dict(late[l], duty=lim) for l in LVL}, held)
         print(f"note: not judged: with the duty line at the row's limit ({lim * 1e12:g} ps) "
               f"the margins would read early {me9 / UI:.4f} UI, late {ml9 / UI:.4f} UI")
     h = fr["hi"]
@@ -955,6 +1035,9 @@ def run_model(rundir, corner, vdd, temp):
                         sum_late=max(sum(late[l].values()) for l in LVL),
                         me=me, ml=ml, corner=corner, rundir=rundir,
                         scode=scode, dcode=dcode, status=status)
+    # the held step's worst phase excursion: the largest |d| of eq. (6) over both
+    # steps, both edges and every read from 2 to 60 ns after the step
+    held_worst = max(max(abs(a), abs(b)) for a, b in held.values())
     isi_e = max(early[l]["isi"] for l in LVL)
     isi_l = max(late[l]["isi"] for l in LVL)
     ofs_e = max(early[l]["offset"] for l in LVL)
@@ -974,6 +1057,11 @@ def run_model(rundir, corner, vdd, temp):
             ("budget_supply_fall_ps", tab_supply["fall"] * 1e12, ".1f"),
             ("phase_supply_rise_ps", ph_supply["rise"] * 1e12, ".1f"),
             ("phase_supply_fall_ps", ph_supply["fall"] * 1e12, ".1f"),
+            ("held_step_phase_ps", held_worst * 1e12, ".1f"),
+            ("held_step_early_ps", -min(v[0] for v in held.values()) * 1e12, ".1f"),
+            ("held_step_late_ps", max(v[1] for v in held.values()) * 1e12, ".1f"),
+            ("supply_early_ps", max(sup[(e, "early")][0] for e in EDGES) * 1e12, ".1f"),
+            ("supply_late_ps", max(sup[(e, "late")][0] for e in EDGES) * 1e12, ".1f"),
             ("budget_aperture_ps", APERTURE * 1e12, ".1f"),
             ("preamp_large_signal_ps", 0.5 * (fr["hi"]["wdly"] + fr["lo"]["wdly"]) * 1e12,
              ".1f"),
