@@ -63,10 +63,14 @@ Steps of `model` (each prints the CPU seconds it used):
            the same host, same parameters and pattern, drives 100 ohm for VOD.
   check    Q[7:0] read at WCK falling edges, rebuilt into the bit stream, aligned
            once against PRBS7, errors counted after start-up (which ends at the
-           deserialiser's first load, LD); eye height at the
-           preamp output at the lane clock's mean sampling phases (every bit)
-           against the model's at the same phases; supply sensitivity (rising
-           and falling lane-clock edges apart), energy at the full supply (the
+           deserialiser's first load, LD), over every word. The timing readings
+           start once the lane clock has settled (design review E4: the first
+           word edge after which every CKL half period holds within 15 ps of
+           625 ps; at least 127 bits must remain, or the bench fails): eye
+           height at the preamp output at the lane clock's mean sampling phases
+           (every bit) against the model's at the same phases, the sampling
+           phases against the model's, the CKL duty, supply sensitivity (rising
+           and falling lane-clock edges apart). Energy at the full supply (the
            full-supply words of the droop) and over the drooped supply, launch;
            the loops' state (VC - VR of the strobe line's duty loop at each
            supply level, the coupling gates against their bias) and the lane
@@ -1460,6 +1464,39 @@ def run_lane(rundir, corner, vdd, temp, mod):
     return figs
 
 
+CKL_SETTLED = 15e-12         # the lane clock has settled once every half period
+                             # holds within this of UI (design review E4: +-133 ps
+                             # 20-30 ns into the lane deck at tt, within +-15 ps
+                             # only after 60 ns)
+MIN_TIMING_BITS = 127        # bits after the settling that the timing readings need:
+                             # one PRBS7 period, so that the eyes see every pattern
+
+
+def ckl_settled(tc, tw, t_start, tstop):
+    """Where the lane's timing readings start (design review E4): the first word
+    edge (WCK falling, in tw) at or after the last CKL - CKLB crossing (tc) that
+    ends a half period more than CKL_SETTLED from UI. Returns (t_read, (min, max)
+    of the half periods less UI that end after t_read, the same over those that
+    end after t_start). Too few settled bits left, or none, fails the bench."""
+    hp = np.diff(tc) - UI
+    end = tc[1:]
+    bad = np.nonzero(np.abs(hp) > CKL_SETTLED)[0]
+    t_set = end[bad[-1]] if len(bad) else tc[0]
+    later = tw[tw >= t_set]
+    if len(later) == 0 or (tstop - later[0]) / UI < MIN_TIMING_BITS:
+        fail(f"the lane clock's half periods hold within +-{CKL_SETTLED * 1e12:.0f} ps of "
+             f"{UI * 1e12:.0f} ps only from {t_set * 1e9:.2f} ns: "
+             f"{max(0.0, (tstop - t_set) / UI):.0f} bits remain, fewer than the "
+             f"{MIN_TIMING_BITS} the timing readings need")
+    t_read = float(max(later[0], t_start))
+    r = end > t_read
+    a = end > t_start
+    if r.sum() < 2 or a.sum() < 2:
+        fail("too few lane-clock half periods after the start-up")
+    return t_read, (float(hp[r].min()), float(hp[r].max())), \
+        (float(hp[a].min()), float(hp[a].max()))
+
+
 def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
     """The lane deck's figures from its raw file (words, errors, launch, droop,
     supply sensitivity, eyes against the model, energy)."""
@@ -1495,9 +1532,9 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
         if besterr is None or e < besterr:
             bestk, besterr = k, e
     bits_checked = len(rx)
-    # the timing, eye, droop and energy readings start at the first compared
-    # word's WCK edge (with one skipped word they started a word earlier than
-    # the words, at the same instant as now)
+    # the droop, energy and loop readings start at the first compared word's WCK
+    # edge; the timing readings (ps/mV, phases, duty, eyes) once the lane clock
+    # has settled (t_read, below; design review E4)
     t_start = tw[0]
     print(f"note: {len(tw)} words from WCK falling edges after the first load (LD at "
           f"{ld[0] * 1e9:.2f} ns; first word at {tw[0] * 1e9:.2f} ns); stream aligned once against "
@@ -1530,10 +1567,21 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
     tpd, _ = crossings(t, w["v(xdp)"] - w["v(xdn)"], 0.0)
     if len(tpc) == 0 or len(tc) == 0:
         fail("the forwarded clock never reached the clock pins or the latch clock pair")
-    dc, okc, _ = pair_delays(th_c, tc, "CKL", t_start)
-    dx, okx, _ = pair_delays(th_d, tx, "VP-VN", t_start)
-    dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins", t_start)
-    dpd, okpd, _ = pair_delays(th_d, tpd, "data pins", t_start)
+    # ---- the lane clock settled (design review E4): the timing readings (ps/mV,
+    # the sampling phases, the duty, the eyes) start at the first word edge after
+    # which every half period of CKL - CKLB holds within CKL_SETTLED of UI, to the
+    # run's end; the errors above are counted over every word from the first load
+    t_read, hp_read, hp_all = ckl_settled(tc, tw, t_start, tstop)
+    print(f"note: the lane clock's half periods hold within +-{CKL_SETTLED * 1e12:.0f} ps "
+          f"of {UI * 1e12:.0f} ps from {t_read * 1e9:.2f} ns: timing read over the "
+          f"{int(np.sum(tw > t_read))} words after it ({(tstop - t_read) / UI:.0f} bits), "
+          f"half periods {UI * 1e12 + hp_read[0] * 1e12:.1f}..{UI * 1e12 + hp_read[1] * 1e12:.1f}"
+          f" ps there; over every compared word (from {t_start * 1e9:.2f} ns) "
+          f"{UI * 1e12 + hp_all[0] * 1e12:.1f}..{UI * 1e12 + hp_all[1] * 1e12:.1f} ps")
+    dc, okc, _ = pair_delays(th_c, tc, "CKL", t_read)
+    dx, okx, _ = pair_delays(th_d, tx, "VP-VN", t_read)
+    dpc, okpc, _ = pair_delays(th_c, tpc, "clock pins", t_read)
+    dpd, okpd, _ = pair_delays(th_d, tpd, "data pins", t_read)
     if not (okc.all() and okx.all() and okpc.all() and okpd.all()):
         print(f"note: unpaired edges: CKL {np.sum(~okc)}, VP-VN {np.sum(~okx)}, "
               f"clock pins {np.sum(~okpc)}, data pins {np.sum(~okpd)}")
@@ -1560,10 +1608,10 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
                  "each other: the droop did not reach them")
         return np.polyfit(vbar - vdd, d, 1)[0] * 1e9
 
-    sel = (tc > t_start) & okc
+    sel = (tc > t_read) & okc
     rc, dcs = crise[sel], dc[sel]
     vc_ = np.array([mean_supply(a, b, chan_c) for a, b in zip(tc[sel], dcs)])
-    selx = (tx > t_start) & okx
+    selx = (tx > t_read) & okx
     dxs = dx[selx]
     vx_ = np.array([mean_supply(a, b, chan_d) for a, b in zip(tx[selx], dxs)])
     k_data = slope(vx_, dxs, "data")
@@ -1595,7 +1643,7 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
         """min over ones - max over zeros of VP - VN at T0 + dmean + k UI + ph."""
         k = np.arange(len(bits))
         tk = T0 + dmean + k * UI + ph
-        o = (tk > t_start) & (tk < t[-1])
+        o = (tk > t_read) & (tk < t[-1])
         v = np.interp(tk[o], t, vdiff)
         b = np.array(bits)[k[o]]
         return float(v[b == 1].min() - v[b == 0].max())
@@ -1739,7 +1787,7 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
           f"{np.max(highs['hi']) * 1e12:+.1f}), {duty['lo']:+.1f} ps at VDD - 90 mV "
           f"({len(highs['lo'])}, {np.min(highs['lo']) * 1e12:+.1f}.."
           f"{np.max(highs['lo']) * 1e12:+.1f})")
-    tg = np.arange(t_start, t[-1], 2e-12)
+    tg = np.arange(t_read, t[-1], 2e-12)
     np.savez_compressed(os.path.join(rundir, "eye.npz"), t=tg,
                         v=np.interp(tg, t, vdiff), ui=UI, t0=T0 + dmean,
                         samp=ph_r, corner=corner, rundir=rundir,
@@ -1759,6 +1807,10 @@ def check_lane(raw, bits, tstop, corner, vdd, mod, rundir, st=None):
             ("eye_height_sampled_mv", eye_s * 1e3, ".1f"),
             ("eye_width_ps", eye_w, ".1f"),
             ("phase_model_error_ps", ph_err * 1e12, ".1f"),
+            ("ckl_half_period_spread_ps", max(abs(x) for x in hp_read) * 1e12, ".1f"),
+            ("ckl_half_period_spread_all_ps", max(abs(x) for x in hp_all) * 1e12, ".1f"),
+            ("timing_from_ns", t_read * 1e9, ".2f"),
+            ("timing_bits", (tstop - t_read) / UI, ".0f"),
             ("energy_pj_per_bit", energy, ".3f"),
             ("energy_droop_avg_pj_per_bit", energy_droop, ".3f"),
             ("stb_vc_vr_hi_mv", vcvr_hi, ".2f"), ("stb_vc_vr_lo_mv", vcvr_lo, ".2f"),
