@@ -963,7 +963,7 @@ def run_model(rundir, corner, vdd, temp):
         print(f"note: training status {status}: strobe {scode}, deskew {dcodes}, "
               f"flagged {flagged}, {words} words checked after training")
     # ---- margins
-    times = budget.sample_times({l: ck[l]["c_fall"] for l in ck},
+    times = budget.sample_times({l: ck[l]["c_fall"] for l in LVL},
                                 {"strobe_ps": tabs["strobe"], "deskew_ps": tabs["deskew"]},
                                 scode, dcode, kin)
     ph = budget.phases(times, p_lvl, UI)
