@@ -255,6 +255,27 @@ findings. Attempts at a limit still pending are numbered.
   review (Review of the free loops) allows a sampler deck to drive the sampler's own clock pins: no
   fault.
 
+- **A held supply step moves the lane clock (E1)** (signoff sim model and lane on b1f3ff3, tt, ss_hot,
+  ss_cold): margin_early 0.2367 UI at ss_hot against 0.25. After a 90 mV step up that holds, the
+  falling CKL edge comes 11.9-15.5 ps early over the whole 2-60 ns read, the rising 4.8-9.2 ps late;
+  after the step down the falling edge is up to 14.0 ps late at 2.4 ns and back within 0.2 ps at 60
+  ns. Worst 8.3 ps at tt, 2.1 at ss_cold. Cause: the latch clock driver's ~60 ns AC coupling takes a
+  new charge after a step that holds, and the rising/falling split moves with it; the word-rate
+  toggle averages it away. Open (margin_early): a new latch clock driver (E6).
+- **The VDD - 90 mV window read inside the hold** (b1f3ff3 against f6fa01f, tt): K at VDD - 90 mV
+  from 6.9 to 13.9 ps, the toggle term from 6.7/7.7 to 13.8/14.7 ps: the window sits 60 ns into a
+  held step, where the coupling still moves 0.03-0.1 ps/ns. Open (held-step-reference; E6).
+- **The clock deck's start is not repeatable** (tt, decks of f6fa01f and b1f3ff3): the same deck run
+  outside signoff read far end to CKL 697.2/716.1 ps, three signoff runs 694.5/707.8; the spine's
+  far end 27 ps apart at 60 ns. Cause: the host clock starts at the midpoint, where the clock path
+  balances, and the spine chatters before the clock reaches the pads; the strobe loop carries that
+  state past 60 ns. Open (clock-deck-start): start from the lane decks' still level, untried.
+- **The lane read its timing from a start transient (E4)**: CKL's half periods -133..+129 ps off 625
+  ps over 20-30 ns (CI of a888ae9). Fix (7b32b6f): timing read only after every half period holds
+  within 15 ps (from 61.2 ns at tt and ss_hot, 195 bits; spread 14.1/14.4 ps there, 132.8/112.6 ps
+  over every word); errors still counted over every word. phase_model_error then read 7.7 ps at tt
+  (15.3 before) and 2.6 ps at ss_hot (7.7 before) on b1f3ff3: attempt 4 at that row.
+
 ## Run time and CI
 
 - **Strobe bench**, strobe-bench-cpu (2 CPU-minutes): now 280-318 CPU-s a corner (H_stb_C on
