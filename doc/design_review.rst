@@ -204,7 +204,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - A held 90 mV supply step is simulated nowhere; after one, the spine-to-CKL delay is still +7.0 ps (tt) and +7.5 ps (ss_hot) off 21 ns later (design-time decks s1_tt, s1_ss_hot on 63ecac1).
      - high
      - The latch clock's phase follows a held step within the supply budget; the model's supply term takes the worst over a held step.
-     - In work: the model bench's clock deck with a held supply step, printing the phase excursion 2-60 ns after it; the margins judged with it at every corner.
+     - Built (b1f3ff3): one clock deck steps the supply down and up and holds each, reading CKL's phase 2-60 ns after each step; the supply term takes the worse of that and the toggle. held_step_phase_ps 8.3 (tt), 15.5 (ss_hot), 2.1 ps (ss_cold); margin_early 0.2367 UI at ss_hot, open (``karlrx:spec:margin_early``; fix E6).
    * - E2
      - The strobe tables are read while the strobe line's duty loop still moves (line duty -21.4..+9.5 ps against 0.90-7.71 ps settled); K is read at strobe code 0 only.
      - high
@@ -214,12 +214,12 @@ commit. Where a finding is open, the row names its key in the pending list
      - The latch bench clocks its cell with 60 ps edges and high levels >= 0.85 V; the driver gives 127-170 ps and 0.764 V at ss_cold_rclow; the model's 10 ps aperture is an allocation no bench measures.
      - high
      - The latch judged at the clock the driver gives it; the model's aperture line the measured one.
-     - In work: the latch bench at the driver's slowest edge and lowest high level, clk-q and the aperture as own rows (row latch_aperture; ``model-aperture``).
+     - Built (ec99200): the latch bench at 170 ps edges, its rows at interface 3's levels (0.85 V lowest high) and apart at the driver's 0.76 V (latch_*_low); latch_aperture 4.83-11.87 ps, open at ss_hot (11.87); the _low rows open at ss_hot and ss_cold; the model's aperture line from that run (``latch-aperture-model``).
    * - E4
      - The lane reads its timing from 21 ns, while CKL still settles from its start (half periods -133..+129 ps off 625 ps over 20-30 ns at tt, CI of a888ae9).
      - high
      - Timing readings start once the clock has settled; errors still counted over every word.
-     - In work: the lane bench prints CKL's half-period spread over the words it reads timing from (``strobe-loop-lane``).
+     - Built (7b32b6f): timing read after every CKL half period holds within 15 ps (from 61.2 ns; spread 14.1 ps at tt, 14.4 at ss_hot on b1f3ff3), errors over every word; printed as ckl_half_period_spread_ps.
    * - E5
      - A store of finished runs (benches/simstore.py) shared results between benches and a fault's reruns, against the rule that benches share no results, and hid each bench's cost (model 0.2 CPU-minutes in CI).
      - medium
