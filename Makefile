@@ -2,7 +2,9 @@
 #   make netlists            xschem leaf cells -> build/netlists/*.spice
 #   make lane                set-up, then the lane at tt (writes doc/eye_tt.png, doc/channel_loss.png)
 #   make bench B=strobe CORNER=tt   one bench at one corner, while designing
-#   make test                netlists, pytest, the whole signoff run
+#   make layout              the sampler's layout in Magic -> build/layout/sampler.gds (layout/sampler.tcl)
+#   make layout-png          its picture, doc/sampler_layout.png (layout/render.py, KLayout)
+#   make test                netlists, pytest, the layout, the whole signoff run and the sampler's
 #   make clkduty-mc          outside CI: the clkduty bench's 30 mismatch samples -> doc/clkduty_mc.md
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +18,7 @@ B ?= lane
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists channel lane bench test pytest signoff clean table clkduty-mc
+.PHONY: all setup netlists channel lane bench test pytest signoff clean table clkduty-mc layout layout-png
 all: netlists
 
 setup: $(VENV)/.done
@@ -49,8 +51,24 @@ lane: setup netlists
 pytest: setup
 	$(PY) -m pytest -q tests
 
-test: setup netlists pytest
+# The sampler's layout: Magic in batch runs the script, which places the kit's devices and
+# paints the wires (about 20 s); it is drawn afresh each time, so that a patched copy (the
+# layout fault of signoff/sampler.toml) is never judged on an old GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: netlists
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl > build/layout.log 2>&1 < /dev/null
+	@! grep -q 'Error' build/layout.log || { grep 'Error' build/layout.log >&2; exit 1; }
+	@test -s build/layout/sampler.gds || { echo "no build/layout/sampler.gds; see build/layout.log" >&2; exit 1; }
+
+# KLayout's Python module (PYTHON_EXE on these machines) draws the picture.
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/sampler.gds doc/sampler_layout.png
+
+test: setup netlists pytest layout
 	signoff run signoff/karlrx.toml
+	signoff run signoff/sampler.toml
 
 # Outside CI (an unmet, long own row: architecture, section 4, run time): the
 # CKL duty under mismatch, every sample recorded in doc/clkduty_mc.md.

@@ -3,7 +3,7 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path,
 * transistors, from the clock pads to the latches' clock pair: term, the clock receiver's
 * preamps, the strobe line with its duty loop, the spine with seven other lanes' loads
 * (lane/clkpath.spice), and the lane under test's clock: its spine tap, deskew line, the
-* two latches (the sampler, lane/sampler.spice) and the lane's c2c, with the wires of
+* two latches (the sampler, drawn: its extracted netlist) and the lane's c2c, with the wires of
 * lane/lane.spice. The deserialiser behind the c2c is left out (it loads only the c2c's
 * CMOS outputs, here 15 fF a side as in the lane): it holds 40 % of the lane's devices
 * and does not touch CKL/CKLB.
@@ -53,7 +53,6 @@ karlrx clkduty: duty error of the latches' clock pair over the whole clock path,
 *   duty_err_abs_ps the larger magnitude of the two
 .include $ROOT/lane/clkrx.spice
 .include $ROOT/lane/clkpath.spice
-.include $ROOT/lane/sampler.spice
 
 * code pins (cpin 0: codes 0/0; 1: the supply, the full codes) and the start values of the state nodes, set per pass
 .param cpin=0

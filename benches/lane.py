@@ -147,12 +147,11 @@ NOISE_V = 2e-3               # rms noise on data and on clock
 OFFSET_V = 20e-3             # the offset row's limit, input-referred
 APERTURE = 10e-12            # latch aperture and resolution (latch bench allocation)
 
-# every hand-written level under lane/ (sampler, clkrx, lane, clkpath, and any
+# every hand-written level under lane/ (clkrx, lane, clkpath, and any
 # level added there), included by every deck of this bench
 LEVELS = sorted(os.path.relpath(p, ROOT) for p in glob.glob(os.path.join(ROOT, "lane",
                                                                           "*.spice")))
-NEEDED_LEVELS = ["lane/sampler.spice", "lane/clkrx.spice", "lane/lane.spice",
-                 "lane/clkpath.spice"]
+NEEDED_LEVELS = ["lane/clkrx.spice", "lane/lane.spice", "lane/clkpath.spice"]
 BENCH_PARTS = ["board/host.spice", "board/chan.spice", "board/pad.spice"]
 CPU = {}
 
@@ -472,7 +471,7 @@ def includes():
 
 
 def sampler_line(inp, inn, vp, vn):
-    return instance("Xsamp", os.path.join(ROOT, "lane/sampler.spice"), "sampler", {
+    return instance("Xsamp", env("SIGNOFF_NETLIST"), "sampler", {
         "INP": inp, "INN": inn, "CKL": "ckl", "CKLB": "cklb", "QE": "qe", "QO": "qo",
         "VP": vp, "VN": vn, "NBIAS": "nbias", "VDD": "vdd", "VSS": "0"})
 

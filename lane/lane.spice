@@ -19,7 +19,7 @@ CWQ2 QO VSS 9f
 * branch and its loads (the start-up run, the settling pass of the lane bench) without the
 * deserialiser's 1242 MOSFETs; `lane` above adds the deserialiser and its wires.
 *   term    100 ohm res_high_po across the pad pair
-*   sampler preamp + latch_e (CKL rising) + latch_o (CKL falling), lane/sampler.spice
+*   sampler preamp + latch_e (CKL rising) + latch_o (CKL falling), cells/sampler.sch (drawn)
 *   deskew  5-bit per-lane delay in current mode: the spine pair CKS/CKSB (current mode, levels
 *           VDD and about VDD - 0.4 V) -> the latches' clock pair CKL/CKLB (levels referenced to
 *           VSS: about 0 V and tail current * resistance, about 0.95 V at tt)
