@@ -114,15 +114,16 @@ proc devcell {gen pars} {
 #                             devices stand in columns: rises of two nets never meet; checked)
 #   {channel NAME LOW HIGH}   LOW tracks for the row below, HIGH for the row above; a net in
 #                             both halves is joined on metal 2 where neither row rises
-#   {row NAME h RING}         devices up to h um tall, centred, in a guard ring 0.6 um clear
-#                             (p: p+ taps to VSS; n: n+ in an n-well, to VDD)
+#   {row NAME h RING [ALIGN]} devices up to h um tall, centred (or against its top, t, or
+#                             its foot, b), in a guard ring 0.6 um clear (p: p+ taps to VSS;
+#                             n: n+ in an n-well, to VDD)
 # Tracks are 0.4 um of metal 3 at a 0.8 um pitch, listed bottom to top; "A|B" is one track
 # for two nets whose wires do not overlap (checked); "-" leaves a track empty, so that the
 # nets that the sampler's speed rests on (VP/VN, LON/LOP) have no near neighbour.
 proc stack {items} {
     set y 0.0; set below ""; set open {}
     foreach it $items {
-        lassign $it kind name a b
+        lassign $it kind name a b al
         if {$kind eq "channel"} {
             set ::SPLIT($name) [expr {[llength $it] == 4}]
             set halves [expr {$::SPLIT($name) ? [list u $a d $b] : [list s $a]}]
@@ -144,6 +145,7 @@ proc stack {items} {
         } else {
             set ::ROW($name) [list [+ $y 0.3] [+ $y 0.9] [+ $y 0.9 $a] [+ $y 1.5 $a] $b]
             set ::DNCH($name) $below; set ::UPCH($name) ""
+            set ::ALIGN($name) [expr {$al eq "" ? "c" : $al}]
             set ::XL($name) 1e9; set ::XR($name) -1e9
             lappend open $name
             set y [+ $y 1.8 $a]
@@ -197,7 +199,11 @@ proc put {rw c x d g s {rot 0} {dy 0} {off 0}} {
     lassign $::ROW($rw) yb a0 a1 yt kind
     if {$by2 - $by1 > $a1 - $a0 + 0.001} {error "$c ([- $by2 $by1] um) is taller than row $rw"}
     set x [g $x]
-    set y [g [+ [- [/ [+ $a0 $a1] 2.0] [/ [+ $by1 $by2] 2.0]] $dy]]
+    switch $::ALIGN($rw) {
+        t {set y [g [+ [- $a1 $by2] $dy]]}
+        b {set y [g [+ [- $a0 $by1] $dy]]}
+        default {set y [g [+ [- [/ [+ $a0 $a1] 2.0] [/ [+ $by1 $by2] 2.0]] $dy]]}
+    }
     if {$y + $by1 < $a0 - 0.001 || $y + $by2 > $a1 + 0.001} {error "$c leaves row $rw"}
     box position ${x}um ${y}um
     getcell $c [lindex {0 90 270} $rot] child 0 0
@@ -271,6 +277,9 @@ proc col {p n {gap 0.35}} {
         set c [devcell $gen [list w $wf l $l nf $nf]]
         lappend cs $c
         set x [max $x [- $::CUR [lindex $::BOX($c) 0]]]
+        foreach gc $::GATE($c) {
+            if {[lindex $gc 1] < 0} {set x [max $x [- $::CUR [lindex $::STRIP($c) 0 0] -0.68]]}
+        }
     }
     set r $::CUR
     foreach dv [list $p $n] c $cs rw [list $::PR $::NR] {
@@ -370,7 +379,7 @@ proc tracks {} {
 }
 
 proc begin {cell} {
-    foreach a {TY EXT ROW UPCH DNCH STUBS SPLIT XL XR} {array unset ::$a}
+    foreach a {TY EXT ROW UPCH DNCH STUBS SPLIT XL XR ALIGN} {array unset ::$a}
     set ::ENDS {}; set ::JOIN {}; set ::RISERS {}
     set ::CELL $cell
     load $cell -silent
@@ -390,15 +399,18 @@ set PH sky130_fd_pr__pfet_01v8_hvt
 # channel CA between them; RN the core: clock pair M88/M87, loads R86/R85 (turned a
 # quarter, stacked), cross pair M83/M84 and input pair M81/M82, whose outputs LON/LOP meet
 # the converters' gates in CN. The input pair stands at the top right, under the ports:
-# the right edge faces the preamp in latch_e (latch_o is its mirror image).
+# the right edge faces the preamp in latch_e (latch_o is its mirror image). RD and RP are
+# 2.9 um tall, their devices drawn against CA (RD's top, RP's foot), so that the rises of
+# SA, SB, X1, X2, R1 and R2 to it are short; QP leaves at the cell's foot, straight down
+# from CA, which halves its riser.
 begin sampler_latch
 stack {
     {channel C0 {VSS}}
     {row RB 5.8 p}
     {channel CB {T NL PB NBIAS} {CKB CK SAN|SBN VSS}}
-    {row RD 4.6 p}
-    {channel CA {R1|R2 SA X2 X1 SB QN|QP}}
-    {row RP 4.9 n}
+    {row RD 2.9 p t}
+    {channel CA {R1|QP|R2 SA X1|QN|X2 SB}}
+    {row RP 2.9 n b}
     {channel CN {VDD CK PB NL LON - LOP} {LOP - LON T}}
     {row RN 4.0 p}
     {channel CC {DP - DN - SI SX CK VDD CKB VSS}}
@@ -411,27 +423,28 @@ ring RB d
 
 set PR RP; set NR RD
 set CUR 1.5
-col [list $P 4 0.5 1 {PB u} {PB u} {VDD u}] {}             ;# M8P
-col [list $P 4 0.5 1 {NL u} {PB u} {VDD u}] {}             ;# M8Q
-# the set-reset stage: output inverters and keepers as columns, SB's terminals at the
-# left, SA's at the right, the two input stacks (M862/M853 on X1, M861/M851 on X2) next
-# to the converters
-col [list $P 2 0.15 1 {QN d} {SB d} {VDD u}] [list $N 1 0.15 1 {QN u} {SB u} {VSS d}]         ;# M841 M842
-col [list $P 0.42 0.3 1 {SB d} {SA d} {VDD u}] [list $N 0.42 0.15 1 {SB u} {SA u} {VSS d}]    ;# M857 M858
-col [list $P 0.42 0.3 1 {SA d} {SB d} {VDD u}] [list $N 0.42 0.15 1 {SA u} {SB u} {VSS d}]    ;# M855 M856
-col [list $P 2 0.15 1 {QP d} {SA d} {VDD u}] [list $N 1 0.15 1 {QP u} {SA u} {VSS d}] 1.0     ;# M831 M832
-col {} [list $NL 3 0.15 1 {SBN d} {CK d} {VSS d}]          ;# M854
-col [list $P 1.5 0.15 1 {SB d} {X1 d} {VDD u}] [list $NL 1.5 0.15 1 {SB u} {X1 u} {SBN d}]    ;# M862 M853
-col [list $P 1.5 0.15 1 {SA d} {X2 d} {VDD u}] [list $NL 1.5 0.15 1 {SA u} {X2 u} {SAN d}]    ;# M861 M851
-col {} [list $NL 3 0.15 1 {SAN d} {CK d} {VSS d}] 1.0      ;# M852
-col [list $PL 3 0.35 1 {X1 d} {LOP u} {VDD u}] {}          ;# M813
-col {} [list $N 4 0.15 1 {X1 u} {R1 u} {VSS d}]            ;# M814
-col [list $PL 3 0.35 1 {R1 d} {LON u} {VDD u}] [list $N 1 0.15 1 {R1 u} {R1 u} {VSS d}] 1.0   ;# M811 M812
+# Left to right: X1's converter, the set-reset stage, X2's converter (its mirror image).
+# Each converter's output devices (M813 over M814) stand in one column beside the input
+# stack it drives (M862 over M853), so X1 and X2 are a column long and share one track;
+# SB's four terminals fill the stage's left half and SA's its right half, QN between
+# them on that track; M854 and M852 (the stage's clock switches) stand under the bias
+# pfets M8P/M8Q, next to the stacks whose sources SBN and SAN they are. Devices wider
+# than 2 um are split into two fingers, so both rows are 2 um tall and every rise from
+# them to CA is short.
+col [list $PL 1.5 0.35 2 {R1 d} {LON u} {VDD u}] [list $N 1 0.15 1 {R1 u} {R1 u} {VSS d}]       ;# M811 M812
 col [list $PH 2 0.15 1 {LON u} {CK u} {VDD u}] [list $NL 2 0.15 1 {R1 u} {CKB d} {VSS d}]     ;# M8S1 M815
-col [list $PH 2 0.15 1 {LOP u} {CK u} {VDD u}] [list $NL 2 0.15 1 {R2 u} {CKB d} {VSS d}] 1.0 ;# M8S2 M825
-col [list $PL 3 0.35 1 {R2 d} {LOP u} {VDD u}] [list $N 1 0.15 1 {R2 u} {R2 u} {VSS d}]       ;# M821 M822
-col {} [list $N 4 0.15 1 {X2 u} {R2 u} {VSS d}]            ;# M824
-col [list $PL 3 0.35 1 {X2 d} {LON u} {VDD u}] {}          ;# M823
+col [list $PL 1.5 0.35 2 {X1 d} {LOP u} {VDD u}] [list $N 2 0.15 2 {X1 u} {R1 u} {VSS d}]     ;# M813 M814
+col [list $P 1.5 0.15 1 {SB d} {X1 d} {VDD u}] [list $NL 1.5 0.15 1 {SB u} {X1 u} {SBN d}]    ;# M862 M853
+col [list $P 2 0.5 2 {PB u} {PB u} {VDD u}] [list $NL 1.5 0.15 2 {SBN d} {CK d} {VSS d}]      ;# M8P M854
+col [list $P 0.42 0.3 1 {SB d} {SA d} {VDD u}] [list $N 0.42 0.15 1 {SB u} {SA u} {VSS d}]    ;# M857 M858
+col [list $P 2 0.15 1 {QN d} {SB d} {VDD u}] [list $N 1 0.15 1 {QN u} {SB u} {VSS d}]         ;# M841 M842
+col [list $P 2 0.15 1 {QP d} {SA d} {VDD u}] [list $N 1 0.15 1 {QP u} {SA u} {VSS d}]         ;# M831 M832
+col [list $P 0.42 0.3 1 {SA d} {SB d} {VDD u}] [list $N 0.42 0.15 1 {SA u} {SB u} {VSS d}]    ;# M855 M856
+col [list $P 2 0.5 2 {NL u} {PB u} {VDD u}] [list $NL 1.5 0.15 2 {SAN d} {CK d} {VSS d}]      ;# M8Q M852
+col [list $P 1.5 0.15 1 {SA d} {X2 d} {VDD u}] [list $NL 1.5 0.15 1 {SA u} {X2 u} {SAN d}]    ;# M861 M851
+col [list $PL 1.5 0.35 2 {X2 d} {LON u} {VDD u}] [list $N 2 0.15 2 {X2 u} {R2 u} {VSS d}]     ;# M823 M824
+col [list $PH 2 0.15 1 {LOP u} {CK u} {VDD u}] [list $NL 2 0.15 1 {R2 u} {CKB d} {VSS d}]     ;# M8S2 M825
+col [list $PL 1.5 0.35 2 {R2 d} {LOP u} {VDD u}] [list $N 1 0.15 1 {R2 u} {R2 u} {VSS d}]       ;# M821 M822
 ring RD d
 ring RP u
 
@@ -466,7 +479,7 @@ foreach {net chans} {CKB {CB CC} VSS {C0 CB CC} CK {CB CN CC} VDD {CN CC} NBIAS 
 }
 riser DP CC top
 riser DN CC top [- [lindex $RISERS end] 1.6]
-riser QP CA top
+riser QP CA bot
 foreach net {T NL PB} {riser $net {CB CN}}
 riser VSS {C0 CB CC} top 0
 riser VDD {CN CC} top 0.8
@@ -557,7 +570,8 @@ set PTOP $TOP
 # of the preamp's axis; the preamp above them on that axis; between them the bus,
 # bottom to top: VSS, VP, VN, CKL, CKLB, NBIAS, VDD, the signals two tracks apart (two
 # grounded neighbours would add more to VP/VN than the other's coupling does). The latches' ports rise to it,
-# the preamp's come down to it, on metal 4; QE, QO, INP and INN end at their cells' edges.
+# the preamp's come down to it, on metal 4; QE and QO end at the latches' feet, INP and INN
+# at the preamp's top edge.
 proc cellbb {c} {
     load $c -silent
     select top cell
@@ -593,7 +607,7 @@ foreach {cell x0 sx y0 map} [list \
         if {![dict exists $map $net]} continue
         set to [dict get $map $net]
         if {[string index $to 0] ne "="} {up $x $y0 $to; continue}
-        set y [expr {$net in {INP INN} ? $yp + $PTOP - 0.2 : $LTOP - 0.2}]
+        set y [expr {$net in {INP INN} ? $yp + $PTOP - 0.2 : 0.2}]
         pin $x $y [string range $to 1 end]
     }
 }
