@@ -58,6 +58,10 @@ snap internal
 set R $sky130::ruleset
 namespace path {::tcl::mathop ::tcl::mathfunc}
 set PITCH 0.8
+# A channel's tracks reach OVER um into each neighbouring row, over its devices (metal 3
+# is free there: devices wire on metal 1, rises on metal 2), so that the rises, most of the
+# wiring of the latch's regenerative nets, are short.
+set OVER 2.0
 
 # ---------------------------------------------------------------- primitives (um)
 proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
@@ -117,21 +121,26 @@ proc devcell {gen pars} {
 #   {row NAME h RING [ALIGN]} devices up to h um tall, centred (or against its top, t, or
 #                             its foot, b), in a guard ring 0.6 um clear (p: p+ taps to VSS;
 #                             n: n+ in an n-well, to VDD)
-# Tracks are 0.4 um of metal 3 at a 0.8 um pitch, listed bottom to top; "A|B" is one track
+# Tracks are 0.4 um of metal 3 at a 0.8 um pitch, listed bottom to top, the first and
+# the last OVER um inside the rows that the channel serves; "A|B" is one track
 # for two nets whose wires do not overlap (checked); "-" leaves a track empty, so that the
 # nets that the sampler's speed rests on (VP/VN, LON/LOP) have no near neighbour.
 proc stack {items} {
-    set y 0.0; set below ""; set open {}
+    set y 0.0; set below ""; set open {}; set prev ""; set k 0
     foreach it $items {
         lassign $it kind name a b al
+        incr k
         if {$kind eq "channel"} {
+            # tracks reach OVER um over a neighbouring row (metal 3 passes over its devices)
+            set ovl [expr {$prev eq "row" ? $::OVER : 0.0}]
+            set ovh [expr {[lindex $items $k 0] eq "row" ? $::OVER : 0.0}]
             set ::SPLIT($name) [expr {[llength $it] == 4}]
             set halves [expr {$::SPLIT($name) ? [list u $a d $b] : [list s $a]}]
             set i 0
             foreach {half nets} $halves {
                 foreach slot $nets {
                     if {$slot ne "-"} {
-                        foreach n [split $slot |] {set ::TY($name,$half,$n) [+ $y 0.5 [* $::PITCH $i]]}
+                        foreach n [split $slot |] {set ::TY($name,$half,$n) [+ $y 0.5 [- $ovl] [* $::PITCH $i]]}
                     }
                     incr i
                 }
@@ -141,7 +150,7 @@ proc stack {items} {
             }
             foreach r $open {set ::UPCH($r) $name}
             set open {}; set below $name
-            set y [+ $y [- 1.0 $::PITCH] [* $::PITCH $i]]
+            set y [max $y [+ $y [- 1.0 $::PITCH] [* $::PITCH $i] [- $ovl] [- $ovh]]]
         } else {
             set ::ROW($name) [list [+ $y 0.3] [+ $y 0.9] [+ $y 0.9 $a] [+ $y 1.5 $a] $b]
             set ::DNCH($name) $below; set ::UPCH($name) ""
@@ -150,6 +159,7 @@ proc stack {items} {
             lappend open $name
             set y [+ $y 1.8 $a]
         }
+        set prev $kind
     }
     set ::TOP $y
 }
