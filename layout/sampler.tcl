@@ -439,22 +439,22 @@ set CUR 1.5
 # SB's four terminals fill the stage's left half and SA's its right half, QN between
 # them on that track; M854 and M852 (the stage's clock switches) stand under the bias
 # pfets M8P/M8Q, next to the stacks whose sources SBN and SAN they are. Devices wider
-# than 2 um are split into two fingers, so both rows are 2 um tall and every rise from
-# them to CA is short.
-col [list $PL 1.5 0.35 2 {R1 d} {LON u} {VDD u}] [list $N 1 0.15 1 {R1 u} {R1 u} {VSS d}]       ;# M811 M812
+# than 2 um are split into two fingers about one shared drain (one rise, half the drain
+# junction), so both rows are 2.9 um tall and every rise from them to CA is short.
+col [list $PL 1.5 0.35 2 {VDD u} {LON u} {R1 d}] [list $N 1 0.15 1 {R1 u} {R1 u} {VSS d}]       ;# M811 M812
 col [list $PH 2 0.15 1 {LON u} {CK u} {VDD u}] [list $NL 2 0.15 1 {R1 u} {CKB d} {VSS d}]     ;# M8S1 M815
-col [list $PL 1.5 0.35 2 {X1 d} {LOP u} {VDD u}] [list $N 2 0.15 2 {X1 u} {R1 u} {VSS d}]     ;# M813 M814
+col [list $PL 1.5 0.35 2 {VDD u} {LOP u} {X1 d}] [list $N 2 0.15 2 {VSS d} {R1 u} {X1 u}]     ;# M813 M814
 col [list $P 1.5 0.15 1 {SB d} {X1 d} {VDD u}] [list $NL 1.5 0.15 1 {SB u} {X1 u} {SBN d}]    ;# M862 M853
-col [list $P 2 0.5 2 {PB u} {PB u} {VDD u}] [list $NL 1.5 0.15 2 {SBN d} {CK d} {VSS d}]      ;# M8P M854
+col [list $P 2 0.5 2 {VDD u} {PB u} {PB u}] [list $NL 1.5 0.15 2 {VSS d} {CK d} {SBN d}]      ;# M8P M854
 col [list $P 0.42 0.3 1 {SB d} {SA d} {VDD u}] [list $N 0.42 0.15 1 {SB u} {SA u} {VSS d}]    ;# M857 M858
 col [list $P 2 0.15 1 {QN d} {SB d} {VDD u}] [list $N 1 0.15 1 {QN u} {SB u} {VSS d}]         ;# M841 M842
 col [list $P 2 0.15 1 {QP d} {SA d} {VDD u}] [list $N 1 0.15 1 {QP u} {SA u} {VSS d}]         ;# M831 M832
 col [list $P 0.42 0.3 1 {SA d} {SB d} {VDD u}] [list $N 0.42 0.15 1 {SA u} {SB u} {VSS d}]    ;# M855 M856
-col [list $P 2 0.5 2 {NL u} {PB u} {VDD u}] [list $NL 1.5 0.15 2 {SAN d} {CK d} {VSS d}]      ;# M8Q M852
+col [list $P 2 0.5 2 {VDD u} {PB u} {NL u}] [list $NL 1.5 0.15 2 {VSS d} {CK d} {SAN d}]      ;# M8Q M852
 col [list $P 1.5 0.15 1 {SA d} {X2 d} {VDD u}] [list $NL 1.5 0.15 1 {SA u} {X2 u} {SAN d}]    ;# M861 M851
-col [list $PL 1.5 0.35 2 {X2 d} {LON u} {VDD u}] [list $N 2 0.15 2 {X2 u} {R2 u} {VSS d}]     ;# M823 M824
+col [list $PL 1.5 0.35 2 {VDD u} {LON u} {X2 d}] [list $N 2 0.15 2 {VSS d} {R2 u} {X2 u}]     ;# M823 M824
 col [list $PH 2 0.15 1 {LOP u} {CK u} {VDD u}] [list $NL 2 0.15 1 {R2 u} {CKB d} {VSS d}]     ;# M8S2 M825
-col [list $PL 1.5 0.35 2 {R2 d} {LOP u} {VDD u}] [list $N 1 0.15 1 {R2 u} {R2 u} {VSS d}]       ;# M821 M822
+col [list $PL 1.5 0.35 2 {VDD u} {LOP u} {R2 d}] [list $N 1 0.15 1 {R2 u} {R2 u} {VSS d}]       ;# M821 M822
 ring RD d
 ring RP u
 
