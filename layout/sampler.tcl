@@ -413,6 +413,8 @@ set PH sky130_fd_pr__pfet_01v8_hvt
 # 2.9 um tall, their devices drawn against CA (RD's top, RP's foot), so that the rises of
 # SA, SB, X1, X2, R1 and R2 to it are short; QP leaves at the cell's foot, straight down
 # from CA, which halves its riser.
+# In CN the tail T runs between the core's LOP and LON tracks (their coupling is a load
+# of twice its size on the regenerating pair, a grounded neighbour one of its size).
 begin sampler_latch
 stack {
     {channel C0 {VSS}}
@@ -421,7 +423,7 @@ stack {
     {row RD 2.9 p t}
     {channel CA {R1|QP|R2 SA X1|QN|X2 SB}}
     {row RP 2.9 n b}
-    {channel CN {VDD CK PB NL LON - LOP} {LOP - LON T}}
+    {channel CN {VDD CK PB NL LON - LOP} {LOP T LON}}
     {row RN 4.0 p}
     {channel CC {DP - DN - SI SX CK VDD CKB VSS}}
 }
