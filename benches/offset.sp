@@ -1,7 +1,6 @@
 karlrx offset: input-referred offset of the data sampler, preamp and both latches (design review R9)
-* Bench offset (plain ngspice deck). The data sampler of one lane: the preamp driving latch_e and
-* latch_o as lane/sampler.spice puts them together (the drawn, extracted sampler replaces that
-* level as the listed cell `sampler`, same ports, once it is in the cell list), NBIAS from the
+* Bench offset (plain ngspice deck). The data sampler of one lane, the listed cell `sampler` (the
+* preamp driving latch_e and latch_o; drawn, so signoff gives its extracted netlist), NBIAS from the
 * bias cell on an ideal IREF of 100 uA, input CM 1.2 V, at the corner's {vdd}. The deck drives
 * only the sampler's own input pins, INP/INN and its clock pair CKL/CKLB (a deck of one block may);
 * the preamp's output-CM loop runs free from this run's operating point. Run as the locked row's
@@ -56,8 +55,7 @@ karlrx offset: input-referred offset of the data sampler, preamp and both latche
 *   latch_vos_e_mv, latch_vos_o_mv   each latch's offset at its own input: VP - VN at its flip
 *                      points (mean of both sweeps)
 *   flips_e, flips_o   decision changes counted over both sweeps (2 for a clean threshold)
-* the drawn sampler replaces this level (listed cell `sampler`, same ports) once it is listed
-.include $ROOT/lane/sampler.spice
+* the sampler is the listed cell (its extracted netlist, from signoff)
 
 * staircase: nm levels each side of zero, nst = 2 nm + 1 a sweep; tper the clock period; tst the
 * start of step 0; trmp each step's ramp
