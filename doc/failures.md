@@ -65,6 +65,25 @@ findings. Attempts at a limit still pending are numbered.
   points a period on the sampler's ~100 devices. Fix: 58 periods, about 4.8 CPU-s a sample under
   load 8 (make offset on 42b3a77).
 
+- **The drawn sampler's wiring slows the latch and the preamp** (sampler deck, signoff sim
+  signoff/sampler.toml sampler; lane runs). Cause: one metal-3 track a net in channels between
+  guard-ringed rows made long rises and tracks. Schematic: clk_q 262/313/223 ps at tt/ss_cold/ff_hot,
+  VP-VN 2.22 GHz, 0 wrong in the 10 mV after 200 mV pattern. Attempts at prbs7_errors on the
+  extracted sampler, numbered (area, wiring, clk_q tt/ss_cold/ff_hot, wrong small bits tt/ss/ff):
+  0. c445fb4, first drawing: 14,204 um2, 733.5 fF, 455/578/383 ps, 3/4/4; lane at tt 2 errors in 264.
+  1. ed8f1dd, converters beside the set-reset stage, rows of 2.9 um: 13,718, 716.3, 445/570/373, 3/4/4.
+  2. 3a8cbe4, metal-3 tracks over the rows they serve: 10,859, 657.1, 416/530/348, 0/4/3.
+  3. 80e3571, two-finger devices with one shared drain: 10,859, 648.9, 399/510/333, 0/4/3.
+  4. 59f7756, the tail between the LOP and LON tracks: 10,782, 648.7, 398/507/332, 0/4/3; lane 0
+     errors in 264 at tt, 4 in 256 at ss_cold (runs wtl_lane7_tt, wtl_lane7_ss on 59f7756).
+  Design-time edits of 59f7756's extracted netlist at tt: the wiring of LON/LOP -41 ps, X1/X2/R1/R2
+  -47, SA/SB -52, QE -25; at ss_cold VP/VN's 37 fF a side (the preamp's output risers side by side
+  up to its sense resistors) hold VP-VN at 1.37 GHz (2.05 GHz and 0 wrong without them). Open
+  (prbs7_errors, sampler-layout-speed): shared-diffusion rows for the set-reset stage and
+  converters with their nets on metal 1/2 over the devices; the sense resistors beside the
+  preamp's outputs. Tried and dropped: the core row reordered (7 wrong at ss_cold), 0.3 um metal-3
+  tracks (DRC), the preamp's output risers moved apart (CKL shorted to VP).
+
 ## Latch
 
 - **First cut**: converters stuck mid-rail (~500 ps; 0.85 V swing against the pfet threshold): 300
