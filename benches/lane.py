@@ -7,7 +7,11 @@ Run by signoff as command benches, once per corner, from the project's root:
 with SIGNOFF_HEADER (kit models and corner), SIGNOFF_NETLIST (every listed leaf
 cell), SIGNOFF_DIR (the run folder: everything is written there), SIGNOFF_CORNER,
 SIGNOFF_VDD and SIGNOFF_TEMP set. It writes plain ngspice decks, runs each with
-`ngspice -b` on one thread, and prints figures as "name = number".
+`ngspice -b` on one thread, and prints figures as "name = number". The three
+long decks of `model` (the clock deck and the two code sweeps) depend on nothing
+the bench computes, so they start together at its beginning, each its own
+ngspice process (at most PARALLEL_DECKS at once), while the short front-end
+decks run; each step's CPU counts its own decks' processes (os.wait4).
 
 Steps of `model` (each prints the CPU seconds it used):
   pulse    (at VDD and at VDD - 90 mV, as the preamp step)
@@ -90,7 +94,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -173,11 +179,22 @@ LEVELS = sorted(os.path.relpath(p, ROOT) for p in glob.glob(os.path.join(ROOT, "
 NEEDED_LEVELS = ["lane/clkrx.spice", "lane/lane.spice", "lane/clkpath.spice"]
 BENCH_PARTS = ["board/host.spice", "board/chan.spice", "board/pad.spice"]
 CPU = {}
+# The long decks of `model` run side by side: the clock deck and the strobe and
+# deskew sweeps, each one ngspice thread (cuts the model step's wall time about
+# in half; the CPU is the same).
+PARALLEL_DECKS = 3
+POOL = ThreadPoolExecutor(max_workers=PARALLEL_DECKS)
+DECK_CPU = {}   # deck name -> CPU-s of its ngspice process (user + system, os.wait4)
+STEPS = []      # the Step being run in the main thread, innermost last
+PROCS = set()   # ngspice processes running
 
 
 def fail(msg):
     print(f"lane.py: FAILED: {msg}", file=sys.stderr)
     print(f"lane.py: FAILED: {msg}")
+    if threading.current_thread() is threading.main_thread():
+        for p in list(PROCS):   # the decks this bench started ahead, still running
+            p.kill()
     sys.exit(1)
 
 
@@ -195,19 +212,27 @@ def need_file(path):
 
 
 class Step:
-    """CPU seconds of a step: this process and the simulators it ran."""
+    """CPU seconds of a step: this process over the step, and the ngspice runs
+    of its decks: those it ran itself, and the ones started ahead for it
+    (decks=, each waited for inside the step)."""
 
-    def __init__(self, name):
+    def __init__(self, name, decks=()):
         self.name = name
+        self.decks = list(decks)
 
     def __enter__(self):
         self.t = os.times()
+        STEPS.append(self)
         return self
 
     def __exit__(self, *exc):
+        STEPS.remove(self)
         t = os.times()
-        cpu = sum(getattr(t, k) - getattr(self.t, k) for k in
-                  ("user", "system", "children_user", "children_system"))
+        cpu = sum(getattr(t, k) - getattr(self.t, k) for k in ("user", "system"))
+        missing = [d for d in self.decks if d not in DECK_CPU]
+        if missing and exc[0] is None:
+            fail(f"step {self.name}: no CPU time read for deck(s) {', '.join(missing)}")
+        cpu += sum(DECK_CPU.get(d, 0.0) for d in self.decks)
         CPU[self.name] = cpu
         print(f"note: step {self.name}: {cpu:.1f} CPU-s")
         return False
@@ -367,11 +392,18 @@ def run_ngspice(deck_text, name, rundir):
     with open(deck, "w") as f:
         f.write(deck_text)
     t0 = time.time()
+    if threading.current_thread() is threading.main_thread() and STEPS:
+        STEPS[-1].decks.append(name)
     with open(log, "w") as lf:
         # ROOT: the bench decks include the levels as $ROOT/lane/..., as under signoff
-        p = subprocess.run(["ngspice", "-b", deck], stdout=lf,
-                           stderr=subprocess.STDOUT, cwd=rundir,
-                           env=dict(os.environ, ROOT=ROOT))
+        p = subprocess.Popen(["ngspice", "-b", deck], stdout=lf,
+                             stderr=subprocess.STDOUT, cwd=rundir,
+                             env=dict(os.environ, ROOT=ROOT))
+        PROCS.add(p)
+        _, status, ru = os.wait4(p.pid, 0)
+        PROCS.discard(p)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    DECK_CPU[name] = ru.ru_utime + ru.ru_stime
     text = open(log, errors="replace").read()
     bad = []
     for line in text.splitlines():
@@ -386,8 +418,15 @@ def run_ngspice(deck_text, name, rundir):
     if p.returncode != 0 or bad:
         fail(f"ngspice run {name} (exit {p.returncode}) reported: "
              + "; ".join(bad[:6]) + f" (log {log})")
-    print(f"note: deck {name} ran in {time.time() - t0:.1f} s wall")
+    print(f"note: deck {name} ran in {time.time() - t0:.1f} s wall, "
+          f"{DECK_CPU[name]:.1f} CPU-s")
     return text
+
+
+def start_deck(deck_text, name, rundir):
+    """run_ngspice in the pool: returns a future whose result is the log text
+    (a failed run ends the bench when the future is read)."""
+    return POOL.submit(run_ngspice, deck_text, name, rundir)
 
 
 def read_raw(path):
@@ -744,7 +783,7 @@ def front_end(rundir, corner, vdd, temp, lvl):
                 werr=werr, p_in=p_in, isi_in=(ci, cl), wdly=wdly)
 
 
-def clock_arrival(rundir, vdd, temp):
+def clock_arrival(rundir, vdd, temp, started):
     """The clock deck, one run with the supply stepped and held (design review
     E1): at each supply level's window (VDD before the step down, VDD - 90 mV at
     the end of its hold), where they must have settled, the rising and falling
@@ -762,10 +801,9 @@ def clock_arrival(rundir, vdd, temp):
     VDD - 90 mV window now sits 60 ns into the hold, not 60 ns after a start.)"""
     out = {}
     nets = strobe_input_nets()
-    with Step("clock"):
+    with Step("clock", decks=["clock"]):
         raw = os.path.join(rundir, "clock.raw")
-        run_ngspice(clock_deck(vdd, temp, raw, nets, CLK_STOP, held_step_supply()),
-                    "clock", rundir)
+        started.result()   # the clock deck, started with the bench (start_long_decks)
         c = read_raw(raw)
     tc = c["time"]
     if tc[-1] < CLK_STOP * 0.999:
@@ -872,12 +910,27 @@ def clock_arrival(rundir, vdd, temp):
     return out
 
 
+SWEEPS = (("strobe", "benches/strobe.sp", 64), ("deskew", "benches/deskew.sp", 32))
+
+
+def start_long_decks(rundir, vdd, temp):
+    """The clock deck and the two code sweeps, started side by side: none reads
+    what another deck or the bench computes."""
+    raw = os.path.join(rundir, "clock.raw")
+    started = {"clock": start_deck(clock_deck(vdd, temp, raw, strobe_input_nets(), CLK_STOP,
+                                              held_step_supply()), "clock", rundir)}
+    for nm, path, _ in SWEEPS:
+        started[f"sweep_{nm}"] = start_deck(sweep_deck(path, vdd, temp), f"sweep_{nm}", rundir)
+    return started
+
+
 def run_model(rundir, corner, vdd, temp):
     """Every step of bench `model`; returns what the lane step needs."""
     out = {}
+    started = start_long_decks(rundir, vdd, temp)
     # ---- pulse, preamp and clock arrival at both supply levels
     fr = {l: front_end(rundir, corner, vdd, temp, l) for l in ("hi", "lo")}
-    ck = clock_arrival(rundir, vdd, temp)
+    ck = clock_arrival(rundir, vdd, temp, started["clock"])
     # P at each level: the clock's rising crossing at the line input -> the
     # data's mean crossing at the latch input (both decks share the host's
     # timing; the lo crossing is the one nearest the hi crossing)
@@ -893,11 +946,10 @@ def run_model(rundir, corner, vdd, temp):
     out.update(fr=fr)
     eye_w = min(fr[l]["tr"] - fr[l]["tl"] for l in fr)
     # ---- delay tables
-    with Step("tables"):
+    with Step("tables", decks=[f"sweep_{nm}" for nm, _, _ in SWEEPS]):
         tabs = {}
-        for nm, path, n in (("strobe", "benches/strobe.sp", 64),
-                            ("deskew", "benches/deskew.sp", 32)):
-            txt = run_ngspice(sweep_deck(path, vdd, temp), f"sweep_{nm}", rundir)
+        for nm, path, n in SWEEPS:
+            txt = started[f"sweep_{nm}"].result()
             try:
                 tabs[nm] = tables.parse(txt, n, path)
             except tables.TableError as e:
