@@ -83,6 +83,12 @@ findings. Attempts at a limit still pending are numbered.
   converters with their nets on metal 1/2 over the devices; the sense resistors beside the
   preamp's outputs. Tried and dropped: the core row reordered (7 wrong at ss_cold), 0.3 um metal-3
   tracks (DRC), the preamp's output risers moved apart (CKL shorted to VP).
+- **The lane on the extracted sampler at the five corners** (CI of 546347f): 4 errors in 256 at
+  ss_cold and 2 in 264 at ff_cold (0 at tt, ss_hot, ff_hot; 0 at all five on the schematic, CI of
+  f3a54e4); margin_late 0.2487 / 0.2203 / 0.2457 / 0.2439 / 0.2560 UI and margin_early 0.2740 /
+  0.2276 / 0.2829 / 0.2580 / 0.2863 at tt / ss_hot / ss_cold / ff_hot / ff_cold, with the held step
+  (E1). Cause: the wiring above (ISI 34.0-44.6 ps a side) on top of E1. Open (prbs7_errors,
+  margin_early, margin_late); preamp_pair_wide can no longer be judged (its row fails without it).
 
 ## Latch
 
@@ -332,6 +338,12 @@ findings. Attempts at a limit still pending are numbered.
   once a corner for four benches and the fault's reruns; it overwrote a bench's log (CI of ed3fa20).
   It broke the rule that benches share no results and hid each bench's cost (model 0.2 sampled
   CPU-minutes). Removed (f6fa01f); CI's CPU time is measured as it is. Open: ci-runtime.
+- **CI without the store: 324.3 CPU-minutes, 4650 s on 8 cores** (CI of 546347f; 75 minutes
+  allowed): the faults group took 2823 s, signoff giving each fault two cores, so the preamp
+  fault's five model reruns ran two at a time, about 13 minutes each. Fix (450ac57): the model's
+  clock deck and two code sweeps, independent of each other, start together: signoff sim model
+  at tt 417 s wall against about 770, 883.1 CPU-s against 769.5 (the three processes share the
+  machine), figures unchanged. Open: ci-runtime.
 
 ## Tools and benches
 
