@@ -79,7 +79,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - Latch offset left out of the offset plan: ~8 mV sigma against the 20 mV row.
      - high
      - sigma_total <= 5 mV: <= 3.5 mV preamp, <= 3.5 mV latch through the gain.
-     - Not built: the offset bench comes with the drawn sampler (``karlrx:spec:offset``, ``offset-split``).
+     - Met on the extracted sampler (CI of 546347f, 30 mismatch samples at tt): worst 8 mV against 20; sigma 2.50 mV total, 2.00 preamp, 1.71 latch through the gain (rows offset_sigma_*). On the schematic sampler (make offset on 42b3a77): worst 8 mV, sigma 2.40 / 1.73 / 1.28 mV.
    * - R10
      - Linear PDA at a limiting preamp overstates the eye; eye_agreement fails.
      - high
@@ -124,7 +124,7 @@ commit. Where a finding is open, the row names its key in the pending list
      - CI took 75 minutes on 8 cores; a 2-core machine would run ~3 hours.
      - medium
      - CI <= 180 CPU-minutes, printed with each bench's share.
-     - 144.5 CPU-minutes and 1,744 s on 8 cores with the store of finished runs (CI of f3a54e4; 239.2 in the CI of dad3d4e); the store removed for E5 (commit f6fa01f), CI without it not yet measured (``ci-runtime``). Per-bench caps open (``strobe-bench-cpu``, ``lane-runtime``, ``model-runtime``).
+     - Open: 325.2 CPU-minutes and 2,992 s on 8 cores without the store of finished runs, the drawn sampler and the offset run in (CI of 05608bb; 4,650 s in the CI of 546347f before the model's long decks ran side by side; 144.5 CPU-minutes with the store, CI of f3a54e4), printed with each bench's share (``ci-runtime``). Per-bench caps open (``strobe-bench-cpu``, ``lane-runtime``, ``model-runtime``).
    * - L7
      - clkdet drops EN at tt 1.71 V and Q stops at ss_cold 1.62 V: the droop stops the word clock.
      - high
@@ -189,22 +189,22 @@ commit. Where a finding is open, the row names its key in the pending list
      - CI took 239.2 CPU-minutes against 180, with more parts to come.
      - medium
      - Per-bench caps (lane <= 8, model <= 3 a corner, ...); a leaner deserialiser.
-     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run outside CI, one settling pass in the lane bench; 144.5 CPU-minutes with the store of finished runs (CI of f3a54e4), removed for E5 (commit f6fa01f), CI without it not yet measured (``ci-runtime``). Open: ``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``, ``clkduty-settling``.
+     - Partly: a leaner deserialiser (172 MOSFETs against 522), the digital bench at 100-121 CPU-s a corner, the 30-sample duty run outside CI, one settling pass in the lane bench; 144.5 CPU-minutes with the store of finished runs (CI of f3a54e4), removed for E5 (commit f6fa01f); 325.2 without it (CI of 05608bb, ``ci-runtime``). Open: ``lane-runtime``, ``model-runtime``, ``strobe-bench-cpu``, ``clkduty-settling``.
    * - D6
      - The specification's four faults do not exist, and the pending list does not name them.
      - medium
      - Each fault a patch applied to a copy, aimed at a short bench, with the part it guards.
-     - Built: ``logic_code_slew_two_lsb`` (code_slew moves 2 LSB a clock; caught by rtl_failures, 119 of 119 cases failing on a patched copy of 8b5d975), ``latch_tail_half`` (latch_clk_q), ``preamp_pair_wide`` (margin_late; section Faults below), all three entered. Open: the layout fault comes with the drawn sampler (``fault-layout``).
+     - Built: ``logic_code_slew_two_lsb`` (code_slew moves 2 LSB a clock; caught by rtl_failures, 119 of 119 cases failing on a patched copy of 8b5d975), ``latch_tail_half`` (latch_clk_q), ``preamp_pair_wide`` (margin_late; section Faults below), all three entered; ``sampler_latch_input_net`` (the layout script leaves latch input M82 on DP for DN; caught by the sampler's lvs, signoff/sampler.toml, run on 546347f). Open: ``preamp_pair_wide`` can catch nothing while margin_late fails without it on the extracted sampler (``karlrx:faults:preamp_pair_wide``).
    * - D7
      - The lane samples 22-28 ps later than the model says; the margins are judged at the model's phase.
      - high
      - The model places the sampling instant where the transistors do; margins judged there.
-     - Built: the in-place term K (the lane's clock branch in the model's clock deck, read 60 ns after the first edge) and the preamp's large-signal term; own row phase_model_error <= 5 ps. Open: 6.6-16.9 ps at the five corners (CI of d8eae8f; 21.9-27.8 ps in the CI of 045358a), three attempts recorded (``karlrx:spec:phase_model_error``); see E2.
+     - Built: the in-place term K (the lane's clock branch in the model's clock deck, read 60 ns after the first edge) and the preamp's large-signal term; own row phase_model_error <= 5 ps. Open: 5.9-14.5 ps at the five corners on the extracted sampler (CI of 546347f; 6.6-16.9 ps in the CI of d8eae8f, 21.9-27.8 ps in the CI of 045358a), four attempts recorded (``karlrx:spec:phase_model_error``); see E2.
    * - E1
      - A held 90 mV supply step is simulated nowhere; after one, the spine-to-CKL delay is still +7.0 ps (tt) and +7.5 ps (ss_hot) off 21 ns later (design-time decks s1_tt, s1_ss_hot on 63ecac1).
      - high
      - The latch clock's phase follows a held step within the supply budget; the model's supply term takes the worst over a held step.
-     - Built (b1f3ff3): one clock deck steps the supply down and up and holds each, reading CKL's phase 2-60 ns after each step; the supply term takes the worse of that and the toggle. held_step_phase_ps 8.3 (tt), 15.5 (ss_hot), 2.1 ps (ss_cold); margin_early 0.2367 UI at ss_hot, open (``karlrx:spec:margin_early``; fix E6).
+     - Built (b1f3ff3): one clock deck steps the supply down and up and holds each, reading CKL's phase 2-60 ns after each step; the supply term takes the worse of that and the toggle. held_step_phase_ps 10.4 (tt), 17.0 (ss_hot), 1.8 (ss_cold), 16.7 (ff_hot), 7.4 ps (ff_cold) with the extracted sampler (CI of 546347f; 8.3 / 15.5 / 2.1 on b1f3ff3); margin_early 0.2276 UI at ss_hot and margin_late 0.2203-0.2487 UI at four corners, open (``karlrx:spec:margin_early``, ``karlrx:spec:margin_late``; fix E6).
    * - E2
      - The strobe tables are read while the strobe line's duty loop still moves (line duty -21.4..+9.5 ps against 0.90-7.71 ps settled); K is read at strobe code 0 only.
      - high
@@ -219,12 +219,12 @@ commit. Where a finding is open, the row names its key in the pending list
      - The lane reads its timing from 21 ns, while CKL still settles from its start (half periods -133..+129 ps off 625 ps over 20-30 ns at tt, CI of a888ae9).
      - high
      - Timing readings start once the clock has settled; errors still counted over every word.
-     - Built (7b32b6f): timing read after every CKL half period holds within 15 ps (from 61.2 ns; spread 14.1 ps at tt, 14.4 at ss_hot on b1f3ff3), errors over every word; printed as ckl_half_period_spread_ps.
+     - Built (7b32b6f): timing read after every CKL half period holds within 15 ps (from 53.9-86.2 ns; spread 11.1-14.7 ps at the five corners, CI of 546347f), errors over every word; printed as ckl_half_period_spread_ps.
    * - E5
      - A store of finished runs (benches/simstore.py) shared results between benches and a fault's reruns, against the rule that benches share no results, and hid each bench's cost (model 0.2 CPU-minutes in CI).
      - medium
      - Removed: each bench simulates every deck it reads, in its own run folder, every run.
-     - Done: the store removed (commit f6fa01f). Open: ``.ci/run``'s CPU print with each bench's share without it (``ci-runtime``).
+     - Done: the store removed (commit f6fa01f); ``.ci/run`` prints its CPU time with each bench's share: 325.2 CPU-minutes against 180 (CI of 05608bb; lane 94.0, model 65.2, strobe 24.2), open (``ci-runtime``).
    * - E6
      - The latch clock driver (dsk_out): edges 127.2-169.7 ps against 90, 5.78 mW against 1.5; its 60 ns coupling costs the clock deck 60 ns a level and causes E1.
      - high
@@ -281,8 +281,20 @@ about three times as long (its code sweeps and clock deck with the loops free
 and rested: 776-786 CPU-s at tt and ss_hot, signoff sim on e0f1b66). In the CI
 of f3a54e4 the faults group took 653 s, the preamp fault's reruns reusing the
 run's code sweeps through the store of finished runs; with the store removed
-(commit f6fa01f, E5) each rerun simulates its own decks, not yet timed
-(``ci-runtime``).
+(commit f6fa01f, E5) each rerun simulates its own decks: the faults group took
+2,823 s in the CI of 546347f, signoff giving each fault two cores, and 999 s in
+the CI of 05608bb, the model's three long decks side by side. In those runs
+the preamp fault could catch nothing: on the extracted sampler margin_late fails
+without it at tt, ss_hot, ss_cold and ff_hot (0.2487 / 0.2203 / 0.2457 / 0.2439
+UI; 0.2560 at ff_cold), so signoff lists it as not judgeable and it stays pending
+(``karlrx:faults:preamp_pair_wide``) until margin_late is met.
+
+The layout fault, ``sampler_latch_input_net`` in ``signoff/sampler.toml``: the
+patch to ``layout/sampler.tcl`` leaves both units of latch input device M82 on
+DP for DN, a wire to the wrong net as a mask designer could draw it; the build
+redraws the GDS in the copy and the sampler's lvs fails there (signoff run
+signoff/sampler.toml on 546347f: faults 1 of 1 passed, lvs of the clean layout
+passed).
 
 Tried and not taken, each on the same copy at ss_hot unless named:
 

@@ -10,7 +10,7 @@ latch (*1.0 Gbps LVDS transceiver design for LCD panels*, section 2.2), ported
 to 1.8 V with an nfet_01v8_lvt input pair, no regulator, and half-rate
 sampling.
 
-The lane is one data pair and the clock path in schematic transistors, judged
+The lane is one data pair and the clock path in transistors, judged
 through a 4 dB channel at the five corners of the specification. The sampling
 clock stays differential and current mode from the clock preamp to the
 latches' clock pair (strobe line, spine, per-lane deskew line whose last stage
@@ -22,9 +22,10 @@ beside the margin model (peak-distortion analysis to the preamp input, the
 preamp as a Wiener model, the timing budget). Every loop of the IP runs free in
 every bench (the strobe line's duty loop, each lane's duty loop in its deskew
 line, the latch clock driver's coupling), started from initial conditions found
-in the same run; no bench holds a node of the IP with a source. The drawn sampler, the offset
-bench and the logic's flow are not built yet; every row they carry, and every
-row not met, is in `signoff/pending` with its reason.
+in the same run; no bench holds a node of the IP with a source. The data
+sampler (preamp and latch pair) is drawn in Magic, and every bench that uses it
+simulates its extraction. The logic's flow is not built yet; every row it
+carries, and every row not met, is in `signoff/pending` with its reason.
 
 ## Block diagram
 
@@ -58,29 +59,35 @@ row not met, is in `signoff/pending` with its reason.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit f3a54e4 (2026-12-22, 1,744 s on 8
-cores, 144.5 CPU-minutes, verdict SIGNOFF OPEN), with every loop of the IP free in every bench: the lane, trained by
-the SystemVerilog logic on delay tables simulated in the same run, carries
-PRBS7 at 1.6 Gb/s through the 4 dB channel with 700 mVppd launched and the
-90 mV droop switched with the word clock, **0 errors in 264 bits (256 at
-ss_cold) at all five corners**. Clock-minus-data supply sensitivity **0.129 to
-0.271 ps/mV** (0.5 allowed); eye agreement 3.2-5.4 %; the strobe duty loop's
-VC - VR -16.1..-37.6 mV and the lane clock's duty +1.7..+13.8 ps at the two
-supply levels; 7.888 pJ/bit at a steady 1.80 V at tt (stretch row 8). The
-model's margins are **0.2546-0.2996 UI early and 0.2798-0.2999 UI late** (0.25
-each side), with its duty line at the recorded worst of the 30-sample duty run,
-15.65 ps (`make clkduty-mc` on commit e630adb, every loop free and at rest,
-`doc/clkduty_mc.md`); the nominal duty is 0.3-1.75 ps at the five corners. The
-logic closes training at all five corners' tables, waits its 1.28 us start-up
-hold, and times out with exactly the 1.2 ns lane flagged. The three faults
-built so far are caught. Not met, with figures in `signoff/pending`: the duty
-under mismatch (15.65 ps against 9: the deskew line's duty loop's own offset);
-the model's sampling phase, 6.6-16.9 ps from the lane's against 5; the deskew
-driver's edges and power; the per-bench CPU caps of the lane, model and
-strobe benches; the model's pulse and preamp decks still
-hold the latch clock pair with sources (design review D1); and
-the parts not built yet (the offset bench, the drawn sampler, the logic's
-flow). Only SIGNOFF PASS is signed off.
+From `.ci/run` on a clean clone of commit 05608bb (2026-12-23, 2,992 s on 8
+cores, 325.2 CPU-minutes against the architecture's 180, verdict SIGNOFF OPEN),
+every loop of the IP free in every bench and the drawn sampler's extraction in
+the lane: the lane, trained by the SystemVerilog logic on delay tables
+simulated in the same run, carries PRBS7 at 1.6 Gb/s through the 4 dB channel
+with 700 mVppd launched and the 90 mV droop switched with the word clock with
+**0 errors in 264 bits at tt, ss_hot and ff_hot, but 4 in 256 at ss_cold and 2
+in 264 at ff_cold** (0 at all five with the schematic sampler, CI of f3a54e4:
+the drawn sampler's wiring, 648.7 fF, slows its latch and preamp output; see
+the datasheet, section The drawn sampler). Clock-minus-data supply sensitivity
+**0.118 to 0.242 ps/mV** (0.5 allowed); eye agreement 4.3-8.9 %; 7.879 pJ/bit
+at a steady 1.80 V at tt (stretch row 8). The lane's timing is read once CKL's
+half periods hold within 15 ps of 625 ps (spread 11.1-14.7 ps). The model's
+margins, judged with a held 90 mV supply step (the lane clock moves 1.8-17.0 ps
+after it), are **0.2276-0.2863 UI early and 0.2203-0.2560 UI late** against
+0.25 each side: missed at ss_hot (early) and at tt, ss_hot, ss_cold and ff_hot
+(late). The offset of the extracted sampler is 8 mV worst over 30 mismatch
+samples at tt (20 allowed), sigma 2.50 mV. The sampler alone passes its own
+sign-off (`signoff/sampler.toml`: drc, lvs, pex, its clock-to-output row and
+its layout fault; SIGNOFF PASS, area 10,782 µm²). The logic closes training at
+all five corners' tables, waits its 1.28 µs start-up hold, and times out with
+exactly the 1.2 ns lane flagged. Of the four faults, three are caught; the
+preamp fault can catch nothing while margin_late fails without it. Not met,
+with figures and attempts in `signoff/pending`: the bit errors and margins
+above, the model's sampling phase (5.9-14.5 ps from the lane's against 5), the
+latch's aperture at ss_hot and the latch at the driver's lowest clock level,
+the duty under mismatch, the deskew driver's edges and power, CI's CPU time and
+the per-bench CPU caps, and the logic's flow, not built. Only SIGNOFF PASS is
+signed off.
 
 ![eye at the preamp output, tt](doc/eye_tt.png)
 ![margin scan at tt](doc/margin_tt.png)
@@ -90,17 +97,17 @@ flow). Only SIGNOFF PASS is signed off.
 The table below is every row of the sign-off at every corner from that run.
 
 <!-- results: begin -->
-Generated by `benches/table.py` from the run: .ci/run of commit f3a54e4 on a clean clone, 2026-12-22, 1,744 s wall on 8 cores, 144.5 CPU-minutes (the preamp fault's five reruns of the model bench included); verdict: OPEN. Each cell is the value at that corner (worst of the samples where a row has a mismatch run); a blank cell is no figure (the bench gave none there, or the row is judged at fewer corners). Values of rows that gave no value at some corner are read from the bench's own log at each corner; status is signoff's, per row.
+Generated by `benches/table.py` from the run: .ci/run of commit 05608bb on a clean clone, 2026-12-23, 2,992 s wall on 8 cores, 325.2 CPU-minutes (the preamp fault's five reruns of the model bench included); verdict: OPEN. Each cell is the value at that corner (worst of the samples where a row has a mismatch run); a blank cell is no figure (the bench gave none there, or the row is judged at fewer corners). Values of rows that gave no value at some corner are read from the bench's own log at each corner; status is signoff's, per row.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|---|
-| prbs7_errors | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | pass |
+| prbs7_errors | ≤ 0 | bits | 0 | 0 | 4 | 0 | 2 | fail (pending) |
 | prbs7_bits | ≥ 254 | bits | 264 | 264 | 256 | 264 | 264 | pass |
 | launch_amplitude | ≥ 700 | mVppd | 700 | 700 | 700 | 700 | 700 | pass |
 | droop_applied | ≥ 90 | mV | 90 | 90 | 90 | 90 | 90 | pass |
-| supply_sensitivity | ≤ 0.5 | ps/mV | 0.1911 | 0.2714 | 0.1663 | 0.185 | 0.129 | pass |
-| eye_agreement | ≤ 20 | % | 5.44 | 5.08 | 3.56 | 3.22 | 4.08 | pass |
-| offset | ≤ 20 | mV |  |  |  |  |  | fail (pending) |
+| supply_sensitivity | ≤ 0.5 | ps/mV | 0.169 | 0.2416 | 0.1235 | 0.1838 | 0.1183 | pass |
+| eye_agreement | ≤ 20 | % | 8.86 | 8.35 | 7.67 | 4.33 | 5.87 | pass |
+| offset | ≤ 20 | mV | 8 |  |  |  |  | pass |
 | deskew_step | ≤ 30 | ps | 14.09 | 14.37 | 13.6 | 15.08 | 12.92 | pass |
 | deskew_monotonic | ≥ 0 | ps | 11.7 | 12 | 11.3 | 11.4 | 10.7 | pass |
 | deskew_range | ≥ 300 | ps | 387 | 400.3 | 383.9 | 390.6 | 360.2 | pass |
@@ -108,8 +115,8 @@ Generated by `benches/table.py` from the run: .ci/run of commit f3a54e4 on a cle
 | strobe_monotonic | ≥ 0 | ps | 16.3 | 17.4 | 16.8 | 16.5 | 14.6 | pass |
 | strobe_range | ≥ 625 | ps | 1403 | 1558 | 1429 | 1360 | 1237 | pass |
 | return_loss | ≥ 12 | dB | 26.39 | 20.49 | 22.98 | 22.96 | 20.23 | pass |
-| margin_early | ≥ 0.25 | UI | 0.2894 | 0.2546 | 0.2869 | 0.2996 | 0.2888 | pass |
-| margin_late | ≥ 0.25 | UI | 0.2942 | 0.2927 | 0.293 | 0.2798 | 0.2999 | pass |
+| margin_early | ≥ 0.25 | UI | 0.274 | 0.2276 | 0.2829 | 0.258 | 0.2863 | fail (pending) |
+| margin_late | ≥ 0.25 | UI | 0.2487 | 0.2203 | 0.2457 | 0.2439 | 0.256 | fail (pending) |
 | channel_loss | ≥ 3.9 to ≤ 4.1 | dB | 4 |  |  |  |  | pass |
 | channel_pulse | ≤ 3 | % of peak | 0.001 |  |  |  |  | pass |
 | rtl_failures | ≤ 0 | tests | 0 |  |  |  |  | pass |
@@ -119,11 +126,11 @@ Generated by `benches/table.py` from the run: .ci/run of commit f3a54e4 on a cle
 | flow_hold_slack | ≥ 0 | ns |  |  |  |  |  | fail (pending) |
 | flow_drc | ≤ 0 | markers |  |  |  |  |  | fail (pending) |
 | flow_antenna | ≤ 0 | nets |  |  |  |  |  | fail (pending) |
-| energy | ≤ 8 | pJ/bit | 7.888 |  |  |  |  | stretch: printed, gates nothing |
+| energy | ≤ 8 | pJ/bit | 7.879 |  |  |  |  | stretch: printed, gates nothing |
 | small_swing_errors | ≤ 0 | bits |  |  |  |  |  | stretch: printed, gates nothing |
 | small_swing_bits | ≥ 254 | bits |  |  |  |  |  | stretch: printed, gates nothing |
 | small_swing_launch | ≤ 200 | mVppd |  |  |  |  |  | stretch: printed, gates nothing |
-| clkduty_nominal | ≤ 9 | ps | 0.4 | 1.15 | 1.05 | 1.75 | 0.3 | pass |
+| clkduty_nominal | ≤ 9 | ps | 0.5 | 0.9 | 0.95 | 1.3 | 0.3 | pass |
 | deskew_supply | ≤ 0.10 | ps/mV | 0.02867 | 0.04878 | 0.05189 | 0.02689 | 0.02111 | pass |
 | deskew_range_max | ≤ 624 | ps | 390.6 | 406.2 | 387.4 | 392.1 | 362 | pass |
 | deskew_step_arch | ≤ 16 | ps | 14.09 | 14.37 | 13.6 | 15.08 | 12.92 | pass |
@@ -143,27 +150,37 @@ Generated by `benches/table.py` from the run: .ci/run of commit f3a54e4 on a cle
 | digital_en_delay | ≥ 5 to ≤ 10 | cycles | 7.36 | 7.47 | 9.48 | 6.3 | 7.3 | pass |
 | digital_en_fall | ≤ 20 | ns | 9.782 | 11.75 | 15.81 | 6.404 | 7.442 | pass |
 | digital_chatter | ≤ 100 | mV | 0 | 0 | 0 | 0.4 | 0 | pass |
-| digital_wck_high | ≥ 2400 | ps | 2510 | 2531 | 2492 | 2531 | 2497 | pass |
-| digital_wck_low | ≥ 2400 | ps | 2485 | 2466 | 2496 | 2465 | 2497 | pass |
-| digital_q_after_wck_min | ≥ 0.3 | ns | 0.432 | 0.446 | 0.429 | 0.446 | 0.437 | pass |
-| digital_q_after_wck_max | ≤ 1.5 | ns | 1.244 | 1.27 | 1.266 | 1.243 | 1.244 | pass |
-| digital_xlr_setup | ≥ 200 | ps | 338.3 | 283.4 | 298.2 | 364.8 | 375.3 | pass |
-| digital_xlr_hold | ≥ 100 | ps | 185.4 | 237 | 235.8 | 171.6 | 140 | pass |
-| digital_gate_margin | ≥ 50 | ps | 224.2 | 281.6 | 278.3 | 190.6 | 157.4 | pass |
-| digital_q_held | ≤ 50 | mV | 7.5 | 6.8 | 5.9 | 9.6 | 8.9 | pass |
-| digital_deser_power | ≤ 800 | uW | 186.5 |  |  |  |  | pass |
+| digital_wck_high | ≥ 2400 | ps | 2512 | 2531 | 2494 | 2532 | 2499 | pass |
+| digital_wck_low | ≥ 2400 | ps | 2485 | 2466 | 2496 | 2465 | 2498 | pass |
+| digital_q_after_wck_min | ≥ 0.3 | ns | 0.421 | 0.432 | 0.42 | 0.447 | 0.425 | pass |
+| digital_q_after_wck_max | ≤ 1.5 | ns | 1.237 | 1.258 | 1.274 | 1.232 | 1.235 | pass |
+| digital_xlr_setup | ≥ 200 | ps | 327.7 | 269.3 | 296.6 | 354.2 | 366.2 | pass |
+| digital_xlr_hold | ≥ 100 | ps | 192 | 248.8 | 239.4 | 179.1 | 145.5 | pass |
+| digital_gate_margin | ≥ 50 | ps | 222 | 281.5 | 277.3 | 187.6 | 154.7 | pass |
+| digital_q_held | ≤ 50 | mV | 7.7 | 6.9 | 6 | 10.2 | 9.1 | pass |
+| digital_deser_power | ≤ 800 | uW | 186.6 |  |  |  |  | pass |
 | preamp_gain | ≥ 3 | V/V | 5.122 | 4.532 | 5.808 | 4.081 | 5.274 | pass |
 | preamp_bw | ≥ 1.5 | GHz | 2.136 | 1.753 | 2.185 | 2.034 | 2.574 | pass |
 | preamp_cm_low | ≥ 0.95 | V | 1.056 | 1.078 | 1.074 | 1.061 | 1.038 | pass |
 | preamp_cm_high | ≤ 1.15 | V | 1.059 | 1.084 | 1.079 | 1.096 | 1.042 | pass |
 | preamp_power | ≤ 2.2 | mW | 2.004 |  |  |  |  | pass |
-| latch_clk_q | ≤ 575 | ps | 360.6 | 458.4 | 493.4 | 313.6 | 299.9 | pass |
-| latch_min_input | ≤ 10 | mV | 2 | 5 | 2 | 2 | 2 | pass |
-| latch_hold | ≥ 550 | ps | 701 | 713 | 722.8 | 684.3 | 709 | pass |
-| phase_model_error | ≤ 5 | ps | 15.3 | 7.7 | 16.9 | 6.6 | 14.8 | fail (pending) |
+| latch_clk_q | ≤ 575 | ps | 399.2 | 505.9 | 538.8 | 343.2 | 321.9 | pass |
+| latch_min_input | ≤ 10 | mV | 2 | 10 | 5 | 2 | 2 | pass |
+| latch_hold | ≥ 550 | ps | 751.2 | 767.1 | 781.9 | 711.6 | 730.7 | pass |
+| latch_aperture | ≤ 10 | ps | 7.91 | 11.87 | 4.834 | 7.471 | 5.713 | fail (pending) |
+| latch_clk_q_low | ≤ 575 | ps | 506.3 | 632.7 | 1157 | 378 | 396.3 | fail (pending) |
+| latch_min_input_low | ≤ 10 | mV | 2 | 1000 | 1000 | 2 | 2 | fail (pending) |
+| latch_hold_low | ≥ 550 | ps | 955.1 | 957.9 | 0 | 769.7 | 874 | fail (pending) |
+| latch_aperture_low | ≤ 10 | ps | 7.031 | 29 | 1000 | 6.592 | 5.273 | fail (pending) |
+| phase_model_error | ≤ 5 | ps | 10.1 | 5.9 | 14.5 | 6.8 | 14.2 | fail (pending) |
 | rtl_lint_warnings | ≤ 0 | warnings | 0 |  |  |  |  | pass |
 | rtl_inferred_latches | ≤ 0 | latches | 0 |  |  |  |  | pass |
-| clkrx_supply | ≤ 0.2 | ps/mV | 0.0004589 | 0.0009733 | 0.0006889 | 0.0006022 | 0.0003911 | pass |
+| offset_sigma_total | ≤ 5 | mV | 5.5 |  |  |  |  | pass |
+| offset_sigma_total_o | ≤ 5 | mV | 7 |  |  |  |  | pass |
+| offset_sigma_pre | ≤ 3.5 | mV | 3.525 |  |  |  |  | pass |
+| offset_sigma_latch | ≤ 3.5 | mV | 3.78 |  |  |  |  | pass |
+| offset_sigma_latch_o | ≤ 3.5 | mV | 3.475 |  |  |  |  | pass |
+| clkrx_supply | ≤ 0.2 | ps/mV | 0.0004522 | 0.0009733 | 0.0006867 | 0.0006022 | 0.0003911 | pass |
 | strobe_supply | ≤ 0.15 | ps/mV | 0.086 | 0.1372 | 0.1061 | 0.08367 | 0.06289 | pass |
 | strobe_range_arch | ≥ 1170 | ps | 1403 | 1558 | 1429 | 1360 | 1237 | pass |
 | spine_duty_c0 | ≤ 9 | ps | 2.529 | 3.84 | 1.473 | 7.712 | 2.021 | pass |
@@ -183,19 +200,18 @@ off. Until then it ends in SIGNOFF OPEN, with what is not met listed in
     make lane     # set-up (venv), netlists, then the lane at tt: doc/eye_tt.png, doc/channel_loss.png
     make test     # set-up, netlists, pytest, the sampler's layout, then `signoff run` of signoff/karlrx.toml and signoff/sampler.toml
 
-CI (`.ci/run`) prints its whole CPU time and each bench's share: 144.5
-CPU-minutes and 1,744 s on 8 cores for the run of f3a54e4, verdict SIGNOFF OPEN
-(lane 51.2, clkduty 13.6, strobe 13.3, clkrx 7.9, digital 7.9, spinedc 6.3,
-deskewdc 5.8, deskew 5.1, rtl 4.0 sampled CPU-minutes of the spec group, 1,064
-s; the faults group took 653 s), against the architecture's 180 CPU-minutes and
-45 minutes on 8 cores; on a 2-core machine about 75-85 minutes against CI's 120
-(an estimate from the CPU time, not run there). The model's decks and the two
-code sweeps go through a store of finished runs (`benches/simstore.py`): within
-one `signoff run` each is simulated once a corner, and the model, lane, strobe
-and deskew benches, and a fault's reruns, that ask for the same simulation (the
-same deck, header, included files and reached subcircuits) copy its log and
-output files and say so. What is still over its allocation is listed
-(`lane-runtime`, `model-runtime`, `strobe-bench-cpu` in `signoff/pending`).
+CI (`.ci/run`) prints its whole CPU time and each bench's share: 325.2
+CPU-minutes and 2,992 s on 8 cores for the run of 05608bb, verdict SIGNOFF OPEN
+(sampled CPU-minutes: lane 94.0, model 65.2, strobe 24.2, clkduty 18.5, digital
+8.4, clkrx 7.7, spinedc 6.3, deskewdc 5.9, deskew 5.8, latch 5.5, offset 4.0,
+rtl 3.8; the spec group took 1,948 s, the faults group 999 s), against the
+architecture's 180 CPU-minutes; on a 2-core machine that is at least 163
+minutes against CI's 120 (an estimate from the CPU time, not run there; pending
+`ci-runtime`). Every bench simulates every deck it reads, in its own run
+folder, every run; the model's clock deck and its two code sweeps run side by
+side, each its own ngspice process. What is still over its allocation is
+listed (`ci-runtime`, `lane-runtime`, `model-runtime`, `strobe-bench-cpu` in
+`signoff/pending`).
 `make table` rewrites the table above from the last whole run.
 
 While designing: `make bench B=strobe CORNER=ss_cold` runs one bench at one
@@ -203,6 +219,6 @@ corner (`signoff sim signoff/karlrx.toml strobe --corner ss_cold`).
 
 Outside CI, each writing a generated note in `doc/` that names the commit it ran on:
 `make clkduty-mc` (the CKL duty under mismatch, 30 samples with every loop free,
-about 70 CPU-minutes: `doc/clkduty_mc.md`), `make lane-cm` (the lane with the
+about 450 CPU-minutes: `doc/clkduty_mc.md`), `make lane-cm` (the lane with the
 host's common mode at 1.0 and 1.4 V at the five corners) and `make lane-startup`
 (the clock path and one lane from a still clock), both into `doc/lane_runs.md`.

@@ -343,7 +343,9 @@ findings. Attempts at a limit still pending are numbered.
   fault's five model reruns ran two at a time, about 13 minutes each. Fix (450ac57): the model's
   clock deck and two code sweeps, independent of each other, start together: signoff sim model
   at tt 417 s wall against about 770, 883.1 CPU-s against 769.5 (the three processes share the
-  machine), figures unchanged. Open: ci-runtime.
+  machine), figures unchanged. CI of 05608bb: 2,992 s on 8 cores, faults group 999 s, 325.2
+  CPU-minutes (lane 1036.5-1228.1, model 741.3-843.3 CPU-s a corner, about a tenth more than one
+  deck at a time). Open: ci-runtime.
 
 ## Tools and benches
 
