@@ -41,14 +41,14 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 channel: setup
 	$(PY) model/channel.py --write board/chan.spice
 
-bench: setup netlists
+bench: setup netlists layout
 	signoff sim signoff/karlrx.toml $(B) --corner $(CORNER)
 
 # The main job runs to its end and draws its plots when a row is missed: signoff sim
 # exits 1 on a missed row as on a failed run, so the run counts as failed only when
 # signoff printed no row, or a row that is neither met nor missed (no figure, a
 # failed bench); the rows missed are listed at the end.
-lane: setup netlists
+lane: setup netlists layout
 	$(PY) model/channel.py --plot doc/channel_loss.png
 	@mkdir -p build
 	@set -o pipefail; st=0; signoff sim signoff/karlrx.toml lane --corner tt 2>&1 | tee build/lane_tt.log || st=$$?; \
@@ -87,7 +87,7 @@ test: setup netlists pytest layout
 # Outside CI (an unmet, long own row: architecture, section 4, run time): the
 # CKL duty under mismatch, every sample recorded in doc/clkduty_mc.md.
 J ?= 4
-clkduty-mc: setup netlists
+clkduty-mc: setup netlists layout
 	$(PY) benches/clkduty_mc.py -j $(J)
 
 clean:
@@ -118,12 +118,12 @@ lane_run = mkdir -p build/lane_runs; \
 	{ $(3) signoff sim signoff/lane_runs.toml $(1) --corner $(2); echo "exit status: $$?"; } >> $$log 2>&1; \
 	tail -2 $$log
 
-lane-cm: netlists
+lane-cm: netlists layout
 	@for c in $(LANE_CM_CORNERS); do for b in $(LANE_CM_BENCHES); do \
 	  $(call lane_run,$${b},$${c},); done; done
 	$(PY) benches/lane_runs_note.py
 
-lane-startup: netlists
+lane-startup: netlists layout
 	@$(call lane_run,lane_startup,tt,KARLRX_STROBE=$(STB) KARLRX_DESKEW=$(DSK))
 	$(PY) benches/lane_runs_note.py
 
@@ -133,6 +133,6 @@ lane-runs-note:
 # The offset bench's 30 mismatch samples at tt (design review R9), as the locked row `offset` and
 # the split rows run them, on two cores; the per-sample figures are in each run folder's run.log,
 # and doc/offset_tt.png is drawn from them.
-offset: netlists
+offset: netlists layout
 	signoff sim signoff/karlrx.toml offset --corner tt --samples 30 -j 2 --out build/offset
 	$(PY) benches/offset_plot.py --run build/offset

@@ -357,3 +357,8 @@ findings. Attempts at a limit still pending are numbered.
 - **Bench slips**: min_step_ps started at 1; the strobe sweep lost its first edge above 3.2 ns; 30
   clkduty samples run eight at once; ROOT unset for included decks; spinedc's delay window 0.2 ns
   too tight; `meas at=tof` out of interval (read at the rising crossing).
+- **`make lane` on a fresh clone after the sampler was drawn**: the lane, bench, offset, lane-cm,
+  lane-startup and clkduty-mc targets did not build the layout, so every bench that uses the
+  sampler gave no value (signoff sim offset on a fresh clone of e2f206d: "no file
+  build/layout/sampler.gds"). Fix: those targets depend on `layout`; `make bench B=offset
+  CORNER=tt` then met its rows on a fresh clone.
