@@ -359,6 +359,6 @@ findings. Attempts at a limit still pending are numbered.
   too tight; `meas at=tof` out of interval (read at the rising crossing).
 - **`make lane` on a fresh clone after the sampler was drawn**: the lane, bench, offset, lane-cm,
   lane-startup and clkduty-mc targets did not build the layout, so every bench that uses the
-  sampler gave no value (signoff sim offset on a fresh clone of e2f206d: "no file
+  sampler gave no value (signoff sim offset on a fresh clone of 05608bb: "no file
   build/layout/sampler.gds"). Fix: those targets depend on `layout`; `make bench B=offset
   CORNER=tt` then met its rows on a fresh clone.
