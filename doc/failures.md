@@ -345,7 +345,8 @@ findings. Attempts at a limit still pending are numbered.
   at tt 417 s wall against about 770, 883.1 CPU-s against 769.5 (the three processes share the
   machine), figures unchanged. CI of 05608bb: 2,992 s on 8 cores, faults group 999 s, 325.2
   CPU-minutes (lane 1036.5-1228.1, model 741.3-843.3 CPU-s a corner, about a tenth more than one
-  deck at a time). Open: ci-runtime.
+  deck at a time). CI of 55f258d, the same benches: 3,461 s, 368.0 CPU-minutes (lane 110.4, model
+  76.5 sampled): the CPU time moves by about an eighth between equal runs. Open: ci-runtime.
 
 ## Tools and benches
 
