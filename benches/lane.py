@@ -180,8 +180,8 @@ NEEDED_LEVELS = ["lane/clkrx.spice", "lane/lane.spice", "lane/clkpath.spice"]
 BENCH_PARTS = ["board/host.spice", "board/chan.spice", "board/pad.spice"]
 CPU = {}
 # The long decks of `model` run side by side: the clock deck and the strobe and
-# deskew sweeps, each one ngspice thread (cuts the model step's wall time about
-# in half; the CPU is the same).
+# deskew sweeps, each one ngspice thread (about half the model step's wall time;
+# about a tenth more CPU a corner, the processes sharing the machine).
 PARALLEL_DECKS = 3
 POOL = ThreadPoolExecutor(max_workers=PARALLEL_DECKS)
 DECK_CPU = {}   # deck name -> CPU-s of its ngspice process (user + system, os.wait4)
@@ -424,9 +424,19 @@ def run_ngspice(deck_text, name, rundir):
 
 
 def start_deck(deck_text, name, rundir):
-    """run_ngspice in the pool: returns a future whose result is the log text
-    (a failed run ends the bench when the future is read)."""
+    """run_ngspice in the pool: returns a future for deck_result."""
     return POOL.submit(run_ngspice, deck_text, name, rundir)
+
+
+def deck_result(started):
+    """The log text of a deck started ahead. A failed run (fail() in the pool)
+    ends the bench here, and the decks still running are ended with it."""
+    try:
+        return started.result()
+    except SystemExit:
+        for p in list(PROCS):
+            p.kill()
+        raise
 
 
 def read_raw(path):
@@ -803,7 +813,7 @@ def clock_arrival(rundir, vdd, temp, started):
     nets = strobe_input_nets()
     with Step("clock", decks=["clock"]):
         raw = os.path.join(rundir, "clock.raw")
-        started.result()   # the clock deck, started with the bench (start_long_decks)
+        deck_result(started)   # the clock deck, started with the bench (start_long_decks)
         c = read_raw(raw)
     tc = c["time"]
     if tc[-1] < CLK_STOP * 0.999:
@@ -949,7 +959,7 @@ def run_model(rundir, corner, vdd, temp):
     with Step("tables", decks=[f"sweep_{nm}" for nm, _, _ in SWEEPS]):
         tabs = {}
         for nm, path, n in SWEEPS:
-            txt = started[f"sweep_{nm}"].result()
+            txt = deck_result(started[f"sweep_{nm}"])
             try:
                 tabs[nm] = tables.parse(txt, n, path)
             except tables.TableError as e:

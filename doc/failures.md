@@ -68,7 +68,7 @@ findings. Attempts at a limit still pending are numbered.
 - **The drawn sampler's wiring slows the latch and the preamp** (sampler deck, signoff sim
   signoff/sampler.toml sampler; lane runs). Cause: one metal-3 track a net in channels between
   guard-ringed rows made long rises and tracks. Schematic: clk_q 262/313/223 ps at tt/ss_cold/ff_hot,
-  VP-VN 2.22 GHz, 0 wrong in the 10 mV after 200 mV pattern. Attempts at prbs7_errors on the
+  VP-VN 2.22 GHz (design-time deck, its corner not recorded), 0 wrong in the 10 mV after 200 mV pattern. Attempts at prbs7_errors on the
   extracted sampler, numbered (area, wiring, clk_q tt/ss_cold/ff_hot, wrong small bits tt/ss/ff):
   0. c445fb4, first drawing: 14,204 um2, 733.5 fF, 455/578/383 ps, 3/4/4; lane at tt 2 errors in 264.
   1. ed8f1dd, converters beside the set-reset stage, rows of 2.9 um: 13,718, 716.3, 445/570/373, 3/4/4.
