@@ -16,12 +16,23 @@ and the rest of the specification. Every figure below names the run that made it
 | INP, INN | in | LVDS data pair (per lane), 100 Ω terminated on chip | 700 mVppd launched through the 4 dB channel: with the schematic sampler error-free at host common modes 1.0, 1.2 and 1.4 V at all five corners (1.2 V: .ci/run of commit d8eae8f; 1.0 and 1.4 V: `make lane-cm` on commits a3a0446 and c9540bd, doc/lane_runs.md); with the drawn sampler at 1.2 V, 4 errors in 256 at ss_cold and 2 in 264 at ff_cold, none at the other three (.ci/run of commit 05608bb), 1.0 and 1.4 V not run; smaller swings not yet run (200 mVppd: lane_small, not built) |
 | CKP, CKN | in | LVDS forwarded clock pair, 800 MHz, 100 Ω terminated on chip | the same host and channel as the data, at the same common modes (runs as above) |
 | IREF | in | reference current, sunk by the bench from the pin | 100 µA |
-| S0..S5 | in | strobe delay code, binary, S0 LSB (from the logic) | CMOS 0 / VDD |
-| D0..D4 | in | deskew code of the lane, binary, D0 LSB | CMOS 0 / VDD |
+| S0..S5 | in | strobe delay code, binary, S0 LSB (from the logic); found by the training at the die temperature of the training and held, not tracked (below the table) | CMOS 0 / VDD |
+| D0..D4 | in | deskew code of the lane, binary, D0 LSB; found and held with the strobe code | CMOS 0 / VDD |
 | Q0..Q7 | out | deserialised word, Q0 the earliest bit; changes after WCK rises, read on WCK's falling edge | CMOS |
 | WCK | out | word clock, 200 MHz, CKS / 4 | CMOS |
 | LD | internal | word-phase marker from div4 to every lane | CMOS |
 | VDD, VSS | supply | 1.71-1.89 V, with a 90 mV droop allowed | |
+
+The strobe and deskew codes are found at the die temperature of the training and
+are not tracked: the logic holds them until the next reset or restart. The
+sampling clock passes the clock preamp, the strobe line, the spine and the
+deskew line, current-mode stages whose delay moves with temperature, while the
+data passes one preamp, so the trained sampling instant moves against the data
+as the die warms or cools. Codes trained at one end of the temperature range are
+not to be held at the other: run the training again (a 1 written to CTRL bit 8,
+register 0x00, with the host sending PRBS7 on every pair) after the die
+temperature has moved. No run here holds one temperature's codes at another, so
+no allowed temperature move is given.
 
 ## Port of the published receiver
 

@@ -56,6 +56,18 @@ of those words had an error or was stuck.
    164 us) time out, flagging the lanes that failed the last check, and return to
    that check's codes, so that the lanes which passed it keep working.
 
+The codes are found at the die temperature of the training and are not tracked:
+once trained, the logic holds its strobe and deskew codes until the next reset
+or restart, and nothing follows temperature afterwards. The sampling clock
+passes the clock preamp, the strobe line, the spine and the deskew line,
+current-mode stages whose delay moves with temperature, while the data passes
+one preamp, so the trained sampling instant moves against the data as the die
+warms or cools. Codes trained at one end of the temperature range are not to be
+held at the other: run the training again (a 1 written to CTRL bit 8, register 0x00,
+with the host sending PRBS7 on every pair) after the die temperature has moved. No run here
+holds one temperature's codes at another, so no allowed temperature move is
+given.
+
 All code arithmetic saturates. A training closes 37.6-37.9 us after the clock
 starts, the 1.28 us hold included (closing cases of the rtl bench at the five
 corners' tables; `signoff sim signoff/karlrx.toml rtl` on commit 8b5d975, folder
