@@ -347,6 +347,12 @@ findings. Attempts at a limit still pending are numbered.
   CPU-minutes (lane 1036.5-1228.1, model 741.3-843.3 CPU-s a corner, about a tenth more than one
   deck at a time). CI of 55f258d, the same benches: 3,461 s, 368.0 CPU-minutes (lane 110.4, model
   76.5 sampled): the CPU time moves by about an eighth between equal runs. Open: ci-runtime.
+- **The strobe bench timed out on a slower machine** (.ci/run of 366b2df, a 2.0 GHz 8-core
+  machine): three corners had not finished after the bench's 20 minutes, so the spec group
+  failed; the whole run took 849.0 CPU-minutes and 7,542 s, against 325.2-400.9 and 2,992-3,698 s
+  for the same benches before. Alone, strobe at tt took 640 CPU-s (10.7 min wall; signoff sim on
+  366b2df) against about 295 before. Cause: the time-out was set below signoff's default with no
+  margin for the machine. Fix (5a934ce): the default, 30 minutes. Open: ci-runtime.
 
 ## Tools and benches
 
