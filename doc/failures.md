@@ -351,7 +351,8 @@ findings. Attempts at a limit still pending are numbered.
   machine): three corners had not finished after the bench's 20 minutes, so the spec group
   failed; the whole run took 849.0 CPU-minutes and 7,542 s, against 325.2-400.9 and 2,992-3,698 s
   for the same benches before. Alone, strobe at tt took 640 CPU-s (10.7 min wall; signoff sim on
-  366b2df) against about 295 before. Cause: the time-out was set below signoff's default with no
+  366b2df) against 294.7 for the same sweep in the model bench at tt (signoff sim on 4d3c589).
+  Cause: the time-out was set below signoff's default with no
   margin for the machine. Fix (5a934ce): the default, 30 minutes. Open: ci-runtime.
 
 ## Tools and benches
