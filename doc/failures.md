@@ -352,8 +352,9 @@ findings. Attempts at a limit still pending are numbered.
   failed; the whole run took 849.0 CPU-minutes and 7,542 s, against 325.2-400.9 and 2,992-3,698 s
   for the same benches before. Alone, strobe at tt took 640 CPU-s (10.7 min wall; signoff sim on
   366b2df) against 294.7 for the same sweep in the model bench at tt (signoff sim on 4d3c589).
-  Cause: the time-out was set below signoff's default with no
-  margin for the machine. Fix (5a934ce): the default, 30 minutes. Open: ci-runtime.
+  Cause: the time-out was set below signoff's default with no margin for the machine. Fix: 30
+  minutes (5a934ce), under which `signoff run --only spec` on 5a934ce took 1081-1750 s wall a
+  corner, the slowest within 50 s of it; then 60, as the model bench's. Open: ci-runtime.
 
 ## Tools and benches
 
