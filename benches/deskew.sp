@@ -71,6 +71,9 @@ CW2 ckob 0 22f
 CC1 cko 0 5f
 CC2 ckob 0 5f
 
+* Only the vectors the control section reads are kept (as the strobe bench does)
+.save v(vdd) v(cki) v(ckib) v(cko) v(ckob) v(xdut.xdcc.vz) i(vdut) i(vi1)
+
 .control
 set num_threads=1
 * no KLU here: it gave the same figures for about 15 % less CPU, but its op reports a singular

@@ -79,6 +79,9 @@ CC2 ckob 0 5f
 * the loop's start: its static balance, read from this deck's operating point (control section)
 .ic v(xdut.xdcc.vz)={vz0}
 
+* Only the vectors the control section reads are kept (as the strobe bench does)
+.save v(cki) v(ckib) v(cko) v(ckob) v(xdut.xdcc.kd) v(xdut.xdcc.vi) v(xdut.xdcc.vz)
+
 .control
 set num_threads=1
 let tdr = 80.8e-9

@@ -8,10 +8,11 @@ with SIGNOFF_HEADER (kit models and corner), SIGNOFF_NETLIST (every listed leaf
 cell), SIGNOFF_DIR (the run folder: everything is written there), SIGNOFF_CORNER,
 SIGNOFF_VDD and SIGNOFF_TEMP set. It writes plain ngspice decks, runs each with
 `ngspice -b` on one thread, and prints figures as "name = number". The three
-long decks of `model` (the clock deck and the two code sweeps) depend on nothing
-the bench computes, so they start together at its beginning, each its own
-ngspice process (at most PARALLEL_DECKS at once), while the short front-end
-decks run; each step's CPU counts its own decks' processes (os.wait4).
+long decks of `model` (the clock deck, the strobe sweep as one deck a supply
+level, and the deskew sweep) depend on nothing the bench computes, so they
+start together at its beginning, each its own ngspice process (at most
+PARALLEL_DECKS at once), while the short front-end decks run; each step's CPU
+counts its own decks' processes (os.wait4).
 
 Steps of `model` (each prints the CPU seconds it used):
   pulse    (at VDD and at VDD - 90 mV, as the preamp step)
@@ -179,10 +180,11 @@ LEVELS = sorted(os.path.relpath(p, ROOT) for p in glob.glob(os.path.join(ROOT, "
 NEEDED_LEVELS = ["lane/clkrx.spice", "lane/lane.spice", "lane/clkpath.spice"]
 BENCH_PARTS = ["board/host.spice", "board/chan.spice", "board/pad.spice"]
 CPU = {}
-# The long decks of `model` run side by side: the clock deck and the strobe and
-# deskew sweeps, each one ngspice thread (about half the model step's wall time;
-# about a tenth more CPU a corner, the processes sharing the machine).
-PARALLEL_DECKS = 3
+# The long decks of `model` run side by side: the clock deck, the strobe sweep at
+# VDD and at VDD - 90 mV, and the deskew sweep, each one ngspice thread. With the
+# strobe sweep whole (one deck, both levels) it was the longest deck; a level a
+# deck, the clock deck is.
+PARALLEL_DECKS = 4
 POOL = ThreadPoolExecutor(max_workers=PARALLEL_DECKS)
 DECK_CPU = {}   # deck name -> CPU-s of its ngspice process (user + system, os.wait4)
 STEPS = []      # the Step being run in the main thread, innermost last
@@ -661,12 +663,21 @@ def clock_deck(vdd, temp, raw, nets, tstop, sup):
     return "\n".join(L) + "\n"
 
 
-def sweep_deck(path, vdd, temp):
+LEVELS_LINE = "set levels = ( hi lo )"
+
+
+def sweep_deck(path, vdd, temp, level=None):
     """A code-sweep bench deck (benches/strobe.sp, deskew.sp) with the header and
     netlist in front of it, its own title line dropped, and, as signoff does for
     a deck bench, its own copies of models and cells (.lib lines, .include of
-    the kit or of build/netlists/) left out."""
+    the kit or of build/netlists/) left out. With level (hi or lo), the deck's
+    one line `set levels = ( hi lo )` names that level alone."""
     body = open(need_file(os.path.join(ROOT, path))).read().splitlines()
+    if level is not None:
+        at = [i for i, ln in enumerate(body) if ln.strip() == LEVELS_LINE]
+        if len(at) != 1:
+            fail(f"{path}: {len(at)} lines '{LEVELS_LINE}' (one is needed to run a level alone)")
+        body[at[0]] = f"set levels = ( {level} )"
     keep, dropped = [], []
     for ln in body[1:]:
         low = ln.strip().lower()
@@ -920,17 +931,24 @@ def clock_arrival(rundir, vdd, temp, started):
     return out
 
 
-SWEEPS = (("strobe", "benches/strobe.sp", 64), ("deskew", "benches/deskew.sp", 32))
+# name, deck, codes, and the supply level of each deck it runs as (None: the deck whole)
+SWEEPS = (("strobe", "benches/strobe.sp", 64, ("hi", "lo")),
+          ("deskew", "benches/deskew.sp", 32, (None,)))
+
+
+def sweep_runs(nm, levels):
+    return [f"sweep_{nm}" + (f"_{l}" if l else "") for l in levels]
 
 
 def start_long_decks(rundir, vdd, temp):
-    """The clock deck and the two code sweeps, started side by side: none reads
-    what another deck or the bench computes."""
+    """The clock deck and the code sweeps, started side by side: none reads what
+    another deck or the bench computes."""
     raw = os.path.join(rundir, "clock.raw")
     started = {"clock": start_deck(clock_deck(vdd, temp, raw, strobe_input_nets(), CLK_STOP,
                                               held_step_supply()), "clock", rundir)}
-    for nm, path, _ in SWEEPS:
-        started[f"sweep_{nm}"] = start_deck(sweep_deck(path, vdd, temp), f"sweep_{nm}", rundir)
+    for nm, path, _, levels in SWEEPS:
+        for run, lvl in zip(sweep_runs(nm, levels), levels):
+            started[run] = start_deck(sweep_deck(path, vdd, temp, lvl), run, rundir)
     return started
 
 
@@ -956,10 +974,10 @@ def run_model(rundir, corner, vdd, temp):
     out.update(fr=fr)
     eye_w = min(fr[l]["tr"] - fr[l]["tl"] for l in fr)
     # ---- delay tables
-    with Step("tables", decks=[f"sweep_{nm}" for nm, _, _ in SWEEPS]):
+    with Step("tables", decks=[r for nm, _, _, lv in SWEEPS for r in sweep_runs(nm, lv)]):
         tabs = {}
-        for nm, path, n in SWEEPS:
-            txt = deck_result(started[f"sweep_{nm}"])
+        for nm, path, n, levels in SWEEPS:
+            txt = "".join(deck_result(started[r]) for r in sweep_runs(nm, levels))
             try:
                 tabs[nm] = tables.parse(txt, n, path)
             except tables.TableError as e:

@@ -75,6 +75,9 @@ Vs5 s5 0 {vdd*(floor(code/32)%2)}
 
 .options klu
 
+* Only the vectors the control section reads are kept (as the strobe bench does)
+.save v(cki) v(ckib) v(cksf) v(cksfb) v(cksh) v(ckshb) v(xdut.vc) v(xdut.vr)
+
 .control
 set num_threads=1
 let tdr = 100.8e-9

@@ -114,9 +114,16 @@ Vs5 s5 0 pwl(0 0 1n 0)
 
 * KLU: the same time points and figures as the default sparse solver, in less time
 .options klu
+* Only the vectors the control section reads are kept: the same figures as keeping every
+* node (codes 0..7 at tt), for about 8 % less CPU with eight runs side by side
+.save v(cki) v(ckib) v(cksf) v(cksfb) v(cksh) v(ckshb) v(vdd) v(xdut.vc) v(xdut.vr) v(xdut.xdcc.vz) i(vdut)
 
 .control
 set num_threads=1
+* The supply levels this run sweeps, each from its own operating point and its own start, so
+* a level's figures do not depend on the other's: both here; benches/lane.py runs its sweep
+* as one deck a level, side by side, changing this line alone (the summary needs both)
+set levels = ( hi lo )
 * the corner's supply, read from the operating point
 op
 let vn = v(vdd)
@@ -155,8 +162,14 @@ end
 let tstop = tk[nc] + 0.1e-9
 let dd = vector(4 * nc)
 let pwr = 0
-set lev = 0
-foreach lv hi lo
+set nlev = 0
+foreach lv $levels
+  strcmp lvhi $lv hi
+  if $lvhi = 0
+    set lev = 0
+  else
+    set lev = 1
+  end
   if $lev = 0
     let vl = $vn_s
   else
@@ -371,60 +384,65 @@ foreach lv hi lo
       quit 1
     end
   end
-  set lev = 1
+  let nl = $nlev + 1
+  set nlev = "$&nl"
 end
-* summary over both supplies and edges
-let stmax = -1e9
-let stmin = 1e9
-let rng = 1e9
-let c0 = -1e9
-let kmax = 0
-let kcode = -1
-let kedge = 0
-let s = 0
-while s < 4
-  let base = s * nc
-  let k = 1
-  while k < nc
-    let st = dd[base + k] - dd[base + k - 1]
-    if st > stmax
-      let stmax = st
+* summary over both supplies and edges, when both were run
+if $nlev = 2
+  let stmax = -1e9
+  let stmin = 1e9
+  let rng = 1e9
+  let c0 = -1e9
+  let kmax = 0
+  let kcode = -1
+  let kedge = 0
+  let s = 0
+  while s < 4
+    let base = s * nc
+    let k = 1
+    while k < nc
+      let st = dd[base + k] - dd[base + k - 1]
+      if st > stmax
+        let stmax = st
+      end
+      if st < stmin
+        let stmin = st
+      end
+      let k = k + 1
     end
-    if st < stmin
-      let stmin = st
+    let r = dd[base + nc - 1] - dd[base]
+    if r < rng
+      let rng = r
     end
-    let k = k + 1
+    if dd[base] > c0
+      let c0 = dd[base]
+    end
+    let s = s + 1
   end
-  let r = dd[base + nc - 1] - dd[base]
-  if r < rng
-    let rng = r
+  let e = 0
+  while e < 2
+    let k = 0
+    while k < nc
+      let sens = abs(dd[2 * nc + e * nc + k] - dd[e * nc + k]) / 90
+      if sens > kmax
+        let kmax = sens
+        let kcode = k
+        let kedge = e + 1
+      end
+      let k = k + 1
+    end
+    let e = e + 1
   end
-  if dd[base] > c0
-    let c0 = dd[base]
-  end
-  let s = s + 1
+  echo "step_ps = $&stmax"
+  echo "min_step_ps = $&stmin"
+  echo "range_ps = $&rng"
+  echo "code0_ps = $&c0"
+  echo "ps_per_mv = $&kmax"
+  echo "ps_per_mv_code = $&kcode"
+  echo "ps_per_mv_edge = $&kedge"
+  echo "power_mw = $&pwr"
+else
+  echo "strobe bench: one supply level ($levels) swept: per-code lines only"
 end
-let e = 0
-while e < 2
-  let k = 0
-  while k < nc
-    let sens = abs(dd[2 * nc + e * nc + k] - dd[e * nc + k]) / 90
-    if sens > kmax
-      let kmax = sens
-      let kcode = k
-      let kedge = e + 1
-    end
-    let k = k + 1
-  end
-  let e = e + 1
-end
-echo "step_ps = $&stmax"
-echo "min_step_ps = $&stmin"
-echo "range_ps = $&rng"
-echo "code0_ps = $&c0"
-echo "ps_per_mv = $&kmax"
-echo "ps_per_mv_code = $&kcode"
-echo "ps_per_mv_edge = $&kedge"
-echo "power_mw = $&pwr"
 .endc
 .end
