@@ -210,9 +210,11 @@ rtl 3.8; the spec group took 1,948 s, the faults group 999 s), against the
 architecture's 180 CPU-minutes; on a 2-core machine that is at least 163
 minutes against CI's 120 (an estimate from the CPU time, not run there; pending
 `ci-runtime`). On an 8-core machine at 2.0 GHz the same benches took 849.0
-CPU-minutes and 7,542 s (.ci/run of 366b2df). Every bench simulates every deck
-it reads, in its own run folder, every run; the model's clock deck and its two code sweeps run side by
-side, each its own ngspice process. What is still over its allocation is
+CPU-minutes and 7,542 s (.ci/run of 366b2df), and the CI of 8d78360 did not
+finish within its 120 minutes there (stopped in the faults group). Every bench
+simulates every deck it reads, in its own run folder, every run; the model's
+clock deck, its strobe sweep (a deck a supply level) and its deskew sweep run
+side by side, each its own ngspice process. What is still over its allocation is
 listed (`ci-runtime`, `lane-runtime`, `model-runtime`, `strobe-bench-cpu` in
 `signoff/pending`).
 `make table` rewrites the table above from the last whole run.

@@ -355,6 +355,23 @@ findings. Attempts at a limit still pending are numbered.
   Cause: the time-out was set below signoff's default with no margin for the machine. Fix: 30
   minutes (5a934ce), under which `signoff run --only spec` on 5a934ce took 1081-1750 s wall a
   corner, the slowest within 50 s of it; then 60, as the model bench's. Open: ci-runtime.
+- **CI over its 7,200 s on the same machine kind** (the CI of 8d78360): stopped in the faults
+  group, after a spec group of about 5,300 s; the preamp fault reruns the model bench two corners
+  at a time, and each round lasted as long as the model's longest deck, the strobe sweep (885-936
+  CPU-s in the CI of 366b2df, the clock deck 735-839). Cause: the same decks on a machine about
+  2.2 times slower a thread. Fixes, each giving the same figures:
+  1. The strobe, deskew, spinedc and deskewdc decks keep only the vectors they read (`.save`):
+     the rtl bench's tables (make_tables.py on 36b42fc) have the same delays at all five corners,
+     only the decks' hashes new; strobe at tt 605.1 CPU-s and 261 MB against 639.6 and 1.4 GB
+     (signoff sim on 36b42fc and 366b2df); spinedc 236.5 to 206.4 and deskewdc 210.3 to 180.7
+     CPU-s at tt (signoff sim on 8d78360 and 36b42fc, side by side). The clkduty deck read the
+     same with and without (469.3 and 480.2 CPU-s, 894 MB): left as it was.
+  2. The model and lane benches run the strobe sweep as one deck a supply level (each level
+     already started from its own operating point): codes 0-7 at tt read the same, each level in
+     88 and 85 CPU-s against 150 for both; signoff sim model at tt on 36b42fc gives margins
+     0.2740 and 0.2487 UI and codes 26/16 as before, the halves 414.5 and 446.4 CPU-s, so the
+     clock deck (726.9 CPU-s, 886 s wall) is now the longest.
+  Still open: ci-runtime; the clock deck's 60 ns at each level is E6's.
 
 ## Tools and benches
 
