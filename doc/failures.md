@@ -371,7 +371,9 @@ findings. Attempts at a limit still pending are numbered.
      88 and 85 CPU-s against 150 for both; signoff sim model at tt on 36b42fc gives margins
      0.2740 and 0.2487 UI and codes 26/16 as before, the halves 414.5 and 446.4 CPU-s, so the
      clock deck (726.9 CPU-s, 886 s wall) is now the longest.
-  Still open: ci-runtime; the clock deck's 60 ns at each level is E6's.
+  The .ci/run of 87d15b6 on the same machine kind: 782.7 CPU-minutes, 6,879 s (spec group 4,785 s,
+  faults group 2,034 s), every cell of the results table as before. Still open: ci-runtime (321 s
+  of margin there); the clock deck, now each model run's longest, holds 60 ns at each level (E6).
 
 ## Tools and benches
 
