@@ -7,7 +7,7 @@ Run by signoff as command benches, once per corner, from the project's root:
 with SIGNOFF_HEADER (kit models and corner), SIGNOFF_NETLIST (every listed leaf
 cell), SIGNOFF_DIR (the run folder: everything is written there), SIGNOFF_CORNER,
 SIGNOFF_VDD and SIGNOFF_TEMP set. It writes plain ngspice decks, runs each with
-`ngspice -b` on one thread, and prints figures as "name = number". The three
+`ngspice -b` on one thread, and prints figures as "name = number". The four
 long decks of `model` (the clock deck, the strobe sweep as one deck a supply
 level, and the deskew sweep) depend on nothing the bench computes, so they
 start together at its beginning, each its own ngspice process (at most
